@@ -93,14 +93,16 @@ write_deck() {
         echo
 
         echo "* SUPPLIES BY BLOCK GROUP"
-        echo "Vtxdata vdd_txdata 0 {vdd}"
-        echo "Vtxclock vdd_txclock 0 {vdd}"
-        echo "Vtxgen vdd_txgen 0 {vdd}"
-        echo "Vamp vdd_amp 0 {vdd}"
-        echo "Vclock vdd_clock 0 {vdd}"
-        echo "Vinterp vdd_interp 0 {vdd}"
-        echo "Vslicer vdd_slicer 0 {vdd}"
-        echo "Vdeser vdd_deser 0 {vdd}"
+        local supply
+        for supply in txdata txclock txgen amp clock interp slicer deser; do
+            echo "V$supply vdd_$supply 0 {vdd}"
+        done
+        echo
+
+        echo "* SOLVER"
+        echo "* The slicer's trim varactors carry no current, so gmin stepping meets a singular"
+        echo "* matrix on their inner nodes. Source stepping alone finds the operating point."
+        echo ".options noopiter gminsteps=0"
         echo
 
         echo "* STATIC LINES"
@@ -108,6 +110,10 @@ write_deck() {
         echo "Rtie_high tie_high_source tie_high 100"
         echo "Vtie_low tie_low_source 0 0"
         echo "Rtie_low tie_low_source tie_low 100"
+        echo "* The CML tails start off and are enabled at 20 ps, because the operating"
+        echo "* point with every tail on does not converge."
+        echo "Venable enable_source 0 pwl(0 0 20p 0 35p {vdd})"
+        echo "Renable enable_source enable 100"
         echo
 
         echo "* TX SYSTEM CLOCK, 8 GHz CML from the bench"
@@ -123,9 +129,9 @@ write_deck() {
 
         echo "* TX CLOCK GENERATION"
         echo "Xtx_bias tx_vref tx_nbias vdd_txgen 0 rx_bias"
-        echo "Xtx_div2 system_p system_n tx_divider_reset tie_low tie_high tx_i tx_ib tx_q tx_qb tx_nbias vdd_txgen 0 div2"
-        echo "Xtx_c2c_i tx_i tx_ib tie_high ck0 ck180 vdd_txgen 0 c2c"
-        echo "Xtx_c2c_q tx_q tx_qb tie_high ck90 ck270 vdd_txgen 0 c2c"
+        echo "Xtx_div2 system_p system_n tx_divider_reset tie_low enable tx_i tx_ib tx_q tx_qb tx_nbias vdd_txgen 0 div2"
+        echo "Xtx_c2c_i tx_i tx_ib enable ck0 ck180 vdd_txgen 0 c2c"
+        echo "Xtx_c2c_q tx_q tx_qb enable ck90 ck270 vdd_txgen 0 c2c"
         echo "Xtx_clkdiv ck0 tx_word_reset ck2 ck2b vdd_txgen 0 clkdiv"
         echo
 
@@ -183,12 +189,12 @@ write_deck() {
 
             echo "* RX DATA"
             echo "Xrx_bias vref nbias vdd_amp 0 rx_bias"
-            echo "Xrx_amp rx_dq vref tie_low tie_high ap an vdd_amp 0 rx_amp"
+            echo "Xrx_amp rx_dq vref tie_low enable ap an vdd_amp 0 rx_amp"
             echo
 
             echo "* RX CLOCK"
-            echo "Xrx_clkrx rx_clkp rx_clkn tie_high clock_p clock_n nbias vdd_clock 0 rx_clkrx"
-            echo "Xrx_div2 clock_p clock_n rx_divider_reset tie_low tie_high i ib q qb nbias vdd_clock 0 div2"
+            echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd_clock 0 rx_clkrx"
+            echo "Xrx_div2 clock_p clock_n rx_divider_reset tie_low enable i ib q qb nbias vdd_clock 0 div2"
             echo
 
             echo "* INTERPOLATORS AND SLICER CLOCKS"
@@ -196,14 +202,14 @@ write_deck() {
             for cell in di:$code_di dq:$code_dq ei:$code_ei eq:$code_eq; do
                 code=${cell#*:}; cell=${cell%%:*}
                 cell_lines "$cell" "$code"
-                echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) tie_high ${cell}_p ${cell}_n nbias vdd_interp 0 pi"
+                echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd_interp 0 pi"
             done
-            echo "Xc2c_di di_p di_n tie_high d0 d180 vdd_interp 0 c2c"
-            echo "Xc2c_dq dq_p dq_n tie_high d90 d270 vdd_interp 0 c2c"
-            echo "Xc2c_ei ei_p ei_n tie_high e0 e180 vdd_interp 0 c2c"
-            echo "Xc2c_eq eq_p eq_n tie_high e90 e270 vdd_interp 0 c2c"
-            echo "Xc2c_fi i ib tie_high f0 f180 vdd_deser 0 c2c"
-            echo "Xc2c_fq q qb tie_high f90 f270 vdd_deser 0 c2c"
+            echo "Xc2c_di di_p di_n enable d0 d180 vdd_interp 0 c2c"
+            echo "Xc2c_dq dq_p dq_n enable d90 d270 vdd_interp 0 c2c"
+            echo "Xc2c_ei ei_p ei_n enable e0 e180 vdd_interp 0 c2c"
+            echo "Xc2c_eq eq_p eq_n enable e90 e270 vdd_interp 0 c2c"
+            echo "Xc2c_fi i ib enable f0 f180 vdd_deser 0 c2c"
+            echo "Xc2c_fq q qb enable f90 f270 vdd_deser 0 c2c"
             echo
 
             echo "* SLICERS at trim 16"

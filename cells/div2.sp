@@ -1,0 +1,138 @@
+* CLOCK CONVERTER
+* Gives the reset flop a CMOS copy of ckp. Its duty and delay do not reach the outputs.
+.subckt div2_clock ckp ckn ntail clock clockb vdd vss params: wire=1
+Ntail common ntail vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 4 units, 45 uA, toggles at 10 GHz at ss
+Ninputp mirror ckp common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ slvt keeps the common node above 0.15 V at ss
+Ninputn sense ckn common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ matches the other input
+Nmirrordiode mirror mirror vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same fins as the inputs
+Nmirrorout sense mirror vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ sense rises with ckp
+Ninvertn clockb sense vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ trip point near the mirror's midpoint
+Ninvertp clockb sense vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ balanced inverter
+Nbuffern clock clockb vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ drives the flop's transmission gates
+Nbufferp clock clockb vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ balanced inverter
+Ccommon common vss {0.15f*wire*cfactor}
+Cmirror mirror vss {0.15f*wire*cfactor}
+Csense sense vss {0.15f*wire*cfactor}
+Cclock clock vss {0.15f*wire*cfactor}
+Cclockb clockb vss {0.15f*wire*cfactor}
+.ends div2_clock
+
+* RESET FLOP
+* Static, so that rst is kept while the clock is parked. hold follows rst one rising edge of ckp later.
+.subckt div2_flop d clock clockb hold vdd vss params: wire=1
+Nmastergaten d clockb master vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum, open while ckp is low
+Nmastergatep d clock master vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nmasterinvn masterb master vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nmasterinvp masterb master vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nmasterbackinvn masterback masterb vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum keeper
+Nmasterbackinvp masterback masterb vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum keeper
+Nmasterbackn masterback clock master vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ closes the keeper while ckp is high
+Nmasterbackp masterback clockb master vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nslavegaten masterb clock slave vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum, open while ckp is high
+Nslavegatep masterb clockb slave vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nslaveinvn held slave vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nslaveinvp held slave vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nslavebackinvn slaveback held vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum keeper
+Nslavebackinvp slaveback held vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum keeper
+Nslavebackn slaveback clockb slave vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ closes the keeper while ckp is low
+Nslavebackp slaveback clock slave vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nheldinvn heldb held vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nheldinvp heldb held vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nholdn hold heldb vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ drives the 32-fin force gate
+Nholdp hold heldb vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ balanced inverter
+Cmaster master vss {0.15f*wire*cfactor}
+Cmasterb masterb vss {0.15f*wire*cfactor}
+Cmasterback masterback vss {0.15f*wire*cfactor}
+Cslave slave vss {0.15f*wire*cfactor}
+Cheld held vss {0.15f*wire*cfactor}
+Cslaveback slaveback vss {0.15f*wire*cfactor}
+Cheldb heldb vss {0.15f*wire*cfactor}
+Chold hold vss {0.15f*wire*cfactor}
+.ends div2_flop
+
+* CML LATCH
+* Tracks d while track is high and holds while hold is high. outn falls when dp is high.
+* force high steers most of the tail into outp, whatever the clock does.
+.subckt div2_latch dp dn track hold force ntail outp outn vdd vss params: wire=1
+Ntail common ntail vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ 16 units, 170 uA at tt
+Ntrackclock trackcommon track common vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ slvt for headroom at ss, 10 uA/fin switched
+Nholdclock holdcommon hold common vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches the track clock
+Ntrackp outn dp trackcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ gm/ID 9 at 10 uA/fin switched, gmid_nmos_slvt_tt
+Ntrackn outp dn trackcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches
+Nholdp outn outp holdcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ loop gain 2 with the 2.4k loads
+Nholdn outp outn holdcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches
+Nforce outp force common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ twice a clock device, takes 2/3 of the tail or more
+Nforcedummy outn vss common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ same drain load on outn
+* 38k/16 rather than 30k/16. The clock device leaves the tail short of saturation and the
+* pairs never switch fully, so 30k/N gave only 0.29 V at tt and 0.26 V at ss.
+Rloadp vdd outp {2.4k*rfactor}
+Rloadn vdd outn {2.4k*rfactor}
+Ccommon common vss {0.15f*wire*cfactor}
+Ctrackcommon trackcommon vss {0.15f*wire*cfactor}
+Choldcommon holdcommon vss {0.15f*wire*cfactor}
+* outp and outn carry their wire capacitors in div2
+.ends div2_latch
+
+* CML BUFFER
+* Keeps the pi and c2c inputs off the latches. outp follows dp.
+.subckt div2_buffer dp dn ntail outp outn vdd vss params: wire=1
+Ntail common ntail vss vss nmos_lvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ 32 units, 340 uA at tt, for 9 ps of RC into four pi cells and a c2c
+Ninputp outn dp common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ gm/ID 14 at 5 uA/fin balanced, gmid_nmos_slvt_tt
+Ninputn outp dn common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ matches
+* 35k/32: a plain pair, so only a little above the contract's 30k/N
+Rloadp vdd outp {1.1k*rfactor}
+Rloadn vdd outn {1.1k*rfactor}
+Ccommon common vss {0.15f*wire*cfactor}
+.ends div2_buffer
+
+.subckt div2 ckp ckn rst half en i ib q qb nbias vdd vss params: wire=1
+
+* ENABLE
+Nenablen enb en vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static, minimum
+Nenablep enb en vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static, minimum
+Ntailpassn nbias en ntail vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ passes nbias, about 5k with the pmos
+Ntailpassp nbias enb ntail vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ passes nbias
+Ntailoff ntail enb vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ pulls every tail gate low when disabled
+Centailb enb vss {0.15f*wire*cfactor}
+Cntail ntail vss {0.15f*wire*cfactor}
+
+* RESET
+Xclock ckp ckn ntail clock clockb vdd vss div2_clock wire={wire}
+Xflop rst clock clockb hold vdd vss div2_flop wire={wire}
+
+* LATCHES
+* The master tracks ib while ckp is low, so q (its outn) lags i by a quarter period
+* In reset the master's tail is steered into qbinner, so the master holds 0 and i stays low.
+* The slave carries the same force devices, off, so all four latch outputs see the same load.
+Xmaster ibinner iinner ckn ckp hold ntail qbinner qinner vdd vss div2_latch wire={wire}
+Xslave qbinner qinner ckp ckn vss ntail iinner ibinner vdd vss div2_latch wire={wire}
+Ciinner iinner vss {0.15f*wire*cfactor}
+Cibinner ibinner vss {0.15f*wire*cfactor}
+Cqinner qinner vss {0.15f*wire*cfactor}
+Cqbinner qbinner vss {0.15f*wire*cfactor}
+
+* BUFFERS
+Xibuffer iinner ibinner ntail i ib vdd vss div2_buffer wire={wire}
+Xqbuffer qinner qbinner ntail q qb vdd vss div2_buffer wire={wire}
+
+* HALF RATE LOAD
+* Doubles the output time constant at 2 GHz out, so the pi cells see the same edge shape
+Nhalfi halfi half vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 1.5k on, 9 ps with the cap
+Nhalfib halfib half vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same
+Nhalfq halfq half vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same
+Nhalfqb halfqb half vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same
+Chalfi i halfi {6f*cfactor}
+Chalfib ib halfib {6f*cfactor}
+Chalfq q halfq {6f*cfactor}
+Chalfqb qb halfqb {6f*cfactor}
+Chalfinode halfi vss {0.15f*wire*cfactor}
+Chalfibnode halfib vss {0.15f*wire*cfactor}
+Chalfqnode halfq vss {0.15f*wire*cfactor}
+Chalfqbnode halfqb vss {0.15f*wire*cfactor}
+
+* OUTPUTS
+Ci i vss {0.15f*wire*cfactor}
+Cib ib vss {0.15f*wire*cfactor}
+Cq q vss {0.15f*wire*cfactor}
+Cqb qb vss {0.15f*wire*cfactor}
+.ends div2

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification and the plan. Each finding below names the failing case, how bad it is, what we changed, and the test or run that covers it now. "Not yet run" means no test of this project covers it yet, and the item is on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The TX stopped the forwarded clock about 1.4 word clocks after idle, before the RX had frozen and reset its dividers, so div2 could miss its reset and never wake.
+     - high
+     - The TX keeps the clock 16 word clocks after idle. The RX freezes and resets its dividers on a word boundary within 8, then gates tails. Exit needs no RX logic clock.
+     - Not yet run (idle logic and model)
+   * - R2
+     - Dividers released on any of 8 edges at power-up but a fixed edge at wake, so most trainings came back rotated by 2k bits.
+     - high
+     - Power-up takes the wake path: held in reset while the clock is parked, released on the 2nd rising edge, the TX starting on a word boundary.
+     - ``make div2`` at tt (release edge printed); training from each release position not yet run
+   * - R3
+     - vref and the clock receiver were slower to return at wake than the wake wait, so the first edges were missed.
+     - medium
+     - rx_bias stays on in idle, only tails are gated, and training and wake wait the same count.
+     - Not yet run (tail enable to full swing at ss)
+   * - R4
+     - Clock line energy was counted at data activity, and 0.9 pF was misread as 0.9 pJ, which put the total at 2.07 pJ/bit.
+     - high
+     - Line capacitance set by the channel fit; each clock line counted at half a cycle a bit. Budget 1.54 pJ/bit.
+     - Lane prints energy by block; ``make channel-test`` states the fitted capacitance
+   * - R5
+     - The trim covered 3.1 to 3.6 sigma of offset, not 4.5, so a 32-seed run would miss the 15 mV row.
+     - medium
+     - 32-fin slicer pairs, latch 3 mV, amplifier output 5 mV, trim of 2.7 mV steps from -43 to +40 mV.
+     - Not yet run (offset bench)
+   * - R6
+     - The UI budget did not add up and left out quantisation, skew and uneven steps, and CDR dither was 3 codes.
+     - medium
+     - Budget rewritten with every term, duty and skew targets of 1 ps, integral gain 1/4096, votes before the gearbox.
+     - Duty errors in the block benches; margin and bathtub not yet run (model)
+   * - R7
+     - The offset scan moved the data samples the phase detector uses, so the edge code drifted and could slip a bit.
+     - high
+     - Tracking gain after acquisition, and the edge code held through the scan and alignment.
+     - Not yet run (logic bench)
+   * - R8
+     - The margin agreement row compared a noisy model figure with a noiseless transistor one.
+     - high
+     - The model prints a clean margin on the lane's pattern and codes for agreement.
+     - Not yet run (model)
+   * - R9
+     - The model's timing left out the slicer's decision instant, the neighbours' crosstalk and the amplifier's delay, each larger than the agreement allows.
+     - high
+     - Model tables add them, and the lane prints the edge slicers' vote balance.
+     - Lane prints vote_balance at each corner; the model tables not yet run
+   * - R10
+     - Half rate drove div2 at 4 GHz, outside its range, and the model had no half-rate tables.
+     - medium
+     - div2 range 3.5 to 10 GHz, half-rate tables at every corner.
+     - ``make div2`` at 4 and 8 GHz at tt; half-rate tables not yet run
+   * - R11
+     - An alignment range of 0 to 15 could not follow a code wrap near its ends.
+     - low
+     - rx_gearbox keeps two words and aligns over 0 to 31, trained into 8 to 23.
+     - Not yet run (logic bench)
+   * - R12
+     - The offset bench's CPU time was not costed.
+     - medium
+     - Parallel seeds with short searches; CPU per bench tabled.
+     - ``.ci/run`` prints its wall time
+
+Second review
+-------------
+
+These cases were worked by hand on the plan; none was simulated by the reviewers. Each holds for the plan, and each sits in a part that is not built yet, so its rule is written into that part's pending entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A backward wrap of the data code moves the capture phase from quadrant 0 to 3, so one nibble never reaches the fixed 8-bit bus and four bits are lost before realignment.
+     - high
+     - An elastic buffer before the fixed-rate bus, written on the data clock, read on the fixed clock, started half full.
+     - Not yet run (logic bench, code wrap both ways)
+   * - S2
+     - With constant data the integral term keeps moving the phase every word, half a UI in about 2 µs.
+     - high
+     - The integral is added only in words that carry a vote.
+     - Not yet run (logic case with thousands of constant words)
+   * - S3
+     - A short idle request restarts the dividers on a running clock, on an arbitrary edge, so word alignment is lost silently.
+     - high
+     - The TX reports clock parked and restarted, and the controller holds idle high until the first and low until the second.
+     - Not yet run (idle logic)
+   * - S4
+     - Nothing tells the TX when to change from PRBS to the alignment word, so either the alignment times out or the scan counts false errors.
+     - medium
+     - A pattern-request line from RX training to the TX, carried like idle and synchronised there. The alignment time-out starts after its round trip.
+     - Not yet run (training logic)
+   * - S5
+     - Margin defined as eye width passes a lane that samples 20 ps late.
+     - high
+     - Margin is twice the distance from the actual sampling instant to the nearer eye edge, in the model and in the lane, with the lane's instant taken from its own slicer clocks.
+     - Not yet run (model and margin_error_pct)
+   * - S6
+     - The 25-75% rule fails correctly trimmed slicers, for example a 2 mV residual with 2 mV rms noise gives 84% ones.
+     - medium
+     - A slicer fails only when its trim ends at 0 or 31 with decisions still one-sided.
+     - Not yet run (logic cases between trim steps and at low noise)

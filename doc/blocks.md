@@ -10,7 +10,7 @@ Every block is one hand-written subcircuit in `cells/NAME.sp`. The port order is
 - Every net inside a block, its output ports included, carries `C... net vss {0.15f*wire*cfactor}`. Input ports are loaded by the driving block's own output capacitor. Supplies carry none.
 - Codes, trims, enables, resets and selects are CMOS levels, active high.
 - CML nets swing at least 0.30 V differential (`|outp - outn|` when settled) at every corner. CML loads are resistors to vdd.
-- The tail bias `nbias` from `rx_bias` is a gate voltage for NMOS LVT tails. One fin of tail under `nbias` carries the unit current `Iunit = 10 µA / rfactor`, and a CML pair with a tail of N fins takes a load of `30 kΩ / N * rfactor`, so its swing is 0.30 V at every corner.
+- The tail bias `nbias` from `rx_bias` is a gate voltage for NMOS LVT tails. One fin of tail under `nbias` carries the unit current `Iunit = 0.46 vdd / (30 kΩ * rfactor)` (10.7 µA at tt), so a fully switched pair with a tail of N fins and a load of `30 kΩ / N * rfactor` swings 0.46 vdd, at least 0.30 V at every corner. The die has no absolute voltage reference, so the swing follows vdd. A pair that does not switch fully takes a larger load. No block hangs decoupling behind its enable, because that charge comes out of nbias at enable.
 
 ## Ports
 

@@ -1,0 +1,52 @@
+# Acaphi
+
+Acaphi is the receive-timing and data slice of an HBM-style interface on a silicon interposer. It carries one single-ended data bit at 16 Gb/s beside a forwarded differential 8 GHz clock, and the receiver runs at quarter rate from 4 GHz quadrature. Timing uses dual-loop phase interpolation: a divide-by-2 core loop, and a digital peripheral loop of two CML interpolators whose edge code a bang-bang CDR sets and whose data code sits at a trained offset from it. The design is pre-layout on the ASAP7 0.7 V FinFET models, and every block is a hand-written transistor netlist.
+
+```
+ TX die                                                         3 mm interposer           RX die
+ words 8b @ 2 GHz -> tx_ser2 x4 -> 4b @ 4 GHz -> tx_mux4 -> tx_driver ==== dq ====> rx_amp (vs vref) -> slicer x8 -> rx_deser -> 16b @ 2 GHz
+ 8 GHz -> div2 -> c2c -> ck0..ck270 -^           1010 -> tx_mux4 -> tx_driver x2 == clk ==> rx_clkrx -> div2 -> pi x4 -> c2c -> data and edge clocks
+           clkdiv -> ck2 (2 GHz)                  two neighbours (bench) couple onto dq         div2 -> c2c -> fixed clocks -> rx_deser
+```
+
+## Results
+
+Each figure names the run that made it and whether it comes from transistors, the schematic or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row is listed in [signoff/pending](signoff/pending), which CI prints.
+
+RESULTS_TABLE
+
+The lane's codes are not yet trained by the logic. The lane bench measures the phase of every interpolator code and the data's arrival at the corner, and picks the data code, the edge code (data code minus 8) and the deserialiser's capture phase from them. This choice stands in for training until the logic and the link model exist, and the bench prints a note saying so.
+
+## Using it
+
+Two commands do everything on a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make lane` | builds the tools and runs the whole transistor lane at tt through `signoff sim`, printing prbs_errors and prbs_bits |
+| `bash .ci/run` | installs what is missing, builds everything, runs the unit tests, runs `signoff run` whole on each configuration in signoff/, and prints the open list and its wall time |
+
+`make test` is the same as `.ci/run` without the installs. Other targets: `make block-tx`, `block-rxclk`, `block-pi`, `block-rxdata`, `block-deser` (block benches, `CORNER=ss` or `ff` selectable), `make div2` (div2 at 4 and 8 GHz, release edge after reset), `make channel-test`, `make tables` (sizing tables), `make lane-views BEHAVIOURAL="pi div2"` (the lane with some blocks as behavioural views, for design only).
+
+## Tools it needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command; it runs the benches at each corner and holds every figure to the specification's rows. Only SIGNOFF PASS, its last line, is signed off |
+| ngspice 45 with libngspice | every simulation, and the sizing tool in process |
+| g++ (C++17), make | the sizing tool, the channel fit and check, the measurement tool |
+| gnuplot-nox (Debian) | only to redraw the plots in doc/plots |
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| cells/ | one transistor subcircuit a block, ports in doc/blocks.md |
+| cells/behavioural/ | behavioural views with the same ports, for closing the lane during design; no signoff row uses them |
+| benches/lane/ | the lane bench (`lane`, command bench of signoff), its deck writer and the netlist assembler |
+| benches/blocks/ | block benches |
+| benches/channel/ | the bench's channel model, its fit and checks |
+| tools/sizing/ | gm/ID and inverter delay tables from ngspice sweeps, and the tables |
+| tools/measure/ | PRBS, sampling, compare, eye, energy, phase and vote measurement |
+| signoff/ | the configuration, the locked limits and the open list |
+| doc/ | block interfaces, design notes, the design review and plots |
