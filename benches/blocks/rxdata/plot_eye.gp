@@ -1,0 +1,15 @@
+if (!exists("data")) data = 'build/rxdata/tt/amp_eye_fold.txt'
+if (!exists("out")) out = 'doc/plots/rxdata_eye_tt.png'
+if (!exists("heading")) heading = 'rx_amp output, block-rxdata at tt, transistors'
+
+set terminal pngcairo size 640,400 font ",10" noenhanced
+set output out
+
+set title heading
+set xlabel "time (ps)"
+set ylabel "outp - outn (mV)"
+set xrange [0:62.5]
+set grid
+set key off
+
+plot data using 1:2 with lines lw 1 lc rgb "#1f5fa8"
