@@ -39,4 +39,5 @@ channel-plot: channel-test
 	@command -v gnuplot >/dev/null || { echo "channel-plot: needs gnuplot (apt-get install gnuplot-nox)" >&2; exit 1; }
 	gnuplot -e "data='$(CHANNEL_TEST_DIR)/channel_ac.txt'; out='doc/plots/channel_loss.png'" benches/channel/plot_loss.gp
 
-test: channel-test
+UNIT_TESTS += "make -s channel-test"
+all: channel-tools

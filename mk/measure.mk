@@ -36,4 +36,5 @@ measure-test: $(MEASURE_TEST) $(MEASURE)
 	tests/cases/measure/runner_cases tests/run || status=1; \
 	exit $$status
 
-test: measure-test
+UNIT_TESTS += "make -s measure-test"
+all: measure

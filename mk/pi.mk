@@ -8,4 +8,4 @@ block-pi-test:
 	benches/blocks/pi/test_codes.sh
 	benches/blocks/pi/test_analyse.sh
 
-test: block-pi-test
+UNIT_TESTS += "make -s block-pi-test"

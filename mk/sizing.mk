@@ -18,4 +18,5 @@ tables: $(SIZING)
 sizing-test: $(SIZING)
 	tools/sizing/test_sizing $(SIZING)
 
-test: sizing-test
+UNIT_TESTS += "make -s sizing-test"
+all: sizing

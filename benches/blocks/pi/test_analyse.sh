@@ -19,8 +19,10 @@ expect() {
     local label=$1 name=$2 low=$3 high=$4 file=$5 value
     value=$(figure "$name" "$file")
     if [ -z "$value" ] || ! awk -v v="$value" -v l="$low" -v h="$high" 'BEGIN { exit !(v >= l && v <= h) }'; then
-        echo "FAIL $label: $name = '$value', expected $low .. $high"
+        echo "fail: $label $name: '$value', expected $low .. $high"
         failures=$((failures + 1))
+    else
+        echo "pass: $label $name"
     fi
 }
 
@@ -68,8 +70,10 @@ sed '5s/.*/pi_result 3 10 0.35 3e-4 0.4/' "$work/ideal.txt" > "$work/twice.txt"
 : > "$work/empty.txt"
 for bad in short garbled twice empty missing; do
     if awk -f "$here/analyse.awk" "$work/$bad.txt" > /dev/null 2>&1; then
-        echo "FAIL $bad input was accepted"
+        echo "fail: $bad input: accepted"
         failures=$((failures + 1))
+    else
+        echo "pass: $bad input rejected"
     fi
 done
 

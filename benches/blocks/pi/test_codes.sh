@@ -6,10 +6,12 @@ failures=0
 
 check() {
     local code=$1 expected=$2 got
-    got=$("$here/codes.sh" "$code") || { echo "FAIL code $code: codes.sh failed"; failures=$((failures + 1)); return; }
+    got=$("$here/codes.sh" "$code") || { echo "fail: code $code: codes.sh failed"; failures=$((failures + 1)); return; }
     if [ "$got" != "$expected" ]; then
-        echo "FAIL code $code: got '$got', expected '$expected'"
+        echo "fail: code $code: got '$got', expected '$expected'"
         failures=$((failures + 1))
+    else
+        echo "pass: code $code"
     fi
 }
 
@@ -26,8 +28,10 @@ check 63 "0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0"
 # BAD CODES MUST FAIL
 for bad in 64 -1 x "" 1.5; do
     if "$here/codes.sh" "$bad" > /dev/null 2>&1; then
-        echo "FAIL code '$bad' was accepted"
+        echo "fail: bad code '$bad': accepted"
         failures=$((failures + 1))
+    else
+        echo "pass: bad code '$bad' rejected"
     fi
 done
 
