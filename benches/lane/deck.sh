@@ -5,25 +5,37 @@ lane_bits=400
 tx_timing_stop=1.0e-9
 phase_settle=1.2e-9
 phase_stop=2.2e-9
-arrival_stop=3.5e-9
-lane_settle=2.0e-9
-lane_stop=11.0e-9
+arrival_stop=2.8e-9
+lane_settle=1.8e-9
+lane_stop=10.6e-9
+
+# After the first word, the data reaches the RX pad within this time and
+# the deserialiser's outputs within the second (transistors at tt and ss).
+arrival_delay=0.9e-9
+output_delay=1.9e-9
 unit_interval=62.5e-12
 
-# The words change this long after the TX word clock ck2 rises, half a
-# 2 GHz cycle, where tx_ser2 is furthest from its sampling edge.
-word_offset=250e-12
+# The words change half a 2 GHz cycle before and after each rise of the
+# TX word clock ck2, where tx_ser2 is furthest from its sampling edge.
+word_offset=-250e-12
 
 # Reset releases of the bench
 tx_divider_release=0.1e-9
 tx_word_clock_release=0.45e-9
-rx_divider_release=0.6e-9
-rx_deser_release=0.9e-9
+# The RX releases are set by the lane from the TX timing run: the divider's
+# half a clock cycle clear of its input's rising edge, so its start edge
+# does not depend on the deck.
+rx_divider_release=${rx_divider_release:-0.6e-9}
+rx_deser_release=${rx_deser_release:-0.9e-9}
 
 # Slicer timing from its block bench: the decision instant after the clock
 # edge, and the output's delay after the clock edge.
 slicer_aperture_ps=5
-slicer_delay_ps=30
+case ${SIGNOFF_CORNER:-tt} in
+    ss) slicer_delay_ps=40 ;;
+    ff) slicer_delay_ps=25 ;;
+    *) slicer_delay_ps=30 ;;
+esac
 
 supply_columns="i(vtxdata),i(vtxclock),i(vtxgen),i(vamp),i(vclock),i(vinterp),i(vslicer),i(vdeser)"
 
@@ -48,28 +60,11 @@ word_lane() {
     awk -v k="$2" '{ n = split($0, bit, ""); s = ""; for (i = k + 1; i <= n; i += 8) s = s bit[i]; print s }' "$1"
 }
 
-# Interpolator lines for a code: si sq t0..t15
-code_lines() {
-    local code=$(( $1 % 64 ))
-    local quadrant=$(( code / 16 )) weight=$(( code % 16 ))
-    local in_phase si sq k lines
-    case $quadrant in
-        0) in_phase=$(( 16 - weight )); si=0; sq=0 ;;
-        1) in_phase=$weight; si=1; sq=0 ;;
-        2) in_phase=$(( 16 - weight )); si=1; sq=1 ;;
-        3) in_phase=$weight; si=0; sq=1 ;;
-    esac
-    lines="$si $sq"
-    for k in $(seq 0 15); do
-        if [ "$k" -lt "$in_phase" ]; then lines="$lines 1"; else lines="$lines 0"; fi
-    done
-    echo "$lines"
-}
-
 # Static lines of one interpolator cell: cell_lines PREFIX CODE
 cell_lines() {
     local prefix=$1 values name index=0
-    values=($(code_lines "$2"))
+    values=($("$root/benches/blocks/pi/codes.sh" "$2")) || return 1
+    [ "${#values[@]}" = 18 ] || { echo "cell_lines: no lines for code $2" >&2; return 1; }
     for name in si sq $(seq -f 't%g' 0 15); do
         echo "R${prefix}_$name ${prefix}_$name $([ "${values[$index]}" = 1 ] && echo tie_high || echo tie_low) 1k"
         index=$(( index + 1 ))
@@ -78,7 +73,7 @@ cell_lines() {
 
 # write_deck FILE HEADER NETLIST MODE DI DQ EI EQ SEL STOP WORD_START
 # MODE tx: the transmitter with both line loads, for its clock timing.
-# MODE clock: no data, neighbours or deserialiser, for the clock phases.
+# MODE clock: no data or neighbours, for the clock phases.
 # MODE lane: everything.
 write_deck() {
     local file=$1 header=$2 netlist=$3 mode=$4
@@ -97,12 +92,6 @@ write_deck() {
         for supply in txdata txclock txgen amp clock interp slicer deser; do
             echo "V$supply vdd_$supply 0 {vdd}"
         done
-        echo
-
-        echo "* SOLVER"
-        echo "* The slicer's trim varactors carry no current, so gmin stepping meets a singular"
-        echo "* matrix on their inner nodes. Source stepping alone finds the operating point."
-        echo ".options noopiter gminsteps=0"
         echo
 
         echo "* STATIC LINES"
@@ -179,6 +168,15 @@ write_deck() {
         fi
         echo
 
+        if [ "$mode" = tx ]; then
+            echo "* RX CLOCK RECEIVER, for the timing of its edges"
+            echo "* Without div2's load its edges come a few ps early, well inside the half cycle"
+            echo "* that the divider's release keeps clear of them."
+            echo "Xrx_bias vref nbias vdd_amp 0 rx_bias"
+            echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd_clock 0 rx_clkrx"
+            echo
+        fi
+
         if [ "$mode" != tx ]; then
             echo "* RX RESETS"
             echo "Vrx_divider_reset rx_divider_reset_source 0 pwl(0 {vdd} $rx_divider_release {vdd} $(awk -v t=$rx_divider_release 'BEGIN {print t + 15e-12}') 0)"
@@ -201,7 +199,7 @@ write_deck() {
             local cell code
             for cell in di:$code_di dq:$code_dq ei:$code_ei eq:$code_eq; do
                 code=${cell#*:}; cell=${cell%%:*}
-                cell_lines "$cell" "$code"
+                cell_lines "$cell" "$code" || return 1
                 echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd_interp 0 pi"
             done
             echo "Xc2c_di di_p di_n enable d0 d180 vdd_interp 0 c2c"
@@ -241,11 +239,13 @@ write_deck() {
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "option numdgt=7"
-        # The clock runs take 2 ps steps: their phases move by 0.2 ps against 1 ps steps.
-        echo "tran 0.5p $stop 0 $([ "$mode" = lane ] && echo 1p || echo 2p)"
+        # Steps of at most 2 ps: clock phases moved by 0.2 ps against 1 ps steps, for a third less CPU.
+        echo "tran 0.5p $stop 0 2p"
         if [ "$mode" = tx ]; then
             echo "meas tran ck2_rise when v(ck2)=$(awk -v v="$vdd" 'BEGIN {print v / 2}') rise=1 from=$(awk -v t=$tx_word_clock_release 'BEGIN {print t + 0.1e-9}')"
             echo "meas tran ck0_rise when v(ck0)=$(awk -v v="$vdd" 'BEGIN {print v / 2}') rise=1 from=$(awk -v t=$tx_word_clock_release 'BEGIN {print t + 0.1e-9}')"
+            echo "meas tran clock_rise when v(clock_p)=v(clock_n) rise=1 from=$(awk -v t=$tx_word_clock_release 'BEGIN {print t + 0.1e-9}')"
+            echo "echo \"clock_rise = \$&clock_rise\""
             echo "echo \"ck2_rise = \$&ck2_rise\""
             echo "echo \"ck0_rise = \$&ck0_rise\""
         else
@@ -263,18 +263,25 @@ write_deck() {
 }
 
 # choose_codes PHASES EYE_PHASE_PS APERTURE_PS DELAY_PS
-# PHASES has "code clock delay_ps" rows, the delay of each code's clock
-# after the TX ck0 modulo 250 ps. Prints: data_code edge_code sel.
+# PHASES has "code clock delay_ps" rows, the delay of each even code's clock
+# after the TX ck0 modulo 250 ps, and an "f0" row. Odd codes lie halfway
+# between their neighbours. Prints: data_code edge_code sel.
 choose_codes() {
     awk -v eye="$2" -v aperture="$3" -v delay="$4" '
         function wrap(x, period) { x = x - period * int(x / period); if (x < 0) x += period; return x }
+        function absolute(x) { return x < 0 ? -x : x }
         { phase[$1] = $3; seen[$1] = 1 }
         END {
-            for (code = 0; code < 64; code++) if (!(code in seen)) { print "no phase for code " code > "/dev/stderr"; exit 1 }
+            if (!("f0" in seen)) { print "no phase for f0" > "/dev/stderr"; exit 1 }
+            for (code = 0; code < 64; code += 2) if (!(code in seen)) { print "no phase for code " code > "/dev/stderr"; exit 1 }
+            for (code = 1; code < 64; code += 2) {
+                before = phase[code - 1]; after = phase[(code + 1) % 64]
+                phase[code] = wrap(before + (wrap(after - before + 125, 250) - 125) / 2, 250)
+            }
             best = -1
             for (code = 0; code < 64; code++) {
-                error = wrap(phase[code] + aperture - eye + 31.25, 62.5) - 31.25
-                if (best < 0 || (error < 0 ? -error : error) < best_error) { best = code; best_error = (error < 0 ? -error : error) }
+                error = absolute(wrap(phase[code] + aperture - eye + 31.25, 62.5) - 31.25)
+                if (best < 0 || error < best_error) { best = code; best_error = error }
             }
             edge = (best + 56) % 64
             # Capture slicer 0 on the fixed phase nearest half a cycle after its output moves
