@@ -3,8 +3,8 @@
 # TIMES (seconds)
 lane_bits=400
 tx_timing_stop=1.0e-9
-phase_settle=1.2e-9
-phase_stop=2.2e-9
+phase_settle=1.5e-9
+phase_stop=2.5e-9
 arrival_stop=2.8e-9
 lane_settle=1.8e-9
 lane_stop=10.6e-9
@@ -92,6 +92,12 @@ write_deck() {
         for supply in txdata txclock txgen amp clock interp slicer deser; do
             echo "V$supply vdd_$supply 0 {vdd}"
         done
+        echo
+
+        echo "* SOLVER"
+        echo "* A 1 Gohm shunt on every node (0.7 nA at most) gives the operating point search"
+        echo "* a path on the inner nodes of devices that carry no current, such as the trim varactors."
+        echo ".options rshunt=1e9"
         echo
 
         echo "* STATIC LINES"
@@ -263,29 +269,29 @@ write_deck() {
 }
 
 # choose_codes PHASES EYE_PHASE_PS APERTURE_PS DELAY_PS
-# PHASES has "code clock delay_ps" rows, the delay of each even code's clock
-# after the TX ck0 modulo 250 ps, and an "f0" row. Odd codes lie halfway
-# between their neighbours. Prints: data_code edge_code sel.
+# PHASES has "code clock delay f0" rows for the even codes: the clock's delay
+# and its run's f0 delay after the TX ck0, in ps modulo 250. Odd codes lie
+# halfway between their neighbours. Prints: data_code edge_code sel.
 choose_codes() {
     awk -v eye="$2" -v aperture="$3" -v delay="$4" '
         function wrap(x, period) { x = x - period * int(x / period); if (x < 0) x += period; return x }
         function absolute(x) { return x < 0 ? -x : x }
-        { phase[$1] = $3; seen[$1] = 1 }
+        NF != 4 { print "choose_codes: bad row " NR > "/dev/stderr"; exit 1 }
+        { fixed[$1] = wrap($3 - $4, 250); unit = wrap($4, 62.5); seen[$1] = 1 }
         END {
-            if (!("f0" in seen)) { print "no phase for f0" > "/dev/stderr"; exit 1 }
-            for (code = 0; code < 64; code += 2) if (!(code in seen)) { print "no phase for code " code > "/dev/stderr"; exit 1 }
+            for (code = 0; code < 64; code += 2) if (!(code in seen)) { print "choose_codes: no phase for code " code > "/dev/stderr"; exit 1 }
             for (code = 1; code < 64; code += 2) {
-                before = phase[code - 1]; after = phase[(code + 1) % 64]
-                phase[code] = wrap(before + (wrap(after - before + 125, 250) - 125) / 2, 250)
+                before = fixed[code - 1]; after = fixed[(code + 1) % 64]
+                fixed[code] = wrap(before + (wrap(after - before + 125, 250) - 125) / 2, 250)
             }
             best = -1
             for (code = 0; code < 64; code++) {
-                error = absolute(wrap(phase[code] + aperture - eye + 31.25, 62.5) - 31.25)
+                error = absolute(wrap(fixed[code] + unit + aperture - eye + 31.25, 62.5) - 31.25)
                 if (best < 0 || error < best_error) { best = code; best_error = error }
             }
             edge = (best + 56) % 64
             # Capture slicer 0 on the fixed phase nearest half a cycle after its output moves
-            sel = int(wrap(phase[best] + delay + 125 - phase["f0"] + 31.25, 250) / 62.5) % 4
+            sel = int(wrap(fixed[best] + delay + 125 + 31.25, 250) / 62.5) % 4
             print best, edge, sel
         }' "$1"
 }

@@ -13,7 +13,19 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 Each figure names the run that made it and whether it comes from transistors, the schematic or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row is listed in [signoff/pending](signoff/pending), which CI prints.
 
-RESULTS_TABLE
+| Figure | Result | Limit (specification) | Run | From |
+|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, tt | LANE_ERRORS errors in LANE_BITS bits | 0 in at least 127 | `signoff run`, lane at tt | transistors |
+| Amplifier eye, tt | LANE_EYE | 200 mV, 0.55 UI at ss | `signoff run`, lane at tt | transistors |
+| Energy, tt | LANE_ENERGY pJ/bit | 2.0 (stretch 1.2) | `signoff run`, lane at tt | transistors |
+| Amplifier eye, ss | 292 mV, 0.876 UI | 200 mV, 0.55 UI | `make block-rxdata CORNER=ss` (PRBS7, channel, eight slicers) | transistors |
+| Slicer resolve, 20 mV, ss | 40.7 ps | 60 ps | `make block-rxdata CORNER=ss` | transistors |
+| Interpolator INL, ss | 6.2° (sine-like inputs), monotonic | 15°, monotonic | `make block-pi CORNER=ss` | transistors |
+| div2 start after reset | 2nd rising edge at 4 and 8 GHz | 2nd edge | `make div2` at tt | transistors |
+| TX slot error (duty) | 0.22 ps tt, 0.41 ps ss | 1 ps (plan) | `make block-tx` | transistors |
+| Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | 2.0 dB, about -26 dB | `make channel-test` | channel model |
+
+The block-bench rows are design figures, not signoff rows. The specification's rows at ss and ff, the slicer, offset and interp rows, and every row of the logic, model and flow are open, and signoff/pending lists each with its reason. A lane of LANE_BITS bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient.
 
 The lane's codes are not yet trained by the logic. The lane bench measures the phase of every interpolator code and the data's arrival at the corner, and picks the data code, the edge code (data code minus 8) and the deserialiser's capture phase from them. This choice stands in for training until the logic and the link model exist, and the bench prints a note saying so.
 
