@@ -7,12 +7,14 @@ phase_settle=1.5e-9
 phase_stop=2.5e-9
 arrival_stop=2.8e-9
 lane_settle=1.8e-9
-lane_stop=10.6e-9
+lane_stop=11.1e-9
 
-# After the first word, the data reaches the RX pad within this time and
-# the deserialiser's outputs within the second (transistors at tt and ss).
+# After the first word, the data reaches the RX pad within the first time.
+# The deserialiser's outputs are compared from the second, one word after
+# the first word leaves it, because the TX's first slot after its clocks
+# start can carry a stale bit (lane at tt, transistors).
 arrival_delay=0.9e-9
-output_delay=1.9e-9
+output_delay=2.4e-9
 unit_interval=62.5e-12
 
 # The words change half a 2 GHz cycle before and after each rise of the

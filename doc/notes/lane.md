@@ -24,6 +24,17 @@ The lane bench (`benches/lane/lane`, the command bench `lane` of signoff/acaphi.
 - **The RX divider started on another edge.** Runs of the same corner had every RX clock 125 ps apart at the same code: first the whole deck against the clock-only deck, then, after the release was moved half a cycle clear of the clock receiver's rising edge, one clock-only run (codes 0, 16, 32, 48) against the others. The cause is not found. A likely one is that the forwarded clock had run for only about one cycle before the release, so the divider's latches had not reached their reset state. Fixes: the release now comes three clock cycles later, and the code choice no longer depends on the start. Each code's phase is also kept against its own run's f0, which moves with the divider, and the data code is chosen modulo a UI, which a 125 ps move leaves alone. Whether the divider now starts on the same edge in every deck is still open, and it bears on design-review finding R2.
 - **The eye counted bits sent before the first word.** The first eye closed at -12 mV. Cause: the eye window began before the first word reached the RX, and the line still carried the words' initial level. Fix: the eye, sampling and comparison windows begin a fixed time after the first word.
 
+- **A stale first bit.** The first lane at tt had 1 error in 136 bits, on the first bit compared. Cause: the comparison began with the first word, and the TX's first slot after its clocks start carried a stale bit. Fix: the comparison begins one word later and the run is 0.5 ns longer, so it still compares 136 bits.
+
+## Results
+
+| Corner | PRBS7 errors, bits | Amplifier eye | Energy | Codes (data, edge, sel) | Run |
+|---|---|---|---|---|---|
+| tt | 1 in 136, the first bit (see above) | 331 mV, 0.756 UI | 0.673 pJ/bit | 28, 20, 1 | make lane-views at tt, transistors, before the later window |
+| ss | 1 in 128, the last bit | 170 mV, 0.424 UI | 0.477 pJ/bit | 56, 48, 3 | make lane-views at ss, transistors, before the later window |
+
+Energy by block group at tt (pJ/bit): TX data 0.087, TX clock pair 0.289, TX clock generation 0.060, amplifier and bias 0.064, clock receiver and div2 0.051, interpolators and slicer clocks 0.096, slicers 0.011, deserialiser and fixed clocks 0.014. The edge slicers' vote balance was -1 at tt and -0.33 at ss: with the interpolator's bunched steps, the edge code 8 below the data code is not half a UI early. The signoff run's figures are in the README.
+
 ## Interpolator steps in the lane
 
 In the lane at tt the interpolator's steps bunch: codes 2 to 6 span 12.7 to 24.9 ps after ck0 and code 8 sits at 62.5 ps, so about 37 ps of each quadrant has no code (lane at tt, clock runs, transistors). The block bench, with sine-like 4 GHz inputs, gave 6.2 degrees of INL at ss. In the lane div2's buffered outputs are nearly square, and a mix of square waves moves its crossing little until the weights are near equal. The lane still finds a code within a few ps of the eye's centre, because the eye is wide, but the interp rows will fail on this until div2's edges into the interpolator are slowed or the interpolator's filter is raised. The interp bench should drive the interpolator from div2, not from sine sources.
