@@ -25,7 +25,7 @@ Every block is one hand-written subcircuit in `cells/NAME.sp`. The port order is
 | div2 | ckp ckn rst half en i ib q qb nbias | CML in and out at half the input rate. q lags i by a quarter of its period. rst high holds it; after rst falls it starts on the 2nd rising edge of ckp. half adds load for the half-rate mode |
 | pi | ip in qp qn si sq t0 .. t15 en outp outn nbias | see Interpolator codes |
 | c2c | inp inn en out outb | CML in, CMOS out. out rises with inp |
-| slicer | inp inn ck trim0 .. trim4 q qb | StrongARM on the rising edge of ck. q high when inp - inn + (trim - 16)*2.7 mV > 0. q holds through the reset phase |
+| slicer | inp inn ck trim0 .. trim4 q qb | StrongARM on the rising edge of ck. q high when inp - inn + (trim - 16)*step > 0, with a step of 2.7 mV planned (2.92 mV at tt and 2.64 mV at ss, block-rxdata, transistors). q holds through the reset phase |
 | rx_deser | d0 d1 d2 d3 e0 e1 e2 e3 f0 f90 f180 f270 sel0 sel1 rst q0 .. q15 ck2 ck1 | see Deserialiser |
 | clkdiv | ck rst q qb | CMOS. q toggles on the rising edge of ck. rst high, sampled on ck, holds q low |
 
