@@ -15,17 +15,21 @@ Each figure names the run that made it and whether it comes from transistors, th
 
 | Figure | Result | Limit (specification) | Run | From |
 |---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s, tt | LANE_ERRORS errors in LANE_BITS bits | 0 in at least 127 | `signoff run`, lane at tt | transistors |
-| Amplifier eye, tt | LANE_EYE | 200 mV, 0.55 UI at ss | `signoff run`, lane at tt | transistors |
-| Energy, tt | LANE_ENERGY pJ/bit | 2.0 (stretch 1.2) | `signoff run`, lane at tt | transistors |
-| Amplifier eye, ss | 292 mV, 0.876 UI | 200 mV, 0.55 UI | `make block-rxdata CORNER=ss` (PRBS7, channel, eight slicers) | transistors |
+| PRBS7 errors at 16 Gb/s, tt | 0 errors in 136 bits | 0 in at least 127 | `signoff run`, lane at tt | transistors |
+| PRBS7 errors at 16 Gb/s, ss and ff | ss 1 error in 128 bits (open), ff 0 in 136 | 0 in at least 127 | `signoff run`, lane at ss and ff | transistors |
+| Amplifier eye, tt | 331 mV, 0.756 UI | 200 mV, 0.55 UI at ss | `signoff run`, lane at tt | transistors |
+| Amplifier eye, ss | 170 mV, 0.424 UI (open) | 200 mV, 0.55 UI | `signoff run`, lane at ss | transistors |
+| Energy, tt | 0.671 pJ/bit | 2.0 (stretch 1.2) | `signoff run`, lane at tt | transistors |
+| Amplifier eye, ss, from a 45 Ω source | 292 mV, 0.876 UI | 200 mV, 0.55 UI | `make block-rxdata CORNER=ss` (PRBS7, channel, eight slicers) | transistors |
 | Slicer resolve, 20 mV, ss | 40.7 ps | 60 ps | `make block-rxdata CORNER=ss` | transistors |
-| Interpolator INL, ss | 6.2° (sine-like inputs), monotonic | 15°, monotonic | `make block-pi CORNER=ss` | transistors |
+| Interpolator INL, ss, sine-like inputs | 6.2°, monotonic | 15°, monotonic | `make block-pi CORNER=ss` | transistors |
 | div2 start after reset | 2nd rising edge at 4 and 8 GHz | 2nd edge | `make div2` at tt | transistors |
 | TX slot error (duty) | 0.22 ps tt, 0.41 ps ss | 1 ps (plan) | `make block-tx` | transistors |
 | Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | 2.0 dB, about -26 dB | `make channel-test` | channel model |
 
-The block-bench rows are design figures, not signoff rows. The specification's rows at ss and ff, the slicer, offset and interp rows, and every row of the logic, model and flow are open, and signoff/pending lists each with its reason. A lane of LANE_BITS bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient.
+The block-bench rows are design figures, not signoff rows. Open on signoff/pending, each with its reason: the PRBS row at ss, the amplifier eye at ss, the two agreement rows, the slicer, offset and interp rows, and every row of the logic, model and flow. In the lane the interpolator's codes bunch (about 37 ps of each quadrant has no code at tt), so the block bench's INL does not hold there (doc/notes/lane.md). A lane of 136 bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient.
+
+Energy at tt splits as TX data 0.085, TX clock pair 0.289, TX clock generation 0.060, amplifier and bias 0.065, clock receiver and div2 0.051, interpolators and slicer clocks 0.096, slicers 0.011, deserialiser and fixed clocks 0.014 pJ/bit (same run). The lane's eye at tt is in doc/plots/lane_eye_tt.png (make lane-views at tt, the same deck, transistors), and the lane's design notes and failures are in doc/notes/lane.md.
 
 The lane's codes are not yet trained by the logic. The lane bench measures the phase of every interpolator code and the data's arrival at the corner, and picks the data code, the edge code (data code minus 8) and the deserialiser's capture phase from them. This choice stands in for training until the logic and the link model exist, and the bench prints a note saying so.
 

@@ -34,7 +34,7 @@ The lane bench (`benches/lane/lane`, the command bench `lane` of signoff/acaphi.
 | ss | 1 in 128, the last bit | 170 mV, 0.424 UI | 0.477 pJ/bit | 56, 48, 3 | make lane-views at ss, transistors, before the later window |
 | ff | 1 in 136, the first bit (see above) | 363 mV, 0.884 UI | 0.925 pJ/bit | 19, 11, 0 | make lane-views at ff, transistors, before the later window |
 
-Energy by block group at tt (pJ/bit): TX data 0.087, TX clock pair 0.289, TX clock generation 0.060, amplifier and bias 0.064, clock receiver and div2 0.051, interpolators and slicer clocks 0.096, slicers 0.011, deserialiser and fixed clocks 0.014. The edge slicers' vote balance was -1 at tt, -0.33 at ss and +1 at ff: with the interpolator's bunched steps, the edge code 8 below the data code is not half a UI early. The signoff run's figures are in the README.
+Energy by block group at tt (pJ/bit): TX data 0.087, TX clock pair 0.289, TX clock generation 0.060, amplifier and bias 0.064, clock receiver and div2 0.051, interpolators and slicer clocks 0.096, slicers 0.011, deserialiser and fixed clocks 0.014. The edge slicers' vote balance was -1 at tt, -0.33 at ss and +1 at ff: with the interpolator's bunched steps, the edge code 8 below the data code is not half a UI early. The signoff run after the window change (CI's `signoff run`, transistors) gave 0 errors in 136 bits at tt and ff and 1 in 128 at ss, with the same codes and eyes, and 0.671 pJ/bit at tt; the README has them.
 
 ## Interpolator steps in the lane
 
