@@ -24,7 +24,7 @@ First review
      - Dividers released on any of 8 edges at power-up but a fixed edge at wake, so most trainings came back rotated by 2k bits.
      - high
      - Power-up takes the wake path: held in reset while the clock is parked, released on the 2nd rising edge, the TX starting on a word boundary.
-     - ``make div2`` at tt (release edge printed); training from each release position not yet run
+     - ``make div2`` at tt (release edge printed). The lane saw the RX divider start on different edges in different decks of one corner, which is open (div2-start-edge on signoff/pending); training from each release position not yet run
    * - R3
      - vref and the clock receiver were slower to return at wake than the wake wait, so the first edges were missed.
      - medium
