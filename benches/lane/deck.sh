@@ -24,9 +24,8 @@ word_offset=-250e-12
 # Reset releases of the bench
 tx_divider_release=0.1e-9
 tx_word_clock_release=0.45e-9
-# The RX releases are set by the lane from the TX timing run: the divider's
-# half a clock cycle clear of its input's rising edge, so its start edge
-# does not depend on the deck.
+# The lane sets the RX releases from the TX timing run: the divider's three
+# and a half cycles after its input's first rise, clear of its rising edges.
 rx_divider_release=${rx_divider_release:-0.6e-9}
 rx_deser_release=${rx_deser_release:-0.9e-9}
 
