@@ -14,4 +14,4 @@ The BSIM-CMG devices add no gmin of their own. In the first iterations from all-
 
 ## Still open
 
-With these fixes, 2 of the 64 codes at ss still print a recovered singular-matrix warning during dynamic gmin stepping (codes 7 and 14), so `make block-pi CORNER=ss` exits non-zero. At tt, codes 22, 34 and 35 warn the same way, and codes 50 to 63 still fail outright. A shunt of 100 MΩ and noopiter did not help code 50. The behavioural view of pi with the same rx_bias and c2c also warned at code 8, naming a device inside rx_bias, so the cause is not in this cell alone. The figures of those runs match the ones with KLU, where code 7 runs clean. We tried KLU, pivtol, source stepping alone and spice3 gmin stepping, and none of them is clean at every code. The lane deck will meet the same problem with four pi and six c2c cells.
+With these fixes, 2 of the 64 codes at ss still print a recovered singular-matrix warning during dynamic gmin stepping (codes 7 and 14), which failed `make block-pi CORNER=ss` at the time. `run_spice` has since stopped failing a run on a recovered warning; block-pi was not rerun after that. At tt, codes 22, 34 and 35 warn the same way, and codes 50 to 63 did not finish. The tt sweep was also stopped from outside at about code 50, so whether those codes fail on their own is not settled. A shunt of 100 MΩ and noopiter did not help code 50. The behavioural view of pi with the same rx_bias and c2c also warned at code 8, naming a device inside rx_bias, so the cause is not in this cell alone. The figures of those runs match the ones with KLU, where code 7 runs clean. We tried KLU, pivtol, source stepping alone and spice3 gmin stepping, and none of them is clean at every code. The lane deck will meet the same problem with four pi and six c2c cells.

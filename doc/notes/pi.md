@@ -46,7 +46,7 @@ Each input port sees the 24-fin gate of one pair through an on sign gate, plus t
 | supply current | 476 µA (0.33 mW) | 368 µA (0.245 mW) | about 0.4 mW |
 | nbias from rx_bias | 0.409 V | 0.410 V | |
 
-All figures come from block-pi, transistors, with the real c2c and rx_bias. At tt the operating point failed for codes 50-63 (see pi-operating-point), so the tt column covers codes 0-49 only, with the INL offset taken over those codes. It has no best-fit figure and no wrap step. At ss, codes 7 and 14 printed a recovered singular-matrix warning, so that run exits non-zero (see pi-operating-point). The figures above are read from its 64 completed runs.
+All figures come from block-pi, transistors, with the real c2c and rx_bias. At tt codes 50-63 did not finish (see pi-operating-point; the sweep was also stopped from outside at about code 50), so the tt column covers codes 0-49 only, with the INL offset taken over those codes. It has no best-fit figure and no wrap step. At ss, codes 7 and 14 printed a recovered singular-matrix warning, which failed that run at the time (see pi-operating-point). The figures above are read from its 64 completed runs.
 
 The ss swing misses the 0.30 V target at the mid codes (see pi-swing-at-ss).
 
