@@ -277,9 +277,11 @@ choose_codes() {
     awk -v eye="$2" -v aperture="$3" -v delay="$4" '
         function wrap(x, period) { x = x - period * int(x / period); if (x < 0) x += period; return x }
         function absolute(x) { return x < 0 ? -x : x }
-        NF != 4 { print "choose_codes: bad row " NR > "/dev/stderr"; exit 1 }
+        # exit in a rule still runs END, so END checks the flag first
+        NF != 4 { print "choose_codes: bad row " NR > "/dev/stderr"; bad = 1; exit 1 }
         { fixed[$1] = wrap($3 - $4, 250); unit = wrap($4, 62.5); seen[$1] = 1 }
         END {
+            if (bad) exit 1
             for (code = 0; code < 64; code += 2) if (!(code in seen)) { print "choose_codes: no phase for code " code > "/dev/stderr"; exit 1 }
             for (code = 1; code < 64; code += 2) {
                 before = fixed[code - 1]; after = fixed[(code + 1) % 64]
