@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 UNIT_TESTS :=
 
-.PHONY: all test unit-test signoff clean
+.PHONY: all test unit-test clean
 
 all:
 

@@ -61,6 +61,12 @@ word_lane() {
     awk -v k="$2" '{ n = split($0, bit, ""); s = ""; for (i = k + 1; i <= n; i += 8) s = s bit[i]; print s }' "$1"
 }
 
+# Bench reset held high from the start and released with a 15 ps edge: reset_source NAME TIME
+reset_source() {
+    echo "V$1 $1_source 0 pwl(0 {vdd} $2 {vdd} $(awk -v t="$2" 'BEGIN {print t + 15e-12}') 0)"
+    echo "R$1 $1_source $1 1k"
+}
+
 # Static lines of one interpolator cell: cell_lines PREFIX CODE
 cell_lines() {
     local prefix=$1 values name index=0
@@ -117,10 +123,8 @@ write_deck() {
         echo "Vsystem_n system_n_source 0 pulse({vdd} {vdd-0.35} 0 15p 15p 47.5p 125p)"
         echo "Rsystem_p system_p_source system_p 50"
         echo "Rsystem_n system_n_source system_n 50"
-        echo "Vtx_divider_reset tx_divider_reset_source 0 pwl(0 {vdd} $tx_divider_release {vdd} $(awk -v t=$tx_divider_release 'BEGIN {print t + 15e-12}') 0)"
-        echo "Rtx_divider_reset tx_divider_reset_source tx_divider_reset 1k"
-        echo "Vtx_word_reset tx_word_reset_source 0 pwl(0 {vdd} $tx_word_clock_release {vdd} $(awk -v t=$tx_word_clock_release 'BEGIN {print t + 15e-12}') 0)"
-        echo "Rtx_word_reset tx_word_reset_source tx_word_reset 1k"
+        reset_source tx_divider_reset "$tx_divider_release"
+        reset_source tx_word_reset "$tx_word_clock_release"
         echo
 
         echo "* TX CLOCK GENERATION"
@@ -186,10 +190,8 @@ write_deck() {
 
         if [ "$mode" != tx ]; then
             echo "* RX RESETS"
-            echo "Vrx_divider_reset rx_divider_reset_source 0 pwl(0 {vdd} $rx_divider_release {vdd} $(awk -v t=$rx_divider_release 'BEGIN {print t + 15e-12}') 0)"
-            echo "Rrx_divider_reset rx_divider_reset_source rx_divider_reset 1k"
-            echo "Vrx_deser_reset rx_deser_reset_source 0 pwl(0 {vdd} $rx_deser_release {vdd} $(awk -v t=$rx_deser_release 'BEGIN {print t + 15e-12}') 0)"
-            echo "Rrx_deser_reset rx_deser_reset_source rx_deser_reset 1k"
+            reset_source rx_divider_reset "$rx_divider_release"
+            reset_source rx_deser_reset "$rx_deser_release"
             echo
 
             echo "* RX DATA"
@@ -249,14 +251,16 @@ write_deck() {
         # Steps of at most 2 ps: clock phases moved by 0.2 ps against 1 ps steps, for a third less CPU.
         echo "tran 0.5p $stop 0 2p"
         if [ "$mode" = tx ]; then
-            echo "meas tran ck2_rise when v(ck2)=$(awk -v v="$vdd" 'BEGIN {print v / 2}') rise=1 from=$(awk -v t=$tx_word_clock_release 'BEGIN {print t + 0.1e-9}')"
-            echo "meas tran ck0_rise when v(ck0)=$(awk -v v="$vdd" 'BEGIN {print v / 2}') rise=1 from=$(awk -v t=$tx_word_clock_release 'BEGIN {print t + 0.1e-9}')"
-            echo "meas tran clock_rise when v(clock_p)=v(clock_n) rise=1 from=$(awk -v t=$tx_word_clock_release 'BEGIN {print t + 0.1e-9}')"
+            local half from
+            half=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
+            from=$(awk -v t="$tx_word_clock_release" 'BEGIN {print t + 0.1e-9}')
+            echo "meas tran ck2_rise when v(ck2)=$half rise=1 from=$from"
+            echo "meas tran ck0_rise when v(ck0)=$half rise=1 from=$from"
+            echo "meas tran clock_rise when v(clock_p)=v(clock_n) rise=1 from=$from"
             echo "echo \"clock_rise = \$&clock_rise\""
             echo "echo \"ck2_rise = \$&ck2_rise\""
             echo "echo \"ck0_rise = \$&ck0_rise\""
         else
-            echo "let adiff = v(ap) - v(an)"
             echo "linearize"
             if [ "$mode" = lane ]; then
                 echo "wrdata ${file%.sp}.data v(ck0) v(ap) v(an) v(d0) v(d90) v(e0) v(e90) v(f0) v(rx_ck2) $(seq -s ' ' -f 'v(q%g)' 0 15) i(vtxdata) i(vtxclock) i(vtxgen) i(vamp) i(vclock) i(vinterp) i(vslicer) i(vdeser)"
