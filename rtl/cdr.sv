@@ -1,0 +1,106 @@
+// Bang-bang CDR: votes on the raw word, proportional step and a vote-gated integral into the phase accumulator.
+module cdr (
+    input  logic        ck,
+    input  logic        reset,
+    input  logic [15:0] raw_data,            // bit 0 first
+    input  logic [15:0] raw_edge,            // edge bit n before data bit n
+    input  logic        hold,
+    input  logic        tracking,            // 1/8 code a word, else 1 code
+    input  logic        clear,               // clear the integral
+    input  logic        load,                // phase to load_code
+    input  logic [5:0]  load_code,
+    output logic [5:0]  code,
+    output logic [7:0]  fraction,
+    output logic [15:0] integral,            // 1/4096 code a unit
+    output logic signed [5:0] balance,       // early minus late votes of the last word
+    output logic        voted,               // the last word held a vote
+    output logic        reversal             // the last step opposed the one before
+);
+    // Phase in 1/4096 code: 6 code bits, 8 fraction bits, 4 bits for the integral's remainder
+    logic [17:0] phase;
+    logic        last_direction;             // 1 up
+
+    logic        previous_bit;
+    logic [16:0] data_bits;                  // bit 0 is the last bit of the word before
+    logic [4:0]  early_votes;
+    logic [4:0]  late_votes;
+    logic signed [5:0] net;
+    logic signed [16:0] integral_sum;
+    logic signed [15:0] integral_next;
+    logic [17:0] proportional;
+    logic [17:0] phase_next;
+
+    assign data_bits = {raw_data, previous_bit};
+
+    // VOTES
+    always_comb begin
+        early_votes = 5'd0;
+        late_votes = 5'd0;
+        for (int n = 0; n < 16; n++) begin
+            if (data_bits[n] != data_bits[n + 1]) begin
+                if (raw_edge[n] == data_bits[n])
+                    early_votes = early_votes + 5'd1;
+                else
+                    late_votes = late_votes + 5'd1;
+            end
+        end
+        net = $signed({1'b0, early_votes}) - $signed({1'b0, late_votes});
+    end
+
+    // LOOP FILTER
+    always_comb begin
+        integral_sum = $signed({integral[15], integral}) + 17'(net);
+        if (integral_sum > 17'sd32767)
+            integral_next = 16'sh7FFF;
+        else if (integral_sum < -17'sd32768)
+            integral_next = 16'sh8000;
+        else
+            integral_next = integral_sum[15:0];
+
+        if (net > 6'sd0)
+            proportional = tracking ? 18'd512 : 18'd4096;
+        else if (net < 6'sd0)
+            proportional = tracking ? -18'd512 : -18'd4096;
+        else
+            proportional = 18'd0;
+
+        // The integral moves the phase only in a word that holds a vote
+        phase_next = phase + proportional;
+        if (early_votes != 5'd0 || late_votes != 5'd0)
+            phase_next = phase_next + {{2{integral_next[15]}}, integral_next};
+    end
+
+    always_ff @(posedge ck or posedge reset) begin
+        if (reset) begin
+            phase <= 18'd0;
+            integral <= 16'd0;
+            previous_bit <= 1'b0;
+            last_direction <= 1'b0;
+            balance <= 6'sd0;
+            voted <= 1'b0;
+            reversal <= 1'b0;
+        end else begin
+            previous_bit <= raw_data[15];
+            balance <= net;
+            voted <= early_votes != 5'd0 || late_votes != 5'd0;
+            reversal <= 1'b0;
+
+            if (load) begin
+                phase <= {load_code, 12'd0};
+                integral <= 16'd0;
+            end else if (clear) begin
+                integral <= 16'd0;
+            end else if (!hold) begin
+                phase <= phase_next;
+                integral <= early_votes != 5'd0 || late_votes != 5'd0 ? integral_next : integral;
+                if (net != 6'sd0) begin
+                    last_direction <= net > 6'sd0;
+                    reversal <= (net > 6'sd0) != last_direction;
+                end
+            end
+        end
+    end
+
+    assign code = phase[17:12];
+    assign fraction = phase[11:4];
+endmodule

@@ -1,0 +1,337 @@
+// Training sequencer: bias wait, offset calibration, CDR acquisition, offset scan and word alignment, each with a time-out.
+module training (
+    input  logic        ck,
+    input  logic        reset,
+    input  logic        restart,
+
+    // SETTINGS
+    input  logic [15:0] bias_wait,
+    input  logic [15:0] round_trip,          // worst request round trip, words
+    input  logic [15:0] align_timeout,       // words after the round trip
+    input  logic [4:0]  offset_setting,      // data offset when not scanned
+    input  logic        skip_offset_cal,
+    input  logic        skip_acquire,
+    input  logic        skip_scan,
+    input  logic        skip_align,
+
+    // OFFSET CALIBRATION
+    output logic        cal_start,
+    input  logic        cal_done,
+    input  logic [7:0]  cal_failed,
+
+    // CDR AND CODES
+    input  logic        reversal,
+    output logic        cdr_hold,
+    output logic        cdr_tracking,
+    output logic        cdr_clear,
+    output logic [4:0]  offset,
+    output logic        sel_freeze,
+    output logic        sel_recentre,
+
+    // PRBS CHECK
+    input  logic [4:0]  word_errors,
+    output logic        check_seed,
+    output logic        check_count,
+    output logic        check_clear,
+
+    // ALIGNMENT
+    input  logic        align_found,
+    input  logic [4:0]  align_position,
+    output logic        pattern_request,
+    output logic        alignment_load,
+    output logic [4:0]  alignment_value,
+    output logic        aligned,
+
+    // STATUS
+    output logic [3:0]  state,
+    output logic [3:0]  error_code,
+    output logic        done,
+    output logic        failed,
+    output logic        word_valid,
+    output logic [16:0] scan_clean,          // error-free offsets
+    output logic [4:0]  scan_first,
+    output logic [4:0]  scan_last,
+    output logic        scan_found
+);
+    // STATES
+    localparam logic [3:0] START = 4'd1;
+    localparam logic [3:0] BIAS = 4'd2;
+    localparam logic [3:0] OFFSET = 4'd3;
+    localparam logic [3:0] ACQUIRE = 4'd4;
+    localparam logic [3:0] SCAN = 4'd5;
+    localparam logic [3:0] ALIGN = 4'd6;
+    localparam logic [3:0] TRACK = 4'd7;
+    localparam logic [3:0] STOPPED = 4'd8;
+
+    // ERROR CODES
+    localparam logic [3:0] ERROR_START = 4'd1;
+    localparam logic [3:0] ERROR_BIAS = 4'd2;
+    localparam logic [3:0] ERROR_OFFSET_TIMEOUT = 4'd3;
+    localparam logic [3:0] ERROR_SLICER = 4'd4;
+    localparam logic [3:0] ERROR_ACQUIRE = 4'd5;
+    localparam logic [3:0] ERROR_SCAN_TIMEOUT = 4'd6;
+    localparam logic [3:0] ERROR_NO_EYE = 4'd7;
+    localparam logic [3:0] ERROR_ALIGN = 4'd8;
+
+    // COUNTS AND LIMITS IN WORDS
+    localparam int START_WORDS = 4;
+    localparam int START_LIMIT = 16;
+    localparam int OFFSET_LIMIT = 256;
+    localparam int ACQUIRE_REVERSALS = 8;
+    localparam int ACQUIRE_LIMIT = 128;
+    localparam int SCAN_LIMIT = 1024;
+    localparam int SCAN_STEPS = 17;
+    localparam int TRACK_SETTLE = 64;       // tracking gain before the hold, to shed the acquisition dither
+    localparam int STEP_SETTLE = 6;          // offset to the checker through pi, slicers, rx_deser and gearbox
+    localparam int STEP_SEED = 2;
+    localparam int STEP_WORDS = 32;
+    localparam int ALIGN_MATCHES = 4;
+
+    logic [16:0] words;                      // words in this state
+    logic [3:0]  reversals;
+    logic [4:0]  step;
+    logic [4:0]  step_word;
+    logic        settling;
+    logic        step_clean;
+    logic [2:0]  match_count;
+    logic [4:0]  match_position;
+    logic [16:0] align_limit;
+
+    logic [4:0]  run_start;                  // error-free offsets so far
+    logic [4:0]  run_length;
+    logic [4:0]  best_start;
+    logic [4:0]  best_length;
+
+    assign align_limit = {1'b0, round_trip} + {1'b0, align_timeout};
+
+    // LONGEST ERROR-FREE RUN OF OFFSETS
+    // Kept step by step, so no long chain is left for the word after the scan.
+    logic       clean;
+    logic [4:0] run_length_next;
+    logic [4:0] run_start_next;
+
+    assign clean = step_clean && word_errors == 5'd0;
+    assign run_length_next = clean ? run_length + 5'd1 : 5'd0;
+    assign run_start_next = run_length == 5'd0 ? step : run_start;
+
+    // CONTROLS BY STATE
+    assign cdr_hold = state != ACQUIRE && state != TRACK && !(state == SCAN && settling);
+    assign cdr_tracking = state != ACQUIRE;
+    assign sel_freeze = state == SCAN;
+    assign pattern_request = state == ALIGN;
+    assign check_count = state == TRACK && word_valid && !check_seed;
+    assign done = state == TRACK;
+    assign failed = state == STOPPED;
+
+    always_ff @(posedge ck or posedge reset) begin
+        if (reset) begin
+            state <= START;
+            error_code <= 4'd0;
+            words <= 17'd0;
+            reversals <= 4'd0;
+            step <= 5'd0;
+            step_word <= 5'd0;
+            step_clean <= 1'b1;
+            settling <= 1'b0;
+            match_count <= 3'd0;
+            match_position <= 5'd16;
+            offset <= 5'd8;
+            cal_start <= 1'b0;
+            cdr_clear <= 1'b0;
+            sel_recentre <= 1'b0;
+            check_seed <= 1'b0;
+            check_clear <= 1'b0;
+            alignment_load <= 1'b0;
+            alignment_value <= 5'd16;
+            aligned <= 1'b0;
+            word_valid <= 1'b0;
+            scan_clean <= 17'd0;
+            scan_first <= 5'd0;
+            scan_last <= 5'd0;
+            scan_found <= 1'b0;
+            run_start <= 5'd0;
+            run_length <= 5'd0;
+            best_start <= 5'd0;
+            best_length <= 5'd0;
+        end else begin
+            words <= words + 17'd1;
+            cal_start <= 1'b0;
+            cdr_clear <= 1'b0;
+            sel_recentre <= 1'b0;
+            check_seed <= 1'b0;
+            check_clear <= 1'b0;
+            alignment_load <= 1'b0;
+
+            if (restart) begin
+                state <= START;
+                error_code <= 4'd0;
+                words <= 17'd0;
+                aligned <= 1'b0;
+                word_valid <= 1'b0;
+            end else begin
+                case (state)
+                    START: begin
+                        offset <= offset_setting;
+                        cdr_clear <= 1'b1;
+                        check_clear <= 1'b1;
+                        if (words == 17'(START_WORDS - 1)) begin
+                            state <= BIAS;
+                            words <= 17'd0;
+                        end else if (words >= 17'(START_LIMIT)) begin
+                            state <= STOPPED;
+                            error_code <= ERROR_START;
+                        end
+                    end
+
+                    BIAS: begin
+                        if (words + 17'd1 >= {1'b0, bias_wait}) begin
+                            words <= 17'd0;
+                            reversals <= 4'd0;
+                            if (skip_offset_cal) begin
+                                state <= ACQUIRE;
+                            end else begin
+                                state <= OFFSET;
+                                cal_start <= 1'b1;
+                            end
+                        end else if (words >= {1'b0, bias_wait} + 17'd16) begin
+                            state <= STOPPED;
+                            error_code <= ERROR_BIAS;
+                        end
+                    end
+
+                    OFFSET: begin
+                        // The calibration's done lags its start by a word
+                        if (cal_done && words != 17'd0) begin
+                            words <= 17'd0;
+                            if (cal_failed != 8'd0) begin
+                                state <= STOPPED;
+                                error_code <= ERROR_SLICER;
+                            end else begin
+                                state <= ACQUIRE;
+                            end
+                        end else if (words >= 17'(OFFSET_LIMIT)) begin
+                            state <= STOPPED;
+                            error_code <= ERROR_OFFSET_TIMEOUT;
+                        end
+                    end
+
+                    ACQUIRE: begin
+                        if (reversal)
+                            reversals <= reversals + 4'd1;
+
+                        if (skip_acquire || reversals == 4'(ACQUIRE_REVERSALS)) begin
+                            words <= 17'd0;
+                            sel_recentre <= 1'b1;
+                            if (skip_scan) begin
+                                state <= ALIGN;
+                            end else begin
+                                state <= SCAN;
+                                settling <= 1'b1;
+                                step <= 5'd0;
+                                step_word <= 5'd0;
+                                step_clean <= 1'b1;
+                                scan_clean <= 17'd0;
+                                run_start <= 5'd0;
+                                run_length <= 5'd0;
+                                best_start <= 5'd0;
+                                best_length <= 5'd0;
+                            end
+                        end else if (words >= 17'(ACQUIRE_LIMIT)) begin
+                            state <= STOPPED;
+                            error_code <= ERROR_ACQUIRE;
+                        end
+                    end
+
+                    SCAN: begin
+                        // The votes need the data samples at the set offset while settling
+                        if (settling) begin
+                            if (words == 17'(TRACK_SETTLE - 1)) begin
+                                settling <= 1'b0;
+                                sel_recentre <= 1'b1;
+                                offset <= 5'd0;
+                            end
+                        end else begin
+                            step_word <= step_word + 5'd1;
+                            check_seed <= step_word >= 5'(STEP_SETTLE) && step_word < 5'(STEP_SETTLE + STEP_SEED);
+                            if (step_word >= 5'(STEP_SETTLE + STEP_SEED) + 5'd1 && word_errors != 5'd0)
+                                step_clean <= 1'b0;
+
+                            if (step_word == 5'(STEP_WORDS - 1)) begin
+                                scan_clean[step] <= clean;
+                                run_length <= run_length_next;
+                                run_start <= run_start_next;
+                                if (clean && run_length_next > best_length) begin
+                                    best_length <= run_length_next;
+                                    best_start <= run_start_next;
+                                end
+                                step_clean <= 1'b1;
+                                step <= step + 5'd1;
+                                offset <= step + 5'd1;
+                                if (step == 5'(SCAN_STEPS - 1)) begin
+                                    state <= ALIGN;
+                                    words <= 17'd0;
+                                end
+                            end
+                        end
+
+                        if (words >= 17'(SCAN_LIMIT)) begin
+                            state <= STOPPED;
+                            error_code <= ERROR_SCAN_TIMEOUT;
+                        end
+                    end
+
+                    ALIGN: begin
+                        // Centre of the scan, or the set offset
+                        if (words == 17'd0 && !skip_scan) begin
+                            scan_found <= best_length != 5'd0;
+                            scan_first <= best_start;
+                            scan_last <= best_start + best_length - 5'd1;
+                            offset <= best_start + ((best_length - 5'd1) >> 1);
+                        end
+
+                        sel_recentre <= words >= 17'd2 && words < 17'd4;
+                        match_count <= 3'd0;
+
+                        if (words == 17'd0 && !skip_scan && best_length == 5'd0) begin
+                            state <= STOPPED;
+                            error_code <= ERROR_NO_EYE;
+                        end else if (skip_align) begin
+                            if (words != 17'd0) begin
+                                state <= TRACK;
+                                words <= 17'd0;
+                            end
+                        end else if (words >= {1'b0, round_trip} && align_found) begin
+                            match_position <= align_position;
+                            match_count <= (match_count != 3'd0 && align_position == match_position) ? match_count + 3'd1 : 3'd1;
+                            if (match_count == 3'(ALIGN_MATCHES - 1) && align_position == match_position) begin
+                                alignment_load <= 1'b1;
+                                alignment_value <= align_position;
+                                aligned <= 1'b1;
+                                state <= TRACK;
+                                words <= 17'd0;
+                            end
+                        end else if (words >= align_limit) begin
+                            state <= STOPPED;
+                            error_code <= ERROR_ALIGN;
+                        end
+                    end
+
+                    TRACK: begin
+                        // The TX is back on PRBS one round trip after the request falls
+                        if (!word_valid && words >= {1'b0, round_trip}) begin
+                            check_seed <= 1'b1;
+                            check_clear <= 1'b1;
+                            word_valid <= 1'b1;
+                        end
+                        if (words == 17'h1FFFF)
+                            words <= words;
+                    end
+
+                    default: begin
+                        words <= 17'd0;
+                    end
+                endcase
+            end
+        end
+    end
+endmodule
