@@ -18,32 +18,32 @@ Nresetxp xp ck vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.
 Nresetxn xn ck vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same
 
 * TRIM INVERTERS
-Ntrimbn0 trimb0 trim0 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ 1 fin up to bit 2, then half the unit count, so every bit has the same RC
+Ntrimbn0 trimb0 trim0 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ half the fins of the bit's varactor, so every channel is held equally hard
 Ntrimbp0 trimb0 trim0 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ same rule
 Ntrimbbn0 trimbb0 trimb0 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ same rule
 Ntrimbbp0 trimbb0 trimb0 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ same rule
-Ntrimbn1 trimb1 trim1 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ same rule
-Ntrimbp1 trimb1 trim1 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ same rule
-Ntrimbbn1 trimbb1 trimb1 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ same rule
-Ntrimbbp1 trimbb1 trimb1 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ same rule
-Ntrimbn2 trimb2 trim2 vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same rule
-Ntrimbp2 trimb2 trim2 vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same rule
-Ntrimbbn2 trimbb2 trimb2 vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same rule
-Ntrimbbp2 trimbb2 trimb2 vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same rule
-Ntrimbn3 trimb3 trim3 vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same rule
-Ntrimbp3 trimb3 trim3 vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same rule
-Ntrimbbn3 trimbb3 trimb3 vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same rule
-Ntrimbbp3 trimbb3 trimb3 vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same rule
-Ntrimbn4 trimb4 trim4 vss vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same rule
-Ntrimbp4 trimb4 trim4 vdd vdd pmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same rule
-Ntrimbbn4 trimbb4 trimb4 vss vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same rule
-Ntrimbbp4 trimbb4 trimb4 vdd vdd pmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same rule
+Ntrimbn1 trimb1 trim1 vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same rule
+Ntrimbp1 trimb1 trim1 vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same rule
+Ntrimbbn1 trimbb1 trimb1 vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same rule
+Ntrimbbp1 trimbb1 trimb1 vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same rule
+Ntrimbn2 trimb2 trim2 vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same rule
+Ntrimbp2 trimb2 trim2 vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same rule
+Ntrimbbn2 trimbb2 trimb2 vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same rule
+Ntrimbbp2 trimbb2 trimb2 vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same rule
+Ntrimbn3 trimb3 trim3 vss vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same rule
+Ntrimbp3 trimb3 trim3 vdd vdd pmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same rule
+Ntrimbbn3 trimbb3 trimb3 vss vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same rule
+Ntrimbbp3 trimbb3 trimb3 vdd vdd pmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same rule
+Ntrimbn4 trimb4 trim4 vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ same rule
+Ntrimbp4 trimb4 trim4 vdd vdd pmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ same rule
+Ntrimbbn4 trimbb4 trimb4 vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ same rule
+Ntrimbbp4 trimbb4 trimb4 vdd vdd pmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ same rule
 
 * TRIM VARACTORS
 * trim_k high makes the xn varactors of bit k large and the xp ones small, and low the reverse.
 * With the fixed unit on xp the imbalance is 2(trim - 16) units. Varactors keep the trim off any switched net,
 * whose wire capacitor would add a code-dependent offset.
-Nvaractorn0 trimb0 xn trimb0 vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ 2 fins a unit: 2.9 mV a code at tt; 1 fin slvt 2.4, 3 fins slvt 3.4, own sweep
+Nvaractorn0 trimb0 xn trimb0 vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ 2 fins a unit: 3.3 mV a code at tt, 3.1 at ss; 1 fin slvt gave 2.4, 3 fins slvt 3.4 with the older trim inverters
 Nvaractorp0 trimbb0 xp trimbb0 vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ bit 0
 Nvaractorn1 trimb1 xn trimb1 vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ bit 1
 Nvaractorp1 trimbb1 xp trimbb1 vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ bit 1

@@ -1,13 +1,15 @@
-# RX DATA: rx_amp and slicer
-.PHONY: block-rxdata block-rxdata-plot
+# RX DATA: SLICER AND AMPLIFIER
+.PHONY: slicer slicer-test
 
-# Figures print as name = value; the bench fails when a simulation or a figure does.
-block-rxdata: measure
-	benches/blocks/rxdata/rxdata $(CORNER)
+# The slicer deck bench at CORNER through signoff; its row is judged at ss
+slicer:
+	signoff sim signoff/acaphi.toml slicer --corner $(CORNER)
 
-# Eye plot from the last block-rxdata run at the corner; needs gnuplot
-block-rxdata-plot:
-	@command -v gnuplot >/dev/null || { echo "block-rxdata-plot: needs gnuplot (apt-get install gnuplot-nox)" >&2; exit 1; }
-	@test -f $(BUILD)/rxdata/$(CORNER)/amp_eye_fold.txt || { echo "block-rxdata-plot: run make block-rxdata CORNER=$(CORNER) first" >&2; exit 1; }
-	gnuplot -e "data='$(BUILD)/rxdata/$(CORNER)/amp_eye_fold.txt'; out='doc/plots/rxdata_eye_$(CORNER).png'; \
-		heading='rx_amp output, block-rxdata at $(CORNER), transistors'" benches/blocks/rxdata/plot_eye.gp
+# The deck's own test runs it through signoff on stand-ins of known delay
+slicer-test:
+	@status=0; \
+	python3 benches/slicer/test_measure.py $(BUILD)/slicer/test || status=1; \
+	python3 benches/slicer/test_resolve.py $(BUILD)/slicer/test/resolve || status=1; \
+	exit $$status
+
+UNIT_TESTS += "make -s slicer-test"

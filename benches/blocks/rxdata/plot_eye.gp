@@ -1,6 +1,6 @@
-if (!exists("data")) data = 'build/rxdata/tt/amp_eye_fold.txt'
-if (!exists("out")) out = 'doc/plots/rxdata_eye_tt.png'
-if (!exists("heading")) heading = 'rx_amp output, block-rxdata at tt, transistors'
+if (!exists("data")) data = 'build/signoff/acaphi.sim.lane/spec/lane/tt/eye_fold.txt'
+if (!exists("out")) out = 'doc/plots/lane_eye_tt.png'
+if (!exists("heading")) heading = 'rx_amp output in the lane, lane at tt, transistors'
 
 set terminal pngcairo size 640,400 font ",10" noenhanced
 set output out
