@@ -79,11 +79,14 @@ Nslot3p2 slot3pa ck0 slot3pb vdd pmos_lvt l=21n nfin=5 aseo=5.95e-15 adeo=5.95e-
 Nslot3p3 slot3pb held3 vdd vdd pmos_lvt l=21n nfin=5 aseo=5.95e-15 adeo=5.95e-15 pseo=7.1e-07 pdeo=7.1e-07
 
 * CLOCK LOAD BALANCE
-* The first rank loads ck0 and ck180 with 14 gate fins more than ck90 and ck270.
-* A capacitor of 14 fins (62 aF a fin, gmid_nmos_lvt_tt) evens the four loads,
-* so c2c's delays stay equal. Dummy devices tied to a rail made the matrix singular.
-Cbalance90 ck90 vss {0.87f*cfactor}
-Cbalance270 ck270 vss {0.87f*cfactor}
+* The first rank loads ck0 and ck180 with 14 clocked fins more than ck90 and ck270.
+* Three dummy flip-flops and a dummy latch on ck90 and ck270 add the same devices
+* in the same stacks, so the four loads match at every corner. A capacitor of 14
+* gate fins in their place put ck90 1.6 ps late at tt (tx-clock-balance.md).
+Xbalance1 vss ck270 ck90 balance1 vdd vss tx_mux4_flop wire={wire}
+Xbalance2 vss ck270 ck90 balance2 vdd vss tx_mux4_flop wire={wire}
+Xbalance3 vss ck270 ck90 balance3 vdd vss tx_mux4_flop wire={wire}
+Xbalance4 vss ck90 ck270 balance4 vdd vss tx_mux4_latch wire={wire}
 
 * PRE-DRIVER
 * outb takes four inverters from the shared node and out three plus a pass gate,
@@ -93,17 +96,17 @@ Ns1n stage1 shared vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pse
 
 Ns2p inverted2 stage1 vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ FO4 into 30 fins
 Ns2n inverted2 stage1 vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07
-Ns3p inverted3 inverted2 vdd vdd pmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ FO4 into 132 fins
+Ns3p inverted3 inverted2 vdd vdd pmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ as true3, so the cross pair stays balanced
 Ns3n inverted3 inverted2 vss vss nmos_lvt l=21n nfin=14 aseo=1.666e-14 adeo=1.666e-14 pseo=1.988e-06 pdeo=1.988e-06
-Ns4p outb inverted3 vdd vdd pmos_lvt l=21n nfin=72 aseo=8.568e-14 adeo=8.568e-14 pseo=1.022e-05 pdeo=1.022e-05 $ drives inn of tx_driver, 600 fins (37 fF), FO4.5
-Ns4n outb inverted3 vss vss nmos_lvt l=21n nfin=60 aseo=7.14e-14 adeo=7.14e-14 pseo=8.52e-06 pdeo=8.52e-06
+Ns4p outb inverted3 vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ inn of tx_driver is 2 fins, since every slice switches on inp
+Ns4n outb inverted3 vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07
 
-Npassn true2 vdd stage1 vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ always on, one inverter delay into 16 fins
+Npassn true2 vdd stage1 vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ always on, one inverter delay into 30 fins
 Npassp true2 vss stage1 vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07
-Nt3p true3 true2 vdd vdd pmos_lvt l=21n nfin=9 aseo=1.071e-14 adeo=1.071e-14 pseo=1.278e-06 pdeo=1.278e-06 $ FO4 into 72 fins
-Nt3n true3 true2 vss vss nmos_lvt l=21n nfin=7 aseo=8.33e-15 adeo=8.33e-15 pseo=9.94e-07 pdeo=9.94e-07
-Nt4p out true3 vdd vdd pmos_lvt l=21n nfin=40 aseo=4.76e-14 adeo=4.76e-14 pseo=5.68e-06 pdeo=5.68e-06 $ drives inp of tx_driver, 320 fins (20 fF), FO4.5
-Nt4n out true3 vss vss nmos_lvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06
+Nt3p true3 true2 vdd vdd pmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ FO4.5 into 132 fins
+Nt3n true3 true2 vss vss nmos_lvt l=21n nfin=14 aseo=1.666e-14 adeo=1.666e-14 pseo=1.988e-06 pdeo=1.988e-06
+Nt4p out true3 vdd vdd pmos_lvt l=21n nfin=72 aseo=8.568e-14 adeo=8.568e-14 pseo=1.022e-05 pdeo=1.022e-05 $ drives inp of tx_driver, 1184 fins (73 fF), FO9
+Nt4n out true3 vss vss nmos_lvt l=21n nfin=60 aseo=7.14e-14 adeo=7.14e-14 pseo=8.52e-06 pdeo=8.52e-06
 
 Nx2ap true2 inverted2 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ cross pair, a quarter of the stage
 Nx2an true2 inverted2 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07
@@ -122,6 +125,10 @@ Cfirst3 first3 vss {0.15f*wire*cfactor}
 Cheld1 held1 vss {0.15f*wire*cfactor}
 Cheld2 held2 vss {0.15f*wire*cfactor}
 Cheld3 held3 vss {0.15f*wire*cfactor}
+Cbalance1 balance1 vss {0.15f*wire*cfactor}
+Cbalance2 balance2 vss {0.15f*wire*cfactor}
+Cbalance3 balance3 vss {0.15f*wire*cfactor}
+Cbalance4 balance4 vss {0.15f*wire*cfactor}
 Cshared shared vss {0.15f*wire*cfactor}
 Cslot0na slot0na vss {0.15f*wire*cfactor}
 Cslot0nb slot0nb vss {0.15f*wire*cfactor}
