@@ -1,7 +1,13 @@
 # DESERIALISER AND CLOCK DIVIDER
-DESER_PHASES ?= 0 8 4 12 2 6 10 14 1 3 5 7 9 11 13 15
-
-.PHONY: block-deser
+# The deser bench at one corner through signoff. DESER_PHASES="0 4 8 12" runs other
+# data clock phases (indices 0..15, steps of 15.625 ps) for a recorded sweep.
+.PHONY: block-deser deser-test
 
 block-deser:
-	benches/blocks/deser/run_block $(CORNER) "$(DESER_PHASES)"
+	DESER_PHASES="$(DESER_PHASES)" signoff sim signoff/acaphi.toml deser --corner $(CORNER)
+
+deser-test:
+	@mkdir -p $(BUILD)/deser/tests
+	tests/cases/deser/run_cases $(BUILD)/deser/tests
+
+UNIT_TESTS += "make -s deser-test"

@@ -4,11 +4,13 @@ import sys
 
 WORD_PERIOD = 500e-12
 SAMPLE_BEFORE_EDGE = 20e-12   # setup of the logic flip-flop that takes the word
+CK1_AFTER_CK2 = 150e-12
 
 
 def fail(message):
+    """A check that cannot run exits 2; a word mismatch exits 1."""
     print(f"check_words.py: {message}", file=sys.stderr)
-    sys.exit(1)
+    sys.exit(2)
 
 
 def read_waves(path):
@@ -98,19 +100,27 @@ def main():
     sent = read_bits(args.bits)
     columns = list(zip(*rows))
     half = args.vdd / 2
-    edges = rising_crossings(times, columns[0], half)
-    if len(edges) < args.skip_words + 2:
-        fail(f"ck2 has only {len(edges)} rising edges")
-    periods = [b - a for a, b in zip(edges, edges[1:])]
-    if max(abs(period - WORD_PERIOD) for period in periods) > 5e-12:
-        fail("ck2 is not a steady 2 GHz clock")
 
-    # ck1 rises with the first ck2 edge after reset and every second one after it
+    # A divider that does not start or run at 2 GHz is a failed phase, not a broken check
+    edges = rising_crossings(times, columns[0], half)
+    periods = [b - a for a, b in zip(edges, edges[1:])]
+    steady = len(edges) >= args.skip_words + 2 and max(abs(period - WORD_PERIOD) for period in periods) <= 5e-12
+    print(f"deser_ck2_edges = {len(edges)}")
+    print(f"deser_ck2_steady = {int(steady)}")
+    if not steady:
+        sys.exit(1)
+
+    # ck1 rises within 150 ps after the first ck2 edge and every second one after it, and never elsewhere
     ck1_edges = rising_crossings(times, columns[1], half)
-    ck1_aligned = len(ck1_edges) >= len(edges) // 2 - 1
-    for number, ck1_edge in enumerate(ck1_edges):
-        if 2 * number >= len(edges) or not 0 < ck1_edge - edges[2 * number] < 150e-12:
+    even_edges = edges[0::2]
+    ck1_aligned = len(ck1_edges) > 0
+    for ck1_edge in ck1_edges:
+        if not any(0 < ck1_edge - edge_time < CK1_AFTER_CK2 for edge_time in even_edges):
             ck1_aligned = False
+    for edge_time in even_edges:
+        if edge_time + CK1_AFTER_CK2 < times[-1]:
+            if sum(1 for ck1_edge in ck1_edges if 0 < ck1_edge - edge_time < CK1_AFTER_CK2) != 1:
+                ck1_aligned = False
 
     # Words are read just before the next ck2 edge and must sit clear of vdd/2
     data, edge, unsettled, latest = [], [], 0, 0.0
@@ -136,8 +146,10 @@ def main():
             for i in range(hint, len(times) - 1):
                 if times[i] > edges[number + 1]:
                     break
-                if times[i] >= start and (column[i] - half) * (column[i + 1] - half) < 0:
-                    latest = max(latest, times[i + 1] - start)
+                low_before, low_after = column[i] < half, column[i + 1] < half
+                if times[i] >= start and low_before != low_after:
+                    fraction = (half - column[i]) / (column[i + 1] - column[i])
+                    latest = max(latest, times[i] + fraction * (times[i + 1] - times[i]) - start)
 
     if len(data) < args.min_bits:
         fail(f"only {len(data)} data bits compared, need {args.min_bits}")

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+
+CLOCKS = ("f0", "f90", "f180", "f270")
+FIXED_PERIOD_PS = 250.0
+INSTANT = re.compile(r"^instant_([de][0-3])_(rise|fall)_(f0|f90|f180|f270)_(old|new)_ps$")
+DELAY_NAMES = ("first_low_v", "first_high_v", "last_high_v", "last_low_v", "q_rise_ps", "q_fall_ps")
+
+
+def fail(message):
+    print(f"figures.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_figures(path):
+    """name = number lines; anything else is an error."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                if not line.strip():
+                    continue
+                fields = line.split()
+                if len(fields) != 3 or fields[1] != "=":
+                    fail(f"{path}:{number}: expected 'name = value'")
+                try:
+                    value = float(fields[2])
+                except ValueError:
+                    fail(f"{path}:{number}: '{fields[2]}' is not a number")
+                if value != value or value in (float("inf"), float("-inf")):
+                    fail(f"{path}:{number}: '{fields[2]}' is not a finite number")
+                if fields[0] in values:
+                    fail(f"{path}:{number}: {fields[0]} given twice")
+                values[fields[0]] = value
+    except OSError as error:
+        fail(str(error))
+    if not values:
+        fail(f"{path}: no figures")
+    return values
+
+
+def window(values, path):
+    """Setup is the longest lead a transition needs on its clock, hold the negative of the shortest."""
+    clocks, kinds = set(), set()
+    for name in values:
+        match = INSTANT.match(name)
+        if not match:
+            fail(f"{path}: unexpected figure {name}")
+        clocks.add(match.group(3))
+        kinds.add((match.group(2), match.group(4)))
+    for clock in CLOCKS:
+        if clock not in clocks:
+            fail(f"{path}: no instant on {clock}")
+    for direction in ("rise", "fall"):
+        for prior in ("old", "new"):
+            if (direction, prior) not in kinds:
+                fail(f"{path}: no {direction} instant from a flop holding the {prior} level")
+    for name, instant in values.items():
+        if not -FIXED_PERIOD_PS / 2 < instant < FIXED_PERIOD_PS / 2:
+            fail(f"{path}: {name} = {instant} is outside half a fixed cycle")
+    return max(values.values()), -min(values.values())
+
+
+def delay(values, path, vdd):
+    for name in DELAY_NAMES:
+        if name not in values:
+            fail(f"{path}: no {name}")
+    for name in values:
+        if name not in DELAY_NAMES:
+            fail(f"{path}: unexpected figure {name}")
+
+    # The measured edges must be decisions: each latch starts on the other side and ends on the new one.
+    low, high = 0.1 * vdd, 0.9 * vdd
+    if not (values["first_low_v"] < low and values["first_high_v"] > high):
+        fail(f"{path}: the first clock edge left the slicers at {values['first_low_v']} and {values['first_high_v']} V")
+    if not (values["last_high_v"] > high and values["last_low_v"] < low):
+        fail(f"{path}: the second clock edge left the slicers at {values['last_high_v']} and {values['last_low_v']} V")
+    for name in ("q_rise_ps", "q_fall_ps"):
+        if not 0.0 < values[name] < FIXED_PERIOD_PS:
+            fail(f"{path}: {name} = {values[name]} is outside one fixed cycle")
+    return values["q_rise_ps"], values["q_fall_ps"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="deser.figures from the capture window and slicer delay runs.")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--window", required=True, help="instant_PORT_DIRECTION_CLOCK_ps lines")
+    parser.add_argument("--delay", required=True, help="slicer delay and level lines")
+    args = parser.parse_args()
+    if not 0.5 < args.vdd < 0.9:
+        fail("--vdd out of range")
+
+    setup, hold = window(read_figures(args.window), args.window)
+    rise, fall = delay(read_figures(args.delay), args.delay, args.vdd)
+
+    # The later edge, because the capture must wait for both
+    print(f"setup_ps = {setup:.2f}")
+    print(f"hold_ps = {hold:.2f}")
+    print(f"slicer_q_delay_ps = {max(rise, fall):.2f}")
+    print(f"slicer_q_rise_ps = {rise:.2f}")
+    print(f"slicer_q_fall_ps = {fall:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -17,7 +17,7 @@ clkdiv is a static CMOS divide-by-2. A transmission-gate master-slave flip-flop 
 
 ## Results
 
-Bench `benches/blocks/deser/clkdiv.sp` (run by `make block-deser`, which always adds ss): `ck` at 8 GHz from a source with 12 ps edges through 100 Ω, `rst` high for the first 700 ps, and four two-fin inverters on each output for the clock inputs of the four tx_ser2 cells. The supply current includes those eight load inverters.
+Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser CORNER=...`), its clkdiv deck: `ck` at 8 GHz from a source with 12 ps edges through 100 Ω, `rst` falling at 356 ps between the second and third ck edges, and four two-fin inverters on each output for the clock inputs of the four tx_ser2 cells. Period, duty and skew are taken over four q periods from the second q rise after release. The supply current includes the eight load inverters.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -27,10 +27,10 @@ Bench `benches/blocks/deser/clkdiv.sp` (run by `make block-deser`, which always 
 | qb fall minus q rise (ps) | -0.3 | -0.6 | -0.2 |
 | qb rise minus q fall (ps) | 1.1 | 1.5 | 0.9 |
 | q while rst high (V) | 0.001 | 0.001 | 0.001 |
-| first q rise after release, ck edge number | 6 (the first) | 6 | 6 |
-| supply current (µA) | 34.5 | 33.6 | 38.1 |
+| first q rise after release, ck edge number | 3 (the first) | 3 | 3 |
+| supply current (µA) | 34.5 | 33.5 | 38.0 |
 
-All figures are from transistors (clkdiv bench, at each corner). At tt the 34.5 µA is 24 µW at 8 GHz. We did not search for the highest toggle frequency at ss.
+All figures are from transistors (deser bench through signoff sim, at each corner). The row clkdiv_period holds the period to 249..251 ps at tt, ss and ff. At tt the 34.5 µA is 24 µW at 8 GHz. We did not search for the highest toggle frequency at ss.
 
 ## Behavioural view
 

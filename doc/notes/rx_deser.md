@@ -39,21 +39,27 @@ Let τ be the time from the rising crossing of f0 to the transition of the d0 sl
 
 puts the capture edge of each data stream x = 62.5·sel − τ (mod 250) = 93.75 to 156.25 ps after its data transition. The edge slicers switch 31.25 ps ahead of the data slicers, so the same edge falls 62.5 to 125 ps before the next edge-slicer transition. The capture window of one stream therefore runs from the data transition to the next edge transition, 218.75 ps, shifted by the capture path's sampling instant.
 
-The window bench (`benches/blocks/deser/window.sp`) finds that instant by bisection to 0.7 ps: a data edge at the input inverter is captured when it crosses at least this long before the clock at the f port. It has the input inverter, one select, and a capture flip-flop on a light pair (one fin, two flops) and on a heavy pair (three fins, nine flops, as f180).
+The deser table maker (`benches/tables/deser`, run by the model bench at each corner) finds that instant on the cell itself, by bisection in 1 ps steps: a data edge at a d or e port is captured when it crosses at least this long before the clock at its f port, and captured means the flop's q has settled on the new level 100 ps after the edge, since the shortest hop is 125 ps. With sel = 0 the eight inputs make eight cases in one run, a rising and a falling edge on each phase. The flop's previous state moves the instant (rx_deser-capture-instant.md), so the setup cases start from a slave on the old level and the hold cases from one on the new level.
 
-| Sampling instant before the clock (ps) | light, rising data | light, falling | heavy, rising | heavy, falling |
-|---|---|---|---|---|
-| tt | 14.6 | 21.0 | 16.8 | 21.0 |
-| ss | 23.8 | 31.5 | 27.3 | 32.9 |
+| Sampling instant before the clock (ps) | f0 rise, old | f0 fall, old | f90 rise, new | f90 fall, new | f180 fall, old | f180 rise, new | f270 rise, old | f270 fall, new |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14.5 | 17.5 | 11.5 | 15.5 | 16.5 | 10.5 | 16.5 | 15.5 |
+| ss | 18.5 | 25.5 | 14.5 | 22.5 | 26.5 | 13.5 | 20.5 | 23.5 |
+| ff | 9.5 | 11.5 | 7.5 | 10.5 | 11.5 | 5.5 | 10.5 | 11.5 |
 
-So a stream is captured cleanly for x from 21.0 to 233.4 ps at tt and from 32.9 to 242.5 ps at ss. The rule keeps x in 93.75..156.25 ps, which leaves these margins on τ (the error in τ, or the change of the slicer delay, that the chosen sel tolerates):
+deser.figures takes setup_ps as the largest instant and hold_ps as minus the smallest: 17.47 and -10.49 ps at tt, 26.49 and -13.49 ps at ss, 11.49 and -5.48 ps at ff (tables/deser through signoff sim, transistors). A negative hold means the data may change that long before the edge. The instants also depend on the charge left on the flops' floating keeper nodes at the start, which the deck's 1 Gohm node shunt sets to 0 V: with the operating point from gmin stepping and no shunt they were up to 4 ps smaller (16.49 and -7.49 ps at tt), so the hold figure is good to about 3 ps. So a stream is captured cleanly for x from 17.5 to 229.2 ps at tt, from 26.5 to 232.2 ps at ss and from 11.5 to 224.2 ps at ff. The rule keeps x in 93.75..156.25 ps, which leaves these margins on τ (the error in τ, or the change of the slicer delay, that the chosen sel tolerates):
 
 | Corner | τ later than assumed | τ earlier than assumed |
 |---|---|---|
-| tt | 72.7 ps | 77.1 ps |
-| ss | 60.8 ps | 86.3 ps |
+| tt | 76.3 ps | 73.0 ps |
+| ss | 67.3 ps | 76.0 ps |
+| ff | 82.3 ps | 68.0 ps |
 
-Because each sel covers 62.5 ps and the window is about 210 ps wide, a sel may also be held with hysteresis while x stays inside the window less a guard. With a 10 ps guard that is x from 43 to 223 ps (the tighter of tt and ss), 50 ps before and 67 ps after the rule's interval.
+Because each sel covers 62.5 ps and the window is about 200 ps wide, a sel may also be held with hysteresis while x stays inside the window less a guard. With a 10 ps guard that is x from 36.5 to 214.2 ps (the tightest of tt, ss and ff), 57 ps before and 58 ps after the rule's interval.
+
+The first window bench, a replica of the input inverter, one select and a capture flop on a light and a heavy clock pair, gave later instants (21.0 ps at tt and 32.9 ps at ss for the worst case). It is gone with the block runner.
+
+The same table maker gives slicer_q_delay_ps, from the slicer's clock at vdd/2 to its q at vdd/2 at the rx_deser input, with a 20 mV input through 150 Ω around rx_amp's 371 mV common mode and the cell as the load. It is the slower of the two edges (q falls later): 29.35 ps at tt, 37.89 ps at ss and 24.07 ps at ff, with rises of 23.75, 30.14 and 19.71 ps. The table maker took 51, 50 and 67 CPU-s at tt, ss and ff.
 
 ## Sizes
 
@@ -71,22 +77,34 @@ Size reasons are beside the devices and cite inv_lvt_tt and inv_lvt_ss in tools/
 
 ## Results
 
-Bench `make block-deser CORNER=...`: fixed clocks with 12 ps edges through 50 Ω, slicer-like PWL sources with 15 ps edges through 200 Ω carrying PRBS7 in the slicer timing above (slicer delay 30 ps, edge slicers 31.25 ps earlier, edge streams forty bits ahead of the data stream), the data clock phase stepped in 16 steps of 15.625 ps over 0..250 ps and sel from the rule. Each output drives a two-fin inverter and 0.3 fF, ck2 and ck1 a four-fin inverter. q0..q15 are read 20 ps before each ck2 rising edge, the first three words after reset are skipped, and each phase compares 16 words (128 data and 128 edge bits). The check passes only with zero errors, the same shift for data and edge, no sample within 30% of vdd of vdd/2, and ck1 rising with every second ck2 edge. `benches/blocks/deser/check_words.py` does the sampling and compare (written for this bench, not tools/measure).
+Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser CORNER=...`): fixed clocks with 12 ps edges through 50 Ω, slicer-like PWL sources with 15 ps edges through 200 Ω carrying PRBS7 in the slicer timing above (slicer delay 30 ps, edge slicers 31.25 ps earlier, edge streams forty bits ahead of the data stream), sel from the rule, and `rst` released half a cycle after the first f0 edge. Each output drives a two-fin inverter and 0.3 fF, ck2 and ck1 a four-fin inverter. A run is 1.36 ns: the word launched on the first ck2 edge after reset is skipped and the second is compared (8 data and 8 edge bits), read 20 ps before the next ck2 rising edge. The streams start 33 bits into the PRBS7, where every slicer's bits change at least twice in the compared cycles. A phase passes only with zero errors, the same shift for data and edge, no sample within 30% of vdd of vdd/2, and ck1 rising within 150 ps after the first ck2 edge and every second one and nowhere else. The bench runs phases 0 and 9 of the sixteen 15.625 ps steps, where the rule captures earliest (x = 95 ps, sel 2) and latest (x = 141.9 ps, sel 1) after the data transition. `DESER_PHASES="..." make block-deser` runs others. `benches/deser/check_words.py` does the sampling and compare, and tests/cases/deser holds its tests. Faults found in the bench's own measurements while shortening it are in rx_deser-bench-measures.md.
 
-| Figure | Run | Value |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| phases passed, of those run (rows deser_phases_failed, deser_phases_run) | 2 of 2 | 2 of 2 | 2 of 2 |
+| data and edge errors, phases 0 and 9 | 0 | 0 | 0 |
+| data shift, phase 0 and 9 (bits, same for edge) | 11, 8 | 11, 8 | 11, 8 |
+| ck2 to latest q crossing, phase 0 and 9 (ps) | 29.9, 29.9 | 43.0, 43.1 | 22.7, 22.8 |
+| ck1 with the first and every second ck2 edge | yes | yes | yes |
+| supply current over the last 1 ns, phase 0 and 9 (µA) | 129.6, 123.0 | 122.7, 122.7 | 137.2, 130.3 |
+| CPU for the whole bench with clkdiv (s) | 109 | 110 | 110 |
+
+All figures are from transistors (deser bench through signoff sim). The supply figure is the cell alone (its own clock pairs, dividers and flip-flops); the loads and sources have their own supplies. At tt 129.6 µA is 91 µW, 0.0057 pJ/bit at 16 Gb/s, under a tenth of the 0.07 pJ/bit budgeted for the deserialiser and fixed-domain clocks. The f ports take about 1.5 fF in all from the c2c cells, about 3 µW at 4 GHz, which the c2c supply carries.
+
+The phase decks hold sel at 0 for the operating point and set it 10 to 20 ps into the run, because with sel1 high the operating point did not converge at ss by source stepping (rx_deser-bench-operating-point.md).
+
+The removed block runner (10.2 ns a phase, three skipped words and 128 data and 128 edge bits compared) passed phases 0, 2, 4, 6, 8 and 12 at tt (sel 2, 3, 3, 0, 0, 1) and phases 0 and 1 at ss, with zero errors, and a behavioural view of the cell passed phase 0 at tt with the transistors' shift. Its data shift moved by one bit for each 62.5 ps of τ: 15, 14, 14, 13 and 12 bits at tt for phases 0, 2, 4, 8 and 12.
+
+The other fourteen phases were run at tt, ss and ff as a sweep (`DESER_PHASES`, two bench runs of seven phases at each corner, 461 and 457 CPU-s at tt, 427 and 438 at ss, 424 and 434 at ff, transistors). Every one passed with zero errors, the same shift for data and edge, no unsettled sample and ck1 aligned, with the same shifts at all three corners:
+
+| Phases | sel | data shift (bits) |
 |---|---|---|
-| phases passed, of those run | block-deser at tt, transistors | 6 of 6 (phases 0, 2, 4, 6, 8, 12; sel 2, 3, 3, 0, 0, 1) |
-| phases passed, of those run | block-deser at ss, transistors | 2 of 2 (phases 0 and 1; sel 2 and 3) |
-| data and edge bits compared a phase | both | 128 and 128, zero errors |
-| ck2 to latest q crossing | tt, ss, phase 0, transistors | 32.2 ps, 44.0 ps |
-| ck1 rising with every second ck2 edge | every phase run | yes |
-| supply current | block-deser at tt, transistors, phases 0, 2, 4, 6, 8, 12 | 123.3 to 124.2 µA |
-| power and energy | from the supply current at 0.7 V | 86.6 µW, 0.0054 pJ/bit at 16 Gb/s |
-| behavioural view, phase 0 | deser bench at tt, behavioural | zero errors, same shift (15 bits) as the transistors |
+| 1 to 4 | 3 | 10 |
+| 5 to 8 | 0 | 9 |
+| 9 to 12 | 1 | 8 |
+| 13 to 15 | 2 | 7 |
+| 0 | 2 | 11 |
 
-The supply figure is the cell alone (its own clock pairs, dividers and flip-flops); the loads and sources have their own supplies. The f ports take about 1.5 fF in all from the c2c cells, about 3 µW at 4 GHz, which the c2c supply carries. Against the budget of 0.07 pJ/bit for the deserialiser and fixed-domain clocks, the cell uses under a tenth.
+The shift drops by one bit for each 62.5 ps of τ and jumps by four where τ passes 250 ps between phases 0 and 15, as it should.
 
-The data shift (the latency in bits, up to the bench's reset timing) moves with the phase by one bit for each 62.5 ps of τ, as expected: 15, 14, 14, 13 and 12 bits at tt for phases 0, 2, 4, 8 and 12.
-
-Not run yet: the other ten phases at tt and fourteen at ss, and ff. One phase takes about 8.5 minutes of one core at tt (about 950 devices for 10.2 ns at a 1 ps step), so a full corner is about 2.3 core hours. `make block-deser CORNER=ss DESER_PHASES="..."` runs any subset. We did not run the reset from both starting states of the /4 or a change of sel while running.
-
+Not run: the reset from both starting states of the /4, and a change of sel while running.
