@@ -1,0 +1,98 @@
+# Logic bench
+
+The logic bench closes the logic's loops around the link model. A C++ main (`benches/logic/bench.cpp`) links the model's library, so `tx_logic` and `rx_logic` run Verilated inside `Link` bit by bit. Every case is a file in `tests/cases/logic/cases/`, and the bench judges each one against a stated result. The bench then runs the Icarus reset test (`benches/logic/reset_test`).
+
+It is the command bench `logic` of signoff/acaphi.toml. The RTL has no corner, so the bench has `no_corners` and lists no cells. Its rows `logic_failures` and `logic_reset_unknowns` are judged at tt.
+
+## Running
+
+`benches/logic/logic` runs from the project root, in `$SIGNOFF_DIR` (or `build/logicbench/run` by hand):
+
+1. `make -s logic-bench` builds `build/logicbench/logic_bench` and the model's `test_model`. make re-Verilates the logic when `rtl/` is newer than the model's build, so a patched copy runs its own RTL.
+2. `build/model/test_model --corner DIR` writes the model's synthetic corner.
+3. `logic_bench --cases tests/cases/logic/cases --misses tests/cases/logic/misses --synthetic DIR --corners tests/cases/model` runs every case. Each case's notes and CPU seconds go to `cases.log`.
+4. `benches/logic/reset_test` gives `reset_unknowns`.
+
+A build failure, a crashed case bench, a missing figure or a reset test that does not finish stops the bench with a non-zero status. A case that cannot run (a missing table set, a garbled or unknown key in its file) fails as a case.
+
+| Figure | Meaning |
+|---|---|
+| `failures` | cases that failed and are not listed misses |
+| `reset_unknowns` | unknown output bits after reset in the Icarus run |
+| `cases` | cases run |
+| `listed_misses` | cases named in `tests/cases/logic/misses` |
+| `case NAME` | 1 passed, 0 failed |
+| `cdr_dither_span_codes`, `cdr_dither_rms_codes` | edge code spread in tracking after training, worst over the training case's runs (review R6), not judged |
+
+A listed miss that passes is printed as a `note:` line, so the list can shrink. `logic_bench --only NAME` runs one case while working.
+
+`logic_bench --self-test` checks the bench's own parts on known answers, and `UNIT_TESTS` runs it.
+
+- A PRBS7 word stream received 5.6 word clocks late gives that latency and no wrong word.
+- One rotated word, one flipped bit, a dropped word (75 wrong words after it) and constant words (no latency found) are each caught.
+- The longest run of open margins is found with the longer run first and last.
+- The code spread is right across the 63 to 0 wrap.
+- Zcal's expected codes are 9 and 6 on a table that turns at 10 and 7, and a non-monotonic table is refused.
+- A garbled number, a fraction, an unknown, missing or repeated key, a line without '=' and an empty case file are refused, as is a listed miss with a short reason or listed twice.
+
+## Cases
+
+Every case runs with 0.7 ps rms jitter and 2 mV rms noise at each slicer's input from seed 1 unless its file says otherwise. Words are compared with the TX words at one latency, found from the first valid word (each PRBS7 word is unique within 127 words) or kept from the training. A rotated, dropped or flipped word counts as a wrong word.
+
+| Case | Review | Stimulus | Expected result |
+|---|---|---|---|
+| `training_release_start` | R2 | RX start at each of the 8 release edges, CDR loaded at codes 0, 16, 32, 48 | trains; lock within 10 codes of the start and in all four quadrants; 256 words equal at the trained latency in each of the 32 runs |
+| `calibration_failure_high`, `_low` | R5 | slicer 2 (6) 40 mV beyond its lowest (highest) threshold | training stops with error 4; failure register exactly that slicer's bit; its trim at the rail of the table's sign |
+| `scan_centre_synthetic`, `_tt`, `_ss`, `_ff` | R7 | training on the table set | edge code constant over the scan steps; trained offset within 1 code of the middle of the open clean-margin run from the held code |
+| `wrap_later`, `wrap_earlier` | S1, R11, P4 | after training, the data drifts 270 ps at ±0.2 ps a word, from four start shifts a quarter UI apart (lock codes across one sel step) | no wrong word, no PRBS checker error, wrap count moved in the drift's direction |
+| `lock_restart` | P1 | each of the 64 lock codes; drift 270 ps later, restart training, drift 270 ps earlier, restart | lock within 2 codes of the target; 256 words equal at the first training's latency after each drift and each restart |
+| `constant_zeros`, `constant_ones` | S2 | 2000 words of drift at ±0.2 ps a word build the integral, then 4096 constant words, then PRBS | integral at least 16 units; phase, read every 64 words and unwrapped, unchanged over the constant words; every word equal at the trained latency |
+| `request_round_trip` | S4 | pattern request delayed so the round trip fills the round-trip register (32 words) | trains; the round trip from the request leaving rx_logic to the alignment word at the RX word register within the register's last word; no wrong word and no checker error over 1024 words |
+| `request_past_round_trip` | S4 | the same delay plus one word | PRBS checker errors after `word_valid`, so the round trip really is the worst the register allows |
+| `request_beyond_timeout` | S4 | request delayed 400 words | training stops with error 8 |
+| `trim_between_steps` | S6 | each slicer offset half way between trims 3/4, 7/8 ... 28/29 | trains; each trim within the pair at 0 mV, within one more step at 2 mV |
+| `zcal_synthetic`, `_tt`, `_ss`, `_ff` | L1 | TX zcal on the set's `zcal.table` | driver at the reset code 8 until zcal is done; zp and zn the strongest codes the replica does not call too strong |
+
+For the worst delay the bench first trains with the request 8 words late, takes the fixed part of the round trip from it, and sets the delay to fill the register.
+
+The integral in the constant-word cases is built on purpose. A phase that moved in words without votes would then move by the integral times the 4032 checked words, at least 16 codes.
+
+The noisy trim tolerance is one step wider. With 2 mV rms at the slicer against a 2.9 mV trim step, the 64 decisions of one pass can take the wrong side near a boundary, and the successive approximation then ends one code outside the pair.
+
+A wrap case may also set `step_delay_words`, which the bench writes to register 0x09 bits 10:8 before the training restart. No committed case sets it, so the register keeps its default as in the model's own start.
+
+## Results
+
+Run: `signoff sim signoff/acaphi.toml logic --corner tt`, with the model's per-edge rx_deser captures and the current RTL, on the synthetic corner (`test_model --corner`). These are model figures on synthetic tables, and no corner's table set was committed yet.
+
+| Case | Result | Figures |
+|---|---|---|
+| training_release_start | pass | latency 5.162 to 5.912 word clocks over the 32 runs; dither span 1 code, 0.495 codes rms |
+| calibration_failure_high, _low | pass | offsets 84.5 and -85.4 mV, trims 31 and 0 |
+| scan_centre_synthetic | pass | edge code held at 60, scan 6..12, offset 9, eye centre 9.0 |
+| wrap_later | listed miss | 3-4 wrong words and 6-12 checker errors a wrap, one word after each sel step |
+| wrap_earlier | listed miss | 3-4 wrong words and 10-20 checker errors a wrap, one word at each sel step |
+| lock_restart | pass | 64 of 64 lock codes kept the trained latency |
+| constant_zeros, _ones | pass | integral 131 and -133, phase unchanged over 4032 words |
+| request_round_trip | pass | request 24 words late, round trip 32.0 words against 32 |
+| request_past_round_trip | pass | request 25 words late, 8273 checker errors |
+| request_beyond_timeout | pass | error 8 |
+| trim_between_steps | pass | trims 3 7 11 14 17 21 25 28 at both noise levels |
+| zcal_synthetic | pass | zp 9, zn 6 |
+| scan_centre and zcal at tt, ss, ff | listed misses | no table set in `tests/cases/model/` yet |
+
+Figures: `failures = 0`, `reset_unknowns = 0` (of 346 output bits), `cases = 20`, `listed_misses = 8`. The bench took 79 CPU-s of user time and 84 s of wall time, `lock_restart` 63.9 CPU-s of it, with an up-to-date build. Earlier runs of the bench, on a more loaded machine, took up to 116 CPU-s.
+
+We also ran `scan_centre_tt` and `zcal_tt` by hand on the tt tables of a lane-bench run in progress (transistor tables from the block benches, in that run's folder, not committed). Both passed: edge code held at 0, scan 4..13, offset 8 against an eye centre of 8.5, and zp 7, zn 7. These cases stay listed until a table set is committed.
+
+## Listed misses
+
+- **wrap_earlier.** rx_deser has no elastic stage in this version, so each backward sel step loses one bit and one word, as doc/logic.md says (review S1, P4).
+- **wrap_later.** Each forward sel step also gives one wrong word, although the gearbox is meant to skip the repeated bit. See logic-bench-forward-sel-step.md.
+- **Corner table sets.** The R7 and zcal cases at tt, ss and ff need the model bench's tables in `tests/cases/model/{tt,ss,ff}/`. Until they are committed the cases fail for want of input and stay listed. Once a set lands, its two cases print as listed misses that pass, and their lines can leave the list.
+
+## Planted fault
+
+`tests/faults/logic_integral_every_word.patch` adds the CDR integral to the phase in every word, not only in words with a vote. Its [[fault]] entry rebuilds with `make -s logic-bench` and expects `spec:logic_failures` to fail.
+
+We copied the tree with the model's build into `build/logicbench/fault/`, applied the patch with `patch -p1` and ran `benches/logic/logic` there, which re-Verilated the logic (116 CPU-s with the rebuild). `failures` was 2: `constant_zeros` and `constant_ones` failed. Over the 4032 constant words the phase moved +124.0 and -123.0 codes, close to the integral of 131 and -133 units times 4032/4096, and all 512 PRBS words after them were wrong. Every other case gave the same result as on the clean tree.
