@@ -1,0 +1,96 @@
+#pragma once
+
+#include "model.hpp"
+
+#include <array>
+#include <cstdint>
+#include <functional>
+#include <memory>
+
+namespace model {
+
+struct LinkOptions {
+    double jitter_ps = 0.0;      // rms, on every slicer instant
+    double noise_mv = 0.0;       // rms, at each slicer's input
+    std::uint64_t seed = 1;
+    std::array<double, slicer_count> slicer_offset_mv{}; // added to each slicer's table threshold
+    double tx_pipeline_ps = 500.0; // TX ck2 edge of a serial byte to the ck0 edge of its slot 0
+    double rx_start_ps = 500.0;    // clock_run to the earliest RX ck1 edge
+    int release_edge = 0;          // extra forwarded-clock cycles (125 ps) before the RX start, 0..7
+    double deser_clock_ps = 50.0;  // rx_deser ck2 after f0
+    double select_delay_ps = 40.0; // rx_logic ck2 edge to its codes and sel at the analog lines
+    int request_delay_words = 8;   // pattern request through the controller to the TX
+    int tx_reset_words = 4;
+    int rx_reset_words = 4;
+    double drift_ps_per_word = 0.0; // data arrival moving against the clocks
+    double data_delay_ps = 0.0;     // extra data delay from the start, room for drift earlier
+};
+
+struct Codes {
+    int data_code = 0;
+    int edge_code = 0;
+    int deser_sel = 0;
+    std::array<int, slicer_count> trim{};
+    int zp = 8;
+    int zn = 8;
+};
+
+struct WordRecord {
+    double time_ps = 0.0;
+    std::uint16_t word = 0;
+    bool valid = false;
+};
+
+// Bit-by-bit link around the Verilated tx_logic and rx_logic. Without
+// tables only the TX runs, for zcal on the replica's table.
+class Link {
+public:
+    Link(const ZcalTable &zcal, const Tables *tables, const LinkOptions &options);
+    ~Link();
+    Link(const Link &) = delete;
+    Link &operator=(const Link &) = delete;
+
+    // RUNNING
+    // Process clock edges until the predicate holds after an edge; false at the limit
+    bool run_until(const std::function<bool()> &done, double most_ps);
+    void run_for(double duration_ps);
+    double now_ps() const;
+
+    // TX
+    bool clock_running() const;
+    int zp() const;
+    int zn() const;
+    bool tx_reset_done() const;
+    std::uint16_t read_tx_register(int address);
+    void write_tx_register(int address, std::uint16_t data);
+    void set_user_word(std::uint16_t word);
+
+    // RX
+    bool rx_running() const;
+    bool rx_reset_done() const;
+    bool training_done() const;
+    bool training_error() const;
+    bool word_valid() const;
+    bool pattern_request() const;
+    Codes codes() const;
+    std::uint16_t read_rx_register(int address);
+    void write_rx_register(int address, std::uint16_t data);
+    long rx_words() const;             // RX ck1 edges since the RX reset release
+    long capture_hazards() const;      // slicer transitions inside rx_deser's setup and hold window
+    double fixed_phase_ps() const;     // f0 after the TX ck0, mean over codes
+
+    // Analog hooks for logic cases
+    void set_slicer_offset(int slicer, double offset_mv);
+    void set_drift(double ps_per_word);
+    void set_request_delay(int words);
+
+    // Called after every RX ck1 edge, and after every TX ck1 edge
+    std::function<void(const WordRecord &)> on_rx_word;
+    std::function<void(const WordRecord &)> on_tx_word;
+
+private:
+    struct State;
+    std::unique_ptr<State> state_;
+};
+
+} // namespace model

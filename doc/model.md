@@ -1,0 +1,143 @@
+# Link model
+
+The link model (`build/bin/acaphi_model`, C++17 in `model/`) runs the slice bit by bit at 16 Gb/s around the Verilated `tx_logic` and `rx_logic`. The analog path comes from tables that the block benches write at one corner, so the logic trains its codes on that corner's blocks. The model then hands the trained codes to the transistor lane and prints the figures of the model rows.
+
+## Signal path
+
+Time 0 is a rising edge of the TX ck0, and serial bit n leaves in the slot that starts at n × 62.5 ps. The waveforms are kept on a 0.5 ps grid, so every slot starts on a grid point.
+
+- **TX.** `tx_logic` runs on its ck1 and ck2 from time 0. The byte on `serial_data` after a ck2 edge at t leaves in the slots from t + 500 ps (ser2 and mux4 retiming, 0.5 word clocks), bit k in slot k.
+- **Pad.** Superposition of pulse responses: the pad is `baseline_mv` plus the data pulse response for every one sent, plus each neighbour's response for every one of its stream. The neighbours carry PRBS9 and PRBS11 from all ones, as the lane's bench sources do, and neighbour bit n shares slot n with data bit n. A lane whose neighbours start elsewhere passes its bit files shifted to match.
+- **Amplifier.** `amp.table` maps pad minus `vref_mv` to the differential output (held at its end values beyond the table), then a single pole of `pole_ps` and the delay `delay_ps`. The limiting comes ahead of the pole, and the pole is integrated exactly for an input linear between grid points.
+- **Slicer clocks.** Data slicer k fires at `d(90k)` of `phases.table` at the data code, edge slicer k at `e(90k)` at the edge code, both modulo 250 ps, plus `decision_ps` of `slicer.figures`. With jitter on, each instant gets its own Gaussian draw.
+- **Slicers.** A slicer decides one when the amplifier output, plus Gaussian noise at its input, is above its threshold. The threshold is `shift_mv` of `slicer.table` at the slicer's trim, plus an offset the library can set.
+- **Deserialiser.** Stream p is captured on f(90p), with f0 the mean of `phases.table`'s f0 column, and carries slicer (p − sel) mod 4. Each capture is evaluated at its own edge with the sel and codes of that moment. A capture takes the last decision whose output (`slicer_q_delay_ps` after the clock) settled `setup_ps` before the capture. A transition inside setup and hold counts as a capture hazard. The ck2 edge 50 ps after f0 of fixed cycle n + 2 launches the words of cycles n − 1 and n, each holding streams 1, 2, 3 of its cycle and stream 0 of the next, which is rx_deser's order.
+- **RX start.** The RX clocks start when `clock_run` rises: ck1 and ck2 first rise on the first ck2 instant at least 500 ps later (plus 125 ps for each `--release-edge`). The RX reset is released after 4 RX words.
+- **Feedback.** The codes, trims, `deser_sel` and `amp_cal` are read from `rx_logic` at every ck2 edge and reach the analog lines 40 ps later (`select_delay_ps`, flip-flop and decode). After a sel change at a ck1 edge, the first capture with the new sel is therefore f180 of that cycle. With `amp_cal` high the slicers see the amplifier's output at vref. The pattern request reaches `tx_logic` 8 TX words after `rx_logic` raises it.
+
+## A run
+
+The model bench calls the model twice at one corner:
+
+1. `acaphi_model --tables DIR --zcal-only` runs `tx_logic` alone on `zcal.table`. The replica's slicer takes its decision from the table at each rising edge of `zcal_ck`. The run prints `zp` and `zn` and writes them to `DIR/zcal.figures`, and the bench makes the pulse responses at those codes. A code that ends at 0 or 15 fails the run.
+2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the capture-select registers and restarts training: `sel phase` is d0 after f0 at code 0 and `sel clock to q` is `slicer_q_delay_ps`, both in codes. Training then runs to done or error, followed by 2048 words of tracking.
+
+The lane's pattern is either one table (`# data neighbour1 neighbour2`, one row a bit, 0 or 1) or three bit files (`--lane-pattern data.bits --neighbours n1.bits,n2.bits`, one character a bit). Without it the model takes PRBS7, PRBS9 and PRBS11 from all ones, 400 bits, as the lane generates them.
+
+The codes handed to the lane are the edge code held most often in tracking, the data code at the trained offset from it, and the sel and trims at the end. They are written to `DIR/codes.figures` (`data_code`, `edge_code`, `deser_sel`, `trim0`..`trim7`, `zp`, `zn`).
+
+A missing or garbled table, a missing column, a short row, a code or phase out of range, a swapped amplifier or trim sign, or a training error ends the run with a message and a non-zero status. Jitter (0.7 ps rms) and input noise (2 mV rms) are on during training and tracking, from seed 1.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `zp`, `zn`, `zcal_words` | driver codes from zcal, and the TX words it took |
+| `training_words`, `training_error` | RX words from the restart to done, and 0 or rx_logic's error code (99 when it never finished) |
+| `data_code` .. `trim7` | the codes handed to the lane |
+| `latency_word_clocks`, `latency_spread_word_clocks`, `words_unmatched` | TX word register to RX word register, worst over the marked words; its spread; received words that matched none |
+| `tracking_prbs_errors`, `tracking_prbs_bits` | rx_logic's checker over tracking |
+| `tracking_capture_hazards`, `training_capture_hazards` | slicer transitions inside rx_deser's setup and hold window, over tracking and before it |
+| `tracking_early_minus_late_votes` | rx_logic's vote balance register at the end of tracking |
+| `superposition_high_error_mv` | a long run of ones by superposition of the data pulse, less the bench's `high_mv` |
+| `fixed_phase_ps`, `fixed_phase_spread_ps` | f0 after ck0, mean over the codes and the largest distance from it (more than 10 ps is refused) |
+| `dither_rms_codes`, `dither_span_codes` | the data code's spread about the handed code in tracking |
+| `amp_eye_mv`, `amp_eye_ui` | eye at the amplifier output on the lane's pattern |
+| `worst_eye_mv` | worst-case eye by peak distortion |
+| `clean_margin_ui` | sampling margin with no noise, jitter or dither, worst of the four data slicers |
+| `sampling_instant_ps_slicerK`, `clean_margin_ui_slicerK`, `margin_ui_slicerK` | each data slicer's instant after ck0 (clock plus decision instant) and its two margins |
+| `margin_ui` | sampling margin at the target rate, worst of the four data slicers |
+| `margin_target_rate`, `margin_q`, `margin_jitter_rms_ps`, `margin_noise_rms_mv` | the margin's assumptions |
+| `best_clean_margin_ui`, `best_clean_margin_code` | the best data code of the scan |
+
+Latency is measured after tracking on 256 marked words. The TX sends random user words (control bit 2), none repeated within 256 words, and every received word is matched with the sent word of the same value. PRBS7 words would not do, because a stream one bit off equals the same stream 8 words later. A received word that matches no sent word counts in `words_unmatched`.
+
+## Margins and eyes
+
+Sampling margin is twice the distance from the actual sampling instant (clock edge plus decision instant) to the nearer edge of the eye at the slicer's threshold, in UI. So an instant off centre loses margin even in a wide eye.
+
+- **Clean margin.** The lane's pattern runs through the pad and amplifier with the handed codes. For each data slicer the samples at its instant in the window (bits 16 to 176 by default, `--lane-window`) are assigned to bits by the lag that gives the widest vertical opening. The instant is then moved later and earlier in 0.05 ps steps until a sample lands on the wrong side of the threshold. A slicer that is wrong at its own instant gives minus twice the distance to the nearest open instant. `DIR/margin_scan.table` holds the clean margin at every data code.
+- **Margin at 1e-12.** This is a statistical estimate, not a count of errors. PRBS7 with PRBS9 and PRBS11 neighbours (bits 128 to 2100) runs through the pad and amplifier. Each sample's error probability against the instant's offset is Q(distance from threshold / σ), with σ the 2 mV of noise. The mean over the samples is convolved with a Gaussian of 0.7 ps rms for the clock jitter and summed over the data code's deviations seen in tracking, each shifted by that code's phase step in `phases.table`. The margin is taken where this rate crosses 1e-12 (Q = 7.03), interpolated on its logarithm. The noise is taken at the slicer's input. The amplifier's gain is near 1 (0.94 at tt), and a dead amplifier must not take the noise away with the signal. `DIR/bathtub.table` holds log10 of the rate against the offset in UI for each data slicer.
+- **Amplifier eye.** The amplifier output on the lane's pattern over the same window, measured by `tools/measure`'s eye at 64 phases a UI against 0 mV, as the lane measures its own.
+- **Worst-case eye.** For each instant across the cursor's UI, the worst one sets every other bit whose response at that instant pulls the sample down, and every neighbour bit likewise. The worst zero sets every bit that lifts it. The signs come from the pulse responses through the amplifier's pole, and both patterns then run through the whole amplifier, since a limiting stage has no superposition. The height is the best instant's worst one minus its worst zero.
+
+## Using the library
+
+`model/model.hpp` has the table readers, `Channel` (pad and amplifier in a stream), `synthesise`, the margins and peak distortion. `model/link.hpp` has `Link`, the whole link around the logic. `make model` builds `build/model/libacaphi_model.a`, which links with the Verilated archives in `build/model/tx` and `build/model/rx`. A logic case can:
+
+- set a slicer offset beyond its trim (`set_slicer_offset`);
+- hold or override a code, sel or trim through `write_rx_register`;
+- delay the pattern request (`set_request_delay`);
+- move the data against the clocks by ps a word (`set_drift`), which wraps the codes when held long enough. Data that moves earlier needs `data_delay_ps` in `LinkOptions` at least as large as the total move, because the TX pipeline supplies bits only 500 ps ahead;
+- send constant words (`set_user_word`, then control bit 2 through `write_tx_register`).
+
+`on_tx_word` and `on_rx_word` see every word with its time. `build/model/test_model --corner DIR` writes a synthetic corner for such cases.
+
+## Tests
+
+`make model-test` (in `UNIT_TESTS`) runs `build/model/test_model` on `tests/cases/model/`, then `tests/cases/model/run_cases`. The second runs the model on a synthetic corner written by `test_model --corner` and on broken copies of it.
+
+| Case | Known answer |
+|---|---|
+| readers | a missing file, garbled number, number cut short, short or long row, missing column, missing header, header only, missing figure, a figure without '=' or with a unit, a missing trim or code, trim 32, phase 250 ps, one code's f0 40 ps away, 511 zcal rows, decision 2, swapped amplifier or trim sign: each refused; f0's mean across the wrap at 249.5 ps |
+| superposition | a 1 mV/ps ramp pulse and a -5 mV neighbour pulse through gain 2: 205, 175 and 35 mV at 80, 150 and 200 ps; 7 ps of delay moves the output by 7 ps; the pole at 1 and 3 time constants |
+| peak distortion | cursors -20, 300, 50, -10 and neighbours 10, -15, 5 and 8, -4: worst one 251 mV, worst zero 73 mV, in both neighbour orders; the same as held pulses through gain 2 gives 356 mV |
+| margin | square PRBS7 eye: 1.0 UI centred, 0.68 UI 10 ps late with the right edge 21.25 ps away, 0.616 UI 12 ps early with the left edge 19.25 ps away; a threshold above the ones closed |
+| bathtub | Q(1e-12) = 7.034; noise only gives Q(7) at the centre; jitter of 2 ps rms gives edges 31.25 − 7.034 × 2 ps from the instant, 5 ps late moves them by 5 ps; ±3.9 ps dither a quarter of the time each |
+| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; trims within a step of the amplifier's offset; sel by the rule; every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
+| model runs, lane pattern | the lane's PRBS7, 9 and 11 as bit files and as one table give the default's eye exactly |
+| model runs, bad input | missing deser.figures or zcal.table, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
+
+On this machine `tests/run 'make -s model-test'` ends with `98 passed, 0 failed`.
+
+We planted single changes in a copy of the core to check that the unit cases catch them: a neighbour's sign in peak distortion, the data's ISI taken whole, the pole doubled, the delay's sign, a neighbour added twice, the jitter doubled, Q off by a factor of 2, the margin taken as the eye's width, the dither's sign, and the amplifier's clamp doubled. Each made one to eight cases fail. Shifting the bit index by one did not, because the lag search takes the shift back, so that change does nothing.
+
+## Results
+
+The first whole corner is tt: every table from the tables step of `signoff sim signoff/acaphi.toml lane --corner tt` (transistors, phases from the stepped clock-path run), then training on the model. The lane bench ran the model itself and hands its codes to the lane deck.
+
+| Figure | tt (model on transistor tables) |
+|---|---|
+| zp, zn | 7, 7 (44.97 Ω and 44.68 Ω by the impedance table) |
+| data, edge code, sel, trims | 8, 0, 3, all 16 |
+| training | 881 RX words, no error |
+| latency | 5.691 word clocks, 256 marked words, no spread |
+| PRBS errors in tracking | 0 in 32784 bits, no capture hazard |
+| dither in tracking | 0.43 codes rms, span 2 codes |
+| amplifier eye on the lane's pattern | 333.5 mV, 0.849 UI |
+| worst-case eye | 329.7 mV |
+| a long run of ones by superposition, less high_mv | -38.8 mV |
+| clean margin | 0.445 UI at code 8 (0.732 UI at code 7) |
+| margin at 1e-12 | 0.100 UI (stretch row 0.3 UI) |
+| CPU | 0.8 s |
+
+The interpolator's codes bunch in this phase table: code 6 to 7 moves the data clock 12.4 ps and 7 to 8 moves it 17.6 ps, against 3.9 ps nominal. The offset scan's centre of the error-free run (edge code 0, offset 8) therefore lands one code late of the widest margin, and one code of dither can move the instant by up to 17.6 ps, the likely main reason for the 0.10 UI at 1e-12. The bunching is the interpolator's open item, not the model's.
+
+The run of ones by superposition falls 38.8 mV (5.5%) short of the bench's own run of ones. The pulse has settled to -0.07 mV at 899 ps, so the tail is not cut off. The likely cause is that the driver into the open line is less linear than superposition assumes. We have not checked this, and the eye agreement row will show how much it matters.
+
+On the synthetic corner (`test_model --corner`, synthetic tables, model) the current RTL trained in 906 RX words and gave the figures below. They check the model and say nothing about the design.
+
+| Figure | Synthetic corner |
+|---|---|
+| zp, zn | 9, 6 |
+| data, edge code, sel | 5, 61, 2 |
+| latency | 5.662 word clocks, 256 marked words, no spread |
+| PRBS errors in tracking | 0 in 32784 bits |
+| amplifier eye, worst-case eye | 658.7 mV and 0.484 UI, 656.7 mV |
+| clean margin, best over codes | 0.475 UI, 0.475 UI at code 5 |
+| margin at 1e-12 | 0.211 UI |
+| CPU a run | 0.8 s |
+
+## Failures met
+
+- **Capture-select registers lost.** The first writes of `sel phase` and `sel clock to q` came on the first ck1 edge after the RX reset fell, inside rx_logic's reset synchroniser, so sel followed the wrong rule and 3504 captures fell inside rx_deser's window. Fix: the model waits 4 words, writes, reads both back and fails on a mismatch.
+- **A sel change applied to past captures.** The ck2 edge evaluated the last one and a half cycles of captures with the codes of that edge, so a sel change reached captures made before it. Fix: each capture is its own event at its f edge, and the logic's lines settle 40 ps after the edge.
+- **Noise that fell with the gain.** With the noise referred to the amplifier's input, the tt tables with the amplifier scaled to a gain of 0.005 (as the slicer helper's fault `tests/faults/rx_amp_cal_gates.patch` leaves it, under 2 mV out) still trained, and gave a margin of 0.45 UI. Fix: the noise is taken at the slicer's input, and the same tables now stop training with error 7 (no error-free offset).
+- **Negative drift outran the TX.** Data moving earlier by more than the TX pipeline's 500 ps asked for amplifier output that did not exist yet. Fix: `data_delay_ps` gives the room, and the model says so when it is short.
+
+## Assumptions and limits
+
+- The TX pipeline (500 ps), the RX start (500 ps after `clock_run`, then the next ck2 instant), rx_deser's ck2 delay (50 ps), the logic's line delay (40 ps) and the request's trip (8 words) are fixed numbers, not tables. They move latency, the start's phase and where a sel change lands, not the eye.
+- The slicer's resolve time and metastability are not modelled. A sample near the threshold decides by its sign.
+- Noise and jitter are white and Gaussian. The slicer's own noise has no table, so the 2 mV stands for all noise at the decision. The amplifier has one pole, and the pulse responses come from one driver code.
+- Half rate and idle are not modelled yet.
