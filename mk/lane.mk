@@ -1,17 +1,14 @@
 # LANE
-# The lane at one corner through signoff, as signoff runs it.
-lane: measure
+# The lane at one corner through signoff, as signoff runs it. signoff sim exits
+# non-zero when a row of the lane fails or prints nothing.
+lane: measure model
 	signoff sim signoff/acaphi.toml lane --corner $(CORNER)
 
-# The lane with some blocks as behavioural views, for design only.
-BEHAVIOURAL ?=
-lane-views: measure
-	mkdir -p $(BUILD)/lane-views/$(CORNER)
-	benches/lane/netlist $(BEHAVIOURAL) > $(BUILD)/lane-views/$(CORNER)/cells.spice
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_NETLIST=$(PWD)/$(BUILD)/lane-views/$(CORNER)/cells.spice \
-	SIGNOFF_DIR=$(PWD)/$(BUILD)/lane-views/$(CORNER) benches/lane/lane
+# The model bench alone at one corner
+model-bench: measure model
+	signoff sim signoff/acaphi.toml model --corner $(CORNER)
 
-.PHONY: lane lane-views
+.PHONY: lane model-bench
 
 # Eye at the amplifier output from the last lane run at CORNER through signoff sim
 LANE_RUN := $(BUILD)/signoff/acaphi.sim.lane/spec/lane/$(CORNER)
@@ -22,3 +19,13 @@ lane-plot:
 		heading='rx_amp output in the lane, lane at $(CORNER), transistors'" benches/blocks/rxdata/plot_eye.gp
 
 .PHONY: lane-plot
+
+# Deck pieces (port check, code lines, word lanes) and the pulse table's analysis
+lane-test:
+	@status=0; \
+	tests/cases/lane/deck_cases $(BUILD)/lane/test || status=1; \
+	tests/cases/lane/pulse_cases $(BUILD)/lane/test || status=1; \
+	exit $$status
+
+.PHONY: lane-test
+UNIT_TESTS += "make -s lane-test"

@@ -1,11 +1,12 @@
 * Behavioural view of c2c for lane integration: B-sources, R and C only
 
-.subckt c2c inp inn en out outb vdd vss params: wire=1
+.subckt c2c inp inn en out outb nbias vdd vss params: wire=1
 
 * INPUT LOADS
 Cinp inp vss 0.4f
 Cinn inn vss 0.4f
 Cen en vss 0.3f
+Cnbias nbias vss 0.2f
 
 .func hi(x) {0.5*(1+tanh((x-0.5*v(vdd,vss))/0.03))}
 

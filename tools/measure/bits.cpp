@@ -163,11 +163,12 @@ Comparison compare(const Bits &sent, const Bits &received, std::size_t skip, std
         }
     }
 
-    result.bits = std::min(count, sent.size() - result.offset);
-    if (result.bits < min_bits)
-        throw Error("only " + std::to_string(result.bits) + " bits overlap the sent stream at offset " +
-                    std::to_string(result.offset) + ", " + std::to_string(min_bits) +
-                    " were asked for");
+    // Received bits past the end of the sent stream have nothing to be checked against
+    if (count > sent.size() - result.offset)
+        throw Error("received stream runs " + std::to_string(count - (sent.size() - result.offset)) +
+                    " bits past the end of the sent stream at offset " +
+                    std::to_string(result.offset) + "; send more bits or stop sampling earlier");
+    result.bits = count;
     result.errors = errors(result.offset, result.bits);
     return result;
 }

@@ -1,5 +1,6 @@
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -41,9 +42,22 @@ const char *usage =
     "      bits. Threshold 0 by default, 64 phases a UI. Prints PREFIX_mv, PREFIX_ui,\n"
     "      PREFIX_phase_ps (after --start), PREFIX_offset_bits and PREFIX_samples, where\n"
     "      PREFIX is eye unless given. --fold writes time_ps value_mv traces 2 UI long.\n"
-    "  energy --file F --current COL[,COL...] --vdd V --start S --stop S --bits N\n"
+    "  energy --file F --current COL[,COL...] --vdd V|COL[,V|COL...] --start S --stop S --bits N\n"
     "      Energy drawn from each supply (positive while the source delivers) over the window,\n"
-    "      per bit. Prints energy_pj_per_bit and energy_pj_per_bit_COLUMN for each column.\n"
+    "      per bit. --vdd gives each current its own supply voltage, a number or a voltage column,\n"
+    "      in the same order. Prints energy_pj_per_bit and energy_pj_per_bit_COLUMN for each column.\n"
+    "  margin --file F --pos COL [--neg COL] --ui S --start S --stop S --bits FILE\n"
+    "         --clock COL[,COL...] --clock-threshold V [--edge rise|fall] [--decision S]\n"
+    "         [--threshold V] [--phases N] [--prefix NAME]\n"
+    "      Sampling margin at each clock's instant (its crossings plus the decision time):\n"
+    "      twice the distance from the mean instant to the nearer edge of the eye at the\n"
+    "      threshold, in UI. Prints PREFIX_ui (the worst clock), PREFIX_eye_ui, and for each\n"
+    "      clock PREFIX_ui_COLUMN and PREFIX_offset_ps_COLUMN (instant minus eye centre,\n"
+    "      positive when late), where PREFIX is margin unless given.\n"
+    "  table --file F --columns NAME[,NAME...] [--rows N]\n"
+    "      Checks a '# name ...' table of numbers for the link model. Prints table_rows.\n"
+    "  figures --file F --names NAME[,NAME...]\n"
+    "      Checks a file of 'name = value' lines and prints the named figures.\n"
     "  phase --file F --signal COL --reference COL --threshold V --period S [--edge rise|fall]\n"
     "        [--start S] [--stop S] [--prefix NAME]\n"
     "      Delay of the signal's crossings after the reference's, modulo the period. Prints\n"
@@ -133,7 +147,6 @@ public:
         return items;
     }
 
-private:
     static double parse_number(const std::string &name, const std::string &word)
     {
         const char *begin = word.c_str();
@@ -158,6 +171,7 @@ private:
         return value;
     }
 
+private:
     static std::size_t parse_count(const std::string &name, const std::string &word)
     {
         if (word.size() > 12 || word.find_first_not_of("0123456789") != std::string::npos)
@@ -334,7 +348,10 @@ void command_energy(const Options &options, std::ostream &out)
 {
     const Table table = read_table(options.text("file"));
     const std::vector<std::string> columns = options.list("current");
-    const double vdd = options.number("vdd");
+    const std::vector<std::string> supplies = options.list("vdd");
+    if (supplies.size() != columns.size())
+        throw Usage("--vdd gives " + std::to_string(supplies.size()) + " voltages for " +
+                    std::to_string(columns.size()) + " currents; give one for each");
     const double start = options.number("start");
     const double stop = options.number("stop");
     const std::size_t bits = options.count("bits");
@@ -345,12 +362,24 @@ void command_energy(const Options &options, std::ostream &out)
     std::set<std::string> names;
     std::vector<std::pair<std::string, double>> parts;
     double total = 0.0;
-    for (const std::string &column : columns) {
+    for (std::size_t index = 0; index < columns.size(); ++index) {
+        const std::string &column = columns[index];
         const std::string name = sanitise(column);
         if (name.empty() || !names.insert(name).second)
             throw Usage("column " + column + " gives an empty or repeated figure name");
+        std::vector<double> voltage;
+        double level;
+        if (std::isdigit(static_cast<unsigned char>(supplies[index].front())) ||
+            supplies[index].front() == '.') {
+            level = Options::parse_number("vdd", supplies[index]);
+            if (!(level > 0.0))
+                throw Usage("--vdd voltages must be positive, not '" + supplies[index] + "'");
+            voltage.assign(table.rows(), level);
+        } else {
+            voltage = table.column(supplies[index]);
+        }
         const double energy =
-            supply_energy(table.time(), table.column(column), vdd, start, stop) /
+            supply_energy(table.time(), table.column(column), voltage, start, stop) /
             static_cast<double>(bits);
         parts.emplace_back(name, energy);
         total += energy;
@@ -359,6 +388,81 @@ void command_energy(const Options &options, std::ostream &out)
     figure(out, "energy_pj_per_bit", total * 1e12);
     for (const auto &part : parts)
         figure(out, "energy_pj_per_bit_" + part.first, part.second * 1e12);
+}
+
+void command_margin(const Options &options, std::ostream &out)
+{
+    const Table table = read_table(options.text("file"));
+    const std::string name = prefix(options, "margin");
+    const double start = options.number("start");
+    const double stop = options.number("stop");
+    const double ui = options.number("ui");
+    require_span(table, start, stop);
+
+    std::vector<double> value = table.column(options.text("pos"));
+    if (options.has("neg")) {
+        const std::vector<double> &negative = table.column(options.text("neg"));
+        for (std::size_t index = 0; index < value.size(); ++index)
+            value[index] -= negative[index];
+    } else if (!options.has("threshold")) {
+        throw Usage("--threshold is required for a single-ended eye");
+    }
+    const std::size_t phases = options.count("phases", 64);
+    if (phases < 4 || phases > 4096)
+        throw Usage("--phases must lie in 4 to 4096");
+    const Eye eye = measure_eye(table.time(), value, read_bits(options.text("bits")), ui, start,
+                                stop, options.number("threshold", 0.0), static_cast<int>(phases));
+
+    // EACH CLOCK'S INSTANTS
+    const double clock_threshold = options.number("clock-threshold");
+    const double decision = options.number("decision", 0.0);
+    std::set<std::string> names;
+    std::vector<std::pair<std::string, Margin>> found;
+    for (const std::string &clock : options.list("clock")) {
+        const std::string label = sanitise(clock);
+        if (label.empty() || !names.insert(label).second)
+            throw Usage("clock " + clock + " gives an empty or repeated figure name");
+        std::vector<double> instants =
+            crossings(table.time(), table.column(clock), clock_threshold, options.edge(), start, stop);
+        if (instants.empty())
+            throw Error(table.source + ": no crossing of " + clock + " at " +
+                        format(clock_threshold) + " V in the window");
+        for (double &instant : instants)
+            instant += decision;
+        found.emplace_back(label, sampling_margin(eye, instants, ui, start));
+    }
+
+    double worst = found.front().second.margin_ui;
+    for (const auto &entry : found)
+        worst = std::min(worst, entry.second.margin_ui);
+    figure(out, name + "_ui", worst);
+    figure(out, name + "_eye_ui", eye.width_ui);
+    for (const auto &entry : found) {
+        figure(out, name + "_ui_" + entry.first, entry.second.margin_ui);
+        figure(out, name + "_offset_ps_" + entry.first, entry.second.offset * 1e12);
+    }
+}
+
+void command_table(const Options &options, std::ostream &out)
+{
+    const DataTable table = read_data_table(options.text("file"), options.list("columns"));
+    if (options.has("rows") && table.rows.size() != options.count("rows"))
+        throw Error(table.source + ": " + std::to_string(table.rows.size()) + " rows, " +
+                    std::to_string(options.count("rows")) + " expected");
+    figure(out, "table_rows", table.rows.size());
+}
+
+void command_figures(const Options &options, std::ostream &out)
+{
+    const std::string path = options.text("file");
+    const auto figures = read_figures(path);
+    for (const std::string &wanted : options.list("names")) {
+        const auto entry = std::find_if(figures.begin(), figures.end(),
+                                        [&wanted](const auto &item) { return item.first == wanted; });
+        if (entry == figures.end())
+            throw Error(path + ": no figure " + wanted);
+        figure(out, wanted, entry->second);
+    }
 }
 
 void command_phase(const Options &options, std::ostream &out)
@@ -410,6 +514,12 @@ const std::map<std::string, Command> commands = {
      {command_phase,
       {"file", "signal", "reference", "threshold", "edge", "period", "start", "stop", "prefix"}}},
     {"votes", {command_votes, {"data", "edge"}}},
+    {"margin",
+     {command_margin,
+      {"file", "pos", "neg", "ui", "start", "stop", "bits", "threshold", "phases", "clock",
+       "clock-threshold", "edge", "decision", "prefix"}}},
+    {"table", {command_table, {"file", "columns", "rows"}}},
+    {"figures", {command_figures, {"file", "names"}}},
 };
 
 } // namespace

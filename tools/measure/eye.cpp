@@ -145,6 +145,12 @@ Eye measure_eye(const std::vector<double> &time, const std::vector<double> &valu
             previous = margin;
         }
         eye.width_ui = std::min(1.0, (right - left) / static_cast<double>(per_ui));
+        const double shift = static_cast<double>(per_ui * floor_divide(centre, per_ui));
+        eye.left = (left - shift) * step;
+        eye.right = (right - shift) * step;
+    } else {
+        eye.left = eye.phase;
+        eye.right = eye.phase;
     }
 
     // FOLDED TRACES
@@ -156,6 +162,48 @@ Eye measure_eye(const std::vector<double> &time, const std::vector<double> &valu
                             static_cast<double>(position) * step, grid[point]});
     }
     return eye;
+}
+
+// MARGIN AT THE SAMPLING INSTANT
+
+Margin sampling_margin(const Eye &eye, const std::vector<double> &instants, double ui,
+                       double start)
+{
+    if (!(ui > 0.0))
+        throw Error("unit interval must be positive");
+    if (instants.empty())
+        throw Error("no sampling instants");
+
+    // Each instant is taken to the UI around the eye's centre, so its distance from the
+    // centre is signed and at most half a UI
+    std::vector<double> offsets;
+    for (double instant : instants) {
+        const double from_centre = instant - start - eye.phase;
+        offsets.push_back(from_centre - ui * std::round(from_centre / ui));
+    }
+
+    // Unwrap around the first instant before averaging, as phase does
+    const double anchor = offsets.front();
+    double sum = 0.0;
+    for (double &offset : offsets) {
+        offset -= ui * std::round((offset - anchor) / ui);
+        sum += offset;
+    }
+    const double mean = sum / static_cast<double>(offsets.size());
+    double square = 0.0;
+    for (double offset : offsets)
+        square += (offset - mean) * (offset - mean);
+
+    Margin margin;
+    margin.instants = offsets.size();
+    margin.offset = mean - ui * std::round(mean / ui);
+    margin.spread = std::sqrt(square / static_cast<double>(offsets.size()));
+
+    // Twice the distance to the nearer eye edge; an instant outside the open eye has none
+    const double at = eye.phase + margin.offset;
+    const double nearer = std::min(at - eye.left, eye.right - at);
+    margin.margin_ui = eye.width_ui > 0.0 ? std::clamp(2.0 * nearer / ui, 0.0, 1.0) : 0.0;
+    return margin;
 }
 
 } // namespace measure

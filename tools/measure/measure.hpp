@@ -15,6 +15,10 @@ struct Error : std::runtime_error {
 
 enum class Edge { rise, fall };
 
+// A whole token as one finite number
+bool read_number(const std::string &token, double &value);
+std::vector<std::string> split_words(const std::string &line);
+
 // WAVEFORMS
 
 // One ngspice wrdata record (wr_singlescale, wr_vecnames). Column 0 is time.
@@ -90,6 +94,8 @@ struct Eye {
     double phase = 0.0;
     long offset = 0; // sent bit under the first sample, -1 when it precedes the stream
     std::size_t samples = 0;
+    double left = 0.0;  // eye edges at the threshold, seconds after the start, around phase
+    double right = 0.0;
     std::vector<FoldPoint> fold;
 };
 
@@ -97,10 +103,22 @@ Eye measure_eye(const std::vector<double> &time, const std::vector<double> &valu
                 const Bits &bits, double ui, double start, double stop, double threshold,
                 int phases);
 
+struct Margin {
+    double margin_ui = 0.0;
+    double offset = 0.0; // mean instant minus the eye's centre, positive when late
+    double spread = 0.0;
+    std::size_t instants = 0;
+};
+
+Margin sampling_margin(const Eye &eye, const std::vector<double> &instants, double ui,
+                       double start);
+
 // SUPPLY AND TIMING
 
 double supply_energy(const std::vector<double> &time, const std::vector<double> &current,
                      double vdd, double start, double stop);
+double supply_energy(const std::vector<double> &time, const std::vector<double> &current,
+                     const std::vector<double> &voltage, double start, double stop);
 
 struct Phase {
     double delay = 0.0;
@@ -113,6 +131,24 @@ struct Phase {
 Phase measure_phase(const std::vector<double> &time, const std::vector<double> &signal,
                     const std::vector<double> &reference, double threshold, Edge edge,
                     double period, double start, double stop);
+
+// TABLES FOR THE LINK MODEL
+
+// A '# name name ...' table of numbers, every listed column present
+struct DataTable {
+    std::string source;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> rows;
+};
+
+DataTable parse_data_table(std::istream &input, const std::string &source,
+                           const std::vector<std::string> &required);
+DataTable read_data_table(const std::string &path, const std::vector<std::string> &required);
+
+// 'name = value' lines, names unique
+std::vector<std::pair<std::string, double>> parse_figures(std::istream &input,
+                                                          const std::string &source);
+std::vector<std::pair<std::string, double>> read_figures(const std::string &path);
 
 // COMMAND LINE
 

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <iterator>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -391,6 +392,20 @@ void compare_cases()
         throws([&] { compare(sent, received, 100, 16, 1); }, "none left", "all skipped");
     });
 
+    test("compare fails when received bits run past the sent stream", [&sent] {
+        // sent[41:600] then 400 ones once gave 0 errors in 559 bits
+        Bits received(sent.begin() + 41, sent.end());
+        received.insert(received.end(), 400, 1);
+        throws([&] { compare(sent, received, 0, 128, 127); }, "past the end", "400 bits past");
+        const Bits exact(sent.begin() + 41, sent.end());
+        const Comparison found = compare(sent, exact, 0, 128, 127);
+        near(found.errors, 0, 0, "errors up to the last sent bit");
+        near(found.bits, 559, 0, "bits up to the last sent bit");
+        Bits one_past = exact;
+        one_past.push_back(0);
+        throws([&] { compare(sent, one_past, 0, 128, 127); }, "runs 1 bits past", "1 bit past");
+    });
+
     test("compare command", [&sent] {
         Bits received(sent.begin() + 41, sent.begin() + 441);
         received[7] ^= 1;
@@ -495,7 +510,7 @@ void energy_cases()
     test("energy of a delivering and an absorbing source", [&file] {
         // vdd delivers 0.3 mA and vsink absorbs 0.2 mA for 1 ns, counted at 0.7 V over 10 bits
         const auto found = figures(command({"energy", "--file", file, "--current", "i(vdd),i(vsink)",
-                                            "--vdd", "0.7", "--start", "0", "--stop", "1n", "--bits", "10"}));
+                                            "--vdd", "0.7,0.7", "--start", "0", "--stop", "1n", "--bits", "10"}));
         near(figure(found, "energy_pj_per_bit_i_vdd"), 0.021, 1e-9, "i(vdd)");
         near(figure(found, "energy_pj_per_bit_i_vsink"), -0.014, 1e-9, "i(vsink)");
         near(figure(found, "energy_pj_per_bit"), 0.007, 1e-9, "sum");
@@ -503,7 +518,7 @@ void energy_cases()
 
     test("energy columns in the other order", [&file] {
         const auto found = figures(command({"energy", "--file", file, "--current", "i(vsink),i(vdd)",
-                                            "--vdd", "0.7", "--start", "0", "--stop", "1n", "--bits", "10"}));
+                                            "--vdd", "0.7,0.7", "--start", "0", "--stop", "1n", "--bits", "10"}));
         near(figure(found, "energy_pj_per_bit_i_vdd"), 0.021, 1e-9, "i(vdd)");
         near(figure(found, "energy_pj_per_bit_i_vsink"), -0.014, 1e-9, "i(vsink)");
     });
@@ -514,6 +529,36 @@ void energy_cases()
         for (double at : time)
             current.push_back(-1e6 * at);
         near(supply_energy(time, current, 0.7, 0.5e-9, 1.5e-9), 0.7e-12, 1e-18, "energy");
+    });
+
+    test("energy takes each supply's own voltage", [] {
+        // 1 mA delivered for 2 ns by a 0.7 V and a 0.35 V supply, the second given as a column
+        Table table;
+        table.source = "supplies";
+        table.names = {"time", "i(vcore)", "i(vhalf)", "v(half)"};
+        table.columns = {{0.0, 1e-9, 2e-9}, {-1e-3, -1e-3, -1e-3}, {-1e-3, -1e-3, -1e-3}, {0.35, 0.35, 0.35}};
+        write(scratch + "/supplies.txt", wrdata(table));
+        const std::vector<std::string> base = {"energy", "--file", scratch + "/supplies.txt", "--start",
+                                               "0", "--stop", "2n", "--bits", "2"};
+        std::vector<std::string> args = base;
+        args.insert(args.end(), {"--current", "i(vcore),i(vhalf)", "--vdd", "0.7,350m"});
+        auto found = figures(command(args));
+        near(figure(found, "energy_pj_per_bit_i_vcore"), 0.7, 1e-9, "0.7 V supply");
+        near(figure(found, "energy_pj_per_bit_i_vhalf"), 0.35, 1e-9, "0.35 V supply");
+        near(figure(found, "energy_pj_per_bit"), 1.05, 1e-9, "sum");
+
+        args = base;
+        args.insert(args.end(), {"--current", "i(vhalf),i(vcore)", "--vdd", "v(half),0.7"});
+        found = figures(command(args));
+        near(figure(found, "energy_pj_per_bit_i_vcore"), 0.7, 1e-9, "0.7 V supply, other order");
+        near(figure(found, "energy_pj_per_bit_i_vhalf"), 0.35, 1e-9, "0.35 V column, other order");
+
+        args = base;
+        args.insert(args.end(), {"--current", "i(vcore),i(vhalf)", "--vdd", "0.7"});
+        rejects(args, "one for each");
+        args = base;
+        args.insert(args.end(), {"--current", "i(vcore),i(vhalf)", "--vdd", "0.7,v(quarter)"});
+        rejects(args, "no column v(quarter)");
     });
 
     test("energy rejects a window outside the record", [&file] {
@@ -579,6 +624,180 @@ void phase_cases()
     });
 }
 
+// MARGIN
+
+// The eye of eye_table with clocks of 250 ps whose rises sit at the given phases after the
+// eye's start; the eye crosses 0 V 1.43 ps inside each bit boundary, so its edges lie at
+// 18.43 and 78.07 ps and its centre at 48.25 ps
+Table margin_table(const Bits &bits, const std::vector<std::pair<std::string, double>> &clocks)
+{
+    const Table eye = eye_table(bits, 1000, 1000);
+    std::vector<std::pair<std::string, Trace>> traces = {
+        {"v(outp)", {eye.time(), eye.column("v(outp)")}}, {"v(outn)", {eye.time(), eye.column("v(outn)")}}};
+    for (const auto &clock : clocks) {
+        std::vector<double> rises, falls;
+        for (int cycle = 0; cycle < 26; ++cycle) {
+            rises.push_back(eye_start + clock.second + cycle * 250e-12);
+            falls.push_back(eye_start + clock.second + cycle * 250e-12 + 125e-12);
+        }
+        traces.emplace_back(clock.first, square(rises, falls, eye.time().back()));
+    }
+    return merge(traces);
+}
+
+void margin_cases()
+{
+    const Bits bits = prbs(7, 200, 0x7f);
+    static const double left = 17e-12 + 1.428571e-12;
+    static const double right = 17e-12 + ui - 1.428571e-12;
+
+    test("margin at the eye's centre and late", [&bits] {
+        const Table table = eye_table(bits, 1000, 1000);
+        const Eye eye = measure_eye(table.time(), difference(table), bits, ui, eye_start, eye_stop, 0.0, 64);
+        near(eye.left, left, 0.2e-12, "left edge");
+        near(eye.right, right, 0.2e-12, "right edge");
+        Margin found = sampling_margin(eye, {eye_start + 48.25e-12, eye_start + 48.25e-12 + 4 * ui}, ui, eye_start);
+        near(found.margin_ui, 2 * (48.25e-12 - left) / ui, 0.005, "centred margin");
+        near(found.offset, 0, 0.6e-12, "centred offset");
+
+        // 20 ps late leaves 9.82 ps to the right edge
+        found = sampling_margin(eye, {eye_start + 68.25e-12 + 10 * ui}, ui, eye_start);
+        near(found.margin_ui, 2 * (right - 68.25e-12) / ui, 0.005, "late margin");
+        near(found.offset, 20e-12, 0.6e-12, "late offset");
+
+        // 10 ps early leaves 19.82 ps to the left edge
+        found = sampling_margin(eye, {eye_start + 38.25e-12 - 3 * ui}, ui, eye_start);
+        near(found.margin_ui, 2 * (38.25e-12 - left) / ui, 0.005, "early margin");
+        near(found.offset, -10e-12, 0.6e-12, "early offset");
+
+        // Past the eye's edge nothing is left
+        found = sampling_margin(eye, {eye_start + 80e-12}, ui, eye_start);
+        near(found.margin_ui, 0, 0, "instant past the edge");
+    });
+
+    test("margin command picks the worse clock in both orders", [&bits] {
+        // Rises at 28.25 and 8.25 ps plus a 20 ps decision: centred, and 20 ps early
+        write(scratch + "/margin.txt", wrdata(margin_table(bits, {{"v(d0)", 28.25e-12}, {"v(d90)", 8.25e-12}})));
+        write(scratch + "/margin_bits.txt", bits_text(bits));
+        const std::vector<std::string> base = {"margin", "--file", scratch + "/margin.txt", "--pos", "v(outp)",
+                                               "--neg", "v(outn)", "--ui", "62.5p", "--start", "1n", "--stop",
+                                               "7.25n", "--bits", scratch + "/margin_bits.txt",
+                                               "--clock-threshold", "0.35", "--decision", "20p"};
+        const double centred = 2 * (48.25e-12 - left) / ui;
+        const double early = 2 * (28.25e-12 - left) / ui;
+        for (const std::string order : {"v(d0),v(d90)", "v(d90),v(d0)"}) {
+            std::vector<std::string> args = base;
+            args.insert(args.end(), {"--clock", order});
+            const auto found = figures(command(args));
+            near(figure(found, "margin_ui"), early, 0.005, "worst margin, clocks " + order);
+            near(figure(found, "margin_ui_v_d0"), centred, 0.005, "d0 margin, clocks " + order);
+            near(figure(found, "margin_ui_v_d90"), early, 0.005, "d90 margin, clocks " + order);
+            near(figure(found, "margin_offset_ps_v_d90"), -20, 0.6, "d90 offset, clocks " + order);
+            near(figure(found, "margin_eye_ui"), 0.9543, 0.005, "eye width, clocks " + order);
+        }
+
+        // Falling edges come 125 ps later, 2 UI on, so the same phase
+        std::vector<std::string> args = base;
+        args.insert(args.end(), {"--clock", "v(d0)", "--edge", "fall", "--decision", "30p"});
+        args.erase(args.begin() + 17, args.begin() + 19);
+        const auto found = figures(command(args));
+        near(figure(found, "margin_ui"), 2 * (right - 58.25e-12) / ui, 0.005, "10 ps late on falling edges");
+    });
+
+    test("margin fails on garbled input", [&bits] {
+        const std::vector<std::string> base = {"margin", "--file", scratch + "/margin.txt", "--pos", "v(outp)",
+                                               "--neg", "v(outn)", "--ui", "62.5p", "--start", "1n", "--stop",
+                                               "7.25n", "--clock-threshold", "0.35", "--bits"};
+        std::vector<std::string> args = base;
+        args.insert(args.end(), {scratch + "/margin_bits.txt", "--clock", "v(d45)"});
+        rejects(args, "no column v(d45)");
+        args = base;
+        args.insert(args.end(), {cases + "/garbled_bits.txt", "--clock", "v(d0)"});
+        rejects(args, "garbled_bits.txt:2");
+        args = base;
+        args.insert(args.end(), {scratch + "/margin_bits.txt", "--clock", "v(d0)"});
+        args[14] = "0.9";
+        rejects(args, "no crossing of v(d0)");
+        args = base;
+        args.insert(args.end(), {scratch + "/margin_bits.txt"});
+        rejects(args, "--clock is required");
+    });
+}
+
+// MODEL TABLES
+
+void table_cases()
+{
+    const std::vector<std::string> columns = {"code", "d0", "d90", "d180", "d270", "e0", "e90", "e180", "e270", "f0"};
+    std::string header = "#";
+    for (const std::string &name : columns)
+        header += " " + name;
+    std::string rows;
+    for (int code = 0; code < 64; ++code) {
+        rows += std::to_string(code);
+        for (int clock = 0; clock < 9; ++clock)
+            rows += " " + std::to_string(3.9 * code + 62.5 * clock);
+        rows += "\n";
+    }
+    const std::string good = header + "\n" + rows;
+    const std::string names = "code,d0,d90,d180,d270,e0,e90,e180,e270,f0";
+    auto check = [&names](const std::string &file) {
+        return std::vector<std::string>{"table", "--file", file, "--columns", names, "--rows", "64"};
+    };
+
+    test("phase table of 64 rows", [&] {
+        write(scratch + "/phases.table", good);
+        const auto found = figures(command(check(scratch + "/phases.table")));
+        near(figure(found, "table_rows"), 64, 0, "rows");
+        const DataTable table = read_data_table(scratch + "/phases.table", columns);
+        near(table.rows[10][1], 39.0, 1e-9, "d0 at code 10");
+    });
+
+    test("garbled phase rows fail", [&] {
+        std::string garbled = good;
+        garbled.replace(garbled.find("\n10 ") + 1, 2, "1O");
+        write(scratch + "/garbled.table", garbled);
+        rejects(check(scratch + "/garbled.table"), "garbled.table:12: cannot read '1O'");
+
+        std::string shorter = good;
+        shorter.replace(shorter.find(" ", shorter.find("\n20 ") + 4), 1, "\n");
+        write(scratch + "/short.table", shorter);
+        rejects(check(scratch + "/short.table"), "short.table:22:");
+
+        write(scratch + "/nan.table", header + "\n" + "0 1 2 3 4 5 6 7 8 nan\n");
+        rejects(check(scratch + "/nan.table"), "cannot read 'nan'");
+
+        write(scratch + "/few.table", header + "\n" + rows.substr(0, rows.find("\n63 ") + 1));
+        rejects(check(scratch + "/few.table"), "63 rows, 64 expected");
+
+        write(scratch + "/cut.table", good.substr(0, good.size() - 3));
+        rejects(check(scratch + "/cut.table"), "cut short");
+
+        std::string unnamed = good;
+        unnamed.replace(unnamed.find(" f0"), 3, " f1");
+        write(scratch + "/unnamed.table", unnamed);
+        rejects(check(scratch + "/unnamed.table"), "no column f0");
+
+        write(scratch + "/bare.table", rows);
+        rejects(check(scratch + "/bare.table"), "first line must be");
+        rejects(check(scratch + "/absent.table"), "cannot open");
+    });
+
+    test("figures file", [] {
+        write(scratch + "/codes.figures", "data_code = 40\nedge_code = 32\nzp = 9\n");
+        const auto found = figures(command({"figures", "--file", scratch + "/codes.figures", "--names", "zp,data_code"}));
+        near(figure(found, "zp"), 9, 0, "zp");
+        near(figure(found, "data_code"), 40, 0, "data_code");
+        rejects({"figures", "--file", scratch + "/codes.figures", "--names", "zn"}, "no figure zn");
+        write(scratch + "/bad.figures", "data_code = 4O\n");
+        rejects({"figures", "--file", scratch + "/bad.figures", "--names", "data_code"}, "cannot read '4O'");
+        write(scratch + "/twice.figures", "zp = 9\nzp = 8\n");
+        rejects({"figures", "--file", scratch + "/twice.figures", "--names", "zp"}, "given twice");
+        write(scratch + "/line.figures", "zp: 9\n");
+        rejects({"figures", "--file", scratch + "/line.figures", "--names", "zp"}, "not a 'name = value' line");
+    });
+}
+
 // VOTES
 
 void votes_cases()
@@ -641,6 +860,18 @@ void input_cases()
     test("garbled line fails", [&] { rejects(sample_file(cases + "/garbled.txt"), "garbled.txt:7"); });
 
     test("short row fails", [&] { rejects(sample_file(cases + "/short_row.txt"), "short_row.txt:5"); });
+
+    test("row cut inside its last number fails", [&] {
+        std::ifstream input(file);
+        std::string whole((std::istreambuf_iterator<char>(input)), std::istreambuf_iterator<char>());
+        expect(!whole.empty() && whole.back() == '\n', "sample.txt ends without a line end");
+        write(scratch + "/whole.txt", whole);
+        expect(command(sample_file(scratch + "/whole.txt")).status == 0, "the whole record fails");
+        // Cut before the last exponent, so the last field still reads as a number
+        whole.resize(whole.rfind('e'));
+        write(scratch + "/cut.txt", whole);
+        rejects(sample_file(scratch + "/cut.txt"), "cut short");
+    });
 
     test("empty and one-row records fail", [&] {
         rejects(sample_file(cases + "/header_only.txt"), "0 data rows");
@@ -709,6 +940,8 @@ int main(int argc, char **argv)
     eye_cases();
     energy_cases();
     phase_cases();
+    margin_cases();
+    table_cases();
     votes_cases();
     input_cases();
     return failures == 0 ? 0 : 1;

@@ -19,7 +19,9 @@ std::string lower(std::string text)
     return text;
 }
 
-bool parse_double(const std::string &token, double &value)
+} // namespace
+
+bool read_number(const std::string &token, double &value)
 {
     const char *begin = token.c_str();
     char *end = nullptr;
@@ -28,7 +30,7 @@ bool parse_double(const std::string &token, double &value)
     return end != begin && *end == '\0' && errno != ERANGE && std::isfinite(value);
 }
 
-std::vector<std::string> split(const std::string &line)
+std::vector<std::string> split_words(const std::string &line)
 {
     std::istringstream stream(line);
     std::vector<std::string> tokens;
@@ -37,8 +39,6 @@ std::vector<std::string> split(const std::string &line)
         tokens.push_back(token);
     return tokens;
 }
-
-} // namespace
 
 const std::vector<double> &Table::column(const std::string &name) const
 {
@@ -70,14 +70,14 @@ Table parse_table(std::istream &input, const std::string &source)
     // HEADER
     while (std::getline(input, line)) {
         ++number;
-        table.names = split(line);
+        table.names = split_words(line);
         if (!table.names.empty())
             break;
     }
     if (table.names.empty())
         throw Error(source + ": empty file");
     double probe;
-    if (parse_double(table.names.front(), probe))
+    if (read_number(table.names.front(), probe))
         throw Error(source + ":" + std::to_string(number) +
                     ": first line holds numbers, not column names (wrdata needs wr_vecnames)");
     if (table.names.size() < 2)
@@ -85,18 +85,24 @@ Table parse_table(std::istream &input, const std::string &source)
     table.columns.assign(table.names.size(), {});
 
     // ROWS
+    bool cut = false;
     while (std::getline(input, line)) {
         ++number;
-        const std::vector<std::string> tokens = split(line);
+        const std::vector<std::string> tokens = split_words(line);
         if (tokens.empty())
             continue;
+        // A last row without its line end was cut while written, maybe inside a number
+        if (input.eof()) {
+            cut = true;
+            break;
+        }
         if (tokens.size() != table.names.size())
             throw Error(source + ":" + std::to_string(number) + ": " +
                         std::to_string(tokens.size()) + " fields, header has " +
                         std::to_string(table.names.size()));
         for (std::size_t index = 0; index < tokens.size(); ++index) {
             double value;
-            if (!parse_double(tokens[index], value))
+            if (!read_number(tokens[index], value))
                 throw Error(source + ":" + std::to_string(number) + ": cannot read '" +
                             tokens[index] + "' as a number");
             table.columns[index].push_back(value);
@@ -107,6 +113,9 @@ Table parse_table(std::istream &input, const std::string &source)
     }
     if (input.bad())
         throw Error(source + ": read error");
+    if (cut)
+        throw Error(source + ":" + std::to_string(number) +
+                    ": last row has no line end, so the record was cut short");
 
     if (table.rows() < 2)
         throw Error(source + ": " + std::to_string(table.rows()) +

@@ -1,46 +1,59 @@
 # Lane bench
 
-The lane bench (`benches/lane/lane`, the command bench `lane` of signoff/acaphi.toml) runs the whole slice on transistors at one corner. It takes the cells from `$SIGNOFF_NETLIST`, so every block in the deck is the transistor cell that signoff lists, and the channel from `benches/channel/channel.sp`.
+The lane bench (`benches/lane/lane`, the command bench `lane` of signoff/acaphi.toml) runs the whole slice on transistors at one corner, at the codes that the logic trained on the link model. It takes the cells from `$SIGNOFF_NETLIST` and the corner from `$SIGNOFF_HEADER`, so every block in the deck is the transistor cell that signoff lists, and the channel from `benches/channel/channel.sp`.
 
 ## Deck
 
-- TX: the bench's 8 GHz CML system clock through 50 Ω, an `rx_bias` for the TX tails, `div2`, two `c2c` for ck0..ck270, `clkdiv` for the 2 GHz word clock, four `tx_ser2`, the data `tx_mux4` and `tx_driver`, and the forwarded clock as two more `tx_mux4` and `tx_driver` on 1010 and 0101.
+- TX: the bench's 8 GHz CML system clock through 50 Ω, an `rx_bias` for the TX tails, `div2`, two `c2c` for ck0..ck270, `clkdiv` for the 2 GHz word clock, four `tx_ser2`, the data `tx_mux4` and `tx_driver`, and the forwarded clock as two more `tx_mux4` and `tx_driver` on 1010 and 0101. All three drivers share the trained zp and zn lines.
 - Channel: `channel_data` with both neighbours driven by PRBS9 and PRBS11 through 45 Ω with 15 ps edges, and `channel_clock`. Pads are in the channel model.
-- RX: `rx_bias`, `rx_amp`, `rx_clkrx`, `div2`, four `pi` cells (data I and Q, edge I and Q), six `c2c` (four slicer clock pairs, two for the fixed clocks), eight slicers at trim 16 and `rx_deser`. Each output of `rx_deser` is loaded by 0.5 fF for the gearbox's flip-flop.
+- RX: `rx_bias`, `rx_amp`, `rx_clkrx`, `div2`, four `pi` cells (data I and Q, edge I and Q), six `c2c` (four slicer clock pairs, two for the fixed clocks, tails from nbias), eight slicers at the trained trims and `rx_deser` at the trained sel. Each output of `rx_deser` is loaded by 0.5 fF for the gearbox's flip-flop.
 - Bench sources reach only the IP's edges: the TX words (2 GHz, 15 ps edges, 200 Ω), the system clock, the static code, trim and select lines (1 kΩ from tied rails), the enable and the resets. Each block group has its own supply source, so the energy is split by block.
+
+The deck pieces live in `benches/lane/deck.sh`, which the pulse table maker uses too. Before writing a deck, `check_ports` compares each cell's ports in the netlist with the ports the deck is written for, so a moved port stops the bench with both lists. `make lane-test` checks the port check (ports as written, a continued line, swapped ports, a missing cell), the code lines (bit 0 first) and the word lanes, and the pulse table's analysis (doc/notes/model-bench.md).
 
 ## Steps at a corner
 
-1. A TX run finds the first rise of the TX word clock ck2 and of the RX clock receiver's output. The words are timed half a 2 GHz cycle from ck2, and the RX divider's reset is released half an 8 GHz cycle after a clock receiver rise.
-2. Eight clock runs (no data, no neighbours, no deserialiser) put the four interpolator cells on codes r, r+16, r+32 and r+48 for even r, and measure every slicer clock's delay after the TX ck0 and after the run's own fixed clock f0, modulo 250 ps. The odd codes are taken halfway between their neighbours. One more run of the whole deck gives the eye's phase against ck0.
-3. The data code puts a data slicer's clock (plus a 5 ps decision instant) nearest the eye's centre, modulo a UI, the edge code is the data code minus 8, and `sel` follows the deserialiser's rule, sel = round((τ + 125 ps) / 62.5 ps) mod 4, with τ the slicer output's transition after f0. This code choice stands in for training until the logic and the link model exist, and the bench prints a note saying so.
-4. The whole deck runs with those codes for 10.6 ns. The deserialiser's 8 data bits are sampled on every falling edge of its ck2 after the first words have had time to arrive, compared with the PRBS7 sent, and the bench prints prbs_errors and prbs_bits, the amplifier's eye, the energy per bit overall and by block group, and the edge slicers' vote balance.
+1. The bench writes PRBS7 data and the PRBS9 and PRBS11 neighbour streams.
+2. It runs the model bench's steps in its own run folder (doc/notes/model-bench.md), handing the model its three streams and its eye window (bits 24 to 152 after the ck0 rise that launches bit 0). The model trains the codes and prints its eye and clean margin on that pattern. Its figures are printed with a `model_` prefix.
+3. A deck of rx_bias alone gives vref and the tail bias at the corner.
+4. A TX run (TX, forwarded clock, channel and the RX clock receiver) finds the first rise of ck2, of ck0 and of the clock receiver's output. The words are timed half a 2 GHz cycle from ck2, and the RX divider's reset is released three and a half 8 GHz cycles after the clock receiver's first rise. Data bit 0's slot opens on the ck0 rise nearest 549 ps after the sampling ck2 rise less the pulse table's slot delay, and neighbour bit n starts 40 ps after slot n, as in the pulse table.
+5. The whole deck runs for 11.1 ns at the trained codes.
+6. The deserialiser's data bits are sampled on every falling edge of its ck2 from 2.4 ns after the first word, compared with the PRBS7 sent, and the bench prints prbs_errors and prbs_bits. It then prints the amplifier's eye, the sampling margin at the four data slicers' instants (`measure margin`, each clock's rising edges plus the slicer's decision instant from slicer.figures), eye_error_pct and margin_error_pct against the model, the energy per bit overall and by block group, the edge slicers' vote balance and the edge of the RX divider's input on which it first changed after its release (`rx_divider_start_edge`).
+
+eye_error_pct is |model amp_eye_mv - lane amp_eye_mv| in % of the lane's, and margin_error_pct is |model clean_margin_ui - lane_margin_ui| in % of the lane's. Either fails the bench when the lane's figure is 0 or less, because the ratio then has no base.
+
+## Start from zero
+
+The TX run and the whole deck start from zero (`uic`) with four nodes set: vref and tx_vref, nbias and tx_nbias, at rx_bias's own operating point. The supplies stand at vdd from the start, and the enable line turns the CML tails on at 20 ps as before.
+
+We moved to this after the whole deck's operating point failed with the new cells (tt, fixed codes 40 and 32, trims 16): dynamic and true gmin stepping and source stepping all failed, and the transient operating point had not converged after 588 CPU-s, when we stopped it. The slicers' varactor devices left singular internal nodes (`n.xslicer_e0.nvaractorn4#di`). From zero, a 2 ns trial reached running TX clocks by 0.2 ns, the RX clock by 0.55 ns and a toggling RX div2 at 1.40 ns after its release at 1.1 ns, and cost 254 CPU-s. vref sits at its set value throughout. nbias dips from 409 to 388 mV while the tails start and is back to 402 mV by 1.95 ns, about 5% of the tail bias, before the compared window begins.
+
+An operating point read back as a `.nodeset` was not used: within one bench run there is no earlier operating point of the whole deck to read, and benches share no results.
 
 ## Failures met while closing the lane
 
-- **Operating point with every tail on.** The whole deck's operating point did not converge with the CML tails enabled. Cause: the CML latches and dividers with their tails on give Newton no good start. Fix: the deck's enable line is low at the operating point and rises at 20 ps, as in the clock path's own bench.
-- **Source stepping alone.** The slicer's bench found its operating point by source stepping alone (`.options noopiter gminsteps=0`), but with the TX in the deck source stepping and the transient fallback both failed. Fix: the lane uses ngspice's default sequence, which converges by gmin stepping. `run_spice` no longer fails a run on a recovered "singular matrix" warning, only on an error, an abort or a step that became too small.
-- **Starting from zero.** Starting the transient from zero (`uic`) with ramped supplies left vref 20 ns from settling, because of its 1 pF decoupling behind 20 kΩ. Fix: the deck starts from the operating point.
-- **The RX divider started on another edge.** Runs of the same corner had every RX clock 125 ps apart at the same code: first the whole deck against the clock-only deck, then, after the release was moved half a cycle clear of the clock receiver's rising edge, one clock-only run (codes 0, 16, 32, 48) against the others. The cause is not found. A likely one is that the forwarded clock had run for only about one cycle before the release, so the divider's latches had not reached their reset state. Fixes: the release now comes three clock cycles later, and the code choice no longer depends on the start. Each code's phase is also kept against its own run's f0, which moves with the divider, and the data code is chosen modulo a UI, which a 125 ps move leaves alone. Whether the divider now starts on the same edge in every deck is still open, and it bears on design-review finding R2.
-- **The eye counted bits sent before the first word.** The first eye closed at -12 mV. Cause: the eye window began before the first word reached the RX, and the line still carried the words' initial level. Fix: the eye, sampling and comparison windows begin a fixed time after the first word.
-
-- **A stale first bit.** The first lane at tt had 1 error in 136 bits, on the first bit compared. Cause: the comparison began with the first word, and the TX's first slot after its clocks start carried a stale bit. Fix: the comparison begins one word later and the run is 0.5 ns longer, so it still compares 136 bits.
+- **Operating point with every tail on.** The whole deck's operating point did not converge with the CML tails enabled. Fix: the deck's enable line is low at the start and rises at 20 ps.
+- **Operating point with the new cells.** See above. Fix: start from zero with the bias nodes set.
+- **Starting from zero with nothing set.** An earlier deck started from zero with ramped supplies and left vref 20 ns from settling, because of its 1 pF decoupling behind 20 kΩ. Fix: vref and the tail bias are set at the start.
+- **The RX divider started on another edge.** Runs of the same corner once had every RX clock 125 ps apart at the same code. The release now comes three clock cycles after the clock receiver's first rise, and the bench prints the edge on which the divider first changed, so each run shows its start.
+- **The eye counted bits sent before the first word.** The first eye closed at -12 mV, because its window began before the first word reached the RX. Fix: the eye window is counted in bits from data bit 0's slot.
+- **A stale first bit.** The TX's first slot after its clocks start carries a stale bit, and the TX pipeline holds the pad high until the first word has passed. Fix: the comparison begins one word after the first word.
+- **A run that passed bits past the sent stream.** The comparison once counted only the received bits that overlapped the sent stream. It now fails on any received bit past the sent stream's end, and the lane sends 400 bits so that none runs past.
+- **The model's figures under lane names.** The model prints `amp_eye_mv` and `margin_ui`, which are lane row names too, so the lane prints them as `model_amp_eye_mv` and prints its own margin as `lane_margin_ui`.
+- **A test case that could not fail.** The first word-lane case of `tests/cases/lane/deck_cases` expected lanes 0 and 5 of a 16-bit stream to differ, but both carry `01`. It now takes lanes 0 and 2 (`01` and `10`).
+- **The model bench run from the run folder.** The first lane trial called the model script after entering its run folder, and every table maker refused to run outside the project root. Fix: the model steps run from the root.
 
 ## Results
 
-| Corner | PRBS7 errors, bits | Amplifier eye | Energy | Codes (data, edge, sel) | Run |
-|---|---|---|---|---|---|
-| tt | 1 in 136, the first bit (see above) | 331 mV, 0.756 UI | 0.673 pJ/bit | 28, 20, 1 | make lane-views at tt, transistors, before the later window |
-| ss | 1 in 128, the last bit | 170 mV, 0.424 UI | 0.477 pJ/bit | 56, 48, 3 | make lane-views at ss, transistors, before the later window |
-| ff | 1 in 136, the first bit (see above) | 363 mV, 0.884 UI | 0.925 pJ/bit | 19, 11, 0 | make lane-views at ff, transistors, before the later window |
+| Run | Codes (data, edge, sel, trims, zp, zn) | PRBS7 errors, bits | Amplifier eye | Margin at the data slicers' instants | Energy | Vote balance | Divider start edge | Lane deck CPU |
+|---|---|---|---|---|---|---|---|---|
+| `make lane CORNER=tt` (signoff sim, lane bench), transistors | 8, 0, 3, all 16, 7, 7 (trained on the model) | 0 in 128 | 329.9 mV, 0.807 UI | 0.448 UI (d0 0.449, d90 0.514, d180 0.448, d270 0.519) | 0.802 pJ/bit | -0.375 (20 late, 44 early) | 3 | 1380 CPU-s for 11.1 ns |
+| trial at tt: a scratch copy of `benches/lane/lane` with the model steps replaced by fixed codes, same deck and measurements, transistors | 28, 20, 1, all 16, 7, 7 (not trained) | 0 in 128 | 332.5 mV, 0.806 UI | 0.119 UI (d0 0.197, d90 0.119, d180 0.203, d270 0.119) | 0.804 pJ/bit | +0.91 (61 late, 3 early) | 3 | 1446 CPU-s for 11.1 ns |
 
-Energy by block group at tt (pJ/bit): TX data 0.087, TX clock pair 0.289, TX clock generation 0.060, amplifier and bias 0.064, clock receiver and div2 0.051, interpolators and slicer clocks 0.096, slicers 0.011, deserialiser and fixed clocks 0.014. The edge slicers' vote balance was -1 at tt, -0.33 at ss and +1 at ff: with the interpolator's bunched steps, the edge code 8 below the data code is not half a UI early. The signoff run after the window change (CI's `signoff run`, transistors) gave 0 errors in 136 bits at tt and ff and 1 in 128 at ss, with the same codes and eyes, and 0.671 pJ/bit at tt; the README has them.
+In the trained run the model and the lane agree within 1.11% on the amplifier eye (model 333.5 mV on the lane's bits) and within 0.71% on the margin (model clean margin 0.445 UI, lane 0.448 UI). The lane's data slicers sampled 3.2 to 5.5 ps after the eye's centre, and the edge slicers voted 44 early and 20 late. The model's best clean margin was one code away (0.732 UI at data code 7), so the trained code sits one step late of the best. The whole lane bench at tt took 6090 CPU-s: 4682 s of model steps (4109 s of them the clock phase table) and 1380 s for the lane deck. The plan's aim is 22 CPU-minutes (1320 s) a corner. `make lane CORNER=tt` exited 0. ss and ff were not run in this session.
 
-## Interpolator steps in the lane
+The trial's codes are the first lane's codes at tt, not trained ones, so its margin and vote balance say nothing about training. Its data slicers sampled 11.0 to 13.7 ps after the eye's centre (d0 and d180 11.2 and 11.0 ps, d90 and d270 13.6 and 13.7 ps), and the edge slicers sampled after most transitions. The 2.5 ps between the two pairs is the I to Q spacing of div2 and the interpolator at these codes.
 
-In the lane at tt the interpolator's steps bunch: codes 2 to 6 span 12.7 to 24.9 ps after ck0 and code 8 sits at 62.5 ps, so about 37 ps of each quadrant has no code (lane at tt, clock runs, transistors). The block bench, with sine-like 4 GHz inputs, gave 6.2 degrees of INL at ss. In the lane div2's buffered outputs are nearly square, and a mix of square waves moves its crossing little until the weights are near equal. The lane still finds a code within a few ps of the eye's centre, because the eye is wide, but the interp rows will fail on this until div2's edges into the interpolator are slowed or the interpolator's filter is raised. The interp bench should drive the interpolator from div2, not from sine sources.
+Energy by block group in the trained run (pJ/bit): TX data 0.109, TX clock pair 0.390, TX clock generation 0.063, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.097, slicers 0.011, deserialiser and fixed clocks 0.016. The trial's split differs by 0.002 at most. The TX clock pair draws 0.390 against 0.289 in the first lane. The drivers changed in between (sliced legs, here at code 7), and we have not split that rise further.
 
-## Not done
-
-- The lane was not closed on behavioural views first with one block swapped at a time. The behavioural slicer stopped on a time step too small at its latch node, and the transistor cells were ready at the same time, so the lane was closed on transistors directly. The behavioural views remain in `cells/behavioural/` and `make lane-views BEHAVIOURAL="..."` runs the lane with any of them.
-- The codes come from measured phases, not from training by the logic.
+The divider's start edge counts the clock receiver's rising edges from the reset's 50% fall to div2's first change, so it includes the synchroniser's edges.
