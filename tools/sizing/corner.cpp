@@ -1,43 +1,111 @@
 #include "sizing.hpp"
 
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <regex>
-#include <sstream>
+
+#include <unistd.h>
+
+namespace {
+
+// Corners of the specification
+struct CornerRow {
+    const char *name;
+    const char *models;    // file under $PDK_ROOT/asap7/models/ngspice
+    double temperature;
+    double vdd;
+    double rfactor;
+    double cfactor;
+};
+
+const CornerRow corners[] = {
+    {"tt", "7nm_TT.pm", 25, 0.70, 1.0, 1.0},
+    {"ss", "7nm_SS.pm", 105, 0.665, 1.2, 1.2},
+    {"ff", "7nm_FF.pm", -10, 0.735, 0.8, 0.8},
+};
+
+std::string pdk_root()
+{
+    const char *value = std::getenv("PDK_ROOT");
+    if (!value || !*value)
+        throw SizingError("PDK_ROOT is not set");
+    return value;
+}
+
+// Write through a temporary file, so a second run never reads half a file
+void write_file(const std::string &path, const std::string &text)
+{
+    std::error_code error;
+    std::filesystem::create_directories(std::filesystem::path(path).parent_path(), error);
+    std::string temporary = path + "." + std::to_string(getpid());
+    {
+        std::ofstream file(temporary);
+        file << text;
+        if (!file)
+            throw SizingError("cannot write " + temporary);
+    }
+    if (std::rename(temporary.c_str(), path.c_str()) != 0)
+        throw SizingError("cannot rename " + temporary + " to " + path);
+}
+
+}
+
+std::string write_spiceinit(const std::string &root)
+{
+    std::string template_path = root + "/benches/common/spiceinit";
+    std::ifstream file(template_path);
+    if (!file)
+        throw SizingError("no .spiceinit template " + template_path);
+
+    std::string osdi = pdk_root() + "/asap7/models/osdi/bsimcmg.osdi";
+    if (!std::ifstream(osdi))
+        throw SizingError("no OSDI file " + osdi);
+
+    // The same substitution as benches/common/run_spice
+    std::string text, line;
+    bool found = false;
+    while (std::getline(file, line)) {
+        if (line.rfind("osdi ", 0) == 0) {
+            line = "osdi " + osdi;
+            found = true;
+        }
+        text += line + "\n";
+    }
+    if (!found)
+        throw SizingError(template_path + " has no osdi line");
+
+    std::string path = root + "/build/sizing/spice/.spiceinit";
+    write_file(path, text);
+    return path;
+}
 
 Corner load_corner(const std::string &root, const std::string &name)
 {
+    const CornerRow *row = nullptr;
+    for (const auto &candidate : corners)
+        if (name == candidate.name)
+            row = &candidate;
+    if (!row)
+        throw SizingError("no corner " + name + " (tt, ss or ff)");
+
     Corner corner;
     corner.name = name;
-    corner.header = root + "/benches/common/" + name + ".spice";
-
-    std::ifstream file(corner.header);
-    if (!file)
-        throw SizingError("no corner file " + corner.header + " (corner " + name + ")");
-
-    const std::regex include(R"(^\s*\.include\s+(\S+))", std::regex::icase);
-    const std::regex param(R"(^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+-]+)\s*$)", std::regex::icase);
-    std::string line;
-    std::smatch match;
-    while (std::getline(file, line)) {
-        if (std::regex_search(line, match, include))
-            corner.models = match[1];
-        else if (std::regex_search(line, match, param)) {
-            if (match[1] == "vdd")
-                corner.vdd = std::stod(match[2]);
-            else if (match[1] == "cfactor")
-                corner.cfactor = std::stod(match[2]);
-        }
-    }
-
-    if (corner.models.empty())
-        throw SizingError(corner.header + " includes no model file");
-    if (!(corner.vdd > 0))
-        throw SizingError(corner.header + " sets no .param vdd");
-    if (!(corner.cfactor > 0))
-        throw SizingError(corner.header + " sets no .param cfactor");
+    corner.models = pdk_root() + "/asap7/models/ngspice/" + row->models;
+    corner.vdd = row->vdd;
+    corner.cfactor = row->cfactor;
     if (!std::ifstream(corner.models))
-        throw SizingError("model file " + corner.models + " from " + corner.header + " is missing");
+        throw SizingError("model file " + corner.models + " for corner " + name + " is missing");
+
+    // Every deck includes this header, written under build/
+    corner.header = root + "/build/sizing/spice/" + name + ".spice";
+    write_file(corner.header, "* " + name + "\n" +
+                                  ".include " + corner.models + "\n" +
+                                  ".temp " + number(row->temperature) + "\n" +
+                                  ".param vdd=" + number(row->vdd) + "\n" +
+                                  ".param rfactor=" + number(row->rfactor) + "\n" +
+                                  ".param cfactor=" + number(row->cfactor) + "\n");
     return corner;
 }
 

@@ -73,6 +73,7 @@ int main(int argc, char **argv)
         }
 
         // Check the inputs before ngspice starts
+        std::string spiceinit = write_spiceinit(options.root);
         if (words[0] != "all") {
             Corner corner = load_corner(options.root, words[2]);
             if (words[0] == "gmid")
@@ -83,7 +84,7 @@ int main(int argc, char **argv)
             }
         }
 
-        Spice spice(options.root + "/benches/common/spice/.spiceinit");
+        Spice spice(spiceinit);
         if (words[0] == "gmid")
             gmid(spice, options, words[1], words[2]);
         else if (words[0] == "inverter")

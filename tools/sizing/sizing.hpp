@@ -7,12 +7,13 @@
 
 struct Corner {
     std::string name;
-    std::string header;    // benches/common/NAME.spice
-    std::string models;    // model file the header includes
+    std::string header;    // build/sizing/spice/NAME.spice
+    std::string models;    // $PDK_ROOT model file the header includes
     double vdd = 0;
     double cfactor = 0;
 };
 
+std::string write_spiceinit(const std::string &root);
 Corner load_corner(const std::string &root, const std::string &name);
 void check_device(const Corner &corner, const std::string &device);
 

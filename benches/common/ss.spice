@@ -1,6 +1,0 @@
-* ss
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.temp 105
-.param vdd=0.665
-.param rfactor=1.2
-.param cfactor=1.2

@@ -1,6 +1,16 @@
 # Sizing tables
 
-We size devices from gm/ID and inverter delay tables that `tools/sizing` builds from ngspice runs of the ASAP7 BSIM-CMG devices. The program is C++17 and drives ngspice in process through libngspice. It runs the benches' own `benches/common/spice/.spiceinit` line by line, so it loads the same OSDI with one thread, and it includes the corner header `benches/common/CORNER.spice` for the models, temperature, vdd and cfactor. A run stops with an error on any ngspice message that `benches/common/run_spice` treats as a failure, on a missing vector or a sweep of the wrong length, and on a missing corner file, model file or device. A table is written to a temporary file and renamed only when it is complete.
+We size devices from gm/ID and inverter delay tables that `tools/sizing` builds from ngspice runs of the ASAP7 BSIM-CMG devices. The program is C++17 and drives ngspice in process through libngspice. It is a design tool, not a bench, so it keeps its own corner list (below) rather than signoff's `$SIGNOFF_HEADER`. A run stops with an error on any ngspice message that `benches/common/run_spice` treats as a failure, on a missing vector or a sweep of the wrong length, and on an unknown corner, an unset `$PDK_ROOT`, a missing OSDI or model file or device.
+
+The .spiceinit is made as `run_spice` makes it outside signoff: the template `benches/common/spiceinit` with its `osdi` line pointed at `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`. The tool writes it to `build/sizing/spice/.spiceinit` and runs it line by line, so it loads the same OSDI with one thread. Each corner's header (models, temperature, vdd, rfactor, cfactor) is written beside it as `build/sizing/spice/CORNER.spice` and included by every deck. No project file names the kit's install path.
+
+| Corner | Models under `$PDK_ROOT/asap7/models/ngspice` | vdd (V) | Temperature (°C) | rfactor, cfactor |
+|---|---|---|---|---|
+| tt | 7nm_TT.pm | 0.70 | 25 | 1.0 |
+| ss | 7nm_SS.pm | 0.665 | 105 | 1.2 |
+| ff | 7nm_FF.pm | 0.735 | -10 | 0.8 |
+
+These are the specification's corners, the same values as signoff's. The tables use vdd, the temperature and cfactor; rfactor is written for completeness. A table is written to a temporary file and renamed only when it is complete.
 
 ```
 make sizing        # build build/sizing/sizing
@@ -64,15 +74,15 @@ At ss a pmos_lvt fin reaches only 18.9 µA at Vds = vdd/2, so its 20 µA figure 
 `make sizing-test` prints one line a case and fails on any failure.
 
 - Every table is present, has its comment line, and parses as numbers with a constant column count.
-- A fresh run of gmid_nmos_lvt_tt, gmid_pmos_lvt_ss and inv_lvt_tt matches the committed file exactly.
-- ID per fin of nmos_lvt at tt, Vgs = Vds = 0.7 V, is 42.8 µA within 2%, and within 0.5% of a plain ngspice `.op` run through `run_spice`.
+- A fresh run of gmid_nmos_lvt_tt, gmid_pmos_lvt_ss, gmid_nmos_lvt_ff and inv_lvt_tt matches the committed file exactly, so each corner row is checked.
+- ID per fin of nmos_lvt at tt, Vgs = Vds = 0.7 V, is 42.8 µA within 2%, and within 0.5% of a plain ngspice `.op` run through `run_spice`. The plain decks include a tt header that the test writes itself from `$PDK_ROOT`, not the tool's.
 - The 2:3 FO4 LVT row at tt agrees within 2% with ngspice's own `.meas` on a plain deck.
 - In every gm/ID table, gm/ID peaks below 1 µA and then falls as ID rises, by at least a factor of 3 at Vgs = vdd.
 - The gm column agrees within 3% with a difference of the ID column above 1 µA, and fT with gm and Cgg within 1%.
 - In every inverter table, delay grows with fan-out.
-- A missing corner file, a missing model file, a device or flavour of the made-up kit nokit, and a bad command line each give a clear message and a non-zero exit.
+- An unknown corner, a missing `.spiceinit` template, an unset `$PDK_ROOT`, a kit root nokit without the OSDI or without the model files, a device or flavour of the made-up kit nokit, and a bad command line each give a clear message and a non-zero exit.
 
-We checked that the tests catch a factor of 2: doubling the ID column or the rise delay of a copy of the tables fails six cases.
+We checked that the tests catch a factor of 2: doubling the ID column or the rise delay of a copy of the tables fails six cases. A copy of the tool with the ss temperature at 25 °C and the ff vdd at 0.70 V fails fresh_gmid_pmos_lvt_ss and fresh_gmid_nmos_lvt_ff.
 
 ## Failures met
 
@@ -80,3 +90,4 @@ We checked that the tests catch a factor of 2: doubling the ID column or the ris
 - gm/ID appeared to rise with ID below 1 nA in eight tables. The terminal current carried the drain leakage and steps of about 0.5 pA. The ID column now uses the channel current, checked against the terminal current above 1 nA.
 - Inverter runs failed on a singular matrix warning during gmin stepping, first at 4:6 fins with fan-out 4. We give the chain a nodeset at its settled levels, so the operating point needs no stepping.
 - Options set by one circuit outlive it in libngspice, so the inverter decks restore the default reltol, abstol and vntol after the tight gm/ID sweeps.
+- `make sizing-test` broke when `benches/common/spice/.spiceinit` was removed, and the tool read corner headers `benches/common/CORNER.spice` that named the kit's install path. The tool now builds its .spiceinit from the template and `$PDK_ROOT` as `run_spice` does, and its corners from its own list and `$PDK_ROOT`; the corner headers are gone. The committed tables were not regenerated: fresh runs at tt, ss and ff match them byte for byte.
