@@ -1,6 +1,7 @@
 #include "link.hpp"
 
 #include "Vrx_logic.h"
+#include "Vrx_logic___024root.h"
 #include "Vtx_logic.h"
 #include "verilated.h"
 
@@ -411,6 +412,10 @@ bool Link::training_done() const { return state_->rx->training_done; }
 bool Link::training_error() const { return state_->rx->training_error; }
 bool Link::word_valid() const { return state_->rx->word_valid; }
 bool Link::pattern_request() const { return state_->rx->pattern_request; }
+
+// Verilator keeps these as members of the root; a renamed signal fails the build, not the trace
+int Link::training_state() const { return state_->rx->rootp->rx_logic__DOT__state; }
+int Link::word_errors() const { return state_->rx->rootp->rx_logic__DOT__word_errors; }
 
 Codes Link::codes() const
 {

@@ -73,6 +73,9 @@ public:
     bool word_valid() const;
     bool pattern_request() const;
     Codes codes() const;
+    // For the trace: rx_logic internals, read without a register access, so the run is unchanged
+    int training_state() const;        // training's state, 1 start .. 8 stopped
+    int word_errors() const;           // PRBS checker's bit errors in the current word
     std::uint16_t read_rx_register(int address);
     void write_rx_register(int address, std::uint16_t data);
     long rx_words() const;             // RX ck1 edges since the RX reset release

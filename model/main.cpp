@@ -26,7 +26,7 @@ const char *const usage =
     "                    [--lane-window FIRST:LAST]\n"
     "                    [--jitter-ps X] [--noise-mv X] [--seed N] [--target-rate R]\n"
     "                    [--tracking-words N] [--release-edge N] [--request-delay WORDS]\n"
-    "                    [--zcal-invert] [--bathtub FILE]\n";
+    "                    [--zcal-invert] [--bathtub FILE] [--trace FILE]\n";
 
 struct Arguments {
     std::string tables;
@@ -44,6 +44,7 @@ struct Arguments {
     int request_delay = 8;
     bool zcal_invert = false;
     std::string bathtub;
+    std::string trace;
 };
 
 double number(const std::string &flag, const std::string &text)
@@ -109,6 +110,8 @@ Arguments parse(int argc, char **argv)
             arguments.zcal_invert = true;
         else if (flag == "--bathtub")
             arguments.bathtub = value();
+        else if (flag == "--trace")
+            arguments.trace = value();
         else
             throw Error("unknown argument " + flag);
     }
@@ -120,6 +123,8 @@ Arguments parse(int argc, char **argv)
         throw Error("--target-rate must lie between 0 and 0.5");
     if (arguments.lane_pattern.empty() && !arguments.neighbours.empty())
         throw Error("--neighbours needs --lane-pattern");
+    if (arguments.zcal_only && !arguments.trace.empty())
+        throw Error("--trace needs training, which --zcal-only does not run");
     return arguments;
 }
 
@@ -272,10 +277,27 @@ int full_run(const Arguments &arguments)
 
     Tracking tracking;
     bool tracking_on = false;
+
+    // Trace rows only read the link, so every figure stays as without --trace
+    std::ostringstream trace;
+    trace << "# word state edge_code data_code deser_sel trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7"
+             " errors valid tracking\n";
+    auto write_trace = [&] {
+        if (!arguments.trace.empty())
+            write_file(arguments.trace, trace.str());
+    };
     link.on_rx_word = [&](const WordRecord &record) {
-        if (!tracking_on || !record.valid)
-            return;
         const Codes codes = link.codes();
+        const bool counted = tracking_on && record.valid;
+        if (!arguments.trace.empty()) {
+            trace << link.rx_words() << " " << link.training_state() << " " << codes.edge_code << " "
+                  << codes.data_code << " " << codes.deser_sel;
+            for (int trim : codes.trim)
+                trace << " " << trim;
+            trace << " " << link.word_errors() << " " << record.valid << " " << counted << "\n";
+        }
+        if (!counted)
+            return;
         ++tracking.edge_codes[codes.edge_code];
         tracking.data_codes.push_back(codes.data_code);
     };
@@ -319,6 +341,7 @@ int full_run(const Arguments &arguments)
         const int code = finished ? (status >> 4) & 0xF : 99;
         figure("training_error", code);
         figure("training_state", status & 0xF);
+        write_trace();
         std::cerr << "acaphi_model: training " << (finished ? "stopped with error code " + std::to_string(code)
                                                             : "did not finish within 12000 words")
                   << "\n";
@@ -332,6 +355,7 @@ int full_run(const Arguments &arguments)
     link.run_until([&] { return static_cast<long>(tracking.data_codes.size()) >= arguments.tracking_words; },
                    4.0 * arguments.tracking_words * word_clock_ps);
     tracking_on = false;
+    write_trace();
     if (static_cast<long>(tracking.data_codes.size()) < arguments.tracking_words)
         throw Error("word_valid did not stay high through tracking");
     const std::uint32_t prbs_errors = link.read_rx_register(0x18) | (link.read_rx_register(0x19) << 16);

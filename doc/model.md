@@ -28,6 +28,23 @@ The codes handed to the lane are the edge code held most often in tracking, the 
 
 A missing or garbled table, a missing column, a short row, a code or phase out of range, a swapped amplifier or trim sign, or a training error ends the run with a message and a non-zero status. Jitter (0.7 ps rms) and input noise (2 mV rms) are on during training and tracking, from seed 1.
 
+## Training trace
+
+`--trace FILE` writes one row for each RX word clock from the RX reset release to the end of tracking. It reads the link without a register access, so the printed figures are the same as without it. The trace ends before the latency words. A training error also writes the trace, up to the error.
+
+| Column | Meaning |
+|---|---|
+| `word` | RX word clock since the RX reset release, from 1 |
+| `state` | rx_logic's training state: 1 start, 2 bias, 3 offset, 4 acquire, 5 scan, 6 align, 7 track, 8 stopped |
+| `edge_code`, `data_code` | interpolator codes at the analog lines, 0..63 |
+| `deser_sel` | capture select at the analog lines |
+| `trim0`..`trim7` | slicer trims at the analog lines (data slicers 0..3, then edge slicers 0..3) |
+| `errors` | bit errors of this word against the PRBS checker's expected word; it means something only once the checker is seeded (scan and tracking) |
+| `valid` | rx_logic's `word_valid` |
+| `tracking` | 1 for the words counted in tracking, from which the handed codes come |
+
+`state` and `errors` are rx_logic internals (`state`, `word_errors`), read from the Verilated model because no port carries them. doc/plots/plot_training.gp draws the trace (see doc/notes/plots.md).
+
 ## Figures
 
 | Figure | Meaning |
