@@ -1,0 +1,102 @@
+# Offset after trim
+
+The offset bench (`offset`, a command bench in signoff/acaphi.toml, script benches/offset/offset) runs rx_amp with its eight slicers over 32 fixed mismatch seeds, trims every slicer by the calibration logic's rule, and measures what is left. It prints `residual_mv`, which the specification's row holds to 15 mV at every corner, and `rail_hits`, which is printed and not judged.
+
+## Bench
+
+| Part | What the bench does |
+|---|---|
+| Circuit | rx_bias, rx_amp with cal high (its input on vref), eight slicers on outp and outn, each on its own two-inverter clock buffer and loaded by two 2-fin inverters as rx_deser's latch. All eight are clocked together. |
+| Mismatch | Every device of rx_amp and of the eight slicers gets `delvtrand` with sigma 25 mV/sqrt(nfin). rx_bias and the bench devices get none. |
+| Seeds | 1 to 32, each with its own copy of the subcircuits, written from $SIGNOFF_NETLIST by benches/offset/mismatch.py |
+| Trim search | offset_cal's rule below, one decision a round, run by benches/offset/search.py |
+| Residual | pad bisection with cal open, below |
+| Decisions | one ngspice run each, from the operating point with the clock low, Newton seeded by a saved operating point (below) |
+| Workers | OFFSET_WORKERS (default 4) workers, each with its own folder `worker*/` under the run folder, take the seeds in turn |
+
+### Draws
+
+Seed s starts a SplitMix64 generator at state s. Each normal draw takes two of its outputs u1 and u2 (53 bits each, offset by half a step so neither is 0 or 1) and returns sqrt(-2 ln u1)·cos(2π u2). The devices take draws in netlist order, rx_amp's first, then slicer 0 to slicer 7. The generator is written out in mismatch.py, so the draws do not depend on the Python version. Each worker folder keeps `draws_seedS.txt` with every device's shift.
+
+### Calibration rule
+
+The bench follows this rule, which is also the rule for offset_cal in the logic:
+
+1. cal is high and every trim code starts at 0.
+2. For bit b from 4 down to 0, every slicer k is set to `code_k | 1<<b` and takes 64 decisions. When fewer than 32 are q = 1, bit b is set in `code_k`, otherwise it stays clear.
+3. A check round at `code_k` takes 64 more decisions. Slicer k fails calibration only when `code_k = 0` and all 64 are q = 1, or `code_k = 31` and all 64 are q = 0.
+
+q = 1 means `inp - inn + (trim - 16)·step > 0`, so a slicer that still says 1 at code 0, or 0 at code 31, has an offset beyond its trim. The bench counts these as `rail_hits`.
+
+ngspice's devices make no noise in a transient, so 64 decisions from one static input repeat exactly, and the bench takes one decision a round. Each decision is a transient of 75 ps from the operating point with the clock low, read from the sign of the StrongARM outputs (op - on) 50 ps after the clock edge, with time steps of at most 1 ps. The first decision after an operating point differed from the periodic one by 0.5 mV at code 0 and by less than the 0.125 mV bisection step at code 16 (one slicer at ss with the previous trim inverters, a scratch deck, transistors), which is small against the 15 mV limit.
+
+### Decisions
+
+benches/offset/search.py runs the rule and writes one deck a decision under `worker*/decisions_seedS/`. Each deck holds the seed's circuit (`circuit_seedS.spice`, written by deck.sh, with the trims, pad and cal set by `.param` lines) and a `.nodeset` of every node.
+
+- The nodeset is seed 1's operating point at code 0, with cal high and with cal open, found once a corner by source stepping and saved by `wrnodev` in the run folder's `op/`. The nodes a decision sets (trim inputs, both trim inverters, pad) are written at their new levels.
+- Newton starts from the nodeset and converges in about five iterations, against about 127 for source stepping. It needs `pivtol=1e-25` to pass the varactors' internal nodes (doc/notes/slicer-operating-point.md). Source stepping stays as the fallback, and `search_seedS.txt` counts the runs that took it.
+- The transient first runs to 60 ps. When every slicer's op - on is at least 0.3 V there, a latch well into regeneration, its sign is the decision; otherwise the same deck runs to 75 ps and that is read.
+
+### Residual
+
+After the check round cal is opened and the pad is driven through 45 Ω. The bench bisects the pad for the lowest level above vref at which every slicer is high: four steps over 0 to 8 mV, and seven more up to 64 mV only if 8 mV leaves a slicer low. When the check round left a slicer high, it first tries the pad at minus the upper level: when every slicer is low there, the lower side cannot be the larger and the bench prints that level as the lower bound. Otherwise it bisects below vref for the highest level at which every slicer is low in the same way. A seed's residual is the larger of the upper level and minus the lower one, so it is an upper bound of every slicer's threshold, in millivolts at the amplifier input, within 0.5 mV. `residual_mv` is the largest over the 32 seeds, and `offset.table` in the run folder lists each seed's residual, rail hits and codes. benches/offset/residual.py reads search.py's lines, and fails on a missing seed, slicer or bound, a garbled line, and a threshold beyond 64 mV.
+
+A search that ends at the upper edge of its bit leaves every slicer just below its threshold, so the residual is one-sided and up to one trim step (3.1 mV at ss at the slicer, about 3.5 mV at the pad).
+
+## Results
+
+Transistors, schematic with wire loads, through `OFFSET_WORKERS=2 signoff sim signoff/acaphi.toml offset --corner C --out build/offsetcpu/C`.
+
+| Corner | residual_mv | rail_hits | CPU (s) | Wall (s) | Decisions | Runs to 75 ps | CPU (s), earlier bench |
+|---|---|---|---|---|---|---|---|
+| tt | 4.5 | 0 | 491 | 303 | 328 | 1 | 930 |
+| ss | 5.5 | 0 | 620 | 336 | 333 | 19 | 974 |
+| ff | 5.5 | 0 | 596 | 308 | 332 | 0 | 904 |
+
+The specification's limit is 15 mV at every corner. At tt and ss each seed's codes, upper bound, check-round decisions and residual are those of the earlier bench's run (offset.table in the earlier run folders). At ff 31 seeds match and seed 21's upper bound is 4.5 mV against 5.0, one bisection step (see CPU); residual_mv is unchanged. The lower bounds differ only where the one run at minus the upper level settled them. No decision fell back to source stepping. The trim codes spread over 9 to 23 at tt, 9 to 24 at ss and 10 to 22 at ff, so no seed came near a rail.
+
+CPU is user and system time of the whole `signoff sim` (/usr/bin/time), with two workers on a machine shared with other benches (load 7 to 12 on 8 cores); the earlier bench's figures were taken with one worker. The bench now costs 8 to 10 CPU-minutes a corner, 34% to 47% less than before and still above the plan's 5.
+
+## CPU
+
+The bench cost about 15 CPU-minutes a corner against the plan's 5. We measured each change on single decisions and seeds at ss (seed 1's deck, seeds 1, 14 and 23 against the earlier ss run) before running the corners. Iterations are ngspice's `Total iterations` of one decision; CPU-s were taken on a machine shared with other benches (load 9 to 12 on 8 cores).
+
+| Attempt | Iterations a decision | Figures | Kept |
+|---|---|---|---|
+| Earlier bench: source stepping, then 75 ps at 1 ps steps | 127 + 267 (87 time points) | | |
+| Newton without `noopiter` | singular matrix, then source stepping | same | no |
+| Gmin stepping, dynamic or true, with or without a nodeset | 270 to 2000 | same | no |
+| Fixed source stepping (`srcsteps=3` or 6) | failed | | no |
+| `optran` for the operating point | 466 | | no |
+| KLU instead of Sparse | same; 3.3 and 3.8 s a decision against 3.2 to 3.4 s | | no |
+| Nodeset of the same point, `pivtol=1e-25` | 4 for the point | | |
+| Same nodeset after a trim change | singular matrix, source stepping | | no |
+| Nodeset with the trim, pad and cal nodes left out | Newton failed, then source stepping failed with cal open | | no |
+| Nodeset with the trim and pad nodes at their new levels, one point with cal high and one with cal open | about 283 in all | seeds 1, 14, 23 at ss: every code and bound as before; no fallback | yes |
+| Time step 3 ps | 143 | seed 14: one code 15 to 16, upper 5.5 to 4.0 mV; seed 23: a check-round sign flipped | no |
+| Time step 1.5 ps | about 215 | at ss seeds 14 and 23 as at 1 ps; at ff see below | no |
+| Lower side settled at minus the upper level | | same residual; 3 runs fewer in each seed with a lower search | yes |
+| One operating point a corner (seed 1's) instead of one a seed | one more Newton iteration a decision | seed 14 at ss as before; seed 21 at ff one bisection step lower (below) | yes |
+| `stop when` and `resume` at 50 ps | | ngspice logs "simulation interrupted", which run_spice fails | no |
+| Read at 60 ps when every slicer is latched, else 75 ps | 173 against 213 (one ss deck at 1.5 ps); 249 a run over tt, 239 over ss, 250 over ff at 1 ps | see below | yes |
+
+The 3 ps step moved a code because the latch grows by e in about 2 ps: three-picosecond steps are too coarse to integrate a slicer within a fraction of a millivolt of its threshold. At 1.5 ps we ran all three corners (with the early read and one operating point a corner, build/offsetcpu/*_1.5p): tt and ss matched the earlier bench seed for seed at 435 and 419 CPU-s (a tt run before that, with one operating point a seed and no early read, matched too at 579 CPU-s), but at ff the upper bound of seeds 5, 22 and 27 rose by one 0.5 mV step and three check-round decisions changed sign (seeds 16, 25, 30), at 507 CPU-s. residual_mv stayed 5.5. Seed 5 at ff gave 5.0 mV at 1 ps and at 0.5 ps and 5.5 at 1.5 ps, with and without the early read, so the step, not the other changes, moved it; the ff latch is faster than the ss one that we had checked. The bench keeps 1 ps.
+
+At 1 ps the ff run matched the earlier bench in 31 seeds; seed 21's upper bound came out 4.5 mV against 5.0. With the 75 ps read and seed 1's operating point it was 4.5 again, and with seed 21's own operating point as the nodeset 5.0. Newton stops within ngspice's tolerances, so a different start leaves a slightly different operating point, and a slicer whose threshold lies within a few microvolts of a bisection level can then decide the other way at that level. The earlier bench's source stepping at every decision is one more such start. This moves a seed's bound by at most one 0.5 mV step, the residual's stated resolution, so the bench keeps one operating point a corner.
+
+For the early read we reran 72 decisions of the new bench with op - on printed at 50, 55, 60, 65 and 75 ps (17 at tt from seeds 1 and 2, at 1.5 ps steps; 34 at ss from seeds 14 and 23 at 1.5 ps and seed 1 at 1 ps; 21 at ff from seeds 16 and 21, at 1 ps). No slicer's sign at 50 to 65 ps differed from its sign at 75 ps, down to 13 mV of op - on at 50 ps. At tt every slicer was above 0.38 V at 50 ps and at ff above 0.62 V; at ss one run in 34 had a slicer under 0.3 V at 60 ps and would take the 75 ps run as well. Reading at 55 ps would have sent 8 of 34 ss runs to 75 ps, and at 60 ps a run costs 81% of the 75 ps one.
+
+What is left is 8 to 10 CPU-minutes a corner, not the plan's 5:
+
+- A run to 0.01 ps (setup of the circuit's BSIM-CMG devices, the operating point and the first steps) costs 0.27 s of a 0.77 s decision (tt, 1.5 ps steps, read at 60 ps); the header and kit alone load in 0.01 s. One ngspice session a seed would not remove the setup, because a nodeset is read only with the circuit.
+- The rest is the transient, about 215 of a decision's 250 Newton iterations at 1 ps steps, most of them in the latch's regeneration, where coarser steps move decisions.
+- The number of decisions is the rule's: six a seed for the search and check round and four for the upper bisection, 10.3 a seed on average now.
+- At tt and ff every slicer was latched by 50 ps in the runs above, and a run to 50 ps costs about 70% of one to 75 ps (one ss deck). A read at 50 ps where it holds, falling back to 60 ps, was not tried.
+
+## Findings
+
+- The eight slicers share the amplifier's outputs, and their kickback reaches each other through them. With the other slicers' trims changed, a slicer within a fraction of a millivolt of its threshold can decide the other way in the check round than it did in its own search round (seed 1 at tt: slicers 5 and 7, both within 0.5 mV). The bench therefore searches below vref whenever a slicer is high in the check round. In the lane the slicers are clocked at eight different phases; the bench clocks them together and was not run with staggered clocks.
+- The worst seeds (seed 14 at ss, seed 6 at ff) left 5.5 mV, more than one trim step referred to the pad (3.5 mV at ss, 4.1 at ff). The same kickback through the shared outputs moves each slicer's search decisions with the other seven's trims, and in the lower searches it was worth up to 2 mV (seed 23 at ss). The residual stays well inside 15 mV, so the search is left as the logic runs it.
+- A residual from only two runs was tried first: the latch outputs at the pad on vref and 4 mV above it, read while both were small, give each slicer's threshold by a straight line. The latch grows by e in about 2 ps, so only a few time points lie between balance and limiting, and the estimate moved by 0.4 mV or more with the instant taken (seed 1 at tt). The bench bisects the pad instead.
+- The budget for this bench was about 5 CPU-minutes a corner. The earlier bench spent about 2.5 CPU-s a decision (75 ps of transient and an operating point by source stepping) and 10 to 14 decisions a seed, about 15 CPU-minutes a corner. The operating point is now nearly free and most of what is left is the circuit's setup and the transient, about 250 Newton iterations a decision (see CPU).
