@@ -1,0 +1,69 @@
+# Table makers: CPU
+
+The model and lane benches run every table maker at every corner, six times in CI. We cut the CPU of benches/tables/zcal and benches/tables/pulse without changing their tables beyond the tolerances below. slicer and deser are measured but not changed yet.
+
+| Table | Tolerance against the old maker |
+|---|---|
+| zcal.table | the same decision at every row |
+| impedance.table | 0.1 ohm |
+| pulse.table | 2 mV at every point |
+| pulse.figures | 0.5 ps, 2 mV |
+| slicer.table, slicer.figures | 0.2 mV, 0.5 ps |
+| deser.figures | 1 ps |
+
+## Method
+
+- A scratch configuration under build/tablecpu/ includes signoff/acaphi.toml and adds one command bench a maker, with the model bench's cell list: `benches/tables/pulse $SIGNOFF_DIR 7 7`, `benches/tables/zcal $SIGNOFF_DIR`, `benches/tables/slicer $SIGNOFF_DIR` and `benches/tables/deser $SIGNOFF_DIR`, and the same for a copy of each old maker.
+- Each run is `signoff sim CONFIG BENCH --corner CORNER`, one maker a run. CPU is the user time of that command, which includes its ngspice children. Deck times below are wall seconds, from the logs' times or ngspice's analysis time, on a machine shared with other jobs.
+- The reference outputs come from the old makers at the same corner and codes (zp = zn = 7). The old pulse maker at tt stopped in its last step because we edited the script while bash was still reading it; its three decks had run, so we made its table and figures from their records with the unchanged pulse_table.awk. Its CPU is that of the whole run.
+
+## Where the CPU went (old makers, tt)
+
+| Maker | CPU-s | Decks (wall s) |
+|---|---|---|
+| zcal | 101 | impedance, 32 operating points (8 s); difference, 272 operating points (72 s); near, 32 operating points and 300 ps transients (35 s) |
+| pulse | 230 | timing, 1 ns of the TX clock (19 s); static, two operating points and 2.1 ns (80 s, of which the ones level 38 s); data pulse, 3.75 ns with the TX (the rest; its operating point alone 40 s) |
+| slicer | 89 | weights, 7 slicers by 9 bisection steps of 340 ps (39 s); rest, 25 slicers by 4 steps (58 s); resolve and clock to q (5 s); sampling instant (under 1 s) |
+| deser | 53 | window, 6 bisection steps of 172 ps with rx_deser (61 s wall); slicer clock to q (13 s) |
+
+Every operating point of the zcal difference deck went through dynamic gmin stepping, on the slicer's trim varactors. In the pulse static deck, the ones level solved after the 2.1 ns transient failed dynamic and true gmin stepping and ended in source stepping.
+
+## Changes
+
+### zcal
+
+The difference and near decks take `.options noopiter gminsteps=0` beside the 1 Gohm shunt, so each operating point is found by source stepping alone, as in the slicer decks (slicer-operating-point.md). On the first 40 rows at tt, source stepping took 2.0 CPU-s against 8.7 and the input differences agreed within 0.1 uV.
+
+### pulse
+
+- The zeros level is the static transient's first point, which is its own operating point with both neighbour sources low, instead of a separate operating point before it.
+- The deck resets before the ones level. Solved fresh, that operating point takes 2 s at tt with dynamic gmin stepping.
+
+The data-pulse deck is unchanged and now carries most of the maker's CPU. Its operating point falls through dynamic and true gmin stepping to source stepping (about 40 s at tt). In a standalone operating point of that deck at tt, source stepping with gminsteps=0 failed, with and without noopiter, and ngspice fell back to a transient operating point, so we did not take it. Moving the pulse one word earlier would shorten the run by 0.5 ns, but at tt the pad is still more than 0.5 mV off the zeros level until 1.86 ns, so the settling check would fail; we kept the 2.6 ns rule.
+
+## Attempts not kept
+
+- deser window deck at ff with a 2 ps time step and maximum step instead of 1 ps: analysis time 51 s against 81 s, but the e0 fall instant moved from 11.47 to 12.47 ps, at the edge of the 1 ps tolerance on setup and hold. The maker was not edited.
+
+## Results
+
+CPU is the user time of `signoff sim` for one maker at one corner, in CPU-s. The machine ran other helpers' jobs at the same time.
+
+| Maker | Corner | Old | New | Comparison |
+|---|---|---|---|---|
+| zcal | tt | 101 | 40 | zcal.table the same at all 512 rows, impedance.table equal |
+| zcal | ss | 115 | 47 | the same |
+| zcal | ff | 132 | 41 | the same |
+| pulse | tt | 230 | 213 | pulse.table equal at every point (0.0000 mV), figures equal |
+| pulse | ff | 208 | 198 | the same |
+| slicer | tt | 89 | not changed | |
+| deser | tt | 53 | not changed | |
+| deser | ff | 58 | not changed | |
+
+All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7.
+
+## Left
+
+- pulse is 8% cheaper, not half. Its data-pulse deck (3.75 ns with the TX clock, serialiser and RX) and that deck's operating point are the next target, for example an operating point from a saved state.
+- slicer: the trim decks spend their time in the 340 ps transients (one step of the rest deck: 1.8 CPU-s for the operating point, 12 CPU-s for the transient, tt), not in the operating points.
+- deser: the window deck's six transients; its operating point is about 3 CPU-s (ff).
