@@ -1,7 +1,7 @@
 * AMPLIFIER
-* Mirror-loaded pair, sense rises with dp. The tail is a switch under en, so c2c needs no nbias.
-.subckt c2c_amplifier dp dn en sense vdd vss params: wire=1
-Ntail common en vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ about 60 uA in triode at tt
+* Mirror-loaded pair, sense rises with dp
+.subckt c2c_amplifier dp dn ntail sense vdd vss params: wire=1
+Ntail common ntail vss vss nmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ 6 units, 64 uA at tt, as the switched tail gave
 Ninputdiode mirror dp common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ slvt for headroom at a 0.51 V common mode
 Ninputout sense dn common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ matches
 Nmirrordiode mirror mirror vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same fins as the inputs
@@ -10,17 +10,21 @@ Ccommon common vss {0.15f*wire*cfactor}
 Cmirror mirror vss {0.15f*wire*cfactor}
 .ends c2c_amplifier
 
-.subckt c2c inp inn en out outb vdd vss params: wire=1
+.subckt c2c inp inn en out outb nbias vdd vss params: wire=1
 
 * ENABLE
 Nenablen enb en vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static, minimum
 Nenablep enb en vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static, minimum
+Ntailpassn nbias en ntail vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ passes nbias, DC only
+Ntailpassp nbias enb ntail vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ passes nbias
+Ntailoff ntail enb vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ pulls both tail gates low when disabled
 Cenb enb vss {0.15f*wire*cfactor}
+Cntail ntail vss {0.15f*wire*cfactor}
 
 * AMPLIFIERS
 * Two mirror images, so each output edge has one rising and one falling amplifier behind it
-Xrising inp inn en senserising vdd vss c2c_amplifier wire={wire}
-Xfalling inn inp en sensefalling vdd vss c2c_amplifier wire={wire}
+Xrising inp inn ntail senserising vdd vss c2c_amplifier wire={wire}
+Xfalling inn inp ntail sensefalling vdd vss c2c_amplifier wire={wire}
 
 * PARK
 * Disabled, out rests low and outb high. The dummies keep the two sense nets equally loaded.
@@ -47,10 +51,10 @@ Nkeepbn middleb middle vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15
 Nkeepbp middleb middle vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ same
 
 * OUTPUT BUFFERS
-* Two slicer clocks of 20 fins each
-Noutn out middleb vss vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ 40 fins of load in about 5 ps
-Noutp out middleb vdd vdd pmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ 6 to 8 sets equal edges into the load, measured
-Noutbn outb middle vss vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same as out
+* Two slicer clock inputs
+Noutn out middleb vss vss nmos_lvt l=21n nfin=9 aseo=1.071e-14 adeo=1.071e-14 pseo=1.278e-06 pdeo=1.278e-06 $ two slicer clocks in about 5 ps
+Noutp out middleb vdd vdd pmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ 6 to 9 evens the duty over corners, measured
+Noutbn outb middle vss vss nmos_lvt l=21n nfin=9 aseo=1.071e-14 adeo=1.071e-14 pseo=1.278e-06 pdeo=1.278e-06 $ same as out
 Noutbp outb middle vdd vdd pmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ same as out
 Cout out vss {0.15f*wire*cfactor}
 Coutb outb vss {0.15f*wire*cfactor}

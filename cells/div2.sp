@@ -1,15 +1,15 @@
 * CLOCK CONVERTER
 * Gives the reset flop a CMOS copy of ckp. Its duty and delay do not reach the outputs.
 .subckt div2_clock ckp ckn ntail clock clockb vdd vss params: wire=1
-Ntail common ntail vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 4 units, 45 uA, toggles at 10 GHz at ss
-Ninputp mirror ckp common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ slvt keeps the common node above 0.15 V at ss
-Ninputn sense ckn common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ matches the other input
-Nmirrordiode mirror mirror vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same fins as the inputs
-Nmirrorout sense mirror vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ sense rises with ckp
-Ninvertn clockb sense vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ trip point near the mirror's midpoint
-Ninvertp clockb sense vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ balanced inverter
-Nbuffern clock clockb vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ drives the flop's transmission gates
-Nbufferp clock clockb vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ balanced inverter
+Ntail common ntail vss vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ 8 units, 90 uA, for 12 ps from ckp to clock at ss
+Ninputp mirror ckp common vss nmos_slvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ slvt keeps the common node above 0.15 V at ss
+Ninputn sense ckn common vss nmos_slvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ matches the other input
+Nmirrordiode mirror mirror vdd vdd pmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ same fins as the inputs
+Nmirrorout sense mirror vdd vdd pmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ sense rises with ckp
+Ninvertn clockb sense vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ trip point near the mirror's midpoint
+Ninvertp clockb sense vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ balanced inverter
+Nbuffern clock clockb vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ drives both flops' transmission gates
+Nbufferp clock clockb vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ balanced inverter
 Ccommon common vss {0.15f*wire*cfactor}
 Cmirror mirror vss {0.15f*wire*cfactor}
 Csense sense vss {0.15f*wire*cfactor}
@@ -18,35 +18,33 @@ Cclockb clockb vss {0.15f*wire*cfactor}
 .ends div2_clock
 
 * RESET FLOP
-* Static, so that rst is kept while the clock is parked. hold follows rst one rising edge of ckp later.
+* Static, so that rst is kept while the clock is parked. hold follows d one rising edge of ckp later.
+* hold comes from the slave node through one inverter, to reach the force gate early in ckp's high phase.
 .subckt div2_flop d clock clockb hold vdd vss params: wire=1
 Nmastergaten d clockb master vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum, open while ckp is low
 Nmastergatep d clock master vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
-Nmasterinvn masterb master vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
-Nmasterinvp masterb master vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nmasterinvn masterb master vss vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ drives the slave gate and the hold inverter
+Nmasterinvp masterb master vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ balanced inverter
 Nmasterbackinvn masterback masterb vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum keeper
 Nmasterbackinvp masterback masterb vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum keeper
 Nmasterbackn masterback clock master vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ closes the keeper while ckp is high
 Nmasterbackp masterback clockb master vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
-Nslavegaten masterb clock slave vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum, open while ckp is high
-Nslavegatep masterb clockb slave vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
-Nslaveinvn held slave vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
+Nslavegaten masterb clock slave vss nmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ open while ckp is high, 2 fins for the hold inverter's gate
+Nslavegatep masterb clockb slave vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same
+Nslaveinvn held slave vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum, keeper only
 Nslaveinvp held slave vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
 Nslavebackinvn slaveback held vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum keeper
 Nslavebackinvp slaveback held vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum keeper
 Nslavebackn slaveback clockb slave vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ closes the keeper while ckp is low
 Nslavebackp slaveback clock slave vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
-Nheldinvn heldb held vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
-Nheldinvp heldb held vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ minimum
-Nholdn hold heldb vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ drives the 32-fin force gate
-Nholdp hold heldb vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ balanced inverter
+Nholdn hold slave vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ drives the 32-fin force gate in one stage
+Nholdp hold slave vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ balanced inverter
 Cmaster master vss {0.15f*wire*cfactor}
 Cmasterb masterb vss {0.15f*wire*cfactor}
 Cmasterback masterback vss {0.15f*wire*cfactor}
 Cslave slave vss {0.15f*wire*cfactor}
 Cheld held vss {0.15f*wire*cfactor}
 Cslaveback slaveback vss {0.15f*wire*cfactor}
-Cheldb heldb vss {0.15f*wire*cfactor}
 Chold hold vss {0.15f*wire*cfactor}
 .ends div2_flop
 
@@ -97,8 +95,10 @@ Centailb enb vss {0.15f*wire*cfactor}
 Cntail ntail vss {0.15f*wire*cfactor}
 
 * RESET
+* Two flops on a CMOS copy of ckp. hold moves early in ckp's high phase, while the master is opaque.
 Xclock ckp ckn ntail clock clockb vdd vss div2_clock wire={wire}
-Xflop rst clock clockb hold vdd vss div2_flop wire={wire}
+Xfirst rst clock clockb first vdd vss div2_flop wire={wire}
+Xsecond first clock clockb hold vdd vss div2_flop wire={wire}
 
 * LATCHES
 * The master tracks ib while ckp is low, so q (its outn) lags i by a quarter period
@@ -115,16 +115,24 @@ Cqbinner qbinner vss {0.15f*wire*cfactor}
 Xibuffer iinner ibinner ntail i ib vdd vss div2_buffer wire={wire}
 Xqbuffer qinner qbinner ntail q qb vdd vss div2_buffer wire={wire}
 
-* HALF RATE LOAD
-* Doubles the output time constant at 2 GHz out, so the pi cells see the same edge shape
-Nhalfi halfi half vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 1.5k on, 9 ps with the cap
-Nhalfib halfib half vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same
-Nhalfq halfq half vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same
-Nhalfqb halfqb half vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same
-Chalfi i halfi {6f*cfactor}
-Chalfib ib halfib {6f*cfactor}
-Chalfq q halfq {6f*cfactor}
-Chalfqb qb halfqb {6f*cfactor}
+* SLEW BANK
+* Slows the edges into the interpolators so that a weighted sum of I and Q moves evenly
+* with the code. With about 8 fF of pi and c2c inputs the outputs settle in 20 ps at tt.
+Cslewi i vss {12f*cfactor}
+Cslewib ib vss {12f*cfactor}
+Cslewq q vss {12f*cfactor}
+Cslewqb qb vss {12f*cfactor}
+
+* HALF RATE BANK
+* The half bit switches in the same bank again, so the edges keep their share of the period at 2 GHz out
+Nhalfi halfi half vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ about 400 ohm on, 6 ps with the bank
+Nhalfib halfib half vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ same
+Nhalfq halfq half vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ same
+Nhalfqb halfqb half vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ same
+Chalfi i halfi {12f*cfactor}
+Chalfib ib halfib {12f*cfactor}
+Chalfq q halfq {12f*cfactor}
+Chalfqb qb halfqb {12f*cfactor}
 Chalfinode halfi vss {0.15f*wire*cfactor}
 Chalfibnode halfib vss {0.15f*wire*cfactor}
 Chalfqnode halfq vss {0.15f*wire*cfactor}

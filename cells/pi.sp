@@ -73,9 +73,10 @@ Xunit15 t15 ntail isource qsource vdd vss pi_unit wire={wire}
 
 * LOADS
 * The load is above the 30 kOhm/N rule because the tails run below their knee and a
-* mid-code vector sum is smaller than either input, and the worst code still needs 0.30 V.
-Rloadp vdd outp {1.3k*rfactor}
-Rloadn vdd outn {1.3k*rfactor}
+* mid-code vector sum is smaller than either input. At ss a larger load lowers the swing,
+* because the pair that carries the current goes into triode: 1.3k gave 0.301 V, 1.2k 0.306 V.
+Rloadp vdd outp {1.2k*rfactor}
+Rloadn vdd outn {1.2k*rfactor}
 
 * EDGE FILTER
 * Saturated pairs give trapezoids whose 40 ps edges are shorter than the 62.5 ps between

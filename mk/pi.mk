@@ -1,11 +1,14 @@
-# PI BLOCK BENCH
-.PHONY: block-pi block-pi-test
+# INTERPOLATOR CODE LINES AND CLOCK-PATH MEASUREMENTS
+.PHONY: pi-test interp
 
-block-pi:
-	benches/blocks/pi/run.sh $(CORNER) $(BUILD)/pi/bench_$(CORNER)
-
-block-pi-test:
+pi-test:
 	benches/blocks/pi/test_codes.sh
-	benches/blocks/pi/test_analyse.sh
+	benches/interp/test_linearity.sh
+	benches/interp/test_windows.sh
+	benches/div2/test_start_edge.sh
 
-UNIT_TESTS += "make -s block-pi-test"
+# The interp bench at one corner through signoff, as signoff runs it
+interp:
+	signoff sim signoff/acaphi.toml interp --corner $(CORNER)
+
+UNIT_TESTS += "make -s pi-test"

@@ -7,17 +7,18 @@ c2c turns a CML clock into complementary CMOS clocks. Two of them make the fixed
 | inp, inn | CML | input clock |
 | en | CMOS | low turns the amplifiers off, out rests low and outb high |
 | out, outb | CMOS | out rises with inp |
+| nbias | bias | tail bias from rx_bias |
 
 ## Design
 
-- Two mirror-loaded amplifiers, mirror images of each other, so each output edge has one rising and one falling amplifier behind it. Each has 4-fin SLVT inputs (SLVT for headroom at a 0.51 V common mode at ss) and a 2-fin LVT tail with en on its gate, so c2c needs no nbias.
+- Two mirror-loaded amplifiers, mirror images of each other, so each output edge has one rising and one falling amplifier behind it. Each has 4-fin SLVT inputs (SLVT for headroom at a 0.51 V common mode at ss) and a 6-fin LVT tail under nbias (64 µA at tt), so its current follows the other CML tails over corners.
 - A 3-fin inverter after each amplifier, with 1-fin cross-coupled inverters between the two. They make middle and middleb cross together, which averages the amplifiers' rise and fall delays.
 - Output buffers of 8 NMOS and 6 PMOS fins drive two slicer clock inputs of 20 fins each. The ratio was set by the duty error measured in the chain bench (see c2c-duty.md).
-- en low turns the tails off and parks the sense nodes, with dummies so both sense nodes carry the same load.
+- en passes nbias to both tails through a transmission gate and grounds the tail gate when low. It also parks the sense nodes, with dummies so both sense nodes carry the same load.
 
 ## Results
 
-`block-rxclk` at each corner, transistors, on div2's outputs, each c2c output loaded by two slicer clock inputs of 20 fins. Duty error is the high time less half the period, at vdd/2. Quadrature error is the delay from f0 to f90 less a quarter period. The 3.5 GHz input runs have half high.
+First cut, with the tails switched by en: `block-rxclk` (a block bench since removed) at each corner, transistors, on div2's outputs, each c2c output loaded by two slicer clock inputs of 20 fins. Duty error is the high time less half the period, at vdd/2. Quadrature error is the delay from f0 to f90 less a quarter period. The 3.5 GHz input runs have half high.
 
 | Figure | tt 8 GHz | tt 3.5 GHz | tt 10 GHz | ss 8 GHz | ss 3.5 GHz | ss 10 GHz | ff 8 GHz | ff 3.5 GHz | ff 10 GHz |
 |---|---|---|---|---|---|---|---|---|---|
@@ -29,4 +30,4 @@ c2c turns a CML clock into complementary CMOS clocks. Two of them make the fixed
 
 Every duty error is within the specification's 1 ps, with 0.27 ps of margin at ss. c2c takes 0.0049 pJ/bit a cell at tt and 16 Gb/s (block-rxclk at tt, transistors). The RX has six, so 0.030 pJ/bit of the 0.20 pJ/bit shared with the interpolators and slicer clock buffers.
 
-c2c was run only on div2's outputs. It was not run behind a pi cell, whose output common mode and swing differ, nor with the TX's three tx_mux4 clock inputs as its load.
+With the tails from nbias the duty error is in c2c-duty.md (scratch deck, every corner) and in the interp bench behind div2 and behind the pi cells (interp.md, ss). The duty of the TX's c2c, with three tx_mux4 clock inputs as its load, was not measured.

@@ -1,22 +1,25 @@
 # pi: swing below 0.30 V at ss
 
-At ss the smallest differential swing over the 64 codes is 0.285 V, at the codes near the middle of each quadrant. The end codes reach 0.309 V (block-pi at ss, transistors). At tt every code is above 0.30 V. This is not fixed.
+With sine sources at ss the smallest differential swing over the 64 codes was 0.285 V, at the codes near the middle of each quadrant, and the end codes reached 0.309 V (the block bench of that time, transistors). Behind div2 with its slew bank, the first cut gave 0.301 V at its lowest over the first quadrant (pi-interpolation-bunching.md).
 
 ## Cause
 
-The stack has no headroom to spare at ss. The input common mode from div2 is vdd - 0.16 V, or 0.505 V. The slvt pair needs about 0.37 V of gate-source voltage, so the tails get about 0.14 V. That is below their knee, and the 3-fin tails give about 23 µA each instead of 25. Raising the load resistance does not help. The lower output level then pushes the pairs into triode, and the swing falls (0.285 V at 1.3 kΩ, 0.252 V at 1.5 kΩ over the first quadrant). The edge filter takes another 5-8% of the mid-code swing (see pi-interpolation-bunching).
+The stack has no headroom to spare at ss. The input common mode from div2 is about vdd - 0.16 V, or 0.505 V. The slvt pair needs about 0.37 V of gate-source voltage, so the tails get about 0.14 V, below their knee. The pair that carries the current has its gate near vdd while its drain swings down, so it goes into triode at the peaks. More load resistance or more tail current lowers that drain further and the swing falls: 4-fin unit tails gave 0.236 V, and 1.5 kΩ gave 0.252 V over the first quadrant with sine inputs.
 
-## What we tried
+Behind div2 the smallest swing is at the Q-heavy end of a quadrant (0.301 V at code 15 against 0.339 V at code 16, 1.3 kΩ), not at its middle.
 
-| Change (first quadrant, ss) | Mid-code swing | INL estimate |
+## Fix
+
+A smaller load. Over the first quadrant at ss behind div2 (scratch runs, transistors):
+
+| Load | Smallest swing | Largest swing |
 |---|---|---|
-| 3-fin tails, 24-fin pairs, 1.3 kΩ, 3 fF (the cell) | 0.285 V | ±5.7° |
-| the same with 5 fF | 0.278 V | ±5.0° |
-| the same with 1.5 kΩ | 0.252 V | ±4.7° |
-| 32-fin pairs | 0.278 V | ±8.1° |
+| 1.3 kΩ·rfactor | 0.301 V | 0.339 V |
+| 1.2 kΩ·rfactor (the cell) | 0.306 V | 0.340 V |
+| 1.1 kΩ·rfactor | 0.307 V | 0.342 V |
 
-## Next steps
+The cell keeps 1.2 kΩ, the lower load's gain being small. The figure over all 64 codes with the real loads is `pi_swing_v` of the `interp` bench (interp.md).
 
-- Raise the unit tail to 4 fins with a 1.0 kΩ load. This costs about 0.1 mW a cell.
-- Hold the output pole over corners. R and C both grow at ss, so the filter takes the most swing where swing is shortest.
-- Ask for a lower common mode at div2's outputs, which is where the headroom goes.
+## Output pole
+
+The plan asks for an output pole near 20-25 ps to round the interpolator's output. We measured it as the -3 dB point of the differential output impedance at code 8 with balanced inputs (scratch AC run, transistors): 12.5 ps at tt and 15.4 ps at ss with 1.2 kΩ and the 3 fF filter. A 6 fF filter gave 17.5 ps at tt and 23.0 ps at ss, but the smallest swing over the first quadrant fell to 0.282 V, and the error over the quadrant improved only from +13.6° to +10.7°. We kept the 3 fF filter, so the pole target is not met.

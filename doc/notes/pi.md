@@ -7,8 +7,8 @@ Each pi cell is a CML mixer. An I pair on ip/in and a Q pair on qp/qn share resi
 - We steer each unit at its gate, not with a series switch. Every unit has an I tail and a Q tail of 3 fins, and a small inverter powered from ntail turns one of them on. An slvt switch in series would need 2-4 kΩ a fin at these currents, and at ss the tails have only about 0.14 V left.
 - The sign is a crossbar of transmission gates in front of each pair's gates. This costs no headroom and keeps one pair on each input. A sign changes only where its pair carries no current, so a quadrant change makes no glitch.
 - en passes nbias to the ntail net through an nmos and pulls ntail low when disabled.
-- The loads are 1.3 kΩ·rfactor. That is above the 30 kΩ/N rule for 48 tail fins (625 Ω). The tails run below their knee, and the mid-code vector sum is smaller than either input, so the rule's resistor would leave the swing short.
-- A 3 fF·cfactor capacitor between outp and outn slows the output edges so that they interpolate (see pi-interpolation-bunching).
+- The loads are 1.2 kΩ·rfactor. That is above the 30 kΩ/N rule for 48 tail fins (625 Ω), because the tails run below their knee and the mid-code vector sum is smaller than either input. A larger load lowers the swing at ss (see pi-swing-at-ss).
+- A 3 fF·cfactor capacitor between outp and outn slows the output edges. The output pole is 12.5 ps at tt and 15.4 ps at ss. Most of the rounding comes from div2's slew bank (see pi-interpolation-bunching).
 
 | Device | Size | Reason |
 |---|---|---|
@@ -23,35 +23,25 @@ Each input port sees the 24-fin gate of one pair through an on sign gate, plus t
 
 ## Bench
 
-`make block-pi` (CORNER=tt by default, ss or ff) writes one deck per code from `benches/blocks/pi/pi_code.sp` and runs them two at a time. A quadrature 4 GHz sine source of 0.32 V differential (vdd - 0.16 V common mode) drives the cell through 1 kΩ·rfactor, and the code lines come through 1 kΩ. The load is the real c2c, and nbias comes from rx_bias. The bench measures the rising zero crossing of outp - outn against that of ip - in, averaged over four settled cycles. It prints `phase_deg_N` for every code and then these figures:
+The cell is judged by the `interp` bench behind rx_clkrx and div2, with every code of all four cells stepped in one run (interp.md). `benches/blocks/pi/codes.sh` gives the code lines, and `make pi-test` checks it against the table for codes 0, 15, 16, 31, 32, 47, 48 and 63.
 
-- `nonmonotonic_steps` counts steps of zero or less, including the step from code 63 back to 0.
-- `dnl_lsb` is the largest step error, in steps of 5.625°.
-- `inl_deg` is taken against the ideal slope of 5.625° a code, offset by the mean error. `inl_fit_deg` is against the best-fit line.
-- `swing_min_v` and `swing_max_v` are the smallest and largest peak of |outp - outn| over the codes.
-- `supply_ua` is the cell's own supply current, averaged over the codes.
-
-`make block-pi-test` checks codes.sh against the table for codes 0, 15, 16, 31, 32, 47, 48 and 63, and it checks the analysis on phase sets with known answers and on bad input.
+The first block bench drove the cell from quadrature 4 GHz sine sources, one deck a code. It gave 6.2° of INL and 0.285 V of smallest swing at ss. That bench was removed, because behind div2 the codes bunched again (pi-interpolation-bunching).
 
 ## Results
 
-| Figure | tt | ss | Target |
-|---|---|---|---|
-| nonmonotonic_steps | 0 | 0 | 0 |
-| dnl_lsb | 1.04 | 0.57 | |
-| inl_deg (ideal slope) | 8.5 over codes 0-49 | 6.2 | ≤ 15 at ss |
-| inl_fit_deg (best fit) | not run | 6.8 | |
-| swing_min_v | 0.304 | 0.285 | ≥ 0.30 at every corner |
-| swing_max_v | 0.322 | 0.309 | |
-| supply current | 476 µA (0.33 mW) | 368 µA (0.245 mW) | about 0.4 mW |
-| nbias from rx_bias | 0.409 V | 0.410 V | |
+Over the first quadrant at ss behind rx_clkrx and div2 (scratch run stepped over codes 0 to 16, transistors, see pi-interpolation-bunching), with the cell as it is now:
 
-All figures come from block-pi, transistors, with the real c2c and rx_bias. At tt codes 50-63 did not finish (see pi-operating-point; the sweep was also stopped from outside at about code 50), so the tt column covers codes 0-49 only, with the INL offset taken over those codes. It has no best-fit figure and no wrap step. At ss, codes 7 and 14 printed a recovered singular-matrix warning, which failed that run at the time (see pi-operating-point). The figures above are read from its 64 completed runs.
+| Figure | Result | Target |
+|---|---|---|
+| largest code step | 8.5 ps | 3.9 ps ideal |
+| phase error against the line through codes 0 and 16 | -4.5° to +13.4° | INL ≤ 15° at ss |
+| smallest swing | 0.306 V | ≥ 0.30 V at ss |
+| output pole (AC, code 8) | 15.4 ps at ss, 12.5 ps at tt | near 20-25 ps (plan) |
 
-The ss swing misses the 0.30 V target at the mid codes (see pi-swing-at-ss).
+Over all 64 codes at ss with the TX, channel and real loads (interp.md): monotonic, INL 9.90°, smallest swing 0.304 V at code 15. That run was finished outside signoff after signoff's time-out.
 
 ## Not done
 
-- ff has not been run.
-- The half-rate mode has not been run. At 2 GHz the I and Q edges are 125 ps apart. The output filter was set for 4 GHz, so it filters less at 2 GHz and the codes bunch again, unless div2's half bit slows its edges in proportion. If it does not, the cell needs about twice the filter capacitance in that mode, switched by a mode line the cell does not have yet.
+- The interp bench was run at ss only; its rows are judged there. tt and ff come from the model bench's phase tables, which we did not analyse.
+- The half-rate mode has not been run. div2's half bit doubles its slew bank, so the input edges keep their share of the 125 ps between I and Q, but the cell's own 3 fF filter does not double.
 - The doubled wire load (wire=2) has not been run.
