@@ -1,0 +1,109 @@
+# Crossed corners
+
+The locked corners move process, supply, temperature and the passives together: ss is slow devices at 0.665 V, 105 °C and +20% on every resistor and capacitor, ff the opposite. The specification's ranges allow every mix of these (supply 0.665 to 0.735 V, -10 to 105 °C, rfactor and cfactor 0.8 to 1.2). We ran the shortest bench of each block once at four crossings of those ranges, outside CI, to find margins that the locked corners hide. These runs are not signoff rows, and the locked corners stay as they are.
+
+## Crossings
+
+Every run is `signoff sim signoff/acaphi.toml BENCH` with the options below and `--out build/crossed/BENCH_CROSSING`. Several `--at` options combine, and each run's `header.spice` shows the values that took. The slicer deck uses no `rfactor`, which signoff refuses to set, so its passive crossings set `cfactor` alone. The offset bench ran with `OFFSET_WORKERS=1`, so that we never had more than two ngspice processes at once.
+
+| Crossing | Options | Process | vdd | Temperature | rfactor | cfactor |
+|---|---|---|---|---|---|---|
+| ss_cold (slow and cold) | `--corner ss --at temp=-10` | ss | 0.665 V | -10 °C | 1.2 | 1.2 |
+| ff_hot_low (fast and hot at low supply) | `--corner ff --at vdd=0.665 --at temp=105` | ff | 0.665 V | 105 °C | 0.8 | 0.8 |
+| ss_rc_low (passives low on slow devices) | `--corner ss --at rfactor=0.8 --at cfactor=0.8` | ss | 0.665 V | 105 °C | 0.8 | 0.8 |
+| ff_rc_high (passives high on fast devices) | `--corner ff --at rfactor=1.2 --at cfactor=1.2` | ff | 0.735 V | -10 °C | 1.2 | 1.2 |
+
+## Results
+
+Transistors, schematic with wire loads, one run of each bench at each crossing, made with the cells as they stood in the work tree between 06:25 and 08:06 UTC (every run of a bench shared the same netlist of each cell). The locked-corner figures beside them are the owners' latest runs of the same benches. A figure in bold misses its row or could not be measured.
+
+| Bench | Row (limit) | Locked tt / ss / ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| slicer | resolve_ps (60 ps) | 45.7 at ss | 47.4 | 32.6 | 43.2 (cfactor only) | 33.9 (cfactor only) |
+| div2 | start edge first / last (2 / 2) | 2 / 2 at each | 2 / 2 | 2 / 2 | 2 / 2 (releases 2 to 8) | 2 / 2 |
+| div2 | start edge misses (0) | 0 at each | 0 | 0 | **1 (release 1)** | 0 |
+| tx | driver_impedance_error_pct (5%) | 0.70 / 2.44 / 0.34 | 0.85 | 1.23 | 1.08 | 1.30 |
+| tx | driver_step_pct (5%) | 3.57 / 3.02 / 4.54 | 3.06 | 4.41 | 3.80 | 3.37 |
+| tx | driver_edge_ps (25 ps) | 15.0 / 18.4 / 13.7 | 15.8 | 15.7 | 16.7 | 15.0 |
+| duty | clkrx_duty_error_ps (1 ps) | 0.039 / 0.156 / 0.148 | 0.222 | 0.053 | **not measured (0.127 in the run)** | 0.315 |
+| duty | div2_quadrature_error_ps (1 ps) | 0.059 / 0.032 / 0.028 | 0.237 | 0.133 | **not measured, RX div2 stalled** | 0.119 |
+| deser | deser_phases_failed (0) of deser_phases_run (2) | 0 of 2 at each | 0 of 2 | 0 of 2 | **not measured, operating point fails** | 0 of 2 |
+| deser | clkdiv_period_ps (249 to 251) | 250 at each | 250 | 250 | 250 (clkdiv deck of the same run) | 250 |
+| offset | residual_mv (15 mV) | 4.5 / 5.5 / 5.5 | 3.5 | 7.0 | 6.0 | 5.0 |
+| interp | nonmonotonic_steps, inl_deg, pi_swing_v | | not run | not run | not run | not run |
+
+Other figures of the same runs:
+
+| Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| Driver codes zp, zn picked by the zcal rule (tx) | 13, 12 | 2, 2 | 5, 6 | 11, 9 |
+| div2 i swing at 10.3 to 10.6 ns, peak of i - ib (div2, first runs) | 0.327 V | 0.319 V | 0.272 V | 0.382 V |
+| div2_force_margin_ps (div2) | 33.4 | 40.1 | 32.2 (rerun) | 43.2 |
+| Slicer resolve at the 460 mV common mode (slicer) | 34.2 ps | 27.2 ps | 35.4 ps | 23.7 ps |
+
+The locked corners hide three margins:
+
+- The slicer is slowest at ss and -10 °C (47.4 ps against 45.7 ps at the locked ss), at the 280 mV end of the amplifier's common-mode range. At the 460 mV end it is faster cold (34.2 against 35.4 ps with ss's temperature), so the likely cause is the higher threshold of cold devices, which costs the input pair more overdrive at a low common mode than the cold devices gain in speed. The margin to 60 ps stays 12.6 ps.
+- The offset residual is largest at ff, 0.665 V and 105 °C (7.0 mV against 5.5 mV at the locked ff and ss), 8 mV inside the limit with no rail hit.
+- Every CML block sits on less headroom at ss when the resistors are low. rx_bias sets the unit tail current to 0.46 vdd/(30 kΩ·rfactor), so at ss with rfactor 0.8 every tail carries 1.5 times the current of the locked ss (rfactor 1.2) on the same slow devices at 0.665 V. The locked ss pairs the slow devices with the smallest currents.
+
+CPU seconds (user and system of `signoff sim` and everything it ran, from `/usr/bin/time`), on a machine at a load of 8 to 12:
+
+| Bench | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| slicer | 40 | 39 | 40 | 34 |
+| div2 | 388 | 424 | 459, and 286 for the rerun with the shorter bench | 435 |
+| tx | 369 (and 154 for a first run stopped by the 10-minute time-out) | 253 | 302 | 324 |
+| duty | 340 | 335 | 302 | 389 |
+| deser | 106 | 111 | 27 | 124 |
+| offset (one worker) | 653 | 537 (and 509 for a first run lost to a script edit) | 508 | 539 |
+| interp | about 1030 in ngspice before we stopped it (not counted by time) | | | |
+
+## Failures
+
+### div2 stalls at ss with the passives low
+
+- Run: `signoff sim signoff/acaphi.toml div2 --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/crossed/div2_ss_rc_low`, cells/div2.sp of 05:28.
+- Symptom: after the first release (1.0 ns) i rises once, then i and q decay to about 0 V by 1.5 ns and stay there until rst rises again (`i did not divide by two after its start`). Releases 2 to 8 start on the 2nd edge, but the swing only grows from 0.25 to 0.27 V over the run, below the 0.30 V that every CML net must keep. The duty bench at the same crossing shows the RX div2 at ±1 mV over 3.5 to 6.5 ns, so f90 does not toggle and `measure phase` fails. The TX div2 in that deck swings 0.29 V, and rx_clkrx's duty error is 0.127 ps.
+- The failure follows the resistors, not the capacitors, and needs the hot end of ss (the rerun's bench, transistors):
+
+| Run at ss | div2_start_edge_misses | Releases missed | CPU (s) |
+|---|---|---|---|
+| `--at rfactor=0.8 --at cfactor=0.8` | 1 | 1 | 286 |
+| `--at rfactor=0.8` (cfactor 1.2) | 2 | 1 and 2 | 258 |
+| `--at cfactor=0.8` (rfactor 1.2) | 0 | none | 308 |
+| `--at temp=-10 --at rfactor=0.8 --at cfactor=0.8` | 0 | none | 342 |
+| tt, `--at rfactor=0.8 --at cfactor=0.8` | 0 | none | 326 |
+
+So only the hot end of ss fails with the resistors low. At ss and -10 °C with the same passives the force margin is 34.9 ps, and at tt 39.7 ps.
+
+- Likely cause: the tail currents above. With rfactor 0.8 the div2 latches and buffers carry 1.5 times the locked-ss current on slow devices at 0.665 V, run short of headroom, and the latch loop no longer holds the division after the first releases.
+- Bench: the first run's `benches/div2/start_edge.awk` set its smallest and largest start edge only for release 1, so the miss on release 1 hid releases 2 to 8 and the bench exited with `no release gave a start edge`. The owner fixed that at 07:32 and shortened the releases. The rerun at 07:46 (same command, 286 CPU-s) prints `div2_start_edge_misses = 1` on release 1 again, with releases 2 to 8 on the 2nd edge and a force margin of 32.2 ps, so the row misses.
+- Status: reported to the owner of div2 at 06:58, 07:15, 07:23, 07:55 and 07:59 UTC, and not mended when this note was written (08:00 UTC). Listed in signoff/pending as `crossed-div2-ss-passives-low`.
+
+### deser's operating point fails at ss with the passives low
+
+- Run: `signoff sim signoff/acaphi.toml deser --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/crossed/deser_ss_rc_low`.
+- Symptom: source stepping fails on phase00.sp, then `Transient op failed, timestep too small` with nan on f0 and f90, so run_spice exits 1 and no row is measured. The clkdiv deck of the same run gives 250 ps.
+- Cause: not found. The deck finds its operating point by source stepping alone, because gmin stepping failed at tt and ff.
+- Status: reported to the owner of rx_deser at 07:17 UTC. Listed in signoff/pending as `crossed-deser-ss-passives-low`.
+
+### Runs lost to the machine, not to the design
+
+- tx at ss and -10 °C first stopped at signoff's 10-minute time-out of the bench, at a load of 12 on 8 cores, after its zcal step (zp 13, zn 12, 0.85%, 3.06%). The second run finished in 375 s of wall time, and the table gives its figures.
+- offset at ff, 0.665 V and 105 °C first failed after printing 6.5 mV and no rail hit, because benches/offset/offset was rewritten while bash was still reading it. The table gives the rerun.
+
+## Rows we propose
+
+Project rows in the design targets of signoff/acaphi.toml, none added yet:
+
+- `slicer_resolve` at ss with `at = {temp = -10}` (47.4 ps against 60 ps, about 40 CPU-s). It passes today, and it holds the cold end that the locked ss leaves out.
+- The three div2 start-edge rows at ss with `at = {rfactor = 0.8, cfactor = 0.8}`, once div2 divides there. Until then such a row fails and needs its pending line.
+- `pi_swing` at ss with `at = {rfactor = 0.8, cfactor = 0.8}`, once the interp bench is cheap enough to run twice at ss.
+
+## Not run
+
+- interp at every crossing. The stepped clock-path run of that time cost 35 to 50 CPU-minutes a corner, which did not fit beside the other runs. We stopped our run at ss and -10 °C after about 17 CPU-minutes of ngspice, when the machine's ngspice count had to come down. The most telling crossing for it is ss with the passives low, because pi takes its tails from the same rx_bias and had 0.304 V of swing at the locked ss against the 0.30 V row (interp bench at ss, 4046 CPU-s, run by the owner of pi).
+- The slicer at rfactor alone. Its deck and the slicer cell have no resistor that scales with rfactor, so signoff refuses `--at rfactor` for that bench.
+- The amplifier's common-mode range at the crossings. The slicer deck sweeps 280 to 460 mV, the range that benches/tables/amp gave at ss. benches/tables/amp is not a bench of its own, so we did not rerun it.
+- The lane and the model bench, which are not block benches.
