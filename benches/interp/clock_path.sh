@@ -1,0 +1,395 @@
+# Clock-path deck writer, sourced by benches/div2/div2, benches/tables/phases and benches/interp/interp
+
+# TIMES (seconds)
+code_window=0.5e-9
+code_start=2.0e-9
+release_start=0.5e-9
+release_cycles=7
+release_low=4
+
+# Static line through a driver's resistance: static_line NAME LEVEL
+static_line() {
+    echo "R$1 $1 $([ "$2" = 1 ] && echo tie_high || echo tie_low) 1k"
+}
+
+# Stepped line through 1 kOhm: stepped_line NAME "LEVEL LEVEL ..." START WINDOW
+# Level k holds from START + k*WINDOW, with 15 ps edges.
+stepped_line() {
+    local name=$1 levels=$2 start=$3 window=$4
+    echo "V$name ${name}_source 0 $(awk -v levels="$levels" -v start="$start" -v window="$window" 'BEGIN {
+        n = split(levels, level, " ")
+        printf "pwl(0 %s", (level[1] ? "{vdd}" : "0")
+        for (k = 2; k <= n; k++) {
+            if (level[k] == level[k - 1]) continue
+            t = start + (k - 1) * window
+            printf " %.5e %s %.5e %s", t - 7.5e-12, (level[k - 1] ? "{vdd}" : "0"), t + 7.5e-12, (level[k] ? "{vdd}" : "0")
+        }
+        printf ")"
+    }')"
+    echo "R$name ${name}_source $name 1k"
+}
+
+# Interpolator lines of one pi cell: pi_lines PREFIX OFFSET STEPPED CODE
+# STEPPED 1 steps the cell through codes OFFSET, OFFSET+1, ... (mod 64), one a window,
+# from code_start; STEPPED 0 holds code CODE + OFFSET.
+pi_lines() {
+    local prefix=$1 offset=$2 stepped=$3 code=$4 index name
+    local -a table
+    if [ "$stepped" = 1 ]; then
+        local step lines
+        for step in $(seq 0 63); do
+            lines=$("$root/benches/blocks/pi/codes.sh" $(( (step + offset) % 64 ))) || return 1
+            table[$step]=$lines
+        done
+        index=0
+        for name in si sq $(seq -f 't%g' 0 15); do
+            stepped_line "${prefix}_$name" "$(for step in $(seq 0 63); do set -- ${table[$step]}; shift $index; printf '%s ' "$1"; done)" \
+                "$code_start" "$code_window" || return 1
+            index=$(( index + 1 ))
+        done
+    else
+        local values
+        values=($("$root/benches/blocks/pi/codes.sh" $(( (code + offset) % 64 )))) || return 1
+        [ "${#values[@]}" = 18 ] || { echo "pi_lines: no lines for code $code" >&2; return 1; }
+        index=0
+        for name in si sq $(seq -f 't%g' 0 15); do
+            static_line "${prefix}_$name" "${values[$index]}"
+            index=$(( index + 1 ))
+        done
+    fi
+}
+
+# Reset with releases: release_source NAME FIRST PERIOD COUNT
+# Held high from the start. Release k falls at FIRST + k*(release_cycles + 1/8)*PERIOD and
+# rises again release_low input cycles later, so the releases walk over one input cycle
+# in eighths.
+release_source() {
+    local name=$1 first=$2 period=$3 count=$4
+    echo "V$name ${name}_source 0 $(awk -v first="$first" -v period="$period" -v count="$count" -v cycles="$release_cycles" -v low="$release_low" 'BEGIN {
+        printf "pwl(0 {vdd}"
+        for (k = 0; k < count; k++) {
+            fall = first + k * (cycles + 0.125) * period
+            rise = fall + low * period
+            printf " %.5e {vdd} %.5e 0 %.5e 0 %.5e {vdd}", fall, fall + 15e-12, rise, rise + 15e-12
+        }
+        printf ")"
+    }')"
+    echo "R$name ${name}_source $name 1k"
+}
+
+# RX clock path from rx_clkrx to the slicer clock inputs: rx_clock_path STEPPED CODE RESET DESER
+# DESER 1 puts the whole rx_deser on the fixed clocks, 0 only its clock input stages.
+rx_clock_path() {
+    local stepped=$1 code=$2 reset=$3 deser=$4 cell offset k phase
+    echo "* RX BIAS AND CLOCK RECEIVER"
+    echo "Xrx_bias vref nbias vdd 0 rx_bias"
+    echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd 0 rx_clkrx"
+    echo
+    echo "* DIVIDER"
+    echo "Xrx_div2 clock_p clock_n $reset tie_low enable i ib q qb nbias vdd 0 div2"
+    echo
+    echo "* INTERPOLATORS, data I and Q, edge I and Q"
+    for cell in di:0 dq:16 ei:0 eq:16; do
+        offset=${cell#*:}; cell=${cell%%:*}
+        pi_lines "$cell" "$offset" "$stepped" "$code" || return 1
+        echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
+    done
+    echo
+    echo "* CMOS CLOCKS"
+    echo "Xc2c_di di_p di_n enable d0 d180 nbias vdd 0 c2c"
+    echo "Xc2c_dq dq_p dq_n enable d90 d270 nbias vdd 0 c2c"
+    echo "Xc2c_ei ei_p ei_n enable e0 e180 nbias vdd 0 c2c"
+    echo "Xc2c_eq eq_p eq_n enable e90 e270 nbias vdd 0 c2c"
+    echo "Xc2c_fi i ib enable f0 f180 nbias vdd 0 c2c"
+    echo "Xc2c_fq q qb enable f90 f270 nbias vdd 0 c2c"
+    echo
+    echo "* SLICERS at trim 16 on a static input of 20 mV"
+    echo "Vslice_p slice_p_source 0 {vdd/2+0.01}"
+    echo "Rslice_p slice_p_source slice_p 1k"
+    echo "Vslice_n slice_n_source 0 {vdd/2-0.01}"
+    echo "Rslice_n slice_n_source slice_n 1k"
+    for k in 0 1 2 3; do
+        phase=$(( 90 * k ))
+        echo "Xslicer_d$k slice_p slice_n d$phase tie_low tie_low tie_low tie_low tie_high sliced$k sliced${k}b vdd 0 slicer"
+        echo "Xslicer_e$k slice_p slice_n e$phase tie_low tie_low tie_low tie_low tie_high slicee$k slicee${k}b vdd 0 slicer"
+    done
+    echo
+    if [ "$deser" = 0 ]; then
+        echo "* DESERIALISER CLOCK INPUTS, its first stage on each fixed clock"
+        echo "Xdeser_clock0 f0 deser_c0 deser_c0b vdd 0 rx_deser_clock fins=1"
+        echo "Xdeser_clock90 f90 deser_c90 deser_c90b vdd 0 rx_deser_clock fins=1"
+        echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=2"
+        echo "Xdeser_clockd f180 deser_cwd deser_cwdb vdd 0 rx_deser_clock fins=3"
+        echo "Xdeser_clocke f180 deser_cwe deser_cweb vdd 0 rx_deser_clock fins=3"
+        echo
+        return 0
+    fi
+    echo "* DESERIALISER on the fixed clocks, held in reset"
+    echo "Xrx_deser sliced0 sliced1 sliced2 sliced3 slicee0 slicee1 slicee2 slicee3 f0 f90 f180 f270 tie_low tie_low tie_high $(seq -s ' ' -f 'word%g' 0 15) deser_ck2 deser_ck1 vdd 0 rx_deser"
+    for k in $(seq 0 15); do
+        echo "Cgearbox$k word$k 0 0.5f"
+    done
+    echo "Cgearbox_ck2 deser_ck2 0 2f"
+    echo "Cgearbox_ck1 deser_ck1 0 2f"
+    echo
+}
+
+# Deck head: supplies, solver, static lines, enable
+deck_head() {
+    echo "$1"
+    echo ".include $2"
+    echo ".include $3"
+    echo
+    echo "* SUPPLY"
+    echo "Vsupply vdd 0 {vdd}"
+    echo
+    echo "* SOLVER"
+    echo "* 1 Gohm from every node gives the operating point a path on nodes whose devices are"
+    echo "* all off, such as parked interpolator tails; at 0.7 nA it moves no figure."
+    echo ".options rshunt=1e9"
+    echo
+    echo "* STATIC LINES"
+    echo "Vtie_high tie_high_source 0 {vdd}"
+    echo "Rtie_high tie_high_source tie_high 100"
+    echo "Vtie_low tie_low_source 0 0"
+    echo "Rtie_low tie_low_source tie_low 100"
+    echo "* The tails start off and are enabled at 20 ps, because the operating point with"
+    echo "* every CML tail on does not converge."
+    echo "Venable enable_source 0 pwl(0 0 20p 0 35p {vdd})"
+    echo "Renable enable_source enable 100"
+    echo
+}
+
+# Forwarded clock from the bench: bench_clock PERIOD
+# 0.5 V a side around vdd/2 from 50 ohm with 15 ps edges, and the pads' 150 fF
+bench_clock() {
+    local shape
+    shape=$(awk -v p="$1" 'BEGIN {printf "%.5e %.5e", p / 2 - 15e-12, p}')
+    echo "* FORWARDED CLOCK"
+    echo "Vclock_p clock_p_source 0 pulse({vdd/2-0.25} {vdd/2+0.25} 20p 15p 15p $shape)"
+    echo "Vclock_n clock_n_source 0 pulse({vdd/2+0.25} {vdd/2-0.25} 20p 15p 15p $shape)"
+    echo "Rclock_p clock_p_source rx_clkp 50"
+    echo "Rclock_n clock_n_source rx_clkn 50"
+    echo "Cpad_p rx_clkp 0 {150f*cfactor}"
+    echo "Cpad_n rx_clkn 0 {150f*cfactor}"
+    echo
+}
+
+# write_rx_codes_deck FILE HEADER NETLIST COUNT
+# The RX clock path alone behind the bench clock, stepped through the first COUNT codes.
+write_rx_codes_deck() {
+    local file=$1 header=$2 netlist=$3 count=$4 stop
+    stop=$(awk -v s="$code_start" -v w="$code_window" -v n="$count" 'BEGIN {printf "%.5e", s + n * w}')
+    {
+        deck_head "RX clock path over the interpolator codes" "$header" "$netlist"
+        bench_clock 125e-12
+        echo "Vdivider_reset divider_reset_source 0 pwl(0 {vdd} 1.0e-9 {vdd} 1.015e-9 0)"
+        echo "Rdivider_reset divider_reset_source divider_reset 1k"
+        echo "* TX ck0 stand-in for the phase reference: the bench clock divided by two"
+        echo "Vck0 ck0 0 pulse(0 {vdd} 0 5p 5p 120p 250p)"
+        echo
+        rx_clock_path 1 0 divider_reset 1 || return 1
+        clock_control "$file" "$stop"
+    } > "$file"
+}
+
+# Control block of a stepped run: clock_control FILE STOP
+clock_control() {
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option numdgt=7"
+    echo "* Steps of at most 2 ps: against 1 ps they moved clock phases by 0.2 ps at most."
+    echo "tran 0.5p $2 0 2p"
+    echo "linearize"
+    echo "let pi_di = v(di_p) - v(di_n)"
+    echo "let pi_dq = v(dq_p) - v(dq_n)"
+    echo "let pi_ei = v(ei_p) - v(ei_n)"
+    echo "let pi_eq = v(eq_p) - v(eq_n)"
+    echo "let div2_i = v(i) - v(ib)"
+    echo "wrdata ${1%.sp}.data v(ck0) v(d0) v(d90) v(d180) v(d270) v(e0) v(e90) v(e180) v(e270) v(f0) pi_di pi_dq pi_ei pi_eq div2_i"
+    echo ".endc"
+    echo ".end"
+}
+
+# write_release_deck FILE HEADER NETLIST PERIOD COUNT
+# Bench clock into rx_clkrx, div2 with its real loads, COUNT releases of rst.
+write_release_deck() {
+    local file=$1 header=$2 netlist=$3 period=$4 count=$5 stop
+    stop=$(awk -v s="$release_start" -v p="$period" -v n="$count" -v c="$release_cycles" 'BEGIN {printf "%.5e", s + (n * (c + 0.125) + 1) * p}')
+    {
+        deck_head "div2 release bench" "$header" "$netlist"
+        bench_clock "$period"
+        echo "* RELEASES"
+        release_source divider_reset "$release_start" "$period" "$count"
+        echo
+        rx_clock_path 0 8 divider_reset 0 || return 1
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "option numdgt=7"
+        echo "tran 0.5p $stop 0 2p"
+        echo "linearize"
+        echo "let ckdiff = v(clock_p) - v(clock_n)"
+        echo "let idiff = v(i) - v(ib)"
+        echo "let qdiff = v(q) - v(qb)"
+        echo "let first = v(xrx_div2.first)"
+        echo "let hold = v(xrx_div2.hold)"
+        echo "let rst = v(divider_reset)"
+        echo "wrdata ${file%.sp}.data ckdiff idiff qdiff rst first hold"
+        echo ".endc"
+        echo ".end"
+    } > "$file"
+}
+
+# SPREAD RUN of the phase table (seconds)
+# The four cells sit a quadrant apart, so 16 steps give every code. A step holds the settle
+# and one whole period: an edge 175 ps after the code lines move is within 0.2 ps of its
+# final place in the 64-step run at tt (doc/notes/phases-cpu.md).
+spread_steps=16
+spread_window=0.425e-9
+spread_settle=0.175e-9
+
+# Stepped lines of one pi cell: spread_lines PREFIX OFFSET
+# Codes OFFSET, OFFSET+1, ... one a spread window from code_start.
+spread_lines() {
+    local prefix=$1 offset=$2 step lines index name
+    local -a table
+    for step in $(seq 0 $(( spread_steps - 1 ))); do
+        lines=$("$root/benches/blocks/pi/codes.sh" $(( (step + offset) % 64 ))) || return 1
+        set -- $lines
+        [ $# = 18 ] || { echo "spread_lines: no lines for code $(( (step + offset) % 64 ))" >&2; return 1; }
+        table[$step]=$lines
+    done
+    index=0
+    for name in si sq $(seq -f 't%g' 0 15); do
+        stepped_line "${prefix}_$name" "$(for step in $(seq 0 $(( spread_steps - 1 ))); do set -- ${table[$step]}; shift $index; printf '%s ' "$1"; done)" \
+            "$code_start" "$spread_window" || return 1
+        index=$(( index + 1 ))
+    done
+}
+
+# RX clock path of the spread run, rx_clkrx to the slicer and deserialiser clock inputs
+spread_rx_path() {
+    local cell offset k phase
+    echo "* RX BIAS AND CLOCK RECEIVER"
+    echo "Xrx_bias vref nbias vdd 0 rx_bias"
+    echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd 0 rx_clkrx"
+    echo
+    echo "* DIVIDER"
+    echo "Xrx_div2 clock_p clock_n divider_reset tie_low enable i ib q qb nbias vdd 0 div2"
+    echo
+    echo "* INTERPOLATORS a quadrant apart: data I, data Q, edge I, edge Q"
+    for cell in di:0 dq:16 ei:32 eq:48; do
+        offset=${cell#*:}; cell=${cell%%:*}
+        spread_lines "$cell" "$offset" || return 1
+        echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
+    done
+    echo
+    echo "* CMOS CLOCKS"
+    echo "Xc2c_di di_p di_n enable d0 d180 nbias vdd 0 c2c"
+    echo "Xc2c_dq dq_p dq_n enable d90 d270 nbias vdd 0 c2c"
+    echo "Xc2c_ei ei_p ei_n enable e0 e180 nbias vdd 0 c2c"
+    echo "Xc2c_eq eq_p eq_n enable e90 e270 nbias vdd 0 c2c"
+    echo "Xc2c_fi i ib enable f0 f180 nbias vdd 0 c2c"
+    echo "Xc2c_fq q qb enable f90 f270 nbias vdd 0 c2c"
+    echo
+    echo "* SLICERS at trim 16 on a static input of 20 mV"
+    echo "Vslice_p slice_p_source 0 {vdd/2+0.01}"
+    echo "Rslice_p slice_p_source slice_p 1k"
+    echo "Vslice_n slice_n_source 0 {vdd/2-0.01}"
+    echo "Rslice_n slice_n_source slice_n 1k"
+    for k in 0 1 2 3; do
+        phase=$(( 90 * k ))
+        echo "Xslicer_d$k slice_p slice_n d$phase tie_low tie_low tie_low tie_low tie_high sliced$k sliced${k}b vdd 0 slicer"
+        echo "Xslicer_e$k slice_p slice_n e$phase tie_low tie_low tie_low tie_low tie_high slicee$k slicee${k}b vdd 0 slicer"
+    done
+    echo
+    echo "* DESERIALISER CLOCK INPUTS, as inside rx_deser, held in reset"
+    echo "* Only these devices of rx_deser touch f0..f270; its flops hang behind them."
+    echo "Xdeser_clock0 f0 deser_c0 deser_c0b vdd 0 rx_deser_clock fins=1"
+    echo "Xdeser_clock90 f90 deser_c90 deser_c90b vdd 0 rx_deser_clock fins=1"
+    echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=2"
+    echo "Xdeser_clockd f180 deser_cwd deser_cwdb vdd 0 rx_deser_clock fins=3"
+    echo "Xdeser_clocke f180 deser_cwe deser_cweb vdd 0 rx_deser_clock fins=3"
+    echo "Xdeser_divide f0 tie_high deser_ck2 deser_ck2b vdd 0 clkdiv"
+    echo
+}
+
+# write_codes_deck FILE HEADER NETLIST ZP ZN
+# TX clock generation, forwarded-clock replicas, channel_clock and the RX clock path,
+# the four interpolators spread over the quadrants and stepped through 16 codes each.
+write_codes_deck() {
+    local file=$1 header=$2 netlist=$3 zp=$4 zn=$5 stop bit codes=""
+    stop=$(awk -v s="$code_start" -v w="$spread_window" -v n="$spread_steps" 'BEGIN {printf "%.5e", s + n * w}')
+    if grep -Eq '^\.subckt tx_driver inp inn pad zp0 zp1 zp2 zp3 zn0 zn1 zn2 zn3 vdd vss' "$netlist"; then
+        for bit in 0 1 2 3; do codes="$codes zp$bit"; done
+        for bit in 0 1 2 3; do codes="$codes zn$bit"; done
+    elif ! grep -Eq '^\.subckt tx_driver inp inn pad vdd vss' "$netlist"; then
+        echo "write_codes_deck: tx_driver in $netlist has neither known port list" >&2
+        return 1
+    fi
+    {
+        deck_head "clock path over the interpolator codes" "$header" "$netlist"
+        echo ".include $root/benches/channel/channel.sp"
+        echo
+        echo "* TX SYSTEM CLOCK, 8 GHz CML from the bench"
+        echo "Vsystem_p system_p_source 0 pulse({vdd-0.35} {vdd} 0 15p 15p 47.5p 125p)"
+        echo "Vsystem_n system_n_source 0 pulse({vdd} {vdd-0.35} 0 15p 15p 47.5p 125p)"
+        echo "Rsystem_p system_p_source system_p 50"
+        echo "Rsystem_n system_n_source system_n 50"
+        echo "Vtx_reset tx_reset_source 0 pwl(0 {vdd} 100p {vdd} 115p 0)"
+        echo "Rtx_reset tx_reset_source tx_reset 1k"
+        echo
+        echo "* TX CLOCK GENERATION"
+        echo "Xtx_bias tx_vref tx_nbias vdd 0 rx_bias"
+        echo "Xtx_div2 system_p system_n tx_reset tie_low enable tx_i tx_ib tx_q tx_qb tx_nbias vdd 0 div2"
+        echo "Xtx_c2c_i tx_i tx_ib enable ck0 ck180 tx_nbias vdd 0 c2c"
+        echo "Xtx_c2c_q tx_q tx_qb enable ck90 ck270 tx_nbias vdd 0 c2c"
+        echo "Xtx_clkdiv ck0 tx_reset ck2 ck2b vdd 0 clkdiv"
+        echo
+        echo "* TX DATA held low, as a load on the phases"
+        echo "Xtx_mux4_data tie_low tie_low tie_low tie_low ck0 ck90 ck180 ck270 tx_data tx_datab vdd 0 tx_mux4"
+        echo "Xtx_driver_data tx_data tx_datab tx_dq $codes vdd 0 tx_driver"
+        echo "Rtx_dq tx_dq 0 1meg"
+        echo
+        echo "* TX FORWARDED CLOCK, 1010 and 0101"
+        echo "Xtx_mux4_clock tie_high tie_low tie_high tie_low ck0 ck90 ck180 ck270 tx_clock tx_clockb vdd 0 tx_mux4"
+        echo "Xtx_driver_clock tx_clock tx_clockb tx_clkp $codes vdd 0 tx_driver"
+        echo "Xtx_mux4_clockb tie_low tie_high tie_low tie_high ck0 ck90 ck180 ck270 tx_clockn tx_clocknb vdd 0 tx_mux4"
+        echo "Xtx_driver_clockb tx_clockn tx_clocknb tx_clkn $codes vdd 0 tx_driver"
+        if [ -n "$codes" ]; then
+            echo "* Driver codes from the trained values"
+            for bit in 0 1 2 3; do
+                static_line "zp$bit" $(( (zp >> bit) & 1 ))
+                static_line "zn$bit" $(( (zn >> bit) & 1 ))
+            done
+        fi
+        echo
+        echo "* CHANNEL"
+        echo "Xchannel_clock tx_clkp rx_clkp tx_clkn rx_clkn channel_clock"
+        echo
+        echo "* RX DIVIDER RESET, released once, half an 8 GHz cycle from the TX ck0 rise"
+        echo "Vdivider_reset divider_reset_source 0 pwl(0 {vdd} 1.0e-9 {vdd} 1.015e-9 0)"
+        echo "Rdivider_reset divider_reset_source divider_reset 1k"
+        echo
+        spread_rx_path || return 1
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "option numdgt=7"
+        echo "* Steps of at most 2 ps: against 1 ps they moved clock phases by 0.2 ps at most."
+        echo "tran 0.5p $stop 0 2p"
+        echo "linearize"
+        echo "let pi_di = v(di_p) - v(di_n)"
+        echo "let pi_dq = v(dq_p) - v(dq_n)"
+        echo "let pi_ei = v(ei_p) - v(ei_n)"
+        echo "let pi_eq = v(eq_p) - v(eq_n)"
+        echo "wrdata ${file%.sp}.data v(ck0) v(d0) v(d90) v(d180) v(d270) v(e0) v(e90) v(e180) v(e270) v(f0) pi_di pi_dq pi_ei pi_eq"
+        echo ".endc"
+        echo ".end"
+    } > "$file"
+}
