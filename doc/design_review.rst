@@ -120,3 +120,103 @@ These cases were worked by hand on the plan; none was simulated by the reviewers
      - medium
      - A slicer fails only when its trim ends at 0 or 31 with decisions still one-sided.
      - Not yet run (logic cases between trim steps and at low noise)
+
+Review of the first lane
+------------------------
+
+Found by reading the cells, the lane deck and its waveforms at tt, the measurement code and the signoff configuration, with short simulations of single blocks at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - tx_driver had no impedance control: 33.8, 45.4 and 63.8 Ω at ff, tt and ss, so the ss lane's amplifier eye was 170 mV and 0.42 UI.
+     - high
+     - Sliced legs with 4-bit pull-up and pull-down codes (22 fixed units and slices of 1, 2, 4 and 8), tx_zcal replica against a reference resistor, zcal logic trained on the model from the corner's impedance table.
+     - ``tx`` bench rows driver_impedance_error, driver_step and driver_edge at tt, ss and ff; the model bench's zcal step; logic bench case zcal_synthetic and the corner zcal cases; amp_eye rows at ss
+   * - L2
+     - Interpolator codes bunched behind div2 (one 38.9 ps step, about ±22° INL at tt), and the old pi bench drove sine sources.
+     - high
+     - Slew bank on div2's interpolator buffers, the interpolator's output pole near 20-25 ps, swing recovered; the interp bench runs behind rx_clkrx and div2.
+     - ``interp`` bench rows interp_monotonic, interp_inl and pi_swing at ss; the phase table of every model and lane run
+   * - L3
+     - div2's release raced its master latch, so the RX clocks came 125 ps apart in decks of one corner.
+     - high
+     - Two-stage release synchroniser; the force changes only while the master latch is opaque.
+     - ``div2`` bench rows div2_start_edge_first, div2_start_edge_last and div2_start_edge_misses at tt, ss and ff; the lane prints the divider's start edge
+   * - L4
+     - The slicer trim was short at ss: 15 steps of 2.64 mV reached 39.6 mV.
+     - medium
+     - Trim inverters sized to their varactors, and the step measured at the calibration common mode: 3.09 mV at ss.
+     - ``slicer`` table maker at each corner; ``offset`` bench residual_mv and rail_hits
+   * - L5
+     - The chosen codes missed the eye: the data slicers sampled 8.5-13.5 ps late and the edge slicers voted 66 to 0.
+     - high
+     - The bench's code choice is gone; codes are trained by the logic on the model from the corner's own tables, and margin is measured at the instant.
+     - margin_agreement and eye_agreement rows; vote_balance at each corner
+   * - L6
+     - The forwarded clock's duty error was 4.4 ps at the TX pad and 3.0 ps at rx_clkrx, a 4.3° quadrature error in div2.
+     - medium
+     - tx_mux4's balance capacitors, which overloaded ck90 and ck270, replaced by dummy flip-flops and a dummy latch of the same cells.
+     - ``duty`` bench rows clkrx_duty_error and div2_quadrature_error at tt, ss and ff
+   * - L7
+     - The lane cost 2921 CPU-s a corner at tt, and CI took 2066 s with the lane alone.
+     - high
+     - One stepped clock-path run for all codes, operating points from saved states, the bench's eight clock runs and arrival run removed; CPU printed by every bench step.
+     - ``.ci/run`` prints CPU and wall time; the README's CPU table
+   * - L8
+     - Measurements passed bad input: compare ignored bits past the sent stream, the slicer deck printed 0 when every decision missed, energy scaled every supply by one vdd, a row cut inside a number parsed.
+     - high
+     - Each fails with a clear error.
+     - tools/measure unit tests (make measure-test); the slicer deck's missed-decision check
+   * - L9
+     - Block runners wrapped signoff and swapped corner headers with sed.
+     - medium
+     - Every block bench is a deck or command bench of signoff/acaphi.toml, with corner decks from $SIGNOFF_HEADER only; the runners and the project's corner headers are gone.
+     - The signoff run
+
+Review of the revised plan
+--------------------------
+
+Worked by hand on the revised plan; nothing was simulated by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Wake restarted the elastic buffer at the power-up fill, so a later lock code rotated every word after wake.
+     - high
+     - The capture select is chosen from an unwrapped data phase (code and wrap count) kept with the codes.
+     - Logic bench case lock_restart (all 64 lock codes); wake itself waits for the idle logic
+   * - P2
+     - CI exceeded its CPU budget on the plan's own figures.
+     - high
+     - CPU table in the plan and the README; interp at ss only; faults aimed at short benches.
+     - ``.ci/run`` prints CPU and wall time
+   * - P3
+     - The model's pulse responses came from the untrained driver.
+     - medium
+     - Model bench order: impedance table, zcal on the model, pulse responses at the trained codes, then the rest.
+     - benches/model/model (both the model and the lane bench)
+   * - P4
+     - A mean fill of one entry underflowed on a backward wrap.
+     - medium
+     - Not fixed: rx_deser has no elastic stage yet, so a backward sel step loses one bit.
+     - Logic bench case wrap_earlier, a listed miss; elastic-buffer on signoff/pending
+   * - P5
+     - A short idle request woke in 47-51 word clocks.
+     - medium
+     - Wake counted from the withdrawn request; the clock runs about 10 words after idle.
+     - Not yet run (idle logic and model)

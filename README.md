@@ -15,23 +15,25 @@ Each figure names the run that made it and whether it comes from transistors, th
 
 | Figure | Result | Limit (specification) | Run | From |
 |---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s, tt | 0 errors in 136 bits | 0 in at least 127 | `signoff run`, lane at tt | transistors |
-| PRBS7 errors at 16 Gb/s, ss and ff | ss 1 error in 128 bits (open), ff 0 in 136 | 0 in at least 127 | `signoff run`, lane at ss and ff | transistors |
-| Amplifier eye, tt | 331 mV, 0.756 UI | 200 mV, 0.55 UI at ss | `signoff run`, lane at tt | transistors |
-| Amplifier eye, ss | 170 mV, 0.424 UI (open) | 200 mV, 0.55 UI | `signoff run`, lane at ss | transistors |
-| Energy, tt | 0.671 pJ/bit | 2.0 (stretch 1.2) | `signoff run`, lane at tt | transistors |
-| Amplifier eye, ss, from a 45 Ω source | 292 mV, 0.876 UI | 200 mV, 0.55 UI | `make block-rxdata CORNER=ss` (PRBS7, channel, eight slicers) | transistors |
-| Slicer resolve, 20 mV, ss | 40.7 ps | 60 ps | `make block-rxdata CORNER=ss` | transistors |
-| Interpolator INL, ss, sine-like inputs | 6.2°, monotonic | 15°, monotonic | `make block-pi CORNER=ss` | transistors |
-| div2 start after reset | 2nd rising edge at 4 and 8 GHz | 2nd edge | `make div2` at tt | transistors |
-| TX slot error (duty) | 0.22 ps tt, 0.41 ps ss | 1 ps (plan) | `make block-tx` | transistors |
+| PRBS7 errors at 16 Gb/s, tt, codes trained on the model | 0 errors in 128 bits | 0 in at least 127 | `make lane CORNER=tt` (signoff sim, lane bench) | transistors |
+| PRBS7 errors at 16 Gb/s, ss and ff, first lane's cells and own codes | ss 1 error in 128 bits (open), ff 0 in 136 | 0 in at least 127 | `signoff run`, lane at ss and ff, before the trained codes | transistors |
+| Amplifier eye, tt | 329.9 mV, 0.807 UI | 200 mV, 0.55 UI at ss | `make lane CORNER=tt` | transistors |
+| Amplifier eye, ss, first lane's cells | 170 mV, 0.424 UI (open) | 200 mV, 0.55 UI | `signoff run`, lane at ss, before the calibrated driver | transistors |
+| Energy, tt | 0.802 pJ/bit | 2.0 (stretch 1.2) | `make lane CORNER=tt` | transistors |
+| Model against lane, tt | eye 1.11%, margin 0.71% (lane 0.448 UI at the data slicers' instants, model 0.445 UI) | 20% each | `make lane CORNER=tt` | model and transistors |
+| Slicer resolve, 20 mV, ss, worst of five input common modes from 280 to 460 mV | 45.7 ps | 60 ps | `signoff sim signoff/acaphi.toml slicer --corner ss` | transistors |
+| Slicer offset after trim, worst of 32 seeds × 8 slicers, at the amplifier input | tt 4.5 mV, ss 5.5 mV, ff 5.5 mV, no trim at a rail | 15 mV | `signoff sim signoff/acaphi.toml offset --corner tt` (ss, ff) | transistors, drawn threshold shifts |
+| Interpolator behind the TX, channel, rx_clkrx and div2, ss, 64 codes | monotonic, INL 9.90°, swing 0.304 V at least | 15°, monotonic; swing 0.30 V (plan) | `interp` bench scripts at ss, finished outside signoff after its time-out (doc/notes/interp.md) | transistors |
+| div2 start, 8 releases over one 8 GHz cycle | 2nd ckp rise after the one that took the release, every release at tt, ss and ff | 2nd edge (plan) | `signoff sim signoff/acaphi.toml div2` at each corner | transistors |
+| Forwarded-clock duty at rx_clkrx, RX div2 quadrature error | tt 0.04, 0.06 ps; ss 0.16, 0.03 ps; ff 0.15, 0.03 ps | 1 ps (plan) | `signoff sim` duty at each corner | transistors |
+| TX driver after calibration: impedance error, largest step, 10-90% | tt 0.7%, 3.6%, 15.0 ps; ss 2.4%, 3.0%, 18.4 ps; ff 0.3%, 4.5%, 13.7 ps | 5%, 5%, 25 ps (plan) | `signoff sim` tx at each corner | transistors |
 | Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | 2.0 dB, about -26 dB | `make channel-test` | channel model |
 
-The block-bench rows are design figures, not signoff rows. Open on signoff/pending, each with its reason: the PRBS row at ss, the amplifier eye at ss, the two agreement rows, the slicer, offset and interp rows, and every row of the logic, model and flow. In the lane the interpolator's codes bunch (about 37 ps of each quadrant has no code at tt), so the block bench's INL does not hold there (doc/notes/lane.md). A lane of 136 bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient.
+The block-bench rows are design figures, not signoff rows. Open on signoff/pending, each with its reason: the PRBS row at ss, the amplifier eye at ss, the two agreement rows, the interp rows, and every row of the logic, model and flow. The first lane's interpolator codes bunched (about 37 ps of each quadrant had no code at tt, doc/notes/lane.md); div2 now slows its edges into the interpolators with a slew bank. A lane of 136 bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient.
 
-Energy at tt splits as TX data 0.085, TX clock pair 0.289, TX clock generation 0.060, amplifier and bias 0.065, clock receiver and div2 0.051, interpolators and slicer clocks 0.096, slicers 0.011, deserialiser and fixed clocks 0.014 pJ/bit (same run). The lane's eye at tt is in doc/plots/lane_eye_tt.png (make lane-views at tt, the same deck, transistors), and the lane's design notes and failures are in doc/notes/lane.md.
+Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.063, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.097, slicers 0.011, deserialiser and fixed clocks 0.016 pJ/bit (same run). The lane's eye plot doc/plots/lane_eye_tt.png is from the first lane's cells (make lane-views at tt, transistors), and the lane's design notes and failures are in doc/notes/lane.md.
 
-The lane's codes are not yet trained by the logic. The lane bench measures the phase of every interpolator code and the data's arrival at the corner, and picks the data code, the edge code (data code minus 8) and the deserialiser's capture phase from them. This choice stands in for training until the logic and the link model exist, and the bench prints a note saying so.
+The lane bench no longer chooses its own codes. It runs the model bench's steps in its own run folder (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases, amplifier, slicer and deserialiser tables, then training on the model) and runs the whole transistor deck at the codes the logic trained: the interpolator codes, the eight trims, zp, zn and the deserialiser's select (doc/notes/model-bench.md, doc/notes/lane.md). At tt the logic trained data code 8, edge code 0, sel 3, every trim at 16 and zp = zn = 7, and the lane at those codes gave the tt rows above; the edge slicers voted 44 early and 20 late (vote_balance -0.375). ss and ff have not run at trained codes. The lane bench took 6090 CPU-s at tt, 4109 s of it in the clock phase table, against the plan's 22 CPU-minutes.
 
 ## Using it
 
@@ -39,10 +41,10 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the tools and runs the whole transistor lane at tt through `signoff sim`, printing prbs_errors and prbs_bits |
-| `bash .ci/run` | installs what is missing, builds everything, runs the unit tests, runs `signoff run` whole on each configuration in signoff/, and prints the open list and its wall time |
+| `make lane` | builds the measurement tool and the model, then runs the lane bench at tt through `signoff sim` (`CORNER=ss` or `ff` selectable): block tables, training on the model, the whole transistor lane at the trained codes. It exits 0 only when every lane row at that corner passes |
+| `bash .ci/run` | installs what is missing, builds everything, runs the unit tests, runs `signoff run` whole on each configuration in signoff/, and prints the open list, its wall time and its CPU time (user and system of everything it ran) |
 
-`make test` is the same as `.ci/run` without the installs. Other targets: `make block-tx`, `block-rxclk`, `block-pi`, `block-rxdata`, `block-deser` (block benches, `CORNER=ss` or `ff` selectable), `make div2` (div2 at 4 and 8 GHz, release edge after reset), `make channel-test`, `make tables` (sizing tables), `make lane-views BEHAVIOURAL="pi div2"` (the lane with some blocks as behavioural views, for design only).
+`make test` is the same as `.ci/run` without the installs. Other targets: `make block-deser` (block bench, `CORNER=ss` or `ff` selectable), `make tx` and `make duty` (the driver calibration and forwarded-clock duty benches through `signoff sim` at `CORNER`), `make div2` and `make interp` (those two benches through `signoff sim` at `CORNER`), `make channel-test`, `make tables` (sizing tables), `make model-bench` (the model bench alone at `CORNER`), `make lane-plot` (the eye of the last lane run).
 
 ## Tools it needs
 
@@ -59,8 +61,11 @@ Two commands do everything on a fresh machine, from the project's root:
 |---|---|
 | cells/ | one transistor subcircuit a block, ports in doc/blocks.md |
 | cells/behavioural/ | behavioural views with the same ports, for closing the lane during design; no signoff row uses them |
-| benches/lane/ | the lane bench (`lane`, command bench of signoff), its deck writer and the netlist assembler |
+| benches/lane/ | the lane bench (`lane`, command bench of signoff) and the deck pieces it shares with the pulse table |
+| benches/model/ | the model bench (`model`, command bench of signoff): block tables in the plan's order, then training on the model |
 | benches/blocks/ | block benches |
+| benches/slicer/ | the slicer deck bench (`slicer`) and the measurement code of the amplifier and slicer tables |
+| benches/offset/ | the offset bench (`offset`): mismatch draws, the calibration search and the residual |
 | benches/channel/ | the bench's channel model, its fit and checks |
 | tools/sizing/ | gm/ID and inverter delay tables from ngspice sweeps, and the tables |
 | tools/measure/ | PRBS, sampling, compare, eye, energy, phase and vote measurement |

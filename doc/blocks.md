@@ -17,15 +17,16 @@ Every block is one hand-written subcircuit in `cells/NAME.sp`. The port order is
 | Block | Ports (then vdd vss) | Levels and polarity |
 |---|---|---|
 | tx_ser2 | d_even d_odd ck2 ck2b q | CMOS. q carries d_even then d_odd in one ck2 cycle (250 ps a bit) |
-| tx_mux4 | d0 d1 d2 d3 ck0 ck90 ck180 ck270 out outb | CMOS. Slot k (62.5 ps) starts at the rising edge of ck(90k) and carries dk, so d0..d3 leave in that order |
-| tx_driver | inp inn pad | CMOS in, complementary. pad high when inp high |
+| tx_mux4 | d0 d1 d2 d3 ck0 ck90 ck180 ck270 out outb | CMOS. Slot k (62.5 ps) starts at the rising edge of ck(90k) and carries dk, so d0..d3 leave in that order. out drives the driver's inp (1184 fins), outb only 2 fins |
+| tx_driver | inp inn pad zp0 .. zp3 zn0 .. zn3 | CMOS in. pad high when inp high; every slice switches on inp and inn is a 2-fin load. zp and zn are binary codes of the pull-up and pull-down legs, a higher code a stronger leg (lower resistance). zcal's reset code is 8 |
+| tx_zcal | rpad zp0 .. zp3 zn0 .. zn3 leg ck dec | Replicas of the legs at a quarter scale against the reference resistor on rpad (180 Ω to vss, the board's). leg low compares the pull-up at zp with the reference, leg high the pull-down at zn with a pull-up replica at zp. dec, taken on the rising edge of ck, is high when the leg under test is stronger than its reference, so that code must go down (doc/notes/zcal.md) |
 | rx_amp | in vref cal en outp outn | in single-ended, outputs differential. outp > outn when in > vref. cal high ties the input to vref |
 | rx_bias | vref nbias | vref at vdd/2, nbias as above. Always on |
 | rx_clkrx | inp inn en outp outn nbias | CML out, outp follows inp |
-| div2 | ckp ckn rst half en i ib q qb nbias | CML in and out at half the input rate. q lags i by a quarter of its period. rst high holds it; after rst falls it starts on the 2nd rising edge of ckp. half adds load for the half-rate mode |
+| div2 | ckp ckn rst half en i ib q qb nbias | CML in and out at half the input rate. q lags i by a quarter of its period. rst high holds it. rst passes a two-stage synchroniser on ckp, and i first rises on the 2nd rising edge of ckp after the one that took the release. half doubles the output slew bank for the half-rate mode |
 | pi | ip in qp qn si sq t0 .. t15 en outp outn nbias | see Interpolator codes |
-| c2c | inp inn en out outb | CML in, CMOS out. out rises with inp |
-| slicer | inp inn ck trim0 .. trim4 q qb | StrongARM on the rising edge of ck. q high when inp - inn + (trim - 16)*step > 0, with a step of 2.7 mV planned (2.92 mV at tt and 2.64 mV at ss, block-rxdata, transistors). q holds through the reset phase |
+| c2c | inp inn en out outb nbias | CML in, CMOS out. out rises with inp. Tails from nbias |
+| slicer | inp inn ck trim0 .. trim4 q qb | StrongARM on the rising edge of ck. q high when inp - inn + (trim - 16)*step > 0, with a step of 2.7 mV planned (mean 3.27 mV at tt, 3.09 at ss, 3.85 at ff at the calibration common mode, benches/tables/slicer, transistors; each code's shift is in slicer.table). q holds through the reset phase |
 | rx_deser | d0 d1 d2 d3 e0 e1 e2 e3 f0 f90 f180 f270 sel0 sel1 rst q0 .. q15 ck2 ck1 | see Deserialiser |
 | clkdiv | ck rst q qb | CMOS. q toggles on the rising edge of ck. rst high, sampled on ck, holds q low |
 
