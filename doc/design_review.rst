@@ -24,7 +24,7 @@ First review
      - Dividers released on any of 8 edges at power-up but a fixed edge at wake, so most trainings came back rotated by 2k bits.
      - high
      - Power-up takes the wake path: held in reset while the clock is parked, released on the 2nd rising edge, the TX starting on a word boundary.
-     - ``make div2`` at tt (release edge printed). The lane saw the RX divider start on different edges in different decks of one corner, which is open (div2-start-edge on signoff/pending); training from each release position not yet run
+     - ``div2`` bench rows (8 releases over an input cycle, 2nd edge at tt, ss and ff); logic bench case training_release_start (8 release positions, a start phase in every quadrant, words compared at the trained latency); the wake path itself waits for the idle logic
    * - R3
      - vref and the clock receiver were slower to return at wake than the wake wait, so the first edges were missed.
      - medium
@@ -39,47 +39,47 @@ First review
      - The trim covered 3.1 to 3.6 sigma of offset, not 4.5, so a 32-seed run would miss the 15 mV row.
      - medium
      - 32-fin slicer pairs, latch 3 mV, amplifier output 5 mV, trim of 2.7 mV steps from -43 to +40 mV.
-     - Not yet run (offset bench)
+     - ``offset`` bench rows residual_mv and rail_hits at tt, ss and ff; logic bench cases calibration_failure_high and calibration_failure_low
    * - R6
      - The UI budget did not add up and left out quantisation, skew and uneven steps, and CDR dither was 3 codes.
      - medium
      - Budget rewritten with every term, duty and skew targets of 1 ps, integral gain 1/4096, votes before the gearbox.
-     - Duty errors in the block benches; margin and bathtub not yet run (model)
+     - ``duty`` bench rows; the model's margin_ui and bathtub (doc/plots/margin_scan_tt.png); CDR dither printed by the logic bench
    * - R7
      - The offset scan moved the data samples the phase detector uses, so the edge code drifted and could slip a bit.
      - high
      - Tracking gain after acquisition, and the edge code held through the scan and alignment.
-     - Not yet run (logic bench)
+     - Logic bench cases scan_centre_synthetic and scan_centre_tt; scan_centre_ss and scan_centre_ff are listed misses until their table sets are committed
    * - R8
      - The margin agreement row compared a noisy model figure with a noiseless transistor one.
      - high
      - The model prints a clean margin on the lane's pattern and codes for agreement.
-     - Not yet run (model)
+     - margin_agreement row (the lane's margin at its own instants against the model's clean margin)
    * - R9
      - The model's timing left out the slicer's decision instant, the neighbours' crosstalk and the amplifier's delay, each larger than the agreement allows.
      - high
      - Model tables add them, and the lane prints the edge slicers' vote balance.
-     - Lane prints vote_balance at each corner; the model tables not yet run
+     - eye_agreement and margin_agreement rows; the model's tables (pulse responses with both neighbours, slicer decision instant, amplifier delay and pole); vote_balance at each corner
    * - R10
      - Half rate drove div2 at 4 GHz, outside its range, and the model had no half-rate tables.
      - medium
      - div2 range 3.5 to 10 GHz, half-rate tables at every corner.
-     - ``make div2`` at 4 and 8 GHz at tt; half-rate tables not yet run
+     - Not yet run (half-rate mode; div2's half bit switches a second slew bank, not benched)
    * - R11
      - An alignment range of 0 to 15 could not follow a code wrap near its ends.
      - low
      - rx_gearbox keeps two words and aligns over 0 to 31, trained into 8 to 23.
-     - Not yet run (logic bench)
+     - Logic bench cases wrap_earlier and wrap_later, both listed misses (no elastic stage yet)
    * - R12
      - The offset bench's CPU time was not costed.
      - medium
      - Parallel seeds with short searches; CPU per bench tabled.
-     - ``.ci/run`` prints its wall time
+     - ``.ci/run`` prints its CPU and wall time; the README's CPU table
 
 Second review
 -------------
 
-These cases were worked by hand on the plan; none was simulated by the reviewers. Each holds for the plan, and each sits in a part that is not built yet, so its rule is written into that part's pending entry.
+These cases were worked by hand on the plan; none was simulated by the reviewers. Each held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -94,12 +94,12 @@ These cases were worked by hand on the plan; none was simulated by the reviewers
      - A backward wrap of the data code moves the capture phase from quadrant 0 to 3, so one nibble never reaches the fixed 8-bit bus and four bits are lost before realignment.
      - high
      - An elastic buffer before the fixed-rate bus, written on the data clock, read on the fixed clock, started half full.
-     - Not yet run (logic bench, code wrap both ways)
+     - Logic bench cases wrap_earlier and wrap_later, listed misses: rx_deser has no elastic stage yet (review-code-wrap on signoff/pending)
    * - S2
      - With constant data the integral term keeps moving the phase every word, half a UI in about 2 µs.
      - high
      - The integral is added only in words that carry a vote.
-     - Not yet run (logic case with thousands of constant words)
+     - Logic bench cases constant_zeros and constant_ones; the planted fault logic_integral_every_word
    * - S3
      - A short idle request restarts the dividers on a running clock, on an arbitrary edge, so word alignment is lost silently.
      - high
@@ -109,17 +109,17 @@ These cases were worked by hand on the plan; none was simulated by the reviewers
      - Nothing tells the TX when to change from PRBS to the alignment word, so either the alignment times out or the scan counts false errors.
      - medium
      - A pattern-request line from RX training to the TX, carried like idle and synchronised there. The alignment time-out starts after its round trip.
-     - Not yet run (training logic)
+     - Logic bench cases request_round_trip, request_past_round_trip and request_beyond_timeout
    * - S5
      - Margin defined as eye width passes a lane that samples 20 ps late.
      - high
      - Margin is twice the distance from the actual sampling instant to the nearer eye edge, in the model and in the lane, with the lane's instant taken from its own slicer clocks.
-     - Not yet run (model and margin_error_pct)
+     - margin_agreement row; the model's margin tests with the instant moved late and early
    * - S6
      - The 25-75% rule fails correctly trimmed slicers, for example a 2 mV residual with 2 mV rms noise gives 84% ones.
      - medium
      - A slicer fails only when its trim ends at 0 or 31 with decisions still one-sided.
-     - Not yet run (logic cases between trim steps and at low noise)
+     - Logic bench case trim_between_steps (0 and 2 mV rms noise); calibration_failure_high and calibration_failure_low still fail as they must
 
 Review of the first lane
 ------------------------

@@ -16,7 +16,7 @@ lane-plot:
 	@test -s $(LANE_RUN)/eye_fold.txt || { echo "lane-plot: run make lane CORNER=$(CORNER) first" >&2; exit 2; }
 	@command -v gnuplot > /dev/null || { echo "lane-plot: needs gnuplot (apt-get install gnuplot-nox)" >&2; exit 1; }
 	gnuplot -e "data='$(LANE_RUN)/eye_fold.txt'; out='doc/plots/lane_eye_$(CORNER).png'; \
-		heading='rx_amp output in the lane, lane at $(CORNER), transistors'" benches/blocks/rxdata/plot_eye.gp
+		heading='rx_amp output in the lane, lane at $(CORNER), transistors'" doc/plots/plot_eye.gp
 
 .PHONY: lane-plot
 

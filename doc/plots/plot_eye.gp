@@ -2,7 +2,7 @@ if (!exists("data")) data = 'build/signoff/acaphi.sim.lane/spec/lane/tt/eye_fold
 if (!exists("out")) out = 'doc/plots/lane_eye_tt.png'
 if (!exists("heading")) heading = 'rx_amp output in the lane, lane at tt, transistors'
 
-set terminal pngcairo size 640,400 font ",10" noenhanced
+set terminal png size 640,400 noenhanced
 set output out
 
 set title heading

@@ -1,50 +1,81 @@
 # Acaphi
 
-Acaphi is the receive-timing and data slice of an HBM-style interface on a silicon interposer. It carries one single-ended data bit at 16 Gb/s beside a forwarded differential 8 GHz clock, and the receiver runs at quarter rate from 4 GHz quadrature. Timing uses dual-loop phase interpolation: a divide-by-2 core loop, and a digital peripheral loop of two CML interpolators whose edge code a bang-bang CDR sets and whose data code sits at a trained offset from it. The design is pre-layout on the ASAP7 0.7 V FinFET models, and every block is a hand-written transistor netlist.
+Acaphi is the receive-timing and data slice of an HBM-style interface on a silicon interposer. It carries one single-ended data bit at 16 Gb/s beside a forwarded differential 8 GHz clock, and the receiver runs at quarter rate from 4 GHz quadrature. Timing uses dual-loop phase interpolation: a divide-by-2 core loop, and a digital peripheral loop of two CML interpolators whose edge code a bang-bang CDR sets and whose data code sits at a trained offset from it. The design is pre-layout on the ASAP7 0.7 V FinFET models. Every analog block is a hand-written transistor netlist, the logic is synthesisable SystemVerilog, and a bit-by-bit C++ link model around the Verilated logic trains the codes that the transistor lane then runs.
 
 ```
  TX die                                                         3 mm interposer           RX die
- words 8b @ 2 GHz -> tx_ser2 x4 -> 4b @ 4 GHz -> tx_mux4 -> tx_driver ==== dq ====> rx_amp (vs vref) -> slicer x8 -> rx_deser -> 16b @ 2 GHz
- 8 GHz -> div2 -> c2c -> ck0..ck270 -^           1010 -> tx_mux4 -> tx_driver x2 == clk ==> rx_clkrx -> div2 -> pi x4 -> c2c -> data and edge clocks
-           clkdiv -> ck2 (2 GHz)                  two neighbours (bench) couple onto dq         div2 -> c2c -> fixed clocks -> rx_deser
+ tx_logic: words 16b @ 1 GHz -> 8b @ 2 GHz -> tx_ser2 x4 -> tx_mux4 -> tx_driver (zp, zn) == dq ==> rx_amp (vs vref) -> slicer x8 (trims) -> rx_deser (sel) -> rx_logic
+ 8 GHz -> div2 -> c2c -> ck0..ck270 -^        1010 -> tx_mux4 -> tx_driver x2 ===== clk ====> rx_clkrx -> div2 -> pi x4 (codes) -> c2c -> data and edge clocks
+           clkdiv -> ck2 (2 GHz)              tx_zcal against the reference resistor sets zp, zn      div2 -> c2c -> fixed clocks -> rx_deser, rx_logic
 ```
 
 ## Results
 
-Each figure names the run that made it and whether it comes from transistors, the schematic or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row is listed in [signoff/pending](signoff/pending), which CI prints.
+Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints. The CI run below is `bash .ci/run` on a clean clone of commit 433cb3b (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net).
 
-| Figure | Result | Limit (specification) | Run | From |
+| Figure | tt | ss | ff | Limit (specification) | From |
+|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, bits compared after lock | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | transistors, lane |
+| Amplifier eye, height and width | 332.9 mV, 0.837 UI | 301.5 mV, 0.684 UI | 325.1 mV, 0.909 UI | 200 mV and 0.55 UI at ss | transistors, lane |
+| Amplifier eye by peak distortion (worst data and neighbour pattern) | 327.9 mV | 297.6 mV | 309.9 mV | 200 mV at ss (our row) | model |
+| Energy per bit, TX and RX with the clock pair | 0.805 pJ | 0.690 pJ | 0.976 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Model against lane: eye height, margin at the sampling instant | 0.12%, 11.7% | 0.25%, 15.1% | 0.04%, 3.3% | 20% each | model and transistors |
+| Sampling margin at the data slicers' instants, lane and model (clean) | 0.375, 0.331 UI | 0.399, 0.460 UI | 0.491, 0.475 UI | (agreement above) | transistors, model |
+| Latency, TX word register to RX word register | 5.69 | 5.72 | 5.54 word clocks | 6 | model |
+| Sampling margin at 1e-12 (estimate) | 0.095 UI | 0.192 UI | 0.293 UI | 0.3 UI (stretch) | model |
+| Trained codes: data, edge, sel, zp, zn, trims | 9, 1, 3, 7, 7, 16 | 3, 58, 3, 14, 13, 16 | 14, 6, 3, 1, 1, 16 | | model (logic trained) |
+| Edge slicers' vote balance (late less early, over votes) | -0.56 | -0.41 | -1.00 | not judged | transistors, lane |
+| Slicer resolve, 20 mV, worst of five common modes 280-460 mV | | 45.7 ps | | 60 ps at ss | transistors, slicer |
+| Residual slicer offset after trim, 32 seeds by 8 slicers; rail hits | 4.5 mV; 0 | 5.5 mV; 0 | 5.5 mV; 0 | 15 mV | transistors, offset |
+| Interpolator behind rx_clkrx and div2: INL, non-monotonic steps, least swing | | 9.75 deg, 0, 0.3025 V | | 15 deg, 0 at ss; 0.30 V (plan) | transistors, interp |
+| TX driver after zcal: codes, impedance error, largest step, 10-90% edge | 7/7, 0.70%, 3.57%, 15.0 ps | 14/13, 2.44%, 3.02%, 18.4 ps | 1/1, 0.34%, 4.54%, 13.7 ps | 5%, 5%, 25 ps (plan) | transistors, tx |
+| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.04, 0.06 ps | 0.16, 0.03 ps | 0.15, 0.03 ps | 1 ps each (plan) | transistors, duty |
+| div2 start over 8 releases in one input cycle | 2nd edge, 0 misses | 2nd edge, 0 misses | 2nd edge, 0 misses | 2nd edge (plan) | transistors, div2 |
+| rx_deser phases passed, clkdiv period at 8 GHz | 2 of 2, 250 ps | 2 of 2, 250 ps | 2 of 2, 250 ps | all, 250 ps (plan) | transistors, deser |
+| Logic bench: failures, cases, listed misses; reset unknowns | 0, 20, 2; 0 | | | 0; 0 | model and RTL |
+| Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | | | 2.0 dB, about -26 dB | channel model (`make channel-test`) |
+
+Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.063, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.099, slicers 0.011, deserialiser and fixed clocks 0.016 pJ/bit (same run). The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run). The edge slicers vote early at every corner and all early at ff: the model's edge timing is off by a few picoseconds there, which the static codes of the lane do not correct (the data slicers' margins still agree within 15%).
+
+Two logic cases stay listed misses (wrap_earlier and wrap_later): rx_deser has no elastic stage yet, so a sel step while the data code wraps loses or repeats a bit (review S1 and P4, on signoff/pending).
+
+A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient. margin_ui is the model's estimate at 1e-12 with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking; it is the specification's stretch row and gates nothing.
+
+The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and capture select (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt are in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png (model on the committed tt table set, doc/notes/plots.md).
+
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench; div2 stops dividing at ss with the resistors at 0.8, and the results are in doc/notes/crossed-corners.md.
+
+## CPU
+
+CPU-seconds (user and system) of each bench at each corner. The model and lane figures are their own step timers in the CI run above; the others are the owners' `signoff sim` runs of the same scripts, on a shared machine.
+
+| Bench | tt | ss | ff | Corners in CI |
 |---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s, tt, codes trained on the model | 0 errors in 128 bits | 0 in at least 127 | `make lane CORNER=tt` (signoff sim, lane bench) | transistors |
-| PRBS7 errors at 16 Gb/s, ss and ff, first lane's cells and own codes | ss 1 error in 128 bits (open), ff 0 in 136 | 0 in at least 127 | `signoff run`, lane at ss and ff, before the trained codes | transistors |
-| Amplifier eye, tt | 329.9 mV, 0.807 UI | 200 mV, 0.55 UI at ss | `make lane CORNER=tt` | transistors |
-| Amplifier eye, ss, first lane's cells | 170 mV, 0.424 UI (open) | 200 mV, 0.55 UI | `signoff run`, lane at ss, before the calibrated driver | transistors |
-| Energy, tt | 0.802 pJ/bit | 2.0 (stretch 1.2) | `make lane CORNER=tt` | transistors |
-| Model against lane, tt | eye 1.11%, margin 0.71% (lane 0.448 UI at the data slicers' instants, model 0.445 UI) | 20% each | `make lane CORNER=tt` | model and transistors |
-| Slicer resolve, 20 mV, ss, worst of five input common modes from 280 to 460 mV | 45.7 ps | 60 ps | `signoff sim signoff/acaphi.toml slicer --corner ss` | transistors |
-| Slicer offset after trim, worst of 32 seeds × 8 slicers, at the amplifier input | tt 4.5 mV, ss 5.5 mV, ff 5.5 mV, no trim at a rail | 15 mV | `signoff sim signoff/acaphi.toml offset --corner tt` (ss, ff) | transistors, drawn threshold shifts |
-| Interpolator behind the TX, channel, rx_clkrx and div2, ss, 64 codes | monotonic, INL 9.90°, swing 0.304 V at least | 15°, monotonic; swing 0.30 V (plan) | `interp` bench scripts at ss, finished outside signoff after its time-out (doc/notes/interp.md) | transistors |
-| div2 start, 8 releases over one 8 GHz cycle | 2nd ckp rise after the one that took the release, every release at tt, ss and ff | 2nd edge (plan) | `signoff sim signoff/acaphi.toml div2` at each corner | transistors |
-| Forwarded-clock duty at rx_clkrx, RX div2 quadrature error | tt 0.04, 0.06 ps; ss 0.16, 0.03 ps; ff 0.15, 0.03 ps | 1 ps (plan) | `signoff sim` duty at each corner | transistors |
-| TX driver after calibration: impedance error, largest step, 10-90% | tt 0.7%, 3.6%, 15.0 ps; ss 2.4%, 3.0%, 18.4 ps; ff 0.3%, 4.5%, 13.7 ps | 5%, 5%, 25 ps (plan) | `signoff sim` tx at each corner | transistors |
-| Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | 2.0 dB, about -26 dB | `make channel-test` | channel model |
+| lane (tables, training, the deck of 11.1 ns) | 2889 | 2655 | 2909 | 3 |
+| of which the lane deck | 1432 | 1282 | 1402 | |
+| model (tables and training) | 1404 | 1253 | 1359 | 3 |
+| of which the phase table (16 steps of the clock path) | 912 | 831 | 908 | |
+| of which zcal, pulse, amp, slicer and deser tables | 491 | 421 | 449 | |
+| offset (32 seeds, two workers) | 491 | 620 | 596 | 3 |
+| interp | | 763 | | ss |
+| tx | 300 | 290 | 332 | 3 |
+| duty | 375 | 351 | 377 | 3 |
+| div2 | 266 | 298 | 247 | 3 |
+| deser | 109 | 110 | 110 | 3 |
+| slicer | | 35 | | ss |
+| logic, no corner | 80-116 | | | 1 |
+| unit tests (make unit-test) | 115 | | | 1 |
 
-The block-bench rows are design figures, not signoff rows. Open on signoff/pending, each with its reason: the PRBS row at ss, the amplifier eye at ss, the two agreement rows, the interp rows, and every row of the logic, model and flow. The first lane's interpolator codes bunched (about 37 ps of each quadrant had no code at tt, doc/notes/lane.md); div2 now slows its edges into the interpolators with a slew bank. A lane of 136 bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient.
-
-Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.063, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.097, slicers 0.011, deserialiser and fixed clocks 0.016 pJ/bit (same run). The lane's eye plot doc/plots/lane_eye_tt.png is from the first lane's cells (make lane-views at tt, transistors), and the lane's design notes and failures are in doc/notes/lane.md.
-
-The lane bench no longer chooses its own codes. It runs the model bench's steps in its own run folder (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases, amplifier, slicer and deserialiser tables, then training on the model) and runs the whole transistor deck at the codes the logic trained: the interpolator codes, the eight trims, zp, zn and the deserialiser's select (doc/notes/model-bench.md, doc/notes/lane.md). At tt the logic trained data code 8, edge code 0, sel 3, every trim at 16 and zp = zn = 7, and the lane at those codes gave the tt rows above; the edge slicers voted 44 early and 20 late (vote_balance -0.375). ss and ff have not run at trained codes. The lane bench took 6090 CPU-s at tt, 4109 s of it in the clock phase table, against the plan's 22 CPU-minutes.
+CI_CPU_LINE The plan's budget is 180 CPU-minutes (aim 150), so CI is over it, mostly through the phase table and the lane deck that each lane and model bench runs at every corner; this is open on signoff/pending (ci-cpu-budget).
 
 ## Using it
 
-Two commands do everything on a fresh machine, from the project's root:
-
 | Command | What it does |
 |---|---|
-| `make lane` | builds the measurement tool and the model, then runs the lane bench at tt through `signoff sim` (`CORNER=ss` or `ff` selectable): block tables, training on the model, the whole transistor lane at the trained codes. It exits 0 only when every lane row at that corner passes |
+| `make lane` | builds the tools, the logic and the model, then runs the lane bench at tt through `signoff sim` (`CORNER=ss` or `ff` selectable): block tables, training on the model, the whole transistor lane at the trained codes. It exits 0 only when every lane row at that corner passes |
 | `bash .ci/run` | installs what is missing, builds everything, runs the unit tests, runs `signoff run` whole on each configuration in signoff/, and prints the open list, its wall time and its CPU time (user and system of everything it ran) |
 
-`make test` is the same as `.ci/run` without the installs. Other targets: `make block-deser` (block bench, `CORNER=ss` or `ff` selectable), `make tx` and `make duty` (the driver calibration and forwarded-clock duty benches through `signoff sim` at `CORNER`), `make div2` and `make interp` (those two benches through `signoff sim` at `CORNER`), `make channel-test`, `make tables` (sizing tables), `make model-bench` (the model bench alone at `CORNER`), `make lane-plot` (the eye of the last lane run).
+`make test` is the same as `.ci/run` without the installs. Every bench also runs alone through `signoff sim signoff/acaphi.toml BENCH --corner C`, and these targets do that at `CORNER`: `make model-bench`, `make tx`, `make duty`, `make div2`, `make interp`, `make slicer`, `make offset`, `make block-deser`. Others: `make logic-lint`, `make logic-reset`, `make logic-synth` (yosys read_slang), `make logic-bench`, `make channel-test`, `make tables` (sizing tables), `make plots` and `make lane-plot` (redraw the PNGs in doc/plots with gnuplot).
 
 ## Tools it needs
 
@@ -52,7 +83,10 @@ Two commands do everything on a fresh machine, from the project's root:
 |---|---|
 | `signoff` | the project's sign-off command; it runs the benches at each corner and holds every figure to the specification's rows. Only SIGNOFF PASS, its last line, is signed off |
 | ngspice 45 with libngspice | every simulation, and the sizing tool in process |
-| g++ (C++17), make | the sizing tool, the channel fit and check, the measurement tool |
+| g++ (C++17), make, python3 | the tools, the model, the bench scripts and their tests |
+| Verilator 5.046 | the logic's lint, the model and the logic bench |
+| Icarus Verilog 13 | the logic's reset test and unit cases |
+| Yosys with read_slang | the logic's synthesis check (`make logic-synth`, not in CI) |
 | gnuplot-nox (Debian) | only to redraw the plots in doc/plots |
 
 ## Layout of the tree
@@ -60,14 +94,15 @@ Two commands do everything on a fresh machine, from the project's root:
 | Folder | Contents |
 |---|---|
 | cells/ | one transistor subcircuit a block, ports in doc/blocks.md |
-| cells/behavioural/ | behavioural views with the same ports, for closing the lane during design; no signoff row uses them |
-| benches/lane/ | the lane bench (`lane`, command bench of signoff) and the deck pieces it shares with the pulse table |
-| benches/model/ | the model bench (`model`, command bench of signoff): block tables in the plan's order, then training on the model |
-| benches/blocks/ | block benches |
-| benches/slicer/ | the slicer deck bench (`slicer`) and the measurement code of the amplifier and slicer tables |
-| benches/offset/ | the offset bench (`offset`): mismatch draws, the calibration search and the residual |
+| cells/behavioural/ | behavioural views with the same ports, kept from closing the first lane; no bench or row uses them |
+| rtl/ | tx_logic, rx_logic and their modules, one a file (doc/logic.md) |
+| model/ | the link model around the Verilated logic (doc/model.md) |
+| benches/tables/ | table makers for the model: zcal, pulse, phases, amp, slicer, deser |
+| benches/model/, benches/lane/ | the model bench and the lane bench (command benches of signoff) |
+| benches/tx, duty, div2, interp, slicer, offset, deser, logic | the block and logic benches of signoff/acaphi.toml |
 | benches/channel/ | the bench's channel model, its fit and checks |
 | tools/sizing/ | gm/ID and inverter delay tables from ngspice sweeps, and the tables |
-| tools/measure/ | PRBS, sampling, compare, eye, energy, phase and vote measurement |
+| tools/measure/ | PRBS, sampling, compare, eye, margin, energy, phase, vote and table checks |
+| tests/ | the unit-test runner, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the configuration, the locked limits and the open list |
 | doc/ | block interfaces, design notes, the design review and plots |

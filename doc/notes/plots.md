@@ -1,6 +1,6 @@
 # Training trace and margin plots
 
-Two plots show the link model on the committed tt table set (tests/cases/model/tt): how training moves the codes, and how much margin the trained data code leaves. Both come from the model, on tables that transistor block benches wrote inside a lane run at tt (see tests/cases/model/README.md for which cells).
+Two plots show the link model on the committed tt table set (tests/cases/model/tt): how training moves the codes, and how much margin the trained data code leaves. Both come from the model, on tables that transistor block benches wrote inside the model bench of a whole signoff run (see tests/cases/model/README.md for which run).
 
 | File | Drawn by | From |
 |---|---|---|
@@ -25,21 +25,15 @@ The trace's columns are listed in doc/model.md (Training trace).
 
 ## Results at tt
 
-`make plots`, model on the tt table set, about 1 s model CPU (0.9 and 1.0 s in two runs).
+`make plots`, model on the tt table set from the signoff run of commit 433cb3b, about 1 s model CPU.
 
 | Figure | Value |
 |---|---|
-| training words (restart to done) | 881 |
-| handed codes | data 8, edge 0, deser_sel 3, all trims 16 |
-| clean margin at data code 8 | 0.410 UI |
-| best clean margin | 0.732 UI at data code 7 |
-| `margin_ui` at 1e-12 | 0.100 UI (worst slicer, slicer 2) |
-| dither in tracking | 0.43 codes rms, span 2 codes |
+| training words (restart to done) | 896 |
+| handed codes | data 9, edge 1, deser_sel 3, all trims 16 |
+| clean margin at data code 9 | 0.331 UI |
+| best clean margin | 0.683 UI |
+| `margin_ui` at 1e-12 | 0.095 UI |
+| dither in tracking | 0.37 codes rms, span 2 codes |
 
-The clean margin peaks sharply: 0.34 UI at code 6, 0.73 at 7, 0.41 at 8. In this table set, d0 moves by 12.4 ps from code 6 to 7 and by 17.6 ps from 7 to 8, against 3.9 ps for an even step. That is the code bunching of doc/notes/pi-interpolation-bunching.md, and the set predates the last pi, div2 and c2c changes. So training's choice of code 8 costs 0.32 UI of clean margin against code 7 here. We redraw the plots when a newer tt table set is committed.
-
-## Hazards
-
-- gnuplot reads the string "1e-12" as 1 (it needs "1.0e-12"), so plot_margin.gp reads figures through awk's `%e`.
-- The margin plot uses gnuplot's gd `png` terminal. With pngcairo the file is near 70 kB, against about 60 kB allowed for a committed plot. gd draws the dashed marker lines solid, so they are grey instead.
-- Both scripts check their input files' headers and row counts, and stop with a message on a missing file or a non-number.
+The clean margin still peaks sharply: 0.47 UI at code 8 and 0.33 at code 9. In this table set d0 moves by 16.5 ps from code 7 to 8, against 3.9 ps for an even step, so the code bunching of doc/notes/pi-interpolation-bunching.md is smaller than in the first lane but not gone, and training's scan centre lands where the margin falls off (interp-in-lane on signoff/pending).
