@@ -32,7 +32,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 | Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.04, 0.06 ps | 0.16, 0.03 ps | 0.15, 0.03 ps | 1 ps each (plan) | transistors, duty |
 | div2 start over 8 releases in one input cycle | 2nd edge, 0 misses | 2nd edge, 0 misses | 2nd edge, 0 misses | 2nd edge (plan) | transistors, div2 |
 | rx_deser phases passed, clkdiv period at 8 GHz | 2 of 2, 250 ps | 2 of 2, 250 ps | 2 of 2, 250 ps | all, 250 ps (plan) | transistors, deser |
-| Logic bench: failures, cases, listed misses; reset unknowns | 0, 20, 2; 0 | | | 0; 0 | model and RTL |
+| Logic bench: failures, cases, listed misses; reset unknowns | 0, 20, 2; 0 | | | 0; 0 | model and RTL (`signoff sim signoff/acaphi.toml logic` after the ss and ff table sets were committed; the CI run had 6 listed misses, 4 of them for the missing sets) |
 | Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | | | 2.0 dB, about -26 dB | channel model (`make channel-test`) |
 
 Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.063, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.099, slicers 0.011, deserialiser and fixed clocks 0.016 pJ/bit (same run). The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run). The edge slicers vote early at every corner and all early at ff: the model's edge timing is off by a few picoseconds there, which the static codes of the lane do not correct (the data slicers' margins still agree within 15%).
@@ -66,7 +66,7 @@ CPU-seconds (user and system) of each bench at each corner. The model and lane f
 | logic, no corner | 80-116 | | | 1 |
 | unit tests (make unit-test) | 115 | | | 1 |
 
-CI_CPU_LINE The plan's budget is 180 CPU-minutes (aim 150), so CI is over it, mostly through the phase table and the lane deck that each lane and model bench runs at every corner; this is open on signoff/pending (ci-cpu-budget).
+`bash .ci/run` on a clean clone of 433cb3b printed a CPU time of 19984 s (333 CPU-minutes) and a wall time of 4066 s on this 8-core machine; that run also held two faults that are now left out (about 30 CPU-minutes). The plan's budget is 180 CPU-minutes (aim 150), so CI is over it, mostly through the phase table and the lane deck that each lane and model bench runs at every corner; this is open on signoff/pending (ci-cpu-budget).
 
 ## Using it
 
