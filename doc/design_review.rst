@@ -143,7 +143,7 @@ Found by reading the cells, the lane deck and its waveforms at tt, the measureme
    * - L2
      - Interpolator codes bunched behind div2 (one 38.9 ps step, about ±22° INL at tt), and the old pi bench drove sine sources.
      - high
-     - Slew bank on div2's interpolator buffers, the interpolator's output pole near 20-25 ps, swing recovered; the interp bench runs behind rx_clkrx and div2.
+     - A 12 fF slew bank on div2's outputs into the interpolators; the interp bench runs behind rx_clkrx and div2. The interpolator's output pole is 15.4 ps at ss, short of the plan's 20-25 ps, because a slower pole lost the 0.30 V swing (interp-pole on signoff/pending).
      - ``interp`` bench rows interp_monotonic, interp_inl and pi_swing at ss; the phase table of every model and lane run
    * - L3
      - div2's release raced its master latch, so the RX clocks came 125 ps apart in decks of one corner.
@@ -168,7 +168,7 @@ Found by reading the cells, the lane deck and its waveforms at tt, the measureme
    * - L7
      - The lane cost 2921 CPU-s a corner at tt, and CI took 2066 s with the lane alone.
      - high
-     - One stepped clock-path run for all codes, operating points from saved states, the bench's eight clock runs and arrival run removed; CPU printed by every bench step.
+     - One stepped clock-path run for all codes (16 steps, four cells a quadrant apart), the bench's eight clock runs and arrival run removed, the lane deck started from zero with vref and nbias from an operating point, the offset bench's decisions from a saved operating point; CPU printed by every model and lane step. CI is still about twice its CPU budget (ci-cpu-budget on signoff/pending).
      - ``.ci/run`` prints CPU and wall time; the README's CPU table
    * - L8
      - Measurements passed bad input: compare ignored bits past the sent stream, the slicer deck printed 0 when every decision missed, energy scaled every supply by one vdd, a row cut inside a number parsed.
