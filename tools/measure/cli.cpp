@@ -302,14 +302,9 @@ void command_compare(const Options &options, std::ostream &out)
     figure(out, "prbs_offset", result.offset);
 }
 
-void command_eye(const Options &options, std::ostream &out)
+// Eye of --pos less --neg (or --pos against --threshold), shared by eye and margin
+Eye eye_from_options(const Options &options, const Table &table, double ui, double start, double stop)
 {
-    const Table table = read_table(options.text("file"));
-    const std::string name = prefix(options, "eye");
-    const double start = options.number("start");
-    const double stop = options.number("stop");
-    require_span(table, start, stop);
-
     std::vector<double> value = table.column(options.text("pos"));
     if (options.has("neg")) {
         const std::vector<double> &negative = table.column(options.text("neg"));
@@ -322,9 +317,19 @@ void command_eye(const Options &options, std::ostream &out)
     const std::size_t phases = options.count("phases", 64);
     if (phases < 4 || phases > 4096)
         throw Usage("--phases must lie in 4 to 4096");
-    const Eye eye = measure_eye(table.time(), value, read_bits(options.text("bits")),
-                                options.number("ui"), start, stop,
-                                options.number("threshold", 0.0), static_cast<int>(phases));
+    return measure_eye(table.time(), value, read_bits(options.text("bits")), ui, start, stop,
+                       options.number("threshold", 0.0), static_cast<int>(phases));
+}
+
+void command_eye(const Options &options, std::ostream &out)
+{
+    const Table table = read_table(options.text("file"));
+    const std::string name = prefix(options, "eye");
+    const double start = options.number("start");
+    const double stop = options.number("stop");
+    require_span(table, start, stop);
+
+    const Eye eye = eye_from_options(options, table, options.number("ui"), start, stop);
 
     if (options.has("fold")) {
         std::string text = "# time_ps value_mv\n";
@@ -399,19 +404,7 @@ void command_margin(const Options &options, std::ostream &out)
     const double ui = options.number("ui");
     require_span(table, start, stop);
 
-    std::vector<double> value = table.column(options.text("pos"));
-    if (options.has("neg")) {
-        const std::vector<double> &negative = table.column(options.text("neg"));
-        for (std::size_t index = 0; index < value.size(); ++index)
-            value[index] -= negative[index];
-    } else if (!options.has("threshold")) {
-        throw Usage("--threshold is required for a single-ended eye");
-    }
-    const std::size_t phases = options.count("phases", 64);
-    if (phases < 4 || phases > 4096)
-        throw Usage("--phases must lie in 4 to 4096");
-    const Eye eye = measure_eye(table.time(), value, read_bits(options.text("bits")), ui, start,
-                                stop, options.number("threshold", 0.0), static_cast<int>(phases));
+    const Eye eye = eye_from_options(options, table, ui, start, stop);
 
     // EACH CLOCK'S INSTANTS
     const double clock_threshold = options.number("clock-threshold");

@@ -182,22 +182,12 @@ Margin sampling_margin(const Eye &eye, const std::vector<double> &instants, doub
         offsets.push_back(from_centre - ui * std::round(from_centre / ui));
     }
 
-    // Unwrap around the first instant before averaging, as phase does
-    const double anchor = offsets.front();
-    double sum = 0.0;
-    for (double &offset : offsets) {
-        offset -= ui * std::round((offset - anchor) / ui);
-        sum += offset;
-    }
-    const double mean = sum / static_cast<double>(offsets.size());
-    double square = 0.0;
-    for (double offset : offsets)
-        square += (offset - mean) * (offset - mean);
+    const CircularMean average = circular_mean(offsets, ui);
 
     Margin margin;
     margin.instants = offsets.size();
-    margin.offset = mean - ui * std::round(mean / ui);
-    margin.spread = std::sqrt(square / static_cast<double>(offsets.size()));
+    margin.offset = average.mean - ui * std::round(average.mean / ui);
+    margin.spread = average.spread;
 
     // Twice the distance to the nearer eye edge; an instant outside the open eye has none
     const double at = eye.phase + margin.offset;

@@ -120,6 +120,14 @@ double supply_energy(const std::vector<double> &time, const std::vector<double> 
 double supply_energy(const std::vector<double> &time, const std::vector<double> &current,
                      const std::vector<double> &voltage, double start, double stop);
 
+// Mean and rms spread of values that wrap at the period, unwrapped around the first
+struct CircularMean {
+    double mean = 0.0;
+    double spread = 0.0;
+};
+
+CircularMean circular_mean(std::vector<double> values, double period);
+
 struct Phase {
     double delay = 0.0;
     double spread = 0.0;

@@ -5,6 +5,23 @@
 
 namespace measure {
 
+CircularMean circular_mean(std::vector<double> values, double period)
+{
+    if (values.empty())
+        throw Error("circular_mean: no values");
+    const double anchor = values.front();
+    double sum = 0.0;
+    for (double &value : values) {
+        value -= period * std::round((value - anchor) / period);
+        sum += value;
+    }
+    const double mean = sum / static_cast<double>(values.size());
+    double square = 0.0;
+    for (double value : values)
+        square += (value - mean) * (value - mean);
+    return {mean, std::sqrt(square / static_cast<double>(values.size()))};
+}
+
 Phase measure_phase(const std::vector<double> &time, const std::vector<double> &signal,
                     const std::vector<double> &reference, double threshold, Edge edge,
                     double period, double start, double stop)
@@ -29,22 +46,13 @@ Phase measure_phase(const std::vector<double> &time, const std::vector<double> &
         throw Error(std::to_string(delays.size()) +
                     " signal crossings follow a reference crossing in the window, 2 are needed");
 
-    // Unwrap around the first delay, so a phase near 0 or one period averages correctly
-    const double anchor = delays.front();
-    double sum = 0.0;
-    for (double &delay : delays) {
-        delay -= period * std::round((delay - anchor) / period);
-        sum += delay;
-    }
-    const double mean = sum / static_cast<double>(delays.size());
-    double square = 0.0;
-    for (double delay : delays)
-        square += (delay - mean) * (delay - mean);
+    // Unwrapped, so a phase near 0 or one period averages correctly
+    const CircularMean average = circular_mean(delays, period);
 
     Phase phase;
     phase.edges = delays.size();
-    phase.delay = mean - period * std::floor(mean / period);
-    phase.spread = std::sqrt(square / static_cast<double>(delays.size()));
+    phase.delay = average.mean - period * std::floor(average.mean / period);
+    phase.spread = average.spread;
 
     // PERIOD AND DUTY CYCLE
     phase.period = (signal_edges.back() - signal_edges.front()) /
