@@ -1,7 +1,6 @@
 # Clock-path deck writer, sourced by benches/div2/div2, benches/tables/phases and benches/interp/interp
 
 # TIMES (seconds)
-code_window=0.5e-9
 code_start=2.0e-9
 release_start=0.5e-9
 release_cycles=7
@@ -29,34 +28,17 @@ stepped_line() {
     echo "R$name ${name}_source $name 1k"
 }
 
-# Interpolator lines of one pi cell: pi_lines PREFIX OFFSET STEPPED CODE
-# STEPPED 1 steps the cell through codes OFFSET, OFFSET+1, ... (mod 64), one a window,
-# from code_start; STEPPED 0 holds code CODE + OFFSET.
+# Static interpolator lines of one pi cell: pi_lines PREFIX OFFSET CODE
 pi_lines() {
-    local prefix=$1 offset=$2 stepped=$3 code=$4 index name
-    local -a table
-    if [ "$stepped" = 1 ]; then
-        local step lines
-        for step in $(seq 0 63); do
-            lines=$("$root/benches/blocks/pi/codes.sh" $(( (step + offset) % 64 ))) || return 1
-            table[$step]=$lines
-        done
-        index=0
-        for name in si sq $(seq -f 't%g' 0 15); do
-            stepped_line "${prefix}_$name" "$(for step in $(seq 0 63); do set -- ${table[$step]}; shift $index; printf '%s ' "$1"; done)" \
-                "$code_start" "$code_window" || return 1
-            index=$(( index + 1 ))
-        done
-    else
-        local values
-        values=($("$root/benches/blocks/pi/codes.sh" $(( (code + offset) % 64 )))) || return 1
-        [ "${#values[@]}" = 18 ] || { echo "pi_lines: no lines for code $code" >&2; return 1; }
-        index=0
-        for name in si sq $(seq -f 't%g' 0 15); do
-            static_line "${prefix}_$name" "${values[$index]}"
-            index=$(( index + 1 ))
-        done
-    fi
+    local prefix=$1 offset=$2 code=$3 index name
+    local values
+    values=($("$root/benches/blocks/pi/codes.sh" $(( (code + offset) % 64 )))) || return 1
+    [ "${#values[@]}" = 18 ] || { echo "pi_lines: no lines for code $code" >&2; return 1; }
+    index=0
+    for name in si sq $(seq -f 't%g' 0 15); do
+        static_line "${prefix}_$name" "${values[$index]}"
+        index=$(( index + 1 ))
+    done
 }
 
 # Reset with releases: release_source NAME FIRST PERIOD COUNT
@@ -77,10 +59,11 @@ release_source() {
     echo "R$name ${name}_source $name 1k"
 }
 
-# RX clock path from rx_clkrx to the slicer clock inputs: rx_clock_path STEPPED CODE RESET DESER
-# DESER 1 puts the whole rx_deser on the fixed clocks, 0 only its clock input stages.
+# RX clock path from rx_clkrx to the slicer and deserialiser clock inputs: rx_clock_path MODE CODE RESET
+# MODE static holds the interpolators at CODE (I cells) and CODE+16 (Q cells); MODE spread puts
+# them a quadrant apart and steps them (spread_lines), with rx_deser's f0 divider as a load too.
 rx_clock_path() {
-    local stepped=$1 code=$2 reset=$3 deser=$4 cell offset k phase
+    local mode=$1 code=$2 reset=$3 cell offset k phase
     echo "* RX BIAS AND CLOCK RECEIVER"
     echo "Xrx_bias vref nbias vdd 0 rx_bias"
     echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd 0 rx_clkrx"
@@ -88,12 +71,21 @@ rx_clock_path() {
     echo "* DIVIDER"
     echo "Xrx_div2 clock_p clock_n $reset tie_low enable i ib q qb nbias vdd 0 div2"
     echo
-    echo "* INTERPOLATORS, data I and Q, edge I and Q"
-    for cell in di:0 dq:16 ei:0 eq:16; do
-        offset=${cell#*:}; cell=${cell%%:*}
-        pi_lines "$cell" "$offset" "$stepped" "$code" || return 1
-        echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
-    done
+    if [ "$mode" = spread ]; then
+        echo "* INTERPOLATORS a quadrant apart: data I, data Q, edge I, edge Q"
+        for cell in di:0 dq:16 ei:32 eq:48; do
+            offset=${cell#*:}; cell=${cell%%:*}
+            spread_lines "$cell" "$offset" || return 1
+            echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
+        done
+    else
+        echo "* INTERPOLATORS, data I and Q, edge I and Q"
+        for cell in di:0 dq:16 ei:0 eq:16; do
+            offset=${cell#*:}; cell=${cell%%:*}
+            pi_lines "$cell" "$offset" "$code" || return 1
+            echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
+        done
+    fi
     echo
     echo "* CMOS CLOCKS"
     echo "Xc2c_di di_p di_n enable d0 d180 nbias vdd 0 c2c"
@@ -114,23 +106,14 @@ rx_clock_path() {
         echo "Xslicer_e$k slice_p slice_n e$phase tie_low tie_low tie_low tie_low tie_high slicee$k slicee${k}b vdd 0 slicer"
     done
     echo
-    if [ "$deser" = 0 ]; then
-        echo "* DESERIALISER CLOCK INPUTS, its first stage on each fixed clock"
-        echo "Xdeser_clock0 f0 deser_c0 deser_c0b vdd 0 rx_deser_clock fins=1"
-        echo "Xdeser_clock90 f90 deser_c90 deser_c90b vdd 0 rx_deser_clock fins=1"
-        echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=2"
-        echo "Xdeser_clockd f180 deser_cwd deser_cwdb vdd 0 rx_deser_clock fins=3"
-        echo "Xdeser_clocke f180 deser_cwe deser_cweb vdd 0 rx_deser_clock fins=3"
-        echo
-        return 0
-    fi
-    echo "* DESERIALISER on the fixed clocks, held in reset"
-    echo "Xrx_deser sliced0 sliced1 sliced2 sliced3 slicee0 slicee1 slicee2 slicee3 f0 f90 f180 f270 tie_low tie_low tie_high $(seq -s ' ' -f 'word%g' 0 15) deser_ck2 deser_ck1 vdd 0 rx_deser"
-    for k in $(seq 0 15); do
-        echo "Cgearbox$k word$k 0 0.5f"
-    done
-    echo "Cgearbox_ck2 deser_ck2 0 2f"
-    echo "Cgearbox_ck1 deser_ck1 0 2f"
+    echo "* DESERIALISER CLOCK INPUTS, as inside rx_deser"
+    echo "* Only these devices of rx_deser touch f0..f270; its flops hang behind them."
+    echo "Xdeser_clock0 f0 deser_c0 deser_c0b vdd 0 rx_deser_clock fins=1"
+    echo "Xdeser_clock90 f90 deser_c90 deser_c90b vdd 0 rx_deser_clock fins=1"
+    echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=2"
+    echo "Xdeser_clockd f180 deser_cwd deser_cwdb vdd 0 rx_deser_clock fins=3"
+    echo "Xdeser_clocke f180 deser_cwe deser_cweb vdd 0 rx_deser_clock fins=3"
+    [ "$mode" = spread ] && echo "Xdeser_divide f0 tie_high deser_ck2 deser_ck2b vdd 0 clkdiv"
     echo
 }
 
@@ -175,24 +158,6 @@ bench_clock() {
     echo
 }
 
-# write_rx_codes_deck FILE HEADER NETLIST COUNT
-# The RX clock path alone behind the bench clock, stepped through the first COUNT codes.
-write_rx_codes_deck() {
-    local file=$1 header=$2 netlist=$3 count=$4 stop
-    stop=$(awk -v s="$code_start" -v w="$code_window" -v n="$count" 'BEGIN {printf "%.5e", s + n * w}')
-    {
-        deck_head "RX clock path over the interpolator codes" "$header" "$netlist"
-        bench_clock 125e-12
-        echo "Vdivider_reset divider_reset_source 0 pwl(0 {vdd} 1.0e-9 {vdd} 1.015e-9 0)"
-        echo "Rdivider_reset divider_reset_source divider_reset 1k"
-        echo "* TX ck0 stand-in for the phase reference: the bench clock divided by two"
-        echo "Vck0 ck0 0 pulse(0 {vdd} 0 5p 5p 120p 250p)"
-        echo
-        rx_clock_path 1 0 divider_reset 1 || return 1
-        clock_control "$file" "$stop"
-    } > "$file"
-}
-
 # Control block of a stepped run: clock_control FILE STOP
 clock_control() {
     echo ".control"
@@ -224,7 +189,7 @@ write_release_deck() {
         echo "* RELEASES"
         release_source divider_reset "$release_start" "$period" "$count"
         echo
-        rx_clock_path 0 8 divider_reset 0 || return 1
+        rx_clock_path static 8 divider_reset || return 1
         echo ".control"
         echo "set num_threads=1"
         echo "set wr_singlescale"
@@ -269,53 +234,6 @@ spread_lines() {
             "$code_start" "$spread_window" || return 1
         index=$(( index + 1 ))
     done
-}
-
-# RX clock path of the spread run, rx_clkrx to the slicer and deserialiser clock inputs
-spread_rx_path() {
-    local cell offset k phase
-    echo "* RX BIAS AND CLOCK RECEIVER"
-    echo "Xrx_bias vref nbias vdd 0 rx_bias"
-    echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd 0 rx_clkrx"
-    echo
-    echo "* DIVIDER"
-    echo "Xrx_div2 clock_p clock_n divider_reset tie_low enable i ib q qb nbias vdd 0 div2"
-    echo
-    echo "* INTERPOLATORS a quadrant apart: data I, data Q, edge I, edge Q"
-    for cell in di:0 dq:16 ei:32 eq:48; do
-        offset=${cell#*:}; cell=${cell%%:*}
-        spread_lines "$cell" "$offset" || return 1
-        echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
-    done
-    echo
-    echo "* CMOS CLOCKS"
-    echo "Xc2c_di di_p di_n enable d0 d180 nbias vdd 0 c2c"
-    echo "Xc2c_dq dq_p dq_n enable d90 d270 nbias vdd 0 c2c"
-    echo "Xc2c_ei ei_p ei_n enable e0 e180 nbias vdd 0 c2c"
-    echo "Xc2c_eq eq_p eq_n enable e90 e270 nbias vdd 0 c2c"
-    echo "Xc2c_fi i ib enable f0 f180 nbias vdd 0 c2c"
-    echo "Xc2c_fq q qb enable f90 f270 nbias vdd 0 c2c"
-    echo
-    echo "* SLICERS at trim 16 on a static input of 20 mV"
-    echo "Vslice_p slice_p_source 0 {vdd/2+0.01}"
-    echo "Rslice_p slice_p_source slice_p 1k"
-    echo "Vslice_n slice_n_source 0 {vdd/2-0.01}"
-    echo "Rslice_n slice_n_source slice_n 1k"
-    for k in 0 1 2 3; do
-        phase=$(( 90 * k ))
-        echo "Xslicer_d$k slice_p slice_n d$phase tie_low tie_low tie_low tie_low tie_high sliced$k sliced${k}b vdd 0 slicer"
-        echo "Xslicer_e$k slice_p slice_n e$phase tie_low tie_low tie_low tie_low tie_high slicee$k slicee${k}b vdd 0 slicer"
-    done
-    echo
-    echo "* DESERIALISER CLOCK INPUTS, as inside rx_deser, held in reset"
-    echo "* Only these devices of rx_deser touch f0..f270; its flops hang behind them."
-    echo "Xdeser_clock0 f0 deser_c0 deser_c0b vdd 0 rx_deser_clock fins=1"
-    echo "Xdeser_clock90 f90 deser_c90 deser_c90b vdd 0 rx_deser_clock fins=1"
-    echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=2"
-    echo "Xdeser_clockd f180 deser_cwd deser_cwdb vdd 0 rx_deser_clock fins=3"
-    echo "Xdeser_clocke f180 deser_cwe deser_cweb vdd 0 rx_deser_clock fins=3"
-    echo "Xdeser_divide f0 tie_high deser_ck2 deser_ck2b vdd 0 clkdiv"
-    echo
 }
 
 # write_codes_deck FILE HEADER NETLIST ZP ZN
@@ -375,7 +293,7 @@ write_codes_deck() {
         echo "Vdivider_reset divider_reset_source 0 pwl(0 {vdd} 1.0e-9 {vdd} 1.015e-9 0)"
         echo "Rdivider_reset divider_reset_source divider_reset 1k"
         echo
-        spread_rx_path || return 1
+        rx_clock_path spread 0 divider_reset || return 1
         echo ".control"
         echo "set num_threads=1"
         echo "set wr_singlescale"
