@@ -8,7 +8,7 @@ pi-test:
 	benches/div2/test_start_edge.sh
 
 # The interp bench at one corner through signoff, as signoff runs it
-interp:
+interp: measure model
 	signoff sim signoff/acaphi.toml interp --corner $(CORNER)
 
 UNIT_TESTS += "make -s pi-test"
