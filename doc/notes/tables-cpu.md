@@ -67,3 +67,30 @@ All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7
 - pulse is 8% cheaper, not half. Its data-pulse deck (3.75 ns with the TX clock, serialiser and RX) and that deck's operating point are the next target, for example an operating point from a saved state.
 - slicer: the trim decks spend their time in the 340 ps transients (one step of the rest deck: 1.8 CPU-s for the operating point, 12 CPU-s for the transient, tt), not in the operating points.
 - deser: the window deck's six transients; its operating point is about 3 CPU-s (ff).
+
+## Shared tables
+
+In CI the model and lane benches made the same tables at each corner, and the interp bench the phase table at ss once more: about 4700 CPU-s of the 19984 s of the run of 433cb3b. `benches/tables/shared NAME DIR ARGS` now runs a maker once and hands its folder to every bench that asks for the same table.
+
+- The key is a hash of the maker's name and arguments, the maker's own cells and the cells they hold (taken out of the netlist by `benches/tables/subcircuits.py`, in order of name), the corner deck, the `SIGNOFF_*` settings, every file under benches/, the measure tool, ngspice's version and its start-up file less the run's source path.
+- The maker sees only its own cells. A deck that needs another cell fails in ngspice, so a cell list that is too short cannot hand out a stale table.
+- One bench makes a table while the others wait on its lock (flock). An entry holds a mark once its maker has ended well; a failed or cut-off make is cleared and made again, and its folder is copied into the asking bench's folder for its logs.
+- The store is build/tables. A fault's copy of the project carries it, so a fault in rx_amp makes again only the tables whose cells hold rx_amp (pulse, amp, slicer, deser) and reuses zcal and phases.
+- Each bench prints `table_NAME_reused` (1 or 0). The CPU of a make is counted where it ran, so the bench that waited shows a few seconds.
+
+The model, lane, tx (zcal) and interp (zcal and phases) benches use it. interp now runs zcal on the model first and makes its phase table at the trained driver codes, as the model bench does, so the two share one clock-path run at ss.
+
+## Solver and time steps
+
+Every deck spends most of its CPU loading the BSIM-CMG devices: on the pulse table's data deck at ss (3.78 ns, 5029 equations) ngspice's own rusage gave 131 s of load, 17 s of factoring and 6 s of solving in 184 s of transient. We tried four changes, each on one deck against the deck before it (copies of the ss and tt decks under build/exp, one ngspice each):
+
+| Change | Deck | CPU before, after | Largest difference |
+|---|---|---|---|
+| `klu` in `[spice] options` of signoff/acaphi.toml, so every deck's header sets it | pulse data deck, ss, 3 ps steps | 147 s, 104 s | 0.16 uV on rx_dq; the same time points and iterations |
+| steps of at most 3 ps (2 ps before) | pulse data deck, ss | 184 s, 147 s (2274, 1676 time points) | 0.21 ps on the ck0 edges, 7.9 mV on rx_dq at its edges |
+| phase table run, steps of at most 3 ps | codes deck, tt, zp = zn = 8 | 947 s, 797 s (whole maker) | 0.62 ps in phases.table, 0.44 ps on average |
+| tx edge deck, steps of at most 1 ps (0.5 ps before) | tx bench, tt, less its zcal table | about 245 s, 112 s | driver_edge_ps 14.949 against 15.0 |
+
+At 6 ps the phase table run stopped 44 ps in with a time step too small, so we kept 3 ps.
+
+The lane deck itself at 3 ps steps took 1444 CPU-s at tt (`signoff sim signoff/acaphi.toml lane --corner tt`, transistors, without KLU) against 1432 CPU-s at 2 ps in CI's run of 433cb3b: its steps follow the truncation error of its data and clock edges, not the step limit. It keeps 2 ps. That run met every lane row at tt: 0 errors in 128 bits, 332.2 mV and 0.840 UI, eye agreement 0.08%, margin agreement 13.02%, 0.806 pJ/bit.
