@@ -60,8 +60,10 @@ release_source() {
 }
 
 # RX clock path from rx_clkrx to the slicer and deserialiser clock inputs: rx_clock_path MODE CODE RESET
-# MODE static holds the interpolators at CODE (I cells) and CODE+16 (Q cells); MODE spread puts
-# them a quadrant apart and steps them (spread_lines), with rx_deser's f0 divider as a load too.
+# MODE static holds the interpolators at CODE (I cells) and CODE+16 (Q cells) for div2's release
+# bench, and ends at the c2c cells: the slicers and rx_deser's clock inputs hang behind them and
+# do not reach div2. MODE spread puts them a quadrant apart and steps them (spread_lines), with
+# the slicers, rx_deser's clock inputs and its f0 divider as loads.
 rx_clock_path() {
     local mode=$1 code=$2 reset=$3 cell offset k phase
     echo "* RX BIAS AND CLOCK RECEIVER"
@@ -95,6 +97,7 @@ rx_clock_path() {
     echo "Xc2c_fi i ib enable f0 f180 nbias vdd 0 c2c"
     echo "Xc2c_fq q qb enable f90 f270 nbias vdd 0 c2c"
     echo
+    [ "$mode" = spread ] || return 0
     echo "* SLICERS at trim 16 on a static input of 20 mV"
     echo "Vslice_p slice_p_source 0 {vdd/2+0.01}"
     echo "Rslice_p slice_p_source slice_p 1k"
@@ -113,7 +116,7 @@ rx_clock_path() {
     echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=2"
     echo "Xdeser_clockd f180 deser_cwd deser_cwdb vdd 0 rx_deser_clock fins=3"
     echo "Xdeser_clocke f180 deser_cwe deser_cweb vdd 0 rx_deser_clock fins=3"
-    [ "$mode" = spread ] && echo "Xdeser_divide f0 tie_high deser_ck2 deser_ck2b vdd 0 clkdiv"
+    echo "Xdeser_divide f0 tie_high deser_ck2 deser_ck2b vdd 0 clkdiv"
     echo
 }
 
