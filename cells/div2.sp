@@ -53,18 +53,19 @@ Chold hold vss {0.15f*wire*cfactor}
 * force high steers most of the tail into outp, whatever the clock does.
 .subckt div2_latch dp dn track hold force ntail outp outn vdd vss params: wire=1
 Ntail common ntail vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ 16 units, 170 uA at tt
-Ntrackclock trackcommon track common vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ slvt for headroom at ss, 10 uA/fin switched
-Nholdclock holdcommon hold common vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches the track clock
+Ntrackclock trackcommon track common vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ lvt: off at the clock's low level; slvt passed 14-16% of the tail to the idle pair at ss with the resistors low
+Nholdclock holdcommon hold common vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches the track clock
 Ntrackp outn dp trackcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ gm/ID 9 at 10 uA/fin switched, gmid_nmos_slvt_tt
 Ntrackn outp dn trackcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches
-Nholdp outn outp holdcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ loop gain 2 with the 2.4k loads
+Nholdp outn outp holdcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ 16 fins: 24 would slow the latch by 1.6 ps at tt
 Nholdn outp outn holdcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches
 Nforce outp force common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ twice a clock device, takes 2/3 of the tail or more
 Nforcedummy outn vss common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ same drain load on outn
-* 38k/16 rather than 30k/16. The clock device leaves the tail short of saturation and the
-* pairs never switch fully, so 30k/N gave only 0.29 V at tt and 0.26 V at ss.
-Rloadp vdd outp {2.4k*rfactor}
-Rloadn vdd outn {2.4k*rfactor}
+* 43k/16 rather than 30k/16. The clock device leaves the tail short of saturation and the
+* pairs never switch fully, so 30k/N gave only 0.29 V at tt and 0.26 V at ss, and 38k/16
+* gave 0.27 V at ss with the resistors low.
+Rloadp vdd outp {2.7k*rfactor}
+Rloadn vdd outn {2.7k*rfactor}
 Ccommon common vss {0.15f*wire*cfactor}
 Ctrackcommon trackcommon vss {0.15f*wire*cfactor}
 Choldcommon holdcommon vss {0.15f*wire*cfactor}
@@ -75,8 +76,8 @@ Choldcommon holdcommon vss {0.15f*wire*cfactor}
 * Keeps the pi and c2c inputs off the latches. outp follows dp.
 .subckt div2_buffer dp dn ntail outp outn vdd vss params: wire=1
 Ntail common ntail vss vss nmos_lvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ 32 units, 340 uA at tt, for 9 ps of RC into four pi cells and a c2c
-Ninputp outn dp common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ gm/ID 14 at 5 uA/fin balanced, gmid_nmos_slvt_tt
-Ninputn outp dn common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ matches
+Ninputp outn dp common vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ 48 fins lift the common node, so the tail keeps its current at ss with the resistors low
+Ninputn outp dn common vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches
 * 35k/32: a plain pair, so only a little above the contract's 30k/N
 Rloadp vdd outp {1.1k*rfactor}
 Rloadn vdd outn {1.1k*rfactor}
@@ -99,6 +100,9 @@ Cntail ntail vss {0.15f*wire*cfactor}
 Xclock ckp ckn ntail clock clockb vdd vss div2_clock wire={wire}
 Xfirst rst clock clockb first vdd vss div2_flop wire={wire}
 Xsecond first clock clockb hold vdd vss div2_flop wire={wire}
+* Delay hold by 1 to 3 ps, so that i rises before the force returns when a release
+* costs a cycle. The slower latches took that margin from 1.4 ps to about 0 at tt.
+Choldtrim hold vss {0.5f*cfactor}
 
 * LATCHES
 * The master tracks ib while ckp is low, so q (its outn) lags i by a quarter period

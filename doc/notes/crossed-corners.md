@@ -80,6 +80,17 @@ So only the hot end of ss fails with the resistors low. At ss and -10 °C with t
 - Likely cause: the tail currents above. With rfactor 0.8 the div2 latches and buffers carry 1.5 times the locked-ss current on slow devices at 0.665 V, run short of headroom, and the latch loop no longer holds the division after the first releases.
 - Bench: the first run's `benches/div2/start_edge.awk` set its smallest and largest start edge only for release 1, so the miss on release 1 hid releases 2 to 8 and the bench exited with `no release gave a start edge`. The owner fixed that at 07:32 and shortened the releases. The rerun at 07:46 (same command, 286 CPU-s) prints `div2_start_edge_misses = 1` on release 1 again, with releases 2 to 8 on the 2nd edge and a force margin of 32.2 ps, so the row misses.
 - Status: reported to the owner of div2 at 06:58, 07:15, 07:23, 07:55 and 07:59 UTC, and not mended when this note was written (08:00 UTC). Listed in signoff/pending as `crossed-div2-ss-passives-low`.
+- Cause, checked on a copy of the bench deck with the latches' nodes saved: the latch tails leave saturation (0.177 V against a vdssat of 0.198 V) and give about 150 µA, the clock device that should be off carries 14-16% of the tail, and the hold pairs no longer switch fully, so the latches stop regenerating. More fins on the clock devices made it worse. nbias is also 24 mV below its DC value at release 1 in this bench. Details in doc/notes/div2.md.
+
+Attempts, each run with `signoff sim signoff/acaphi.toml div2 --corner C` (C tt, ss or ff) and with the crossing's command, `--out build/crossed/div2_C1` and `div2_cross1` for the first, `div2_C2` and `div2_cross2` for the second, transistors. i is the smallest settled peak of |i - ib| while release 8 divides, from each run's release.data. The latch swing comes from a copy of the crossing's deck with the latch nodes saved.
+
+1. Latch tails of 12 fins with 3.2 kΩ·rfactor loads (38 kΩ/12), track and hold pairs of 24 fins, buffer pairs of 48 fins. At the crossing 0 misses, start edge 2 and 2, force margin 32.6 ps, i 0.309 V and latch 0.310 V. ss 0 misses (31.3 ps, i 0.320 V), ff 0 misses (44.4 ps, i 0.393 V), but tt 1 miss (39.5 ps, i 0.364 V): release 3 fell in the first flop's aperture and started a cycle late, and its second rise of i came 4.1 ps after hold rose again. The slower latches had moved i's rise to 27.0 ps after ckp's rise at tt, behind hold's 23.0 ps. Rejected.
+2. LVT clock pairs, latch loads 2.7 kΩ·rfactor, buffer pairs of 48 fins, and 0.5 fF·cfactor on hold to win back the margin of i over hold. At the crossing 0 misses, start edge 2 and 2, force margin 30.2 ps, i 0.307 V, latch 0.307 V. tt, ss and ff 0 misses with force margins of 37.5, 28.1 and 43.0 ps and i 0.366, 0.324 and 0.396 V. duty at ss: clkrx_duty_error 0.138 ps, div2_quadrature_error 0.062 ps. Kept.
+
+Around these we tried scratch variants on copies of the crossing's bench deck (transistors): 32-fin clock devices stalled sooner; 24-fin pairs alone started every release but left i at 0.284 V; the LVT clock pairs alone started every release at 0.273 V; no variant with 32-fin buffer pairs got i above 0.295 V.
+
+- Also with the kept cells: duty at the crossing measures again (clkrx_duty_error 0.121 ps, div2_quadrature_error 0.105 ps), and ss with rfactor 0.8 alone has 0 misses and i 0.302 V.
+- Mended on branch div2fix, not merged. The interp bench was not rerun, and its pi rows at ss depend on div2's edges, which are 2 ps slower and 17 mV larger at ss.
 
 ### deser's operating point fails at ss with the passives low
 

@@ -10,10 +10,10 @@ rx_bias sets the unit current to 0.46 vdd / (30 kΩ·rfactor), so that every swi
 
 ## Fix
 
-Not done in this session. Candidates, none run:
+Mended later with LVT clock pairs, 2.7 kΩ latch loads, 48-fin buffer pairs and a trim on hold; the cause, the attempts and the figures are in div2.md (Resistors low at ss). The candidates of this note, none run here:
 
 - Limit the bias's current at low rfactor, so that the swing falls a little rather than the headroom.
 - Give the latch's clock devices more fins (lower vds at the higher current), or take the clock pair out of the stack.
 - Raise the latch loads' share of the swing with fewer tail fins.
 
-The row stands open on signoff/pending. The pi cells share the bias and sit at 0.306 V at the locked ss, so pi_swing at this corner is probably below 0.30 V too. It was not run.
+The pending line now asks for the interp rows at ss after the change. The pi cells share the bias and sit at 0.306 V at the locked ss, so pi_swing at this corner is probably below 0.30 V too. It was not run.

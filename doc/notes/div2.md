@@ -14,8 +14,8 @@ div2 divides the 8 GHz CML clock from rx_clkrx by two and gives 4 GHz I, Ib, Q a
 ## Design
 
 - Two CML latches in a loop. The master is transparent while ckp is low and tracks the slave's inverted output, the slave is transparent while ckp is high and tracks the master. i comes from the slave and q from the master, so q changes half an input period after i.
-- Each latch is a 16-fin LVT tail under the local tail gate, a 16-fin SLVT clock pair and 16-fin SLVT track and hold pairs. SLVT keeps the common nodes above 0.15 V at ss with the pair gates at CML levels. The latch loads are 2.4 kΩ·rfactor (38 kΩ/16), because the clock device leaves the tail short of saturation and the pairs never switch fully.
-- Two CML buffers drive the outputs, each a 32-fin LVT tail, a 32-fin SLVT pair and 1.1 kΩ·rfactor (35 kΩ/32) loads. Driven directly, the four pi cells' 24-fin pairs and sign gates held the latches to 0.28-0.29 V at ss (see div2-swing.md).
+- Each latch is a 16-fin LVT tail under the local tail gate, a 16-fin LVT clock pair and 16-fin SLVT track and hold pairs. The clock pair is LVT so that its device at the clock's low level is off: an SLVT one carried 14-16% of the tail into the idle pair at ss with the resistors low, and the latches stopped regenerating (see Resistors low at ss). The SLVT pairs keep the common nodes near 0.15 V at ss with their gates at CML levels. The latch loads are 2.7 kΩ·rfactor (43 kΩ/16), because the clock device leaves the tail short of saturation and the pairs never switch fully.
+- Two CML buffers drive the outputs, each a 32-fin LVT tail, a 48-fin SLVT pair and 1.1 kΩ·rfactor (35 kΩ/32) loads. Driven directly, the four pi cells' 24-fin pairs and sign gates held the latches to 0.28-0.29 V at ss (see div2-swing.md). The pair has 48 fins rather than 32 so that its common node stays high enough for the tail at ss with the resistors low.
 - I and Q see the same buffer and load, so quadrature stays within 0.12 ps.
 - A slew bank of 12 fF·cfactor on each output slows the edges into the pi cells (see pi-interpolation-bunching). With the pi and c2c inputs (about 8 fF) the outputs have about 22 ps of RC at tt (1.1 kΩ and about 20 fF). Square edges made the interpolator's codes bunch at the quadrant ends.
 - half switches the same bank in again through a 16-fin NMOS (about 400 Ω), so the edges keep their share of the period at 2 GHz out.
@@ -25,7 +25,7 @@ div2 divides the 8 GHz CML clock from rx_clkrx by two and gives 4 GHz I, Ib, Q a
 
 rst passes two static CMOS flops in series, both on a CMOS copy of ckp made by an 8-fin mirror-loaded pair and two inverters. The second flop's output (hold) steers the master's tail into one side through a 32-fin SLVT device beside the clock pair (twice a clock device), so the master holds 0 whatever the clock does and i stays low.
 
-When rst falls, the first flop takes it on a rising edge of ckp, the second flop lowers hold on the next one, the master loads 1 in the low phase that follows, and i rises on the rising edge after that. hold moves about 32 ps after the ckp rise at ss and 24 ps at tt, while ckp is still high and the master is opaque (see div2-release-race.md). A release inside the first flop's aperture costs one input cycle (see div2-start-edge.md). The flops are static, so a parked clock keeps the reset state. The slave carries the same force device with its gate at vss, so both latches are loaded alike.
+When rst falls, the first flop takes it on a rising edge of ckp, the second flop lowers hold on the next one, the master loads 1 in the low phase that follows, and i rises on the rising edge after that. hold moves about 35 ps after the ckp rise at ss and 25 ps at tt, while ckp is still high and the master is opaque (see div2-release-race.md). hold carries 0.5 fF·cfactor of trim, which delays it by 1 to 3 ps from ff to ss (see Resistors low at ss). A release inside the first flop's aperture costs one input cycle (see div2-start-edge.md). The flops are static, so a parked clock keeps the reset state. The slave carries the same force device with its gate at vss, so both latches are loaded alike.
 
 ## Results
 
@@ -37,14 +37,66 @@ The `div2` bench (`benches/div2/div2`) drives rx_clkrx from the bench's 8 GHz cl
 | start edge, least and most | 2, 2 | 2, 2 | 2, 2 |
 | misses | 0 | 0 | 0 |
 | ckp rises from the release instant to the start | 3, 3 | 3, 3 | 3, 3 |
-| hold falls after the ckp rise, ps | 23.7 | 31.9 | 18.7 |
-| time left before ckp falls, ps | 39.2 | 30.9 | 44.2 |
-| CPU-s | 266 | 298 | 247 |
+| hold falls after the ckp rise, ps | 25.5 | 34.8 | 19.9 |
+| time left before ckp falls, ps | 37.5 | 28.1 | 43.0 |
+| i - ib, settled, last release, V | 0.366 | 0.324 | 0.396 |
+| CPU-s | 315 | 297 | 322 |
 
-`signoff sim signoff/acaphi.toml div2 --corner CORNER`, transistors, with the cells as they are now. An earlier version of the bench, with 10 1/8 cycles between releases, 6 low and the first at 1 ns, gave the same figures at 411, 454 and 407 CPU-s.
+`signoff sim signoff/acaphi.toml div2 --corner CORNER`, transistors, with the cells as they are now. The swing is the smallest of the settled peaks of |i - ib| while the last release divides (7.1 to 7.4 ns), from the run's release.data. Before the change for the resistors low at ss, the same bench gave 23.7, 31.9 and 18.7 ps of force lag and 39.2, 30.9 and 44.2 ps left (266, 298 and 247 CPU-s). An earlier version of the bench, with 10 1/8 cycles between releases, 6 low and the first at 1 ns, gave the same figures at 411, 454 and 407 CPU-s.
 
 The start edge counts ckp rises after the one that took the release (see div2-start-edge.md). No release of these runs fell inside the first flop's aperture, so each started on the 3rd ckp rise after the release instant.
 
 The figures of the first cut (one flop, no slew bank) for swing, duty, quadrature and current at 3.5, 8 and 10 GHz came from a block bench that has been removed. They were not rerun with the synchroniser and the slew bank: swing 0.326 V, duty error -0.02 ps and quadrature error -0.10 ps at ss and 8 GHz, and 1.02 mA at tt.
 
 We did not run the wake time from tail enable to full swing at ss, a mismatch run, the 3.5 GHz half-rate or 10 GHz inputs in the div2 bench, or the half-rate bank.
+
+## Resistors low at ss
+
+At ss with rfactor and cfactor 0.8 (`--corner ss --at rfactor=0.8 --at cfactor=0.8`, a crossing the specification allows) the bench missed release 1: i rose once, then i and q decayed to 0 V. The other releases started but swung 0.27 V (doc/notes/crossed-corners.md).
+
+### Cause
+
+rx_bias gives 1.5 times the locked-ss unit current there, on the same slow devices. We saved the latches' nodes and device currents in a copy of the bench deck (same netlist, transistors, first 2.6 ns):
+
+| Latch, hold phase | Locked ss | ss, passives 0.8 |
+|---|---|---|
+| tail current | 110-114 µA | 149-154 µA |
+| common node | 0.20-0.23 V | 0.175-0.18 V |
+| tail vds against vdssat | 0.21 against 0.164 V | 0.177 against 0.198 V |
+| clock device on, vds against vdssat | 0.064 against 0.216 V | 0.077 against 0.26 V |
+| clock device off (SLVT), share of the tail | 7-13% | 14-16% |
+| hold pair, on and off side | 92 and 1.5 µA | 114 and 20 µA |
+
+- The tail leaves saturation and gives about 150 µA, and 150 µA in 1.92 kΩ is below 0.30 V at best.
+- The clock device that should be off still conducts, more than at the locked ss, because the clock's low level is only 0.2 V above the low common node. It feeds the idle pair, whose gates move against the held data, and the hold pair no longer switches fully. In the stalled state both latches sit balanced, 62 µA a side in the hold pair.
+- The on clock device is in triode at both corners, as designed. More fins on it do not help: 32-fin clock devices (with a 64-fin force) loaded rx_clkrx, whose swing at the latch fell to 0.23 V, the off device then took 22% of the tail, and the divider stalled sooner.
+- rx_bias adds to it. In this bench nbias is 24 mV below its DC value (0.442 against 0.466 V) at release 1 and recovers with a time constant of about 3 ns, 3.6 mV short at release 8. At this crossing its replica also holds I·R at 0.292 V rather than 0.306 V (tap 7 mV above target, DC operating point). Both cost the locked ss too: there i - ib is 0.266 V at release 1 and 0.307 V at release 8 before this change.
+
+### Fix
+
+- LVT clock pairs. The off device then carries 4-6% of the tail at the crossing, and the hold pair switches fully (135 and 4 µA). This alone started every release, at 0.273 V, and cost 0.25 ps of delay at tt.
+- Latch loads 2.7 kΩ·rfactor (43 kΩ/16) in place of 2.4 kΩ, for 0.30 V from the triode tail.
+- Buffer pairs of 48 fins in place of 32. At the crossing the buffer's common node rises from 0.21 to 0.24 V and its tail gives 368 µA rather than 353 µA. With 32 fins i stayed at 0.284-0.295 V there in six variants of the latch.
+- 0.5 fF·cfactor on hold. The slower latches put i's rise about 2 ps later after ckp's rise at tt and ff. When a release falls in the first flop's aperture it starts one cycle late, and the bench then needs i's second rise before hold rises again at the end of the 4 low cycles. That margin was 1.4 ps at tt and 1.3 ps at ff, and the first attempt lost it (release 3 at tt, i 4.1 ps after hold).
+
+The tail still leaves saturation in the hold phase, at the crossing (0.14-0.15 V against 0.206 V) and now at the locked ss too (0.149 against 0.172 V). The latch swings 0.307 V at the crossing and 0.341 V at ss at release 8.
+
+| Figure (div2 bench) | tt | ss | ff | ss, passives 0.8 |
+|---|---|---|---|---|
+| start edge, least and most | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
+| misses | 0 | 0 | 0 | 0 (1 before) |
+| force after the ckp rise, ps | 25.5 (23.7 before) | 34.8 (31.9) | 19.9 (18.7) | 32.5 (30.5) |
+| time left before ckp falls, ps | 37.5 (39.2) | 28.1 (30.9) | 43.0 (44.2) | 30.2 (32.2) |
+| hold rise less i rise after a ckp rise, ps | 1.0 (1.4) | 4.3 (4.1) | 0.4 (1.3) | 13.7 |
+| i - ib at release 8, V | 0.366 (0.357) | 0.324 (0.307) | 0.396 (0.387) | 0.307 (0.269) |
+| latch swing at release 8, V | | 0.341 (0.322) | | 0.307 |
+| i - ib, 20-80% edge, ps | 33.0 (32.0) | 39.5 (37.5) | 26.5 (25.5) | 22.5 |
+
+- Bench figures: `signoff sim signoff/acaphi.toml div2 --corner C` with `--out build/crossed/div2_tt2`, `div2_ss2`, `div2_ff2`, and `--corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/crossed/div2_cross2`, transistors. Swings, edges and the hold-less-i margin come from each run's release.data and crossings.txt.
+- Figures in brackets are the cells before the change: the locked-corner lags from the table above, the crossing's from the same bench (`--out build/crossed/div2_base`), the rest from copies of the same bench deck with internal nodes saved (transistors).
+- The latch swing comes from copies of the bench deck with the new cells and internal nodes saved.
+- duty at ss: clkrx_duty_error 0.138 ps and div2_quadrature_error 0.062 ps (`signoff sim signoff/acaphi.toml duty --corner ss --out build/crossed/duty_ss2`), where the owners' latest runs before the change gave 0.156 and 0.032 ps. At the crossing (`--out build/crossed/duty_cross2`) 0.121 and 0.105 ps, where the RX div2 stalled before.
+- ss with rfactor 0.8 alone (cfactor 1.2, `--out build/crossed/div2_r08_2`), which missed releases 1 and 2 before: 0 misses, force margin 26.9 ps, i - ib 0.302 V at release 8.
+
+The attempts and the scratch variants are listed in crossed-corners.md. We did not rerun the interp bench. The buffers' edges at ss are 2 ps slower and their swing 17 mV larger, and the pi rows at ss depend on them.
+
