@@ -90,7 +90,8 @@ Attempts, each run with `signoff sim signoff/acaphi.toml div2 --corner C` (C tt,
 Around these we tried scratch variants on copies of the crossing's bench deck (transistors): 32-fin clock devices stalled sooner; 24-fin pairs alone started every release but left i at 0.284 V; the LVT clock pairs alone started every release at 0.273 V; no variant with 32-fin buffer pairs got i above 0.295 V.
 
 - Also with the kept cells: duty at the crossing measures again (clkrx_duty_error 0.121 ps, div2_quadrature_error 0.105 ps), and ss with rfactor 0.8 alone has 0 misses and i 0.302 V.
-- Mended on branch div2fix, not merged. The interp bench was not rerun, and its pi rows at ss depend on div2's edges, which are 2 ps slower and 17 mV larger at ss.
+- Kept in cells/div2.sp. The interp bench at ss afterwards (`signoff sim signoff/acaphi.toml interp --corner ss`, transistors, the div2 release deck without the slicers behind the c2c cells) met its rows: 9.966 deg, no non-monotonic step, least swing 0.3093 V (0.3027 V before). The div2 bench with that deck gave the same figures at ff (force margin 43.04 ps) and at the crossing (0 misses, 30.23 ps).
+- The crossing is now a row of the project's configuration, div2_start_passives_low (the div2 bench at ss with rfactor and cfactor 0.8, no miss).
 
 ### deser's operating point fails at ss with the passives low
 

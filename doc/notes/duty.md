@@ -41,3 +41,11 @@ Figures come from `build/bin/measure phase` over 3.5 to 5.5 ns (16 cycles of the
 | CPU (s) | 375 | 351 | 377 |
 
 div2 was being changed while these runs were made, and the figures are for the div2 and c2c that the three runs shared. The bench gives div2 only its c2c loads, not the four interpolators of the lane.
+
+## Rows in the lane
+
+The lane deck holds the same path with the data running: the TX clock generation, the forwarded-clock replicas at the trained driver codes, channel_clock, rx_clkrx, div2 and its c2c cells. Since CI ran the duty bench's 5.5 ns deck at every corner only for these two rows (about 1100 CPU-s), the lane now writes clkrx, divider_i and divider_q and measures both rows with the same `measure phase` from 2.5 ns after the RX divider's release to the end of its run. The duty bench stays in signoff/acaphi.toml for `signoff sim` while the TX clock path is designed; no row reads it, so `signoff run` leaves it out.
+
+| Run | clkrx_duty_error_ps | div2_quadrature_error_ps |
+|---|---|---|
+| `signoff sim signoff/acaphi.toml lane --corner tt`, transistors, trained codes | 0.002 | 0.197 |
