@@ -131,8 +131,9 @@ deck_head() {
     echo
     echo "* SOLVER"
     echo "* 1 Gohm from every node gives the operating point a path on nodes whose devices are"
-    echo "* all off, such as parked interpolator tails; at 0.7 nA it moves no figure."
-    echo ".options rshunt=1e9"
+    echo "* all off, such as parked interpolator tails; at 0.7 nA it moves no figure. KLU solves"
+    echo "* the same matrices as ngspice's own solver with less CPU (doc/notes/tables-cpu.md)."
+    echo ".options rshunt=1e9 klu"
     echo
     echo "* STATIC LINES"
     echo "Vtie_high tie_high_source 0 {vdd}"

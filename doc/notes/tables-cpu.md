@@ -86,11 +86,15 @@ Every deck spends most of its CPU loading the BSIM-CMG devices: on the pulse tab
 
 | Change | Deck | CPU before, after | Largest difference |
 |---|---|---|---|
-| `klu` in `[spice] options` of signoff/acaphi.toml, so every deck's header sets it | pulse data deck, ss, 3 ps steps | 147 s, 104 s | 0.16 uV on rx_dq; the same time points and iterations |
+| `.options klu` in the lane's and the clock path's decks (deck_start, deck_head) | pulse data deck, ss, 3 ps steps | 147 s, 104 s | 0.16 uV on rx_dq; the same time points and iterations |
 | steps of at most 3 ps (2 ps before) | pulse data deck, ss | 184 s, 147 s (2274, 1676 time points) | 0.21 ps on the ck0 edges, 7.9 mV on rx_dq at its edges |
 | phase table run, steps of at most 3 ps | codes deck, tt, zp = zn = 8 | 947 s, 797 s (whole maker) | 0.62 ps in phases.table, 0.44 ps on average |
 | tx edge deck, steps of at most 1 ps (0.5 ps before) | tx bench, tt, less its zcal table | about 245 s, 112 s | driver_edge_ps 14.949 against 15.0 |
 
 At 6 ps the phase table run stopped 44 ps in with a time step too small, so we kept 3 ps.
 
+KLU first went into every deck through the corner header (`[spice] options`). In the CI run of 6a53d64 the deser bench's phase00 deck at ss and the deser table's delay deck at ff then failed their operating points (source stepping, then the transient operating point, trouble with nodes f0 and f180), which both had found with ngspice's own solver; the offset bench's decisions gave the same 5.5 mV at ss in the same CPU (634 against 620 s), and the small table decks gained nothing measurable. So only the lane's and the clock path's decks take KLU now, where it was measured to help and where every corner ran in that CI run (lane and pulse decks, div2's release deck; the phase table run at ff was checked after it).
+
 The lane deck itself at 3 ps steps took 1444 CPU-s at tt (`signoff sim signoff/acaphi.toml lane --corner tt`, transistors, without KLU) against 1432 CPU-s at 2 ps in CI's run of 433cb3b: its steps follow the truncation error of its data and clock edges, not the step limit. It keeps 2 ps. That run met every lane row at tt: 0 errors in 128 bits, 332.2 mV and 0.840 UI, eye agreement 0.08%, margin agreement 13.02%, 0.806 pJ/bit.
+
+With KLU and 2 ps steps the lane deck at tt took 1362 CPU-s (the same command, the cells before the div2 change of doc/notes/div2.md), and gave 332.85 mV and 0.837 UI against 332.9 mV and 0.837 UI in CI's run of 433cb3b. On a copy of that deck cut at 4 ns (transistors, one ngspice each, at the same time), `trtol=14` took 6% less CPU and `reltol=2e-3` 10% less, against 2715 time points (2000 at the least for 2 ps steps) and 3.9 iterations a point; we kept ngspice's tolerances.
