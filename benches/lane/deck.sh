@@ -129,9 +129,7 @@ deck_start() {
     echo "* SOLVER"
     echo "* A 1 Gohm shunt on every node (0.7 nA at most) gives the operating point search"
     echo "* a path on the inner nodes of devices that carry no current, such as the trim varactors."
-    echo "* KLU solves the same matrices as ngspice's own solver with less CPU on decks this large"
-    echo "* (doc/notes/tables-cpu.md)."
-    echo ".options rshunt=1e9 klu"
+    echo ".options rshunt=1e9"
     echo
 
     echo "* STATIC LINES"
