@@ -30,7 +30,7 @@ Transistors, schematic with wire loads, one run of each bench at each crossing, 
 | deser | deser_phases_failed (0) of deser_phases_run (2) | 0 of 2 at each | 0 of 2 | 0 of 2 | **not measured, operating point fails** | 0 of 2 |
 | deser | clkdiv_period_ps (249 to 251) | 250 at each | 250 | 250 | 250 (clkdiv deck of the same run) | 250 |
 | offset | residual_mv (15 mV) | 4.5 / 5.5 / 5.5 | 3.5 | 7.0 | 6.0 | 5.0 |
-| interp | nonmonotonic_steps, inl_deg, pi_swing_v | | not run | not run | not run | not run |
+| interp | nonmonotonic_steps (0), inl_deg (15 deg), pi_swing_v (0.30 V, plan) | 0, 9.966, 0.3093 at ss | not run | not run | 0, 13.829, 0.3007 | not run |
 
 Other figures of the same runs:
 
@@ -92,12 +92,14 @@ Around these we tried scratch variants on copies of the crossing's bench deck (t
 - Also with the kept cells: duty at the crossing measures again (clkrx_duty_error 0.121 ps, div2_quadrature_error 0.105 ps), and ss with rfactor 0.8 alone has 0 misses and i 0.302 V.
 - Kept in cells/div2.sp. The interp bench at ss afterwards (`signoff sim signoff/acaphi.toml interp --corner ss`, transistors, the div2 release deck without the slicers behind the c2c cells) met its rows: 9.966 deg, no non-monotonic step, least swing 0.3093 V (0.3027 V before). The div2 bench with that deck gave the same figures at ff (force margin 43.04 ps) and at the crossing (0 misses, 30.23 ps).
 - The crossing is now a row of the project's configuration, div2_start_passives_low (the div2 bench at ss with rfactor and cfactor 0.8, no miss).
+- interp at the same crossing, with the new div2 (`signoff sim signoff/acaphi.toml interp --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/crossed/interp_ss_rc_low`, transistors, 652 CPU-s): monotonic, 13.829 deg and a least swing of 0.3007 V, all inside their rows but with 1.2 deg and 0.7 mV to spare. The other three crossings were not run for interp.
 
 ### deser's operating point fails at ss with the passives low
 
 - Run: `signoff sim signoff/acaphi.toml deser --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/crossed/deser_ss_rc_low`.
 - Symptom: source stepping fails on phase00.sp, then `Transient op failed, timestep too small` with nan on f0 and f90, so run_spice exits 1 and no row is measured. The clkdiv deck of the same run gives 250 ps.
 - Cause: not found. The deck finds its operating point by source stepping alone, because gmin stepping failed at tt and ff.
+- Rerun with KLU in every deck (`--out build/crossed/deser_ss_rc_low2`): the same failure, trouble with node f0 at the first time point. A copy of its phase00 deck with gmin stepping allowed before source stepping failed in dynamic and true gmin stepping, source stepping and the transient operating point alike.
 - Status: reported to the owner of rx_deser at 07:17 UTC. Listed in signoff/pending as `crossed-deser-ss-passives-low`.
 
 ### Runs lost to the machine, not to the design
@@ -107,15 +109,14 @@ Around these we tried scratch variants on copies of the crossing's bench deck (t
 
 ## Rows we propose
 
-Project rows in the design targets of signoff/acaphi.toml, none added yet:
+Project rows in the design targets of signoff/acaphi.toml. div2_start_passives_low is added (div2's misses at ss with the passives low); the others are not:
 
 - `slicer_resolve` at ss with `at = {temp = -10}` (47.4 ps against 60 ps, about 40 CPU-s). It passes today, and it holds the cold end that the locked ss leaves out.
-- The three div2 start-edge rows at ss with `at = {rfactor = 0.8, cfactor = 0.8}`, once div2 divides there. Until then such a row fails and needs its pending line.
-- `pi_swing` at ss with `at = {rfactor = 0.8, cfactor = 0.8}`, once the interp bench is cheap enough to run twice at ss.
+- `pi_swing` at ss with `at = {rfactor = 0.8, cfactor = 0.8}` (0.3007 V with the new div2, about 11 CPU-minutes more in CI, which is over its CPU budget already).
 
 ## Not run
 
-- interp at every crossing. The stepped clock-path run of that time cost 35 to 50 CPU-minutes a corner, which did not fit beside the other runs. We stopped our run at ss and -10 °C after about 17 CPU-minutes of ngspice, when the machine's ngspice count had to come down. The most telling crossing for it is ss with the passives low, because pi takes its tails from the same rx_bias and had 0.304 V of swing at the locked ss against the 0.30 V row (interp bench at ss, 4046 CPU-s, run by the owner of pi).
+- interp at three of the four crossings; ss with the passives low ran once div2 was mended (above). The stepped clock-path run of the first round cost 35 to 50 CPU-minutes a corner, which did not fit beside the other runs. We stopped our run at ss and -10 °C after about 17 CPU-minutes of ngspice, when the machine's ngspice count had to come down. The most telling crossing for it is ss with the passives low, because pi takes its tails from the same rx_bias and had 0.304 V of swing at the locked ss against the 0.30 V row (interp bench at ss, 4046 CPU-s, run by the owner of pi).
 - The slicer at rfactor alone. Its deck and the slicer cell have no resistor that scales with rfactor, so signoff refuses `--at rfactor` for that bench.
 - The amplifier's common-mode range at the crossings. The slicer deck sweeps 280 to 460 mV, the range that benches/tables/amp gave at ss. benches/tables/amp is not a bench of its own, so we did not rerun it.
 - The lane and the model bench, which are not block benches.

@@ -82,19 +82,17 @@ The model, lane, tx (zcal) and interp (zcal and phases) benches use it. interp n
 
 ## Solver and time steps
 
-Every deck spends most of its CPU loading the BSIM-CMG devices: on the pulse table's data deck at ss (3.78 ns, 5029 equations) ngspice's own rusage gave 131 s of load, 17 s of factoring and 6 s of solving in 184 s of transient. We tried four changes, each on one deck against the deck before it (copies of the ss and tt decks under build/exp, one ngspice each):
+Every deck spends most of its CPU loading the BSIM-CMG devices: on the pulse table's data deck at ss (3.78 ns, 5029 equations) ngspice's own rusage gave 131 s of load, 17 s of factoring and 6 s of solving in 184 s of transient. We tried five changes, each first on one deck against the deck before it (copies of the ss and tt decks under build/exp, one ngspice each). One is kept.
 
-| Change | Deck | CPU before, after | Largest difference |
-|---|---|---|---|
-| `.options klu` in the lane's and the clock path's decks (deck_start, deck_head) | pulse data deck, ss, 3 ps steps | 147 s, 104 s | 0.16 uV on rx_dq; the same time points and iterations |
-| steps of at most 3 ps (2 ps before) | pulse data deck, ss | 184 s, 147 s (2274, 1676 time points) | 0.21 ps on the ck0 edges, 7.9 mV on rx_dq at its edges |
-| phase table run, steps of at most 3 ps | codes deck, tt, zp = zn = 8 | 947 s, 797 s (whole maker) | 0.62 ps in phases.table, 0.44 ps on average |
-| tx edge deck, steps of at most 1 ps (0.5 ps before) | tx bench, tt, less its zcal table | about 245 s, 112 s | driver_edge_ps 14.949 against 15.0 |
+| Change | Deck | CPU before, after | Largest difference | Kept |
+|---|---|---|---|---|
+| tx edge deck, steps of at most 1 ps (0.5 ps before) | tx bench, tt, less its zcal table | about 245 s, 112 s | driver_edge_ps 14.949 against 15.0 | yes |
+| KLU in place of ngspice's own solver | pulse data deck, ss, 3 ps steps | 147 s, 104 s | 0.16 uV on rx_dq; the same time points and iterations | no, see below |
+| steps of at most 3 ps (2 ps before) | pulse data deck, ss | 184 s, 147 s (2274, 1676 time points) | 0.21 ps on the ck0 edges, 7.9 mV on rx_dq at its edges | not taken for the pulse table |
+| phase table run, steps of at most 3 ps | codes deck, tt, zp = zn = 8 | 947 s, 797 s (whole maker) | 0.62 ps in phases.table, 0.44 ps on average | no, see below |
+| lane deck, steps of at most 3 ps | the lane bench at tt | 1432 s (CI's run of 433cb3b), 1444 s | 332.2 mV and 0.840 UI against 332.9 mV and 0.837 UI | no |
 
-At 6 ps the phase table run stopped 44 ps in with a time step too small, so we kept 3 ps.
-
-KLU first went into every deck through the corner header (`[spice] options`). In the CI run of 6a53d64 the deser bench's phase00 deck at ss and the deser table's delay deck at ff then failed their operating points (source stepping, then the transient operating point, trouble with nodes f0 and f180), which both had found with ngspice's own solver; the offset bench's decisions gave the same 5.5 mV at ss in the same CPU (634 against 620 s), and the small table decks gained nothing measurable. So only the lane's and the clock path's decks take KLU now, where it was measured to help and where every corner ran in that CI run (lane and pulse decks, div2's release deck; the phase table run at ff was checked after it).
-
-The lane deck itself at 3 ps steps took 1444 CPU-s at tt (`signoff sim signoff/acaphi.toml lane --corner tt`, transistors, without KLU) against 1432 CPU-s at 2 ps in CI's run of 433cb3b: its steps follow the truncation error of its data and clock edges, not the step limit. It keeps 2 ps. That run met every lane row at tt: 0 errors in 128 bits, 332.2 mV and 0.840 UI, eye agreement 0.08%, margin agreement 13.02%, 0.806 pJ/bit.
-
-With KLU and 2 ps steps the lane deck at tt took 1362 CPU-s (the same command, the cells before the div2 change of doc/notes/div2.md), and gave 332.85 mV and 0.837 UI against 332.9 mV and 0.837 UI in CI's run of 433cb3b. On a copy of that deck cut at 4 ns (transistors, one ngspice each, at the same time), `trtol=14` took 6% less CPU and `reltol=2e-3` 10% less, against 2715 time points (2000 at the least for 2 ps steps) and 3.9 iterations a point; we kept ngspice's tolerances.
+- At 6 ps the phase table run stopped 44 ps in with a time step too small.
+- KLU went into every deck through the corner header (`[spice] options`) for CI's run of 6a53d64. There the deser bench's phase00 deck at ss and the deser table's delay deck at ff failed their operating points (source stepping, then the transient operating point, trouble with nodes f0 and f180), which both find with ngspice's own solver. The offset bench's decisions gave the same 5.5 mV at ss in the same CPU (634 against 620 s), and the small table decks gained nothing we could tell from the machine's load.
+- Then the phase table run at ff with KLU and 3 ps steps (the committed ff table set's driver codes 1 and 1, transistors) stopped 353 ps in on a time step too small at node tie_high. With no time left for a run that tells KLU from the step, both went out: no deck takes KLU, and the phase table run is back at 2 ps, as it ran at every corner in CI before.
+- The lane deck's steps follow the truncation error of its data and clock edges, not the step limit: on a copy of the tt deck cut at 4 ns it took 2715 time points (2000 at the least for 2 ps steps) and 3.9 iterations a point. With KLU it took 1362 CPU-s at tt (332.85 mV, 0.837 UI). On the 4 ns copy, `trtol=14` took 6% less CPU and `reltol=2e-3` 10% less; we kept ngspice's tolerances.
