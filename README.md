@@ -11,31 +11,33 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 ## Results
 
-Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints. The CI run below is `bash .ci/run` on a clean clone of commit 433cb3b (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net).
+Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints. The CI run below is `bash .ci/run` on a clean clone of commit e572401 (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), with div2 mended for the crossed corner (doc/notes/div2.md).
 
 | Figure | tt | ss | ff | Limit (specification) | From |
 |---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s, bits compared after lock | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | transistors, lane |
-| Amplifier eye, height and width | 332.9 mV, 0.837 UI | 301.5 mV, 0.684 UI | 325.1 mV, 0.909 UI | 200 mV and 0.55 UI at ss | transistors, lane |
-| Amplifier eye by peak distortion (worst data and neighbour pattern) | 327.9 mV | 297.6 mV | 309.9 mV | 200 mV at ss (our row) | model |
-| Energy per bit, TX and RX with the clock pair | 0.805 pJ | 0.690 pJ | 0.976 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
-| Model against lane: eye height, margin at the sampling instant | 0.12%, 11.7% | 0.25%, 15.1% | 0.04%, 3.3% | 20% each | model and transistors |
-| Sampling margin at the data slicers' instants, lane and model (clean) | 0.375, 0.331 UI | 0.399, 0.460 UI | 0.491, 0.475 UI | (agreement above) | transistors, model |
-| Latency, TX word register to RX word register | 5.69 | 5.72 | 5.54 word clocks | 6 | model |
-| Sampling margin at 1e-12 (estimate) | 0.095 UI | 0.192 UI | 0.293 UI | 0.3 UI (stretch) | model |
-| Trained codes: data, edge, sel, zp, zn, trims | 9, 1, 3, 7, 7, 16 | 3, 58, 3, 14, 13, 16 | 14, 6, 3, 1, 1, 16 | | model (logic trained) |
-| Edge slicers' vote balance (late less early, over votes) | -0.56 | -0.41 | -1.00 | not judged | transistors, lane |
+| Amplifier eye, height and width | 333.9 mV, 0.838 UI | 300.4 mV, 0.684 UI | 325.8 mV, 0.910 UI | 200 mV and 0.55 UI at ss | transistors, lane |
+| Amplifier eye by peak distortion (worst data and neighbour pattern) | 327.9 mV | 297.4 mV | 309.9 mV | 200 mV at ss (our row) | model |
+| Energy per bit, TX and RX with the clock pair | 0.804 pJ | 0.688 pJ | 0.976 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Model against lane: eye height, margin at the sampling instant | 0.44%, 13.6% | 0.03%, **24.5%** | 0.15%, 3.3% | 20% each | model and transistors |
+| Sampling margin at the data slicers' instants, lane and model (clean) | 0.306, 0.264 UI | 0.299, 0.372 UI | 0.430, 0.416 UI | (agreement above) | transistors, model |
+| Latency, TX word register to RX word register | 5.69 | 5.73 | 5.55 word clocks | 6 | model |
+| Sampling margin at 1e-12 (estimate) | 0.092 UI | 0.203 UI | 0.237 UI | 0.3 UI (stretch) | model |
+| Trained codes: data, edge, sel, zp, zn, trims | 9, 0, 3, 7, 7, 16 | 1, 57, 3, 14, 13, 16 | 14, 6, 3, 1, 1, 16 | | model (logic trained) |
+| Edge slicers' vote balance (late less early, over votes) | -0.31 | -0.38 | -0.84 | not judged | transistors, lane |
 | Slicer resolve, 20 mV, worst of five common modes 280-460 mV | | 45.7 ps | | 60 ps at ss | transistors, slicer |
 | Residual slicer offset after trim, 32 seeds by 8 slicers; rail hits | 4.5 mV; 0 | 5.5 mV; 0 | 5.5 mV; 0 | 15 mV | transistors, offset |
-| Interpolator behind rx_clkrx and div2: INL, non-monotonic steps, least swing | | 9.75 deg, 0, 0.3025 V | | 15 deg, 0 at ss; 0.30 V (plan) | transistors, interp |
-| TX driver after zcal: codes, impedance error, largest step, 10-90% edge | 7/7, 0.70%, 3.57%, 15.0 ps | 14/13, 2.44%, 3.02%, 18.4 ps | 1/1, 0.34%, 4.54%, 13.7 ps | 5%, 5%, 25 ps (plan) | transistors, tx |
-| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.04, 0.06 ps | 0.16, 0.03 ps | 0.15, 0.03 ps | 1 ps each (plan) | transistors, duty |
-| div2 start over 8 releases in one input cycle | 2nd edge, 0 misses | 2nd edge, 0 misses | 2nd edge, 0 misses | 2nd edge (plan) | transistors, div2 |
+| Interpolator behind rx_clkrx and div2: INL, non-monotonic steps, least swing | | 9.94 deg, 0, 0.3094 V | | 15 deg, 0 at ss; 0.30 V (plan) | transistors, interp |
+| TX driver after zcal: codes, impedance error, largest step, 10-90% edge | 7/7, 0.70%, 3.57%, 14.9 ps | 14/13, 2.44%, 3.02%, 18.4 ps | 1/1, 0.34%, 4.54%, 13.7 ps | 5%, 5%, 25 ps (plan) | transistors, tx |
+| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.005, 0.288 ps | 0.250, 0.615 ps | 0.113, 0.132 ps | 1 ps each (plan) | transistors, lane |
+| div2 start over 8 releases in one input cycle | 2nd edge, 0 misses | 2nd edge, 0 misses; 0 misses with the passives at 0.8 | 2nd edge, 0 misses | 2nd edge (plan) | transistors, div2 |
 | rx_deser phases passed, clkdiv period at 8 GHz | 2 of 2, 250 ps | 2 of 2, 250 ps | 2 of 2, 250 ps | all, 250 ps (plan) | transistors, deser |
-| Logic bench: failures, cases, listed misses; reset unknowns | 0, 20, 2; 0 | | | 0; 0 | model and RTL (`signoff sim signoff/acaphi.toml logic` after the ss and ff table sets were committed; the CI run had 6 listed misses, 4 of them for the missing sets) |
+| Logic bench: failures, cases, listed misses; reset unknowns | 0, 20, 2; 0 | | | 0; 0 | model and RTL |
 | Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | | | 2.0 dB, about -26 dB | channel model (`make channel-test`) |
 
-Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.063, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.099, slicers 0.011, deserialiser and fixed clocks 0.016 pJ/bit (same run). The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run). The edge slicers vote early at every corner and all early at ff: the model's edge timing is off by a few picoseconds there, which the static codes of the lane do not correct (the data slicers' margins still agree within 15%).
+Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.062, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.098, slicers 0.011, deserialiser and fixed clocks 0.015 pJ/bit (same run). The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run). The edge slicers vote early at every corner: the model's edge timing is off by a few picoseconds, which the static codes of the lane do not correct.
+
+At ss the model's clean margin (0.372 UI) and the lane's (0.299 UI) now differ by 24.5%, over the specification's 20%. Before div2 was mended for the crossed corner they were 0.460 and 0.399 UI (15.1%, CI run of 433cb3b): the mend slowed div2's edges at ss by 2 ps, which moved the phase table and the trained codes. The row is on signoff/pending.
 
 Two logic cases stay listed misses (wrap_earlier and wrap_later): rx_deser has no elastic stage yet, so a sel step while the data code wraps loses or repeats a bit (review S1 and P4, on signoff/pending).
 
@@ -43,30 +45,25 @@ A lane of 128 bits shows no low error rate: it is a functional check with no noi
 
 The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and capture select (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt are in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png (model on the committed tt table set, doc/notes/plots.md).
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench; div2 stops dividing at ss with the resistors at 0.8, and the results are in doc/notes/crossed-corners.md.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench (doc/notes/crossed-corners.md). div2 stopped dividing at ss with the resistors and capacitors at 0.8; its latches and buffers were mended (doc/notes/div2.md), and that crossing is now a row of CI (div2_start_passives_low). interp at the same crossing met its rows (13.829 deg, 0.3007 V); the deser bench's operating point still fails there, which is listed on signoff/pending.
 
 ## CPU
 
-CPU-seconds (user and system) of each bench at each corner. The model and lane figures are their own step timers in the CI run above; the others are the owners' `signoff sim` runs of the same scripts, on a shared machine.
+The model, lane, tx and interp benches share their tables (benches/tables/shared): each table is made once a corner by whichever bench asks first, and the others copy it, so a bench's own CPU depends on the order in which signoff ran them. The lane deck's figures are its own step timer in the CI run above; the other benches were not timed one by one in that run, and their figures below are our `signoff sim` runs of this session, on a machine shared with other jobs.
 
-| Bench | tt | ss | ff | Corners in CI |
-|---|---|---|---|---|
-| lane (tables, training, the deck of 11.1 ns) | 2889 | 2655 | 2909 | 3 |
-| of which the lane deck | 1432 | 1282 | 1402 | |
-| model (tables and training) | 1404 | 1253 | 1359 | 3 |
-| of which the phase table (16 steps of the clock path) | 912 | 831 | 908 | |
-| of which zcal, pulse, amp, slicer and deser tables | 491 | 421 | 449 | |
-| offset (32 seeds, two workers) | 491 | 620 | 596 | 3 |
-| interp | | 763 | | ss |
-| tx | 300 | 290 | 332 | 3 |
-| duty | 375 | 351 | 377 | 3 |
-| div2 | 266 | 298 | 247 | 3 |
-| deser | 109 | 110 | 110 | 3 |
-| slicer | | 35 | | ss |
-| logic, no corner | 80-116 | | | 1 |
-| unit tests (make unit-test) | 115 | | | 1 |
+| Bench | tt | ss | ff | Corners in CI | Run |
+|---|---|---|---|---|---|
+| lane deck (11.1 ns) | 1759 | 1620 | 1889 | 3 | CI run above |
+| lane and model together: tables, training, deck | 3140 | 2120 and the phase table made by interp | 3569 | 3 | CI run above, the two benches' step timers |
+| model bench alone, every table made | | 1348 | | | `signoff sim ... model --corner ss`, before the div2 change |
+| interp, zcal and the phase table made | | 717 | | ss | `signoff sim ... interp --corner ss`, 3 ps steps then |
+| offset (32 seeds, four workers) | | 634 | | 3 | `signoff sim ... offset --corner ss` |
+| tx, zcal table shared | 112 | | | 3 | `signoff sim ... tx --corner tt` |
+| div2 (release deck to the c2c cells) | 152 | | 137 | 3, and ss with the passives at 0.8 | `signoff sim ... div2`, with KLU then |
+| slicer | | 38 | | ss | `signoff sim ... slicer --corner ss` |
+| faults: slicer deck, logic bench, model bench at ss with rx_amp's tables made again | | | | | see below |
 
-`bash .ci/run` on a clean clone of 433cb3b printed a CPU time of 19984 s (333 CPU-minutes) and a wall time of 4066 s on this 8-core machine; that run also held two faults that are now left out (about 30 CPU-minutes). The plan's budget is 180 CPU-minutes (aim 150), so CI is over it, mostly through the phase table and the lane deck that each lane and model bench runs at every corner; this is open on signoff/pending (ci-cpu-budget).
+`bash .ci/run` on a clean clone of e572401 printed a CPU time of 14381 s (240 CPU-minutes) and a wall time of 3901 s on this 8-core machine, against 19984 s for 433cb3b. Its signoff run ended SIGNOFF FAIL only because margin_agreement at ss was not yet on signoff/pending; the three faults were caught (429 s). The plan's budget is 180 CPU-minutes (aim 150), so CI is still over it; the lane decks alone took 88 CPU-minutes in that run, slower than the 68 of 433cb3b's. This is open on signoff/pending (ci-cpu-budget), with the attempts in doc/notes/tables-cpu.md.
 
 ## Using it
 
@@ -75,7 +72,7 @@ CPU-seconds (user and system) of each bench at each corner. The model and lane f
 | `make lane` | builds the tools, the logic and the model, then runs the lane bench at tt through `signoff sim` (`CORNER=ss` or `ff` selectable): block tables, training on the model, the whole transistor lane at the trained codes. It exits 0 only when every lane row at that corner passes |
 | `bash .ci/run` | installs what is missing, builds everything, runs the unit tests, runs `signoff run` whole on each configuration in signoff/, and prints the open list, its wall time and its CPU time (user and system of everything it ran) |
 
-`make test` is the same as `.ci/run` without the installs. Every bench also runs alone through `signoff sim signoff/acaphi.toml BENCH --corner C`, and these targets do that at `CORNER`: `make model-bench`, `make tx`, `make duty`, `make div2`, `make interp`, `make slicer`, `make offset`, `make block-deser`. Others: `make logic-lint`, `make logic-reset`, `make logic-synth` (yosys read_slang), `make logic-bench`, `make channel-test`, `make tables` (sizing tables), `make plots` and `make lane-plot` (redraw the PNGs in doc/plots with gnuplot).
+`make test` is the same as `.ci/run` without the installs. Every bench also runs alone through `signoff sim signoff/acaphi.toml BENCH --corner C`, and these targets do that at `CORNER`: `make model-bench`, `make tx`, `make duty` (no row reads it, so CI leaves it out; the lane measures the duty rows), `make div2`, `make interp`, `make slicer`, `make offset`, `make block-deser`. Others: `make logic-lint`, `make logic-reset`, `make logic-synth` (yosys read_slang), `make logic-bench`, `make channel-test`, `make tables` (sizing tables), `make plots` and `make lane-plot` (redraw the PNGs in doc/plots with gnuplot).
 
 ## Tools it needs
 
@@ -97,7 +94,7 @@ CPU-seconds (user and system) of each bench at each corner. The model and lane f
 | cells/behavioural/ | behavioural views with the same ports, kept from closing the first lane; no bench or row uses them |
 | rtl/ | tx_logic, rx_logic and their modules, one a file (doc/logic.md) |
 | model/ | the link model around the Verilated logic (doc/model.md) |
-| benches/tables/ | table makers for the model: zcal, pulse, phases, amp, slicer, deser |
+| benches/tables/ | table makers for the model: zcal, pulse, phases, amp, slicer, deser; `shared`, which runs a maker once for every bench that asks for its table (store in build/tables) |
 | benches/model/, benches/lane/ | the model bench and the lane bench (command benches of signoff) |
 | benches/tx, duty, div2, interp, slicer, offset, deser, logic | the block and logic benches of signoff/acaphi.toml |
 | benches/channel/ | the bench's channel model, its fit and checks |
