@@ -96,3 +96,4 @@ Every deck spends most of its CPU loading the BSIM-CMG devices: on the pulse tab
 - KLU went into every deck through the corner header (`[spice] options`) for CI's run of 6a53d64. There the deser bench's phase00 deck at ss and the deser table's delay deck at ff failed their operating points (source stepping, then the transient operating point, trouble with nodes f0 and f180), which both find with ngspice's own solver. The offset bench's decisions gave the same 5.5 mV at ss in the same CPU (634 against 620 s), and the small table decks gained nothing we could tell from the machine's load.
 - Then the phase table run at ff with KLU and 3 ps steps (the committed ff table set's driver codes 1 and 1, transistors) stopped 353 ps in on a time step too small at node tie_high. With no time left for a run that tells KLU from the step, both went out: no deck takes KLU, and the phase table run is back at 2 ps, as it ran at every corner in CI before.
 - The lane deck's steps follow the truncation error of its data and clock edges, not the step limit: on a copy of the tt deck cut at 4 ns it took 2715 time points (2000 at the least for 2 ps steps) and 3.9 iterations a point. With KLU it took 1362 CPU-s at tt (332.85 mV, 0.837 UI). On the 4 ns copy, `trtol=14` took 6% less CPU and `reltol=2e-3` 10% less; we kept ngspice's tolerances.
+- Three more trials on the same 4 ns copy of the tt lane deck (one ngspice each, three at once, on a machine at a load of 7 to 9): Gear integration with 2 ps steps, 11361 iterations and 2864 time points in 584 CPU-s; Gear with 3 ps steps, 10113 iterations, 2448 points and 131 rejected, 526 CPU-s; `trtol=10` with 3 ps steps, 10384 iterations, 2576 points and 267 rejected, 507 CPU-s. The trapezoidal run at 2 ps took 10692 iterations in 2715 points (493 CPU-s on a quieter machine). None cut the iterations by more than 5%, so none was kept: the lane deck's CPU is the BSIM-CMG load of about 3600 devices at about four iterations a 1.5 ps point, and the cuts have to come from the devices or the simulated time, not the solver.
