@@ -57,7 +57,7 @@ The model, lane, tx and interp benches share their tables (benches/tables/shared
 | lane and model together: tables, training, deck | 3140 | 2120 and the phase table made by interp | 3569 | 3 | CI run above, the two benches' step timers |
 | model bench alone, every table made | | 1348 | | | `signoff sim ... model --corner ss`, before the div2 change |
 | interp, zcal and the phase table made | | 717 | | ss | `signoff sim ... interp --corner ss`, 3 ps steps then |
-| offset (32 seeds, four workers) | | 634 | | 3 | `signoff sim ... offset --corner ss` |
+| offset (32 seeds, two workers) | 686 | 737 | 737 | 3 | `signoff sim ... offset --corner C`, beside three lane decks; attempts in doc/notes/offset.md |
 | tx, zcal table shared | 112 | | | 3 | `signoff sim ... tx --corner tt` |
 | div2 (release deck to the c2c cells) | 152 | | 137 | 3, and ss with the passives at 0.8 | `signoff sim ... div2`, with KLU then |
 | slicer | | 38 | | ss | `signoff sim ... slicer --corner ss` |

@@ -58,6 +58,16 @@ The specification's limit is 15 mV at every corner. At tt and ss each seed's cod
 
 CPU is user and system time of the whole `signoff sim` (/usr/bin/time), with two workers on a machine shared with other benches (load 7 to 12 on 8 cores); the earlier bench's figures were taken with one worker. The bench now costs 8 to 10 CPU-minutes a corner, 34% to 47% less than before and still above the plan's 5.
 
+We ran the bench again unchanged (b927dfa) as the reference for the second CPU round below, through `OFFSET_WORKERS=2 /usr/bin/time signoff sim signoff/acaphi.toml offset --corner C --out build/reference/C` (transistors, schematic with wire loads), beside three other lane decks (load 3 to 9 on 8 cores).
+
+| Corner | residual_mv | rail_hits | CPU (s) | Wall (s) | Decisions | Runs to 75 ps | Iterations a run |
+|---|---|---|---|---|---|---|---|
+| tt | 4.5 | 0 | 686 | 367 | 328 | 1 | 249 |
+| ss | 5.5 | 0 | 737 | 393 | 333 | 19 | 239 |
+| ff | 5.5 | 0 | 737 | 394 | 332 | 0 | 250 |
+
+The figures, decision counts and code ranges are those of the table above, and seed 21's upper bound at ff is again 4.5 mV. At ss the offset.table is byte for byte that of an earlier ss run of this bench in the main tree (build/signoff/acaphi.sim.offset); for tt and ff we had no earlier table to compare seed by seed. The same work cost 19% to 40% more CPU than in the table above, on a busier machine.
+
 ## CPU
 
 The bench cost about 15 CPU-minutes a corner against the plan's 5. We measured each change on single decisions and seeds at ss (seed 1's deck, seeds 1, 14 and 23 against the earlier ss run) before running the corners. Iterations are ngspice's `Total iterations` of one decision; CPU-s were taken on a machine shared with other benches (load 9 to 12 on 8 cores).
@@ -93,6 +103,38 @@ What is left is 8 to 10 CPU-minutes a corner, not the plan's 5:
 - The rest is the transient, about 215 of a decision's 250 Newton iterations at 1 ps steps, most of them in the latch's regeneration, where coarser steps move decisions.
 - The number of decisions is the rule's: six a seed for the search and check round and four for the upper bisection, 10.3 a seed on average now.
 - At tt and ff every slicer was latched by 50 ps in the runs above, and a run to 50 ps costs about 70% of one to 75 ps (one ss deck). A read at 50 ps where it holds, falling back to 60 ps, was not tried.
+
+### Second round: one session a seed
+
+The aim was half the bench's CPU, 250 CPU-s a corner, with the rule, seeds, draws, the 60 ps read (75 ps when a latch is slow) and the 1 ps step kept and every code, check-round decision and bound unchanged. The idea was that each decision paid for a parse and a setup, so one ngspice session a seed, altering the trim, pad and cal sources, would save most of it. We profiled one decision first: seed 1's first at tt from the reference run, with `rusage all` (transistors).
+
+| Part of one decision | Figure |
+|---|---|
+| Netlist load, subcircuit expansion and parse | 0.057 s |
+| ngspice with the header and kit, no circuit | 0.01 s |
+| Operating point from the nodeset | 4 iterations |
+| Transient to 60 ps | 72 time points, 244 iterations |
+| Matrix load (device evaluation) | 1.60 s of the 1.81 s analysis |
+| Factor, solve, reorder, truncation | 0.05, 0.02, 0.05, 0.04 s |
+
+Device evaluation is nearly all of a decision, and the parse and start-up that a session saves are about 4%. The earlier estimate of the setup above (a run to 0.01 ps, 0.27 s) was mostly Newton iterations: ngspice's first step scales with the stop time, so that run took 16 time points and 34 iterations. We then measured the session itself with a scratch Python script over libngspice (ctypes), not committed, on seed 1's eleven decisions at tt, one process at a time.
+
+| Attempt | Figures | CPU a decision (s) | Kept |
+|---|---|---|---|
+| Bench as it is (reference runs above) | 249 iterations a run at tt | 2.1 | |
+| One process a seed, each decision's deck loaded whole with `ngSpice_Circ` | the same iteration counts and signs as the separate runs | 2.02 | no |
+| One session a seed, the circuit loaded once, the trim, pad and cal sources altered and the transient run again | every decision after the first fell back to source stepping (the nodeset is the first decision's, and Newton starts from the last transient's state), 340 to 430 iterations; signs as before | 2.6 to 3.4 | no |
+| Only the 16 latch outputs saved (`.save`), seed 1's first decision, two runs each | | 2.08 and 2.12 against 2.04 and 1.92 | no |
+| reltol 2e-3; 1e-2; 1e-2 with vntol 1e-4 and abstol 1e-9, seed 1's first decision (iterations only) | 246, 234 and 212 iterations against 248 | | no |
+
+We did not run 32 seeds batched into one deck: the device evaluations are the same, and the seeds would share their time steps and Newton iterations, so each seed's numbers would change. Nor a session started from the previous operating point without a nodeset: the operating point is 4 of a decision's 248 iterations.
+
+No change was kept, and the bench stays as it is. Half its CPU is out of reach within these limits:
+
+- A decision costs its Newton iterations times the evaluation of 561 BSIM-CMG devices. The 72 time points are set by the 1 ps step and the clock's breakpoints, and the 3.4 iterations a point hardly move with the tolerances (above). A cheaper transient needs a coarser step, which moved bounds at ff in the 1.5 ps runs above, or an earlier read, which moves the decision instant (a run of the same deck to 50 ps took 210 iterations against 248; not tried in the bench).
+- The six decisions of the search and the check round are the rule's: 192 of the 328 at tt. With a free residual search the bench would still cost about 59% of today, about 400 CPU-s a corner on this machine.
+- What is left is small. A session saves about 4%. Running a slow latch on from 60 ps to 75 ps, in place of a second run, would save about 5% at ss and nothing at tt and ff, but ngspice's first step depends on the stop time, so those 19 reads would not be the same numbers. Guessing the upper bound from the check round and running only its two grid neighbours would save at most 2 of about 10.3 decisions a seed, and gives the bisection's answer only where "every slicer high" is monotonic in the pad.
+- A decision's CPU follows the machine's load: the same deck took 1.7 to 2.1 s as the load went from 5 to 9.
 
 ## Findings
 
