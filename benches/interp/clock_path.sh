@@ -176,7 +176,13 @@ clock_control() {
     echo "let pi_dq = v(dq_p) - v(dq_n)"
     echo "let pi_ei = v(ei_p) - v(ei_n)"
     echo "let pi_eq = v(eq_p) - v(eq_n)"
-    echo "wrdata ${1%.sp}.data v(ck0) v(d0) v(d90) v(d180) v(d270) v(e0) v(e90) v(e180) v(e270) v(f0) pi_di pi_dq pi_ei pi_eq"
+    echo "wrdata ${1%.sp}.data v(d0) v(d90) v(d180) v(d270) v(e0) v(e90) v(e180) v(e270) v(f0) pi_di pi_dq pi_ei pi_eq"
+    echo "let ckdiff = v(clock_p) - v(clock_n)"
+    echo "let idiff = v(i) - v(ib)"
+    echo "let rst = v(divider_reset)"
+    echo "let first = v(xrx_div2.first)"
+    echo "let hold = v(xrx_div2.hold)"
+    echo "wrdata ${1%.sp}_start.data ckdiff idiff rst first hold"
     echo ".endc"
     echo ".end"
 }
@@ -213,6 +219,10 @@ write_release_deck() {
 }
 
 # SPREAD RUN of the phase table (seconds)
+# The release and the steps keep their times of the deck with the TX. Two periods earlier,
+# the pi swing at the first step was 6.9 mV lower at tt: nbias was still settling
+# (doc/notes/phases-cpu.md).
+release_at=1.0e-9
 # The four cells sit a quadrant apart, so 16 steps give every code. A step holds the settle
 # and one whole period: an edge 175 ps after the code lines move is within 0.2 ps of its
 # final place in the 64-step run at tt (doc/notes/phases-cpu.md).
@@ -239,61 +249,103 @@ spread_lines() {
     done
 }
 
-# write_codes_deck FILE HEADER NETLIST ZP ZN
-# TX clock generation, forwarded-clock replicas, channel_clock and the RX clock path,
-# the four interpolators spread over the quadrants and stepped through 16 codes each.
-write_codes_deck() {
-    local file=$1 header=$2 netlist=$3 zp=$4 zn=$5 stop bit codes=""
-    stop=$(awk -v s="$code_start" -v w="$spread_window" -v n="$spread_steps" 'BEGIN {printf "%.5e", s + n * w}')
+# TX clock generation, forwarded-clock replicas and the channel: tx_clock_path NETLIST ZP ZN
+tx_clock_path() {
+    local netlist=$1 zp=$2 zn=$3 bit codes=""
     if grep -Eq '^\.subckt tx_driver inp inn pad zp0 zp1 zp2 zp3 zn0 zn1 zn2 zn3 vdd vss' "$netlist"; then
         for bit in 0 1 2 3; do codes="$codes zp$bit"; done
         for bit in 0 1 2 3; do codes="$codes zn$bit"; done
     elif ! grep -Eq '^\.subckt tx_driver inp inn pad vdd vss' "$netlist"; then
-        echo "write_codes_deck: tx_driver in $netlist has neither known port list" >&2
+        echo "tx_clock_path: tx_driver in $netlist has neither known port list" >&2
         return 1
     fi
+    echo ".include $root/benches/channel/channel.sp"
+    echo
+    echo "* TX SYSTEM CLOCK, 8 GHz CML from the bench"
+    echo "Vsystem_p system_p_source 0 pulse({vdd-0.35} {vdd} 0 15p 15p 47.5p 125p)"
+    echo "Vsystem_n system_n_source 0 pulse({vdd} {vdd-0.35} 0 15p 15p 47.5p 125p)"
+    echo "Rsystem_p system_p_source system_p 50"
+    echo "Rsystem_n system_n_source system_n 50"
+    echo "Vtx_reset tx_reset_source 0 pwl(0 {vdd} 100p {vdd} 115p 0)"
+    echo "Rtx_reset tx_reset_source tx_reset 1k"
+    echo
+    echo "* TX CLOCK GENERATION"
+    echo "Xtx_bias tx_vref tx_nbias vdd 0 rx_bias"
+    echo "Xtx_div2 system_p system_n tx_reset tie_low enable tx_i tx_ib tx_q tx_qb tx_nbias vdd 0 div2"
+    echo "Xtx_c2c_i tx_i tx_ib enable ck0 ck180 tx_nbias vdd 0 c2c"
+    echo "Xtx_c2c_q tx_q tx_qb enable ck90 ck270 tx_nbias vdd 0 c2c"
+    echo "Xtx_clkdiv ck0 tx_reset ck2 ck2b vdd 0 clkdiv"
+    echo
+    echo "* TX DATA held low, as a load on the phases"
+    echo "Xtx_mux4_data tie_low tie_low tie_low tie_low ck0 ck90 ck180 ck270 tx_data tx_datab vdd 0 tx_mux4"
+    echo "Xtx_driver_data tx_data tx_datab tx_dq $codes vdd 0 tx_driver"
+    echo "Rtx_dq tx_dq 0 1meg"
+    echo
+    echo "* TX FORWARDED CLOCK, 1010 and 0101"
+    echo "Xtx_mux4_clock tie_high tie_low tie_high tie_low ck0 ck90 ck180 ck270 tx_clock tx_clockb vdd 0 tx_mux4"
+    echo "Xtx_driver_clock tx_clock tx_clockb tx_clkp $codes vdd 0 tx_driver"
+    echo "Xtx_mux4_clockb tie_low tie_high tie_low tie_high ck0 ck90 ck180 ck270 tx_clockn tx_clocknb vdd 0 tx_mux4"
+    echo "Xtx_driver_clockb tx_clockn tx_clocknb tx_clkn $codes vdd 0 tx_driver"
+    if [ -n "$codes" ]; then
+        echo "* Driver codes from the trained values"
+        for bit in 0 1 2 3; do
+            static_line "zp$bit" $(( (zp >> bit) & 1 ))
+            static_line "zn$bit" $(( (zn >> bit) & 1 ))
+        done
+    fi
+    echo
+    echo "* CHANNEL"
+    echo "Xchannel_clock tx_clkp rx_clkp tx_clkn rx_clkn channel_clock"
+    echo
+}
+
+# FORWARDED CLOCK RUN of the phase table (seconds)
+# The TX runs alone with the pads' load until its clock repeats; the last period is kept,
+# and the one before it checks the repeat (doc/notes/phases-cpu.md).
+forward_stop=2.5e-9
+forward_period=250e-12
+
+# write_forward_deck FILE HEADER NETLIST ZP ZN
+# TX clock generation, forwarded-clock replicas, channel_clock and rx_clkrx, the pads' only
+# load: the cells behind rx_clkrx do not reach the pads.
+write_forward_deck() {
+    local file=$1 header=$2 netlist=$3 zp=$4 zn=$5
+    {
+        deck_head "forwarded clock at the RX pads" "$header" "$netlist"
+        tx_clock_path "$netlist" "$zp" "$zn" || return 1
+        echo "* RX BIAS AND CLOCK RECEIVER, the pads' load"
+        echo "Xrx_bias vref nbias vdd 0 rx_bias"
+        echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd 0 rx_clkrx"
+        echo
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "option numdgt=7"
+        echo "* The same steps as the stepped run, so the pads' record matches it"
+        echo "tran 0.5p $forward_stop 0 2p"
+        echo "linearize"
+        echo "wrdata ${file%.sp}.data v(ck0) v(rx_clkp) v(rx_clkn)"
+        echo ".endc"
+        echo ".end"
+    } > "$file"
+}
+
+# write_codes_deck FILE HEADER NETLIST SOURCES
+# The RX clock path with the pads driven by SOURCES (the forwarded clock's period, repeated,
+# from replay.awk), the four interpolators spread over the quadrants and stepped through
+# 16 codes each.
+write_codes_deck() {
+    local file=$1 header=$2 netlist=$3 sources=$4 stop
+    stop=$(awk -v s="$code_start" -v w="$spread_window" -v n="$spread_steps" 'BEGIN {printf "%.5e", s + n * w}')
+    [ -s "$sources" ] || { echo "write_codes_deck: no pad sources $sources" >&2; return 1; }
     {
         deck_head "clock path over the interpolator codes" "$header" "$netlist"
-        echo ".include $root/benches/channel/channel.sp"
-        echo
-        echo "* TX SYSTEM CLOCK, 8 GHz CML from the bench"
-        echo "Vsystem_p system_p_source 0 pulse({vdd-0.35} {vdd} 0 15p 15p 47.5p 125p)"
-        echo "Vsystem_n system_n_source 0 pulse({vdd} {vdd-0.35} 0 15p 15p 47.5p 125p)"
-        echo "Rsystem_p system_p_source system_p 50"
-        echo "Rsystem_n system_n_source system_n 50"
-        echo "Vtx_reset tx_reset_source 0 pwl(0 {vdd} 100p {vdd} 115p 0)"
-        echo "Rtx_reset tx_reset_source tx_reset 1k"
-        echo
-        echo "* TX CLOCK GENERATION"
-        echo "Xtx_bias tx_vref tx_nbias vdd 0 rx_bias"
-        echo "Xtx_div2 system_p system_n tx_reset tie_low enable tx_i tx_ib tx_q tx_qb tx_nbias vdd 0 div2"
-        echo "Xtx_c2c_i tx_i tx_ib enable ck0 ck180 tx_nbias vdd 0 c2c"
-        echo "Xtx_c2c_q tx_q tx_qb enable ck90 ck270 tx_nbias vdd 0 c2c"
-        echo "Xtx_clkdiv ck0 tx_reset ck2 ck2b vdd 0 clkdiv"
-        echo
-        echo "* TX DATA held low, as a load on the phases"
-        echo "Xtx_mux4_data tie_low tie_low tie_low tie_low ck0 ck90 ck180 ck270 tx_data tx_datab vdd 0 tx_mux4"
-        echo "Xtx_driver_data tx_data tx_datab tx_dq $codes vdd 0 tx_driver"
-        echo "Rtx_dq tx_dq 0 1meg"
-        echo
-        echo "* TX FORWARDED CLOCK, 1010 and 0101"
-        echo "Xtx_mux4_clock tie_high tie_low tie_high tie_low ck0 ck90 ck180 ck270 tx_clock tx_clockb vdd 0 tx_mux4"
-        echo "Xtx_driver_clock tx_clock tx_clockb tx_clkp $codes vdd 0 tx_driver"
-        echo "Xtx_mux4_clockb tie_low tie_high tie_low tie_high ck0 ck90 ck180 ck270 tx_clockn tx_clocknb vdd 0 tx_mux4"
-        echo "Xtx_driver_clockb tx_clockn tx_clocknb tx_clkn $codes vdd 0 tx_driver"
-        if [ -n "$codes" ]; then
-            echo "* Driver codes from the trained values"
-            for bit in 0 1 2 3; do
-                static_line "zp$bit" $(( (zp >> bit) & 1 ))
-                static_line "zn$bit" $(( (zn >> bit) & 1 ))
-            done
-        fi
-        echo
-        echo "* CHANNEL"
-        echo "Xchannel_clock tx_clkp rx_clkp tx_clkn rx_clkn channel_clock"
+        echo "* FORWARDED CLOCK AT THE PADS, its recorded period repeated"
+        cat "$sources"
         echo
         echo "* RX DIVIDER RESET, released once, half an 8 GHz cycle from the TX ck0 rise"
-        echo "Vdivider_reset divider_reset_source 0 pwl(0 {vdd} 1.0e-9 {vdd} 1.015e-9 0)"
+        echo "Vdivider_reset divider_reset_source 0 pwl(0 {vdd} $release_at {vdd} $(awk -v t="$release_at" 'BEGIN {printf "%.5e", t + 15e-12}') 0)"
         echo "Rdivider_reset divider_reset_source divider_reset 1k"
         echo
         rx_clock_path spread 0 divider_reset || return 1

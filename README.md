@@ -57,6 +57,7 @@ The model, lane, tx and interp benches share their tables (benches/tables/shared
 | lane and model together: tables, training, deck | 3140 | 2120 and the phase table made by interp | 3569 | 3 | CI run above, the two benches' step timers |
 | model bench alone, every table made | | 1348 | | | `signoff sim ... model --corner ss`, before the div2 change |
 | interp, zcal and the phase table made | | 717 | | ss | `signoff sim ... interp --corner ss`, 3 ps steps then |
+| phase table maker alone (zp = zn = 7): TX run, then stepped RX run | 505 | 384 | 527 | 3, shared by model, lane and interp | `signoff sim` of a scratch command bench; the maker before the split took 960, 826 and 1045 in the same session (doc/notes/phases-cpu.md) |
 | offset (32 seeds, four workers) | | 634 | | 3 | `signoff sim ... offset --corner ss` |
 | tx, zcal table shared | 112 | | | 3 | `signoff sim ... tx --corner tt` |
 | div2 (release deck to the c2c cells) | 152 | | 137 | 3, and ss with the passives at 0.8 | `signoff sim ... div2`, with KLU then |

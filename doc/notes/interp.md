@@ -1,22 +1,35 @@
 # Interpolator bench and phase table
 
-The interpolators are judged behind the blocks that drive them in the lane. One stepped run carries the forwarded clock from the TX through the channel to every slicer clock, and steps all four pi cells through the 64 codes. The same run gives the link model its phase table and the `interp` bench its linearity and swing.
+The interpolators are judged behind the blocks that drive them in the lane. A short run carries the forwarded clock from the TX through the channel to the RX pads. A stepped run replays that clock at the pads, carries it to every slicer clock and steps all four pi cells through the 64 codes. The two runs give the link model its phase table and the `interp` bench its linearity and swing.
 
 ## Deck
 
-`benches/interp/clock_path.sh` writes the deck (`write_codes_deck`). Cells come from `$SIGNOFF_NETLIST` and the corner from `$SIGNOFF_HEADER`.
+`benches/interp/clock_path.sh` writes two decks, run one after the other by `benches/tables/phases`. Cells come from `$SIGNOFF_NETLIST` and the corner from `$SIGNOFF_HEADER`.
+
+Forwarded clock run (`write_forward_deck`, 2.5 ns):
 
 - TX: the bench's 8 GHz CML clock through 50 Ω with 15 ps edges, an `rx_bias` for the TX tails, `div2`, two `c2c` for ck0 to ck270 and `clkdiv`. The data `tx_mux4` and `tx_driver` are held low as a load on the phases. The forwarded clock is two more `tx_mux4` and `tx_driver` on 1010 and 0101, with the driver codes tied to ZP and ZN (8 by default).
 - Channel: `channel_clock` from `benches/channel/channel.sp`, pads included.
-- RX: `rx_bias`, `rx_clkrx`, `div2` (released once at 1 ns), the data I and Q and edge I and Q `pi` cells, six `c2c`, eight slicers at trim 16 on a static 20 mV input, and `rx_deser` held in reset on the fixed clocks, with 0.5 fF on each of its outputs.
-- Every code line (si, sq, t0 to t15 of each cell) is a bench source through 1 kΩ with 15 ps edges. Code k holds from 2 ns + k·0.5 ns, for the I cells at k and the Q cells at k + 16 (mod 64).
+- RX: `rx_bias` and `rx_clkrx` only, the pads' load. The cells behind rx_clkrx do not reach the pads.
+- It keeps the pads' last 250 ps and the TX ck0 rise in them (`period.awk`). The period before must repeat it within 0.05 ps on every crossing and 2 mV at every point, or the maker stops.
+
+Stepped run (`write_codes_deck`, 8.8 ns):
+
+- Pads: each pad is a behavioural source of the recorded period's Fourier series (60 harmonics, `replay.awk`), in the forwarded run's time frame. It sets no breakpoints, so the time steps stay the circuit's own.
+- RX: `rx_bias`, `rx_clkrx`, `div2` (released once at 1.0 ns), the data I and Q and edge I and Q `pi` cells, six `c2c`, eight slicers at trim 16 on a static 20 mV input, and rx_deser's clock-input devices on the fixed clocks, with its f0 `clkdiv`.
+- Every code line (si, sq, t0 to t15 of each cell) is a bench source through 1 kΩ with 15 ps edges. The four cells sit a quadrant apart and step together through 16 codes of 425 ps from 2.0 ns (doc/notes/phases-cpu.md).
+- The release and the steps keep their times of the deck with the TX, so the release keeps its phase to the clock, and nbias has settled as before when the steps begin. The RX divider must start on edge 2 after its release (`benches/div2/start_edge.awk`), or the maker stops.
+- The TX is not in this run: the phases are taken against TX ck0 rises every 250 ps from the recorded one.
 - The operating point is found with the tails off, and they are enabled at 20 ps (see div2-operating-point). Each node has 1 GΩ to ground for the operating point of parked tails.
-- `tran` with steps of at most 2 ps. The lane found clock phases within 0.2 ps of a 1 ps step.
+- `tran` with steps of at most 2 ps in both runs. The lane found clock phases within 0.2 ps of a 1 ps step.
 
 ## Measurements
 
 | Step | Script | What it does |
 |---|---|---|
+| record | `benches/interp/period.awk` | the forwarded run's last 250 ps at the pads as a Fourier series of 60 harmonics, and the TX ck0 rise in it; fails if the period before differs by more than 0.05 ps on a crossing or 2 mV at a point, or if the series misses a point by 2 mV or a p - n crossing by 0.02 ps |
+| replay | `benches/interp/replay.awk` | the record as the stepped run's two pad sources |
+| start edge | `benches/div2/start_edge.awk` | the RX divider's start in the stepped run: edge 2, three rises after the release |
 | crossings | `benches/interp/crossings.awk` | every crossing of the named columns of the wrdata file, linearly interpolated |
 | phases | `benches/interp/windows.awk` | for each code, the first rise in the second half of its window, after the last TX ck0 rise, in ps modulo 250; also each clock's high time less 125 ps |
 | swing | `benches/interp/swing.awk` | for each code, the smaller of max and -min of outp - outn over the second half of its window |
@@ -33,7 +46,7 @@ The rise in the second half of a 0.5 ns window comes at least one 4 GHz period a
 | pi_swing_v | the smallest settled swing of any cell at any code |
 | c2c_duty_error_pi_ps, c2c_duty_error_div2_ps | the largest duty error of a c2c behind a pi cell and behind div2 |
 
-`make pi-test` checks the measurements on tables and crossing lists with known answers (tests/cases/interp/): a 20° bump gives 19.69° of INL, the worse of two clocks is found in either order, a falling phase list gives 64 backward steps, and a missing, garbled, short or repeated row or a missing column fails.
+`make pi-test` checks the measurements on tables and crossing lists with known answers (tests/cases/interp/): a pad pair of three known harmonics gives them and its ck0 rise, and a known record gives its pad sources; a clock that moves 0.1 ps a period, a short, garbled, uneven or empty run, and a record that is garbled or lacks a harmonic or its ck0 rise fail. A 20° bump gives 19.69° of INL, the worse of two clocks is found in either order, a falling phase list gives 64 backward steps, and a missing, garbled, short or repeated row or a missing column fails.
 
 ## Results
 
@@ -54,3 +67,5 @@ The data and edge cells give the same phases, as they must with identical cells 
 ## CPU
 
 The 64-window run is too slow for CI. At ss the `interp` bench was stopped by signoff's 40-minute time-out after about 35 CPU-min of ngspice (`signoff sim signoff/acaphi.toml interp --corner ss`, machine at a load of 11 on 8 cores), and the lane bench's phase run at tt took 4109 CPU-s. The bench's time-out is now 90 minutes. A run of 16 steps with the four cells a quadrant apart is replacing the 64-window deck.
+
+The 64-window deck is gone. The maker steps the four cells a quadrant apart through 16 steps, about 850 CPU-s a corner with the TX in the deck. It now runs the TX alone for 2.5 ns and replays the TX's clock at the pads of a stepped run without the TX. With zp = zn = 7 and the model bench's cells, the whole maker took 960 and 505 CPU-s (old and new) at tt, 1045 and 527 s at ff and 826 and 384 s at ss (`signoff sim` of a scratch command bench, transistors, doc/notes/phases-cpu.md).

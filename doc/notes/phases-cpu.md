@@ -110,7 +110,63 @@ From the new tables (transistors, current cells):
 
 The new run is 4x cheaper but misses the 6 CPU-minute goal by a factor of 2.1-2.6.
 
+## Split run: the forwarded clock replayed
+
+About 1150 of the run's 2526 devices are the TX (three tx_mux4 and tx_driver, 918; div2, c2c, clkdiv and bias), and they only make the forwarded clock. With the TX data held low, that clock is periodic at the RX pads once the TX has started: 250 ps, the TX ck0 period. So the maker now runs the TX once, short, and the stepped run replays its clock.
+
+| Run | Devices | Simulated | What it keeps |
+|---|---|---|---|
+| forwarded clock (`forward.sp`) | TX, channel_clock, rx_bias, rx_clkrx | 2.5 ns | the pads' last 250 ps and the TX ck0 rise in it (`forward.record`) |
+| stepped run (`codes.sp`) | the RX clock path as before, pads driven by the record | 8.8 ns | codes.data as before, and the RX divider's start |
+
+- rx_clkrx is the pads' only load in the forwarded run; the cells behind it do not reach the pads.
+- `period.awk` takes the run's last 250 ps on the 0.5 ps grid and checks it against the period before: every crossing (each pad at vdd/2, p - n at 0, the ck0 rise) within 0.05 ps and each pad within 2 mV at every point, or the maker stops.
+- Each pad is replayed as a behavioural source of its Fourier series, 60 harmonics, in the forwarded run's time frame. A PWL source would set a breakpoint at every recorded point, and after each breakpoint ngspice restarts at first order with a step cut to a tenth (we did not run it). Harmonics above about 50 are near 2 µV, the floor of the record's own linear interpolation; the series gives every recorded point within 0.75-1.5 mV (the kinks between the solver's points) and the p - n crossings within 0.012 ps.
+- windows.awk takes the TX ck0 rises every 250 ps from the recorded one.
+- The RX divider's release (1.0 ns) and the steps (from 2.0 ns) keep their absolute times, so the release keeps its phase to the clock. The stepped run checks the divider's start with `benches/div2/start_edge.awk`: edge 2, three rises after the release. The deck with the TX had no such check.
+
+### Bounds on the repeat
+
+In a forwarded run of 4 ns at tt (scratch deck, cells of the runs below), the clock still moves slowly with the TX bias (rx_bias-enable-droop.md): the ck0 rise and the p - n crossings creep earlier together.
+
+| Period ending at | Pads, period to period | ck0 rise, period to period | p - n crossing after the ck0 rise |
+|---|---|---|---|
+| 1.5 ns | 0.55 ps, 14.5 mV | 0.036 ps | 93.764 ps |
+| 2.0 ns | 0.042 ps, 1.0 mV | 0.026 ps | 93.752 ps |
+| 2.5 ns | 0.030 ps, 0.72 mV | 0.019 ps | 93.745 ps |
+| 4.0 ns | 0.011 ps, 0.28 mV | 0.008 ps | 93.737 ps |
+
+phases.table is taken against the ck0 rise, so what counts is the crossing after the ck0 rise. Where the pads move 0.05 ps a period (about 2.0 ns at tt), that crossing is within 0.015 ps of its place at 4 ns, a tenth of the 0.2 ps settle error the steps already allow. 2 mV is about twice the voltage change at 2.0 ns, so the crossings set when a run passes. The 2.5 ns run passes with 0.030, 0.015 and 0.032 ps at tt, ff and ss.
+
+### The pads' load
+
+In a copy of the tt forwarded run with the RX div2 (released at 1.0 ns) and the two fixed-phase c2c behind rx_clkrx, the p - n crossing after the ck0 rise moved by 0.004 ps (93.746 against 93.750 ps at 2.18 ns). The cells behind rx_clkrx do not load the pads to any extent that matters here.
+
+### Results of the split run
+
+Scratch configuration build/phasescpu/ that includes signoff/acaphi.toml, one command bench for the maker on main's benches (a copy) and one for the new maker, both `benches/tables/phases $SIGNOFF_DIR 7 7` with the model bench's cells; `signoff sim CONFIG BENCH --corner C`. Transistors. CPU is user plus system of the whole command (/usr/bin/time), on a machine running five to six other ngspice jobs.
+
+| Corner | Old maker | New maker | Forwarded run, stepped run (wall s) |
+|---|---|---|---|
+| tt | 960 s | 505 s | 116, 386 |
+| ff | 1045 s | 527 s | 103, 421 |
+| ss | 826 s | 384 s | 87, 294 |
+
+Largest difference from the old maker's tables, same cells and driver codes, at any code and column:
+
+| Corner | phases.table | swing.table | duty.table | phases.table, mean (new - old) |
+|---|---|---|---|---|
+| tt | 0.224 ps (d90, code 45) | 0.4 mV | 0.135 ps | +0.067 ps |
+| ff | 0.187 ps (f0, code 12) | 0.6 mV | 0.163 ps (f0) | +0.095 ps |
+| ss | 0.186 ps (d90, code 28) | 0.6 mV | 0.150 ps | +0.076 ps |
+
+The RX divider started on edge 2, three ckp rises after its release, at every corner. The new maker halves the CPU at every corner (0.47 to 0.53 of the old). The new phases are later by 0.07 to 0.10 ps on average. The pads' load is not the cause (above); we did not find it. One difference left between the decks is that the old one hung the TX on the same enable, tie_high and tie_low nets (100 Ω each) as the RX; we did not test it.
+
+### Release two periods earlier: not kept
+
+With the pads driven from the start, we first moved the release to 0.5 ns and the steps to 1.5 ns (whole periods, so the same phase to the clock): 8.3 ns and 498 CPU-s at tt. The RX divider started on edge 2 and phases.table agreed within 0.292 ps, but the pi swing was 6.5-6.9 mV lower at the first step and still 1 mV lower at step 7: nbias settles over about 3 ns after enable (rx_bias-enable-droop.md), and the steps came 0.5 ns earlier on it. That breaks the 2 mV agreement on swing.table, so the times stay.
+
 ## Left to do
 
 - A step limit above 2 ps over the steps only (the start needs 2 ps or less), checked against this table at tt, ss and ff.
-- Start the steps earlier than 2.0 ns if the RX divider's release can move earlier; the start is 27% of the CPU.
+- The lead before the steps is now set by nbias, not by the clock's arrival.
