@@ -151,6 +151,9 @@ Scratch configuration build/phasescpu/ that includes signoff/acaphi.toml, one co
 | tt | 960 s | 505 s | 116, 386 |
 | ff | 1045 s | 527 s | 103, 421 |
 | ss | 826 s | 384 s | 87, 294 |
+| tt, the committed maker again | | 352 s | 71, 278 |
+
+The last row is the same decks as the first, run from the committed tree with two to three other ngspice jobs on the machine; its tables are the same to the last digit. So CPU on this shared machine moves by about 30% with the load, and the old and new figures above are compared within one session at about the same load.
 
 Largest difference from the old maker's tables, same cells and driver codes, at any code and column:
 
