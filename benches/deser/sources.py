@@ -108,8 +108,8 @@ def main():
     deck.append("Rrst rst_source rst {1k*rfactor}")
 
     # SELECT
-    # sel is 0 at the operating point and takes its value 10 to 20 ps in, long before the
-    # first compared capture, because with sel1 high source stepping failed at ss.
+    # sel is 0 at the start and takes its value 10 to 20 ps in, long before the first
+    # compared capture. It was held for the operating point, which failed at ss with sel1 high.
     for bit, level in ((0, sel & 1), (1, sel >> 1)):
         deck.append(f"Vsel{bit} sel{bit}_source 0 pwl(0 0 10p 0 20p {{{level}*vdd}})")
         deck.append(f"Rsel{bit} sel{bit}_source sel{bit} {{1k*rfactor}}")

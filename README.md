@@ -45,7 +45,7 @@ A lane of 128 bits shows no low error rate: it is a functional check with no noi
 
 The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and capture select (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt are in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png (model on the committed tt table set, doc/notes/plots.md).
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench (doc/notes/crossed-corners.md). div2 stopped dividing at ss with the resistors and capacitors at 0.8; its latches and buffers were mended (doc/notes/div2.md), and that crossing is now a row of CI (div2_start_passives_low). interp at the same crossing met its rows (13.829 deg, 0.3007 V); the deser bench's operating point still fails there, which is listed on signoff/pending.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench (doc/notes/crossed-corners.md). div2 stopped dividing at ss with the resistors and capacitors at 0.8; its latches and buffers were mended (doc/notes/div2.md), and that crossing is now a row of CI (div2_start_passives_low). interp at the same crossing met its rows (13.829 deg, 0.3007 V); the deser bench's operating point failed there, and the bench now starts from zero, which met its rows at that crossing (0 of 2 phases failed, 250 ps; doc/notes/rx_deser-bench-operating-point.md).
 
 ## CPU
 

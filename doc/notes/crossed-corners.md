@@ -27,8 +27,8 @@ Transistors, schematic with wire loads, one run of each bench at each crossing, 
 | tx | driver_edge_ps (25 ps) | 15.0 / 18.4 / 13.7 | 15.8 | 15.7 | 16.7 | 15.0 |
 | duty | clkrx_duty_error_ps (1 ps) | 0.039 / 0.156 / 0.148 | 0.222 | 0.053 | **not measured (0.127 in the run)** | 0.315 |
 | duty | div2_quadrature_error_ps (1 ps) | 0.059 / 0.032 / 0.028 | 0.237 | 0.133 | **not measured, RX div2 stalled** | 0.119 |
-| deser | deser_phases_failed (0) of deser_phases_run (2) | 0 of 2 at each | 0 of 2 | 0 of 2 | **not measured, operating point fails** | 0 of 2 |
-| deser | clkdiv_period_ps (249 to 251) | 250 at each | 250 | 250 | 250 (clkdiv deck of the same run) | 250 |
+| deser | deser_phases_failed (0) of deser_phases_run (2) | 0 of 2 at each | 0 of 2 | 0 of 2 | 0 of 2 with the bench started from zero (first run: not measured, operating point failed) | 0 of 2 |
+| deser | clkdiv_period_ps (249 to 251) | 250 at each | 250 | 250 | 250 | 250 |
 | offset | residual_mv (15 mV) | 4.5 / 5.5 / 5.5 | 3.5 | 7.0 | 6.0 | 5.0 |
 | interp | nonmonotonic_steps (0), inl_deg (15 deg), pi_swing_v (0.30 V, plan) | 0, 9.966, 0.3093 at ss | not run | not run | 0, 13.829, 0.3007 | not run |
 
@@ -55,7 +55,7 @@ CPU seconds (user and system of `signoff sim` and everything it ran, from `/usr/
 | div2 | 388 | 424 | 459, and 286 for the rerun with the shorter bench | 435 |
 | tx | 369 (and 154 for a first run stopped by the 10-minute time-out) | 253 | 302 | 324 |
 | duty | 340 | 335 | 302 | 389 |
-| deser | 106 | 111 | 27 | 124 |
+| deser | 106 | 111 | 27 to the failure; 99 started from zero | 124 |
 | offset (one worker) | 653 | 537 (and 509 for a first run lost to a script edit) | 508 | 539 |
 | interp | about 1030 in ngspice before we stopped it (not counted by time) | | | |
 
@@ -94,13 +94,17 @@ Around these we tried scratch variants on copies of the crossing's bench deck (t
 - The crossing is now a row of the project's configuration, div2_start_passives_low (the div2 bench at ss with rfactor and cfactor 0.8, no miss).
 - interp at the same crossing, with the new div2 (`signoff sim signoff/acaphi.toml interp --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/crossed/interp_ss_rc_low`, transistors, 652 CPU-s): monotonic, 13.829 deg and a least swing of 0.3007 V, all inside their rows but with 1.2 deg and 0.7 mV to spare. The other three crossings were not run for interp.
 
-### deser's operating point fails at ss with the passives low
+### deser's operating point failed at ss with the passives low
 
 - Run: `signoff sim signoff/acaphi.toml deser --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/crossed/deser_ss_rc_low`.
 - Symptom: source stepping fails on phase00.sp, then `Transient op failed, timestep too small` with nan on f0 and f90, so run_spice exits 1 and no row is measured. The clkdiv deck of the same run gives 250 ps.
-- Cause: not found. The deck finds its operating point by source stepping alone, because gmin stepping failed at tt and ff.
+- The deck found its operating point by source stepping alone, because gmin stepping failed at tt and ff.
 - Rerun with KLU in every deck (`--out build/crossed/deser_ss_rc_low2`): the same failure, trouble with node f0 at the first time point. A copy of its phase00 deck with gmin stepping allowed before source stepping failed in dynamic and true gmin stepping, source stepping and the transient operating point alike.
-- Status: reported to the owner of rx_deser at 07:17 UTC. Listed in signoff/pending as `crossed-deser-ss-passives-low`.
+- Status then: reported to the owner of rx_deser at 07:17 UTC. Listed in signoff/pending as `crossed-deser-ss-passives-low`.
+- Cause, found on copies of the failing phase00 deck (transistors, details in rx_deser-bench-operating-point.md): the bench, not the cell. `.op` on the same deck converges to the reset state in 5.6 CPU-s, the transient operating point fails on the whole cell and on the cell without its dividers but converges on the dividers alone and on the edge half alone, and the cell started from zero (`uic`, nothing set) divides, resets on the first f0 edge, and from 0.6 ns its ck2, ck1 and q crossings lie within 0.012 ps of the run with the dividers set, which captures without error.
+- Fix: the deser bench's phase decks start from zero with the supplies at vdd, both dividers in their reset state and every flop holding 0, and solve no operating point. `signoff sim signoff/acaphi.toml deser --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/runs/cross_after2` (transistors, 99 CPU-s): deser_phases_failed 0 of deser_phases_run 2, clkdiv_period_ps 250, no data or edge error, shifts 11 and 8 bits, ck2 to latest q 39.0 and 39.1 ps, ck1 aligned.
+- The same start at the locked corners (`signoff sim ... deser --corner tt`, `ss`, `ff`) keeps every row and every error count and shift; ck2 to latest q moves from 29.9, 43.0 and 22.7 ps to 31.4, 43.2 and 24.2 ps at phase 0, because the compared edge now has rising outputs at every corner (rx_deser-bench-operating-point.md).
+- The deser table maker (benches/tables/deser) keeps its operating point. A scratch run of it at the crossing, outside signoff, converged in both decks: setup_ps 20.49, hold_ps -9.49, slicer_q_delay_ps 35.45 (transistors, 63 CPU-s).
 
 ### Runs lost to the machine, not to the design
 
@@ -113,6 +117,7 @@ Project rows in the design targets of signoff/acaphi.toml. div2_start_passives_l
 
 - `slicer_resolve` at ss with `at = {temp = -10}` (47.4 ps against 60 ps, about 40 CPU-s). It passes today, and it holds the cold end that the locked ss leaves out.
 - `pi_swing` at ss with `at = {rfactor = 0.8, cfactor = 0.8}` (0.3007 V with the new div2, about 11 CPU-minutes more in CI, which is over its CPU budget already).
+- `deser_phases_failed` and `deser_phases_run` at ss with `at = {rfactor = 0.8, cfactor = 0.8}` (0 of 2 phases failed with the bench started from zero, about 100 CPU-s with its clkdiv deck; `clkdiv_period` comes with it at 250 ps).
 
 ## Not run
 

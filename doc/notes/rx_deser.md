@@ -77,25 +77,25 @@ Size reasons are beside the devices and cite inv_lvt_tt and inv_lvt_ss in tools/
 
 ## Results
 
-Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser CORNER=...`): fixed clocks with 12 ps edges through 50 Ω, slicer-like PWL sources with 15 ps edges through 200 Ω carrying PRBS7 in the slicer timing above (slicer delay 30 ps, edge slicers 31.25 ps earlier, edge streams forty bits ahead of the data stream), sel from the rule, and `rst` released half a cycle after the first f0 edge. Each output drives a two-fin inverter and 0.3 fF, ck2 and ck1 a four-fin inverter. A run is 1.36 ns: the word launched on the first ck2 edge after reset is skipped and the second is compared (8 data and 8 edge bits), read 20 ps before the next ck2 rising edge. The streams start 33 bits into the PRBS7, where every slicer's bits change at least twice in the compared cycles. A phase passes only with zero errors, the same shift for data and edge, no sample within 30% of vdd of vdd/2, and ck1 rising within 150 ps after the first ck2 edge and every second one and nowhere else. The bench runs phases 0 and 9 of the sixteen 15.625 ps steps, where the rule captures earliest (x = 95 ps, sel 2) and latest (x = 141.9 ps, sel 1) after the data transition. `DESER_PHASES="..." make block-deser` runs others. `benches/deser/check_words.py` does the sampling and compare, and tests/cases/deser holds its tests. Faults found in the bench's own measurements while shortening it are in rx_deser-bench-measures.md.
+Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser CORNER=...`): fixed clocks with 12 ps edges through 50 Ω, slicer-like PWL sources with 15 ps edges through 200 Ω carrying PRBS7 in the slicer timing above (slicer delay 30 ps, edge slicers 31.25 ps earlier, edge streams forty bits ahead of the data stream), sel from the rule, and `rst` released half a cycle after the first f0 edge. Each output drives a two-fin inverter and 0.3 fF, ck2 and ck1 a four-fin inverter. A run is 1.36 ns from zero, with the supplies at vdd, both dividers in reset and every flop holding 0 (rx_deser-bench-operating-point.md): the word launched on the first ck2 edge after reset is skipped and the second is compared (8 data and 8 edge bits), read 20 ps before the next ck2 rising edge. The streams start 33 bits into the PRBS7, where every slicer's bits change at least twice in the compared cycles. A phase passes only with zero errors, the same shift for data and edge, no sample within 30% of vdd of vdd/2, and ck1 rising within 150 ps after the first ck2 edge and every second one and nowhere else. The bench runs phases 0 and 9 of the sixteen 15.625 ps steps, where the rule captures earliest (x = 95 ps, sel 2) and latest (x = 141.9 ps, sel 1) after the data transition. `DESER_PHASES="..." make block-deser` runs others. `benches/deser/check_words.py` does the sampling and compare, and tests/cases/deser holds its tests. Faults found in the bench's own measurements while shortening it are in rx_deser-bench-measures.md.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| phases passed, of those run (rows deser_phases_failed, deser_phases_run) | 2 of 2 | 2 of 2 | 2 of 2 |
-| data and edge errors, phases 0 and 9 | 0 | 0 | 0 |
-| data shift, phase 0 and 9 (bits, same for edge) | 11, 8 | 11, 8 | 11, 8 |
-| ck2 to latest q crossing, phase 0 and 9 (ps) | 29.9, 29.9 | 43.0, 43.1 | 22.7, 22.8 |
-| ck1 with the first and every second ck2 edge | yes | yes | yes |
-| supply current over the last 1 ns, phase 0 and 9 (µA) | 129.6, 123.0 | 122.7, 122.7 | 137.2, 130.3 |
-| CPU for the whole bench with clkdiv (s) | 109 | 110 | 110 |
+| Figure | tt | ss | ff | ss, rfactor and cfactor 0.8 |
+|---|---|---|---|---|
+| phases passed, of those run (rows deser_phases_failed, deser_phases_run) | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+| data and edge errors, phases 0 and 9 | 0 | 0 | 0 | 0 |
+| data shift, phase 0 and 9 (bits, same for edge) | 11, 8 | 11, 8 | 11, 8 | 11, 8 |
+| ck2 to latest q crossing, phase 0 and 9 (ps) | 31.4, 31.4 | 43.2, 43.2 | 24.2, 24.2 | 39.0, 39.1 |
+| ck1 with the first and every second ck2 edge | yes | yes | yes | yes |
+| supply current over the last 1 ns, phase 0 and 9 (µA) | 141.2, 131.3 | 136.3, 126.9 | 152.4, 142.0 | 116.9, 109.3 |
+| CPU for the whole bench with clkdiv (s) | 94 | 94 | 105 | 99 |
 
-All figures are from transistors (deser bench through signoff sim). The supply figure is the cell alone (its own clock pairs, dividers and flip-flops); the loads and sources have their own supplies. At tt 129.6 µA is 91 µW, 0.0057 pJ/bit at 16 Gb/s, under a tenth of the 0.07 pJ/bit budgeted for the deserialiser and fixed-domain clocks. The f ports take about 1.5 fF in all from the c2c cells, about 3 µW at 4 GHz, which the c2c supply carries.
+All figures are from transistors (deser bench through signoff sim, `--at rfactor=0.8 --at cfactor=0.8` for the last column). The ck2 to q figure reads only the outputs that change at the compared word's ck2 edge; from the zero start nine rise and one falls there, so it is the slower rise. With the operating point start of the earlier runs only falling outputs changed there at tt and ff, and the figures were 29.9, 43.0 and 22.7 ps at phase 0 (rx_deser-bench-operating-point.md). The supply figure is the cell alone (its own clock pairs, dividers, flip-flops and output drivers); the loads and sources have their own supplies. It reads from 0.36 ns and so depends on the start too: 129.6 µA at tt from the operating point start. At tt 141.2 µA is 99 µW, 0.0062 pJ/bit at 16 Gb/s, under a tenth of the 0.07 pJ/bit budgeted for the deserialiser and fixed-domain clocks. The f ports take about 1.5 fF in all from the c2c cells, about 3 µW at 4 GHz, which the c2c supply carries.
 
-The phase decks hold sel at 0 for the operating point and set it 10 to 20 ps into the run, because with sel1 high the operating point did not converge at ss by source stepping (rx_deser-bench-operating-point.md).
+The phase decks hold sel at 0 at the start and set it 10 to 20 ps into the run. This was for the operating point, which did not converge at ss with sel1 high; the decks now start from zero, because the operating point failed at ss with the passives at 0.8 by every stepping (rx_deser-bench-operating-point.md).
 
 The removed block runner (10.2 ns a phase, three skipped words and 128 data and 128 edge bits compared) passed phases 0, 2, 4, 6, 8 and 12 at tt (sel 2, 3, 3, 0, 0, 1) and phases 0 and 1 at ss, with zero errors, and a behavioural view of the cell passed phase 0 at tt with the transistors' shift. Its data shift moved by one bit for each 62.5 ps of τ: 15, 14, 14, 13 and 12 bits at tt for phases 0, 2, 4, 8 and 12.
 
-The other fourteen phases were run at tt, ss and ff as a sweep (`DESER_PHASES`, two bench runs of seven phases at each corner, 461 and 457 CPU-s at tt, 427 and 438 at ss, 424 and 434 at ff, transistors). Every one passed with zero errors, the same shift for data and edge, no unsettled sample and ck1 aligned, with the same shifts at all three corners:
+The other fourteen phases were run at tt, ss and ff as a sweep, with the operating point start (`DESER_PHASES`, two bench runs of seven phases at each corner, 461 and 457 CPU-s at tt, 427 and 438 at ss, 424 and 434 at ff, transistors). Every one passed with zero errors, the same shift for data and edge, no unsettled sample and ck1 aligned, with the same shifts at all three corners:
 
 | Phases | sel | data shift (bits) |
 |---|---|---|
