@@ -103,6 +103,7 @@ Around these we tried scratch variants on copies of the crossing's bench deck (t
 - Status then: reported to the owner of rx_deser at 07:17 UTC. Listed in signoff/pending as `crossed-deser-ss-passives-low`.
 - Cause, found on copies of the failing phase00 deck (transistors, details in rx_deser-bench-operating-point.md): the bench, not the cell. `.op` on the same deck converges to the reset state in 5.6 CPU-s, the transient operating point fails on the whole cell and on the cell without its dividers but converges on the dividers alone and on the edge half alone, and the cell started from zero (`uic`, nothing set) divides, resets on the first f0 edge, and from 0.6 ns its ck2, ck1 and q crossings lie within 0.012 ps of the run with the dividers set, which captures without error.
 - Fix: the deser bench's phase decks start from zero with the supplies at vdd, both dividers in their reset state and every flop holding 0, and solve no operating point. `signoff sim signoff/acaphi.toml deser --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/runs/cross_after2` (transistors, 99 CPU-s): deser_phases_failed 0 of deser_phases_run 2, clkdiv_period_ps 250, no data or edge error, shifts 11 and 8 bits, ck2 to latest q 39.0 and 39.1 ps, ck1 aligned.
+- The other fourteen phases at the crossing (`DESER_PHASES="1 2 3 4 5 6 7"` and `"8 10 11 12 13 14 15"`, same command, 388 and 396 CPU-s, transistors): all passed, with the locked corners' sel and shifts (10, 9, 8 and 7 bits) and ck2 to q of 39.0 to 39.1 ps.
 - The same start at the locked corners (`signoff sim ... deser --corner tt`, `ss`, `ff`) keeps every row and every error count and shift; ck2 to latest q moves from 29.9, 43.0 and 22.7 ps to 31.4, 43.2 and 24.2 ps at phase 0, because the compared edge now has rising outputs at every corner (rx_deser-bench-operating-point.md).
 - The deser table maker (benches/tables/deser) keeps its operating point. A scratch run of it at the crossing, outside signoff, converged in both decks: setup_ps 20.49, hold_ps -9.49, slicer_q_delay_ps 35.45 (transistors, 63 CPU-s).
 

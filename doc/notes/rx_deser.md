@@ -107,4 +107,6 @@ The other fourteen phases were run at tt, ss and ff as a sweep, with the operati
 
 The shift drops by one bit for each 62.5 ps of τ and jumps by four where τ passes 250 ps between phases 0 and 15, as it should.
 
+At ss with rfactor and cfactor 0.8, started from zero, the same fourteen phases passed too, with the same sel and shifts and ck2 to q of 39.0 to 39.1 ps (`DESER_PHASES` with `--at rfactor=0.8 --at cfactor=0.8`, two bench runs of seven phases, 388 and 396 CPU-s, transistors).
+
 Not run: the reset from both starting states of the /4, and a change of sel while running.
