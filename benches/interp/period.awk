@@ -90,27 +90,54 @@ END {
     points = int(points + 0.5)
     if (rows < 2 * points + 1) fail("fewer than two periods of data")
 
-    # REPEAT
-    # Row last is the end of the record, first its start, before the start of the period before.
+    # Row last is the end of the record, first its start.
     last = rows
     first = last - points
-    before = first - points
-    worst_v = 0
-    for (j = 0; j <= points; j++) {
-        if (abs(p[first + j] - p[before + j]) > worst_v) worst_v = abs(p[first + j] - p[before + j])
-        if (abs(n[first + j] - n[before + j]) > worst_v) worst_v = abs(n[first + j] - n[before + j])
-    }
-    worst_ps = 0
-    np1 = crossings(p, first, points, threshold, p1); np0 = crossings(p, before, points, threshold, p0)
-    nn1 = crossings(n, first, points, threshold, n1); nn0 = crossings(n, before, points, threshold, n0)
-    nd1 = crossings(d, first, points, 0, d1); nd0 = crossings(d, before, points, 0, d0)
-    nc1 = crossings(ck, first, points, threshold, c1, 1); nc0 = crossings(ck, before, points, threshold, c0, 1)
+    nd1 = crossings(d, first, points, 0, d1)
+    nc1 = crossings(ck, first, points, threshold, c1, 1)
     if (nd1 < 2) fail("p - n crosses zero " nd1 " times in the last period, not twice or more")
     if (nc1 != 1) fail("ck0 rises " nc1 " times in the last period, not once")
+
+    # QUIET POINT
+    # A crossing within the drift of a window's edge falls in one period and not the other,
+    # so the two periods compared end at the row of the record's last half period where p,
+    # n, p - n and ck0 are all farthest from their levels, in parts of their own swings.
+    for (r = 1; r <= rows; r++) {
+        if (abs(p[r] - threshold) > swing_p) swing_p = abs(p[r] - threshold)
+        if (abs(n[r] - threshold) > swing_n) swing_n = abs(n[r] - threshold)
+        if (abs(d[r]) > swing_d) swing_d = abs(d[r])
+        if (abs(ck[r] - threshold) > swing_ck) swing_ck = abs(ck[r] - threshold)
+    }
+    if (swing_p <= 0 || swing_n <= 0 || swing_d <= 0 || swing_ck <= 0) fail("a pad or ck0 does not move")
+    quiet = last
+    best = -1
+    for (r = last; r >= last - int(points / 2); r--) {
+        score = abs(p[r] - threshold) / swing_p
+        if (abs(n[r] - threshold) / swing_n < score) score = abs(n[r] - threshold) / swing_n
+        if (abs(d[r]) / swing_d < score) score = abs(d[r]) / swing_d
+        if (abs(ck[r] - threshold) / swing_ck < score) score = abs(ck[r] - threshold) / swing_ck
+        if (score > best) { best = score; quiet = r }
+    }
+
+    # REPEAT
+    # The period ending at the quiet row against the period before it
+    end = quiet - points
+    before = end - points
+    if (before < 1) fail("fewer than two periods of data before the quiet point")
+    worst_v = 0
+    for (j = 0; j <= points; j++) {
+        if (abs(p[end + j] - p[before + j]) > worst_v) worst_v = abs(p[end + j] - p[before + j])
+        if (abs(n[end + j] - n[before + j]) > worst_v) worst_v = abs(n[end + j] - n[before + j])
+    }
+    worst_ps = 0
+    np1 = crossings(p, end, points, threshold, p1); np0 = crossings(p, before, points, threshold, p0)
+    nn1 = crossings(n, end, points, threshold, n1); nn0 = crossings(n, before, points, threshold, n0)
+    nq1 = crossings(d, end, points, 0, q1); nd0 = crossings(d, before, points, 0, d0)
+    nk1 = crossings(ck, end, points, threshold, k1, 1); nc0 = crossings(ck, before, points, threshold, c0, 1)
     w = compare("rx_clkp", "period before", np1, p1, np0, p0); if (w > worst_ps) worst_ps = w
     w = compare("rx_clkn", "period before", nn1, n1, nn0, n0); if (w > worst_ps) worst_ps = w
-    w = compare("p - n", "period before", nd1, d1, nd0, d0); if (w > worst_ps) worst_ps = w
-    w = compare("ck0", "period before", nc1, c1, nc0, c0); if (w > worst_ps) worst_ps = w
+    w = compare("p - n", "period before", nq1, q1, nd0, d0); if (w > worst_ps) worst_ps = w
+    w = compare("ck0", "period before", nk1, k1, nc0, c0); if (w > worst_ps) worst_ps = w
     printf "period.awk: the last two periods differ by %.4f mV and %.4f ps at most\n", worst_v * 1e3, worst_ps * 1e12 > "/dev/stderr"
     if (worst_v > repeat_v) fail(sprintf("the forwarded clock does not repeat: %.4f mV between its last two periods, bound %.4f mV", worst_v * 1e3, repeat_v * 1e3))
     if (worst_ps > repeat_ps * 1e-12) fail(sprintf("the forwarded clock does not repeat: %.4f ps between its last two periods, bound %.4f ps", worst_ps * 1e12, repeat_ps))
@@ -144,8 +171,15 @@ END {
         if (abs(fn - n[first + j]) > worst_fit) worst_fit = abs(fn - n[first + j])
         fd[first + j] = fp - fn
     }
-    nf = crossings(fd, first, points, 0, f1)
-    worst_fit_ps = compare("p - n", "Fourier series", nd1, d1, nf, f1)
+    # Both taken round the record's period from the quiet point, for the same reason
+    shift = quiet - first
+    for (j = 0; j <= points; j++) {
+        rd[j] = d[first + (shift + j) % points]
+        rf[j] = fd[first + (shift + j) % points]
+    }
+    nr = crossings(rd, 0, points, 0, r1)
+    nf = crossings(rf, 0, points, 0, f1)
+    worst_fit_ps = compare("p - n", "Fourier series", nr, r1, nf, f1)
     printf "period.awk: %d harmonics give every point within %.4f mV and p - n crossings within %.4f ps\n", harmonics, worst_fit * 1e3, worst_fit_ps * 1e12 > "/dev/stderr"
     if (worst_fit > fit_v) fail(sprintf("%d harmonics miss a point by %.4f mV, bound %.4f mV", harmonics, worst_fit * 1e3, fit_v * 1e3))
     if (worst_fit_ps > fit_ps * 1e-12) fail(sprintf("%d harmonics move a crossing by %.4f ps, bound %.4f ps", harmonics, worst_fit_ps * 1e12, fit_ps))

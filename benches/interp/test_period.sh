@@ -43,6 +43,7 @@ check "record ck0" "550.250" "$(printf '%s\n' "$record" | awk '$1 == "ck0" {prin
 check "record harmonics" "0.35000 0.00000 0.35000 0.00000|0.00000 0.20000 0.00000 -0.20000|0.01000 0.00000 -0.01000 0.00000|0.00000 0.05000 0.00000 -0.05000|0.00000 0.00000 0.00000 0.00000" \
     "$(printf '%s\n' "$record" | awk '$1 == "harmonic" {printf "%.5f %.5f %.5f %.5f\n", $3, $4, $5, $6}' | sed 's/-0.00000/0.00000/g' | paste -sd '|')"
 check "record within the repeat bound" "5" "$(period creeping 2> /dev/null | grep -c '^harmonic ')"
+check "record with a crossing at its start, within the repeat bound" "5" "$(period boundary 2> /dev/null | grep -c '^harmonic ')"
 rejects "record drifting by 0.1 ps a period" period drifting
 rejects "record of fewer than two periods" period short
 rejects "record garbled value" period garbled

@@ -4,17 +4,17 @@
 # with a known answer for benches/interp/test_period.sh.
 set -u
 
-# run DRIFT: three periods of 250 ps on a 0.5 ps grid. p = 0.35 + 0.2 sin(w t) + 0.05 sin(3 w t)
+# run DRIFT [SHIFT]: three periods of 250 ps on a 0.5 ps grid. p = 0.35 + 0.2 sin(w t) + 0.05 sin(3 w t)
 # + 0.01 cos(2 w t), n = 0.7 - p, ck0 = 0.35 + 0.3 sin(w (t - 50.25 ps)). DRIFT (ps a period)
-# delays the pads by DRIFT * t / 250 ps.
+# delays the pads by DRIFT * t / 250 ps, and SHIFT (ps) by that much more.
 run() {
-    awk -v drift="$1" 'BEGIN {
+    awk -v drift="$1" -v shift="${2:-0}" 'BEGIN {
         pi = atan2(0, -1)
         w = 2 * pi / 250e-12
         print "time v(ck0) v(rx_clkp) v(rx_clkn)"
         for (j = 0; j <= 1500; j++) {
             t = j * 0.5e-12
-            s = t - drift * 1e-12 * t / 250e-12
+            s = t - drift * 1e-12 * t / 250e-12 - shift * 1e-12
             p = 0.35 + 0.2 * sin(w * s) + 0.05 * sin(3 * w * s) + 0.01 * cos(2 * w * s)
             printf "%.6e %.6e %.6e %.6e\n", t, 0.35 + 0.3 * sin(w * (t - 50.25e-12)), p, 0.7 - p
         }
@@ -33,6 +33,9 @@ case ${1:-} in
     drifting) run 0.1 ;;
     # 0.02 ps a period, within it
     creeping) run 0.02 ;;
+    # Pads 0.02 ps earlier a period, with a p - n crossing 0.005 ps after the record's start
+    # at 500 ps, so the period before ends on the same crossing; within the bound.
+    boundary) run -0.02 1.1807 ;;
     short) run 0 | head -n 700 ;;
     garbled) run 0 | sed '1200s/^\([0-9.e+-]*\) [0-9.e+-]*/\1 x/' ;;
     no_column) run 0 | sed '1s/v(rx_clkn)/v(rx_clkq)/' ;;

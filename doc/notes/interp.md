@@ -11,7 +11,7 @@ Forwarded clock run (`write_forward_deck`, 2.5 ns):
 - TX: the bench's 8 GHz CML clock through 50 Ω with 15 ps edges, an `rx_bias` for the TX tails, `div2`, two `c2c` for ck0 to ck270 and `clkdiv`. The data `tx_mux4` and `tx_driver` are held low as a load on the phases. The forwarded clock is two more `tx_mux4` and `tx_driver` on 1010 and 0101, with the driver codes tied to ZP and ZN (8 by default).
 - Channel: `channel_clock` from `benches/channel/channel.sp`, pads included.
 - RX: `rx_bias` and `rx_clkrx` only, the pads' load. The cells behind rx_clkrx do not reach the pads.
-- It keeps the pads' last 250 ps and the TX ck0 rise in them (`period.awk`). The period before must repeat it within 0.05 ps on every crossing and 2 mV at every point, or the maker stops.
+- It keeps the pads' last 250 ps and the TX ck0 rise in them (`period.awk`). The period before must repeat it within 0.05 ps on every crossing and 2 mV at every point, or the maker stops; the two periods compared end at a quiet point of the last half period, away from every crossing (phases-cpu.md).
 
 Stepped run (`write_codes_deck`, 8.8 ns):
 

@@ -165,6 +165,12 @@ Largest difference from the old maker's tables, same cells and driver codes, at 
 
 The RX divider started on edge 2, three ckp rises after its release, at every corner. The new maker halves the CPU at every corner (0.47 to 0.53 of the old). The new phases are later by 0.07 to 0.10 ps on average. The pads' load is not the cause (above); we did not find it. One difference left between the decks is that the old one hung the TX on the same enable, tie_high and tie_low nets (100 Ω each) as the RX; we did not test it.
 
+### A crossing at the record's edge
+
+The first interp bench at ff with the trained driver codes (zp = zn = 1, transistors, `signoff sim signoff/acaphi.toml interp --corner ff` on a work tree with the new pi cell) stopped in the record step: "p - n crosses 4 times in one period and 5 in the period before". The pads still drift earlier by a few hundredths of a ps a period, and one crossing lay within that drift of the edge between the two compared periods, so it fell into both ends of the period before and into neither end of the last. The clock did repeat within 0.02 ps.
+
+Fix: the two compared periods now end at the row of the record's last half period where p, n, p - n and ck0 are farthest from their levels, and the Fourier check takes the data and the series round the record's period from the same row. The record itself, its start and its harmonics are unchanged. On that ff run the record is then taken, with 0.0173 ps between the periods. Case `boundary` of tests/cases/interp/forward.sh puts a crossing 0.005 ps after the record's start with the pads 0.02 ps earlier a period; the old step refused it and the new one passes it.
+
 ### Release two periods earlier: not kept
 
 With the pads driven from the start, we first moved the release to 0.5 ns and the steps to 1.5 ns (whole periods, so the same phase to the clock): 8.3 ns and 498 CPU-s at tt. The RX divider started on edge 2 and phases.table agreed within 0.292 ps, but the pi swing was 6.5-6.9 mV lower at the first step and still 1 mV lower at step 7: nbias settles over about 3 ns after enable (rx_bias-enable-droop.md), and the steps came 0.5 ns earlier on it. That breaks the 2 mV agreement on swing.table, so the times stay.
