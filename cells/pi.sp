@@ -22,7 +22,7 @@ Cqgate qgate vss {0.15f*wire*cfactor}
 .subckt pi_sign pin nin sign gatea gateb vdd vss params: wire=1
 Nsignbn signb sign vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static select, minimum
 Nsignbp signb sign vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static select, minimum
-Nastraightn pin signb gatea vss nmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ about 3 kOhm with the pmos, 3 ps into the 16-fin pair gate
+Nastraightn pin signb gatea vss nmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ about 3 kOhm with the pmos, small beside the 20k filter
 Nastraightp pin sign gatea vdd pmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ carries the upper half of the CML level
 Nacrossn nin sign gatea vss nmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same as the straight gate
 Nacrossp nin signb gatea vdd pmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same as the straight gate
@@ -47,11 +47,22 @@ Nntailn ntail enb vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo
 Xisign ip in si igatea igateb vdd vss pi_sign wire={wire}
 Xqsign qp qn sq qgatea qgateb vdd vss pi_sign wire={wire}
 
+* GATE FILTERS
+* div2's swing switched a plain pair in a few ps and bunched the codes in mid quadrant.
+* 20k in series and a 40k shunt halve the swing and, with the gate, round it near 4 GHz,
+* so each pair steers through most of the 62.5 ps between I and Q (pi-linearity.md).
+Riseriesa igatea ipairgatea {20k*rfactor}
+Riseriesb igateb ipairgateb {20k*rfactor}
+Rishunt ipairgatea ipairgateb {40k*rfactor}
+Rqseriesa qgatea qpairgatea {20k*rfactor}
+Rqseriesb qgateb qpairgateb {20k*rfactor}
+Rqshunt qpairgatea qpairgateb {40k*rfactor}
+
 * PAIRS
-Nia outn igatea isource vss nmos_slvt l=21n nfin=24 aseo=2.856e-14 adeo=2.856e-14 pseo=3.408e-06 pdeo=3.408e-06 $ 10 uA/fin balanced, vgs 0.37 at ss leaves 0.145 V for the tails, gmid_nmos_slvt_ss
-Nib outp igateb isource vss nmos_slvt l=21n nfin=24 aseo=2.856e-14 adeo=2.856e-14 pseo=3.408e-06 pdeo=3.408e-06 $ matches Nia
-Nqa outn qgatea qsource vss nmos_slvt l=21n nfin=24 aseo=2.856e-14 adeo=2.856e-14 pseo=3.408e-06 pdeo=3.408e-06 $ matches Nia
-Nqb outp qgateb qsource vss nmos_slvt l=21n nfin=24 aseo=2.856e-14 adeo=2.856e-14 pseo=3.408e-06 pdeo=3.408e-06 $ matches Nia
+Nia mixn ipairgatea isource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ 5 uA/fin balanced, weak inversion so gm follows the code's current; 24 fins crowded mid codes
+Nib mixp ipairgateb isource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches Nia
+Nqa mixn qpairgatea qsource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches Nia
+Nqb mixp qpairgateb qsource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches Nia
 
 * UNIT TAILS
 Xunit0 t0 ntail isource qsource vdd vss pi_unit wire={wire}
@@ -71,23 +82,33 @@ Xunit13 t13 ntail isource qsource vdd vss pi_unit wire={wire}
 Xunit14 t14 ntail isource qsource vdd vss pi_unit wire={wire}
 Xunit15 t15 ntail isource qsource vdd vss pi_unit wire={wire}
 
-* LOADS
-* The load is above the 30 kOhm/N rule because the tails run below their knee and a
-* mid-code vector sum is smaller than either input. At ss a larger load lowers the swing,
-* because the pair that carries the current goes into triode: 1.3k gave 0.301 V, 1.2k 0.306 V.
-Rloadp vdd outp {1.2k*rfactor}
-Rloadn vdd outn {1.2k*rfactor}
+* MIXER LOADS
+* The pairs never switch fully, so the mixer swings only 0.15-0.25 V. A larger load
+* lowers it at ss (pi-swing-at-ss.md); the buffer gives the output swing.
+Rloadp vdd mixp {1.2k*rfactor}
+Rloadn vdd mixn {1.2k*rfactor}
+Cfilter mixp mixn {3f*cfactor}
 
-* EDGE FILTER
-* Saturated pairs give trapezoids whose 40 ps edges are shorter than the 62.5 ps between
-* I and Q, so mid codes bunch at the quadrant ends. The cap slows the output edges to
-* interpolate, at the cost of some swing.
-Cfilter outp outn {3f*cfactor}
+* BUFFER
+* Limiting, so the output swing does not depend on the mixer's headroom at ss. outp follows mixp.
+* 1.4k rather than div2's 1.1k: 1.1k gave 0.260 V at ss, 1.4k 0.315 V.
+Nbuffertail buffercommon ntail vss vss nmos_lvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ 32 units, 340 uA at tt, as div2's buffer
+Nbufferp outn mixp buffercommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ slvt at the mixer's common mode, 48 fins keep the tail's headroom at ss
+Nbuffern outp mixn buffercommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches
+Rbufferp vdd outp {1.4k*rfactor}
+Rbuffern vdd outn {1.4k*rfactor}
 
 * WIRE LOADS
 Cenb enb vss {0.15f*wire*cfactor}
 Cntail ntail vss {0.15f*wire*cfactor}
 Cisource isource vss {0.15f*wire*cfactor}
+Cipairgatea ipairgatea vss {0.15f*wire*cfactor}
+Cipairgateb ipairgateb vss {0.15f*wire*cfactor}
+Cqpairgatea qpairgatea vss {0.15f*wire*cfactor}
+Cqpairgateb qpairgateb vss {0.15f*wire*cfactor}
+Cmixp mixp vss {0.15f*wire*cfactor}
+Cmixn mixn vss {0.15f*wire*cfactor}
+Cbuffercommon buffercommon vss {0.15f*wire*cfactor}
 Cqsource qsource vss {0.15f*wire*cfactor}
 Coutp outp vss {0.15f*wire*cfactor}
 Coutn outn vss {0.15f*wire*cfactor}

@@ -32,3 +32,5 @@ Fix: a slew bank of 12 fF·cfactor on each div2 output (div2.md). The same run t
 | 12 fF bank, 3 fF filter, 1.1 kΩ | 8.7 ps | -4.9° to +13.4° | 0.307 V |
 
 The phase error is against the line through codes 0 and 16, except in the first row. Every row comes from a scratch copy of the netlist with one change, run the same way. A larger filter or bank straightens the codes a little but costs swing, and swing at ss is the tighter limit (pi-swing-at-ss.md). The whole 64 codes behind the TX, channel and real slicer loads are in interp.md.
+
+The cell now rounds the inputs at the pair gates and restores the swing with a buffer (pi-linearity.md).

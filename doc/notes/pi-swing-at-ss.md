@@ -23,3 +23,5 @@ The cell keeps 1.2 kΩ, the lower load's gain being small. The figure over all 6
 ## Output pole
 
 The plan asks for an output pole near 20-25 ps to round the interpolator's output. We measured it as the -3 dB point of the differential output impedance at code 8 with balanced inputs (scratch AC run, transistors): 12.5 ps at tt and 15.4 ps at ss with 1.2 kΩ and the 3 fF filter. A 6 fF filter gave 17.5 ps at tt and 23.0 ps at ss, but the smallest swing over the first quadrant fell to 0.282 V, and the error over the quadrant improved only from +13.6° to +10.7°. We kept the 3 fF filter, so the pole target is not met.
+
+The output swing now comes from a buffer behind the mixer, which keeps 1.2 kΩ (pi-linearity.md).
