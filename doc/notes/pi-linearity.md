@@ -7,6 +7,7 @@ The interpolator bunched its codes in mid quadrant: over codes 0 to 16 the d0 cl
 - Each pair gate sits behind 20 kΩ·rfactor on each side and a 40 kΩ·rfactor shunt between the two gates. That halves div2's swing, and with the 48-fin gate it rounds the edges near 4 GHz. The pair then steers through most of the 62.5 ps between I and Q instead of a few ps.
 - The pairs have 48 fins, not 24. At 5 µA a fin they run in weak inversion, so a pair's gain follows its share of the tail current. With 24 fins and a small gate swing the mid codes crowded instead (a1 to a3 below).
 - The mixer keeps its 1.2 kΩ·rfactor loads and 3 fF·cfactor filter. It now swings only 0.15-0.25 V, because its pairs never switch fully.
+- We did not try source degeneration. The unit tails steer current between the pairs, so a fixed resistor between split sources would give each pair nearly the same transconductance at every code, and the weights would act only through clipping.
 - A CML buffer restores the swing: a 32-fin LVT tail on ntail, 48-fin SLVT pairs and 1.4 kΩ·rfactor loads. outp follows mixp. The tail, the unit tails and the crossbar are unchanged, and so are the ports.
 
 ### Why the pole alone failed, and how this avoids it
@@ -51,6 +52,8 @@ At tt the scratch deck gives the old cell's d0 steps to 0.1 ps of the CI phase t
 | g1_ff | the cell | ff | 8.42 ps | 7.28° | 0.453 V |
 | h1_ff | g1 with 28k series and 56k shunt | ff | 6.59 ps | 4.94° | 0.447 V |
 | h1_ss | same | ss | 6.46 ps | 4.78° | 0.294 V |
+| h2_ss | h1 with 1.6k buffer loads | ss | 6.26 ps | 4.54° | 0.318 V |
+| h2_ff | same | ff | 6.53 ps | 5.02° | 0.480 V |
 | base_ff | none | ff | 28.87 ps | 22.98° | 0.442 V |
 
 What we learnt:
@@ -86,11 +89,24 @@ The interp bench at ss, the whole clock path from the TX through the channel ove
 
 The trained driver codes were zp 14 and zn 13, as in the CI run. The c2c duty error behind pi rose from 0.49 to 0.75 ps in the scratch deck at ss (base_ss, g1_ss); in the bench it is 0.831 ps against the plan's 1 ps.
 
-INTERPTTFF
+The same bench at tt and ff, whose rows are judged at ss only (`signoff sim signoff/acaphi.toml interp --corner tt` and `--corner ff`, `--out build/interp_tt` and `build/interp_ff`, transistors, 756 and 787 CPU-s):
+
+| Figure | tt | ff |
+|---|---|---|
+| nonmonotonic_steps | 0 | 0 |
+| inl_deg | 4.71° | 7.34° |
+| d0 steps, codes 0 to 16 | 3.2 3.3 4.0 5.0 5.7 5.8 4.7 4.1 3.4 3.2 3.2 3.0 2.9 3.3 3.0 4.7 | 2.4 2.7 3.1 3.7 4.7 6.8 8.6 5.5 3.9 3.4 2.9 2.8 2.6 2.6 2.7 4.0 |
+| d0 steps over 64 codes | 2.80 to 6.01 ps | 2.43 to 8.60 ps |
+| pi_swing_v | 0.4102 V | 0.4529 V |
+| c2c_duty_error_pi_ps | 0.938 ps | 0.977 ps |
+| c2c_duty_error_div2_ps | 0.815 ps | 0.917 ps |
+| driver codes zp, zn | 7, 7 | 1, 1 |
+
+The CI run's tables of the old cell had 16.6 ps at tt and 28.8 ps at ff as their largest first-quadrant steps. The c2c duty error behind pi is within 0.06 ps of 1 ps at tt and ff.
 
 ## Not done
 
-- ff misses the 7.8 ps target in the scratch deck: 8.42 ps at codes 6 to 7 and 7.28° of INL. There the resistors and capacitors at 0.8 make the gate filter 36% faster. The longer filter of h1 meets it at ff but loses the swing at ss; a larger buffer load or tail with h1's filter is the next step.
-- The interp bench was run at ss only. tt and ff come from the scratch deck, which has the bench's ideal clock in place of the TX and channel.
+- ff misses the 7.8 ps target: 8.60 ps at codes 6 to 7 and 7.34° of INL in the interp bench at ff (8.42 ps in the scratch deck). There the resistors and capacitors at 0.8 make the gate filter 36% faster. The longer filter of h1 meets it at ff but loses the swing at ss. h2, h1's filter with 1.6 kΩ buffer loads, gave 6.26 ps, 4.54° and 0.318 V at ss in the scratch deck and 6.53 ps, 5.02°, 0.480 V at ff; it is the next candidate, but it has not been through the interp bench, so the cell stays g1.
+- The interp bench was run at tt, ss and ff, not at the crossed corners.
 - The lane, the model bench and the div2 bench were not rerun with the new cell. The phase table moves, so the trained codes will move too.
 - The half-rate mode, the crossed corners and the doubled wire load were not run. The behavioural view `cells/behavioural/pi.sp` still models the old cell's delay.

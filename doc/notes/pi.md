@@ -46,13 +46,13 @@ Over all 64 codes at ss behind the TX, channel, rx_clkrx and div2 with the real 
 | smallest swing | 0.3155 V, code 13 | ≥ 0.30 V at ss |
 | c2c duty error behind pi | 0.831 ps | 1 ps (plan) |
 
-In the scratch deck (bench clock into rx_clkrx, transistors) the largest d0 step over 64 codes is 5.86 ps at tt, 6.20 ps at ss and 8.42 ps at ff, against 16.68, 8.88 and 28.87 ps for the cell before (pi-linearity.md). ff misses the 7.8 ps target.
+The same bench at tt and ff gives INL 4.71° and 7.34°, d0 steps of 2.80 to 6.01 ps and 2.43 to 8.60 ps, and 0.938 and 0.977 ps of c2c duty error behind pi. ff misses the 7.8 ps step target. In the scratch deck (bench clock into rx_clkrx, transistors) the cell before had largest steps of 16.68, 8.88 and 28.87 ps at tt, ss and ff (pi-linearity.md).
 
 The cell before the gate filters and buffer gave INL 9.94° and 0.3094 V in the same bench (CI run of e572401), with an output pole of 12.5 ps at tt and 15.4 ps at ss (AC, code 8). We did not measure the new mixer's pole.
 
 ## Not done
 
-- The interp bench rows are judged at ss. tt and ff come from the scratch deck and the runs listed in pi-linearity.md.
+- The interp bench rows are judged at ss; tt and ff were run outside its rows (pi-linearity.md).
 - The half-rate mode has not been run. div2's half bit doubles its slew bank, but the gate filters do not change.
 - The doubled wire load (wire=2) has not been run.
 - The behavioural view still models the cell before the gate filters and buffer.
