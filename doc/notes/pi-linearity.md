@@ -12,7 +12,7 @@ The interpolator bunched its codes in mid quadrant: over codes 0 to 16 the d0 cl
 
 ### Why the pole alone failed, and how this avoids it
 
-Three earlier attempts slowed the output with a larger filter or load (pi-interpolation-bunching.md, signoff/pending interp-pole). The filter cut the mid-code swing at ss, and at ss the mixer has no headroom to win it back: a larger load or tail current pushes the pair that carries the current into triode. We now do the linearising at the pair gates, where it costs no headroom. The swing row is then met by the buffer, whose output does not depend on how far the mixer's pairs switch. The mixer's own pole is left where it was.
+Three earlier attempts slowed the output with a larger filter or load (pi-interpolation-bunching.md; listed as interp-pole on signoff/pending until this cell). The filter cut the mid-code swing at ss, and at ss the mixer has no headroom to win it back: a larger load or tail current pushes the pair that carries the current into triode. We now do the linearising at the pair gates, where it costs no headroom. The swing row is then met by the buffer, whose output does not depend on how far the mixer's pairs switch. The mixer's own pole is left where it was.
 
 ### Cost
 
@@ -106,7 +106,8 @@ The CI run's tables of the old cell had 16.6 ps at tt and 28.8 ps at ff as their
 
 ## Not done
 
-- ff misses the 7.8 ps target: 8.60 ps at codes 6 to 7 and 7.34° of INL in the interp bench at ff (8.42 ps in the scratch deck). There the resistors and capacitors at 0.8 make the gate filter 36% faster. The longer filter of h1 meets it at ff but loses the swing at ss. h2, h1's filter with 1.6 kΩ buffer loads, gave 6.26 ps, 4.54° and 0.318 V at ss in the scratch deck and 6.53 ps, 5.02°, 0.480 V at ff; it is the next candidate, but it has not been through the interp bench, so the cell stays g1.
+- ff misses the 7.8 ps target: 8.60 ps at codes 6 to 7 and 7.34° of INL in the interp bench at ff (8.42 ps in the scratch deck). There the resistors and capacitors at 0.8 make the gate filter 36% faster. The longer filter of h1 meets it at ff but loses the swing at ss. h2, h1's filter (28k and 56k) with 1.6 kΩ buffer loads, gave 6.26 ps, 4.54° and 0.318 V at ss in the scratch deck and 6.53 ps, 5.02°, 0.480 V at ff.
+- h2 through the interp bench (`signoff sim signoff/acaphi.toml interp --corner C --out build/h2_C` on a work tree with h2's values, the phase table maker with the replayed forwarded clock, transistors): at ss 4.91°, 0 non-monotonic steps, 0.3178 V, d0 steps 2.7 to 5.8 ps, but 1.067 ps of c2c duty error behind pi against the plan's 1 ps; at tt 3.54°, 0.4286 V, steps 2.9 to 5.4 ps, duty 0.939 ps. The ff run stopped in the phase table's record step on a crossing at the record's edge, since mended (phases-cpu.md). The cell stays g1, which holds the plan's duty target at ss.
 - The interp bench was run at tt, ss and ff, not at the crossed corners.
 - The lane, the model bench and the div2 bench were not rerun with the new cell. The phase table moves, so the trained codes will move too.
 - The half-rate mode, the crossed corners and the doubled wire load were not run. The behavioural view `cells/behavioural/pi.sp` still models the old cell's delay.
