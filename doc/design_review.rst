@@ -143,7 +143,7 @@ Found by reading the cells, the lane deck and its waveforms at tt, the measureme
    * - L2
      - Interpolator codes bunched behind div2 (one 38.9 ps step, about ±22° INL at tt), and the old pi bench drove sine sources.
      - high
-     - A 12 fF slew bank on div2's outputs into the interpolators; the interp bench runs behind rx_clkrx and div2. A slower output pole lost the 0.30 V swing at ss, so the interpolator is linearised at its pair gates instead: a resistive filter before 48-fin pairs, and a CML buffer after the mixer for the swing (doc/notes/pi-linearity.md; interp bench at ss 5.23 deg, 0.3155 V, code steps 2.7 to 5.9 ps, transistors). Its mixer pole stays near 15 ps, against the plan's 20-25 ps.
+     - A 12 fF slew bank on div2's outputs into the interpolators; the interp bench runs behind rx_clkrx and div2. A slower output pole lost the 0.30 V swing at ss, so the interpolator is linearised at its pair gates instead: a resistive filter before 48-fin pairs, and a CML buffer after the mixer for the swing (doc/notes/pi-linearity.md; interp bench at ss 5.23 deg, 0.3155 V, code steps 2.7 to 5.9 ps, transistors). The mixer keeps the old loads and filter (15.4 ps at ss with the old pairs); its pole with the 48-fin pairs was not measured.
      - ``interp`` bench rows interp_monotonic, interp_inl and pi_swing at ss; the phase table of every model and lane run
    * - L3
      - div2's release raced its master latch, so the RX clocks came 125 ps apart in decks of one corner.
