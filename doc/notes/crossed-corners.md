@@ -30,7 +30,8 @@ Transistors, schematic with wire loads, one run of each bench at each crossing, 
 | deser | deser_phases_failed (0) of deser_phases_run (2) | 0 of 2 at each | 0 of 2 | 0 of 2 | 0 of 2 with the bench started from zero (first run: not measured, operating point failed) | 0 of 2 |
 | deser | clkdiv_period_ps (249 to 251) | 250 at each | 250 | 250 | 250 | 250 |
 | offset | residual_mv (15 mV) | 4.5 / 5.5 / 5.5 | 3.5 | 7.0 | 6.0 | 5.0 |
-| interp | nonmonotonic_steps (0), inl_deg (15 deg), pi_swing_v (0.30 V, plan) | 0, 9.966, 0.3093 at ss | not run | not run | 0, 13.829, 0.3007 | not run |
+| interp, old pi cell | nonmonotonic_steps (0), inl_deg (15 deg), pi_swing_v (0.30 V, plan) | 0, 9.966, 0.3093 at ss | not run | not run | 0, 13.829, 0.3007 | not run |
+| interp, gate-filtered pi cell (below) | the same | 0, 5.308, 0.3155 at ss | 0, 3.665, 0.3790 | 0, 6.804, 0.3440 | 0, 7.822, **0.2977** | 0, 4.326, 0.4594 |
 
 Other figures of the same runs:
 
@@ -106,6 +107,24 @@ Around these we tried scratch variants on copies of the crossing's bench deck (t
 - The other fourteen phases at the crossing (`DESER_PHASES="1 2 3 4 5 6 7"` and `"8 10 11 12 13 14 15"`, same command, 388 and 396 CPU-s, transistors): all passed, with the locked corners' sel and shifts (10, 9, 8 and 7 bits) and ck2 to q of 39.0 to 39.1 ps.
 - The same start at the locked corners (`signoff sim ... deser --corner tt`, `ss`, `ff`) keeps every row and every error count and shift; ck2 to latest q moves from 29.9, 43.0 and 22.7 ps to 31.4, 43.2 and 24.2 ps at phase 0, because the compared edge now has rising outputs at every corner (rx_deser-bench-operating-point.md).
 - The deser table maker (benches/tables/deser) keeps its operating point. A scratch run of it at the crossing, outside signoff, converged in both decks: setup_ps 20.49, hold_ps -9.49, slicer_q_delay_ps 35.45 (transistors, 63 CPU-s).
+
+### interp with the gate-filtered interpolator
+
+pi was rebuilt for even code steps (pi-linearity.md), and the phase table maker now replays the forwarded clock (phases-cpu.md). We ran the interp bench at the locked corners and at all four crossings with that cell: `signoff sim signoff/acaphi.toml interp` with the options of the crossing table and `--out build/crossed/interp_CROSSING` (ss with the passives low as `interp_ss_rc_low2`), and `--corner C --out build/pre_C` for the locked corners; transistors, each with its own zcal on the model and phase table at the trained driver codes.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| driver codes zp, zn | 7, 7 | 14, 13 | 1, 1 | 13, 12 | 2, 2 | 5, 6 | 11, 9 |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| inl_deg | 4.736 | 5.308 | 7.394 | 3.665 | 6.804 | 7.822 | 4.326 |
+| pi_swing_v | 0.4102 | 0.3155 | 0.4528 | 0.3790 | 0.3440 | **0.2977** | 0.4594 |
+| c2c duty error behind pi, ps | 0.998 | 0.980 | 0.932 | **1.050** | 0.583 | **2.852** | **2.105** |
+| c2c duty error behind div2, ps | 0.772 | 0.564 | 0.887 | 0.488 | 0.506 | **1.165** | **2.185** |
+| CPU-s (`/usr/bin/time` of signoff sim) | 354 | 370 | 425 | 393 | 353 | 361 | 394 |
+
+- The interpolator's rows hold at every crossing but one: at ss with the passives low the least swing is 0.2977 V against the 0.30 V that the row sets at the locked ss (the old cell gave 0.3007 V there). As at div2, rx_bias gives every tail 1.5 times the locked ss current on the same slow devices at 0.665 V, and the output buffer's pair runs out of headroom. Not mended; listed (crossed-interp).
+- INL is better than the old cell's at ss with the passives low (7.8 against 13.8 deg).
+- The c2c duty errors exceed the plan's 1 ps at three crossings, behind div2 as well as behind pi, so they are not the interpolator's alone. No row holds them; the duty of div2 and rx_clkrx in the lane, which rows hold, were not run at the crossings. Listed with crossed-interp.
 
 ### Runs lost to the machine, not to the design
 
