@@ -203,7 +203,9 @@ write_release_deck() {
         echo "set num_threads=1"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        echo "option numdgt=7"
+        # A charge tolerance of 1e-16 (ngspice's own is 1e-14): at ff, behind the gate-filtered
+        # interpolators, the time step collapsed in the third release (doc/notes/div2.md).
+        echo "option numdgt=7 chgtol=1e-16"
         echo "tran 0.5p $stop 0 2p"
         echo "linearize"
         echo "let ckdiff = v(clock_p) - v(clock_n)"
