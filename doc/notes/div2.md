@@ -105,6 +105,6 @@ The attempts and the scratch variants are listed in crossed-corners.md. We did n
 
 In CI's run of a1c5955, the first with the gate-filtered pi cell (pi-linearity.md), the div2 bench at ff stopped: `Timestep too small; time = 3.0155e-09 ... trouble with node "tie_high"`, inside the third release's reset, so none of its ff rows was measured. tt, ss and ss with the passives at 0.8 passed. The same deck run alone stopped at the same instant, so it is repeatable. Gear integration and a charge tolerance of 1e-16 (ngspice's own is 1e-14) each carried it through; ngspice's own trapezoidal steps with a 1 ps step limit were still running when we stopped them.
 
-Cause: not found beyond the solver. The failure is a collapse of the trapezoidal time step, not a divider that stops: with the tighter tolerance every release starts on the 2nd edge, with the same force margin as the plan's other corners show.
+Cause: not found beyond the solver. The failure is a collapse of the trapezoidal time step, not a divider that stops: with the tighter tolerance every release at ff starts on the 2nd edge.
 
 Fix: the release deck takes `chgtol=1e-16`, a tighter tolerance, not a looser one. `signoff sim signoff/acaphi.toml div2` then gave the same figures to the last digit at tt, ss and ss with the passives at 0.8 as that CI run (force margins 37.43, 28.07 and 30.23 ps), and at ff 0 misses, every start on the 2nd edge and a force margin of 43.05 ps (transistors).
