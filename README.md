@@ -11,41 +11,41 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 ## Results
 
-Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints. The CI run below is `bash .ci/run` on a clean clone of commit e572401 (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), with div2 mended for the crossed corner (doc/notes/div2.md).
+Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints. The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an empty HOME (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), the first with the gate-filtered interpolator (doc/notes/pi-linearity.md).
 
 | Figure | tt | ss | ff | Limit (specification) | From |
 |---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s, bits compared after lock | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | transistors, lane |
-| Amplifier eye, height and width | 333.9 mV, 0.838 UI | 300.4 mV, 0.684 UI | 325.8 mV, 0.910 UI | 200 mV and 0.55 UI at ss | transistors, lane |
+| Amplifier eye, height and width | 335.1 mV, 0.836 UI | 299.4 mV, 0.687 UI | 326.8 mV, 0.911 UI | 200 mV and 0.55 UI at ss | transistors, lane |
 | Amplifier eye by peak distortion (worst data and neighbour pattern) | 327.9 mV | 297.4 mV | 309.9 mV | 200 mV at ss (our row) | model |
-| Energy per bit, TX and RX with the clock pair | 0.804 pJ | 0.688 pJ | 0.976 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
-| Model against lane: eye height, margin at the sampling instant | 0.44%, 13.6% | 0.03%, **24.5%** | 0.15%, 3.3% | 20% each | model and transistors |
-| Sampling margin at the data slicers' instants, lane and model (clean) | 0.306, 0.264 UI | 0.299, 0.372 UI | 0.430, 0.416 UI | (agreement above) | transistors, model |
-| Latency, TX word register to RX word register | 5.69 | 5.73 | 5.55 word clocks | 6 | model |
-| Sampling margin at 1e-12 (estimate) | 0.092 UI | 0.203 UI | 0.237 UI | 0.3 UI (stretch) | model |
-| Trained codes: data, edge, sel, zp, zn, trims | 9, 0, 3, 7, 7, 16 | 1, 57, 3, 14, 13, 16 | 14, 6, 3, 1, 1, 16 | | model (logic trained) |
-| Edge slicers' vote balance (late less early, over votes) | -0.31 | -0.38 | -0.84 | not judged | transistors, lane |
+| Energy per bit, TX and RX with the clock pair | 0.864 pJ | 0.732 pJ | 1.058 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Model against lane: eye height, margin at the sampling instant | 0.80%, 11.1% | 0.34%, 13.1% | 0.48%, 9.5% | 20% each | model and transistors |
+| Sampling margin at the data slicers' instants, lane and model (clean) | 0.714, 0.793 UI | 0.490, 0.554 UI | 0.537, 0.588 UI | (agreement above) | transistors, model |
+| Latency, TX word register to RX word register | 5.69 | 5.72 | 5.54 word clocks | 6 | model |
+| Sampling margin at 1e-12 (estimate) | 0.530 UI | **0.295 UI** | 0.328 UI | 0.3 UI (stretch) | model |
+| Trained codes: data, edge, sel, zp, zn, trims | 2, 57, 3, 7, 7, 16 | 12, 4, 0, 14, 13, 16 | 4, 61, 3, 1, 1, 16 | | model (logic trained) |
+| Edge slicers' vote balance (late less early, over votes) | 0 | -0.59 | -0.41 | not judged | transistors, lane |
 | Slicer resolve, 20 mV, worst of five common modes 280-460 mV | | 45.7 ps | | 60 ps at ss | transistors, slicer |
 | Residual slicer offset after trim, 32 seeds by 8 slicers; rail hits | 4.5 mV; 0 | 5.5 mV; 0 | 5.5 mV; 0 | 15 mV | transistors, offset |
-| Interpolator behind rx_clkrx and div2: INL, non-monotonic steps, least swing | | 9.94 deg, 0, 0.3094 V | | 15 deg, 0 at ss; 0.30 V (plan) | transistors, interp |
+| Interpolator behind rx_clkrx and div2: INL, non-monotonic steps, least swing | | 5.31 deg, 0, 0.3155 V | | 15 deg, 0 at ss; 0.30 V (plan) | transistors, interp |
 | TX driver after zcal: codes, impedance error, largest step, 10-90% edge | 7/7, 0.70%, 3.57%, 14.9 ps | 14/13, 2.44%, 3.02%, 18.4 ps | 1/1, 0.34%, 4.54%, 13.7 ps | 5%, 5%, 25 ps (plan) | transistors, tx |
-| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.005, 0.288 ps | 0.250, 0.615 ps | 0.113, 0.132 ps | 1 ps each (plan) | transistors, lane |
+| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.006, 0.258 ps | 0.251, 0.602 ps | 0.111, 0.115 ps | 1 ps each (plan) | transistors, lane |
 | div2 start over 8 releases in one input cycle | 2nd edge, 0 misses | 2nd edge, 0 misses; 0 misses with the passives at 0.8 | 2nd edge, 0 misses | 2nd edge (plan) | transistors, div2 |
-| rx_deser phases passed, clkdiv period at 8 GHz | 2 of 2, 250 ps | 2 of 2, 250 ps | 2 of 2, 250 ps | all, 250 ps (plan) | transistors, deser |
+| rx_deser phases passed, clkdiv period at 8 GHz | 2 of 2, 250 ps | 2 of 2, 250 ps; 2 of 2 with the passives at 0.8 | 2 of 2, 250 ps | all, 250 ps (plan) | transistors, deser |
 | Logic bench: failures, cases, listed misses; reset unknowns | 0, 20, 2; 0 | | | 0; 0 | model and RTL |
 | Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | | | 2.0 dB, about -26 dB | channel model (`make channel-test`) |
 
-Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.062, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.098, slicers 0.011, deserialiser and fixed clocks 0.015 pJ/bit (same run). The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run). The edge slicers vote early at every corner: the model's edge timing is off by a few picoseconds, which the static codes of the lane do not correct.
+Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.062, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.158, slicers 0.011, deserialiser and fixed clocks 0.015 pJ/bit (same run); the interpolators' output buffers added 0.06 pJ/bit. The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run).
 
-At ss the model's clean margin (0.372 UI) and the lane's (0.299 UI) now differ by 24.5%, over the specification's 20%. Before div2 was mended for the crossed corner they were 0.460 and 0.399 UI (15.1%, CI run of 433cb3b): the mend slowed div2's edges at ss by 2 ps, which moved the phase table and the trained codes. The row is on signoff/pending.
+The interpolator was rebuilt so that its codes step evenly: behind div2 its largest code step was 16.6 ps at tt and 28.8 ps at ff, against 3.9 ps ideal, and the training logic, which centres the data code in codes, landed up to 11 ps off the eye's centre in time. Each pair gate now sits behind a resistive filter, the pairs run in weak inversion, and a CML buffer restores the swing (doc/notes/pi-linearity.md). In the interp bench the largest step is 5.9 ps at ss, 6.0 at tt and 8.6 at ff (transistors, doc/notes/pi-linearity.md). Training now lands on the widest clean margin at tt, one code from it at ss and two at ff; the model-lane margin agreement, 24.5% at ss before, is within 13.1% at every corner, and the stretch margin at 1e-12 misses 0.3 UI only at ss, by 0.005 UI.
 
 Two logic cases stay listed misses (wrap_earlier and wrap_later): rx_deser has no elastic stage yet, so a sel step while the data code wraps loses or repeats a bit (review S1 and P4, on signoff/pending).
 
 A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient. margin_ui is the model's estimate at 1e-12 with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking; it is the specification's stretch row and gates nothing.
 
-The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and capture select (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt are in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png (model on the committed tt table set, doc/notes/plots.md).
+The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and capture select (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png are still drawn on the committed tt table set of the run of 433cb3b, made with the old interpolator (doc/notes/plots.md); they have not been redrawn for the new one.
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench (doc/notes/crossed-corners.md). div2 stopped dividing at ss with the resistors and capacitors at 0.8; its latches and buffers were mended (doc/notes/div2.md), and that crossing is now a row of CI (div2_start_passives_low). interp at the same crossing met its rows (13.829 deg, 0.3007 V); the deser bench's operating point failed there, and the bench now starts from zero, which met its rows at that crossing (0 of 2 phases failed, 250 ps; doc/notes/rx_deser-bench-operating-point.md).
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench (doc/notes/crossed-corners.md). div2 stopped dividing at ss with the resistors and capacitors at 0.8; its latches and buffers were mended (doc/notes/div2.md), and that crossing is a row of CI (div2_start_passives_low). The deser bench's operating point failed at the same crossing; the bench now starts from zero and meets its rows there, also a row of CI (deser_phases_passives_low). With the new interpolator the interp bench is monotonic at all four crossings with at most 7.8 deg of INL, but its least swing at ss with the passives at 0.8 is 0.2977 V against the 0.30 V the plan sets at ss (crossed-interp on signoff/pending).
 
 ## CPU
 

@@ -64,6 +64,19 @@ The rise in the second half of a 0.5 ns window comes at least one 4 GHz period a
 
 The data and edge cells give the same phases, as they must with identical cells and loads.
 
+With the gate-filtered pi cell (pi-linearity.md) and the phase table's replayed forwarded clock (phases-cpu.md), the interp bench gave, on transistors (`signoff sim signoff/acaphi.toml interp --corner C --out build/pre_C`, each run with its own zcal and phase table):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| nonmonotonic_steps | 0 | 0 | 0 |
+| inl_deg | 4.736° | 5.308° | 7.394° |
+| pi_swing_v | 0.4102 V | 0.3155 V | 0.4528 V |
+| c2c_duty_error_pi_ps | 0.998 ps | 0.980 ps | 0.932 ps |
+| c2c_duty_error_div2_ps | 0.772 ps | 0.564 ps | 0.887 ps |
+| CPU-s (`/usr/bin/time`) | 354 | 370 | 425 |
+
+CI's run of a1c5955 gave the same figures at ss. The c2c duty errors behind pi are within 0.07 ps of the plan's 1 ps at every corner; no row holds them.
+
 ## CPU
 
 The 64-window run is too slow for CI. At ss the `interp` bench was stopped by signoff's 40-minute time-out after about 35 CPU-min of ngspice (`signoff sim signoff/acaphi.toml interp --corner ss`, machine at a load of 11 on 8 cores), and the lane bench's phase run at tt took 4109 CPU-s. The bench's time-out is now 90 minutes. A run of 16 steps with the four cells a quadrant apart is replacing the 64-window deck.

@@ -54,9 +54,12 @@ An operating point read back as a `.nodeset` was not used: within one bench run 
 | CI's `signoff run` of commit e572401 (shared tables, div2 mended for the ss crossing), tt, transistors | 9, 0, 3, all 16, 7, 7 | 0 in 128 | 333.9 mV, 0.838 UI | 0.306 UI | 0.804 pJ/bit | -0.31 | 3 | 1759 CPU-s |
 | the same run, ss | 1, 57, 3, all 16, 14, 13 | 0 in 128 | 300.4 mV, 0.684 UI | 0.299 UI (model 0.372 UI, 24.5% apart) | 0.688 pJ/bit | -0.38 | 3 | 1620 CPU-s |
 | the same run, ff | 14, 6, 3, all 16, 1, 1 | 0 in 128 | 325.8 mV, 0.910 UI | 0.430 UI | 0.976 pJ/bit | -0.84 | 3 | 1889 CPU-s |
+| CI's `signoff run` of commit b35e320 (gate-filtered interpolator, forwarded clock replayed in the phase table), tt, transistors | 2, 57, 3, all 16, 7, 7 | 0 in 128 | 335.1 mV, 0.836 UI | 0.714 UI (model 0.793 UI, 11.1% apart) | 0.864 pJ/bit | 0 | 3 | 1176 CPU-s |
+| the same run, ss | 12, 4, 0, all 16, 14, 13 | 0 in 128 | 299.4 mV, 0.687 UI | 0.490 UI (model 0.554 UI, 13.1% apart) | 0.732 pJ/bit | -0.59 | 3 | 1116 CPU-s |
+| the same run, ff | 4, 61, 3, all 16, 1, 1 | 0 in 128 | 326.8 mV, 0.911 UI | 0.537 UI (model 0.588 UI, 9.5% apart) | 1.058 pJ/bit | -0.41 | 3 | 1241 CPU-s |
 | trial at tt: a scratch copy of `benches/lane/lane` with the model steps replaced by fixed codes, same deck and measurements, transistors | 28, 20, 1, all 16, 7, 7 (not trained) | 0 in 128 | 332.5 mV, 0.806 UI | 0.119 UI (d0 0.197, d90 0.119, d180 0.203, d270 0.119) | 0.804 pJ/bit | +0.91 (61 late, 3 early) | 3 | 1446 CPU-s for 11.1 ns |
 
-In the run of e572401 the margin agreement at ss is 24.5%, over the specification's 20% (signoff/pending). The lane's four data slicers sample 10.8 to 11.5 ps early of their eye centres there (lane_margin_offset_ps), and the model's widest clean margin, 0.678 UI, is at data code 36, three codes later within the UI (16 codes a UI) than the trained code 1; the model's clean margin at code 1 is 0.372 UI and the lane's 0.299 UI. Training thus lands about 11 ps early at ss since div2 was mended for the crossed corner, and on that slope of the eye the small timing differences between model and lane weigh more than at the centre.
+In the run of e572401 the margin agreement at ss is 24.5%, over the specification's 20% (signoff/pending). The lane's four data slicers sample 10.8 to 11.5 ps early of their eye centres there (lane_margin_offset_ps), and the model's widest clean margin, 0.678 UI, is at data code 36, three codes later within the UI (16 codes a UI) than the trained code 1; the model's clean margin at code 1 is 0.372 UI and the lane's 0.299 UI. Training thus lands about 11 ps early at ss since div2 was mended for the crossed corner, and on that slope of the eye the small timing differences between model and lane weigh more than at the centre. The interpolator's codes bunched (5.6 to 8.6 ps steps in mid quadrant at ss, 16.6 ps at tt, 28.8 ps at ff), and training centres the data code in codes, not in time. With the gate-filtered interpolator (pi-linearity.md) training lands on the widest clean margin at tt and within one and two codes of it at ss and ff, and the agreement is 11.1, 13.1 and 9.5% (CI run of b35e320 above).
 
 In the trained run the model and the lane agree within 1.11% on the amplifier eye (model 333.5 mV on the lane's bits) and within 0.71% on the margin (model clean margin 0.445 UI, lane 0.448 UI). The lane's data slicers sampled 3.2 to 5.5 ps after the eye's centre, and the edge slicers voted 44 early and 20 late. The model's best clean margin was one code away (0.732 UI at data code 7), so the trained code sits one step late of the best. The whole lane bench at tt took 6090 CPU-s: 4682 s of model steps (4109 s of them the clock phase table) and 1380 s for the lane deck. The plan's aim is 22 CPU-minutes (1320 s) a corner. `make lane CORNER=tt` exited 0. In CI's run of commit 433cb3b, after the cheaper phase table and the last div2, pi and c2c changes, the lane met every lane row at tt, ss and ff: eye agreement 0.12, 0.25 and 0.04%, margin agreement 11.7, 15.1 and 3.3% (model clean margin 0.331, 0.460 and 0.475 UI), and the lane bench took 2889, 2655 and 2909 CPU-s. The edge slicers voted early at every corner and all early at ff, so the model's edge timing is a few picoseconds off there.
 

@@ -36,4 +36,4 @@ The trace's columns are listed in doc/model.md (Training trace).
 | `margin_ui` at 1e-12 | 0.095 UI |
 | dither in tracking | 0.37 codes rms, span 2 codes |
 
-The clean margin still peaks sharply: 0.47 UI at code 8 and 0.33 at code 9. In this table set d0 moves by 16.5 ps from code 7 to 8, against 3.9 ps for an even step, so the code bunching of doc/notes/pi-interpolation-bunching.md is smaller than in the first lane but not gone, and training's scan centre lands where the margin falls off (interp-in-lane on signoff/pending).
+The clean margin still peaks sharply: 0.47 UI at code 8 and 0.33 at code 9. In this table set d0 moves by 16.5 ps from code 7 to 8, against 3.9 ps for an even step, so the code bunching of doc/notes/pi-interpolation-bunching.md is smaller than in the first lane but not gone, and training's scan centre lands where the margin falls off (interp-in-lane on signoff/pending). The interpolator has since been rebuilt for even code steps (pi-linearity.md); the tt table set and these two plots were not renewed with it, so they show the old cell.
