@@ -11,7 +11,7 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 ## Results
 
-Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints. The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an empty HOME (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), the first with the gate-filtered interpolator (doc/notes/pi-linearity.md).
+Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints. The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an empty HOME, which ended SIGNOFF OPEN with only the idle, half-rate and flow rows open (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), the first with the gate-filtered interpolator (doc/notes/pi-linearity.md).
 
 | Figure | tt | ss | ff | Limit (specification) | From |
 |---|---|---|---|---|---|
@@ -49,22 +49,22 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ## CPU
 
-The model, lane, tx and interp benches share their tables (benches/tables/shared): each table is made once a corner by whichever bench asks first, and the others copy it, so a bench's own CPU depends on the order in which signoff ran them. The lane deck's figures are its own step timer in the CI run above; the other benches were not timed one by one in that run, and their figures below are our `signoff sim` runs of this session, on a machine shared with other jobs.
+The model, lane, tx and interp benches share their tables (benches/tables/shared): each table is made once a corner by whichever bench asks first, and the others copy it, so a bench's own CPU depends on the order in which signoff ran them. The lane and model figures are their own step timers in the CI run above (CPU-s); the other benches were not timed one by one in that run, and their figures below are our `signoff sim` runs, on a machine shared with other jobs.
 
 | Bench | tt | ss | ff | Corners in CI | Run |
 |---|---|---|---|---|---|
-| lane deck (11.1 ns) | 1759 | 1620 | 1889 | 3 | CI run above |
-| lane and model together: tables, training, deck | 3140 | 2120 and the phase table made by interp | 3569 | 3 | CI run above, the two benches' step timers |
-| model bench alone, every table made | | 1348 | | | `signoff sim ... model --corner ss`, before the div2 change |
-| interp, zcal and the phase table made | | 717 | | ss | `signoff sim ... interp --corner ss`, 3 ps steps then |
-| phase table maker alone (zp = zn = 7): TX run, then stepped RX run | 505 | 384 | 527 | 3, shared by model, lane and interp | `signoff sim` of a scratch command bench; the maker before the split took 960, 826 and 1045 in the same session (doc/notes/phases-cpu.md) |
+| lane deck (11.1 ns) | 1171 | 1021 | 1168 | 3 | CI run above |
+| lane and model together: tables, training, deck | 1903 | 1379, and the phase table made by interp | 2092 | 3 | CI run above, the two benches' step timers |
+| phase table maker (TX run, then the stepped RX run with the forwarded clock replayed) | 347 | | 393 | 3, shared by model, lane and interp | CI run above, the model's and lane's step timers |
+| interp, zcal and the phase table made | 354 | 370 | 425 | ss | `signoff sim ... interp --corner C`, /usr/bin/time (doc/notes/interp.md) |
 | offset (32 seeds, two workers) | 686 | 737 | 737 | 3 | `signoff sim ... offset --corner C`, beside three lane decks; attempts in doc/notes/offset.md |
 | tx, zcal table shared | 112 | | | 3 | `signoff sim ... tx --corner tt` |
 | div2 (release deck to the c2c cells) | 152 | | 137 | 3, and ss with the passives at 0.8 | `signoff sim ... div2`, with KLU then |
+| deser (phase decks from zero) | 94 | 94 | 105 | 3, and ss with the passives at 0.8 (99) | `signoff sim ... deser` (doc/notes/rx_deser-bench-operating-point.md) |
 | slicer | | 38 | | ss | `signoff sim ... slicer --corner ss` |
-| faults: slicer deck, logic bench, model bench at ss with rx_amp's tables made again | | | | | see below |
+| faults: slicer deck, logic bench, model bench at ss with rx_amp's tables made again | | | | | 297 s of wall time in the CI run above |
 
-`bash .ci/run` on a clean clone of e572401 printed a CPU time of 14381 s (240 CPU-minutes) and a wall time of 3901 s on this 8-core machine, against 19984 s for 433cb3b. Its signoff run ended SIGNOFF FAIL only because margin_agreement at ss was not yet on signoff/pending; the three faults were caught (429 s). The plan's budget is 180 CPU-minutes (aim 150), so CI is still over it; the lane decks alone took 88 CPU-minutes in that run, slower than the 68 of 433cb3b's. This is open on signoff/pending (ci-cpu-budget), with the attempts in doc/notes/tables-cpu.md.
+`bash .ci/run` on a clean clone of b35e320 with an empty HOME printed a CPU time of 9372 s (156 CPU-minutes) and a wall time of 2360 s on this 8-core machine, inside the plan's budget of 180 CPU-minutes and above its aim of 150. The run of e572401 took 14381 s and 3901 s. The phase table maker now runs the TX once and replays its forwarded clock at the RX pads, which halved it (doc/notes/phases-cpu.md). The lane decks also took less CPU than in that run (1171, 1021 and 1168 against 1759, 1620 and 1889 CPU-s) with four more devices in each pi cell; we did not separate the machine's load from the deck in that difference. The attempts that were not kept are in doc/notes/tables-cpu.md and doc/notes/offset.md.
 
 ## Using it
 
