@@ -43,7 +43,7 @@ Two logic cases stay listed misses (wrap_earlier and wrap_later): rx_deser has n
 
 A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient. margin_ui is the model's estimate at 1e-12 with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking; it is the specification's stretch row and gates nothing.
 
-The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and capture select (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png are still drawn on the committed tt table set of the run of 433cb3b, made with the old interpolator (doc/notes/plots.md); they have not been redrawn for the new one.
+The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and capture select (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt are in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png (model on the committed tt table set, renewed from the CI run of b35e320; doc/notes/plots.md).
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench (doc/notes/crossed-corners.md). div2 stopped dividing at ss with the resistors and capacitors at 0.8; its latches and buffers were mended (doc/notes/div2.md), and that crossing is a row of CI (div2_start_passives_low). The deser bench's operating point failed at the same crossing; the bench now starts from zero and meets its rows there, also a row of CI (deser_phases_passives_low). With the new interpolator the interp bench is monotonic at all four crossings with at most 7.8 deg of INL, but its least swing at ss with the passives at 0.8 is 0.2977 V against the 0.30 V the plan sets at ss (crossed-interp on signoff/pending).
 

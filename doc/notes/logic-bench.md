@@ -85,11 +85,19 @@ Figures: `failures = 0`, `reset_unknowns = 0` (of 346 output bits), `cases = 20`
 
 We also ran `scan_centre_tt` and `zcal_tt` by hand on the tt tables of a lane-bench run in progress (transistor tables from the block benches, in that run's folder, not committed). Both passed: edge code held at 0, scan 4..13, offset 8 against an eye centre of 8.5, and zp 7, zn 7. These cases stay listed until a table set is committed.
 
+With the corner table sets of CI's run of b35e320 in `tests/cases/model/` (gate-filtered interpolator), `signoff sim signoff/acaphi.toml logic --out build/logic_new` gave `failures = 0`, `cases = 20`, `listed_misses = 2` (wrap_earlier and wrap_later), `reset_unknowns = 0`. The corner cases, model on transistor tables:
+
+| Case | Figures |
+|---|---|
+| scan_centre_tt | edge code held at 56, scan 3..15, offset 9, eye centre 9.0 |
+| scan_centre_ss | edge code held at 4, scan 3..13, offset 8, eye centre 8.5 |
+| scan_centre_ff | edge code held at 60, scan 3..15, offset 9, eye centre 9.5 |
+
 ## Listed misses
 
 - **wrap_earlier.** rx_deser has no elastic stage in this version, so each backward sel step loses one bit and one word, as doc/logic.md says (review S1, P4).
 - **wrap_later.** Each forward sel step also gives one wrong word, although the gearbox is meant to skip the repeated bit. See logic-bench-forward-sel-step.md.
-- **Corner table sets.** The R7 and zcal cases at tt, ss and ff need the model bench's tables in `tests/cases/model/{tt,ss,ff}/`. Until they are committed the cases fail for want of input and stay listed. Once a set lands, its two cases print as listed misses that pass, and their lines can leave the list.
+- **Corner table sets.** Committed since the run of 433cb3b and renewed from the run of b35e320; the R7 and zcal cases at tt, ss and ff run on them and pass, so they are no longer listed.
 
 ## Planted fault
 

@@ -25,15 +25,15 @@ The trace's columns are listed in doc/model.md (Training trace).
 
 ## Results at tt
 
-`make plots`, model on the tt table set from the signoff run of commit 433cb3b, about 1 s model CPU.
+`make plots`, model on the tt table set from CI's signoff run of commit b35e320 (the gate-filtered interpolator), about 1.4 s model CPU.
 
 | Figure | Value |
 |---|---|
-| training words (restart to done) | 896 |
-| handed codes | data 9, edge 1, deser_sel 3, all trims 16 |
-| clean margin at data code 9 | 0.331 UI |
-| best clean margin | 0.683 UI |
-| `margin_ui` at 1e-12 | 0.095 UI |
-| dither in tracking | 0.37 codes rms, span 2 codes |
+| training words (restart to done) | 895 |
+| handed codes | data 2, edge 57, deser_sel 3, all trims 16 |
+| clean margin at data code 2 | 0.793 UI |
+| best clean margin | 0.793 UI, at code 2 |
+| `margin_ui` at 1e-12 | 0.530 UI |
+| dither in tracking | 0.48 codes rms, span 1 code |
 
-The clean margin still peaks sharply: 0.47 UI at code 8 and 0.33 at code 9. In this table set d0 moves by 16.5 ps from code 7 to 8, against 3.9 ps for an even step, so the code bunching of doc/notes/pi-interpolation-bunching.md is smaller than in the first lane but not gone, and training's scan centre lands where the margin falls off (interp-in-lane on signoff/pending). The interpolator has since been rebuilt for even code steps (pi-linearity.md); the tt table set and these two plots were not renewed with it, so they show the old cell.
+With the old interpolator (table set of the run of 433cb3b) training handed data code 9 with 0.331 UI of clean margin against a best of 0.683 UI, and `margin_ui` was 0.095 UI: d0 moved by 16.5 ps from code 7 to 8, and the scan's centre in codes fell where the margin falls off. The clean margin now rises and falls in near-even steps and training lands on its peak.
