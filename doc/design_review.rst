@@ -168,7 +168,7 @@ Found by reading the cells, the lane deck and its waveforms at tt, the measureme
    * - L7
      - The lane cost 2921 CPU-s a corner at tt, and CI took 2066 s with the lane alone.
      - high
-     - One stepped clock-path run for all codes (16 steps, four cells a quadrant apart), the bench's eight clock runs and arrival run removed, the lane deck started from zero with vref and nbias from an operating point, the offset bench's decisions from a saved operating point; CPU printed by every model and lane step; table makers shared by the model, lane, tx and interp benches (each table made once a corner); the duty rows measured in the lane, the duty bench out of CI; div2's release deck without the slicers behind its c2c cells; the phase table's TX run once and its forwarded clock replayed at the RX pads. CI took 9372 CPU-s (156 CPU-minutes) on a clean clone of b35e320, inside the plan's 180.
+     - One stepped clock-path run for all codes (16 steps, four cells a quadrant apart), the bench's eight clock runs and arrival run removed, the lane deck started from zero with vref and nbias from an operating point, the offset bench's decisions from a saved operating point; CPU printed by every model and lane step; table makers shared by the model, lane, tx and interp benches (each table made once a corner); the duty rows measured in the lane, the duty bench out of CI; div2's release deck without the slicers behind its c2c cells; the phase table's TX run once and its forwarded clock replayed at the RX pads. CI took 9372 CPU-s (156 CPU-minutes) on a clean clone of b35e320 and 12085 CPU-s (201) on one of 1f6d6f8 with the same decks, so the plan's 180 is not held with margin (ci-cpu-budget on signoff/pending).
      - ``.ci/run`` prints CPU and wall time; the README's CPU table
    * - L8
      - Measurements passed bad input: compare ignored bits past the sent stream, the slicer deck printed 0 when every decision missed, energy scaled every supply by one vdd, a row cut inside a number parsed.

@@ -64,7 +64,7 @@ The model, lane, tx and interp benches share their tables (benches/tables/shared
 | slicer | | 38 | | ss | `signoff sim ... slicer --corner ss` |
 | faults: slicer deck, logic bench, model bench at ss with rx_amp's tables made again | | | | | 297 s of wall time in the CI run above |
 
-`bash .ci/run` on a clean clone of b35e320 with an empty HOME printed a CPU time of 9372 s (156 CPU-minutes) and a wall time of 2360 s on this 8-core machine, inside the plan's budget of 180 CPU-minutes and above its aim of 150. The run of e572401 took 14381 s and 3901 s. The phase table maker now runs the TX once and replays its forwarded clock at the RX pads, which halved it (doc/notes/phases-cpu.md). The lane decks also took less CPU than in that run (1171, 1021 and 1168 against 1759, 1620 and 1889 CPU-s) with four more devices in each pi cell; we did not separate the machine's load from the deck in that difference. The attempts that were not kept are in doc/notes/tables-cpu.md and doc/notes/offset.md.
+`bash .ci/run` on a clean clone of b35e320 with an empty HOME printed a CPU time of 9372 s (156 CPU-minutes) and a wall time of 2360 s on this 8-core machine, inside the plan's budget of 180 CPU-minutes and above its aim of 150. The same check on a clean clone of 1f6d6f8 (the same decks; only the logic bench's table sets and docs differ) printed 12085 s (201 CPU-minutes) and 3023 s of wall time, with the lane decks at 1565, 1437 and 1591 CPU-s: the machine's load moves the total by a third, so the budget is not held with margin and stays open (ci-cpu-budget on signoff/pending). Every row figure in its values.csv is the same as in b35e320's, it ended SIGNOFF OPEN with the same seven rows open, and its faults were caught (3 of 3). The run of e572401 took 14381 s and 3901 s. The phase table maker now runs the TX once and replays its forwarded clock at the RX pads, which halved it (doc/notes/phases-cpu.md). The lane decks also took less CPU than in that run (1171, 1021 and 1168 against 1759, 1620 and 1889 CPU-s) with four more devices in each pi cell; we did not separate the machine's load from the deck in that difference. The attempts that were not kept are in doc/notes/tables-cpu.md and doc/notes/offset.md.
 
 ## Using it
 
