@@ -5,27 +5,7 @@ root=$(pwd)
 cases=$root/tests/cases/interp/forward.sh
 failures=0
 
-# check NAME EXPECTED FOUND
-check() {
-    if [ "$2" = "$3" ]; then
-        echo "pass: $1"
-    else
-        echo "fail: $1: got '$3', expected '$2'"
-        failures=$((failures + 1))
-    fi
-}
-
-# rejects NAME COMMAND...: the command must exit non-zero
-rejects() {
-    local name=$1
-    shift
-    if "$@" > /dev/null 2>&1; then
-        echo "fail: $name: accepted"
-        failures=$((failures + 1))
-    else
-        echo "pass: $name rejected"
-    fi
-}
+source "$root/benches/interp/checks.sh" || exit 1
 
 period() {
     "$cases" "$1" | awk -v period=250e-12 -v threshold=0.35 -v harmonics=4 -f "$root/benches/interp/period.awk"

@@ -4,27 +4,7 @@ set -u
 root=$(pwd)
 failures=0
 
-# check NAME EXPECTED FOUND
-check() {
-    if [ "$2" = "$3" ]; then
-        echo "pass: $1"
-    else
-        echo "fail: $1: got '$3', expected '$2'"
-        failures=$((failures + 1))
-    fi
-}
-
-# rejects NAME COMMAND...: the command must exit non-zero
-rejects() {
-    local name=$1
-    shift
-    if "$@" > /dev/null 2>&1; then
-        echo "fail: $name: accepted"
-        failures=$((failures + 1))
-    else
-        echo "pass: $name rejected"
-    fi
-}
+source "$root/benches/interp/checks.sh" || exit 1
 
 # PHASE WINDOWS
 # ck0 rises every 250 ps from 0. In window k (0.5 ns from 1 ns) clock a rises 40 + 10k ps
