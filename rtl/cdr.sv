@@ -9,6 +9,8 @@ module cdr (
     input  logic        clear,               // clear the integral
     input  logic        load,                // phase to load_code
     input  logic [5:0]  load_code,
+    input  logic [2:0]  probe,               // codes added to the code, for the pairing check
+    input  logic [1:0]  pairing,             // data samples paired with each edge sample
     output logic [5:0]  code,
     output logic [7:0]  fraction,
     output logic [15:0] integral,            // 1/4096 code a unit
@@ -20,8 +22,17 @@ module cdr (
     logic [17:0] phase;
     logic        last_direction;             // 1 up
 
-    logic        previous_bit;
-    logic [16:0] data_bits;                  // bit 0 is the last bit of the word before
+    // PAIRINGS
+    // Edge n lies between data n-1 and n; after a scan far from offset 8 the data
+    // samples can sit a bit later or earlier than that, and the pairing follows.
+    localparam logic [1:0] PAIR_EARLIER = 2'd1;  // edge n between data n-2 and n-1
+    localparam logic [1:0] PAIR_LATER = 2'd2;    // edge n between data n and n+1
+
+    logic [1:0]  previous_data;              // last two data bits of the word before
+    logic        previous_edge;              // last edge bit of the word before
+    logic [17:0] data_bits;                  // data bit j-2 in bit j
+    logic [16:0] edge_bits;                  // edge bit j-1 in bit j
+    logic        earlier_bit, later_bit, edge_sample;
     logic [4:0]  early_votes;
     logic [4:0]  late_votes;
     logic signed [5:0] net;
@@ -30,15 +41,24 @@ module cdr (
     logic [17:0] proportional;
     logic [17:0] phase_next;
 
-    assign data_bits = {raw_data, previous_bit};
+    assign data_bits = {raw_data, previous_data};
+    assign edge_bits = {raw_edge, previous_edge};
 
     // VOTES
     always_comb begin
         early_votes = 5'd0;
         late_votes = 5'd0;
+        earlier_bit = 1'b0;
+        later_bit = 1'b0;
+        edge_sample = 1'b0;
         for (int n = 0; n < 16; n++) begin
-            if (data_bits[n] != data_bits[n + 1]) begin
-                if (raw_edge[n] == data_bits[n])
+            case (pairing)
+                PAIR_EARLIER: {edge_sample, earlier_bit, later_bit} = {edge_bits[n + 1], data_bits[n], data_bits[n + 1]};
+                PAIR_LATER: {edge_sample, earlier_bit, later_bit} = {edge_bits[n], data_bits[n + 1], data_bits[n + 2]};
+                default: {edge_sample, earlier_bit, later_bit} = {edge_bits[n + 1], data_bits[n + 1], data_bits[n + 2]};
+            endcase
+            if (earlier_bit != later_bit) begin
+                if (edge_sample == earlier_bit)
                     early_votes = early_votes + 5'd1;
                 else
                     late_votes = late_votes + 5'd1;
@@ -74,13 +94,15 @@ module cdr (
         if (reset) begin
             phase <= 18'd0;
             integral <= 16'd0;
-            previous_bit <= 1'b0;
+            previous_data <= 2'd0;
+            previous_edge <= 1'b0;
             last_direction <= 1'b0;
             balance <= 6'sd0;
             voted <= 1'b0;
             reversal <= 1'b0;
         end else begin
-            previous_bit <= raw_data[15];
+            previous_data <= raw_data[15:14];
+            previous_edge <= raw_edge[15];
             balance <= net;
             voted <= early_votes != 5'd0 || late_votes != 5'd0;
             reversal <= 1'b0;
@@ -101,6 +123,6 @@ module cdr (
         end
     end
 
-    assign code = phase[17:12];
+    assign code = phase[17:12] + {3'd0, probe};
     assign fraction = phase[11:4];
 endmodule

@@ -79,6 +79,7 @@ module rx_logic (
     logic        half_rate_setting;
     logic [5:0]  edge_setting;
     logic [4:0]  offset_setting;
+    logic [1:0]  pairing_setting;
     logic [1:0]  sel_setting;
     logic [5:0]  sel_phase;
     logic [5:0]  sel_clock_to_q;
@@ -105,6 +106,9 @@ module rx_logic (
     logic        reversal;
     logic [4:0]  offset;
     logic [4:0]  trained_offset;
+    logic [1:0]  pairing;
+    logic [1:0]  trained_pairing;
+    logic [2:0]  probe;
     logic [5:0]  data_code_next;
     logic [7:0]  wraps;
     logic [1:0]  sel;
@@ -141,7 +145,7 @@ module rx_logic (
     logic        done;
     logic        failed;
     logic        valid;
-    logic [16:0] scan_clean;
+    logic [15:0] scan_clean;
     logic [4:0]  scan_first;
     logic [4:0]  scan_last;
     logic        scan_found;
@@ -150,10 +154,11 @@ module rx_logic (
         .ck(ck1), .reset(reset1),
         .register_write, .register_address, .register_write_data, .register_read_data,
         .restart, .check_restart, .hold, .edge_override, .offset_override, .trim_override,
-        .sel_override, .alignment_override, .half_rate_setting, .edge_setting, .offset_setting, .sel_setting,
+        .sel_override, .alignment_override, .half_rate_setting, .edge_setting, .offset_setting, .pairing_setting,
+        .sel_setting,
         .sel_phase, .sel_clock_to_q, .sel_guard, .sel_step_delay, .alignment_setting, .bias_wait, .round_trip,
         .align_timeout, .trim_setting,
-        .status, .edge_code(edge_code_next), .fraction, .offset, .data_code(data_code_next), .wraps,
+        .status, .edge_code(edge_code_next), .fraction, .offset, .pairing, .data_code(data_code_next), .wraps,
         .sel, .alignment, .cal_failed, .integral, .trims, .prbs_errors, .prbs_bits,
         .scan({scan_found, 2'd0, scan_last, 3'd0, scan_first}), .vote_balance, .scan_clean
     );
@@ -180,11 +185,12 @@ module rx_logic (
     cdr cdr (
         .ck(ck1), .reset(reset1), .raw_data, .raw_edge,
         .hold(cdr_hold || hold), .tracking(cdr_tracking), .clear(cdr_clear),
-        .load(edge_override), .load_code(edge_setting),
+        .load(edge_override), .load_code(edge_setting), .probe, .pairing,
         .code(edge_code_next), .fraction, .integral, .balance, .voted, .reversal
     );
 
     assign offset = offset_override ? offset_setting : trained_offset;
+    assign pairing = offset_override ? pairing_setting : trained_pairing;
 
     data_phase data_phase (
         .ck(ck1), .reset(reset1), .edge_code(edge_code_next), .offset,
@@ -234,11 +240,12 @@ module rx_logic (
     // TRAINING
     training training (
         .ck(ck1), .reset(reset1), .restart,
-        .bias_wait, .round_trip, .align_timeout, .offset_setting,
+        .bias_wait, .round_trip, .align_timeout, .offset_setting, .pairing_setting,
         .skip_offset_cal(trim_override), .skip_acquire(edge_override), .skip_scan(offset_override),
         .skip_align(alignment_override),
         .cal_start, .cal_done, .cal_failed,
-        .reversal, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .sel_freeze, .sel_recentre,
+        .reversal, .balance, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .probe,
+        .pairing(trained_pairing), .sel_freeze, .sel_recentre,
         .word_errors, .check_seed, .check_count, .check_clear,
         .align_found, .align_position, .pattern_request(request), .alignment_load, .alignment_value, .aligned,
         .state, .error_code, .done, .failed, .word_valid(valid),

@@ -19,6 +19,7 @@ module rx_regs (
     output logic        half_rate_setting,
     output logic [5:0]  edge_setting,
     output logic [4:0]  offset_setting,
+    output logic [1:0]  pairing_setting,
     output logic [1:0]  sel_setting,
     output logic [5:0]  sel_phase,
     output logic [5:0]  sel_clock_to_q,
@@ -35,6 +36,7 @@ module rx_regs (
     input  logic [5:0]  edge_code,
     input  logic [7:0]  fraction,
     input  logic [4:0]  offset,
+    input  logic [1:0]  pairing,
     input  logic [5:0]  data_code,
     input  logic [7:0]  wraps,
     input  logic [1:0]  sel,
@@ -46,7 +48,7 @@ module rx_regs (
     input  logic [31:0] prbs_bits,
     input  logic [15:0] scan,
     input  logic [15:0] vote_balance,
-    input  logic [16:0] scan_clean
+    input  logic [15:0] scan_clean
 );
     logic [15:0] read_value;
     logic [1:0]  mode;                       // half rate, idle enable
@@ -67,6 +69,7 @@ module rx_regs (
             mode <= 2'd0;
             edge_setting <= 6'd0;
             offset_setting <= 5'd8;
+            pairing_setting <= 2'd0;
             sel_setting <= 2'd0;
             sel_phase <= 6'd0;
             sel_clock_to_q <= 6'd8;
@@ -96,7 +99,7 @@ module rx_regs (
                     end
                     6'h02: mode <= register_write_data[1:0];
                     6'h03: edge_setting <= register_write_data[5:0];
-                    6'h04: offset_setting <= register_write_data[4:0];
+                    6'h04: {pairing_setting, offset_setting} <= {register_write_data[9:8], register_write_data[4:0]};
                     6'h06: sel_setting <= register_write_data[1:0];
                     6'h07: sel_phase <= register_write_data[5:0];
                     6'h08: sel_clock_to_q <= register_write_data[5:0];
@@ -121,7 +124,7 @@ module rx_regs (
                                  edge_override, hold, 1'b0};
             6'h02: read_value = {14'd0, mode};
             6'h03: read_value = {fraction, 2'd0, edge_code};
-            6'h04: read_value = {11'd0, offset};
+            6'h04: read_value = {6'd0, pairing, 3'd0, offset};
             6'h05: read_value = {wraps, 2'd0, data_code};
             6'h06: read_value = {14'd0, sel};
             6'h07: read_value = {10'd0, sel_phase};
@@ -141,8 +144,7 @@ module rx_regs (
             6'h1B: read_value = prbs_bits[31:16];
             6'h1C: read_value = scan;
             6'h1D: read_value = vote_balance;
-            6'h1E: read_value = scan_clean[15:0];
-            6'h1F: read_value = {15'd0, scan_clean[16]};
+            6'h1E: read_value = scan_clean;
             default: read_value = 16'd0;
         endcase
     end

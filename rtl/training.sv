@@ -1,4 +1,4 @@
-// Training sequencer: bias wait, offset calibration, CDR acquisition, offset scan and word alignment, each with a time-out.
+// Training sequencer: bias wait, offset calibration, CDR acquisition, offset scan, pairing check and word alignment, each with a time-out.
 module training (
     input  logic        ck,
     input  logic        reset,
@@ -9,6 +9,7 @@ module training (
     input  logic [15:0] round_trip,          // worst request round trip, words
     input  logic [15:0] align_timeout,       // words after the round trip
     input  logic [4:0]  offset_setting,      // data offset when not scanned
+    input  logic [1:0]  pairing_setting,     // phase detector pairing with it
     input  logic        skip_offset_cal,
     input  logic        skip_acquire,
     input  logic        skip_scan,
@@ -21,10 +22,13 @@ module training (
 
     // CDR AND CODES
     input  logic        reversal,
+    input  logic signed [5:0] balance,       // early minus late votes of the last word
     output logic        cdr_hold,
     output logic        cdr_tracking,
     output logic        cdr_clear,
     output logic [4:0]  offset,
+    output logic [2:0]  probe,               // codes added to the held edge code
+    output logic [1:0]  pairing,
     output logic        sel_freeze,
     output logic        sel_recentre,
 
@@ -48,7 +52,7 @@ module training (
     output logic        done,
     output logic        failed,
     output logic        word_valid,
-    output logic [16:0] scan_clean,          // error-free offsets
+    output logic [15:0] scan_clean,          // error-free offsets
     output logic [4:0]  scan_first,
     output logic [4:0]  scan_last,
     output logic        scan_found
@@ -62,6 +66,7 @@ module training (
     localparam logic [3:0] ALIGN = 4'd6;
     localparam logic [3:0] TRACK = 4'd7;
     localparam logic [3:0] STOPPED = 4'd8;
+    localparam logic [3:0] PAIR = 4'd9;
 
     // ERROR CODES
     localparam logic [3:0] ERROR_START = 4'd1;
@@ -73,6 +78,11 @@ module training (
     localparam logic [3:0] ERROR_NO_EYE = 4'd7;
     localparam logic [3:0] ERROR_ALIGN = 4'd8;
 
+    // PAIRINGS, as in cdr
+    localparam logic [1:0] PAIR_NORMAL = 2'd0;
+    localparam logic [1:0] PAIR_EARLIER = 2'd1;
+    localparam logic [1:0] PAIR_LATER = 2'd2;
+
     // COUNTS AND LIMITS IN WORDS
     localparam int START_WORDS = 4;
     localparam int START_LIMIT = 16;
@@ -80,12 +90,16 @@ module training (
     localparam int ACQUIRE_REVERSALS = 8;
     localparam int ACQUIRE_LIMIT = 128;
     localparam int SCAN_LIMIT = 1024;
-    localparam int SCAN_STEPS = 17;
+    localparam int SCAN_STEPS = 16;          // offset 16 is offset 0 a bit later
     localparam int TRACK_SETTLE = 64;       // tracking gain before the hold, to shed the acquisition dither
     localparam int STEP_SETTLE = 6;          // offset to the checker through pi, slicers, rx_deser and gearbox
     localparam int STEP_SEED = 2;
     localparam int STEP_WORDS = 32;
     localparam int ALIGN_MATCHES = 4;
+    localparam int PROBE_CODES = 4;          // past the crossing, well inside the eye
+    localparam int PROBE_SETTLE = 8;
+    localparam int PROBE_WORDS = 32;
+    localparam int PROBE_LATE = 64;          // late less early votes that confirm the pairing, 4 sigma of random votes
 
     logic [16:0] words;                      // words in this state
     logic [3:0]  reversals;
@@ -101,18 +115,32 @@ module training (
     logic [4:0]  run_length;
     logic [4:0]  best_start;
     logic [4:0]  best_length;
+    logic [4:0]  head_length;                // the run from offset 0
+    logic signed [11:0] probe_sum;           // early less late votes in the probe
 
     assign align_limit = {1'b0, round_trip} + {1'b0, align_timeout};
 
-    // LONGEST ERROR-FREE RUN OF OFFSETS
+    // LONGEST ERROR-FREE RUN ON THE CIRCLE OF OFFSETS
     // Kept step by step, so no long chain is left for the word after the scan.
+    // At the last step a run that reaches offset 15 joins the run from offset 0.
     logic       clean;
     logic [4:0] run_length_next;
     logic [4:0] run_start_next;
+    logic [4:0] joined_length;
+    logic       last_step;
 
     assign clean = step_clean && word_errors == 5'd0;
     assign run_length_next = clean ? run_length + 5'd1 : 5'd0;
     assign run_start_next = run_length == 5'd0 ? step : run_start;
+    assign last_step = step == 5'(SCAN_STEPS - 1);
+    assign joined_length = run_length_next + (run_start_next != 5'd0 ? head_length : 5'd0);
+
+    // Middle of the best run, the earlier of two middles, wrapped onto the circle
+    logic [4:0] centre;
+    logic [4:0] last;
+
+    assign centre = best_length == 5'(SCAN_STEPS) ? 5'd8 : {1'b0, 4'(best_start + ((best_length - 5'd1) >> 1))};
+    assign last = {1'b0, 4'(best_start + best_length - 5'd1)};
 
     // CONTROLS BY STATE
     assign cdr_hold = state != ACQUIRE && state != TRACK && !(state == SCAN && settling);
@@ -136,6 +164,8 @@ module training (
             match_count <= 3'd0;
             match_position <= 5'd16;
             offset <= 5'd8;
+            probe <= 3'd0;
+            pairing <= PAIR_NORMAL;
             cal_start <= 1'b0;
             cdr_clear <= 1'b0;
             sel_recentre <= 1'b0;
@@ -145,7 +175,7 @@ module training (
             alignment_value <= 5'd16;
             aligned <= 1'b0;
             word_valid <= 1'b0;
-            scan_clean <= 17'd0;
+            scan_clean <= 16'd0;
             scan_first <= 5'd0;
             scan_last <= 5'd0;
             scan_found <= 1'b0;
@@ -153,6 +183,8 @@ module training (
             run_length <= 5'd0;
             best_start <= 5'd0;
             best_length <= 5'd0;
+            head_length <= 5'd0;
+            probe_sum <= 12'sd0;
         end else begin
             words <= words + 17'd1;
             cal_start <= 1'b0;
@@ -172,6 +204,8 @@ module training (
                 case (state)
                     START: begin
                         offset <= offset_setting;
+                        pairing <= pairing_setting;
+                        probe <= 3'd0;
                         cdr_clear <= 1'b1;
                         check_clear <= 1'b1;
                         if (words == 17'(START_WORDS - 1)) begin
@@ -230,11 +264,12 @@ module training (
                                 step <= 5'd0;
                                 step_word <= 5'd0;
                                 step_clean <= 1'b1;
-                                scan_clean <= 17'd0;
+                                scan_clean <= 16'd0;
                                 run_start <= 5'd0;
                                 run_length <= 5'd0;
                                 best_start <= 5'd0;
                                 best_length <= 5'd0;
+                                head_length <= 5'd0;
                             end
                         end else if (words >= 17'(ACQUIRE_LIMIT)) begin
                             state <= STOPPED;
@@ -257,18 +292,24 @@ module training (
                                 step_clean <= 1'b0;
 
                             if (step_word == 5'(STEP_WORDS - 1)) begin
-                                scan_clean[step] <= clean;
+                                scan_clean[step[3:0]] <= clean;
                                 run_length <= run_length_next;
                                 run_start <= run_start_next;
-                                if (clean && run_length_next > best_length) begin
+                                if (clean && run_start_next == 5'd0)
+                                    head_length <= run_length_next;
+                                // A joined run wins only when longer, so the first of equal runs stays
+                                if (clean && last_step && joined_length > run_length_next && joined_length > best_length) begin
+                                    best_length <= joined_length;
+                                    best_start <= run_start_next;
+                                end else if (clean && run_length_next > best_length) begin
                                     best_length <= run_length_next;
                                     best_start <= run_start_next;
                                 end
                                 step_clean <= 1'b1;
                                 step <= step + 5'd1;
                                 offset <= step + 5'd1;
-                                if (step == 5'(SCAN_STEPS - 1)) begin
-                                    state <= ALIGN;
+                                if (last_step) begin
+                                    state <= PAIR;
                                     words <= 17'd0;
                                 end
                             end
@@ -280,22 +321,39 @@ module training (
                         end
                     end
 
-                    ALIGN: begin
-                        // Centre of the scan, or the set offset
-                        if (words == 17'd0 && !skip_scan) begin
+                    PAIR: begin
+                        // Centre of the scan, then the held edge code a few codes late: the votes
+                        // must turn late, or the data samples sit a bit off the pairing (review D3)
+                        if (words == 17'd0) begin
                             scan_found <= best_length != 5'd0;
                             scan_first <= best_start;
-                            scan_last <= best_start + best_length - 5'd1;
-                            offset <= best_start + ((best_length - 5'd1) >> 1);
+                            scan_last <= last;
+                            offset <= centre;
+                            pairing <= PAIR_NORMAL;
+                            probe <= 3'(PROBE_CODES);
+                            probe_sum <= 12'sd0;
+                            if (best_length == 5'd0) begin
+                                state <= STOPPED;
+                                error_code <= ERROR_NO_EYE;
+                            end
+                        end else if (words < 17'(PROBE_SETTLE + PROBE_WORDS)) begin
+                            if (words >= 17'(PROBE_SETTLE))
+                                probe_sum <= probe_sum + 12'(balance);
+                        end else begin
+                            // An offset past 8 puts the data samples late, below 8 early
+                            probe <= 3'd0;
+                            if (probe_sum > -12'(PROBE_LATE))
+                                pairing <= offset >= 5'd8 ? PAIR_EARLIER : PAIR_LATER;
+                            state <= ALIGN;
+                            words <= 17'd0;
                         end
+                    end
 
+                    ALIGN: begin
                         sel_recentre <= words >= 17'd2 && words < 17'd4;
                         match_count <= 3'd0;
 
-                        if (words == 17'd0 && !skip_scan && best_length == 5'd0) begin
-                            state <= STOPPED;
-                            error_code <= ERROR_NO_EYE;
-                        end else if (skip_align) begin
+                        if (skip_align) begin
                             if (words != 17'd0) begin
                                 state <= TRACK;
                                 words <= 17'd0;

@@ -1,4 +1,4 @@
-// Unit test: cdr votes, gains, integral held in words without votes, hold and reversals.
+// Unit test: cdr votes, gains, integral held in words without votes, hold, reversals, pairings and the probe.
 `timescale 1ps / 1ps
 module test_cdr;
     logic        ck = 1'b0;
@@ -6,13 +6,15 @@ module test_cdr;
     logic [15:0] raw_data = 16'd0, raw_edge = 16'd0;
     logic        hold = 1'b0, tracking = 1'b0, clear = 1'b0, load = 1'b0;
     logic [5:0]  load_code = 6'd0;
+    logic [2:0]  probe = 3'd0;
+    logic [1:0]  pairing = 2'd0;
     wire  [5:0]  code;
     wire  [7:0]  fraction;
     wire  [15:0] integral;
     wire signed [5:0] balance;
     wire         voted, reversal;
 
-    cdr dut (.ck, .reset, .raw_data, .raw_edge, .hold, .tracking, .clear, .load, .load_code,
+    cdr dut (.ck, .reset, .raw_data, .raw_edge, .hold, .tracking, .clear, .load, .load_code, .probe, .pairing,
              .code, .fraction, .integral, .balance, .voted, .reversal);
 
     always #500 ck = ~ck;
@@ -41,6 +43,17 @@ module test_cdr;
         raw_data = ALTERNATE;
         @(negedge ck);
         load = 1'b0;
+    endtask
+
+    // One word of data 0xCCCC after another; the balance of the second word
+    task automatic expect_balance(input string name, input logic [1:0] pairing_value, input logic [15:0] edges,
+                                  input logic signed [5:0] expected);
+        pairing = pairing_value;
+        words(2, 16'hCCCC, edges);
+        if (balance === expected)
+            $display("pass: %s (%0d)", name, balance);
+        else
+            $display("fail: %s: balance %0d, expected %0d", name, balance, expected);
     endtask
 
     task automatic expect_phase(input string name, input logic [5:0] expected_code, input logic [7:0] expected_fraction);
@@ -123,6 +136,37 @@ module test_cdr;
             $display("pass: logic_cdr_wraps");
         else
             $display("fail: logic_cdr_wraps: code %0d, expected 1", code);
+
+        // Pairings on data 0011 repeated, held: edges equal to data n (A), n-2 (B), n-1 (C).
+        // Each edge n is judged against data n-1 and n (0), n-2 and n-1 (1), or edge n-1 against n and n+1 (2).
+        hold = 1'b1;
+        expect_balance("logic_cdr_pairing_normal_a", 2'd0, 16'hCCCC, -6'sd8);
+        expect_balance("logic_cdr_pairing_earlier_a", 2'd1, 16'hCCCC, -6'sd8);
+        expect_balance("logic_cdr_pairing_later_a", 2'd2, 16'hCCCC, 6'sd8);
+        expect_balance("logic_cdr_pairing_normal_b", 2'd0, 16'h3333, 6'sd8);
+        expect_balance("logic_cdr_pairing_earlier_b", 2'd1, 16'h3333, 6'sd8);
+        expect_balance("logic_cdr_pairing_later_b", 2'd2, 16'h3333, -6'sd8);
+        expect_balance("logic_cdr_pairing_normal_c", 2'd0, 16'h9999, 6'sd8);
+        expect_balance("logic_cdr_pairing_earlier_c", 2'd1, 16'h9999, -6'sd8);
+        expect_balance("logic_cdr_pairing_later_c", 2'd2, 16'h9999, 6'sd8);
+        pairing = 2'd0;
+
+        // The probe adds to the held code and leaves the phase
+        start_at(6'd62);
+        probe = 3'd4;
+        @(negedge ck);
+        if (code === 6'd2) begin
+            probe = 3'd0;
+            @(negedge ck);
+            if (code === 6'd62)
+                $display("pass: logic_cdr_probe");
+            else
+                $display("fail: logic_cdr_probe: code %0d after the probe, expected 62", code);
+        end else begin
+            $display("fail: logic_cdr_probe: code %0d with the probe, expected 2", code);
+            probe = 3'd0;
+        end
+        hold = 1'b0;
         $finish;
     end
 endmodule
