@@ -371,4 +371,29 @@ WorstEye worst_eye(const Pulse &pulse, const Amplifier &amplifier)
     return eye;
 }
 
+// TRAINED CODE AGAINST THE MARGIN SCAN
+ScanDistance scan_distance(const std::vector<double> &margins_ui, int data_code)
+{
+    if (margins_ui.size() != static_cast<std::size_t>(code_count))
+        throw Error("margin scan: " + std::to_string(margins_ui.size()) + " codes, not " + std::to_string(code_count));
+    if (data_code < 0 || data_code >= code_count)
+        throw Error("margin scan: data code " + std::to_string(data_code) + " outside 0..63");
+    ScanDistance result;
+    result.widest_margin_ui = -std::numeric_limits<double>::infinity();
+    for (int code = 0; code < code_count; ++code) {
+        if (!std::isfinite(margins_ui[code]))
+            throw Error("margin scan: code " + std::to_string(code) + " has no finite margin");
+        if (margins_ui[code] > result.widest_margin_ui) {
+            result.widest_margin_ui = margins_ui[code];
+            result.widest_code = code;
+        }
+    }
+    if (result.widest_margin_ui <= 0.0)
+        throw Error("margin scan: the eye is closed at every code");
+    const int unit = code_count / 4;
+    const int difference = ((data_code - result.widest_code) % unit + unit) % unit;
+    result.distance_codes = std::min(difference, unit - difference);
+    return result;
+}
+
 } // namespace model

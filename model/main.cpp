@@ -348,6 +348,12 @@ int full_run(const Arguments &arguments)
         return 1;
     }
     figure("training_error", 0);
+    const std::uint16_t trained_offset = link.read_rx_register(0x04);
+    const std::uint16_t scan_run = link.read_rx_register(0x1C);
+    figure("data_offset", trained_offset & 0x1F);
+    figure("pairing", (trained_offset >> 8) & 0x3);
+    figure("scan_first_offset", scan_run & 0x1F);
+    figure("scan_last_offset", (scan_run >> 8) & 0x1F);
 
     // TRACKING
     const long training_hazards = link.capture_hazards();
@@ -530,6 +536,7 @@ int full_run(const Arguments &arguments)
     scan << "# code clean_margin_ui\n";
     int best_code = 0;
     double best_margin = -std::numeric_limits<double>::infinity();
+    std::vector<double> scan_margins;
     for (int code = 0; code < code_count; ++code) {
         double worst = std::numeric_limits<double>::infinity();
         for (int k = 0; k < 4; ++k) {
@@ -541,6 +548,7 @@ int full_run(const Arguments &arguments)
             worst = std::min(worst, clean_margin(lane_wave, lane_data, sampling, 64).margin_ui);
         }
         scan << code << " " << worst << "\n";
+        scan_margins.push_back(worst);
         if (worst > best_margin) {
             best_margin = worst;
             best_code = code;
@@ -549,6 +557,7 @@ int full_run(const Arguments &arguments)
     write_file(prefix + "margin_scan.table", scan.str());
     figure("best_clean_margin_ui", best_margin);
     figure("best_clean_margin_code", best_code);
+    figure("scan_distance_codes", scan_distance(scan_margins, handed.data_code).distance_codes);
     figure("margin_ui", estimate);
     figure("margin_target_rate", arguments.target_rate);
     figure("margin_q", q_from_rate(arguments.target_rate));

@@ -211,6 +211,17 @@ long best_lag(const Wave &wave, const Bits &bits, const Sampling &sampling, long
 // Twice the distance from the instant to the nearer eye edge at the threshold
 Margin clean_margin(const Wave &wave, const Bits &bits, const Sampling &sampling, long most_lag);
 
+// The trained data code against the margin scan over every code: the code
+// of the widest clean margin (the first of equal ones) and the distance to it
+// on the circle of 16 codes, since the scan repeats every UI
+struct ScanDistance {
+    int widest_code = 0;
+    double widest_margin_ui = 0.0;
+    int distance_codes = 0;
+};
+
+ScanDistance scan_distance(const std::vector<double> &margins_ui, int data_code);
+
 struct Dither {
     double shift_ps;
     double probability;

@@ -367,6 +367,52 @@ void test_margin()
     refuses("margin: window outside the wave", [&] { clean_margin(wave, alternate, sampling, 8); });
 }
 
+// TRAINED CODE AGAINST THE MARGIN SCAN
+void test_scan_distance()
+{
+    // A tent every 16 codes, widest at 6 in each UI
+    std::vector<double> tent(code_count);
+    for (int code = 0; code < code_count; ++code) {
+        const int away = std::abs(((code - 6) % 16 + 16 + 8) % 16 - 8);
+        tent[code] = 0.8 - 0.1 * away;
+    }
+    ScanDistance found = scan_distance(tent, 6);
+    check("scan distance: on the peak", found.distance_codes == 0 && found.widest_code == 6 &&
+                                            std::fabs(found.widest_margin_ui - 0.8) < 1e-12,
+          "got " + std::to_string(found.distance_codes) + " from code " + std::to_string(found.widest_code));
+    check("scan distance: 4 codes late", scan_distance(tent, 10).distance_codes == 4);
+    check("scan distance: 3 codes early", scan_distance(tent, 3).distance_codes == 3);
+    check("scan distance: another UI, 1 code late", scan_distance(tent, 55).distance_codes == 1);
+
+    // Widest at 15: codes 0 and 62 are one code away across the wrap
+    std::vector<double> wrapped(code_count);
+    for (int code = 0; code < code_count; ++code)
+        wrapped[code] = tent[(code + 64 - 9) % code_count];
+    check("scan distance: across 15/0, later", scan_distance(wrapped, 0).distance_codes == 1);
+    check("scan distance: across 15/0, earlier", scan_distance(wrapped, 62).distance_codes == 1);
+
+    // Two peaks of unequal width at 6 and 40 (8 in its UI): the wider one counts, in both orders
+    std::vector<double> two(code_count, 0.1);
+    two[6] = 0.8;
+    two[40] = 0.9;
+    check("scan distance: wider peak later", scan_distance(two, 5).distance_codes == 3 &&
+                                                  scan_distance(two, 5).widest_code == 40);
+    two[6] = 0.9;
+    two[40] = 0.8;
+    check("scan distance: wider peak earlier", scan_distance(two, 5).distance_codes == 1 &&
+                                                    scan_distance(two, 5).widest_code == 6);
+    two[40] = 0.9;
+    check("scan distance: first of equal peaks", scan_distance(two, 5).widest_code == 6);
+
+    refuses("scan distance: 63 codes", [&] { scan_distance(std::vector<double>(63, 0.5), 0); });
+    refuses("scan distance: code 64", [&] { scan_distance(tent, 64); });
+    refuses("scan distance: code -1", [&] { scan_distance(tent, -1); });
+    std::vector<double> garbled = tent;
+    garbled[20] = std::nan("");
+    refuses("scan distance: margin not a number", [&] { scan_distance(garbled, 6); });
+    refuses("scan distance: eye closed everywhere", [&] { scan_distance(std::vector<double>(code_count, -0.1), 6); });
+}
+
 // BATHTUB
 void test_bathtub()
 {
@@ -489,6 +535,7 @@ int main(int argc, char **argv)
         test_superposition();
         test_peak_distortion();
         test_margin();
+        test_scan_distance();
         test_bathtub();
     } catch (const std::exception &error) {
         std::cout << "fail: unexpected error: " << error.what() << "\n";

@@ -103,6 +103,7 @@ module training (
 
     logic [16:0] words;                      // words in this state
     logic [3:0]  reversals;
+    logic        acquire_retried;
     logic [4:0]  step;
     logic [4:0]  step_word;
     logic        settling;
@@ -157,6 +158,7 @@ module training (
             error_code <= 4'd0;
             words <= 17'd0;
             reversals <= 4'd0;
+            acquire_retried <= 1'b0;
             step <= 5'd0;
             step_word <= 5'd0;
             step_clean <= 1'b1;
@@ -206,6 +208,7 @@ module training (
                         offset <= offset_setting;
                         pairing <= pairing_setting;
                         probe <= 3'd0;
+                        acquire_retried <= 1'b0;
                         cdr_clear <= 1'b1;
                         check_clear <= 1'b1;
                         if (words == 17'(START_WORDS - 1)) begin
@@ -272,8 +275,18 @@ module training (
                                 head_length <= 5'd0;
                             end
                         end else if (words >= 17'(ACQUIRE_LIMIT)) begin
-                            state <= STOPPED;
-                            error_code <= ERROR_ACQUIRE;
+                            // Data samples near the next edge samples carry the code along
+                            // without a reversal, so the offset half a UI away is tried once
+                            if (!acquire_retried) begin
+                                acquire_retried <= 1'b1;
+                                offset <= {1'b0, 4'(offset + 5'd8)};
+                                cdr_clear <= 1'b1;
+                                words <= 17'd0;
+                                reversals <= 4'd0;
+                            end else begin
+                                state <= STOPPED;
+                                error_code <= ERROR_ACQUIRE;
+                            end
                         end
                     end
 

@@ -674,9 +674,62 @@ Run longest_open_run(const std::vector<double> &margins)
     return best;
 }
 
-// CASE: OFFSET SCAN CENTRE AGAINST THE EYE (R7)
+// The same on the circle of 16 offsets, as training takes it: a run that
+// reaches offset 15 joins the run from offset 0 when that makes it longer
+// than every straight run
+Run longest_circular_run(const std::vector<double> &margins)
+{
+    if (margins.size() != 16)
+        throw Error("the circle of offsets needs 16 margins, not " + std::to_string(margins.size()));
+    Run best = longest_open_run(margins);
+    if (best.length == 16 || margins.front() <= 0 || margins.back() <= 0)
+        return best;
+    int head = 0;
+    while (margins[head] > 0)
+        ++head;
+    int tail = 0;
+    while (margins[15 - tail] > 0)
+        ++tail;
+    if (head + tail > best.length)
+        best = Run{16 - tail, head + tail};
+    return best;
+}
+
+// Middle of a run on the circle, the earlier of two middles; the whole circle gives 8
+int run_centre(const Run &run) { return run.length == 16 ? 8 : (run.first + (run.length - 1) / 2) % 16; }
+
+int circular16(int difference)
+{
+    difference = ((difference % 16) + 16) % 16;
+    return difference > 8 ? difference - 16 : difference;
+}
+
+// Clean margin at every data code on PRBS7 with its neighbours, the worst of
+// the four data slicers at their trims
+std::vector<double> margin_scan(const Tables &tables, const Codes &codes)
+{
+    const Bits data = prbs(7, 6, 400);
+    const Wave wave = synthesise(tables.pulse, tables.amplifier, data, prbs(9, 5, 400), prbs(11, 9, 400));
+    std::vector<double> margins;
+    for (int code = 0; code < code_count; ++code) {
+        double worst = 1e9;
+        for (int k = 0; k < 4; ++k) {
+            Sampling sampling;
+            sampling.instant_ps = tables.phases.data[code][k] + tables.slicer.decision_ps;
+            sampling.threshold_mv = tables.slicer.shift_mv[codes.trim[k]];
+            sampling.start_ps = 16 * unit_interval_ps;
+            sampling.stop_ps = 176 * unit_interval_ps;
+            worst = std::min(worst, clean_margin(wave, data, sampling, 64).margin_ui);
+        }
+        margins.push_back(worst);
+    }
+    return margins;
+}
+
+// CASE: OFFSET SCAN CENTRE AGAINST THE EYE (R7, C1)
 // The eye's centre is the middle of the data offsets, from the held edge
-// code, whose clean margin is positive on PRBS7 at the trained trims.
+// code, whose clean margin is positive on PRBS7 at the trained trims, taken
+// on the circle of 16 offsets as training takes it.
 Result scan_centre_case(const Settings &settings, TableSets &sets)
 {
     Result result;
@@ -712,38 +765,171 @@ Result scan_centre_case(const Settings &settings, TableSets &sets)
     const int edge = *held.begin();
     const int offset = session.link().read_rx_register(rx_data_offset) & 0x1F;
     const std::uint16_t scan = session.link().read_rx_register(rx_scan);
-    const Codes codes = session.link().codes();
-
-    const Tables &tables = set.tables;
-    const Bits data = prbs(7, 6, 400);
-    const Wave wave = synthesise(tables.pulse, tables.amplifier, data, prbs(9, 5, 400), prbs(11, 9, 400));
+    const std::vector<double> all = margin_scan(set.tables, session.link().codes());
     std::vector<double> margins;
     std::ostringstream margin_text;
-    for (int step = 0; step <= 16; ++step) {
-        const int code = (edge + step) % code_count;
-        double worst = 1e9;
-        for (int k = 0; k < 4; ++k) {
-            Sampling sampling;
-            sampling.instant_ps = tables.phases.data[code][k] + tables.slicer.decision_ps;
-            sampling.threshold_mv = tables.slicer.shift_mv[codes.trim[k]];
-            sampling.start_ps = 16 * unit_interval_ps;
-            sampling.stop_ps = 176 * unit_interval_ps;
-            worst = std::min(worst, clean_margin(wave, data, sampling, 64).margin_ui);
-        }
-        margins.push_back(worst);
-        margin_text << " " << fixed(worst, 2);
+    for (int step = 0; step < 16; ++step) {
+        margins.push_back(all[(edge + step) % code_count]);
+        margin_text << " " << fixed(margins.back(), 2);
     }
-    result.note("clean margin in UI at offsets 0..16:" + margin_text.str());
-    const Run open = longest_open_run(margins);
+    result.note("clean margin in UI at offsets 0..15:" + margin_text.str());
+    const Run open = longest_circular_run(margins);
     if (open.length == 0) {
         result.check(false, "the eye is closed at every offset");
         return result;
     }
-    const double centre = open.first + 0.5 * (open.length - 1);
-    result.check(std::fabs(offset - centre) <= tolerance, "trained offset " + std::to_string(offset) +
-                                                               " against the eye centre " + fixed(centre, 1));
+    const int centre = run_centre(open);
+    result.check(std::abs(circular16(offset - centre)) <= tolerance,
+                 "trained offset " + std::to_string(offset) + " against the eye centre " + std::to_string(centre));
     result.note("edge code held at " + std::to_string(edge) + ", scan " + std::to_string(scan & 0x1F) + ".." +
-                std::to_string((scan >> 8) & 0x1F) + ", offset " + std::to_string(offset) + ", eye centre " + fixed(centre, 1));
+                std::to_string((scan >> 8) & 0x1F) + ", offset " + std::to_string(offset) + ", eye centre " +
+                std::to_string(centre));
+    return result;
+}
+
+// LANDING
+// The codes once the scan and the pairing check are over: the edge code is
+// held through word alignment, so a few words into it the data code is the
+// trained offset from the held edge code.
+struct Landing {
+    bool trained = false;
+    std::uint16_t status = 0;
+    int edge_code = -1;
+    int data_code = -1;
+    int offset = -1;
+    int pairing = -1;
+};
+
+Landing train_and_land(Session &session)
+{
+    constexpr int state_align = 6;
+    Landing landing;
+    Link &link = session.link();
+    link.run_for(2.0 * word_clock_ps);
+    for (long word = 0; word < 12000 && !link.training_done() && !link.training_error(); ++word) {
+        link.run_for(word_clock_ps);
+        if (landing.edge_code < 0 && link.training_state() == state_align) {
+            link.run_for(4.0 * word_clock_ps);
+            landing.edge_code = link.codes().edge_code;
+            landing.data_code = link.codes().data_code;
+        }
+    }
+    landing.status = session.train();
+    landing.trained = trained(landing.status) && landing.edge_code >= 0;
+    if (landing.trained) {
+        const std::uint16_t value = link.read_rx_register(rx_data_offset);
+        landing.offset = value & 0x1F;
+        landing.pairing = (value >> 8) & 0x3;
+    }
+    return landing;
+}
+
+// Data clocks moved later against the edge clocks, each phase kept in 0..250 ps
+TableSet skewed(const TableSet &set, double skew_ps)
+{
+    TableSet copy = set;
+    for (auto &code : copy.tables.phases.data)
+        for (double &phase : code)
+            phase = std::fmod(phase + skew_ps + 2.0 * fixed_period_ps, fixed_period_ps);
+    return copy;
+}
+
+// CASE: DATA CLOCK SKEW OVER A WHOLE UI (C1, C10, D3)
+// Each landing against the widest clean margin of the margin scan over
+// every code, then tracking with words compared.
+Result skew_sweep_case(const Settings &settings, TableSets &sets)
+{
+    Result result;
+    const TableSet &set = sets.get(settings.text("tables"));
+    const std::vector<long> eighths = settings.wholes("skew_eighths");
+    const long tolerance = settings.whole("within_codes");
+    const long count = settings.whole("words");
+    int worst = 0;
+    for (long eighth : eighths) {
+        if (eighth < -8 || eighth > 8)
+            throw Error(settings.source + ": skew_eighths lie in -8..8");
+        const std::string label = "skew " + std::to_string(eighth) + "/8 UI";
+        const TableSet moved = skewed(set, static_cast<double>(eighth) * unit_interval_ps / 8.0);
+        Session session(moved, base_options(settings));
+        session.start(0.0, -1);
+        const Landing landing = train_and_land(session);
+        if (!landing.trained) {
+            result.check(false, label + ": training stopped, " + status_text(landing.status));
+            worst = 16;
+            continue;
+        }
+        const ScanDistance distance = scan_distance(margin_scan(moved.tables, session.link().codes()), landing.data_code);
+        worst = std::max(worst, distance.distance_codes);
+        result.check(distance.distance_codes <= tolerance,
+                     label + ": landed " + std::to_string(distance.distance_codes) + " codes from the widest clean margin");
+        session.wait_valid();
+        session.compare();
+        Result local;
+        compare_window(session, count, label, local);
+        result.passed = result.passed && local.passed;
+        result.notes.insert(result.notes.end(), local.notes.begin(), local.notes.end());
+        result.note(label + ": edge " + std::to_string(landing.edge_code) + " offset " + std::to_string(landing.offset) +
+                    " pairing " + std::to_string(landing.pairing) + " data " + std::to_string(landing.data_code) +
+                    ", widest clean margin " + fixed(distance.widest_margin_ui, 2) + " UI at code " +
+                    std::to_string(distance.widest_code) + ", distance " + std::to_string(distance.distance_codes) +
+                    " codes; " + std::to_string(session.comparison.mismatched) + " of " +
+                    std::to_string(session.comparison.compared) + " words wrong in tracking");
+    }
+    result.figures.push_back({"skew_landing_worst_codes_" + settings.text("tables"), worst});
+    return result;
+}
+
+// CASE: CLOCK-TO-DATA DRIFT THROUGH A QUADRANT WHILE TRACKING (D2)
+// The data arrival moves by a whole quadrant (16 codes) after training, so
+// the edge code and the data code at the trained offset move 16 codes and
+// the spacing between them follows the interpolators' INL.
+Result drift_case(const Settings &settings, TableSets &sets)
+{
+    Result result;
+    const TableSet &set = sets.get(settings.text("tables"));
+    const double rate = settings.number("drift_ps_per_word");
+    const double total = settings.number("drift_ps");
+    const long settle = settings.whole("settle_words");
+    if (rate == 0.0 || total <= 0.0)
+        throw Error(settings.source + ": drift_ps_per_word non-zero and drift_ps positive");
+    Session session(set, base_options(settings));
+    session.start(rate < 0 ? total : 0.0, -1);
+    const std::uint16_t status = session.train();
+    if (!trained(status)) {
+        result.check(false, "training stopped, " + status_text(status));
+        return result;
+    }
+    session.wait_valid();
+    session.words(16);
+    const std::uint32_t errors_before = session.prbs_errors();
+    const std::uint32_t bits_before = session.prbs_bits();
+    const int edge_before = session.link().codes().edge_code;
+    session.compare();
+    session.comparison.restart_counts();
+    const long drift_words = std::lround(total / std::fabs(rate));
+    session.link().set_drift(rate);
+    session.words(drift_words);
+    session.link().set_drift(0.0);
+    session.words(settle);
+    const int edge_after = session.link().codes().edge_code;
+    const std::uint32_t errors = session.prbs_errors() - errors_before;
+    const std::uint32_t bits = session.prbs_bits() - bits_before;
+    const long expected_words = drift_words + settle;
+    const int moved = circular(edge_after - edge_before);
+    result.check(std::abs(moved - static_cast<int>(std::lround(total / code_ps * (rate > 0 ? 1 : -1)))) <= 2,
+                 "edge code moved " + std::to_string(moved) + " codes, not the drift's " + fixed(total / code_ps, 1));
+    result.check(session.comparison.compared >= expected_words - 8,
+                 std::to_string(session.comparison.compared) + " valid words of " + std::to_string(expected_words));
+    result.check(session.comparison.mismatched == 0, std::to_string(session.comparison.mismatched) + " of " +
+                                                         std::to_string(session.comparison.compared) +
+                                                         " words differ at the trained latency");
+    result.check(errors == 0 && bits >= 16u * static_cast<std::uint32_t>(expected_words - 8),
+                 "PRBS checker " + std::to_string(errors) + " errors in " + std::to_string(bits) + " bits");
+    result.note("edge code " + std::to_string(edge_before) + " to " + std::to_string(edge_after) + ", " +
+                std::to_string(session.comparison.mismatched) + " words wrong, " + std::to_string(errors) +
+                " PRBS errors in " + std::to_string(bits) + " bits");
+    if (session.comparison.mismatched != 0)
+        result.note("sel changes " + joined(session.sel_changes) + "; wrong " + joined(session.comparison.details));
     return result;
 }
 
@@ -1185,6 +1371,37 @@ int self_test()
     expect(earlier.first == 1 && earlier.length == 3, "longest_run_earlier");
     expect(longest_open_run({-0.1, 0.0, -2}).length == 0, "closed_eye");
 
+    // Runs on the circle of 16: across 15/0, equal to a straight run, longer than one
+    auto circle = [](const std::string &open) {
+        std::vector<double> margins;
+        for (char mark : open)
+            margins.push_back(mark == '+' ? 0.5 : -0.5);
+        return longest_circular_run(margins);
+    };
+    const Run straddle = circle("++-----------+++");
+    expect(straddle.first == 13 && straddle.length == 5 && run_centre(straddle) == 15, "circular_run_straddles");
+    const Run past_zero = circle("++++++---------+");
+    expect(past_zero.first == 15 && past_zero.length == 7 && run_centre(past_zero) == 2, "circular_centre_past_zero");
+    expect(run_centre(circle("++----++++----++")) == 7, "circular_equal_keeps_straight");
+    expect(run_centre(circle("++----++++---+++")) == 15, "circular_longer_takes_joined");
+    expect(run_centre(circle("+-----+++++---++")) == 8, "circular_straight_longer");
+    expect(run_centre(circle("++++++++++++++++")) == 8 && circle("----------------").length == 0, "circular_whole_and_none");
+    expect(refuses([&] { longest_circular_run(std::vector<double>(17, 0.5)); }), "circular_run_needs_16");
+    expect(circular16(15 - 0) == -1 && circular16(0 - 15) == 1 && circular16(12 - 4) == 8, "circular16");
+
+    // Skewed phases stay inside one fixed period
+    TableSet set;
+    set.tables.phases.data[5][2] = 240.0;
+    set.tables.phases.data[6][1] = 10.0;
+    const TableSet later_set = skewed(set, 31.25);
+    const TableSet earlier_set = skewed(set, -31.25);
+    expect(std::fabs(later_set.tables.phases.data[5][2] - 21.25) < 1e-9 &&
+               std::fabs(later_set.tables.phases.data[6][1] - 41.25) < 1e-9 &&
+               std::fabs(earlier_set.tables.phases.data[6][1] - 228.75) < 1e-9 &&
+               std::fabs(earlier_set.tables.phases.data[5][2] - 208.75) < 1e-9 &&
+               later_set.tables.phases.edge[5][2] == 0.0,
+           "skew_moves_data_clocks_only");
+
     // Dither about the lock code across the wrap
     const CodeSpread dither = edge_dither({63, 0, 1, 0}, 0);
     expect(dither.span == 2 && std::fabs(dither.rms - std::sqrt(0.5)) < 1e-9, "dither_across_wrap");
@@ -1237,6 +1454,8 @@ const std::map<std::string, std::function<Result(const Settings &, TableSets &)>
     {"training", training_case},
     {"calibration_failure", calibration_failure_case},
     {"scan_centre", scan_centre_case},
+    {"skew_sweep", skew_sweep_case},
+    {"drift", drift_case},
     {"wrap", wrap_case},
     {"lock_restart", lock_restart_case},
     {"constant_words", constant_case},
