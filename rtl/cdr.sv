@@ -9,7 +9,8 @@ module cdr (
     input  logic        clear,               // clear the integral
     input  logic        load,                // phase to load_code
     input  logic [5:0]  load_code,
-    input  logic [2:0]  probe,               // codes added to the code, for the pairing check
+    input  logic [5:0]  probe,               // codes added to the code, two's complement, for the pairing check
+    input  logic        keep,                // the probe moves the phase
     input  logic [1:0]  pairing,             // data samples paired with each edge sample
     output logic [5:0]  code,
     output logic [7:0]  fraction,
@@ -110,6 +111,8 @@ module cdr (
             if (load) begin
                 phase <= {load_code, 12'd0};
                 integral <= 16'd0;
+            end else if (keep) begin
+                phase <= phase + {probe, 12'd0};
             end else if (clear) begin
                 integral <= 16'd0;
             end else if (!hold) begin
@@ -123,6 +126,6 @@ module cdr (
         end
     end
 
-    assign code = phase[17:12] + {3'd0, probe};
+    assign code = phase[17:12] + probe;
     assign fraction = phase[11:4];
 endmodule

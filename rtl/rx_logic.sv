@@ -108,7 +108,8 @@ module rx_logic (
     logic [4:0]  trained_offset;
     logic [1:0]  pairing;
     logic [1:0]  trained_pairing;
-    logic [2:0]  probe;
+    logic [5:0]  probe;
+    logic        keep_probe;
     logic [5:0]  data_code_next;
     logic [7:0]  wraps;
     logic [1:0]  sel;
@@ -185,7 +186,7 @@ module rx_logic (
     cdr cdr (
         .ck(ck1), .reset(reset1), .raw_data, .raw_edge,
         .hold(cdr_hold || hold), .tracking(cdr_tracking), .clear(cdr_clear),
-        .load(edge_override), .load_code(edge_setting), .probe, .pairing,
+        .load(edge_override), .load_code(edge_setting), .probe, .keep(keep_probe), .pairing,
         .code(edge_code_next), .fraction, .integral, .balance, .voted, .reversal
     );
 
@@ -244,7 +245,7 @@ module rx_logic (
         .skip_offset_cal(trim_override), .skip_acquire(edge_override), .skip_scan(offset_override),
         .skip_align(alignment_override),
         .cal_start, .cal_done, .cal_failed,
-        .reversal, .balance, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .probe,
+        .reversal, .balance, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .probe, .keep_probe,
         .pairing(trained_pairing), .sel_freeze, .sel_recentre,
         .word_errors, .check_seed, .check_count, .check_clear,
         .align_found, .align_position, .pattern_request(request), .alignment_load, .alignment_value, .aligned,

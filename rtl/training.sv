@@ -27,7 +27,8 @@ module training (
     output logic        cdr_tracking,
     output logic        cdr_clear,
     output logic [4:0]  offset,
-    output logic [2:0]  probe,               // codes added to the held edge code
+    output logic [5:0]  probe,               // codes added to the held edge code, two's complement
+    output logic        keep_probe,          // the probe moves the edge phase
     output logic [1:0]  pairing,
     output logic        sel_freeze,
     output logic        sel_recentre,
@@ -99,7 +100,9 @@ module training (
     localparam int PROBE_CODES = 4;          // past the crossing, well inside the eye
     localparam int PROBE_SETTLE = 8;
     localparam int PROBE_WORDS = 32;
-    localparam int PROBE_LATE = 64;          // late less early votes that confirm the pairing, 4 sigma of random votes
+    localparam int PROBE_VOTES = 64;         // a clear majority, 4 sigma of random votes
+    localparam int PROBE_END = 2 * (PROBE_SETTLE + PROBE_WORDS);
+    localparam int RELOCK_CODES = 8;         // half a UI
 
     logic [16:0] words;                      // words in this state
     logic [3:0]  reversals;
@@ -117,7 +120,10 @@ module training (
     logic [4:0]  best_start;
     logic [4:0]  best_length;
     logic [4:0]  head_length;                // the run from offset 0
-    logic signed [11:0] probe_sum;           // early less late votes in the probe
+    logic signed [11:0] late_sum;            // early less late votes with the edge code probed late
+    logic signed [11:0] early_sum;           // and early
+    logic [6:0]  probe_word;
+    logic        relocked;
 
     assign align_limit = {1'b0, round_trip} + {1'b0, align_timeout};
 
@@ -166,7 +172,8 @@ module training (
             match_count <= 3'd0;
             match_position <= 5'd16;
             offset <= 5'd8;
-            probe <= 3'd0;
+            probe <= 6'd0;
+            keep_probe <= 1'b0;
             pairing <= PAIR_NORMAL;
             cal_start <= 1'b0;
             cdr_clear <= 1'b0;
@@ -186,11 +193,15 @@ module training (
             best_start <= 5'd0;
             best_length <= 5'd0;
             head_length <= 5'd0;
-            probe_sum <= 12'sd0;
+            late_sum <= 12'sd0;
+            early_sum <= 12'sd0;
+            probe_word <= 7'd0;
+            relocked <= 1'b0;
         end else begin
             words <= words + 17'd1;
             cal_start <= 1'b0;
             cdr_clear <= 1'b0;
+            keep_probe <= 1'b0;
             sel_recentre <= 1'b0;
             check_seed <= 1'b0;
             check_clear <= 1'b0;
@@ -207,7 +218,7 @@ module training (
                     START: begin
                         offset <= offset_setting;
                         pairing <= pairing_setting;
-                        probe <= 3'd0;
+                        probe <= 6'd0;
                         acquire_retried <= 1'b0;
                         cdr_clear <= 1'b1;
                         check_clear <= 1'b1;
@@ -335,30 +346,60 @@ module training (
                     end
 
                     PAIR: begin
-                        // Centre of the scan, then the held edge code a few codes late: the votes
-                        // must turn late, or the data samples sit a bit off the pairing (review D3)
+                        // Centre of the scan, then the held edge code probed 4 codes late and
+                        // 4 early: the votes must turn late, then early (review D3). Early both
+                        // times or late both times is an edge on the eye's centre, which moves
+                        // half a UI with the data code kept, and is probed again.
+                        probe_word <= probe_word + 7'd1;
                         if (words == 17'd0) begin
                             scan_found <= best_length != 5'd0;
                             scan_first <= best_start;
                             scan_last <= last;
                             offset <= centre;
                             pairing <= PAIR_NORMAL;
-                            probe <= 3'(PROBE_CODES);
-                            probe_sum <= 12'sd0;
+                            relocked <= 1'b0;
+                            probe <= 6'(PROBE_CODES);
+                            probe_word <= 7'd1;
+                            late_sum <= 12'sd0;
+                            early_sum <= 12'sd0;
                             if (best_length == 5'd0) begin
                                 state <= STOPPED;
                                 error_code <= ERROR_NO_EYE;
                             end
-                        end else if (words < 17'(PROBE_SETTLE + PROBE_WORDS)) begin
-                            if (words >= 17'(PROBE_SETTLE))
-                                probe_sum <= probe_sum + 12'(balance);
+                        end else if (keep_probe) begin
+                            probe <= 6'(PROBE_CODES);
+                            probe_word <= 7'd1;
+                            late_sum <= 12'sd0;
+                            early_sum <= 12'sd0;
+                        end else if (probe_word < 7'(PROBE_END)) begin
+                            if (probe_word >= 7'(PROBE_SETTLE) && probe_word < 7'(PROBE_SETTLE + PROBE_WORDS))
+                                late_sum <= late_sum + 12'(balance);
+                            if (probe_word >= 7'(2 * PROBE_SETTLE + PROBE_WORDS))
+                                early_sum <= early_sum + 12'(balance);
+                            if (probe_word == 7'(PROBE_SETTLE + PROBE_WORDS - 1))
+                                probe <= -6'(PROBE_CODES);
                         end else begin
-                            // An offset past 8 puts the data samples late, below 8 early
-                            probe <= 3'd0;
-                            if (probe_sum > -12'(PROBE_LATE))
-                                pairing <= offset >= 5'd8 ? PAIR_EARLIER : PAIR_LATER;
+                            probe <= 6'd0;
                             state <= ALIGN;
                             words <= 17'd0;
+                            if (late_sum < -12'(PROBE_VOTES) && early_sum > 12'(PROBE_VOTES)) begin
+                                pairing <= PAIR_NORMAL;
+                            end else if (!relocked && ((late_sum > 12'(PROBE_VOTES) && early_sum > 12'(PROBE_VOTES)) ||
+                                                       (late_sum < -12'(PROBE_VOTES) && early_sum < -12'(PROBE_VOTES)))) begin
+                                probe <= -6'(RELOCK_CODES);
+                                keep_probe <= 1'b1;
+                                offset <= {1'b0, 4'(offset + 5'(RELOCK_CODES))};
+                                relocked <= 1'b1;
+                                state <= PAIR;
+                                words <= words + 17'd1;
+                            end else if (late_sum > 12'(PROBE_VOTES)) begin
+                                pairing <= PAIR_EARLIER;
+                            end else if (early_sum < -12'(PROBE_VOTES)) begin
+                                pairing <= PAIR_LATER;
+                            end else begin
+                                // No clear vote either way: an offset past 8 puts the data samples late
+                                pairing <= offset >= 5'd8 ? PAIR_EARLIER : PAIR_LATER;
+                            end
                         end
                     end
 

@@ -6,7 +6,8 @@ module test_cdr;
     logic [15:0] raw_data = 16'd0, raw_edge = 16'd0;
     logic        hold = 1'b0, tracking = 1'b0, clear = 1'b0, load = 1'b0;
     logic [5:0]  load_code = 6'd0;
-    logic [2:0]  probe = 3'd0;
+    logic [5:0]  probe = 6'd0;
+    logic        keep = 1'b0;
     logic [1:0]  pairing = 2'd0;
     wire  [5:0]  code;
     wire  [7:0]  fraction;
@@ -14,7 +15,7 @@ module test_cdr;
     wire signed [5:0] balance;
     wire         voted, reversal;
 
-    cdr dut (.ck, .reset, .raw_data, .raw_edge, .hold, .tracking, .clear, .load, .load_code, .probe, .pairing,
+    cdr dut (.ck, .reset, .raw_data, .raw_edge, .hold, .tracking, .clear, .load, .load_code, .probe, .keep, .pairing,
              .code, .fraction, .integral, .balance, .voted, .reversal);
 
     always #500 ck = ~ck;
@@ -153,10 +154,10 @@ module test_cdr;
 
         // The probe adds to the held code and leaves the phase
         start_at(6'd62);
-        probe = 3'd4;
+        probe = 6'd4;
         @(negedge ck);
         if (code === 6'd2) begin
-            probe = 3'd0;
+            probe = 6'd0;
             @(negedge ck);
             if (code === 6'd62)
                 $display("pass: logic_cdr_probe");
@@ -164,8 +165,21 @@ module test_cdr;
                 $display("fail: logic_cdr_probe: code %0d after the probe, expected 62", code);
         end else begin
             $display("fail: logic_cdr_probe: code %0d with the probe, expected 2", code);
-            probe = 3'd0;
+            probe = 6'd0;
         end
+
+        // A kept probe of -8 codes moves the phase: 62 to 54, with the fraction kept
+        probe = -6'sd8;
+        @(negedge ck);
+        keep = 1'b1;
+        @(negedge ck);
+        keep = 1'b0;
+        probe = 6'd0;
+        @(negedge ck);
+        if (code === 6'd54 && fraction === 8'd0)
+            $display("pass: logic_cdr_probe_kept");
+        else
+            $display("fail: logic_cdr_probe_kept: code %0d fraction %0d, expected 54 and 0", code, fraction);
         hold = 1'b0;
         $finish;
     end
