@@ -858,7 +858,8 @@ Result skew_sweep_case(const Settings &settings, TableSets &sets)
             worst = 16;
             continue;
         }
-        const ScanDistance distance = scan_distance(margin_scan(moved.tables, session.link().codes()), landing.data_code);
+        const std::vector<double> margins = margin_scan(moved.tables, session.link().codes());
+        const ScanDistance distance = scan_distance(margins, landing.data_code);
         worst = std::max(worst, distance.distance_codes);
         result.check(distance.distance_codes <= tolerance,
                      label + ": landed " + std::to_string(distance.distance_codes) + " codes from the widest clean margin");
@@ -870,7 +871,8 @@ Result skew_sweep_case(const Settings &settings, TableSets &sets)
         result.notes.insert(result.notes.end(), local.notes.begin(), local.notes.end());
         result.note(label + ": edge " + std::to_string(landing.edge_code) + " offset " + std::to_string(landing.offset) +
                     " pairing " + std::to_string(landing.pairing) + " data " + std::to_string(landing.data_code) +
-                    ", widest clean margin " + fixed(distance.widest_margin_ui, 2) + " UI at code " +
+                    " (clean margin " + fixed(margins[landing.data_code], 2) + " UI), widest clean margin " +
+                    fixed(distance.widest_margin_ui, 2) + " UI at code " +
                     std::to_string(distance.widest_code) + ", distance " + std::to_string(distance.distance_codes) +
                     " codes; " + std::to_string(session.comparison.mismatched) + " of " +
                     std::to_string(session.comparison.compared) + " words wrong in tracking");

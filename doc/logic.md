@@ -63,13 +63,28 @@ Training starts when reset is released, or on control bit 0 (which the model use
 | start | 1 | clears the pipeline and counters | 4 words | 16 | 1 |
 | bias | 2 | waits for bias, the same count as at wake | `bias_wait` words | `bias_wait` + 16 | 2 |
 | offset | 3 | offset calibration | 6 passes, 136 words | 256 | 3, or 4 for a failed slicer |
-| acquire | 4 | CDR at acquisition gain | 8 reversals of the proportional step | 128 | 5 |
-| scan | 5 | 64 words of tracking gain, then the edge code held and the data offset stepped 0..16 at 32 words a step | 17 steps | 1024 | 6, or 7 with no error-free offset |
+| acquire | 4 | CDR at acquisition gain; without a reversal in 128 words, once more at the data offset half a UI away | 8 reversals of the proportional step | 128, twice | 5 |
+| scan | 5 | 64 words of tracking gain, then the edge code held and the data offset stepped 0..15 at 32 words a step | 16 steps | 1024 | 6 |
+| pair | 9 | data offset to the centre of the scan's run on the circle, then the held edge code probed 4 codes late and 4 early, and the pairing set from the votes; one relock of half a UI | 80 words, 160 with a relock | fixed count | 7 with no error-free offset |
 | align | 6 | pattern request high, search for the alignment word in 8..23 | 4 words matching at one alignment | `round_trip` + `align_timeout` | 8 |
 | track | 7 | tracking gain, PRBS check | | | |
 | error | 8 | codes held, CDR held | restart | | |
 
-The scan first runs the CDR at tracking gain for 64 words with the data offset still at its setting. Holding the code straight after acquisition would keep the acquisition dither, which is several codes because the loop has about five words of latency at one code a word. Each scan step then spends 7 words settling, 2 seeding the checker and 23 counting. The data offset becomes the centre of the longest run of error-free offsets, rounded down, and the first of equal runs. The run is kept step by step during the scan, so no long comparison chain is left for one word. The alignment word is 0x1ACF (bit 0 first), whose 16 rotations are all different. Its search starts only after `round_trip`, the worst round trip of the request through the controller to the TX and back, in words. In track the checker is reseeded `round_trip` words after the request falls, and `word_valid` rises then.
+The scan first runs the CDR at tracking gain for 64 words with the data offset still at its setting. Holding the code straight after acquisition would keep the acquisition dither, which is several codes because the loop has about five words of latency at one code a word. Each scan step then spends 7 words settling, 2 seeding the checker and 23 counting.
+
+The offsets lie on a circle of 16: offset 16 is offset 0 one bit later, so the scan steps 0..15 only. The data offset becomes the centre of the longest run of error-free offsets on that circle, rounded down. A run that reaches offset 15 joins the run from offset 0, and the centre of a joined run wraps: offsets 13..15 and 0..1 give 15, 15 and 0..5 give 2. A joined run replaces a straight one only when it is longer, so of equal runs the first straight one wins, and a circle that is clean all round gives 8. The runs are kept step by step during the scan, so no long comparison chain is left for one word (review C1).
+
+Once the offset is far from 8, an edge sample need no longer fall between the two data samples that the phase detector pairs it with (review D3). With the data clocks 5/8 UI late, for example, the eye's centre lies at offset 14 and both data samples of a pair follow the edge sample. The pair state therefore steps the held edge code 4 codes late through `cdr`'s probe input (the data code moves with it), sums the votes over 32 words after 8 of settling, then steps it 4 codes early and sums again. A majority is more than 64 votes of the about 250 in 32 words, four standard deviations of random votes.
+
+| Votes with the edge probed late, early | Meaning | Action |
+|---|---|---|
+| late, early | the edge sits on the crossing and the pairing is right | pairing 0: edge n between data n-1 and n |
+| early, not early | the data samples sit a bit late | pairing 1: edge n between data n-2 and n-1 |
+| not early, late | the data samples sit a bit early | pairing 2: edge n between data n and n+1 |
+| early, early or late, late | the edge sits on the eye's centre, one data sample on top of it (a false lock) | the edge phase moves 8 codes earlier and the offset 8 up, so the data code stays; probed again, and after that the rows above and below decide |
+| neither | no information | pairing 1 at an offset of 8 or more, 2 below |
+
+The pairing is a register field kept with the codes (bits 9:8 of register 0x04); the data offset override takes its pairing from the same register. The false lock comes from acquisition itself: with the data samples near the next edge samples, the detector has a second balance point with the edge on the eye's centre. Acquisition also stalls there when the data samples fall within two codes after the next edge sample, because every vote then carries the code along and no reversal comes; after 128 words it is tried once more with the data offset half a UI away. The alignment word is 0x1ACF (bit 0 first), whose 16 rotations are all different. Its search starts only after `round_trip`, the worst round trip of the request through the controller to the TX and back, in words. In track the checker is reseeded `round_trip` words after the request falls, and `word_valid` rises then.
 
 An override bit in the control register takes the code, trims, sel or alignment from its register and skips the state that would train it.
 
@@ -86,6 +101,8 @@ Neither is built in this version. The `idle` inputs are synchronised and shown i
 | R5, S6: trim range and the failure rule | `offset_cal`: a slicer fails only at trim 0 with 64 of 64 decisions high, or at 31 with 64 of 64 low |
 | R6: integral 1/4096 and votes before the gearbox | `cdr` votes on the raw word and keeps 4 bits below the fraction for the integral |
 | R7: the scan moves the CDR's data samples | `training` holds the edge code from the end of the 64 settling words through the scan and the alignment, at tracking gain before and after |
+| C1: an eye across offset 0/16 centred on one side | `training` takes the longest run on the circle of 16 offsets, joined across 15/0 |
+| D3: the pairing of edge and data samples after a circular scan | `training`'s pair state probes the held edge code each way and sets `cdr`'s pairing, or moves the edge half a UI off a false lock |
 | R11: alignment over 0..31, trained into 8..23 | `rx_gearbox` window of 48 bits, `align_search` looks only at 8..23, `word_alignment` follows sel steps |
 | S1: a backward wrap loses bits | open. The gearbox follows each sel step, so the latency holds, but a step down loses a bit and a step up can leave one wrong word (see above) |
 | S2: the integral moves the phase without votes | `cdr` adds the integral only in a word that holds a vote |
@@ -93,6 +110,9 @@ Neither is built in this version. The `idle` inputs are synchronised and shown i
 | P4: the start fill of the buffer | open with S1 |
 
 ## Failures met
+
+- With the data clocks 5/8 and 6/8 UI late against the edge clocks (the logic bench's skew sweep at tt), acquisition at offset 8 put each data sample within two codes after the next edge sample, every vote said early, and the code ran on without a reversal until error 5. Acquisition now tries the offset half a UI away once before it stops.
+- At ss with the data clocks 4/8 and 5/8 UI late, the CDR locked with its edge samples on the eye's centre and one data sample on top of them. The scan still centred the data code, but the one-sided probe read the false lock as a pairing a bit off, and tracking walked off the eye (195 and 146 of 256 words wrong). The probe now runs each way, and early or late votes both ways move the edge half a UI with the data code kept (doc/notes/scan-circle.md).
 
 - The first loop runs centred the scan two codes late (error-free offsets 2..11 against 4..12). The edge code was held straight after acquisition, where the CDR dithers by several codes because the loop has about five words of latency at one code a word. The scan now starts with 64 words at tracking gain, and the same run gives 3..12.
 - Register writes in the first two ck1 edges after reset falls are lost, because the register file is still in reset. The loop test lost its select registers that way and trained sel from the wrong phase. Writes must wait for the third edge.
@@ -175,7 +195,7 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | 0x01 | control | RW | 0 restart training (clears itself), 1 hold CDR, 2 edge code override, 3 data offset override, 4 trim override, 5 sel override, 6 alignment override, 7 restart PRBS check (clears itself) | 0 |
 | 0x02 | mode | RW | 0 half rate, 1 idle enable (both reserved) | 0 |
 | 0x03 | edge code | RW | 5:0 code, 15:8 fraction (read) | 0 |
-| 0x04 | data offset | RW | 4:0 offset | 8 |
+| 0x04 | data offset | RW | 4:0 offset, 9:8 pairing (0 edge n between data n-1 and n, 1 between n-2 and n-1, 2 between n and n+1) | 8 |
 | 0x05 | data phase | R | 5:0 data code, 15:8 wrap count (two's complement) | |
 | 0x06 | sel | RW | 1:0 sel | 0 |
 | 0x07 | sel phase | RW | 5:0 d0 clock after f0 at data code 0, codes | 0 |
@@ -192,7 +212,7 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | 0x1A, 0x1B | PRBS bits compared | R | low and high halves, saturating | |
 | 0x1C | scan | R | 4:0 first error-free offset, 12:8 last, 15 found | |
 | 0x1D | vote balance | R | 15:0 early minus late votes since training reached track, two's complement, saturating | |
-| 0x1E, 0x1F | scan map | R | bit k of 0x1E for offset k error-free, bit 0 of 0x1F for offset 16 | |
+| 0x1E | scan map | R | bit k for offset k error-free | |
 
 ## Verification
 
@@ -201,7 +221,7 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | `make logic-lint` | `verilator --lint-only -Wall` on tx_logic, rx_logic and acaphi_logic |
 | `make logic-synth` | yosys reads the sources through slang and synthesises acaphi_logic to generic cells, failing on a latch |
 | `make logic-reset` | Icarus run of acaphi_logic through reset with every input driven, printing `reset_unknowns` (output bits that are x or z eight words after reset falls) |
-| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (51 cases pass, 1 listed miss, about 10 CPU-s) |
+| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (81 cases pass, 1 listed miss, about 10 CPU-s) |
 
 The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 + 1 register and with the first two words typed in (0x3040, 0x4F14). pi_decode is compared with the Interpolator codes table for all 64 codes, and each step between codes must turn the output phasor forward. The loop test (`test_training_loop`) closes tx_logic and rx_logic over an ideal behavioural link in the testbench: a pad delay with ±12 ps of uniform sampling jitter, eight slicers with fixed offsets, the capture of rx_deser as its notes describe it, and a controller that delays the pattern request by 12 words each way. It is a check of the sequencing, not a link model. We also checked that the cases fail on 13 deliberate changes to copies of the RTL (the PRBS taps, a sign in pi_decode, swapped halves in each gearbox, the CDR's vote sign, the integral gate, the trim search's sense and its tie at 32, the failure rule, the select rule, the zcal sense, the scan centre and the alignment position). Each change failed at least one case.
 
@@ -213,16 +233,18 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | prbs_gen, prbs_check | serial reference over 254 words, first words, period 127, errors counted once each, a slipped stream fails | `test_prbs` |
 | pi_decode | 64 of 64 codes, signs flip only at zero weight, every step forward | `test_pi_decode` |
 | gearboxes | TX bit order; RX raw words; all 32 alignments at one lag | `test_gearboxes` |
-| cdr | both gains to the exact phase, 3000 words without votes leave phase and integral alone, balanced word, hold, reversals, wrap | `test_cdr` |
+| cdr | both gains to the exact phase, 3000 words without votes leave phase and integral alone, balanced word, hold, reversals, wrap; the three pairings on three edge patterns (each pattern tells two pairings apart by the sign of 8 votes); the probe added and kept | `test_cdr` |
 | capture select | rule for 64 codes (capture 24..40 codes after the transition), hysteresis over two turns each way, freeze | `test_capture_select` |
 | offset_cal | quiet (137 words) and 2 mV rms noisy slicers all pass within a step; two slicers 60 mV out fail; slicers that end at trim 0 and 30 with two-sided decisions pass; a slicer at exactly 32 of 64 clears every bit and passes at trim 0 | `test_offset_cal` |
 | zcal | all 16 pull-up and pull-down targets in 8 decisions, rail flag, inverted decision | `test_zcal` |
 | tx_logic | driver codes held at 8 until calibration ends, clock after it; PRBS7 words from reset; alignment word on request and PRBS back in step | `test_tx_logic` |
-| scan centre | longest run centred, first of equal runs, all 17 clean gives 8, a run at the top, no clean offset gives error 7 | `test_training_scan` |
+| scan centre | longest run centred, first of equal runs, all 16 clean gives 8, runs at the top and bottom, runs across 15/0 centred at 15, 0 and 2, a joined run equal to a straight one (straight kept) and longer (joined taken), no clean offset gives error 7 | `test_training_scan` |
+| pairing check | late then early votes keep pairing 0; early then none give 1, none then late give 2; no majority gives 1 at offset 12 and 2 at offset 2; 96 votes each way keep 0, 64 do not; early or late both ways relock once by 8 codes with the data code kept, and a relock that does not help is not repeated | `test_training_scan` |
+| acquisition retry | reversals at once: 9 words at offset 8; reversals only half a UI away: 138 words, then offset 0; none: error 5 after 258 words | `test_training_acquire` |
 | rx registers | defaults, write and read back, the restart bit reading 0, unlisted address 0, overrides reaching the code, trim and sel lines | `test_rx_regs` |
-| loop training | trained in 891 words, data offset 7 (scan error-free 3..12, eye centre 8 in this link), trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |
+| loop training | trained in 940 words, data offset 7 (scan error-free 3..12, eye centre 8 in this link), trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |
 | loop drift 300 ps later | 4 sel steps up followed, no word wrong in this run (not general, see the sel change section) | `test_training_loop` |
-| loop drift 300 ps earlier | 3 sel steps down followed at the same latency, 3 words wrong with one bit each (listed miss, review S1) | `test_training_loop` |
+| loop drift 300 ps earlier | 4 sel steps down followed at the same latency, 2 words wrong (listed miss, review S1) | `test_training_loop` |
 | loop failures | an 80 mV slicer stops training with error 4; an unanswered request stops it with error 8 | `test_training_loop` |
 
 Not run here: the OpenROAD flow, the Verilator bench around the link model, and any case on the corner tables. The select and alignment-step delays (registers 0x07 to 0x09) are checked only against the testbench's idea of rx_deser.
