@@ -798,6 +798,8 @@ struct Landing {
     int data_code = -1;
     int offset = -1;
     int pairing = -1;
+    int scan_first = -1;
+    int scan_last = -1;
 };
 
 Landing train_and_land(Session &session)
@@ -820,6 +822,9 @@ Landing train_and_land(Session &session)
         const std::uint16_t value = link.read_rx_register(rx_data_offset);
         landing.offset = value & 0x1F;
         landing.pairing = (value >> 8) & 0x3;
+        const std::uint16_t scan = link.read_rx_register(rx_scan);
+        landing.scan_first = scan & 0x1F;
+        landing.scan_last = (scan >> 8) & 0x1F;
     }
     return landing;
 }
@@ -869,7 +874,8 @@ Result skew_sweep_case(const Settings &settings, TableSets &sets)
         compare_window(session, count, label, local);
         result.passed = result.passed && local.passed;
         result.notes.insert(result.notes.end(), local.notes.begin(), local.notes.end());
-        result.note(label + ": edge " + std::to_string(landing.edge_code) + " offset " + std::to_string(landing.offset) +
+        result.note(label + ": scan " + std::to_string(landing.scan_first) + ".." + std::to_string(landing.scan_last) +
+                    ", edge " + std::to_string(landing.edge_code) + " offset " + std::to_string(landing.offset) +
                     " pairing " + std::to_string(landing.pairing) + " data " + std::to_string(landing.data_code) +
                     " (clean margin " + fixed(margins[landing.data_code], 2) + " UI), widest clean margin " +
                     fixed(distance.widest_margin_ui, 2) + " UI at code " +

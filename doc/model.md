@@ -66,6 +66,8 @@ A missing or garbled table, a missing column, a short row, a code or phase out o
 | `margin_ui` | sampling margin at the target rate, worst of the four data slicers |
 | `margin_target_rate`, `margin_q`, `margin_jitter_rms_ps`, `margin_noise_rms_mv` | the margin's assumptions |
 | `best_clean_margin_ui`, `best_clean_margin_code` | the best data code of the scan |
+| `scan_distance_codes` | the handed data code's distance from `best_clean_margin_code` on the circle of 16 codes, since the scan repeats every UI (the first of equal widest margins; a closed eye at every code is refused). The `scan_distance` row holds it at 1 or less (review C1, C10) |
+| `data_offset`, `pairing`, `scan_first_offset`, `scan_last_offset` | the trained offset and the phase detector's pairing (register 0x04), and the run of error-free offsets that the scan centred (register 0x1C) |
 
 Latency is measured after tracking on 256 marked words. The TX sends random user words (control bit 2), none repeated within 256 words, and every received word is matched with the sent word of the same value. PRBS7 words would not do, because a stream one bit off equals the same stream 8 words later. A received word that matches no sent word counts in `words_unmatched`.
 
