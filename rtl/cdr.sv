@@ -16,6 +16,7 @@ module cdr (
     output logic [7:0]  fraction,
     output logic [15:0] integral,            // 1/4096 code a unit
     output logic signed [5:0] balance,       // early minus late votes of the last word
+    output logic [2:0][5:0] balances,        // the same for each pairing, two's complement
     output logic        voted,               // the last word held a vote
     output logic        reversal             // the last step opposed the one before
 );
@@ -33,7 +34,8 @@ module cdr (
     logic        previous_edge;              // last edge bit of the word before
     logic [17:0] data_bits;                  // data bit j-2 in bit j
     logic [16:0] edge_bits;                  // edge bit j-1 in bit j
-    logic        earlier_bit, later_bit, edge_sample;
+    logic [2:0]  edge_sample, earlier_bit, later_bit;
+    logic [2:0][4:0] early_by, late_by;      // votes of each pairing
     logic [4:0]  early_votes;
     logic [4:0]  late_votes;
     logic signed [5:0] net;
@@ -47,24 +49,28 @@ module cdr (
 
     // VOTES
     always_comb begin
-        early_votes = 5'd0;
-        late_votes = 5'd0;
-        earlier_bit = 1'b0;
-        later_bit = 1'b0;
-        edge_sample = 1'b0;
+        early_by = '0;
+        late_by = '0;
+        edge_sample = 3'd0;
+        earlier_bit = 3'd0;
+        later_bit = 3'd0;
         for (int n = 0; n < 16; n++) begin
-            case (pairing)
-                PAIR_EARLIER: {edge_sample, earlier_bit, later_bit} = {edge_bits[n + 1], data_bits[n], data_bits[n + 1]};
-                PAIR_LATER: {edge_sample, earlier_bit, later_bit} = {edge_bits[n], data_bits[n + 1], data_bits[n + 2]};
-                default: {edge_sample, earlier_bit, later_bit} = {edge_bits[n + 1], data_bits[n + 1], data_bits[n + 2]};
-            endcase
-            if (earlier_bit != later_bit) begin
-                if (edge_sample == earlier_bit)
-                    early_votes = early_votes + 5'd1;
-                else
-                    late_votes = late_votes + 5'd1;
+            {edge_sample[0], earlier_bit[0], later_bit[0]} = {edge_bits[n + 1], data_bits[n + 1], data_bits[n + 2]};
+            {edge_sample[PAIR_EARLIER], earlier_bit[PAIR_EARLIER], later_bit[PAIR_EARLIER]} =
+                {edge_bits[n + 1], data_bits[n], data_bits[n + 1]};
+            {edge_sample[PAIR_LATER], earlier_bit[PAIR_LATER], later_bit[PAIR_LATER]} =
+                {edge_bits[n], data_bits[n + 1], data_bits[n + 2]};
+            for (int p = 0; p < 3; p++) begin
+                if (earlier_bit[p] != later_bit[p]) begin
+                    if (edge_sample[p] == earlier_bit[p])
+                        early_by[p] = early_by[p] + 5'd1;
+                    else
+                        late_by[p] = late_by[p] + 5'd1;
+                end
             end
         end
+        early_votes = pairing == PAIR_EARLIER || pairing == PAIR_LATER ? early_by[pairing] : early_by[0];
+        late_votes = pairing == PAIR_EARLIER || pairing == PAIR_LATER ? late_by[pairing] : late_by[0];
         net = $signed({1'b0, early_votes}) - $signed({1'b0, late_votes});
     end
 
@@ -99,12 +105,15 @@ module cdr (
             previous_edge <= 1'b0;
             last_direction <= 1'b0;
             balance <= 6'sd0;
+            balances <= '0;
             voted <= 1'b0;
             reversal <= 1'b0;
         end else begin
             previous_data <= raw_data[15:14];
             previous_edge <= raw_edge[15];
             balance <= net;
+            for (int p = 0; p < 3; p++)
+                balances[p] <= {1'b0, early_by[p]} - {1'b0, late_by[p]};
             voted <= early_votes != 5'd0 || late_votes != 5'd0;
             reversal <= 1'b0;
 

@@ -102,6 +102,7 @@ module rx_logic (
     logic [7:0]  fraction;
     logic [15:0] integral;
     logic signed [5:0] balance;
+    logic [2:0][5:0] balances;
     logic        voted;
     logic        reversal;
     logic [4:0]  offset;
@@ -187,7 +188,7 @@ module rx_logic (
         .ck(ck1), .reset(reset1), .raw_data, .raw_edge,
         .hold(cdr_hold || hold), .tracking(cdr_tracking), .clear(cdr_clear),
         .load(edge_override), .load_code(edge_setting), .probe, .keep(keep_probe), .pairing,
-        .code(edge_code_next), .fraction, .integral, .balance, .voted, .reversal
+        .code(edge_code_next), .fraction, .integral, .balance, .balances, .voted, .reversal
     );
 
     assign offset = offset_override ? offset_setting : trained_offset;
@@ -245,7 +246,7 @@ module rx_logic (
         .skip_offset_cal(trim_override), .skip_acquire(edge_override), .skip_scan(offset_override),
         .skip_align(alignment_override),
         .cal_start, .cal_done, .cal_failed,
-        .reversal, .balance, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .probe, .keep_probe,
+        .reversal, .balances, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .probe, .keep_probe,
         .pairing(trained_pairing), .sel_freeze, .sel_recentre,
         .word_errors, .check_seed, .check_count, .check_clear,
         .align_found, .align_position, .pattern_request(request), .alignment_load, .alignment_value, .aligned,

@@ -22,7 +22,7 @@ module training (
 
     // CDR AND CODES
     input  logic        reversal,
-    input  logic signed [5:0] balance,       // early minus late votes of the last word
+    input  logic [2:0][5:0] balances,        // early minus late votes of the last word, each pairing
     output logic        cdr_hold,
     output logic        cdr_tracking,
     output logic        cdr_clear,
@@ -102,7 +102,7 @@ module training (
     localparam int PROBE_WORDS = 32;
     localparam int PROBE_VOTES = 64;         // a clear majority, 4 sigma of random votes
     localparam int PROBE_END = 2 * (PROBE_SETTLE + PROBE_WORDS);
-    localparam int RELOCK_CODES = 8;         // half a UI
+    localparam int SEARCH_CODES = 4;         // between edge positions, so four cover a UI
 
     logic [16:0] words;                      // words in this state
     logic [3:0]  reversals;
@@ -120,10 +120,21 @@ module training (
     logic [4:0]  best_start;
     logic [4:0]  best_length;
     logic [4:0]  head_length;                // the run from offset 0
-    logic signed [11:0] late_sum;            // early less late votes with the edge code probed late
-    logic signed [11:0] early_sum;           // and early
+    logic [2:0][11:0] late_sums;             // early less late votes of each pairing, edge code probed late
+    logic [2:0][11:0] early_sums;            // and early
     logic [6:0]  probe_word;
-    logic        relocked;
+    logic [1:0]  position;                   // edge position of the search
+    logic [5:0]  moved;                      // its codes
+    logic [1:0]  found;                      // the first pairing whose votes turn late, then early; 3 none
+
+    assign moved = {2'd0, position, 2'd0};
+
+    always_comb begin
+        found = 2'd3;
+        for (int p = 2; p >= 0; p--)
+            if ($signed(late_sums[p]) < -12'(PROBE_VOTES) && $signed(early_sums[p]) > 12'(PROBE_VOTES))
+                found = 2'(p);
+    end
 
     assign align_limit = {1'b0, round_trip} + {1'b0, align_timeout};
 
@@ -193,15 +204,17 @@ module training (
             best_start <= 5'd0;
             best_length <= 5'd0;
             head_length <= 5'd0;
-            late_sum <= 12'sd0;
-            early_sum <= 12'sd0;
+            late_sums <= '0;
+            early_sums <= '0;
             probe_word <= 7'd0;
-            relocked <= 1'b0;
+            position <= 2'd0;
         end else begin
             words <= words + 17'd1;
             cal_start <= 1'b0;
             cdr_clear <= 1'b0;
             keep_probe <= 1'b0;
+            if (keep_probe)
+                probe <= 6'd0;
             sel_recentre <= 1'b0;
             check_seed <= 1'b0;
             check_clear <= 1'b0;
@@ -346,10 +359,11 @@ module training (
                     end
 
                     PAIR: begin
-                        // Centre of the scan, then the held edge code probed 4 codes late and
-                        // 4 early: the votes must turn late, then early (review D3). Early both
-                        // times or late both times is an edge on the eye's centre, which moves
-                        // half a UI with the data code kept, and is probed again.
+                        // Centre of the scan, then a search for the crossing with the data code kept:
+                        // at each of four edge positions 4 codes apart the held edge code is probed
+                        // 4 codes late and 4 early, and the first pairing whose votes turn late, then
+                        // early, is taken with that position (review D3). An edge on the eye's centre
+                        // or a data sample a bit off both show as the wrong votes here.
                         probe_word <= probe_word + 7'd1;
                         if (words == 17'd0) begin
                             scan_found <= best_length != 5'd0;
@@ -357,49 +371,45 @@ module training (
                             scan_last <= last;
                             offset <= centre;
                             pairing <= PAIR_NORMAL;
-                            relocked <= 1'b0;
+                            position <= 2'd0;
                             probe <= 6'(PROBE_CODES);
                             probe_word <= 7'd1;
-                            late_sum <= 12'sd0;
-                            early_sum <= 12'sd0;
+                            late_sums <= '0;
+                            early_sums <= '0;
                             if (best_length == 5'd0) begin
                                 state <= STOPPED;
                                 error_code <= ERROR_NO_EYE;
                             end
-                        end else if (keep_probe) begin
-                            probe <= 6'(PROBE_CODES);
-                            probe_word <= 7'd1;
-                            late_sum <= 12'sd0;
-                            early_sum <= 12'sd0;
                         end else if (probe_word < 7'(PROBE_END)) begin
-                            if (probe_word >= 7'(PROBE_SETTLE) && probe_word < 7'(PROBE_SETTLE + PROBE_WORDS))
-                                late_sum <= late_sum + 12'(balance);
-                            if (probe_word >= 7'(2 * PROBE_SETTLE + PROBE_WORDS))
-                                early_sum <= early_sum + 12'(balance);
+                            for (int p = 0; p < 3; p++) begin
+                                if (probe_word >= 7'(PROBE_SETTLE) && probe_word < 7'(PROBE_SETTLE + PROBE_WORDS))
+                                    late_sums[p] <= late_sums[p] + 12'($signed(balances[p]));
+                                if (probe_word >= 7'(2 * PROBE_SETTLE + PROBE_WORDS))
+                                    early_sums[p] <= early_sums[p] + 12'($signed(balances[p]));
+                            end
                             if (probe_word == 7'(PROBE_SETTLE + PROBE_WORDS - 1))
-                                probe <= -6'(PROBE_CODES);
-                        end else begin
-                            probe <= 6'd0;
+                                probe <= moved - 6'(PROBE_CODES);
+                        end else if (found != 2'd3) begin
+                            // The move is kept and the data code stays where the scan put it
+                            pairing <= found;
+                            probe <= moved;
+                            keep_probe <= position != 2'd0;
                             state <= ALIGN;
                             words <= 17'd0;
-                            if (late_sum < -12'(PROBE_VOTES) && early_sum > 12'(PROBE_VOTES)) begin
-                                pairing <= PAIR_NORMAL;
-                            end else if (!relocked && ((late_sum > 12'(PROBE_VOTES) && early_sum > 12'(PROBE_VOTES)) ||
-                                                       (late_sum < -12'(PROBE_VOTES) && early_sum < -12'(PROBE_VOTES)))) begin
-                                probe <= -6'(RELOCK_CODES);
-                                keep_probe <= 1'b1;
-                                offset <= {1'b0, 4'(offset + 5'(RELOCK_CODES))};
-                                relocked <= 1'b1;
-                                state <= PAIR;
-                                words <= words + 17'd1;
-                            end else if (late_sum > 12'(PROBE_VOTES)) begin
-                                pairing <= PAIR_EARLIER;
-                            end else if (early_sum < -12'(PROBE_VOTES)) begin
-                                pairing <= PAIR_LATER;
-                            end else begin
-                                // No clear vote either way: an offset past 8 puts the data samples late
-                                pairing <= offset >= 5'd8 ? PAIR_EARLIER : PAIR_LATER;
-                            end
+                        end else if (position != 2'd3) begin
+                            position <= position + 2'd1;
+                            offset <= {1'b0, 4'(offset - 5'(SEARCH_CODES))};
+                            probe <= moved + 6'(SEARCH_CODES + PROBE_CODES);
+                            probe_word <= 7'd1;
+                            late_sums <= '0;
+                            early_sums <= '0;
+                        end else begin
+                            // No crossing found: the scan's centre, and an offset past 8 puts the data samples late
+                            probe <= 6'd0;
+                            offset <= centre;
+                            pairing <= centre >= 5'd8 ? PAIR_EARLIER : PAIR_LATER;
+                            state <= ALIGN;
+                            words <= 17'd0;
                         end
                     end
 

@@ -883,7 +883,7 @@ Result skew_sweep_case(const Settings &settings, TableSets &sets)
                     " codes; " + std::to_string(session.comparison.mismatched) + " of " +
                     std::to_string(session.comparison.compared) + " words wrong in tracking");
     }
-    result.figures.push_back({"skew_landing_worst_codes_" + settings.text("tables"), worst});
+    result.figures.push_back({settings.name + "_worst_codes", worst});
     return result;
 }
 

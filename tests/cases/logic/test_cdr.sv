@@ -13,10 +13,11 @@ module test_cdr;
     wire  [7:0]  fraction;
     wire  [15:0] integral;
     wire signed [5:0] balance;
+    wire  [2:0][5:0] balances;
     wire         voted, reversal;
 
     cdr dut (.ck, .reset, .raw_data, .raw_edge, .hold, .tracking, .clear, .load, .load_code, .probe, .keep, .pairing,
-             .code, .fraction, .integral, .balance, .voted, .reversal);
+             .code, .fraction, .integral, .balance, .balances, .voted, .reversal);
 
     always #500 ck = ~ck;
 
@@ -51,7 +52,7 @@ module test_cdr;
                                   input logic signed [5:0] expected);
         pairing = pairing_value;
         words(2, 16'hCCCC, edges);
-        if (balance === expected)
+        if (balance === expected && $signed(balances[pairing_value]) === expected)
             $display("pass: %s (%0d)", name, balance);
         else
             $display("fail: %s: balance %0d, expected %0d", name, balance, expected);
