@@ -65,7 +65,7 @@ Training starts when reset is released, or on control bit 0 (which the model use
 | offset | 3 | offset calibration | 6 passes, 136 words | 256 | 3, or 4 for a failed slicer |
 | acquire | 4 | CDR at acquisition gain; without a reversal in 128 words, once more at the data offset half a UI away | 8 reversals of the proportional step | 128, twice | 5 |
 | scan | 5 | 64 words of tracking gain, then the edge code held and the data offset stepped 0..15 at 32 words a step | 16 steps | 1024 | 6 |
-| pair | 9 | data offset to the centre of the scan's run on the circle, then the held edge code probed 4 codes late and 4 early, and the pairing set from the votes; one relock of half a UI | 80 words, 160 with a relock | fixed count | 7 with no error-free offset |
+| pair | 9 | data offset to the centre of the scan's run on the circle, then a search for the crossing: up to four edge positions 4 codes apart with the data code kept, each probed 4 codes late and 4 early | a pairing whose votes turn late, then early, or the fourth position; 80 to 320 words | fixed count | 7 with no error-free offset |
 | align | 6 | pattern request high, search for the alignment word in 8..23 | 4 words matching at one alignment | `round_trip` + `align_timeout` | 8 |
 | track | 7 | tracking gain, PRBS check | | | |
 | error | 8 | codes held, CDR held | restart | | |
@@ -74,17 +74,17 @@ The scan first runs the CDR at tracking gain for 64 words with the data offset s
 
 The offsets lie on a circle of 16: offset 16 is offset 0 one bit later, so the scan steps 0..15 only. The data offset becomes the centre of the longest run of error-free offsets on that circle, rounded down. A run that reaches offset 15 joins the run from offset 0, and the centre of a joined run wraps: offsets 13..15 and 0..1 give 15, 15 and 0..5 give 2. A joined run replaces a straight one only when it is longer, so of equal runs the first straight one wins, and a circle that is clean all round gives 8. The runs are kept step by step during the scan, so no long comparison chain is left for one word (review C1).
 
-Once the offset is far from 8, an edge sample need no longer fall between the two data samples that the phase detector pairs it with (review D3). With the data clocks 5/8 UI late, for example, the eye's centre lies at offset 14 and both data samples of a pair follow the edge sample. The pair state therefore steps the held edge code 4 codes late through `cdr`'s probe input (the data code moves with it), sums the votes over 32 words after 8 of settling, then steps it 4 codes early and sums again. A majority is more than 64 votes of the about 250 in 32 words, four standard deviations of random votes.
+Once the offset is far from 8, an edge sample need no longer fall between the two data samples that the phase detector pairs it with (review D3). With the data clocks 5/8 UI late, for example, the eye's centre lies at offset 14 and both data samples of a pair follow the edge sample. The held edge code may also sit off the crossing: with the data samples near the next edge samples, the detector has false balance points, one with the edge samples on the eye's centre.
 
-| Votes with the edge probed late, early | Meaning | Action |
-|---|---|---|
-| late, early | the edge sits on the crossing and the pairing is right | pairing 0: edge n between data n-1 and n |
-| early, not early | the data samples sit a bit late | pairing 1: edge n between data n-2 and n-1 |
-| not early, late | the data samples sit a bit early | pairing 2: edge n between data n and n+1 |
-| early, early or late, late | the edge sits on the eye's centre, one data sample on top of it (a false lock) | the edge phase moves 8 codes earlier and the offset 8 up, so the data code stays; probed again, and after that the rows above and below decide |
-| neither | no information | pairing 1 at an offset of 8 or more, 2 below |
+The pair state therefore searches for the crossing with the data code kept where the scan put it. `cdr` gives the votes of all three pairings each word. At each edge position (the held code, then 4, 8 and 12 codes later, the offset 4 codes lower at each step), the state steps the edge code 4 codes late through `cdr`'s probe input, sums each pairing's votes over 32 words after 8 of settling, then 4 codes early and sums again. The first pairing whose votes are late, then early, each by a majority of more than 64 votes (of about 250 in 32 words, four standard deviations of random votes), has a crossing between the two probes with its two data samples on either side of it. That position is kept (`cdr`'s keep input adds it to the phase), with that pairing:
 
-The pairing is a register field kept with the codes (bits 9:8 of register 0x04); the data offset override takes its pairing from the same register. The false lock comes from acquisition itself: with the data samples near the next edge samples, the detector has a second balance point with the edge on the eye's centre. Acquisition also stalls there when the data samples fall within two codes after the next edge sample, because every vote then carries the code along and no reversal comes; after 128 words it is tried once more with the data offset half a UI away. The alignment word is 0x1ACF (bit 0 first), whose 16 rotations are all different. Its search starts only after `round_trip`, the worst round trip of the request through the controller to the TX and back, in words. In track the checker is reseeded `round_trip` words after the request falls, and `word_valid` rises then.
+| Pairing | Each edge sample n between data samples |
+|---|---|
+| 0 | n-1 and n |
+| 1 | n-2 and n-1: the data samples sit a bit late |
+| 2 | n and n+1: the data samples sit a bit early |
+
+If no position shows a crossing, the offset returns to the scan's centre with pairing 1 at an offset of 8 or more and 2 below. The pairing is a register field kept with the codes (bits 9:8 of register 0x04); the data offset override takes its pairing from the same register. Tracking then pulls the edge onto the crossing. Acquisition also stalls when the data samples fall within two codes after the next edge samples, because every vote then carries the code along and no reversal comes; after 128 words it is tried once more with the data offset half a UI away.
 
 An override bit in the control register takes the code, trims, sel or alignment from its register and skips the state that would train it.
 
@@ -102,7 +102,7 @@ Neither is built in this version. The `idle` inputs are synchronised and shown i
 | R6: integral 1/4096 and votes before the gearbox | `cdr` votes on the raw word and keeps 4 bits below the fraction for the integral |
 | R7: the scan moves the CDR's data samples | `training` holds the edge code from the end of the 64 settling words through the scan and the alignment, at tracking gain before and after |
 | C1: an eye across offset 0/16 centred on one side | `training` takes the longest run on the circle of 16 offsets, joined across 15/0 |
-| D3: the pairing of edge and data samples after a circular scan | `training`'s pair state probes the held edge code each way and sets `cdr`'s pairing, or moves the edge half a UI off a false lock |
+| D3: the pairing of edge and data samples after a circular scan | `training`'s pair state searches four edge positions with the data code kept and takes the position and pairing whose votes turn late, then early |
 | R11: alignment over 0..31, trained into 8..23 | `rx_gearbox` window of 48 bits, `align_search` looks only at 8..23, `word_alignment` follows sel steps |
 | S1: a backward wrap loses bits | open. The gearbox follows each sel step, so the latency holds, but a step down loses a bit and a step up can leave one wrong word (see above) |
 | S2: the integral moves the phase without votes | `cdr` adds the integral only in a word that holds a vote |
@@ -112,7 +112,7 @@ Neither is built in this version. The `idle` inputs are synchronised and shown i
 ## Failures met
 
 - With the data clocks 5/8 and 6/8 UI late against the edge clocks (the logic bench's skew sweep at tt), acquisition at offset 8 put each data sample within two codes after the next edge sample, every vote said early, and the code ran on without a reversal until error 5. Acquisition now tries the offset half a UI away once before it stops.
-- At ss with the data clocks 4/8 and 5/8 UI late, the CDR locked with its edge samples on the eye's centre and one data sample on top of them. The scan still centred the data code, but the one-sided probe read the false lock as a pairing a bit off, and tracking walked off the eye (195 and 146 of 256 words wrong). The probe now runs each way, and early or late votes both ways move the edge half a UI with the data code kept (doc/notes/scan-circle.md).
+- At ss with the data clocks 4/8 and 5/8 UI late, the CDR locked with its edge samples on the eye's centre and one data sample on top of them. The scan still centred the data code, but a one-sided probe read the false lock as a pairing a bit off, and tracking walked off the eye (195 and 146 of 256 words wrong). A probe each way with a move of half a UI on a false lock mended those, but missed locks a few codes off the centre (data clocks 5/8 and 8/8 UI early at ss: 247 and 255 wrong words). The pair state now searches four edge positions with the data code kept and all three pairings voted at once (doc/notes/scan-circle.md).
 
 - The first loop runs centred the scan two codes late (error-free offsets 2..11 against 4..12). The edge code was held straight after acquisition, where the CDR dithers by several codes because the loop has about five words of latency at one code a word. The scan now starts with 64 words at tracking gain, and the same run gives 3..12.
 - Register writes in the first two ck1 edges after reset falls are lost, because the register file is still in reset. The loop test lost its select registers that way and trained sel from the wrong phase. Writes must wait for the third edge.
@@ -221,7 +221,7 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | `make logic-lint` | `verilator --lint-only -Wall` on tx_logic, rx_logic and acaphi_logic |
 | `make logic-synth` | yosys reads the sources through slang and synthesises acaphi_logic to generic cells, failing on a latch |
 | `make logic-reset` | Icarus run of acaphi_logic through reset with every input driven, printing `reset_unknowns` (output bits that are x or z eight words after reset falls) |
-| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (81 cases pass, 1 listed miss, about 10 CPU-s) |
+| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (82 cases pass, 1 listed miss, about 10 CPU-s) |
 
 The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 + 1 register and with the first two words typed in (0x3040, 0x4F14). pi_decode is compared with the Interpolator codes table for all 64 codes, and each step between codes must turn the output phasor forward. The loop test (`test_training_loop`) closes tx_logic and rx_logic over an ideal behavioural link in the testbench: a pad delay with ±12 ps of uniform sampling jitter, eight slicers with fixed offsets, the capture of rx_deser as its notes describe it, and a controller that delays the pattern request by 12 words each way. It is a check of the sequencing, not a link model. We also checked that the cases fail on 13 deliberate changes to copies of the RTL (the PRBS taps, a sign in pi_decode, swapped halves in each gearbox, the CDR's vote sign, the integral gate, the trim search's sense and its tie at 32, the failure rule, the select rule, the zcal sense, the scan centre and the alignment position). Each change failed at least one case.
 
@@ -233,13 +233,13 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | prbs_gen, prbs_check | serial reference over 254 words, first words, period 127, errors counted once each, a slipped stream fails | `test_prbs` |
 | pi_decode | 64 of 64 codes, signs flip only at zero weight, every step forward | `test_pi_decode` |
 | gearboxes | TX bit order; RX raw words; all 32 alignments at one lag | `test_gearboxes` |
-| cdr | both gains to the exact phase, 3000 words without votes leave phase and integral alone, balanced word, hold, reversals, wrap; the three pairings on three edge patterns (each pattern tells two pairings apart by the sign of 8 votes); the probe added and kept | `test_cdr` |
+| cdr | both gains to the exact phase, 3000 words without votes leave phase and integral alone, balanced word, hold, reversals, wrap; the three pairings on three edge patterns, selected and all three at once (each pattern tells two pairings apart by the sign of 8 votes); the probe added and kept | `test_cdr` |
 | capture select | rule for 64 codes (capture 24..40 codes after the transition), hysteresis over two turns each way, freeze | `test_capture_select` |
 | offset_cal | quiet (137 words) and 2 mV rms noisy slicers all pass within a step; two slicers 60 mV out fail; slicers that end at trim 0 and 30 with two-sided decisions pass; a slicer at exactly 32 of 64 clears every bit and passes at trim 0 | `test_offset_cal` |
 | zcal | all 16 pull-up and pull-down targets in 8 decisions, rail flag, inverted decision | `test_zcal` |
 | tx_logic | driver codes held at 8 until calibration ends, clock after it; PRBS7 words from reset; alignment word on request and PRBS back in step | `test_tx_logic` |
 | scan centre | longest run centred, first of equal runs, all 16 clean gives 8, runs at the top and bottom, runs across 15/0 centred at 15, 0 and 2, a joined run equal to a straight one (straight kept) and longer (joined taken), no clean offset gives error 7 | `test_training_scan` |
-| pairing check | late then early votes keep pairing 0; early then none give 1, none then late give 2; no majority gives 1 at offset 12 and 2 at offset 2; 96 votes each way keep 0, 64 do not; early or late both ways relock once by 8 codes with the data code kept, and a relock that does not help is not repeated | `test_training_scan` |
+| pairing search | a pairing voting late, then early is taken whatever the others vote (1 and 2 against constant votes of the others); crossings 3, 5, 10 and 14 codes later found at positions 0, 4, 8 and 12 with the edge moved there once and the data code kept within 4 codes throughout; none in a UI gives the centre with pairing 1 at offset 12 and 2 at offset 2; 96 votes each way are a majority, 64 are not | `test_training_scan` |
 | acquisition retry | reversals at once: 9 words at offset 8; reversals only half a UI away: 138 words, then offset 0; none: error 5 after 258 words | `test_training_acquire` |
 | rx registers | defaults, write and read back, the restart bit reading 0, unlisted address 0, overrides reaching the code, trim and sel lines | `test_rx_regs` |
 | loop training | trained in 940 words, data offset 7 (scan error-free 3..12, eye centre 8 in this link), trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |

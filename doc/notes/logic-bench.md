@@ -46,7 +46,7 @@ Every case runs with 0.7 ps rms jitter and 2 mV rms noise at each slicer's input
 | `training_release_start` | R2 | RX start at each of the 8 release edges, CDR loaded at codes 0, 16, 32, 48 | trains; lock within 10 codes of the start and in all four quadrants; 256 words equal at the trained latency in each of the 32 runs |
 | `calibration_failure_high`, `_low` | R5 | slicer 2 (6) 40 mV beyond its lowest (highest) threshold | training stops with error 4; failure register exactly that slicer's bit; its trim at the rail of the table's sign |
 | `scan_centre_synthetic`, `_tt`, `_ss`, `_ff` | R7, C1 | training on the table set | edge code constant over the scan steps; trained offset within 1 code of the middle of the open clean-margin run from the held code, taken on the circle of 16 offsets as training takes it |
-| `skew_sweep_tt`, `_ss`, `_ff` | C1, C10, D3 | every data clock phase of the set moved 0/8 to 7/8 UI later, the edge clocks left; training from power-up | each landing (codes a few words into word alignment) within 1 code of the widest clean margin over all 64 data codes on the circle of 16 (`scan_distance` of the model), then 256 words equal at the trained latency in tracking |
+| `skew_sweep_tt`, `_ss`, `_ff`, `skew_sweep_earlier_tt`, `_ss`, `_ff` | C1, C10, D3 | every data clock phase of the set moved 0/8 to 7/8 UI later, or 1/8 to 8/8 UI earlier, the edge clocks left; training from power-up | each landing (codes a few words into word alignment) within 1 code of the widest clean margin over all 64 data codes on the circle of 16 (`scan_distance` of the model), then 256 words equal at the trained latency in tracking |
 | `drift_tt`, `_ss`, `_ff` | D2 | after training, the data drifts 62.5 ps (a quadrant) later at 0.1 ps a word, then 256 words settle | edge code moved 16 codes within 2; no wrong word and no checker error |
 | `wrap_later`, `wrap_earlier` | S1, R11, P4 | after training, the data drifts 270 ps at ±0.2 ps a word, from four start shifts a quarter UI apart (lock codes across one sel step) | no wrong word, no PRBS checker error, wrap count moved in the drift's direction |
 | `lock_restart` | P1 | each of the 64 lock codes; drift 270 ps later, restart training, drift 270 ps earlier, restart | lock within 2 codes of the target; 256 words equal at the first training's latency after each drift and each restart |
@@ -97,14 +97,14 @@ With the corner table sets of CI's run of b35e320 in `tests/cases/model/` (gate-
 | scan_centre_ss | edge code held at 4, scan 3..13, offset 8, eye centre 8.5 |
 | scan_centre_ff | edge code held at 60, scan 3..15, offset 9, eye centre 9.5 |
 
-With the circular scan, the pairing check and the skew and drift cases, `benches/logic/logic` at the commit of doc/notes/scan-circle.md gave `failures = 0`, `cases = 26`, `listed_misses = 6`, `reset_unknowns = 0`, in 112 CPU-s of user time (lock_restart 84, the three skew sweeps 12, the drifts 1.4). The new cases, model on the committed transistor table sets:
+With the circular scan, the crossing search and the skew and drift cases, `benches/logic/logic` at commit 59adc3f gave `failures = 0`, `cases = 29`, `listed_misses = 7`, `reset_unknowns = 0`, in 128 CPU-s of user time (lock_restart 82, the six skew sweeps 29, the drifts 1.2). The new cases, model on the committed transistor table sets:
 
 | Case | Result | Figures |
 |---|---|---|
 | scan_centre_tt, _ss, _ff | pass | scan 3..15, 3..13, 3..15; offsets 9, 8, 9 against centres 9, 8, 9 |
-| skew_sweep_tt | pass | 8 landings 0-1 code off; worst 1 |
-| skew_sweep_ss | pass | 8 landings 0-1 code off; worst 1 |
-| skew_sweep_ff | listed miss | 4 of 8 landings 2-3 codes off; worst 3 (doc/notes/scan-circle.md) |
+| skew_sweep_tt, skew_sweep_earlier_tt | pass | 16 landings 0-1 code off, none wrong in tracking |
+| skew_sweep_ss, skew_sweep_earlier_ss | pass | 16 landings 0-1 code off, none wrong in tracking |
+| skew_sweep_ff, skew_sweep_earlier_ff | listed misses | 8 of 16 landings 2-3 codes off, none wrong in tracking (doc/notes/scan-circle.md) |
 | drift_tt, _ss, _ff | listed misses | edge code moved 16 codes; one wrong word and 2-6 checker errors at the capture select's step |
 
 ## Listed misses
@@ -112,7 +112,7 @@ With the circular scan, the pairing check and the skew and drift cases, `benches
 - **wrap_earlier.** rx_deser has no elastic stage in this version, so each backward sel step loses one bit and one word, as doc/logic.md says (review S1, P4).
 - **wrap_later.** Each forward sel step also gives one wrong word, although the gearbox is meant to skip the repeated bit. See logic-bench-forward-sel-step.md.
 - **drift_tt, drift_ss, drift_ff.** The quadrant's drift crosses one capture select step, which loses or repeats a bit as in the wrap cases. Nothing else in the drift gave an error.
-- **skew_sweep_ff.** The scan centres in codes and ff's codes step unevenly, so four landings are 2-3 codes from the widest clean margin (doc/notes/scan-circle.md).
+- **skew_sweep_ff, skew_sweep_earlier_ff.** The scan centres in codes and ff's codes step unevenly, so four landings each way are 2-3 codes from the widest clean margin (doc/notes/scan-circle.md).
 - **Corner table sets.** Committed since the run of 433cb3b and renewed from the run of b35e320; the R7 and zcal cases at tt, ss and ff run on them and pass, so they are no longer listed.
 
 ## Planted fault

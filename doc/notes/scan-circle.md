@@ -1,39 +1,50 @@
 # Offset scan on the circle, and the pairing after it
 
-Training's offset scan took the longest straight run of error-free offsets over 0..16. An eye across offset 0/16 was then centred on one side of it, which is the case of a large clock-to-data skew that the trained offset exists to win back (review C1, C10). We made the scan circular, added a check of the phase detector's pairing after it (review D3), and a logic bench case that sweeps the skew over a whole UI at every corner's tables.
+Training's offset scan took the longest straight run of error-free offsets over 0..16. An eye across offset 0/16 was then centred on one side of it, which is the case of a large clock-to-data skew that the trained offset exists to win back (review C1, C10). We made the scan circular, added a search for the crossing and the phase detector's pairing after it (review D3), and logic bench cases that sweep the skew over a whole UI each way at every corner's tables.
 
 ## Design
 
 - `training` steps offsets 0..15 only, since offset 16 is offset 0 a bit later. A run that reaches offset 15 joins the run from offset 0 at the last step, and wins only when it is longer than every straight run, so of equal runs the first straight one stays. The centre is the run's middle, the earlier of two, wrapped onto 0..15; a circle clean all round gives 8.
-- A new state, pair (9), follows the scan. It sets the offset to the centre, then steps the held edge code 4 codes late through `cdr`'s probe input (the data code moves with it) and sums the votes over 32 words, then 4 codes early and sums again. Late then early keeps the pairing. Early votes probed late mean the data samples sit a bit late, and each edge n is paired with data n-2 and n-1. Late votes probed early mean a bit early, and edge n goes with data n and n+1. The pairing is bits 9:8 of register 0x04, kept with the codes.
-- Early both ways or late both ways is a false lock: the edge samples sit on the eye's centre and one data sample on top of them. The edge phase then moves 8 codes earlier (`cdr`'s keep input makes the probe permanent) and the offset 8 up, so the data code stays on the eye, and the probes run again, once.
+- A new state, pair (9), follows the scan. It sets the offset to the centre and then searches for a crossing with the data code kept there: at the held edge code and 4, 8 and 12 codes later (the offset 4 lower at each step), it steps the edge code 4 codes late through `cdr`'s probe input and sums the votes over 32 words, then 4 codes early and sums again. `cdr` gives the votes of all three pairings each word. The first pairing whose votes turn late, then early, by more than 64 votes each, has a crossing between the probes and its two data samples on either side; its position is kept (`cdr`'s keep input) and the pairing goes into bits 9:8 of register 0x04. Pairing 0 puts edge n between data n-1 and n, 1 between n-2 and n-1 (data samples a bit late), 2 between n and n+1 (a bit early).
+- With no crossing in the four positions the offset returns to the centre, with pairing 1 at an offset of 8 or more and 2 below. The search takes 80 to 320 words.
 - Acquisition that sees no reversal in 128 words tries once more with the data offset half a UI away before it stops with error 5.
 - The logic bench's `scan_centre` reference takes its run on the same circle, and the model prints `scan_distance_codes`, the handed data code's distance from the widest clean margin of its margin scan on the circle of 16 codes. The `scan_distance` row holds it at 1 or less at every corner.
+- Cost: 6235 generic cells for acaphi_logic in `make logic-synth`, against 5766 before.
 
-## Skew sweep
+## Skew sweeps
 
-`skew_sweep_tt`, `_ss`, `_ff` move every data clock phase of the committed table set later by 0/8 to 7/8 UI, with the edge clocks left, train from power-up, and take the codes a few words into word alignment (the edge code is held there). Each landing is compared with the widest clean margin of the margin scan over all 64 data codes on PRBS7 at the trained trims, then 256 words are compared with the TX words in tracking. A landing more than one code off, a training that stops or a wrong word fails the case. Model on the transistor table sets of CI's run of b35e320, `logic_bench --only skew_sweep_C` at the commit of this note:
+`skew_sweep_C` moves every data clock phase of corner C's committed table set later by 0/8 to 7/8 UI, and `skew_sweep_earlier_C` earlier by 1/8 to 8/8 UI, with the edge clocks left. Each trains from power-up and takes the codes a few words into word alignment (the edge code is held there). Each landing is compared with the widest clean margin of the margin scan over all 64 data codes on PRBS7 with its neighbours at the trained trims, then 256 words are compared with the TX words in tracking. A landing more than one code off, a training that stops or a wrong word fails the case.
 
-| Skew (UI) | tt: landing, margin there / widest, codes off | ss | ff |
+Model on the transistor table sets of CI's run of b35e320, `benches/logic/logic` at commit 59adc3f. Each cell: landing data code, its clean margin against the widest (UI), codes off.
+
+| Skew (UI) | tt | ss | ff |
 |---|---|---|---|
-| 0 | 1, 0.69 / 0.79 UI, 1 | 12, 0.55 / 0.67, 1 | 5, 0.74 / 0.88, 1 |
-| 1/8 | 15, 0.69 / 0.84, 1 | 10, 0.62 / 0.66, 1 | 2, 0.62 / 0.85, **3** |
+| 0 | 1, 0.69 / 0.79, 1 | 12, 0.55 / 0.67, 1 | 5, 0.74 / 0.88, 1 |
+| 1/8 later | 15, 0.69 / 0.84, 1 | 10, 0.62 / 0.66, 1 | 2, 0.62 / 0.85, **3** |
 | 2/8 | 13, 0.74 / 0.83, 1 | 8, 0.67 / 0.67, 0 | 0, 0.71 / 0.87, **2** |
 | 3/8 | 11, 0.79 / 0.79, 0 | 7, 0.55 / 0.67, 1 | 63, 0.83 / 0.88, 1 |
-| 4/8 | 26, 0.73 / 0.83, 1 | 52, 0.68 / 0.68, 0 | 62, 0.84 / 0.91, 1 |
-| 5/8 | 24, 0.69 / 0.82, 1 | 18, 0.62 / 0.62, 0 | 12, 0.77 / 0.89, **2** |
+| 4/8 | 26, 0.73 / 0.83, 1 | 4, 0.68 / 0.68, 0 | 14, 0.84 / 0.91, 1 |
+| 5/8 | 24, 0.69 / 0.82, 1 | 34, 0.62 / 0.62, 0 | 12, 0.77 / 0.89, **2** |
 | 6/8 | 21, 0.76 / 0.76, 0 | 32, 0.57 / 0.64, 1 | 26, 0.70 / 0.90, **2** |
 | 7/8 | 19, 0.67 / 0.83, 1 | 14, 0.53 / 0.64, 1 | 23, 0.86 / 0.86, 0 |
+| 1/8 earlier | 3, 0.67 / 0.83, 1 | 14, 0.52 / 0.64, 1 | 8, 0.69 / 0.86, 1 |
+| 2/8 | 5, 0.76 / 0.76, 0 | 0, 0.57 / 0.65, 1 | 10, 0.70 / 0.91, **2** |
+| 3/8 | 56, 0.70 / 0.83, 1 | 18, 0.61 / 0.61, 0 | 12, 0.77 / 0.89, **2** |
+| 4/8 | 42, 0.74 / 0.84, 1 | 20, 0.68 / 0.68, 0 | 30, 0.85 / 0.91, 1 |
+| 5/8 | 44, 0.80 / 0.80, 0 | 54, 0.67 / 0.67, 0 | 47, 0.83 / 0.89, 1 |
+| 6/8 | 13, 0.74 / 0.84, 1 | 56, 0.66 / 0.66, 0 | 0, 0.70 / 0.87, **2** |
+| 7/8 | 31, 0.68 / 0.83, 1 | 42, 0.60 / 0.67, 1 | 2, 0.62 / 0.85, **3** |
+| 8/8 | 49, 0.68 / 0.79, 1 | 44, 0.56 / 0.65, 1 | 53, 0.74 / 0.89, 1 |
 
-Every landing tracked 256 words with none wrong. The pairing moved to 1 (earlier data) at 4/8 to 7/8 UI at tt, 5/8 to 7/8 at ss and ff. The edge moved half a UI off a false lock at ss 4/8 and 5/8 and at ff 4/8 (its codes 8 from those of a run without the move). tt and ss pass; ff stays a listed miss for its four landings 2-3 codes off.
+Every one of the 48 landings tracked 256 words with none wrong. Pairing 1 was taken at 4/8 to 7/8 UI later (5/8 to 7/8 at ss and ff), pairing 2 at 3/8 to 8/8 UI earlier (4/8 to 8/8 at ff). The search kept an edge moved 4 to 12 codes in 14 of the 48 landings (ss 4/8 and 5/8 and ff 4/8 later; 11 of the 24 earlier), where the edge had locked off the crossing or the scan's centre fell away from it. The six sweeps took 29 CPU-s. tt and ss pass both ways; both ff sweeps stay listed misses for their landings 2-3 codes off.
 
-The model bench on the same committed table sets (`acaphi_model --tables` on a copy, no skew) gives `scan_distance_codes` 0 at tt, 1 at ss and 2 at ff, so the `scan_distance` row fails at ff.
+The model bench on the same committed table sets (`acaphi_model --tables` on a copy, no skew) gives `scan_distance_codes` 0 at tt, 1 at ss and 2 at ff, so the `scan_distance` row fails at ff. `signoff sim signoff/acaphi.toml model --corner tt` met it with 0 codes (data code 2 against the widest clean margin at 2, 0.79 UI).
 
 ## Failures
 
-- **Acquisition ran away at 5/8 and 6/8 UI (tt).** With the data offset at 8, each data sample fell within two codes after the next edge sample. Every vote then said early, the code ran on at one code a word without a reversal, and training stopped with error 5 after 128 words. Fix: one more try with the offset half a UI away, where the data samples sit between the edge samples.
-- **False lock at ss 4/8 and 5/8 UI, ff 4/8 UI.** The CDR locked with its edge samples on the eye's centre, where one data sample of each pair sits on top of the edge sample and the votes balance as noise. The scan still put the data code on the eye (0 codes off), but a one-sided probe read the early votes as a pairing a bit off, and tracking then walked off the eye: 195 and 146 of 256 words wrong at ss, 22 at ff. Fix: the probe runs each way, and one-sided votes both ways move the edge half a UI with the data code kept.
-- **ff lands 2-3 codes from the widest margin (open).** The scan centres in codes, and ff's codes are uneven: over codes 0 to 8 of a quadrant the clock moves 37.6 ps, over 8 to 16 only 25.1 ps (phases.table of ff), so the middle in codes lies up to about 1.6 codes from the middle in time. ff's eye is also wide, so 14 or 15 of the 16 offsets are error-free and the centre is set by one or two closed offsets near the crossing, where the codes step fastest. The logic cannot see the step sizes. The fix is a more even interpolator at ff (doc/notes/pi-linearity.md), or a centre in time from a per-weight step table, the spacing correction by edge weight that the architecture holds in reserve. Neither was tried here.
+- **Acquisition ran away at 5/8 and 6/8 UI later (tt).** With the data offset at 8, each data sample fell within two codes after the next edge sample. Every vote then said early, the code ran on at one code a word without a reversal, and training stopped with error 5 after 128 words. Fix: one more try with the offset half a UI away, where the data samples sit between the edge samples.
+- **False locks (ss 4/8 and 5/8 UI later, ff 4/8).** The CDR locked with its edge samples on the eye's centre, where one data sample of each pair sits on top of the edge sample and the votes balance as noise. The scan still put the data code on the eye, but a probe of the held code 4 codes late read the early votes as a pairing a bit off, and tracking walked off the eye: 195 and 146 of 256 words wrong at ss, 22 at ff. A probe each way, with a move of half a UI when both ways voted alike, mended these three, but the data clocks 5/8, 6/8 and 8/8 UI earlier at ss still gave 247, 4 and 255 wrong words, and 6/8 earlier at ff 135: those locks sat a few codes off the eye's centre, and half a UI from there is not a crossing either. Fix: the search over four positions with the data code kept and all three pairings voted at once, which finds a crossing wherever the lock sits.
+- **ff lands 2-3 codes from the widest margin (open).** The scan centres in codes, and ff's codes are uneven: over codes 0 to 8 of a quadrant the clock moves 37.6 ps, over 8 to 16 only 25.1 ps (phases.table of ff), so the middle in codes lies up to about 1.6 codes from the middle in time. ff's eye is also wide, so 13 to 15 of the 16 offsets are error-free and the centre is set by one to three closed offsets near the crossing. The logic cannot see the step sizes. The fix is a more even interpolator at ff (doc/notes/pi-linearity.md), or a centre in time from a per-weight step table, the spacing correction by edge weight that the architecture holds in reserve. Neither was tried here. The margin at the landings is still 0.62 UI or more.
 
 ## Drift through a quadrant
 
