@@ -38,7 +38,7 @@ Model on the transistor table sets of CI's run of b35e320, `benches/logic/logic`
 
 Every one of the 48 landings tracked 256 words with none wrong. Pairing 1 was taken at 4/8 to 7/8 UI later (5/8 to 7/8 at ss and ff), pairing 2 at 3/8 to 8/8 UI earlier (4/8 to 8/8 at ff). The search kept an edge moved 4 to 12 codes in 14 of the 48 landings (ss 4/8 and 5/8 and ff 4/8 later; 11 of the 24 earlier), where the edge had locked off the crossing or the scan's centre fell away from it. The six sweeps took 29 CPU-s. tt and ss pass both ways; both ff sweeps stay listed misses for their landings 2-3 codes off.
 
-The model bench on the same committed table sets (`acaphi_model --tables` on a copy, no skew) gives `scan_distance_codes` 0 at tt, 1 at ss and 2 at ff, so the `scan_distance` row fails at ff. `signoff sim signoff/acaphi.toml model --corner tt` met it with 0 codes (data code 2 against the widest clean margin at 2, 0.79 UI).
+The model bench on the same committed table sets (`acaphi_model --tables` on a copy, no skew) gives `scan_distance_codes` 0 at tt, 1 at ss and 2 at ff, so the `scan_distance` row fails at ff. `signoff sim signoff/acaphi.toml model --corner tt` at commit ba5b213, with its tables made in its own run on transistors, met it with 0 codes (data code 2 against the widest clean margin at 2, 0.79 UI) in 709 CPU-s; it exits 1 only because the idle and half-rate rows have no figure yet.
 
 ## Failures
 
