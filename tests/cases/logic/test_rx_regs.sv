@@ -58,6 +58,7 @@ module test_rx_regs;
         expect_register(6'h0C, 16'd32);
         expect_register(6'h0D, 16'd128);
         expect_register(6'h2A, 16'd0);
+        expect_register(6'h1F, 16'd0);
         if (wrong == 0)
             $display("pass: logic_rx_registers_defaults");
         else
@@ -78,10 +79,10 @@ module test_rx_regs;
         else
             $display("fail: logic_rx_registers_write_read: %0d registers wrong, half_rate %b", wrong, half_rate);
 
-        // OVERRIDES reach the lines: edge code 37, data offset 5, trim 6 at 25, sel 2
+        // OVERRIDES reach the lines: edge code 37, data offset 5 with pairing 2, trim 6 at 25, sel 2
         wrong = 0;
         write_register(6'h03, 16'd37);
-        write_register(6'h04, 16'd5);
+        write_register(6'h04, 16'h0205);
         write_register(6'h16, 16'd25);
         write_register(6'h06, 16'd2);
         write_register(6'h01, 16'h003C);
@@ -94,6 +95,7 @@ module test_rx_regs;
             wrong++;
         expect_register(6'h16, 16'd25);
         expect_register(6'h05, 16'd42);
+        expect_register(6'h04, 16'h0205);
         if (wrong == 0)
             $display("pass: logic_rx_registers_overrides");
         else

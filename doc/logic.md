@@ -241,7 +241,7 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | scan centre | longest run centred, first of equal runs, all 16 clean gives 8, runs at the top and bottom, runs across 15/0 centred at 15, 0 and 2, a joined run equal to a straight one (straight kept) and longer (joined taken), no clean offset gives error 7 | `test_training_scan` |
 | pairing search | a pairing voting late, then early is taken whatever the others vote (1 and 2 against constant votes of the others); crossings 3, 5, 10 and 14 codes later found at positions 0, 4, 8 and 12 with the edge moved there once and the data code kept within 4 codes throughout; none in a UI gives the centre with pairing 1 at offset 12 and 2 at offset 2; 96 votes each way are a majority, 64 are not | `test_training_scan` |
 | acquisition retry | reversals at once: 9 words at offset 8; reversals only half a UI away: 138 words, then offset 0; none: error 5 after 258 words | `test_training_acquire` |
-| rx registers | defaults, write and read back, the restart bit reading 0, unlisted address 0, overrides reaching the code, trim and sel lines | `test_rx_regs` |
+| rx registers | defaults, write and read back, the restart bit reading 0, unlisted addresses 0 (0x1F among them), overrides reaching the code, trim and sel lines, the pairing field read back with the offset | `test_rx_regs` |
 | loop training | trained in 940 words, data offset 7 (scan error-free 3..12, eye centre 8 in this link), trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |
 | loop drift 300 ps later | 4 sel steps up followed, no word wrong in this run (not general, see the sel change section) | `test_training_loop` |
 | loop drift 300 ps earlier | 4 sel steps down followed at the same latency, 2 words wrong (listed miss, review S1) | `test_training_loop` |
