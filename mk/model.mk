@@ -61,3 +61,10 @@ model-test: $(MODEL_TEST) $(MODEL)
 
 UNIT_TESTS += "make -s model-test"
 all: model
+
+# The model bench's threshold search on a slicer model (benches/model/offsets.py)
+.PHONY: model-offsets-test
+model-offsets-test:
+	@python3 benches/model/test_offsets.py
+
+UNIT_TESTS += "make -s model-offsets-test"
