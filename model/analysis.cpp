@@ -371,4 +371,25 @@ WorstEye worst_eye(const Pulse &pulse, const Amplifier &amplifier)
     return eye;
 }
 
+// SEEDS
+SeedSpread worst_over_seeds(const std::vector<double> &values)
+{
+    if (values.empty())
+        throw Error("no seeds to take the worst of");
+    SeedSpread result;
+    double best = values.front();
+    result.worst = values.front();
+    for (std::size_t index = 0; index < values.size(); ++index) {
+        if (!std::isfinite(values[index]))
+            throw Error("seed " + std::to_string(index + 1) + " gave no finite value");
+        if (values[index] < result.worst) {
+            result.worst = values[index];
+            result.worst_seed = static_cast<int>(index);
+        }
+        best = std::max(best, values[index]);
+    }
+    result.spread = best - result.worst;
+    return result;
+}
+
 } // namespace model

@@ -356,6 +356,11 @@ Link::Link(const ZcalTable &zcal, const Tables *tables, const LinkOptions &optio
             throw Error("data_delay_ps must not be negative");
         state.channel->add_offset(options.data_delay_ps);
         state.fixed = tables->phases.fixed_mean;
+
+        // Each slicer's measured offset, then any extra one of the options
+        const std::array<double, slicer_count> measured = slicer_offsets_mv(*tables);
+        for (int slicer = 0; slicer < slicer_count; ++slicer)
+            state.options.slicer_offset_mv[slicer] += measured[slicer];
     }
 }
 
@@ -455,6 +460,12 @@ void Link::set_slicer_offset(int slicer, double offset_mv)
     if (slicer < 0 || slicer >= slicer_count)
         throw Error("no slicer " + std::to_string(slicer));
     state_->options.slicer_offset_mv[slicer] = offset_mv;
+}
+
+void Link::reseed(std::uint64_t seed)
+{
+    state_->random.seed(seed);
+    state_->normal.reset();
 }
 
 void Link::set_drift(double ps_per_word) { state_->options.drift_ps_per_word = ps_per_word; }

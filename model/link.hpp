@@ -13,7 +13,7 @@ struct LinkOptions {
     double jitter_ps = 0.0;      // rms, on every slicer instant
     double noise_mv = 0.0;       // rms, at each slicer's input
     std::uint64_t seed = 1;
-    std::array<double, slicer_count> slicer_offset_mv{}; // added to each slicer's table threshold
+    std::array<double, slicer_count> slicer_offset_mv{}; // added to each slicer's measured offset (slicer_offset.table)
     double tx_pipeline_ps = 500.0; // TX ck2 edge of a serial byte to the ck0 edge of its slot 0
     double rx_start_ps = 500.0;    // clock_run to the earliest RX ck1 edge
     int release_edge = 0;          // extra forwarded-clock cycles (125 ps) before the RX start, 0..7
@@ -83,7 +83,8 @@ public:
     double fixed_phase_ps() const;     // f0 after the TX ck0, mean over codes
 
     // Analog hooks for logic cases
-    void set_slicer_offset(int slicer, double offset_mv);
+    void set_slicer_offset(int slicer, double offset_mv); // in place of the measured offset
+    void reseed(std::uint64_t seed);                        // noise and jitter draws from here on
     void set_drift(double ps_per_word);
     void set_request_delay(int words);
 

@@ -217,10 +217,15 @@ int zcal_only(const Arguments &arguments)
 }
 
 // TRACKING RECORD
+// The dither record is short, so tracking runs once for each of dither_seeds fixed seeds of
+// the noise and jitter draws, from seed 1 on; margin_ui is the worst record's (review C11).
+constexpr int dither_seeds = 8;
+
 struct Tracking {
     std::map<int, long> edge_codes;
-    std::map<int, long> data_deviation; // from the handed code, filled later
-    std::vector<int> data_codes;
+    std::vector<std::map<int, long>> data_deviation; // from the handed code, a map a record, filled later
+    std::vector<int> data_codes;                     // of the record running
+    std::vector<std::vector<int>> records;
     std::vector<double> latencies;
     long unmatched = 0;
 };
@@ -351,13 +356,20 @@ int full_run(const Arguments &arguments)
 
     // TRACKING
     const long training_hazards = link.capture_hazards();
-    tracking_on = true;
-    link.run_until([&] { return static_cast<long>(tracking.data_codes.size()) >= arguments.tracking_words; },
-                   4.0 * arguments.tracking_words * word_clock_ps);
-    tracking_on = false;
+    for (int record = 0; record < dither_seeds; ++record) {
+        link.reseed(arguments.seed + static_cast<std::uint64_t>(record));
+        tracking.data_codes.clear();
+        tracking_on = true;
+        link.run_until([&] { return static_cast<long>(tracking.data_codes.size()) >= arguments.tracking_words; },
+                       4.0 * arguments.tracking_words * word_clock_ps);
+        tracking_on = false;
+        if (static_cast<long>(tracking.data_codes.size()) < arguments.tracking_words) {
+            write_trace();
+            throw Error("word_valid did not stay high through tracking record " + std::to_string(record + 1));
+        }
+        tracking.records.push_back(tracking.data_codes);
+    }
     write_trace();
-    if (static_cast<long>(tracking.data_codes.size()) < arguments.tracking_words)
-        throw Error("word_valid did not stay high through tracking");
     const std::uint32_t prbs_errors = link.read_rx_register(0x18) | (link.read_rx_register(0x19) << 16);
     const std::uint32_t prbs_bits = link.read_rx_register(0x1A) | (link.read_rx_register(0x1B) << 16);
     const auto vote_balance = static_cast<std::int16_t>(link.read_rx_register(0x1D));
@@ -375,11 +387,14 @@ int full_run(const Arguments &arguments)
         }
     const int offset = (last.data_code - last.edge_code + code_count) % code_count;
     handed.data_code = (handed.edge_code + offset) % code_count;
-    for (int code : tracking.data_codes) {
-        int deviation = (code - handed.data_code + code_count) % code_count;
-        if (deviation >= code_count / 2)
-            deviation -= code_count;
-        ++tracking.data_deviation[deviation];
+    for (const std::vector<int> &record : tracking.records) {
+        tracking.data_deviation.emplace_back();
+        for (int code : record) {
+            int deviation = (code - handed.data_code + code_count) % code_count;
+            if (deviation >= code_count / 2)
+                deviation -= code_count;
+            ++tracking.data_deviation.back()[deviation];
+        }
     }
 
     std::vector<std::pair<std::string, double>> codes = {
@@ -444,18 +459,19 @@ int full_run(const Arguments &arguments)
     figure("tracking_capture_hazards", tracking_hazards);
     figure("training_capture_hazards", training_hazards);
 
-    // DITHER SEEN IN TRACKING
+    // DITHER SEEN IN TRACKING, over every record
     double mean = 0.0;
     double square = 0.0;
     int lowest = 0;
     int highest = 0;
-    const double total = static_cast<double>(tracking.data_codes.size());
-    for (const auto &[deviation, count] : tracking.data_deviation) {
-        mean += deviation * count / total;
-        square += deviation * deviation * count / total;
-        lowest = std::min(lowest, deviation);
-        highest = std::max(highest, deviation);
-    }
+    const double total = static_cast<double>(arguments.tracking_words) * dither_seeds;
+    for (const std::map<int, long> &record : tracking.data_deviation)
+        for (const auto &[deviation, count] : record) {
+            mean += deviation * count / total;
+            square += deviation * deviation * count / total;
+            lowest = std::min(lowest, deviation);
+            highest = std::max(highest, deviation);
+        }
     figure("dither_rms_codes", std::sqrt(std::max(0.0, square - mean * mean)));
     figure("dither_span_codes", highest - lowest);
 
@@ -494,13 +510,24 @@ int full_run(const Arguments &arguments)
     const Bits long_neighbour1 = measure::prbs(9, 2200, measure::prbs_full_seed(9));
     const Bits long_neighbour2 = measure::prbs(11, 2200, measure::prbs_full_seed(11));
     const Wave long_wave = synthesise(tables.pulse, tables.amplifier, long_data, long_neighbour1, long_neighbour2);
+    // Each slicer's threshold at its trained trim, with its measured offset
+    const std::array<double, slicer_count> offsets = slicer_offsets_mv(tables);
+    double trimmed_worst = 0.0;
+    for (int k = 0; k < slicer_count; ++k) {
+        const double threshold = tables.slicer.shift_mv[handed.trim[k]] + offsets[k];
+        figure("slicer_offset_mv_slicer" + std::to_string(k), offsets[k]);
+        figure("trimmed_threshold_mv_slicer" + std::to_string(k), threshold);
+        trimmed_worst = std::max(trimmed_worst, std::fabs(threshold - tables.amplifier.transfer(0.0)));
+    }
+    figure("trimmed_threshold_worst_mv", trimmed_worst);
+
     double clean = std::numeric_limits<double>::infinity();
-    double estimate = std::numeric_limits<double>::infinity();
-    std::vector<Bathtub> bathtubs;
+    std::vector<double> record_margins(dither_seeds, std::numeric_limits<double>::infinity());
+    std::vector<std::vector<Bathtub>> bathtubs(dither_seeds);
     for (int k = 0; k < 4; ++k) {
         Sampling sampling;
         sampling.instant_ps = tables.phases.data[handed.data_code][k] + tables.slicer.decision_ps;
-        sampling.threshold_mv = tables.slicer.shift_mv[handed.trim[k]];
+        sampling.threshold_mv = tables.slicer.shift_mv[handed.trim[k]] + offsets[k];
         sampling.start_ps = lane_start;
         sampling.stop_ps = lane_stop;
         const Margin margin = clean_margin(lane_wave, lane_data, sampling, 64);
@@ -508,21 +535,26 @@ int full_run(const Arguments &arguments)
         figure("clean_margin_ui_slicer" + std::to_string(k), margin.margin_ui);
         clean = std::min(clean, margin.margin_ui);
 
-        std::vector<Dither> dither;
-        for (const auto &[deviation, count] : tracking.data_deviation) {
-            const int code = (handed.data_code + deviation + code_count) % code_count;
-            dither.push_back({wrap_phase(tables.phases.data[code][k] - tables.phases.data[handed.data_code][k]),
-                              count / total});
-        }
         sampling.start_ps = 128 * unit_interval_ps;
         sampling.stop_ps = 2100 * unit_interval_ps;
         const long lag = best_lag(long_wave, long_data, sampling, 64);
-        bathtubs.push_back(statistical_margin(long_wave, long_data, sampling, lag, arguments.noise_mv,
-                                              arguments.jitter_ps, dither, arguments.target_rate,
-                                              unit_interval_ps, 0.1));
-        figure("margin_ui_slicer" + std::to_string(k), bathtubs.back().margin_ui);
-        estimate = std::min(estimate, bathtubs.back().margin_ui);
+        std::vector<double> slicer_margins;
+        for (int record = 0; record < dither_seeds; ++record) {
+            std::vector<Dither> dither;
+            for (const auto &[deviation, count] : tracking.data_deviation[record]) {
+                const int code = (handed.data_code + deviation + code_count) % code_count;
+                dither.push_back({wrap_phase(tables.phases.data[code][k] - tables.phases.data[handed.data_code][k]),
+                                  static_cast<double>(count) / static_cast<double>(arguments.tracking_words)});
+            }
+            bathtubs[record].push_back(statistical_margin(long_wave, long_data, sampling, lag, arguments.noise_mv,
+                                                          arguments.jitter_ps, dither, arguments.target_rate,
+                                                          unit_interval_ps, 0.1));
+            slicer_margins.push_back(bathtubs[record].back().margin_ui);
+            record_margins[record] = std::min(record_margins[record], slicer_margins.back());
+        }
+        figure("margin_ui_slicer" + std::to_string(k), worst_over_seeds(slicer_margins).worst);
     }
+    const SeedSpread estimate = worst_over_seeds(record_margins);
     figure("clean_margin_ui", clean);
 
     // Clean margin at every data code, for the scan plot
@@ -535,7 +567,7 @@ int full_run(const Arguments &arguments)
         for (int k = 0; k < 4; ++k) {
             Sampling sampling;
             sampling.instant_ps = tables.phases.data[code][k] + tables.slicer.decision_ps;
-            sampling.threshold_mv = tables.slicer.shift_mv[handed.trim[k]];
+            sampling.threshold_mv = tables.slicer.shift_mv[handed.trim[k]] + offsets[k];
             sampling.start_ps = lane_start;
             sampling.stop_ps = lane_stop;
             worst = std::min(worst, clean_margin(lane_wave, lane_data, sampling, 64).margin_ui);
@@ -549,18 +581,22 @@ int full_run(const Arguments &arguments)
     write_file(prefix + "margin_scan.table", scan.str());
     figure("best_clean_margin_ui", best_margin);
     figure("best_clean_margin_code", best_code);
-    figure("margin_ui", estimate);
+    figure("margin_ui", estimate.worst);
+    figure("margin_ui_spread", estimate.spread);
+    figure("margin_ui_worst_seed", arguments.seed + static_cast<std::uint64_t>(estimate.worst_seed));
+    figure("margin_seeds", dither_seeds);
     figure("margin_target_rate", arguments.target_rate);
     figure("margin_q", q_from_rate(arguments.target_rate));
     figure("margin_jitter_rms_ps", arguments.jitter_ps);
     figure("margin_noise_rms_mv", arguments.noise_mv);
 
-    // BATHTUB
+    // BATHTUB, of the worst record
+    const std::vector<Bathtub> &worst_tubs = bathtubs[estimate.worst_seed];
     std::ostringstream bathtub;
     bathtub << "# offset_ui log10_rate0 log10_rate1 log10_rate2 log10_rate3\n" << std::setprecision(6);
-    for (std::size_t point = 0; point < bathtubs.front().offset_ps.size(); ++point) {
-        bathtub << bathtubs.front().offset_ps[point] / unit_interval_ps;
-        for (const Bathtub &tub : bathtubs)
+    for (std::size_t point = 0; point < worst_tubs.front().offset_ps.size(); ++point) {
+        bathtub << worst_tubs.front().offset_ps[point] / unit_interval_ps;
+        for (const Bathtub &tub : worst_tubs)
             bathtub << " " << std::log10(std::max(tub.error_rate[point], 1e-30));
         bathtub << "\n";
     }

@@ -97,6 +97,13 @@ struct Phases {
     double fixed_spread = 0.0; // largest distance of a code's f0 from the mean
 };
 
+// Each slicer's threshold at the pad for one mismatch seed, at the trim that the
+// circuit's own offset_cal search gave it (benches/model/offsets)
+struct SlicerOffsets {
+    std::array<int, slicer_count> trim{};
+    std::array<double, slicer_count> pad_mv{}; // pad minus vref at which q turns high
+};
+
 struct Slicer {
     std::array<double, trim_count> shift_mv{}; // input at which q turns high
     double decision_ps = 0.0;
@@ -115,6 +122,7 @@ Impedance load_impedance(const Table &table);
 Pulse load_pulse(const Table &table, const Figures &figures);
 Amplifier load_amplifier(const Table &table, const Figures &figures);
 Phases load_phases(const Table &table);
+SlicerOffsets load_slicer_offsets(const Table &table);
 Slicer load_slicer(const Table &table, const Figures &figures);
 Deserialiser load_deserialiser(const Figures &figures);
 
@@ -122,12 +130,17 @@ struct Tables {
     Pulse pulse;
     Amplifier amplifier;
     Phases phases;
+    SlicerOffsets slicer_offsets;
     Slicer slicer;
     Deserialiser deserialiser;
 };
 
 // Every table that training needs, from one corner's folder
 Tables load_tables(const std::string &directory);
+
+// Offset of each slicer at its input against slicer.table, so that its threshold at trim t
+// is shift_mv[t] plus this: the pad threshold through the amplifier, less the table's shift
+std::array<double, slicer_count> slicer_offsets_mv(const Tables &tables);
 
 // BITS
 using Bits = std::vector<std::uint8_t>;
@@ -261,5 +274,14 @@ struct WorstEye {
 // Worst eye at the amplifier output: the pulses through the pole and delay,
 // the worst levels through the DC transfer
 WorstEye worst_eye(const Pulse &pulse, const Amplifier &amplifier);
+
+// Worst (least) of a figure over fixed seeds, and the spread, largest less least
+struct SeedSpread {
+    double worst = 0.0;
+    double spread = 0.0;
+    int worst_seed = 0; // index into the values
+};
+
+SeedSpread worst_over_seeds(const std::vector<double> &values);
 
 } // namespace model

@@ -352,6 +352,32 @@ Phases load_phases(const Table &table)
     return phases;
 }
 
+// SLICER OFFSETS
+// Rows slicer 0..7 once each; a threshold beyond the search's 64 mV reach is garbled input
+SlicerOffsets load_slicer_offsets(const Table &table)
+{
+    SlicerOffsets offsets;
+    const std::vector<std::size_t> rows = index_rows(table, "slicer", slicer_count);
+    for (int slicer = 0; slicer < slicer_count; ++slicer) {
+        offsets.trim[slicer] = code_at(table, "trim", rows[slicer], trim_count);
+        const double pad = table.column("pad_mv")[rows[slicer]];
+        if (std::fabs(pad) > 64.0)
+            throw Error(table.source + ": slicer " + std::to_string(slicer) + ": pad_mv " + std::to_string(pad) +
+                        " lies beyond the search's 64 mV");
+        offsets.pad_mv[slicer] = pad;
+    }
+    return offsets;
+}
+
+std::array<double, slicer_count> slicer_offsets_mv(const Tables &tables)
+{
+    std::array<double, slicer_count> offsets{};
+    for (int slicer = 0; slicer < slicer_count; ++slicer)
+        offsets[slicer] = tables.amplifier.transfer(tables.slicer_offsets.pad_mv[slicer]) -
+                          tables.slicer.shift_mv[tables.slicer_offsets.trim[slicer]];
+    return offsets;
+}
+
 // SLICER AND DESERIALISER
 Slicer load_slicer(const Table &table, const Figures &figures)
 {
@@ -388,6 +414,7 @@ Tables load_tables(const std::string &directory)
                                       read_figures(prefix + "amp.figures"));
     tables.phases = load_phases(read_table(prefix + "phases.table",
                                            {"code", "d0", "d90", "d180", "d270", "e0", "e90", "e180", "e270", "f0"}));
+    tables.slicer_offsets = load_slicer_offsets(read_table(prefix + "slicer_offset.table", {"slicer", "trim", "pad_mv"}));
     tables.slicer = load_slicer(read_table(prefix + "slicer.table", {"trim", "shift_mv"}),
                                 read_figures(prefix + "slicer.figures"));
     tables.deserialiser = load_deserialiser(read_figures(prefix + "deser.figures"));

@@ -100,6 +100,42 @@ void test_readers(const std::string &cases, const std::string &scratch)
         load_slicer(read_table(scratch + "/slicer_reversed.table", slicer_columns), figures);
     });
 
+    // SLICER OFFSETS
+    const std::vector<std::string> offset_columns = {"slicer", "trim", "pad_mv"};
+    auto offsets_text = [](const std::string &last_row) {
+        std::string table = "# slicer trim pad_mv\n";
+        for (int k = 0; k < 7; ++k)
+            table += std::to_string(k) + " " + std::to_string(14 + k) + " " + text(0.5 * k - 1.0) + "\n";
+        return table + last_row;
+    };
+    write(scratch + "/slicer_offset.table", offsets_text("7 20 5\n"));
+    const SlicerOffsets offsets = load_slicer_offsets(read_table(scratch + "/slicer_offset.table", offset_columns));
+    check("slicer offsets: trim of slicer 7", offsets.trim[7] == 20, "got " + std::to_string(offsets.trim[7]));
+    near("slicer offsets: pad of slicer 2", offsets.pad_mv[2], 0.0, 1e-12);
+    write(scratch + "/slicer_offset_twice.table", offsets_text("6 20 5\n"));
+    refuses("slicer offsets: slicer 6 twice, 7 missing", [&] {
+        load_slicer_offsets(read_table(scratch + "/slicer_offset_twice.table", offset_columns));
+    });
+    write(scratch + "/slicer_offset_eight.table", offsets_text("7 20 5\n8 16 0\n"));
+    refuses("slicer offsets: slicer 8", [&] {
+        load_slicer_offsets(read_table(scratch + "/slicer_offset_eight.table", offset_columns));
+    });
+    write(scratch + "/slicer_offset_trim.table", offsets_text("7 32 5\n"));
+    refuses("slicer offsets: trim 32", [&] {
+        load_slicer_offsets(read_table(scratch + "/slicer_offset_trim.table", offset_columns));
+    });
+    write(scratch + "/slicer_offset_half.table", offsets_text("7 20.5 5\n"));
+    refuses("slicer offsets: trim 20.5", [&] {
+        load_slicer_offsets(read_table(scratch + "/slicer_offset_half.table", offset_columns));
+    });
+    write(scratch + "/slicer_offset_far.table", offsets_text("7 20 -70\n"));
+    refuses("slicer offsets: pad beyond 64 mV", [&] {
+        load_slicer_offsets(read_table(scratch + "/slicer_offset_far.table", offset_columns));
+    });
+    refuses("slicer offsets: no pad_mv column", [&] {
+        read_table(scratch + "/slicer.table", offset_columns);
+    });
+
     // PHASES
     const std::vector<std::string> phase_columns = {"code", "d0", "d90", "d180", "d270", "e0",
                                                      "e90", "e180", "e270", "f0"};
@@ -174,6 +210,16 @@ void test_readers(const std::string &cases, const std::string &scratch)
     refuses("amplifier: input not rising", [&] {
         load_amplifier(read_table(scratch + "/amp_order.table", {"in_mv", "out_mv"}), amp_figures);
     });
+    // Through the amplifier (10 + 3 x), less the table's shift at the trim (-2.9 (t - 16)):
+    // slicer 7 at trim 20 turning at 5 mV is 25 + 11.6 mV, slicer 0 at 14 and -1 mV is 6.9 - 5.8 (3.1 x below 0)
+    Tables offset_tables;
+    offset_tables.amplifier = amplifier;
+    offset_tables.slicer = slicer;
+    offset_tables.slicer_offsets = offsets;
+    const std::array<double, slicer_count> offset_mv = slicer_offsets_mv(offset_tables);
+    near("slicer offsets: slicer 7 at its input", offset_mv[7], 36.6, 1e-9);
+    near("slicer offsets: slicer 0 at its input", offset_mv[0], 1.1, 1e-9);
+
     Figures no_pole = amp_figures;
     no_pole.values.erase("pole_ps");
     refuses("amplifier: no pole_ps", [&] {
@@ -413,6 +459,22 @@ void test_bathtub()
     });
 }
 
+// WORST OVER SEEDS
+void test_seeds()
+{
+    const SeedSpread rising = worst_over_seeds({0.304, 0.290, 0.312, 0.299});
+    near("seeds: worst", rising.worst, 0.290, 1e-12);
+    near("seeds: spread", rising.spread, 0.022, 1e-12);
+    check("seeds: worst seed", rising.worst_seed == 1, "got " + std::to_string(rising.worst_seed));
+    const SeedSpread falling = worst_over_seeds({0.299, 0.312, 0.290, 0.304});
+    near("seeds: worst, other order", falling.worst, 0.290, 1e-12);
+    near("seeds: spread, other order", falling.spread, 0.022, 1e-12);
+    check("seeds: worst seed, other order", falling.worst_seed == 2, "got " + std::to_string(falling.worst_seed));
+    near("seeds: one seed has no spread", worst_over_seeds({-0.1}).spread, 0.0, 0.0);
+    refuses("seeds: none", [] { worst_over_seeds({}); });
+    refuses("seeds: not a number", [] { worst_over_seeds({0.3, std::nan("")}); });
+}
+
 // SYNTHETIC CORNER
 // Tables of a plausible lane for the model's own end-to-end cases: a pulse
 // through one pole, a tanh amplifier, phases linear in the code.
@@ -470,6 +532,17 @@ void write_corner(const std::string &directory)
     write(directory + "/slicer.table", slicer.str());
     write(directory + "/slicer.figures", "decision_ps = 10\nresolve_ps = 31\nclock_to_q_ps = 31\n");
     write(directory + "/deser.figures", "setup_ps = 21\nhold_ps = 5\nslicer_q_delay_ps = 32\n");
+
+    // Slicer k's offset is steps[k] trim steps, so offset_cal ends at trim 15 + steps[k] or the next:
+    // at trim 16 its threshold, 3 mV from slicer.table, is 2.9 steps[k] mV higher, which the
+    // amplifier (4 + 2.99755 mV a mV below 10 mV) gives at the pad level written
+    const int steps[slicer_count] = {-2, -1, 0, 1, 2, 3, -3, 0};
+    const double slope = 420.0 * std::tanh(10.0 / 140.0) / 10.0;
+    std::ostringstream offsets;
+    offsets << "# slicer trim pad_mv\n" << std::setprecision(10);
+    for (int k = 0; k < slicer_count; ++k)
+        offsets << k << " 16 " << (3.0 + 2.9 * steps[k] - 4.0) / slope << "\n";
+    write(directory + "/slicer_offset.table", offsets.str());
 }
 
 } // namespace
@@ -490,6 +563,7 @@ int main(int argc, char **argv)
         test_peak_distortion();
         test_margin();
         test_bathtub();
+        test_seeds();
     } catch (const std::exception &error) {
         std::cout << "fail: unexpected error: " << error.what() << "\n";
         ++failures;
