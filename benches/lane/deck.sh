@@ -223,16 +223,24 @@ deck_channel() {
 
 # deck_rx_data CLOCKS TRIMS...: rx_amp on the pad and its eight slicers; CLOCKS is
 # "clocked" (d0..d270 and e0..e270) or "held" (low, for a load alone); trims in the
-# order d0 d1 d2 d3 e0 e1 e2 e3, 16 when none are given
+# order d0 d1 d2 d3 e0 e1 e2 e3, 16 when none are given. With mismatch_seed and
+# mismatch_cells set, rx_amp and slicer k are that seed's copies from mismatch.py
+# (benches/offset/mismatch.py), in the same order, so slicer k keeps its own draws.
 deck_rx_data() {
-    local clocks=$1 k trim phase
+    local clocks=$1 k trim phase amp=rx_amp slicer
     shift
     local trims=("$@")
     [ ${#trims[@]} = 0 ] && trims=(16 16 16 16 16 16 16 16)
     [ ${#trims[@]} = 8 ] || { echo "deck_rx_data: 8 trims needed, got ${#trims[@]}" >&2; return 1; }
     echo "* RX DATA"
+    if [ -n "${mismatch_seed:-}" ]; then
+        [ -f "${mismatch_cells:-}" ] || { echo "deck_rx_data: no mismatch cells '${mismatch_cells:-}'" >&2; return 1; }
+        echo "* rx_amp and the slicers of mismatch seed $mismatch_seed"
+        echo ".include $mismatch_cells"
+        amp=rx_amp_seed$mismatch_seed
+    fi
     echo "Xrx_bias vref nbias vdd_amp 0 rx_bias"
-    echo "Xrx_amp rx_dq vref tie_low enable ap an vdd_amp 0 rx_amp"
+    echo "Xrx_amp rx_dq vref tie_low enable ap an vdd_amp 0 $amp"
     echo
 
     echo "* SLICERS"
@@ -248,7 +256,9 @@ deck_rx_data() {
             clock=e$phase
         fi
         if [ $k -lt 4 ]; then name=d$k; else name=e$(( k - 4 )); fi
-        echo "Xslicer_$name ap an $clock trim${k}_0 trim${k}_1 trim${k}_2 trim${k}_3 trim${k}_4 slice_$name slice_${name}b vdd_slicer 0 slicer"
+        slicer=slicer
+        [ -n "${mismatch_seed:-}" ] && slicer=slicer_seed${mismatch_seed}_$k
+        echo "Xslicer_$name ap an $clock trim${k}_0 trim${k}_1 trim${k}_2 trim${k}_3 trim${k}_4 slice_$name slice_${name}b vdd_slicer 0 $slicer"
     done
     echo
 }
