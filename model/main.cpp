@@ -31,6 +31,7 @@ const char *const usage =
 struct Arguments {
     std::string tables;
     bool zcal_only = false;
+    bool latency_only = false; // another release's run: one tracking record, latency, nothing written or printed
     std::string lane_pattern;
     std::string neighbours;
     long lane_first = 16;
@@ -128,9 +129,12 @@ Arguments parse(int argc, char **argv)
     return arguments;
 }
 
+bool quiet = false;
+
 void figure(const std::string &name, double value)
 {
-    std::cout << name << " = " << value << "\n";
+    if (!quiet)
+        std::cout << name << " = " << value << "\n";
 }
 
 // Written beside and renamed, so a failed run leaves no half file
@@ -230,7 +234,7 @@ struct Tracking {
     long unmatched = 0;
 };
 
-int full_run(const Arguments &arguments)
+int full_run(const Arguments &arguments, double *latency = nullptr)
 {
     const std::clock_t cpu_start = std::clock();
     const std::string prefix = arguments.tables + "/";
@@ -356,7 +360,7 @@ int full_run(const Arguments &arguments)
 
     // TRACKING
     const long training_hazards = link.capture_hazards();
-    for (int record = 0; record < dither_seeds; ++record) {
+    for (int record = 0; record < (arguments.latency_only ? 1 : dither_seeds); ++record) {
         link.reseed(arguments.seed + static_cast<std::uint64_t>(record));
         tracking.data_codes.clear();
         tracking_on = true;
@@ -403,7 +407,8 @@ int full_run(const Arguments &arguments)
         codes.push_back({"trim" + std::to_string(slicer), handed.trim[slicer]});
     codes.push_back({"zp", handed.zp});
     codes.push_back({"zn", handed.zn});
-    write_file(prefix + "codes.figures", figures_text(codes));
+    if (!arguments.latency_only)
+        write_file(prefix + "codes.figures", figures_text(codes));
     for (const auto &[name, value] : codes)
         if (name != "zp" && name != "zn")
             figure(name, value);
@@ -449,6 +454,10 @@ int full_run(const Arguments &arguments)
     if (tracking.latencies.empty())
         throw Error("no received word matched a marked word, so latency has no value");
     const auto [shortest, longest] = std::minmax_element(tracking.latencies.begin(), tracking.latencies.end());
+    if (latency)
+        *latency = *longest;
+    if (arguments.latency_only)
+        return 0;
     figure("latency_word_clocks", *longest);
     figure("latency_spread_word_clocks", *longest - *shortest);
     figure("latency_words_matched", static_cast<double>(tracking.latencies.size()));
@@ -612,7 +621,38 @@ int main(int argc, char **argv)
 {
     try {
         const Arguments arguments = parse(argc, argv);
-        return arguments.zcal_only ? zcal_only(arguments) : full_run(arguments);
+        if (arguments.zcal_only)
+            return zcal_only(arguments);
+        double latency = 0.0;
+        const int status = full_run(arguments, &latency);
+        if (status != 0)
+            return status;
+
+        // LATENCY OVER THE 8 RELEASES
+        // The same tables trained again from each other divider release, quietly; latency_word_clocks
+        // above is the release of --release-edge
+        const std::clock_t cpu_start = std::clock();
+        std::vector<double> latencies(8, latency);
+        for (int release = 0; release < 8; ++release) {
+            if (release == arguments.release_edge)
+                continue;
+            Arguments other = arguments;
+            other.release_edge = release;
+            other.latency_only = true;
+            other.trace.clear();
+            quiet = true;
+            const int other_status = full_run(other, &latencies[release]);
+            quiet = false;
+            if (other_status != 0)
+                throw Error("training from release edge " + std::to_string(release) + " failed");
+        }
+        const auto worst = std::max_element(latencies.begin(), latencies.end());
+        figure("latency_release_edge", arguments.release_edge);
+        figure("latency_worst_word_clocks", *worst);
+        figure("latency_worst_release_edge", static_cast<double>(worst - latencies.begin()));
+        figure("latency_best_word_clocks", *std::min_element(latencies.begin(), latencies.end()));
+        figure("model_releases_cpu_s", static_cast<double>(std::clock() - cpu_start) / CLOCKS_PER_SEC);
+        return 0;
     } catch (const std::exception &error) {
         std::cerr << "acaphi_model: " << error.what() << "\n";
         if (std::string(error.what()).find("unknown argument") != std::string::npos ||
