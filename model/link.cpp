@@ -142,7 +142,7 @@ void Link::State::tx_edge()
 
     // Serial byte: slot k of the ck0 cycle the pipeline reaches
     if (ck2 && channel) {
-        const double launch = time + options.tx_pipeline_ps;
+        const double launch = time + tables->pulse.tx_pipeline_ps;
         const long first_bit = std::lround(launch / unit_interval_ps);
         while (channel->bits() < first_bit)
             channel->add_bit(false, neighbour1[channel->bits() % neighbour1.size()],
@@ -186,11 +186,16 @@ void Link::State::tx_edge()
 }
 
 // RX START
-// The RX dividers start on an f0 edge after the forwarded clock runs;
-// rx_deser's ck2 and ck1 then rise together deser_clock_ps after f0.
+// clock_run's byte reaches the RX pads as the data's does (the pulse table's TX pipeline and
+// slot delay). The divider's release comes on the 2nd rise there and div2 starts 3 rises later,
+// as the phase table's run checks, so its first f0 follows the 5th rise; rx_deser's ck2 and ck1
+// then rise together deser_clock_ps after f0.
+constexpr int release_to_start_rises = 4; // 2nd rise, then 3 more
+
 void Link::State::start_rx(double clock_run_ps)
 {
-    const double earliest = clock_run_ps + options.rx_start_ps + 125.0 * options.release_edge;
+    const double first_rise = clock_run_ps + tables->pulse.tx_pipeline_ps + tables->pulse.slot_delay_ps;
+    const double earliest = first_rise + 125.0 * (release_to_start_rises + options.release_edge);
     rx_first_cycle = static_cast<long>(std::ceil((earliest - fixed - options.deser_clock_ps) / fixed_period_ps));
     rx_origin = fixed + options.deser_clock_ps + fixed_period_ps * static_cast<double>(rx_first_cycle);
     capture_first_cycle = static_cast<long>(std::ceil((clock_run_ps - fixed) / fixed_period_ps));
@@ -314,9 +319,6 @@ Link::Link(const ZcalTable &zcal, const Tables *tables, const LinkOptions &optio
     state.owner = this;
     if (options.release_edge < 0 || options.release_edge > 7)
         throw Error("release edge must lie in 0..7");
-    if (options.tx_pipeline_ps < 0 ||
-        std::fabs(options.tx_pipeline_ps / unit_interval_ps - std::round(options.tx_pipeline_ps / unit_interval_ps)) > 1e-9)
-        throw Error("TX pipeline must be a whole number of UI");
     if (options.jitter_ps < 0 || options.noise_mv < 0)
         throw Error("jitter and noise must not be negative");
     if (options.select_delay_ps < 0 || options.select_delay_ps > 400)

@@ -14,9 +14,7 @@ struct LinkOptions {
     double noise_mv = 0.0;       // rms, at each slicer's input
     std::uint64_t seed = 1;
     std::array<double, slicer_count> slicer_offset_mv{}; // added to each slicer's measured offset (slicer_offset.table)
-    double tx_pipeline_ps = 500.0; // TX ck2 edge of a serial byte to the ck0 edge of its slot 0
-    double rx_start_ps = 500.0;    // clock_run to the earliest RX ck1 edge
-    int release_edge = 0;          // extra forwarded-clock cycles (125 ps) before the RX start, 0..7
+    int release_edge = 0;          // forwarded-clock cycles (125 ps) after the circuits' divider release, 0..7
     double deser_clock_ps = 50.0;  // rx_deser ck2 after f0
     double select_delay_ps = 40.0; // rx_logic ck2 edge to its codes and sel at the analog lines
     int request_delay_words = 8;   // pattern request through the controller to the TX

@@ -72,6 +72,7 @@ struct Pulse {
     double baseline_mv = 0.0;
     double high_mv = 0.0;
     double slot_delay_ps = 0.0;
+    double tx_pipeline_ps = 500.0; // ck0 rise before a word's sampling ck2 rise to its slot 0's ck0 rise
 };
 
 struct Amplifier {

@@ -252,6 +252,14 @@ Pulse load_pulse(const Table &table, const Figures &figures)
     pulse.slot_delay_ps = figures.get("slot_delay_ps");
     if (!(pulse.high_mv > pulse.baseline_mv))
         throw Error(figures.source + ": high_mv is not above baseline_mv");
+
+    // Two ck0 rises of the circuit lie a whole 250 ps apart, within their jitter
+    const double pipeline = figures.get("tx_pipeline_ps");
+    pulse.tx_pipeline_ps = fixed_period_ps * std::round(pipeline / fixed_period_ps);
+    if (std::fabs(pipeline - pulse.tx_pipeline_ps) > 20.0 || pulse.tx_pipeline_ps < fixed_period_ps ||
+        pulse.tx_pipeline_ps > 6.0 * fixed_period_ps)
+        throw Error(figures.source + ": tx_pipeline_ps " + std::to_string(pipeline) +
+                    " is not a whole number of 250 ps ck0 periods in 250..1500");
     return pulse;
 }
 

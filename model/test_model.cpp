@@ -229,7 +229,7 @@ void test_readers(const std::string &cases, const std::string &scratch)
     // PULSE
     Figures pulse_figures;
     pulse_figures.source = "pulse.figures";
-    pulse_figures.values = {{"baseline_mv", 20.0}, {"high_mv", 680.0}, {"slot_delay_ps", 60.0}};
+    pulse_figures.values = {{"baseline_mv", 20.0}, {"high_mv", 680.0}, {"slot_delay_ps", 60.0}, {"tx_pipeline_ps", 748.7}};
     std::string pulse = "# time_ps data_mv neighbour1_mv neighbour2_mv\n";
     for (int time = 0; time < 100; ++time)
         pulse += std::to_string(time) + " " + std::to_string(time) + " 0 0\n";
@@ -237,6 +237,19 @@ void test_readers(const std::string &cases, const std::string &scratch)
     const std::vector<std::string> pulse_columns = {"time_ps", "data_mv", "neighbour1_mv", "neighbour2_mv"};
     const Pulse read_pulse = load_pulse(read_table(scratch + "/pulse.table", pulse_columns), pulse_figures);
     near("pulse: resampled to the half-ps grid", read_pulse.data[21], 10.5, 1e-9);
+    near("pulse: TX pipeline to whole ck0 periods", read_pulse.tx_pipeline_ps, 750.0, 0.0);
+    for (const double pipeline : {525.0, 0.0, 1750.0}) {
+        Figures odd = pulse_figures;
+        odd.values["tx_pipeline_ps"] = pipeline;
+        refuses("pulse: TX pipeline of " + text(pipeline) + " ps", [&] {
+            load_pulse(read_table(scratch + "/pulse.table", pulse_columns), odd);
+        });
+    }
+    Figures no_pipeline = pulse_figures;
+    no_pipeline.values.erase("tx_pipeline_ps");
+    refuses("pulse: no tx_pipeline_ps", [&] {
+        load_pulse(read_table(scratch + "/pulse.table", pulse_columns), no_pipeline);
+    });
     std::string gap = pulse;
     gap.replace(gap.find("\n50 "), 4, "\n51 ");
     write(scratch + "/pulse_gap.table", gap);
@@ -505,7 +518,7 @@ void write_corner(const std::string &directory)
         pulse << time << " " << data << " " << 12.0 * slope << " " << -9.0 * slope << "\n";
     }
     write(directory + "/pulse.table", pulse.str());
-    write(directory + "/pulse.figures", "baseline_mv = 15\nhigh_mv = 640\nslot_delay_ps = 75\n");
+    write(directory + "/pulse.figures", "baseline_mv = 15\nhigh_mv = 640\nslot_delay_ps = 75\ntx_pipeline_ps = 500\n");
 
     std::ostringstream amp;
     amp << "# in_mv out_mv\n";

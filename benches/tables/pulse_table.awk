@@ -1,5 +1,6 @@
-# Usage: awk -v half=V -v n1=S -v n2=S -v window=PS -v baseline=V -v high=V -v search=S -v table=FILE
+# Usage: awk -v half=V -v n1=S -v n2=S -v window=PS -v baseline=V -v high=V -v search=S -v sample=S -v table=FILE
 #            -f pulse_table.awk PULSE_RECORD STATIC_RECORD > FIGURES
+# sample is the TX ck2 rise that samples the pulse's word.
 function number(x) { return x ~ /^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ }
 function fail(message) { print "tables/pulse: " message > "/dev/stderr"; bad = 1; exit 1 }
 function at(series, t, rows,   i, f) {
@@ -41,6 +42,14 @@ END {
         if (clock[i] < half && clock[i + 1] >= half)
             launch = time[i] + step * (half - clock[i]) / (clock[i + 1] - clock[i])
     if (launch < 0) fail("no ck0 rise before the data pulse")
+
+    # TX pipeline: the ck0 rise at or before the word's sampling ck2 rise to the slot's launching ck0 rise
+    if (!number(sample) || sample >= launch) fail("no sampling ck2 rise before the slot (sample '" sample "')")
+    word_clock = -1
+    for (i = 0; i + 1 < pulse_rows && time[i + 1] <= sample; i++)
+        if (clock[i] < half && clock[i + 1] >= half)
+            word_clock = time[i] + step * (half - clock[i]) / (clock[i + 1] - clock[i])
+    if (word_clock < 0) fail("no ck0 rise before the sampling ck2 rise")
     for (t = -300; t < 0; t++) {
         settle = at(pad, launch + t * 1e-12, pulse_rows) - baseline
         if (settle > 0.5e-3 || settle < -0.5e-3) fail(sprintf("pad %.2f mV off the zeros level %d ps before the pulse", 1e3 * settle, -t))
@@ -54,4 +63,5 @@ END {
         printf "%d %.4f %.4f %.4f\n", t, 1e3 * data, 1e3 * first, 1e3 * second > table
     }
     printf "baseline_mv = %.3f\nhigh_mv = %.3f\nslot_delay_ps = %.3f\n", 1e3 * baseline, 1e3 * high, 1e12 * (crossing - launch)
+    printf "tx_pipeline_ps = %.3f\n", 1e12 * (launch - word_clock)
 }
