@@ -6,13 +6,13 @@ The link model (`build/bin/acaphi_model`, C++17 in `model/`) runs the slice bit 
 
 Time 0 is a rising edge of the TX ck0, and serial bit n leaves in the slot that starts at n × 62.5 ps. The waveforms are kept on a 0.5 ps grid, so every slot starts on a grid point.
 
-- **TX.** `tx_logic` runs on its ck1 and ck2 from time 0. The byte on `serial_data` after a ck2 edge at t leaves in the slots from t + 500 ps (ser2 and mux4 retiming, 0.5 word clocks), bit k in slot k.
+- **TX.** `tx_logic` runs on its ck1 and ck2 from time 0. The byte on `serial_data` after a ck2 edge at t leaves in the slots from t + `tx_pipeline_ps` of `pulse.figures`, bit k in slot k. The pulse table's data run measures it: from the ck0 rise at or before the ck2 rise that samples the pulse's word to the ck0 rise that launches its slot (ser2 and mux4 retiming). The model rounds it to whole 250 ps ck0 periods and refuses a value more than 20 ps off one; it was 500 ps at tt.
 - **Pad.** Superposition of pulse responses: the pad is `baseline_mv` plus the data pulse response for every one sent, plus each neighbour's response for every one of its stream. The neighbours carry PRBS9 and PRBS11 from all ones, as the lane's bench sources do, and neighbour bit n shares slot n with data bit n. A lane whose neighbours start elsewhere passes its bit files shifted to match.
 - **Amplifier.** `amp.table` maps pad minus `vref_mv` to the differential output (held at its end values beyond the table), then a single pole of `pole_ps` and the delay `delay_ps`. The limiting comes ahead of the pole, and the pole is integrated exactly for an input linear between grid points.
 - **Slicer clocks.** Data slicer k fires at `d(90k)` of `phases.table` at the data code, edge slicer k at `e(90k)` at the edge code, both modulo 250 ps, plus `decision_ps` of `slicer.figures`. With jitter on, each instant gets its own Gaussian draw.
-- **Slicers.** A slicer decides one when the amplifier output, plus Gaussian noise at its input, is above its threshold. The threshold is `shift_mv` of `slicer.table` at the slicer's trim, plus an offset the library can set.
+- **Slicers.** A slicer decides one when the amplifier output, plus Gaussian noise at its input, is above its threshold. The threshold is `shift_mv` of `slicer.table` at the slicer's trim plus the slicer's measured offset: `slicer_offset.table` gives each slicer's threshold at the pad (`pad_mv`) at one trim, and the offset is that level through the amplifier's transfer less `shift_mv` at that trim. So offset calibration trains trims on the slicers of one mismatch seed, and the lane runs the same seed (doc/notes/model-bench.md, Slicer offsets). A library caller can add to the offset in `LinkOptions` or set it outright with `set_slicer_offset`.
 - **Deserialiser.** Stream p is captured on f(90p), with f0 the mean of `phases.table`'s f0 column, and carries slicer (p − sel) mod 4. Each capture is evaluated at its own edge with the sel and codes of that moment. A capture takes the last decision whose output (`slicer_q_delay_ps` after the clock) settled `setup_ps` before the capture. A transition inside setup and hold counts as a capture hazard. The ck2 edge 50 ps after f0 of fixed cycle n + 2 launches the words of cycles n − 1 and n, each holding streams 1, 2, 3 of its cycle and stream 0 of the next, which is rx_deser's order.
-- **RX start.** The RX clocks start when `clock_run` rises: ck1 and ck2 first rise on the first ck2 instant at least 500 ps later (plus 125 ps for each `--release-edge`). The RX reset is released after 4 RX words.
+- **RX start.** `clock_run` rises on a TX ck1 edge, and its first forwarded-clock rise reaches the RX pads `tx_pipeline_ps` plus `slot_delay_ps` later, as the data's first slot would. The divider's release comes on the 2nd rise there and div2 starts 3 rises after it, which the phase table's run checks at every corner (`div2_start_edge_min = 2`, `div2_release_edges_min = 3`, else the maker fails). So ck1 and ck2 first rise on the first ck2 instant (an f0 edge plus 50 ps) at least 4 × 125 ps after that first rise; `--release-edge N` adds N × 125 ps, a release that many forwarded-clock cycles later. The RX reset is released after 4 RX words.
 - **Feedback.** The codes, trims, `deser_sel` and `amp_cal` are read from `rx_logic` at every ck2 edge and reach the analog lines 40 ps later (`select_delay_ps`, flip-flop and decode). After a sel change at a ck1 edge, the first capture with the new sel is therefore f180 of that cycle. With `amp_cal` high the slicers see the amplifier's output at vref. The pattern request reaches `tx_logic` 8 TX words after `rx_logic` raises it.
 
 ## A run
@@ -20,11 +20,11 @@ Time 0 is a rising edge of the TX ck0, and serial bit n leaves in the slot that 
 The model bench calls the model twice at one corner:
 
 1. `acaphi_model --tables DIR --zcal-only` runs `tx_logic` alone on `zcal.table`. The replica's slicer takes its decision from the table at each rising edge of `zcal_ck`. The run prints `zp` and `zn` and writes them to `DIR/zcal.figures`, and the bench makes the pulse responses at those codes. A code that ends at 0 or 15 fails the run.
-2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the capture-select registers and restarts training: `sel phase` is d0 after f0 at code 0 and `sel clock to q` is `slicer_q_delay_ps`, both in codes. Training then runs to done or error, followed by 2048 words of tracking.
+2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the capture-select registers and restarts training: `sel phase` is d0 after f0 at code 0 and `sel clock to q` is `slicer_q_delay_ps`, both in codes. Training then runs to done or error, followed by eight records of 2048 words of tracking, record r with the noise and jitter draws started again from seed r (1 to 8 by default; `--seed N` starts from N). After the figures below, the model trains again from each of the other seven divider releases (`--release-edge` 0..7), quietly, and prints the worst and best latency beside the release's own.
 
 The lane's pattern is either one table (`# data neighbour1 neighbour2`, one row a bit, 0 or 1) or three bit files (`--lane-pattern data.bits --neighbours n1.bits,n2.bits`, one character a bit). Without it the model takes PRBS7, PRBS9 and PRBS11 from all ones, 400 bits, as the lane generates them.
 
-The codes handed to the lane are the edge code held most often in tracking, the data code at the trained offset from it, and the sel and trims at the end. They are written to `DIR/codes.figures` (`data_code`, `edge_code`, `deser_sel`, `trim0`..`trim7`, `zp`, `zn`).
+The codes handed to the lane are the edge code held most often over the eight tracking records, the data code at the trained offset from it, and the sel and trims at the end. They are written to `DIR/codes.figures` (`data_code`, `edge_code`, `deser_sel`, `trim0`..`trim7`, `zp`, `zn`).
 
 A missing or garbled table, a missing column, a short row, a code or phase out of range, a swapped amplifier or trim sign, or a training error ends the run with a message and a non-zero status. Jitter (0.7 ps rms) and input noise (2 mV rms) are on during training and tracking, from seed 1.
 
@@ -52,18 +52,21 @@ A missing or garbled table, a missing column, a short row, a code or phase out o
 | `zp`, `zn`, `zcal_words` | driver codes from zcal, and the TX words it took |
 | `training_words`, `training_error` | RX words from the restart to done, and 0 or rx_logic's error code (99 when it never finished) |
 | `data_code` .. `trim7` | the codes handed to the lane |
-| `latency_word_clocks`, `latency_spread_word_clocks`, `words_unmatched` | TX word register to RX word register, worst over the marked words; its spread; received words that matched none |
-| `tracking_prbs_errors`, `tracking_prbs_bits` | rx_logic's checker over tracking |
+| `latency_word_clocks`, `latency_spread_word_clocks`, `words_unmatched` | TX word register to RX word register at the circuits' release (or `--release-edge`), worst over the marked words; its spread; received words that matched none |
+| `latency_release_edge`, `latency_worst_word_clocks`, `latency_worst_release_edge`, `latency_best_word_clocks` | the release of `latency_word_clocks`; the worst of the 8 releases and which; the best |
+| `slicer_offset_mv_slicerK` | slicer K's measured offset at its input, against `slicer.table` (K 0..3 data, 4..7 edge) |
+| `trimmed_threshold_mv_slicerK`, `trimmed_threshold_worst_mv` | slicer K's threshold at its trained trim, at its input; the largest distance of one from the amplifier's output at vref |
+| `tracking_prbs_errors`, `tracking_prbs_bits` | rx_logic's checker over the eight tracking records |
 | `tracking_capture_hazards`, `training_capture_hazards` | slicer transitions inside rx_deser's setup and hold window, over tracking and before it |
 | `tracking_early_minus_late_votes` | rx_logic's vote balance register at the end of tracking |
 | `superposition_high_error_mv` | a long run of ones by superposition of the data pulse, less the bench's `high_mv` |
 | `fixed_phase_ps`, `fixed_phase_spread_ps` | f0 after ck0, mean over the codes and the largest distance from it (more than 10 ps is refused) |
-| `dither_rms_codes`, `dither_span_codes` | the data code's spread about the handed code in tracking |
+| `dither_rms_codes`, `dither_span_codes` | the data code's spread about the handed code over the eight tracking records |
 | `amp_eye_mv`, `amp_eye_ui` | eye at the amplifier output on the lane's pattern |
 | `worst_eye_mv` | worst-case eye by peak distortion |
 | `clean_margin_ui` | sampling margin with no noise, jitter or dither, worst of the four data slicers |
-| `sampling_instant_ps_slicerK`, `clean_margin_ui_slicerK`, `margin_ui_slicerK` | each data slicer's instant after ck0 (clock plus decision instant) and its two margins |
-| `margin_ui` | sampling margin at the target rate, worst of the four data slicers |
+| `sampling_instant_ps_slicerK`, `clean_margin_ui_slicerK`, `margin_ui_slicerK` | each data slicer's instant after ck0 (clock plus decision instant) and its two margins, the second the worst of the eight records |
+| `margin_ui`, `margin_ui_spread`, `margin_ui_worst_seed`, `margin_seeds` | sampling margin at the target rate, worst of the four data slicers, in the worst of the eight dither records; the largest record's less the least; the worst record's seed; the count of records |
 | `margin_target_rate`, `margin_q`, `margin_jitter_rms_ps`, `margin_noise_rms_mv` | the margin's assumptions |
 | `best_clean_margin_ui`, `best_clean_margin_code` | the best data code of the scan |
 
@@ -74,7 +77,7 @@ Latency is measured after tracking on 256 marked words. The TX sends random user
 Sampling margin is twice the distance from the actual sampling instant (clock edge plus decision instant) to the nearer edge of the eye at the slicer's threshold, in UI. So an instant off centre loses margin even in a wide eye.
 
 - **Clean margin.** The lane's pattern runs through the pad and amplifier with the handed codes. For each data slicer the samples at its instant in the window (bits 16 to 176 by default, `--lane-window`) are assigned to bits by the lag that gives the widest vertical opening. The instant is then moved later and earlier in 0.05 ps steps until a sample lands on the wrong side of the threshold. A slicer that is wrong at its own instant gives minus twice the distance to the nearest open instant. `DIR/margin_scan.table` holds the clean margin at every data code.
-- **Margin at 1e-12.** This is a statistical estimate, not a count of errors. PRBS7 with PRBS9 and PRBS11 neighbours (bits 128 to 2100) runs through the pad and amplifier. Each sample's error probability against the instant's offset is Q(distance from threshold / σ), with σ the 2 mV of noise. The mean over the samples is convolved with a Gaussian of 0.7 ps rms for the clock jitter and summed over the data code's deviations seen in tracking, each shifted by that code's phase step in `phases.table`. The margin is taken where this rate crosses 1e-12 (Q = 7.03), interpolated on its logarithm. The noise is taken at the slicer's input. The amplifier's gain is near 1 (0.94 at tt), and a dead amplifier must not take the noise away with the signal. `DIR/bathtub.table` holds log10 of the rate against the offset in UI for each data slicer.
+- **Margin at 1e-12.** This is a statistical estimate, not a count of errors. PRBS7 with PRBS9 and PRBS11 neighbours (bits 128 to 2100) runs through the pad and amplifier. Each sample's error probability against the instant's offset is Q(distance from threshold / σ), with σ the 2 mV of noise. The mean over the samples is convolved with a Gaussian of 0.7 ps rms for the clock jitter and summed over the data code's deviations seen in tracking, each shifted by that code's phase step in `phases.table`. The margin is taken where this rate crosses 1e-12 (Q = 7.03), interpolated on its logarithm. The dither of one record of 2048 words gave margins 0.290 to 0.304 UI over its seed at ss (design review C11), so the margin is taken for each of eight records with their own seeds, and `margin_ui` is the worst with the spread beside it. The noise is taken at the slicer's input. The amplifier's gain is near 1 (0.94 at tt), and a dead amplifier must not take the noise away with the signal. `DIR/bathtub.table` holds log10 of the rate against the offset in UI for each data slicer, in the worst record.
 - **Amplifier eye.** The amplifier output on the lane's pattern over the same window, measured by `tools/measure`'s eye at 64 phases a UI against 0 mV, as the lane measures its own.
 - **Worst-case eye.** For each instant across the cursor's UI, the worst one sets every other bit whose response at that instant pulls the sample down, and every neighbour bit likewise. The worst zero sets every bit that lifts it. The signs come from the pulse responses through the amplifier's pole, and both patterns then run through the whole amplifier, since a limiting stage has no superposition. The height is the best instant's worst one minus its worst zero.
 
@@ -82,10 +85,11 @@ Sampling margin is twice the distance from the actual sampling instant (clock ed
 
 `model/model.hpp` has the table readers, `Channel` (pad and amplifier in a stream), `synthesise`, the margins and peak distortion. `model/link.hpp` has `Link`, the whole link around the logic. `make model` builds `build/model/libacaphi_model.a`, which links with the Verilated archives in `build/model/tx` and `build/model/rx`. A logic case can:
 
-- set a slicer offset beyond its trim (`set_slicer_offset`);
+- set a slicer's whole offset in place of the measured one, beyond its trim (`set_slicer_offset`);
+- start the noise and jitter draws again from a seed (`reseed`);
 - hold or override a code, sel or trim through `write_rx_register`;
 - delay the pattern request (`set_request_delay`);
-- move the data against the clocks by ps a word (`set_drift`), which wraps the codes when held long enough. Data that moves earlier needs `data_delay_ps` in `LinkOptions` at least as large as the total move, because the TX pipeline supplies bits only 500 ps ahead;
+- move the data against the clocks by ps a word (`set_drift`), which wraps the codes when held long enough. Data that moves earlier needs `data_delay_ps` in `LinkOptions` at least as large as the total move, because the TX pipeline supplies bits only `tx_pipeline_ps` ahead;
 - send constant words (`set_user_word`, then control bit 2 through `write_tx_register`).
 
 `on_tx_word` and `on_rx_word` see every word with its time. `build/model/test_model --corner DIR` writes a synthetic corner for such cases.
@@ -97,13 +101,16 @@ Sampling margin is twice the distance from the actual sampling instant (clock ed
 | Case | Known answer |
 |---|---|
 | readers | a missing file, garbled number, number cut short, short or long row, missing column, missing header, header only, missing figure, a figure without '=' or with a unit, a missing trim or code, trim 32, phase 250 ps, one code's f0 40 ps away, 511 zcal rows, decision 2, swapped amplifier or trim sign: each refused; f0's mean across the wrap at 249.5 ps |
+| slicer offsets | slicer 7 at trim 20 turning at 5 mV on the pad is 36.6 mV at its input through 10 + 3x, against -11.6 mV of shift; slicer 0 at trim 14 and -1 mV is 1.1 mV (3.1x below vref); a slicer twice, slicer 8, trim 32, trim 20.5, a pad beyond 64 mV, no `pad_mv` column: each refused |
+| TX pipeline | 748.7 ps read as 750; 525, 0 and 1750 ps and a missing `tx_pipeline_ps` refused |
+| worst over seeds | 0.304, 0.290, 0.312, 0.299 give 0.290 at index 1 with spread 0.022, and in the other order index 2; one seed has no spread; none, and a NaN, refused |
 | superposition | a 1 mV/ps ramp pulse and a -5 mV neighbour pulse through gain 2: 205, 175 and 35 mV at 80, 150 and 200 ps; 7 ps of delay moves the output by 7 ps; the pole at 1 and 3 time constants |
 | peak distortion | cursors -20, 300, 50, -10 and neighbours 10, -15, 5 and 8, -4: worst one 251 mV, worst zero 73 mV, in both neighbour orders; the same as held pulses through gain 2 gives 356 mV |
 | margin | square PRBS7 eye: 1.0 UI centred, 0.68 UI 10 ps late with the right edge 21.25 ps away, 0.616 UI 12 ps early with the left edge 19.25 ps away; a threshold above the ones closed |
 | bathtub | Q(1e-12) = 7.034; noise only gives Q(7) at the centre; jitter of 2 ps rms gives edges 31.25 − 7.034 × 2 ps from the instant, 5 ps late moves them by 5 ps; ±3.9 ps dither a quarter of the time each |
-| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; trims within a step of the amplifier's offset; sel by the rule; every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
+| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; each slicer's trim within a step of its own offset (offsets of -2 to +3 trim steps in the synthetic slicer_offset.table) and every trimmed threshold within a step of vref; `margin_ui` equal to the least slicer's worst record, spread below 0.2 UI, eight records; latency at release 0 between the best and worst of the 8, which lie within a word clock; trained from the worst release, the model prints the worst as its own latency and the same worst and best; sel by the rule; every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
 | model runs, lane pattern | the lane's PRBS7, 9 and 11 as bit files and as one table give the default's eye exactly |
-| model runs, bad input | missing deser.figures or zcal.table, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
+| model runs, bad input | missing deser.figures, slicer_offset.table or zcal.table, a garbled slicer offset, slicer 7's offset missing, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
 
 On this machine `tests/run 'make -s model-test'` ends with `98 passed, 0 failed`.
 
@@ -154,7 +161,8 @@ On the synthetic corner (`test_model --corner`, synthetic tables, model) the cur
 
 ## Assumptions and limits
 
-- The TX pipeline (500 ps), the RX start (500 ps after `clock_run`, then the next ck2 instant), rx_deser's ck2 delay (50 ps), the logic's line delay (40 ps) and the request's trip (8 words) are fixed numbers, not tables. They move latency, the start's phase and where a sel change lands, not the eye.
+- The TX pipeline and the forwarded clock's arrival come from the pulse table, and the release's 2nd rise and div2's 3 rises from the phase table's checked start. rx_deser's ck2 delay (50 ps), the logic's line delay (40 ps) and the request's trip (8 words) are still fixed numbers, not tables; so is the clock receiver's delay between the pad and div2, which is left out of the RX start (it moves the start only when div2, c2c and it take more than a 250 ps cycle from the pad). They move latency, the start's phase and where a sel change lands, not the eye.
+- The slicer offsets are those of one mismatch seed (seed 1). rx_amp's own offset is in each slicer's threshold at the pad; the amplifier's transfer is the nominal one.
 - The slicer's resolve time and metastability are not modelled. A sample near the threshold decides by its sign.
 - Noise and jitter are white and Gaussian. The slicer's own noise has no table, so the 2 mV stands for all noise at the decision. The amplifier has one pole, and the pulse responses come from one driver code.
 - Half rate and idle are not modelled yet.
