@@ -15,6 +15,7 @@ The run folder that signoff gives (`$SIGNOFF_DIR`) is the tables folder. Each st
 | amplifier | `benches/tables/amp DIR` | amp.table, amp.figures |
 | slicer | `benches/tables/slicer DIR` | slicer.table, slicer.figures |
 | deserialiser | `benches/tables/deser DIR` | deser.figures |
+| slicer offsets | `benches/model/offsets DIR 1`, in the bench's own folder, never shared | slicer_offset.table, offsets/ |
 | training | `acaphi_model --tables DIR` | codes.figures and the model's figures |
 
 The pulse responses come after zcal, so the model sees the driver at the impedance that the lane will run (design review P3). After each maker, `measure table` and `measure figures` check its output against the column names and row counts of the block interfaces. A missing maker, a missing or garbled table and a failed step each stop the bench with a message that names the file.
@@ -47,11 +48,44 @@ Run: `MODEL_STEPS=pulse signoff sim signoff/acaphi.toml model --corner tt`, tran
 
 The data pulse's area is 5% short of the ones level, and its tail goes negative (-0.8 mV from 300 ps). A long run of ones built by adding pulses would therefore sit near 664 mV, not 700 mV. The driver's rising and falling edges are not mirror images at code 8, so a single pulse is not the difference of two steps. The model takes the ones level from `high_mv`.
 
+## Slicer offsets
+
+The model trains the slicer trims on the offsets of one fixed mismatch seed, and the lane runs that seed's rx_amp and slicers, so the trims in the lane are those trained for its slicers (design review C9). The step is `benches/model/offsets DIR SEED` with seed 1. It is not a shared table: it runs in each bench's own folder, and the lane reads the cells it drew there.
+
+- **Circuit.** The offset bench's own (benches/offset): `mismatch.py` draws delvtrand at 25 mV/sqrt(nfin) on every device of rx_amp and the eight slicers from the seed, in netlist order, and `deck.sh` writes rx_amp on the pad through 45 Ω with the eight slicers on its outputs, clocked together through two-inverter buffers and loaded by two-fin inverters. The operating points at code 0 with cal high and with cal open seed Newton in every decision, and each decision reads op − on at 60 ps (75 ps when a latch is slow) at 1 ps steps, as `search.py` does.
+- **Search** (`benches/model/offsets.py`). First offset_cal's rule with cal high, from the MSB (5 decisions and a check round), so each slicer ends at the code that the logic would give it on the circuit. Then cal opens and the pad is searched at those codes: every run decides all eight slicers at one pad level, starting at 0, then stepping to ±4, 8, 16, 32 and 64 mV until each slicer has been seen low and high, then always at the middle of the widest bracket left until every bracket is 0.5 mV. A slicer that keeps one decision over ±64 mV fails the step.
+- **Table.** `slicer_offset.table` (`# slicer trim pad_mv`) holds each slicer's code and the middle of its bracket, pad minus vref at which q turns high. The model refers it to the slicer's input through the amplifier's transfer, less `shift_mv` at that code (doc/model.md, Slicers).
+- **Lane.** The model bench prints `offset_seed`. The lane reads it and includes `offsets/cells_seedS.spice` from its run folder, and its rx_amp and slicer k are that seed's copies, slicer k in the order d0, d1, d2, d3, e0, e1, e2, e3, which is the order of the draws and of the table (benches/lane/deck.sh, `deck_rx_data`). The pulse table keeps the nominal cells.
+
+`make model-offsets-test` (in the unit tests) runs the search on a slicer model with known thresholds: offsets from -30 to +25 mV with the cal level 0.8 mV off the pad's, and the same in reverse order, each give offset_cal's code and a bracket of 0.5 mV holding the true threshold; no offset gives code 15 and 3.19 mV; a slicer beyond the reach fails. A flipped decision sign and swapped bracket ends each failed it.
+
+| Corner | Trims found (d0..d3, e0..e3) | pad_mv | Decisions | CPU-s |
+|---|---|---|---|---|
+| tt | 16 18 18 20 16 19 18 14 | 3.25 1.25 2.25 2.25 0.75 -0.25 0.75 -0.25 | 19 | 32.6 |
+| ss | 16 18 18 20 16 19 18 14 | 2.25 1.75 2.75 1.75 2.25 1.25 1.25 0.25 | 14 | 16.5 |
+| ff | 16 17 18 19 15 18 17 14 | 2.75 4.25 0.75 3.75 4.25 1.75 3.25 1.25 | 19 | 26.6 |
+
+Transistors, schematic with wire loads, `MODEL_STEPS=offsets signoff sim signoff/acaphi.toml model --corner C --out build/offsets/C`, the tt run alone and ss beside ff. CPU is the step's `cpu_s_offsets`. No decision ran to 75 ps or fell back to source stepping. Two slicers at tt turn just below vref at the code that offset_cal gave them with cal high: the cal switches park the amplifier on vref, not on the pad's 45 Ω, and the slicers kick back into each other (doc/notes/offset.md, Findings).
+
+In the whole model bench at tt the model trained trims 17, 18, 18, 20, 16, 18, 18, 13, each within one code of the circuit's own search, where every trim had ended at 16 before; the slicers' offsets at their inputs were -6.9 to 14.7 mV, and the trimmed thresholds lay within 3.03 mV of the amplifier's output at vref (doc/model.md, figures).
+
+## Latency at the circuits' release
+
+The model no longer takes the TX pipeline and the RX start as constants (design review C3). The pulse table's data run gives `tx_pipeline_ps`, from the ck0 rise at or before the ck2 rise that samples the pulse's word to the ck0 rise that launches its slot, and `slot_delay_ps`, from that ck0 rise to the pad. The forwarded clock's first rise reaches the RX pads that long after `clock_run`, and the divider's release on its 2nd rise, with div2 starting 3 rises later, is what the phase table's run checks at the corner; `latency_word_clocks` is at that release. The model then trains again from each of the 8 releases in one forwarded-clock word (125 ps apart) and prints the worst and best beside it. rx_deser's own delays are its table's (deser.figures).
+
+`tests/cases/lane/pulse_cases` checks the pipeline on its synthetic records: a word sampled at 1.98 ns (ck0 rise 1.95 ns) whose slot opens at 2.45 ns gives 500 ps, sampled at 1.72 ns 750 ps, and a sampling rise after the slot or none fails.
+
+## Margin over dither records
+
+`margin_ui` comes from the CDR's dither in tracking, and one record of 2048 words moved it by 0.014 UI with its seed at ss (design review C11). Tracking now runs eight records of 2048 words, each with the noise and jitter draws started again from its own seed (1 to 8), and the margin at 1e-12 is taken for each record's dither. `margin_ui` is the worst, `margin_ui_spread` the largest less the least, `margin_ui_worst_seed` the worst record's seed; `worst_over_seeds` in the model library takes them, tested with unequal values in both orders. The model's CPU grew from about 0.8 s to 3.6 s a run, and the seven quiet runs at the other releases take about 4.4 s more (tt).
+
 ## Failures met
 
 - **Ports read with their parameters.** The first port check compared `tx_ser2`'s ports with the netlist line that signoff writes, which ends in `wire=1` without `params:`. Fix: words with `=` are dropped before the comparison.
 - **A script edited while it ran.** `run_spice` was changed while the first pulse run was inside it, and bash, which reads a script as it goes, ran part of the new text after ngspice returned and started the quiet run again. Fix: that run was stopped and repeated. Scripts in use by a bench are not edited while it runs.
 - **CPU of a step read in a subshell.** The first per-step CPU figures were all 0, because `times` ran inside `$(...)` and counted the subshell's children. Fix: each step runs in a subshell that writes its own `times` once the step has ended. `.ci/run` had the same fault (0 s for a 3 s child) and now writes `times` to build/ci.times from its own shell.
+- **The RX started on an f0 before its divider.** With the RX start taken from the circuits' release, the model still picked the first ck2 instant (f0 plus 50 ps) after the divider's start, so an f0 up to 50 ps before the start could begin the RX clocks. Fix: the first f0 at or after the start begins them, and rx_deser's ck2 follows it.
+- **A trace check that compared CPU time.** The model's case that a trace leaves every figure unchanged failed once the model printed the CPU of its runs at the other releases, which differ from run to run. Fix: the case leaves out both CPU figures, as it did `model_cpu_s`.
 - **Neighbours and quiet run in the data deck.** The first pulse maker put both neighbour pulses and the data pulse in one TX run with a second, quiet TX run to subtract, 10 ns of TX simulation in all. The static run now carries the neighbours, and the settled zeros level stands in for the quiet run, so the TX is simulated for 3.7 ns.
 
 ## CPU at tt
