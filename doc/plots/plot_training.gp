@@ -39,8 +39,10 @@ tracking_start = STATS_min
 # STYLE
 set terminal pngcairo size 760,640 font "sans,9"
 set output ARG2
-set multiplot title "model on the tt table set of tests/cases/model/tt, training trace" font "sans,10"
-set xrange [0:last_word]
+# Training and the first 512 words of tracking; the eight tracking records run on to last_word
+shown_word = tracking_start + 512 < last_word ? tracking_start + 512 : last_word
+set multiplot title sprintf("model on the tt table set of tests/cases/model/tt, training trace to word %d of %d", shown_word, last_word) font "sans,10"
+set xrange [0:shown_word]
 set grid xtics ytics lc rgb "#dddddd"
 set key at screen 0.99, graph 1 top right vertical Left reverse samplen 2
 set lmargin at screen 0.09
