@@ -79,6 +79,41 @@ The model no longer takes the TX pipeline and the RX start as constants (design 
 
 `margin_ui` comes from the CDR's dither in tracking, and one record of 2048 words moved it by 0.014 UI with its seed at ss (design review C11). Tracking now runs eight records of 2048 words, each with the noise and jitter draws started again from its own seed (1 to 8), and the margin at 1e-12 is taken for each record's dither. `margin_ui` is the worst, `margin_ui_spread` the largest less the least, `margin_ui_worst_seed` the worst record's seed; `worst_over_seeds` in the model library takes them, tested with unequal values in both orders. The model's CPU grew from about 0.8 s to 3.6 s a run, and the seven quiet runs at the other releases take about 4.4 s more (tt).
 
+## Run at tt
+
+`signoff sim signoff/acaphi.toml model --corner tt --out build/model-tt2` (transistors, schematic with wire loads), every table made in the run, the phase table beside the other makers. signoff printed the latency, margin and worst-eye rows met at tt; the idle and half-rate rows stay not measured, as before, because the model does not print them yet.
+
+| Step | CPU-s |
+|---|---|
+| impedance table | 39.6 |
+| pulse table | 177.5 |
+| amplifier table | 14.1 |
+| slicer table | 100.9 |
+| deserialiser table | 55.3 |
+| slicer offsets | 36.5 |
+| clock phase table | 385.1 |
+| training, with the seven other releases | 9.3 |
+| whole bench | 818.5 (436 s of wall time) |
+
+| Figure | tt |
+|---|---|
+| zp, zn | 7, 7 |
+| training words | 895 |
+| data, edge code, sel | 0, 57, 3 |
+| trims d0..d3, e0..e3 | 16, 18, 18, 20, 16, 18, 18, 13 |
+| slicer offsets at their inputs | 2.9, 7.5, 8.4, 14.7, 0.6, 9.3, 7.0, -6.9 mV |
+| trimmed thresholds, worst distance from the output at vref | 3.05 mV |
+| latency at the circuits' release, worst and best of 8 | 5.188, 5.938 (release 5), 5.188 word clocks |
+| PRBS errors in tracking, capture hazards | 0 in 262160 bits, 0 |
+| amplifier eye on the lane's pattern, worst-case eye | 332.4 mV and 0.839 UI, 327.9 mV |
+| clean margin, best over codes | 0.577 UI, 0.790 UI at code 50 |
+| `margin_ui`, spread over 8 records | 0.428 UI, 0.00015 UI |
+| model CPU, and the other seven releases | 4.0 s, 5.3 s |
+
+An earlier run of the same bench, with the offsets and the eight records but the RX start still a constant 500 ps (`build/model-tt`, 803 CPU-s), handed data code 2, trims 17, 18, 18, 20, 16, 18, 18, 13, latency 5.688 (5.188 to 5.938 over the releases), clean margin 0.793 UI and `margin_ui` 0.524 UI with a spread of 0.00017 UI. The move to code 0 is the start's (doc/notes/model-release.md). The offset step costs 26 to 37 CPU-s a run, so about 180 CPU-s over CI's model and lane benches at three corners; the eight records and the seven releases add about 8 CPU-s a run to the model.
+
+The model on the committed ss and ff sets (`acaphi_model --tables` on copies in build/check) gave at ss data code 12, latency 5.223 (5.223 to 5.973), `margin_ui` 0.2906 UI with a spread of 0.0045 UI (worst record seed 1), clean margin 0.549 UI; at ff data code 5, latency 5.291 (5.041 to 5.791), `margin_ui` 0.437 UI with a spread of 0.0010 UI, clean margin 0.741 UI. At ss the stretch row's 0.3 UI is missed by 0.009 UI in the worst record.
+
 ## Failures met
 
 - **Ports read with their parameters.** The first port check compared `tx_ser2`'s ports with the netlist line that signoff writes, which ends in `wire=1` without `params:`. Fix: words with `=` are dropped before the comparison.
