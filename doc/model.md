@@ -118,6 +118,8 @@ We planted single changes in a copy of the core to check that the unit cases cat
 
 ## Results
 
+The latest whole run at tt, with the measured offsets, the eight dither records and the RX start at the circuits' release, is in doc/notes/model-bench.md (Run at tt): data code 0, trims 16 to 20 and 13, latency 5.19 word clocks (5.19 to 5.94 over the releases), `margin_ui` 0.428 UI (model on transistor tables). The tables below are the first runs, kept for the failures they showed.
+
 The first whole corner is tt: every table from the tables step of `signoff sim signoff/acaphi.toml lane --corner tt` (transistors, phases from the stepped clock-path run), then training on the model. The lane bench ran the model itself and hands its codes to the lane deck.
 
 | Figure | tt (model on transistor tables) |
