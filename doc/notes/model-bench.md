@@ -67,6 +67,8 @@ The model trains the slicer trims on the offsets of one fixed mismatch seed, and
 
 Transistors, schematic with wire loads, `MODEL_STEPS=offsets signoff sim signoff/acaphi.toml model --corner C --out build/offsets/C`, the tt run alone and ss beside ff. CPU is the step's `cpu_s_offsets`. No decision ran to 75 ps or fell back to source stepping. Two slicers at tt turn just below vref at the code that offset_cal gave them with cal high: the cal switches park the amplifier on vref, not on the pad's 45 Ω, and the slicers kick back into each other (doc/notes/offset.md, Findings).
 
+The lane at tt ran seed 1's rx_amp and slicers at the trims that the model trained on them (`signoff sim signoff/acaphi.toml lane --corner tt --out build/lane-tt`, transistors, tables reused from the model bench's run above, 1396 CPU-s of which the deck 1318 and the offset step 28.4): every lane row met, 0 errors in 128 bits, amplifier eye 333.3 mV and 0.834 UI, eye agreement 0.27%, margin agreement 17.17% (lane 0.493 UI, model 0.577 UI at data code 0), energy 0.865 pJ/bit, vote balance -0.03. CI's run of b35e320, with nominal slicers at trim 16 and data code 2, had 0.714 UI and 11.1%; the lane's instants now sit 19 to 20 ps from the eye's centre, and the data code, not the offsets, is the larger change (doc/notes/model-release.md).
+
 In the whole model bench at tt the model trained trims 17, 18, 18, 20, 16, 18, 18, 13, each within one code of the circuit's own search, where every trim had ended at 16 before; the slicers' offsets at their inputs were -6.9 to 14.7 mV, and the trimmed thresholds lay within 3.03 mV of the amplifier's output at vref (doc/model.md, figures).
 
 ## Latency at the circuits' release
