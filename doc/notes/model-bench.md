@@ -69,6 +69,8 @@ Transistors, schematic with wire loads, `MODEL_STEPS=offsets signoff sim signoff
 
 The lane at tt ran seed 1's rx_amp and slicers at the trims that the model trained on them (`signoff sim signoff/acaphi.toml lane --corner tt --out build/lane-tt`, transistors, tables reused from the model bench's run above, 1396 CPU-s of which the deck 1318 and the offset step 28.4): every lane row met, 0 errors in 128 bits, amplifier eye 333.3 mV and 0.834 UI, eye agreement 0.27%, margin agreement 17.17% (lane 0.493 UI, model 0.577 UI at data code 0), energy 0.865 pJ/bit, vote balance -0.03. CI's run of b35e320, with nominal slicers at trim 16 and data code 2, had 0.714 UI and 11.1%; the lane's instants now sit 19 to 20 ps from the eye's centre, and the data code, not the offsets, is the larger change (doc/notes/model-release.md).
 
+At ss (`--corner ss --out build/lane-ss`, every table made in the run, 2172 CPU-s: model steps 849, of them the offset step 24.0, and the deck 1284) the model handed data code 12, edge code 4, trims 16, 18, 18, 20, 16, 19, 18, 13, latency 5.223 word clocks (5.223 to 5.973), `margin_ui` 0.2906 UI with a spread of 0.0045 UI, and the lane met every row: 0 errors in 128 bits, amplifier eye 297.8 mV and 0.677 UI, eye agreement 0.91%, margin agreement 14.13% (lane 0.481 UI, model 0.549 UI), energy 0.733 pJ/bit, vote balance -0.63. The lane was not run at ff with the seed.
+
 In the whole model bench at tt the model trained trims 17, 18, 18, 20, 16, 18, 18, 13, each within one code of the circuit's own search, where every trim had ended at 16 before; the slicers' offsets at their inputs were -6.9 to 14.7 mV, and the trimmed thresholds lay within 3.03 mV of the amplifier's output at vref (doc/model.md, figures).
 
 ## Latency at the circuits' release
