@@ -71,7 +71,7 @@ The lane at tt ran seed 1's rx_amp and slicers at the trims that the model train
 
 At ss (`--corner ss --out build/lane-ss`, every table made in the run, 2172 CPU-s: model steps 849, of them the offset step 24.0, and the deck 1284) the model handed data code 12, edge code 4, trims 16, 18, 18, 20, 16, 19, 18, 13, latency 5.223 word clocks (5.223 to 5.973), `margin_ui` 0.2906 UI with a spread of 0.0045 UI, and the lane met every row: 0 errors in 128 bits, amplifier eye 297.8 mV and 0.677 UI, eye agreement 0.91%, margin agreement 14.13% (lane 0.481 UI, model 0.549 UI), energy 0.733 pJ/bit, vote balance -0.63. The lane was not run at ff with the seed.
 
-In the whole model bench at tt the model trained trims 17, 18, 18, 20, 16, 18, 18, 13, each within one code of the circuit's own search, where every trim had ended at 16 before; the slicers' offsets at their inputs were -6.9 to 14.7 mV, and the trimmed thresholds lay within 3.03 mV of the amplifier's output at vref (doc/model.md, figures).
+In the first whole model bench at tt (`build/model-tt`, the RX start still a constant) the model trained trims 17, 18, 18, 20, 16, 18, 18, 13, and in the second (Run at tt below) 16, 18, 18, 20, 16, 18, 18, 13, each within one code of the circuit's own search, where every trim had ended at 16 before; the slicers' offsets at their inputs were -6.9 to 14.7 mV, and the trimmed thresholds lay within 3.03 and 3.05 mV of the amplifier's output at vref (doc/model.md, figures).
 
 ## Latency at the circuits' release
 
@@ -81,7 +81,7 @@ The model no longer takes the TX pipeline and the RX start as constants (design 
 
 ## Margin over dither records
 
-`margin_ui` comes from the CDR's dither in tracking, and one record of 2048 words moved it by 0.014 UI with its seed at ss (design review C11). Tracking now runs eight records of 2048 words, each with the noise and jitter draws started again from its own seed (1 to 8), and the margin at 1e-12 is taken for each record's dither. `margin_ui` is the worst, `margin_ui_spread` the largest less the least, `margin_ui_worst_seed` the worst record's seed; `worst_over_seeds` in the model library takes them, tested with unequal values in both orders. The model's CPU grew from about 0.8 s to 3.6 s a run, and the seven quiet runs at the other releases take about 4.4 s more (tt).
+`margin_ui` comes from the CDR's dither in tracking, and one record of 2048 words moved it by 0.014 UI with its seed at ss (design review C11). Tracking now runs eight records of 2048 words, each with the noise and jitter draws started again from its own seed (1 to 8), and the margin at 1e-12 is taken for each record's dither. `margin_ui` is the worst, `margin_ui_spread` the largest less the least, `margin_ui_worst_seed` the worst record's seed; `worst_over_seeds` in the model library takes them, tested with unequal values in both orders. The model's CPU grew from about 0.8 s to 3.6 to 4.0 s a run at tt, and the seven quiet runs at the other releases take 4.4 to 5.3 s more.
 
 ## Run at tt
 
