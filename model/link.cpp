@@ -142,7 +142,7 @@ void Link::State::tx_edge()
 
     // Serial byte: slot k of the ck0 cycle the pipeline reaches
     if (ck2 && channel) {
-        const double launch = time + options.tx_pipeline_ps;
+        const double launch = time + tables->pulse.tx_pipeline_ps;
         const long first_bit = std::lround(launch / unit_interval_ps);
         while (channel->bits() < first_bit)
             channel->add_bit(false, neighbour1[channel->bits() % neighbour1.size()],
@@ -186,12 +186,17 @@ void Link::State::tx_edge()
 }
 
 // RX START
-// The RX dividers start on an f0 edge after the forwarded clock runs;
-// rx_deser's ck2 and ck1 then rise together deser_clock_ps after f0.
+// clock_run's byte reaches the RX pads as the data's does (the pulse table's TX pipeline and
+// slot delay). The divider's release comes on the 2nd rise there and div2 starts 3 rises later,
+// as the phase table's run checks, so its first f0 follows the 5th rise; rx_deser's ck2 and ck1
+// then rise together deser_clock_ps after f0.
+constexpr int release_to_start_rises = 4; // 2nd rise, then 3 more
+
 void Link::State::start_rx(double clock_run_ps)
 {
-    const double earliest = clock_run_ps + options.rx_start_ps + 125.0 * options.release_edge;
-    rx_first_cycle = static_cast<long>(std::ceil((earliest - fixed - options.deser_clock_ps) / fixed_period_ps));
+    const double first_rise = clock_run_ps + tables->pulse.tx_pipeline_ps + tables->pulse.slot_delay_ps;
+    const double earliest = first_rise + 125.0 * (release_to_start_rises + options.release_edge);
+    rx_first_cycle = static_cast<long>(std::ceil((earliest - fixed) / fixed_period_ps));
     rx_origin = fixed + options.deser_clock_ps + fixed_period_ps * static_cast<double>(rx_first_cycle);
     capture_first_cycle = static_cast<long>(std::ceil((clock_run_ps - fixed) / fixed_period_ps));
     rx_started = true;
@@ -314,9 +319,6 @@ Link::Link(const ZcalTable &zcal, const Tables *tables, const LinkOptions &optio
     state.owner = this;
     if (options.release_edge < 0 || options.release_edge > 7)
         throw Error("release edge must lie in 0..7");
-    if (options.tx_pipeline_ps < 0 ||
-        std::fabs(options.tx_pipeline_ps / unit_interval_ps - std::round(options.tx_pipeline_ps / unit_interval_ps)) > 1e-9)
-        throw Error("TX pipeline must be a whole number of UI");
     if (options.jitter_ps < 0 || options.noise_mv < 0)
         throw Error("jitter and noise must not be negative");
     if (options.select_delay_ps < 0 || options.select_delay_ps > 400)
@@ -356,6 +358,11 @@ Link::Link(const ZcalTable &zcal, const Tables *tables, const LinkOptions &optio
             throw Error("data_delay_ps must not be negative");
         state.channel->add_offset(options.data_delay_ps);
         state.fixed = tables->phases.fixed_mean;
+
+        // Each slicer's measured offset, then any extra one of the options
+        const std::array<double, slicer_count> measured = slicer_offsets_mv(*tables);
+        for (int slicer = 0; slicer < slicer_count; ++slicer)
+            state.options.slicer_offset_mv[slicer] += measured[slicer];
     }
 }
 
@@ -455,6 +462,12 @@ void Link::set_slicer_offset(int slicer, double offset_mv)
     if (slicer < 0 || slicer >= slicer_count)
         throw Error("no slicer " + std::to_string(slicer));
     state_->options.slicer_offset_mv[slicer] = offset_mv;
+}
+
+void Link::reseed(std::uint64_t seed)
+{
+    state_->random.seed(seed);
+    state_->normal.reset();
 }
 
 void Link::set_drift(double ps_per_word) { state_->options.drift_ps_per_word = ps_per_word; }
