@@ -29,7 +29,8 @@ module acaphi_logic (
     input  logic        rx_ck2,
     input  logic        rx_reset,
     input  logic [15:0] rx_deser_q,
-    output logic [1:0]  rx_deser_sel,
+    output logic        rx_deser_wstart,
+    output logic [1:0]  rx_deser_wphase,
     output logic        rx_divider_reset,
     output logic [17:0] rx_data_i,            // t15..t0, sq, si
     output logic [17:0] rx_data_q,
@@ -65,7 +66,7 @@ module acaphi_logic (
 
     rx_logic rx (
         .ck1(rx_ck1), .ck2(rx_ck2), .reset(rx_reset),
-        .deser_q(rx_deser_q), .deser_sel(rx_deser_sel), .divider_reset(rx_divider_reset),
+        .deser_q(rx_deser_q), .deser_wstart(rx_deser_wstart), .deser_wphase(rx_deser_wphase), .divider_reset(rx_divider_reset),
         .data_i_si(rx_data_i[0]), .data_i_sq(rx_data_i[1]), .data_i_t(rx_data_i[17:2]),
         .data_q_si(rx_data_q[0]), .data_q_sq(rx_data_q[1]), .data_q_t(rx_data_q[17:2]),
         .edge_i_si(rx_edge_i[0]), .edge_i_sq(rx_edge_i[1]), .edge_i_t(rx_edge_i[17:2]),

@@ -1,11 +1,11 @@
-// Receive gearbox: two 2 GHz samples to a raw 16-bit word on ck1, and the aligned word from a 48-bit window.
+// Receive gearbox: two 2 GHz samples to a raw 16-bit word on ck1, and the aligned word from a 64-bit window.
 module rx_gearbox (
     input  logic        ck1,
     input  logic        ck2,
     input  logic        reset1,              // ck1 domain
     input  logic        reset2,              // ck2 domain
     input  logic [15:0] deser_q,             // q0..q7 data, q8..q15 edges
-    input  logic [4:0]  alignment,
+    input  logic [5:0]  alignment,           // 0..47
     output logic [15:0] raw_data,            // unaligned, bit 0 first
     output logic [15:0] raw_edge,            // edge bit n before data bit n
     output logic [47:0] window,              // three raw words, oldest in bits 15:0
@@ -46,10 +46,16 @@ module rx_gearbox (
     assign window = {raw_data, raw_previous, raw_oldest};
 
     // ALIGNED WORD
+    // Alignments 32..47 reach into the samples that raw_data takes on this edge, so a start's
+    // correction has room above the trained 16..31 without adding latency.
+    logic [63:0] reach;
+
+    assign reach = {sample_now[7:0], sample_before[7:0], window};
+
     always_ff @(posedge ck1 or posedge reset1) begin
         if (reset1)
             word <= 16'd0;
         else
-            word <= window[{1'b0, alignment} +: 16];
+            word <= reach[(alignment > 6'd47 ? 6'd47 : alignment) +: 16];
     end
 endmodule

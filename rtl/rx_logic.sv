@@ -6,7 +6,8 @@ module rx_logic (
 
     // DESERIALISER
     input  logic [15:0] deser_q,              // ck2, q0..q7 data, q8..q15 edges
-    output logic [1:0]  deser_sel,            // capture select, sel0 is bit 0
+    output logic        deser_wstart,         // ck2, write start of both buffer sides, low holds them
+    output logic [1:0]  deser_wphase,         // write launch phase, wphase0 is bit 0
     output logic        divider_reset,        // div2 and rx_deser rst
 
     // INTERPOLATORS
@@ -74,17 +75,12 @@ module rx_logic (
     logic        edge_override;
     logic        offset_override;
     logic        trim_override;
-    logic        sel_override;
     logic        alignment_override;
     logic        half_rate_setting;
     logic [5:0]  edge_setting;
     logic [4:0]  offset_setting;
-    logic [1:0]  sel_setting;
-    logic [5:0]  sel_phase;
-    logic [5:0]  sel_clock_to_q;
-    logic [5:0]  sel_guard;
-    logic [2:0]  sel_step_delay;
-    logic [4:0]  alignment_setting;
+    logic [5:0]  dclk_phase;
+    logic [5:0]  alignment_setting;
     logic [15:0] bias_wait;
     logic [15:0] round_trip;
     logic [15:0] align_timeout;
@@ -95,7 +91,8 @@ module rx_logic (
     logic [15:0] raw_data;
     logic [15:0] raw_edge;
     logic [47:0] window;
-    logic [4:0]  alignment;
+    logic [5:0]  alignment;
+    logic        alignment_kept;
     logic        slip;
     logic [5:0]  edge_code_next;
     logic [7:0]  fraction;
@@ -107,9 +104,11 @@ module rx_logic (
     logic [4:0]  trained_offset;
     logic [5:0]  data_code_next;
     logic [7:0]  wraps;
-    logic [1:0]  sel;
-    logic        step_up;
-    logic        step_down;
+    logic [1:0]  wphase;
+    logic [7:0]  start_entry;
+    logic [7:0]  start_fill;
+    logic        moved_valid;
+    logic signed [7:0] moved;
     logic [39:0] cal_trims;
     logic [39:0] trims;
     logic        cal_busy;
@@ -119,7 +118,7 @@ module rx_logic (
     logic [31:0] prbs_errors;
     logic [31:0] prbs_bits;
     logic        align_found;
-    logic [4:0]  align_position;
+    logic [5:0]  align_position;
     logic [15:0] vote_balance;
 
     // Training outputs
@@ -127,14 +126,13 @@ module rx_logic (
     logic        cdr_hold;
     logic        cdr_tracking;
     logic        cdr_clear;
-    logic        sel_freeze;
-    logic        sel_recentre;
+    logic        buffer_start;
     logic        check_seed;
     logic        check_count;
     logic        check_clear;
     logic        request;
     logic        alignment_load;
-    logic [4:0]  alignment_value;
+    logic [5:0]  alignment_value;
     logic        aligned;
     logic [3:0]  state;
     logic [3:0]  error_code;
@@ -150,11 +148,11 @@ module rx_logic (
         .ck(ck1), .reset(reset1),
         .register_write, .register_address, .register_write_data, .register_read_data,
         .restart, .check_restart, .hold, .edge_override, .offset_override, .trim_override,
-        .sel_override, .alignment_override, .half_rate_setting, .edge_setting, .offset_setting, .sel_setting,
-        .sel_phase, .sel_clock_to_q, .sel_guard, .sel_step_delay, .alignment_setting, .bias_wait, .round_trip,
+        .alignment_override, .half_rate_setting, .edge_setting, .offset_setting,
+        .dclk_phase, .alignment_setting, .bias_wait, .round_trip,
         .align_timeout, .trim_setting,
         .status, .edge_code(edge_code_next), .fraction, .offset, .data_code(data_code_next), .wraps,
-        .sel, .alignment, .cal_failed, .integral, .trims, .prbs_errors, .prbs_bits,
+        .wphase, .start_entry, .start_fill, .alignment, .cal_failed, .integral, .trims, .prbs_errors, .prbs_bits,
         .scan({scan_found, 2'd0, scan_last, 3'd0, scan_first}), .vote_balance, .scan_clean
     );
 
@@ -170,8 +168,8 @@ module rx_logic (
         .ck(ck1), .reset(reset1),
         .load(alignment_override || alignment_load),
         .load_value(alignment_override ? alignment_setting : alignment_value),
-        .follow(done && !alignment_override && !sel_override),
-        .step_up, .step_down, .step_delay(sel_step_delay), .alignment, .slip
+        .forget(failed), .correct(moved_valid), .entries(moved),
+        .alignment, .kept(alignment_kept), .slip
     );
 
     align_search align_search (.window, .found(align_found), .position(align_position));
@@ -187,18 +185,37 @@ module rx_logic (
     assign offset = offset_override ? offset_setting : trained_offset;
 
     data_phase data_phase (
-        .ck(ck1), .reset(reset1), .edge_code(edge_code_next), .offset,
-        .data_code(data_code_next), .wraps
+        .ck(ck1), .reset(reset1), .edge_code(edge_code_next), .offset, .dclk_phase, .start(buffer_start),
+        .data_code(data_code_next), .wraps, .wphase, .start_entry, .start_fill, .moved_valid, .moved
     );
 
-    capture_select capture_select (
-        .ck(ck1), .reset(reset1), .data_code(data_code_next), .sel_phase, .clock_to_q(sel_clock_to_q),
-        .guard(sel_guard), .freeze(sel_freeze), .recentre(sel_recentre),
-        .override(sel_override), .override_sel(sel_setting),
-        .sel, .step_up, .step_down
-    );
+    // WRITE START
+    // wstart falls with a start for two words, so both buffer sides stop and empty, and rises again
+    // with wphase already static.
+    logic [1:0] start_low;
+    logic       start_level;
 
-    assign deser_sel = sel;
+    always_ff @(posedge ck1 or posedge reset1) begin
+        if (reset1) begin
+            start_low <= 2'd0;
+            start_level <= 1'b0;
+        end else if (buffer_start) begin
+            start_low <= 2'd2;
+            start_level <= 1'b0;
+        end else if (start_low != 2'd0) begin
+            start_low <= start_low - 2'd1;
+            start_level <= start_low == 2'd1;
+        end
+    end
+
+    always_ff @(posedge ck2 or posedge reset2) begin
+        if (reset2)
+            deser_wstart <= 1'b0;
+        else
+            deser_wstart <= start_level;
+    end
+
+    assign deser_wphase = wphase;
 
     // Early minus late votes since training reached track, saturating
     always_ff @(posedge ck1 or posedge reset1) begin
@@ -217,8 +234,9 @@ module rx_logic (
     end
 
     // SLICER TRIMS
+    // rx_deser writes slicers 3, 0, 1, 2 of a cycle as one entry, the order of the former select 2
     offset_cal offset_cal (
-        .ck(ck1), .reset(reset1), .start(cal_start), .raw_data, .raw_edge, .sel,
+        .ck(ck1), .reset(reset1), .start(cal_start), .raw_data, .raw_edge, .sel(2'd2),
         .trims(cal_trims), .busy(cal_busy), .done(cal_done), .failed(cal_failed)
     );
 
@@ -238,9 +256,10 @@ module rx_logic (
         .skip_offset_cal(trim_override), .skip_acquire(edge_override), .skip_scan(offset_override),
         .skip_align(alignment_override),
         .cal_start, .cal_done, .cal_failed,
-        .reversal, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .sel_freeze, .sel_recentre,
+        .reversal, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .buffer_start,
         .word_errors, .check_seed, .check_count, .check_clear,
-        .align_found, .align_position, .pattern_request(request), .alignment_load, .alignment_value, .aligned,
+        .align_found, .align_position, .alignment_kept, .kept_alignment(alignment),
+        .pattern_request(request), .alignment_load, .alignment_value, .aligned,
         .state, .error_code, .done, .failed, .word_valid(valid),
         .scan_clean, .scan_first, .scan_last, .scan_found
     );

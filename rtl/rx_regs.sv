@@ -14,17 +14,12 @@ module rx_regs (
     output logic        edge_override,
     output logic        offset_override,
     output logic        trim_override,
-    output logic        sel_override,
     output logic        alignment_override,
     output logic        half_rate_setting,
     output logic [5:0]  edge_setting,
     output logic [4:0]  offset_setting,
-    output logic [1:0]  sel_setting,
-    output logic [5:0]  sel_phase,
-    output logic [5:0]  sel_clock_to_q,
-    output logic [5:0]  sel_guard,
-    output logic [2:0]  sel_step_delay,
-    output logic [4:0]  alignment_setting,
+    output logic [5:0]  dclk_phase,
+    output logic [5:0]  alignment_setting,
     output logic [15:0] bias_wait,
     output logic [15:0] round_trip,
     output logic [15:0] align_timeout,
@@ -37,8 +32,10 @@ module rx_regs (
     input  logic [4:0]  offset,
     input  logic [5:0]  data_code,
     input  logic [7:0]  wraps,
-    input  logic [1:0]  sel,
-    input  logic [4:0]  alignment,
+    input  logic [1:0]  wphase,
+    input  logic [7:0]  start_entry,
+    input  logic [7:0]  start_fill,
+    input  logic [5:0]  alignment,
     input  logic [7:0]  cal_failed,
     input  logic [15:0] integral,
     input  logic [39:0] trims,
@@ -62,17 +59,12 @@ module rx_regs (
             edge_override <= 1'b0;
             offset_override <= 1'b0;
             trim_override <= 1'b0;
-            sel_override <= 1'b0;
             alignment_override <= 1'b0;
             mode <= 2'd0;
             edge_setting <= 6'd0;
             offset_setting <= 5'd8;
-            sel_setting <= 2'd0;
-            sel_phase <= 6'd0;
-            sel_clock_to_q <= 6'd8;
-            sel_guard <= 6'd16;
-            sel_step_delay <= 3'd2;
-            alignment_setting <= 5'd16;
+            dclk_phase <= 6'd0;
+            alignment_setting <= 6'd24;
             bias_wait <= 16'd64;
             round_trip <= 16'd32;
             align_timeout <= 16'd128;
@@ -90,18 +82,14 @@ module rx_regs (
                         edge_override <= register_write_data[2];
                         offset_override <= register_write_data[3];
                         trim_override <= register_write_data[4];
-                        sel_override <= register_write_data[5];
                         alignment_override <= register_write_data[6];
                         check_restart <= register_write_data[7];
                     end
                     6'h02: mode <= register_write_data[1:0];
                     6'h03: edge_setting <= register_write_data[5:0];
                     6'h04: offset_setting <= register_write_data[4:0];
-                    6'h06: sel_setting <= register_write_data[1:0];
-                    6'h07: sel_phase <= register_write_data[5:0];
-                    6'h08: sel_clock_to_q <= register_write_data[5:0];
-                    6'h09: {sel_step_delay, sel_guard} <= {register_write_data[10:8], register_write_data[5:0]};
-                    6'h0A: alignment_setting <= register_write_data[4:0];
+                    6'h07: dclk_phase <= register_write_data[5:0];
+                    6'h0A: alignment_setting <= register_write_data[5:0] > 6'd47 ? 6'd47 : register_write_data[5:0];
                     6'h0B: bias_wait <= register_write_data;
                     6'h0C: round_trip <= register_write_data;
                     6'h0D: align_timeout <= register_write_data;
@@ -117,17 +105,16 @@ module rx_regs (
     always_comb begin
         case (register_address)
             6'h00: read_value = status;
-            6'h01: read_value = {9'd0, alignment_override, sel_override, trim_override, offset_override,
+            6'h01: read_value = {9'd0, alignment_override, 1'b0, trim_override, offset_override,
                                  edge_override, hold, 1'b0};
             6'h02: read_value = {14'd0, mode};
             6'h03: read_value = {fraction, 2'd0, edge_code};
             6'h04: read_value = {11'd0, offset};
             6'h05: read_value = {wraps, 2'd0, data_code};
-            6'h06: read_value = {14'd0, sel};
-            6'h07: read_value = {10'd0, sel_phase};
-            6'h08: read_value = {10'd0, sel_clock_to_q};
-            6'h09: read_value = {5'd0, sel_step_delay, 2'd0, sel_guard};
-            6'h0A: read_value = {11'd0, alignment};
+            6'h06: read_value = {6'd0, wphase, start_fill};
+            6'h07: read_value = {10'd0, dclk_phase};
+            6'h08: read_value = {8'd0, start_entry};
+            6'h0A: read_value = {10'd0, alignment};
             6'h0B: read_value = bias_wait;
             6'h0C: read_value = round_trip;
             6'h0D: read_value = align_timeout;

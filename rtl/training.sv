@@ -1,4 +1,4 @@
-// Training sequencer: bias wait, offset calibration, CDR acquisition, offset scan and word alignment, each with a time-out.
+// Training sequencer: write start, bias wait, offset calibration, CDR acquisition, offset scan, write start and word alignment, each with a time-out.
 module training (
     input  logic        ck,
     input  logic        reset,
@@ -25,8 +25,7 @@ module training (
     output logic        cdr_tracking,
     output logic        cdr_clear,
     output logic [4:0]  offset,
-    output logic        sel_freeze,
-    output logic        sel_recentre,
+    output logic        buffer_start,        // rx_deser write start at the current data code
 
     // PRBS CHECK
     input  logic [4:0]  word_errors,
@@ -36,10 +35,12 @@ module training (
 
     // ALIGNMENT
     input  logic        align_found,
-    input  logic [4:0]  align_position,
+    input  logic [5:0]  align_position,
+    input  logic        alignment_kept,      // trained before and corrected at every start since
+    input  logic [5:0]  kept_alignment,
     output logic        pattern_request,
     output logic        alignment_load,
-    output logic [4:0]  alignment_value,
+    output logic [5:0]  alignment_value,
     output logic        aligned,
 
     // STATUS
@@ -86,6 +87,8 @@ module training (
     localparam int STEP_SEED = 2;
     localparam int STEP_WORDS = 32;
     localparam int ALIGN_MATCHES = 4;
+    localparam int ALIGN_START = 3;          // words into align: the trained offset has reached the data code
+    localparam int ALIGN_FIRST = 8;          // words into align: the start's output and correction have settled
 
     logic [16:0] words;                      // words in this state
     logic [3:0]  reversals;
@@ -94,7 +97,8 @@ module training (
     logic        settling;
     logic        step_clean;
     logic [2:0]  match_count;
-    logic [4:0]  match_position;
+    logic [5:0]  match_position;
+    logic [5:0]  position;
     logic [16:0] align_limit;
 
     logic [4:0]  run_start;                  // error-free offsets so far
@@ -114,10 +118,12 @@ module training (
     assign run_length_next = clean ? run_length + 5'd1 : 5'd0;
     assign run_start_next = run_length == 5'd0 ? step : run_start;
 
+    // A kept alignment 16 bits from the match keeps the trained latency
+    assign position = alignment_kept && kept_alignment[3:0] == align_position[3:0] ? kept_alignment : align_position;
+
     // CONTROLS BY STATE
     assign cdr_hold = state != ACQUIRE && state != TRACK && !(state == SCAN && settling);
     assign cdr_tracking = state != ACQUIRE;
-    assign sel_freeze = state == SCAN;
     assign pattern_request = state == ALIGN;
     assign check_count = state == TRACK && word_valid && !check_seed;
     assign done = state == TRACK;
@@ -134,15 +140,15 @@ module training (
             step_clean <= 1'b1;
             settling <= 1'b0;
             match_count <= 3'd0;
-            match_position <= 5'd16;
+            match_position <= 6'd24;
             offset <= 5'd8;
             cal_start <= 1'b0;
             cdr_clear <= 1'b0;
-            sel_recentre <= 1'b0;
+            buffer_start <= 1'b0;
             check_seed <= 1'b0;
             check_clear <= 1'b0;
             alignment_load <= 1'b0;
-            alignment_value <= 5'd16;
+            alignment_value <= 6'd24;
             aligned <= 1'b0;
             word_valid <= 1'b0;
             scan_clean <= 17'd0;
@@ -157,7 +163,7 @@ module training (
             words <= words + 17'd1;
             cal_start <= 1'b0;
             cdr_clear <= 1'b0;
-            sel_recentre <= 1'b0;
+            buffer_start <= 1'b0;
             check_seed <= 1'b0;
             check_clear <= 1'b0;
             alignment_load <= 1'b0;
@@ -174,7 +180,9 @@ module training (
                         offset <= offset_setting;
                         cdr_clear <= 1'b1;
                         check_clear <= 1'b1;
+                        // The write side starts before the slicer decisions are used
                         if (words == 17'(START_WORDS - 1)) begin
+                            buffer_start <= 1'b1;
                             state <= BIAS;
                             words <= 17'd0;
                         end else if (words >= 17'(START_LIMIT)) begin
@@ -221,7 +229,6 @@ module training (
 
                         if (skip_acquire || reversals == 4'(ACQUIRE_REVERSALS)) begin
                             words <= 17'd0;
-                            sel_recentre <= 1'b1;
                             if (skip_scan) begin
                                 state <= ALIGN;
                             end else begin
@@ -247,7 +254,6 @@ module training (
                         if (settling) begin
                             if (words == 17'(TRACK_SETTLE - 1)) begin
                                 settling <= 1'b0;
-                                sel_recentre <= 1'b1;
                                 offset <= 5'd0;
                             end
                         end else begin
@@ -289,23 +295,24 @@ module training (
                             offset <= best_start + ((best_length - 5'd1) >> 1);
                         end
 
-                        sel_recentre <= words >= 17'd2 && words < 17'd4;
+                        // The write side starts again at the trained offset
+                        buffer_start <= words == 17'(ALIGN_START);
                         match_count <= 3'd0;
 
                         if (words == 17'd0 && !skip_scan && best_length == 5'd0) begin
                             state <= STOPPED;
                             error_code <= ERROR_NO_EYE;
                         end else if (skip_align) begin
-                            if (words != 17'd0) begin
+                            if (words >= 17'(ALIGN_FIRST)) begin
                                 state <= TRACK;
                                 words <= 17'd0;
                             end
-                        end else if (words >= {1'b0, round_trip} && align_found) begin
+                        end else if (words >= {1'b0, round_trip} && words >= 17'(ALIGN_FIRST) && align_found) begin
                             match_position <= align_position;
                             match_count <= (match_count != 3'd0 && align_position == match_position) ? match_count + 3'd1 : 3'd1;
                             if (match_count == 3'(ALIGN_MATCHES - 1) && align_position == match_position) begin
                                 alignment_load <= 1'b1;
-                                alignment_value <= align_position;
+                                alignment_value <= position;
                                 aligned <= 1'b1;
                                 state <= TRACK;
                                 words <= 17'd0;

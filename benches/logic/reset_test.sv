@@ -22,7 +22,8 @@ module reset_test;
     wire [3:0]  tx_zp, tx_zn, tx_zcal_zp, tx_zcal_zn;
     wire        tx_zcal_leg, tx_zcal_ck, tx_clock_run, tx_clock_parked, tx_half_rate;
     wire [15:0] tx_register_read_data;
-    wire [1:0]  rx_deser_sel;
+    wire        rx_deser_wstart;
+    wire [1:0]  rx_deser_wphase;
     wire        rx_divider_reset;
     wire [17:0] rx_data_i, rx_data_q, rx_edge_i, rx_edge_q;
     wire [5:0]  rx_data_code, rx_edge_code;
@@ -48,17 +49,17 @@ module reset_test;
     end
 
     // Every output of both dies, for the count
-    wire [345:0] outputs = {
+    wire [346:0] outputs = {
         tx_serial_data, tx_word_sent, tx_zp, tx_zn, tx_zcal_zp, tx_zcal_zn,
         tx_zcal_leg, tx_zcal_ck, tx_clock_run, tx_clock_parked, tx_half_rate, tx_register_read_data,
-        rx_deser_sel, rx_divider_reset, rx_data_i, rx_data_q, rx_edge_i, rx_edge_q,
+        rx_deser_wstart, rx_deser_wphase, rx_divider_reset, rx_data_i, rx_data_q, rx_edge_i, rx_edge_q,
         rx_data_code, rx_edge_code, rx_trims, rx_amp_cal, rx_tail_enable, rx_half_rate, rx_pattern_request,
         rx_word_received, rx_word_valid, rx_training_done, rx_training_error, rx_register_read_data
     };
 
-    function automatic int unknown_bits(input logic [345:0] value);
+    function automatic int unknown_bits(input logic [346:0] value);
         int total = 0;
-        for (int i = 0; i < 346; i++)
+        for (int i = 0; i < $bits(value); i++)
             if (value[i] === 1'bx || value[i] === 1'bz)
                 total++;
         return total;

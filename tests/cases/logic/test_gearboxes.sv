@@ -1,4 +1,4 @@
-// Unit test: tx_gearbox bit order and rx_gearbox raw words and all 32 alignments.
+// Unit test: tx_gearbox bit order and rx_gearbox raw words and all 48 alignments.
 `timescale 1ps / 1ps
 module test_gearboxes;
     logic        ck1 = 1'b0, ck2 = 1'b0;
@@ -6,7 +6,7 @@ module test_gearboxes;
     logic [15:0] tx_word = 16'd0;
     wire  [7:0]  serial_data;
     logic [15:0] deser_q = 16'd0;
-    logic [4:0]  alignment = 5'd0;
+    logic [5:0]  alignment = 6'd0;
     wire  [15:0] raw_data, raw_edge, word;
     wire  [47:0] window;
 
@@ -27,7 +27,7 @@ module test_gearboxes;
     logic [15:0] raw_words [480];
     logic [15:0] raw_edges [480];
     logic [15:0] aligned_words [480];
-    logic [4:0]  alignments [480];
+    logic [5:0]  alignments [480];
     int          found;
     int          random_state = 7;          // fixed seed
     logic        matched;
@@ -87,7 +87,7 @@ module test_gearboxes;
                 raw_edges[w] = raw_edge;
                 aligned_words[w] = word;
                 alignments[w] = alignment;
-                alignment = 5'((w + 1) / 8 % 32);
+                alignment = 6'((w + 1) / 8 % 48);
                 @(posedge ck1);
             end
         join
@@ -123,7 +123,7 @@ module test_gearboxes;
                 found = lag;
         end
         if (found >= 0)
-            $display("pass: logic_rx_gearbox_alignments (0..31, lag %0d bits)", found);
+            $display("pass: logic_rx_gearbox_alignments (0..47, lag %0d bits)", found);
         else
             $display("fail: logic_rx_gearbox_alignments: no single lag fits every alignment");
         $finish;

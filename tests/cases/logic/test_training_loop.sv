@@ -47,7 +47,8 @@ module test_training_loop;
     );
 
     logic [15:0] deser_q = 16'd0;
-    wire  [1:0]  deser_sel;
+    wire         deser_wstart;
+    wire  [1:0]  deser_wphase;
     wire         divider_reset;
     wire         data_i_si, data_i_sq, data_q_si, data_q_sq, edge_i_si, edge_i_sq, edge_q_si, edge_q_sq;
     wire  [15:0] data_i_t, data_q_t, edge_i_t, edge_q_t;
@@ -62,7 +63,7 @@ module test_training_loop;
     logic [15:0] register_write_data = 16'd0;
 
     rx_logic rx (
-        .ck1(rx_ck1), .ck2(rx_ck2), .reset, .deser_q, .deser_sel, .divider_reset,
+        .ck1(rx_ck1), .ck2(rx_ck2), .reset, .deser_q, .deser_wstart, .deser_wphase, .divider_reset,
         .data_i_si, .data_i_sq, .data_i_t, .data_q_si, .data_q_sq, .data_q_t,
         .edge_i_si, .edge_i_sq, .edge_i_t, .edge_q_si, .edge_q_sq, .edge_q_t,
         .data_code, .edge_code,
@@ -111,42 +112,72 @@ module test_training_loop;
         return pad_bit(sample_time + $dist_uniform(jitter_seed, -JITTER, JITTER));
     endfunction
 
-    // Each capture uses the sel of its own instant
-    real        sel_times [16];
-    logic [1:0] sel_values [16];
-    int         sel_changes = 0;
+    // RX_DESER ELASTIC STAGE, as doc/notes/rx_deser-elastic.md describes it, with no delays of its own
+    // (tap, write and read ideal): retiming on dclk and dclkb, three entries, start chain and tap.
+    localparam int READ_START_CYCLES = 4;
 
-    always @(deser_sel) begin
-        sel_times[sel_changes % 16] = $realtime;
-        sel_values[sel_changes % 16] = deser_sel;
-        sel_changes++;
+    logic [3:0] held_data, held_edge;        // {r3, r0, r1, r2} after the last dclk edge, bit 0 first
+    logic [3:0] entry_data [3], entry_edge [3];
+    logic [3:0] ra_data, ra_edge, rb_data, rb_edge, rb_prev_data, rb_prev_edge;
+    logic [3:0] start_chain = 4'd0;          // start0..start3
+    logic       launch = 1'b0, write_run = 1'b0;
+    int         write_pointer = 0, read_pointer = 0, read_count = 0;
+
+    // One group's word after a dclk edge at time t: slicer 3 and 0 through dclkb half a cycle earlier
+    function automatic logic [3:0] retimed(input int group, input real t);
+        return {slicer_output(group + 2, t), slicer_output(group + 1, t), slicer_output(group, t - 125.0),
+                slicer_output(group + 3, t - 125.0)};
+    endfunction
+
+    // dclk: the d0 clock at the present data code; the next edge at least half a cycle after the last
+    real last_dclk = 0.0;
+    initial begin
+        real phase, next;
+        forever begin
+            phase = CLOCK_PHASE + data_code * CODE_STEP;
+            next = phase + 250.0 * $ceil((last_dclk + 125.0 - phase) / 250.0);
+            #(next - $realtime);
+            last_dclk = next;
+            if (write_run) begin
+                entry_data[write_pointer] = held_data;
+                entry_edge[write_pointer] = held_edge;
+                write_pointer = (write_pointer + 1) % 3;
+            end else begin
+                write_pointer = 0;
+            end
+            write_run = launch;
+            launch = start_chain[deser_wphase];
+            held_data = retimed(0, next);
+            held_edge = retimed(4, next);
+        end
     end
 
-    function automatic int sel_at(input real capture_time);
-        for (int i = sel_changes - 1; i >= 0 && i >= sel_changes - 16; i--)
-            if (sel_times[i % 16] <= capture_time)
-                return int'(sel_values[i % 16]);
-        return int'(deser_sel);
-    endfunction
-
-    // Word n of the fixed domain: streams 1, 2, 3 of f0 cycle n and stream 0 of cycle n + 1;
-    // stream p carries slicer (p - sel) mod 4.
-    function automatic logic [3:0] fixed_word(input int n, input int group);
-        logic [3:0] bits;
-        real capture_time;
-        for (int b = 0; b < 4; b++) begin
-            capture_time = n * 250.0 + (b + 1) * UI;
-            bits[b] = slicer_output(group + ((b + 1 - sel_at(capture_time)) % 4 + 4) % 4, capture_time);
+    // Fixed clocks f0, f90, f180, f270 at 0, 62.5, 125 and 187.5 ps of each 250 ps cycle. Each wait is
+    // to an absolute time, because a 1 ps timescale rounds every delay.
+    initial begin
+        real cycle_start = 0.0;
+        forever begin
+            start_chain[0] = deser_wstart;
+            ra_data = entry_data[read_pointer];
+            ra_edge = entry_edge[read_pointer];
+            #(cycle_start + 62.5 - $realtime) start_chain[1] = start_chain[0];
+            #(cycle_start + 125.0 - $realtime);
+            rb_prev_data = rb_data;
+            rb_prev_edge = rb_edge;
+            rb_data = deser_wphase < 2'd2 ? ra_data : entry_data[read_pointer];
+            rb_edge = deser_wphase < 2'd2 ? ra_edge : entry_edge[read_pointer];
+            read_count = start_chain[2] ? read_count + 1 : 0;
+            read_pointer = read_count >= READ_START_CYCLES ? (read_pointer + 1) % 3 : 0;
+            start_chain[2] = start_chain[1];
+            #(cycle_start + 187.5 - $realtime) start_chain[3] = start_chain[2];
+            cycle_start += 250.0;
+            #(cycle_start - $realtime);
         end
-        return bits;
-    endfunction
-
-    int f0_cycle;
+    end
 
     always @(posedge rx_ck2) begin
-        f0_cycle = $floor(($realtime - 50.0) / 250.0 + 0.5);
         #1;
-        deser_q = {fixed_word(f0_cycle - 3, 4), fixed_word(f0_cycle - 4, 4), fixed_word(f0_cycle - 3, 0), fixed_word(f0_cycle - 4, 0)};
+        deser_q = {rb_edge, rb_prev_edge, rb_data, rb_prev_data};
     end
 
     // CONTROLLER: the pattern request crosses to the TX and back with a delay
@@ -155,6 +186,15 @@ module test_training_loop;
         request_line <= {request_line[REQUEST_DELAY-2:0], rx_request};
         tx_request <= request_line[REQUEST_DELAY-1];
     end
+
+    task automatic set_user_words(input logic on);
+        @(negedge tx_ck1);
+        tx_register_address = 6'h01;
+        tx_register_write_data = on ? 16'h0004 : 16'h0000;
+        tx_register_write = 1'b1;
+        @(negedge tx_ck1);
+        tx_register_write = 1'b0;
+    endtask
 
     task automatic write_register(input logic [5:0] address, input logic [15:0] value);
         @(negedge rx_ck1);
@@ -168,7 +208,7 @@ module test_training_loop;
     int   words;
     int   latency;
     int   mismatches;
-    int   steps_up, steps_down, last_wrong;
+    int   wraps_moved, last_wrong;
 
     logic [15:0] sent_history [64];
     int   sent_count = 0;
@@ -183,11 +223,9 @@ module test_training_loop;
     end
 
     // Moves the pad delay a step each RX word and compares every word at the latency
-    task automatic drift(input int count, input real step, output int ups, output int downs, output int wrong,
+    task automatic drift(input int count, input real step, output int wraps_moved, output int wrong,
                          output int last);
-        logic [1:0] last_sel = deser_sel;
-        ups = 0;
-        downs = 0;
+        logic [7:0] wraps_before = rx.wraps;
         wrong = 0;
         last = -1;
         for (int w = 0; w < count; w++) begin
@@ -198,21 +236,48 @@ module test_training_loop;
                 wrong++;
                 last = w;
             end
-            if (deser_sel == last_sel + 2'd1)
-                ups++;
-            if (deser_sel == last_sel - 2'd1)
-                downs++;
-            last_sel = deser_sel;
         end
+        wraps_moved = int'($signed(rx.wraps - wraps_before));
+    endtask
+
+    // Training again from the kept phase, the TX on PRBS for the scan and on user words after it
+    task automatic retrain(output int trained_words);
+        set_user_words(1'b0);
+        write_register(6'h01, 16'h0001);
+        trained_words = 0;
+        repeat (4) @(posedge rx_ck1);
+        while (!word_valid && !training_error && trained_words < 4000) begin
+            @(posedge rx_ck1);
+            trained_words++;
+        end
+        set_user_words(1'b1);
+        repeat (40) @(posedge rx_ck1);
+        #3;
+    endtask
+
+    // The words after a restart at the first training's latency
+    task automatic check_latency(input string name, input int trained_words);
+        int wrong = 0;
+        for (int w = 0; w < 100; w++) begin
+            @(posedge rx_ck1);
+            #3;
+            if (word_received != sent_history[(sent_count - latency) % 64])
+                wrong++;
+        end
+        if (word_valid && wrong == 0)
+            $display("pass: logic_loop_restart_%s (trained in %0d words, start entry %0d, alignment %0d)", name,
+                     trained_words, $signed(rx.start_entry), rx.alignment);
+        else
+            $display("fail: logic_loop_restart_%s: valid %b, %0d of 100 words differ at latency %0d, alignment %0d",
+                     name, word_valid, wrong, latency, rx.alignment);
     endtask
 
     initial begin
         #3200 reset = 1'b0;
         repeat (3) @(posedge rx_ck1);
 
-        // Select registers from the link: d0 at code 0 after f0, and clock-to-q
+        // dclk phase from the link: d0 at code 0 after f0, the ideal tap without delay
         write_register(6'h07, 16'(int'($floor(CLOCK_PHASE / CODE_STEP + 0.5))));
-        write_register(6'h08, 16'(int'($floor(CLOCK_TO_Q / CODE_STEP + 0.5))));
         write_register(6'h0C, 16'(2 * REQUEST_DELAY + 8));
         write_register(6'h01, 16'h0001);
 
@@ -221,8 +286,8 @@ module test_training_loop;
             @(posedge rx_ck1);
             words++;
         end
-        $display("training: state %0d error %0d after %0d words; edge %0d data %0d offset %0d sel %0d alignment %0d scan %0d..%0d",
-                 rx.state, rx.error_code, words, edge_code, data_code, rx.offset, deser_sel, rx.alignment,
+        $display("training: state %0d error %0d after %0d words; edge %0d data %0d offset %0d wphase %0d alignment %0d scan %0d..%0d",
+                 rx.state, rx.error_code, words, edge_code, data_code, rx.offset, deser_wphase, rx.alignment,
                  rx.scan_first, rx.scan_last);
         $display("trims %0d %0d %0d %0d %0d %0d %0d %0d", trim[0], trim[1], trim[2], trim[3], trim[4], trim[5],
                  trim[6], trim[7]);
@@ -254,12 +319,7 @@ module test_training_loop;
         else
             $display("fail: logic_loop_prbs: %0d errors in %0d bits, valid %b", rx.prbs_errors, rx.prbs_bits, word_valid);
 
-        @(negedge tx_ck1);
-        tx_register_address = 6'h01;
-        tx_register_write_data = 16'h0004;
-        tx_register_write = 1'b1;
-        @(negedge tx_ck1);
-        tx_register_write = 1'b0;
+        set_user_words(1'b1);
         repeat (40) @(posedge rx_ck1);
         #3;
 
@@ -279,40 +339,30 @@ module test_training_loop;
         else
             $display("fail: logic_loop_words_at_latency: latency %0d, %0d of 100 words differ", latency, mismatches);
 
-        // DRIFT: the pad delay moves 0.25 ps a word, 300 ps each way. Later data steps sel up and
-        // repeats a bit, which the gearbox skips. Earlier data steps it down and loses a bit, so
-        // without an elastic buffer one word is wrong at each step (review S1).
-        drift(1200, 0.25, steps_up, steps_down, mismatches, last_wrong);
-        if (steps_up >= 3 && steps_down == 0 && mismatches <= steps_up && last_wrong < 1100)
-            $display("pass: logic_loop_later_data_followed (%0d sel steps, %0d words wrong, latency kept)", steps_up, mismatches);
+        // DRIFT: the pad delay moves 0.25 ps a word, 250 ps (a full turn of the code) each way. The
+        // buffer's fill takes it, so every word stays right at the latency. A restart from the kept
+        // phase after each drift re-centres the fill, and the gearbox correction keeps the latency.
+        drift(1000, 0.25, wraps_moved, mismatches, last_wrong);
+        if (mismatches == 0 && wraps_moved >= 1)
+            $display("pass: logic_loop_later_data (wraps %0d, no word wrong at latency %0d)", wraps_moved, latency);
         else
-            $display("fail: logic_loop_later_data_followed: %0d steps up, %0d down, %0d of 1200 words wrong, the last at %0d",
-                     steps_up, steps_down, mismatches, last_wrong);
-        if (mismatches == 0)
-            $display("pass: logic_loop_later_data_error_free");
-        else
-            $display("miss: logic_loop_later_data_error_free: %0d words wrong at %0d sel steps up (no elastic buffer, review S1)",
-                     mismatches, steps_up);
+            $display("fail: logic_loop_later_data: wraps %0d, %0d of 1000 words wrong, the last at %0d",
+                     wraps_moved, mismatches, last_wrong);
+        retrain(words);
+        check_latency("after_later", words);
 
-        drift(1200, -0.25, steps_up, steps_down, mismatches, last_wrong);
-        if (steps_down >= 3 && steps_up == 0 && mismatches <= steps_down && last_wrong < 1100)
-            $display("pass: logic_loop_earlier_data_followed (%0d sel steps, %0d words wrong, latency kept)", steps_down, mismatches);
+        drift(1000, -0.25, wraps_moved, mismatches, last_wrong);
+        if (mismatches == 0 && wraps_moved <= -1)
+            $display("pass: logic_loop_earlier_data (wraps %0d, no word wrong at latency %0d)", wraps_moved, latency);
         else
-            $display("fail: logic_loop_earlier_data_followed: %0d steps up, %0d down, %0d of 1200 words wrong, the last at %0d",
-                     steps_up, steps_down, mismatches, last_wrong);
-        if (mismatches == 0)
-            $display("pass: logic_loop_earlier_data_error_free");
-        else
-            $display("miss: logic_loop_earlier_data_error_free: %0d words wrong at %0d sel steps down (no elastic buffer, review S1)",
-                     mismatches, steps_down);
+            $display("fail: logic_loop_earlier_data: wraps %0d, %0d of 1000 words wrong, the last at %0d",
+                     wraps_moved, mismatches, last_wrong);
+        retrain(words);
+        check_latency("after_earlier", words);
 
+        set_user_words(1'b0);
         // CALIBRATION CAN'T SUCCEED: data slicer 2 sits 80 mV off, past the trim's reach.
-        // The TX goes back to PRBS for the scan.
-        @(negedge tx_ck1);
-        tx_register_write_data = 16'h0000;
-        tx_register_write = 1'b1;
-        @(negedge tx_ck1);
-        tx_register_write = 1'b0;
+        // The TX is back on PRBS for the scan.
         offsets_mv[2] = 80.0;
         write_register(6'h01, 16'h0001);
         words = 0;

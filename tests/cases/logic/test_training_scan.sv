@@ -7,8 +7,9 @@ module test_training_scan;
     wire  [4:0]  word_errors;
     wire  [3:0]  state, error_code;
     wire  [16:0] scan_clean;
-    wire  [4:0]  scan_first, scan_last, alignment_value;
-    wire         cal_start, cdr_hold, cdr_tracking, cdr_clear, sel_freeze, sel_recentre;
+    wire  [4:0]  scan_first, scan_last;
+    wire  [5:0]  alignment_value;
+    wire         cal_start, cdr_hold, cdr_tracking, cdr_clear, buffer_start;
     wire         check_seed, check_count, check_clear, pattern_request, alignment_load, aligned;
     wire         done, failed, word_valid, scan_found;
 
@@ -19,9 +20,9 @@ module test_training_scan;
         .ck, .reset, .restart, .bias_wait(16'd2), .round_trip(16'd4), .align_timeout(16'd8),
         .offset_setting(5'd8), .skip_offset_cal(1'b1), .skip_acquire(1'b1), .skip_scan(1'b0),
         .skip_align(1'b1), .cal_start, .cal_done(1'b0), .cal_failed(8'd0), .reversal(1'b0),
-        .cdr_hold, .cdr_tracking, .cdr_clear, .offset, .sel_freeze, .sel_recentre,
+        .cdr_hold, .cdr_tracking, .cdr_clear, .offset, .buffer_start,
         .word_errors, .check_seed, .check_count, .check_clear,
-        .align_found(1'b0), .align_position(5'd0), .pattern_request, .alignment_load, .alignment_value,
+        .align_found(1'b0), .align_position(6'd24), .alignment_kept(1'b0), .kept_alignment(6'd24), .pattern_request, .alignment_load, .alignment_value,
         .aligned, .state, .error_code, .done, .failed, .word_valid,
         .scan_clean, .scan_first, .scan_last, .scan_found
     );
