@@ -73,10 +73,46 @@ struct Link::State {
     std::uint16_t launched = 0; // rx_deser q from the last ck2 edge
     long capture_index = 0;     // f(90p) edges from capture_first_cycle on
     long capture_first_cycle = 0;
-    std::array<std::array<bool, 4>, 4> data_streams{}; // [cycle mod 4][stream]
-    std::array<std::array<bool, 4>, 4> edge_streams{};
+
+    // RX_DESER ELASTIC STAGE
+    // Slicers 0..3 data, 4..7 edges; each decision kept with the crossing of its output
+    struct Decision {
+        double clock = 0.0;
+        double crossing = 0.0;
+        bool value = false;
+        bool changed = false;
+    };
+    struct SlicerTrack {
+        double last_clock = -std::numeric_limits<double>::infinity();
+        bool value = false;
+        std::deque<Decision> history;
+    };
+    struct Entry {
+        std::array<std::uint8_t, 2> word{};     // data, edges: bit 0 is r3, then r0, r1, r2
+        std::array<std::uint8_t, 2> previous{};
+        double written = -std::numeric_limits<double>::infinity(); // dclk edge of the write
+    };
+    std::array<SlicerTrack, slicer_count> slicers;
+    double last_dclk = -std::numeric_limits<double>::infinity();
+    double last_dclkb = -std::numeric_limits<double>::infinity();
+    std::array<std::uint8_t, 2> h0{}, h3{}, held{}; // held: {r3, r0, r1, r2} after the last dclk edge
+    std::array<bool, 4> start{};                   // start0..start3
+    std::array<bool, 4> start_before{};
+    std::array<double, 4> start_changed{};
+    bool launch = false;
+    bool write_run = false;
+    int write_pointer = 0;
+    std::array<Entry, 3> entries{};
+    std::array<std::uint8_t, 2> ra{}, rb{}, rb_prev{};
+    double ra_written = 0.0;
+    int read_pointer = 0;
+    int read_count = 0;
+    long reads = 0;
+    double fill = std::numeric_limits<double>::quiet_NaN();
+    long retime_hazards = 0;
+    long launch_hazards = 0;
+    long read_hazards = 0;
     long rx_words = 0;
-    long hazards = 0;
     RegisterAccess rx_access;
 
     std::mt19937_64 random;
@@ -88,12 +124,28 @@ struct Link::State {
         return rx_started ? rx_origin + fixed_period_ps * static_cast<double>(rx_index)
                           : std::numeric_limits<double>::infinity();
     }
-    double capture_time() const
+    double fixed_edge_time() const
     {
         return rx_started ? fixed + fixed_period_ps * static_cast<double>(capture_first_cycle) +
                                 unit_interval_ps * static_cast<double>(capture_index)
                           : std::numeric_limits<double>::infinity();
     }
+    // The next edge of a clock at phase (mod 250 ps), at least half a cycle after its last
+    static double next_edge(double phase, double last)
+    {
+        return phase + fixed_period_ps * std::ceil((last + 0.5 * fixed_period_ps - phase) / fixed_period_ps);
+    }
+    double dclk_time() const
+    {
+        return rx_started ? next_edge(tables->phases.data[codes.data_code][0], last_dclk)
+                          : std::numeric_limits<double>::infinity();
+    }
+    double dclkb_time() const
+    {
+        return rx_started ? next_edge(tables->phases.data[codes.data_code][2], last_dclkb)
+                          : std::numeric_limits<double>::infinity();
+    }
+    double capture_time() const { return std::min({fixed_edge_time(), dclk_time(), dclkb_time()}); }
     double now() const { return std::min({tx_time(), rx_time(), capture_time()}); }
 
     // Next edge in time order; the TX first on a tie, so its bits are on the line
@@ -114,8 +166,14 @@ struct Link::State {
     void rx_edge();
     void capture_edge();
     void start_rx(double clock_run_ps);
-    bool capture(bool edge, int stream, long cycle);
-    std::uint16_t deserialise(long cycle);
+    bool decide(int slicer, double clock_edge);
+    void advance_slicer(int slicer, double until);
+    bool retime(int slicer, double time);
+    bool tap_at(int phase, double time);
+    std::array<std::uint8_t, 2> read_entry(int pointer, double time, bool running);
+    void dclk_edge(double time);
+    void dclkb_edge(double time);
+    void fixed_edge(double time, int quarter);
 };
 
 // TX EDGES
@@ -195,67 +253,195 @@ void Link::State::start_rx(double clock_run_ps)
     rx_origin = fixed + options.deser_clock_ps + fixed_period_ps * static_cast<double>(rx_first_cycle);
     capture_first_cycle = static_cast<long>(std::ceil((clock_run_ps - fixed) / fixed_period_ps));
     rx_started = true;
+
+    // dclk, dclkb and the slicer clocks run from the first fixed cycle on
+    const double first = fixed + fixed_period_ps * static_cast<double>(capture_first_cycle - 1);
+    last_dclk = first;
+    last_dclkb = first;
+    for (SlicerTrack &track : slicers)
+        track.last_clock = first;
 }
 
-// CAPTURE INTO THE FIXED DOMAIN
-// Stream p is captured on f(90p) and carries slicer (p - sel) mod 4. The
-// capture takes the last slicer decision whose output settled before the
-// setup time; a transition inside setup and hold counts as a hazard.
-bool Link::State::capture(bool edge, int stream, long cycle)
+// RX_DESER ELASTIC STAGE
+// doc/notes/rx_deser-elastic.md, bit by bit. Every slicer decides on each
+// of its clock edges; its output crosses slicer_q_rise_ps or _fall_ps later.
+bool Link::State::decide(int slicer, double clock_edge)
 {
-    const Phases &phases = tables->phases;
-    const Slicer &slicer = tables->slicer;
-    const Deserialiser &deser = tables->deserialiser;
-    const int k = (stream - codes.deser_sel + 4) % 4;
-    const int index = edge ? 4 + k : k;
-    const double clock = edge ? phases.edge[codes.edge_code][k] : phases.data[codes.data_code][k];
-
-    const double capture_time = fixed + fixed_period_ps * static_cast<double>(cycle) + unit_interval_ps * stream;
-    const double latest = capture_time - deser.setup_ps - deser.slicer_q_delay_ps;
-    const double clock_edge = clock + fixed_period_ps * std::floor((latest - clock) / fixed_period_ps);
-    if (clock_edge + fixed_period_ps + deser.slicer_q_delay_ps < capture_time + deser.hold_ps)
-        ++hazards;
-
-    // Slicer decision at the clock edge plus its decision instant
-    const double instant = clock_edge + slicer.decision_ps + options.jitter_ps * normal(random);
+    const Slicer &table = tables->slicer;
+    const double instant = clock_edge + table.decision_ps + options.jitter_ps * normal(random);
     if (!amp_cal && instant - tables->amplifier.delay_ps >= channel->final_until_ps())
         throw Error("the data has drifted earlier than the TX pipeline can supply; start with a larger data_delay_ps");
     double level = amp_cal ? tables->amplifier.transfer(0.0) : channel->output_mv(instant);
     level += options.noise_mv * normal(random);
-    const double threshold = slicer.shift_mv[codes.trim[index]] + options.slicer_offset_mv[index];
+    const double threshold = table.shift_mv[codes.trim[slicer]] + options.slicer_offset_mv[slicer];
     return level > threshold;
 }
 
-// Each f(90p) edge captures its data and edge stream with the codes and sel of that moment
+// Decisions of one slicer up to a time, on its clock at the codes of now
+void Link::State::advance_slicer(int slicer, double until)
+{
+    SlicerTrack &track = slicers[slicer];
+    const Deserialiser &deser = tables->deserialiser;
+    for (;;) {
+        const int k = slicer % 4;
+        const double phase = slicer < 4 ? tables->phases.data[codes.data_code][k] : tables->phases.edge[codes.edge_code][k];
+        const double clock = next_edge(phase, track.last_clock);
+        if (clock > until)
+            break;
+        track.last_clock = clock;
+        channel->advance();
+        Decision decision;
+        decision.clock = clock;
+        decision.value = decide(slicer, clock);
+        decision.changed = decision.value != track.value;
+        decision.crossing = clock + (decision.value ? deser.slicer_q_rise_ps : deser.slicer_q_fall_ps);
+        track.value = decision.value;
+        track.history.push_back(decision);
+        while (track.history.size() > 4)
+            track.history.pop_front();
+    }
+}
+
+// A retiming flop takes the newest output that crossed setup before its edge;
+// a crossing inside setup and hold is a hazard, and the flop keeps the older level.
+bool Link::State::retime(int slicer, double time)
+{
+    const Deserialiser &deser = tables->deserialiser;
+    advance_slicer(slicer, time + std::max(0.0, deser.retime_hold_ps));
+    const SlicerTrack &track = slicers[slicer];
+    if (track.history.empty())
+        return track.value;
+    const Decision &oldest = track.history.front();
+    bool value = oldest.changed ? !oldest.value : oldest.value;
+    for (const Decision &decision : track.history) {
+        if (decision.crossing <= time - deser.retime_setup_ps)
+            value = decision.value;
+        else if (decision.changed && decision.crossing < time + deser.retime_hold_ps)
+            ++retime_hazards;
+    }
+    return value;
+}
+
+// tap[P] is startP tap_delay_ps after its f(90P) edge; the launch flop needs it launch_setup_ps early
+bool Link::State::tap_at(int phase, double time)
+{
+    const Deserialiser &deser = tables->deserialiser;
+    const double changed = start_changed[phase] + deser.tap_delay_ps;
+    if (start[phase] != start_before[phase] && changed > time - deser.launch_setup_ps && changed < time)
+        ++launch_hazards;
+    return changed <= time - deser.launch_setup_ps ? start[phase] : start_before[phase];
+}
+
+// An entry read at a time: written read_setup_ps before it, and not overwritten within read_hold_ps
+std::array<std::uint8_t, 2> Link::State::read_entry(int pointer, double time, bool running)
+{
+    const Deserialiser &deser = tables->deserialiser;
+    const Entry &entry = entries[pointer];
+    const double arrived = entry.written + deser.write_delay_ps;
+    if (running && arrived > time - deser.read_setup_ps && arrived < time + deser.read_hold_ps)
+        ++read_hazards;
+    if (arrived <= time - deser.read_setup_ps) {
+        if (running)
+            fill = time - entry.written;
+        return entry.word;
+    }
+    return entry.previous;
+}
+
+void Link::State::dclkb_edge(double time)
+{
+    last_dclkb = time;
+    for (int group = 0; group < 2; ++group) {
+        h0[group] = retime(4 * group + 0, time);
+        h3[group] = retime(4 * group + 3, time);
+    }
+}
+
+void Link::State::dclk_edge(double time)
+{
+    last_dclk = time;
+    if (write_run) {
+        Entry &entry = entries[write_pointer];
+        entry.previous = entry.word;
+        entry.word = held;
+        entry.written = time;
+        write_pointer = (write_pointer + 1) % 3;
+    } else {
+        write_pointer = 0;
+    }
+    write_run = launch;
+    launch = tap_at(codes.deser_wphase, time);
+    for (int group = 0; group < 2; ++group) {
+        const bool r1 = retime(4 * group + 1, time);
+        const bool r2 = retime(4 * group + 2, time);
+        held[group] = static_cast<std::uint8_t>(h3[group] | h0[group] << 1 | r1 << 2 | r2 << 3);
+    }
+}
+
+// f0, f90, f180, f270: the start chain, ra on f0 and rb on f180
+void Link::State::fixed_edge(double time, int quarter)
+{
+    const auto set_start = [&](int phase, bool value) {
+        if (value != start[phase]) {
+            start_before[phase] = start[phase];
+            start[phase] = value;
+            start_changed[phase] = time;
+        } else {
+            start_before[phase] = value;
+        }
+    };
+    const bool early = codes.deser_wphase < 2;
+    const int first_read = tables->deserialiser.read_start_cycles;
+    switch (quarter) {
+    case 0:
+        set_start(0, codes.deser_wstart);
+        if (early)
+            ra = read_entry(read_pointer, time, start[2] && read_count + 1 >= first_read);
+        break;
+    case 1:
+        set_start(1, start[0]);
+        break;
+    case 2: {
+        read_count = start[2] ? std::min(read_count + 1, 1000) : 0;
+        const bool running = read_count >= first_read;
+        rb_prev = rb;
+        rb = early ? ra : read_entry(read_pointer, time, running);
+        if (running) {
+            if (read_count == first_read)
+                reads = 0;
+            ++reads;
+        }
+        read_pointer = running ? (read_pointer + 1) % 3 : 0;
+        set_start(2, start[1]);
+        break;
+    }
+    default:
+        set_start(3, start[2]);
+        break;
+    }
+}
+
+// Fixed quarter edges, dclk and dclkb in time order, each with the codes and lines of that moment
 void Link::State::capture_edge()
 {
-    if (capture_time() >= pending_time) {
+    const double fixed_time = fixed_edge_time();
+    const double dclk = dclk_time();
+    const double dclkb = dclkb_time();
+    const double time = std::min({fixed_time, dclk, dclkb});
+    if (time >= pending_time) {
         codes = pending;
         amp_cal = pending_amp_cal;
         pending_time = std::numeric_limits<double>::infinity();
     }
-    const long index = capture_index++;
-    const long cycle = capture_first_cycle + index / 4;
-    const int stream = static_cast<int>(index % 4);
     channel->advance();
-    data_streams[cycle & 3][stream] = capture(false, stream, cycle);
-    edge_streams[cycle & 3][stream] = capture(true, stream, cycle);
-}
-
-// q launched on the ck2 edge of fixed cycle n + 2: words n - 1 and n, each
-// streams 1, 2, 3 of its cycle and stream 0 of the next
-std::uint16_t Link::State::deserialise(long cycle)
-{
-    std::uint16_t q = 0;
-    for (int bit = 0; bit < 8; ++bit) {
-        const int stream = (bit + 1) % 4;
-        const long from = cycle - 1 + (bit + 1) / 4;
-        if (data_streams[from & 3][stream])
-            q |= static_cast<std::uint16_t>(1u << bit);
-        if (edge_streams[from & 3][stream])
-            q |= static_cast<std::uint16_t>(1u << (8 + bit));
+    if (time == fixed_time) {
+        const long index = capture_index++;
+        fixed_edge(time, static_cast<int>(index % 4));
+    } else if (time == dclkb) {
+        dclkb_edge(time);
+    } else {
+        dclk_edge(time);
     }
-    return q;
 }
 
 // RX EDGES
@@ -267,9 +453,10 @@ void Link::State::rx_edge()
     const bool ck1_rise = index % 4 == 0;
     const bool in_reset = index < 4L * options.rx_reset_words;
 
+    // q0..q3 rb_prev data, q4..q7 rb data, q8..q11 rb_prev edges, q12..q15 rb edges
     std::uint16_t fresh = 0;
     if (ck2)
-        fresh = deserialise(rx_first_cycle + index - 2);
+        fresh = static_cast<std::uint16_t>(rb_prev[0] | rb[0] << 4 | rb_prev[1] << 8 | rb[1] << 12);
 
     rx->deser_q = launched;
     rx->reset = in_reset;
@@ -287,7 +474,8 @@ void Link::State::rx_edge()
         launched = fresh;
         pending.data_code = rx->data_code;
         pending.edge_code = rx->edge_code;
-        pending.deser_sel = rx->deser_sel;
+        pending.deser_wphase = rx->deser_wphase;
+        pending.deser_wstart = rx->deser_wstart;
         const int trims[slicer_count] = {rx->trim0, rx->trim1, rx->trim2, rx->trim3,
                                          rx->trim4, rx->trim5, rx->trim6, rx->trim7};
         for (int slicer = 0; slicer < slicer_count; ++slicer)
@@ -447,7 +635,14 @@ void Link::write_rx_register(int address, std::uint16_t data)
 }
 
 long Link::rx_words() const { return state_->rx_words; }
-long Link::capture_hazards() const { return state_->hazards; }
+long Link::capture_hazards() const
+{
+    return state_->retime_hazards + state_->launch_hazards + state_->read_hazards;
+}
+long Link::retime_hazards() const { return state_->retime_hazards; }
+long Link::read_hazards() const { return state_->read_hazards; }
+double Link::buffer_fill_ps() const { return state_->fill; }
+long Link::buffer_reads() const { return state_->reads; }
 double Link::fixed_phase_ps() const { return state_->fixed; }
 
 void Link::set_slicer_offset(int slicer, double offset_mv)

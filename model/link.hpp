@@ -18,7 +18,7 @@ struct LinkOptions {
     double rx_start_ps = 500.0;    // clock_run to the earliest RX ck1 edge
     int release_edge = 0;          // extra forwarded-clock cycles (125 ps) before the RX start, 0..7
     double deser_clock_ps = 50.0;  // rx_deser ck2 after f0
-    double select_delay_ps = 40.0; // rx_logic ck2 edge to its codes and sel at the analog lines
+    double select_delay_ps = 40.0; // rx_logic ck2 edge to its codes and write start at the analog lines
     int request_delay_words = 8;   // pattern request through the controller to the TX
     int tx_reset_words = 4;
     int rx_reset_words = 4;
@@ -29,7 +29,8 @@ struct LinkOptions {
 struct Codes {
     int data_code = 0;
     int edge_code = 0;
-    int deser_sel = 0;
+    int deser_wphase = 0;
+    bool deser_wstart = false;
     std::array<int, slicer_count> trim{};
     int zp = 8;
     int zn = 8;
@@ -79,7 +80,11 @@ public:
     std::uint16_t read_rx_register(int address);
     void write_rx_register(int address, std::uint16_t data);
     long rx_words() const;             // RX ck1 edges since the RX reset release
-    long capture_hazards() const;      // slicer transitions inside rx_deser's setup and hold window
+    long capture_hazards() const;      // retime, launch and read hazards of rx_deser, all counted
+    long retime_hazards() const;       // slicer outputs crossing inside a dclk or dclkb window
+    long read_hazards() const;         // entries written or overwritten inside the read window
+    double buffer_fill_ps() const;     // dclk edge of the last entry read to its read instant
+    long buffer_reads() const;         // entries read since the last write start
     double fixed_phase_ps() const;     // f0 after the TX ck0, mean over codes
 
     // Analog hooks for logic cases

@@ -280,7 +280,7 @@ int full_run(const Arguments &arguments)
 
     // Trace rows only read the link, so every figure stays as without --trace
     std::ostringstream trace;
-    trace << "# word state edge_code data_code deser_sel trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7"
+    trace << "# word state edge_code data_code deser_wphase trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7"
              " errors valid tracking\n";
     auto write_trace = [&] {
         if (!arguments.trace.empty())
@@ -291,7 +291,7 @@ int full_run(const Arguments &arguments)
         const bool counted = tracking_on && record.valid;
         if (!arguments.trace.empty()) {
             trace << link.rx_words() << " " << link.training_state() << " " << codes.edge_code << " "
-                  << codes.data_code << " " << codes.deser_sel;
+                  << codes.data_code << " " << codes.deser_wphase;
             for (int trim : codes.trim)
                 trace << " " << trim;
             trace << " " << link.word_errors() << " " << record.valid << " " << counted << "\n";
@@ -309,25 +309,20 @@ int full_run(const Arguments &arguments)
                     " but " + pulse_codes.source + " holds the codes of the pulse responses");
 
     // TRAINING
-    // The capture select needs the d0 clock's phase after f0 at code 0 and
-    // the slicer's clock-to-q, in codes, before training starts again.
-    const double code_ps = fixed_period_ps / code_count;
-    const int select_phase = static_cast<int>(std::lround(
-        std::fmod(tables.phases.data[0][0] - link.fixed_phase_ps() + 2.0 * fixed_period_ps, fixed_period_ps) / code_ps)) % code_count;
-    const int select_delay = static_cast<int>(std::lround(tables.deserialiser.slicer_q_delay_ps / code_ps));
+    // The write start rule needs dclk's phase after f0 at code 0, less the
+    // tap delay, in codes, before training starts again.
+    const int dclk_phase = dclk_phase_codes(tables, link.fixed_phase_ps());
     if (!link.run_until([&] { return link.rx_reset_done(); }, 100.0 * word_clock_ps))
         throw Error("the RX clocks did not start after the forwarded clock");
 
     // Past the reset synchroniser, then write and read back
     link.run_for(4.0 * word_clock_ps);
-    link.write_rx_register(0x07, static_cast<std::uint16_t>(select_phase));
-    link.write_rx_register(0x08, static_cast<std::uint16_t>(select_delay));
-    if ((link.read_rx_register(0x07) & 0x3F) != select_phase || (link.read_rx_register(0x08) & 0x3F) != select_delay)
-        throw Error("rx_logic did not take the capture select registers");
+    link.write_rx_register(0x07, static_cast<std::uint16_t>(dclk_phase));
+    if ((link.read_rx_register(0x07) & 0x3F) != dclk_phase)
+        throw Error("rx_logic did not take the dclk phase register");
     link.write_rx_register(0x01, 0x0001);
     const long restart_words = link.rx_words();
-    figure("sel_phase_codes", select_phase);
-    figure("sel_clock_to_q_codes", select_delay);
+    figure("dclk_phase_codes", dclk_phase);
 
     const bool finished = link.run_until([&] { return link.training_done() || link.training_error(); },
                                          12000.0 * word_clock_ps);
@@ -383,7 +378,7 @@ int full_run(const Arguments &arguments)
     }
 
     std::vector<std::pair<std::string, double>> codes = {
-        {"data_code", handed.data_code}, {"edge_code", handed.edge_code}, {"deser_sel", handed.deser_sel}};
+        {"data_code", handed.data_code}, {"edge_code", handed.edge_code}, {"deser_wphase", handed.deser_wphase}};
     for (int slicer = 0; slicer < slicer_count; ++slicer)
         codes.push_back({"trim" + std::to_string(slicer), handed.trim[slicer]});
     codes.push_back({"zp", handed.zp});
@@ -392,6 +387,13 @@ int full_run(const Arguments &arguments)
     for (const auto &[name, value] : codes)
         if (name != "zp" && name != "zn")
             figure(name, value);
+
+    // BUFFER FILL at the handed codes: the last entry read in tracking, from its dclk write edge to its read
+    const double fill = link.buffer_fill_ps();
+    if (!std::isfinite(fill))
+        throw Error("rx_deser's buffer read no entry in tracking");
+    figure("buffer_fill_ps", fill);
+    figure("buffer_fill_entries", fill / fixed_period_ps);
 
     // LATENCY
     // Random user words, none repeated within 256, mark themselves: each

@@ -104,10 +104,20 @@ struct Slicer {
     double clock_to_q_ps = 0.0;
 };
 
+// rx_deser's elastic stage, doc/notes/rx_deser-elastic.md
 struct Deserialiser {
-    double setup_ps = 0.0;
-    double hold_ps = 0.0;
-    double slicer_q_delay_ps = 0.0;
+    double slicer_q_delay_ps = 0.0; // slicer clock to q at rx_deser's input
+    double slicer_q_rise_ps = 0.0;
+    double slicer_q_fall_ps = 0.0;
+    double retime_setup_ps = 0.0;   // a slicer output crossing inside setup and hold of dclk or dclkb is a hazard
+    double retime_hold_ps = 0.0;
+    double tap_delay_ps = 0.0;      // f(90P) rising edge to tap[P] at the launch flop
+    double launch_setup_ps = 0.0;   // tap to dclk edge, least
+    double write_delay_ps = 0.0;    // dclk edge to a written entry at the read mux output
+    double read_setup_ps = 0.0;     // written entry before the read instant, least
+    double read_hold_ps = 0.0;      // entry kept after the read instant
+    int read_start_cycles = 0;      // f180 edges from start2's rise to the first read
+    double deser_clock_ps = 0.0;    // f0 rising edge to ck2 rising edge
 };
 
 ZcalTable load_zcal(const Table &table);
@@ -128,6 +138,9 @@ struct Tables {
 
 // Every table that training needs, from one corner's folder
 Tables load_tables(const std::string &directory);
+
+// rx_logic's dclk_phase register: dclk after f0 at data code 0, less the tap delay, in codes
+int dclk_phase_codes(const Tables &tables, double fixed_ps);
 
 // BITS
 using Bits = std::vector<std::uint8_t>;

@@ -370,11 +370,42 @@ Slicer load_slicer(const Table &table, const Figures &figures)
 Deserialiser load_deserialiser(const Figures &figures)
 {
     Deserialiser deserialiser;
-    deserialiser.setup_ps = figures.get("setup_ps");
-    deserialiser.hold_ps = figures.get("hold_ps");
     deserialiser.slicer_q_delay_ps = figures.get("slicer_q_delay_ps");
-    if (deserialiser.slicer_q_delay_ps <= 0 || deserialiser.slicer_q_delay_ps >= fixed_period_ps)
-        throw Error(figures.source + ": slicer_q_delay_ps must be inside 0..250");
+    deserialiser.slicer_q_rise_ps = figures.get("slicer_q_rise_ps");
+    deserialiser.slicer_q_fall_ps = figures.get("slicer_q_fall_ps");
+    deserialiser.retime_setup_ps = figures.get("retime_setup_ps");
+    deserialiser.retime_hold_ps = figures.get("retime_hold_ps");
+    deserialiser.tap_delay_ps = figures.get("tap_delay_ps");
+    deserialiser.launch_setup_ps = figures.get("launch_setup_ps");
+    deserialiser.write_delay_ps = figures.get("write_delay_ps");
+    deserialiser.read_setup_ps = figures.get("read_setup_ps");
+    deserialiser.read_hold_ps = figures.get("read_hold_ps");
+    const double cycles = figures.get("read_start_cycles");
+    deserialiser.deser_clock_ps = figures.get("deser_clock_ps");
+
+    const auto inside = [&](const char *name, double value, double low, double high) {
+        if (!(value > low && value < high))
+            throw Error(figures.source + ": " + name + " must lie inside " + std::to_string(static_cast<int>(low)) +
+                        ".." + std::to_string(static_cast<int>(high)));
+    };
+    inside("slicer_q_delay_ps", deserialiser.slicer_q_delay_ps, 0.0, fixed_period_ps);
+    inside("slicer_q_rise_ps", deserialiser.slicer_q_rise_ps, 0.0, fixed_period_ps);
+    inside("slicer_q_fall_ps", deserialiser.slicer_q_fall_ps, 0.0, fixed_period_ps);
+    inside("retime_setup_ps", deserialiser.retime_setup_ps, -unit_interval_ps, unit_interval_ps);
+    inside("retime_hold_ps", deserialiser.retime_hold_ps, -unit_interval_ps, unit_interval_ps);
+    inside("tap_delay_ps", deserialiser.tap_delay_ps, 0.0, fixed_period_ps);
+    inside("launch_setup_ps", deserialiser.launch_setup_ps, -unit_interval_ps, unit_interval_ps);
+    inside("write_delay_ps", deserialiser.write_delay_ps, 0.0, fixed_period_ps);
+    inside("read_setup_ps", deserialiser.read_setup_ps, -unit_interval_ps, fixed_period_ps);
+    inside("read_hold_ps", deserialiser.read_hold_ps, -unit_interval_ps, fixed_period_ps);
+    inside("deser_clock_ps", deserialiser.deser_clock_ps, 0.0, fixed_period_ps);
+    if (deserialiser.retime_setup_ps + deserialiser.retime_hold_ps < 0.0)
+        throw Error(figures.source + ": retime_setup_ps + retime_hold_ps is negative, so the window is empty");
+    if (deserialiser.read_setup_ps + deserialiser.read_hold_ps < 0.0)
+        throw Error(figures.source + ": read_setup_ps + read_hold_ps is negative, so the window is empty");
+    if (cycles != std::floor(cycles) || cycles < 1.0 || cycles > 16.0)
+        throw Error(figures.source + ": read_start_cycles must be a whole number in 1..16");
+    deserialiser.read_start_cycles = static_cast<int>(cycles);
     return deserialiser;
 }
 
@@ -392,6 +423,14 @@ Tables load_tables(const std::string &directory)
                                 read_figures(prefix + "slicer.figures"));
     tables.deserialiser = load_deserialiser(read_figures(prefix + "deser.figures"));
     return tables;
+}
+
+int dclk_phase_codes(const Tables &tables, double fixed_ps)
+{
+    const double code_ps = fixed_period_ps / code_count;
+    const double theta = tables.phases.data[0][0] - fixed_ps - tables.deserialiser.tap_delay_ps;
+    const double wrapped = std::fmod(std::fmod(theta, fixed_period_ps) + fixed_period_ps, fixed_period_ps);
+    return static_cast<int>(std::lround(wrapped / code_ps)) % code_count;
 }
 
 } // namespace model

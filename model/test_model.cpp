@@ -200,11 +200,50 @@ void test_readers(const std::string &cases, const std::string &scratch)
     write(scratch + "/pulse_missing.table", "# time_ps data_mv neighbour1_mv\n0 0 0\n");
     refuses("pulse: neighbour2_mv missing", [&] { read_table(scratch + "/pulse_missing.table", pulse_columns); });
 
-    // DESERIALISER
+    // DESERIALISER: every key read into its own field, a missing or garbled one refused
     Figures deser;
     deser.source = "deser.figures";
-    deser.values = {{"setup_ps", 20.0}, {"hold_ps", 5.0}};
-    refuses("deser: no slicer_q_delay_ps", [&] { load_deserialiser(deser); });
+    deser.values = {{"slicer_q_delay_ps", 29.0}, {"slicer_q_rise_ps", 23.0}, {"slicer_q_fall_ps", 29.0},
+                    {"retime_setup_ps", 11.0}, {"retime_hold_ps", -3.0}, {"tap_delay_ps", 17.0},
+                    {"launch_setup_ps", 9.0}, {"write_delay_ps", 21.0}, {"read_setup_ps", 7.0},
+                    {"read_hold_ps", 2.0}, {"read_start_cycles", 5.0}, {"deser_clock_ps", 48.0}};
+    const Deserialiser read = load_deserialiser(deser);
+    check("deser: every key in its field",
+          read.slicer_q_delay_ps == 29.0 && read.slicer_q_rise_ps == 23.0 && read.slicer_q_fall_ps == 29.0 &&
+              read.retime_setup_ps == 11.0 && read.retime_hold_ps == -3.0 && read.tap_delay_ps == 17.0 &&
+              read.launch_setup_ps == 9.0 && read.write_delay_ps == 21.0 && read.read_setup_ps == 7.0 &&
+              read.read_hold_ps == 2.0 && read.read_start_cycles == 5 && read.deser_clock_ps == 48.0);
+    for (const auto &[key, value] : deser.values) {
+        Figures missing = deser;
+        missing.values.erase(key);
+        refuses("deser: no " + key, [&] { load_deserialiser(missing); });
+    }
+    const auto refuses_value = [&](const std::string &key, double value) {
+        Figures garbled = deser;
+        garbled.values[key] = value;
+        refuses("deser: " + key + " = " + std::to_string(value), [&] { load_deserialiser(garbled); });
+    };
+    refuses_value("read_start_cycles", 4.5);
+    refuses_value("read_start_cycles", 0.0);
+    refuses_value("slicer_q_rise_ps", 0.0);
+    refuses_value("tap_delay_ps", 300.0);
+    refuses_value("retime_hold_ps", -12.0);
+    refuses_value("read_hold_ps", -8.0);
+    refuses_value("deser_clock_ps", -1.0);
+    write(scratch + "/deser_old.figures", "setup_ps = 17.47\nhold_ps = -10.49\nslicer_q_delay_ps = 29.35\n");
+    refuses("deser: a figures file of the capture select", [&] {
+        load_deserialiser(read_figures(scratch + "/deser_old.figures"));
+    });
+
+    // dclk phase: d0 at 37 ps, f0 at 112 ps and a tap of 17 ps give 158 ps, 40.4 codes; across the wrap
+    Tables tables;
+    tables.deserialiser = read;
+    tables.phases.data[0][0] = 37.0;
+    check("deser: dclk phase 40 codes", dclk_phase_codes(tables, 112.0) == 40);
+    tables.phases.data[0][0] = 128.9;
+    check("deser: dclk phase just below a turn is 0", dclk_phase_codes(tables, 112.0) == 0);
+    tables.phases.data[0][0] = 133.0;
+    check("deser: dclk phase 4 ps past a turn is 1", dclk_phase_codes(tables, 112.0) == 1);
     refuses("tables: missing folder", [&] { load_tables(scratch + "/no_such_folder"); });
 }
 
@@ -469,7 +508,10 @@ void write_corner(const std::string &directory)
         slicer << trim << " " << 2.9 * (16 - trim) + 3.0 << "\n";
     write(directory + "/slicer.table", slicer.str());
     write(directory + "/slicer.figures", "decision_ps = 10\nresolve_ps = 31\nclock_to_q_ps = 31\n");
-    write(directory + "/deser.figures", "setup_ps = 21\nhold_ps = 5\nslicer_q_delay_ps = 32\n");
+    write(directory + "/deser.figures",
+          "slicer_q_delay_ps = 32\nslicer_q_rise_ps = 28\nslicer_q_fall_ps = 32\nretime_setup_ps = 12\n"
+          "retime_hold_ps = 4\ntap_delay_ps = 8\nlaunch_setup_ps = 10\nwrite_delay_ps = 12\nread_setup_ps = 8\n"
+          "read_hold_ps = 6\nread_start_cycles = 4\ndeser_clock_ps = 50\n");
 }
 
 } // namespace
