@@ -31,9 +31,10 @@ constexpr int rx_control = 0x01;
 constexpr int rx_edge_code = 0x03;
 constexpr int rx_data_offset = 0x04;
 constexpr int rx_data_phase = 0x05;
-constexpr int rx_sel_phase = 0x07;
-constexpr int rx_sel_clock_to_q = 0x08;
-constexpr int rx_sel_guard = 0x09;
+constexpr int rx_write_start = 0x06;
+constexpr int rx_dclk_phase = 0x07;
+constexpr int rx_start_entry = 0x08;
+constexpr int rx_alignment = 0x0A;
 constexpr int rx_round_trip = 0x0C;
 constexpr int rx_calibration_failures = 0x0E;
 constexpr int rx_integral = 0x0F;
@@ -377,8 +378,8 @@ int circular(int difference)
 }
 
 // SESSION
-// One link from power-up: zcal, the RX start, the capture select
-// registers and a training restart, as the model does it.
+// One link from power-up: zcal, the RX start, the dclk phase register
+// and a training restart, as the model does it.
 class Session {
 public:
     Session(const TableSet &set, const LinkOptions &options)
@@ -393,10 +394,11 @@ public:
             comparison.received(record);
             if (comparison.on && record.valid)
                 edge_codes.push_back(link_.codes().edge_code);
-            const int sel = link_.codes().deser_sel;
-            if (sel != last_sel_ && sel_changes.size() < 16 && comparison.on)
-                sel_changes.push_back(fixed(record.time_ps / word_clock_ps, 1) + " ns to " + std::to_string(sel));
-            last_sel_ = sel;
+            const bool write_start = link_.codes().deser_wstart;
+            if (write_start && !last_write_start_ && starts.size() < 16)
+                starts.push_back(fixed(record.time_ps / word_clock_ps, 1) + " ns at P " +
+                                 std::to_string(link_.codes().deser_wphase));
+            last_write_start_ = write_start;
             if (request_seen_ps < 0 && link_.pattern_request())
                 request_seen_ps = record.time_ps;
         };
@@ -420,14 +422,10 @@ public:
             throw Error("the RX clocks did not start");
         link_.run_for(4.0 * word_clock_ps);
 
-        const Tables &tables = set_.tables;
-        const int select_phase = static_cast<int>(std::lround(std::fmod(
-            tables.phases.data[0][0] - link_.fixed_phase_ps() + 2.0 * fixed_period_ps, fixed_period_ps) / code_ps)) % code_count;
-        const int select_delay = static_cast<int>(std::lround(tables.deserialiser.slicer_q_delay_ps / code_ps));
-        link_.write_rx_register(rx_sel_phase, static_cast<std::uint16_t>(select_phase));
-        link_.write_rx_register(rx_sel_clock_to_q, static_cast<std::uint16_t>(select_delay));
-        if (step_delay >= 0)
-            link_.write_rx_register(rx_sel_guard, static_cast<std::uint16_t>(16 | step_delay << 8));
+        const int dclk_phase = dclk_phase_codes(set_.tables, link_.fixed_phase_ps());
+        link_.write_rx_register(rx_dclk_phase, static_cast<std::uint16_t>(dclk_phase));
+        if ((link_.read_rx_register(rx_dclk_phase) & 0x3F) != dclk_phase)
+            throw Error("rx_logic did not take the dclk phase register");
 
         // The override loads the CDR phase; training then acquires from it
         if (start_code >= 0) {
@@ -481,14 +479,13 @@ public:
 
     Comparison comparison;
     bool watch_alignment = false;
-    int step_delay = -1; // words from a sel step to the gearbox step, register default when negative
     double alignment_sent_ps = -1.0;
     double request_seen_ps = -1.0;
-    std::vector<std::string> sel_changes;
+    std::vector<std::string> starts; // rx_deser write starts, wstart rising
     std::vector<int> edge_codes; // while comparing
 
 private:
-    int last_sel_ = -1;
+    bool last_write_start_ = false;
     const TableSet &set_;
     Link link_;
 };
@@ -760,8 +757,6 @@ Result wrap_case(const Settings &settings, TableSets &sets)
     for (double shift : settings.numbers("start_shifts_ps")) {
         const std::string label = "start shift " + fixed(shift, 2) + " ps";
         Session session(set, base_options(settings));
-        if (settings.has("step_delay_words"))
-            session.step_delay = static_cast<int>(settings.whole("step_delay_words"));
         session.start(shift, -1);
         const std::uint16_t status = session.train();
         if (!trained(status)) {
@@ -774,6 +769,10 @@ Result wrap_case(const Settings &settings, TableSets &sets)
         const std::uint32_t bits_before = session.prbs_bits();
         const int wraps_before = session.wraps();
         const int code_before = session.link().codes().data_code;
+        const double fill_before = session.link().buffer_fill_ps();
+        const long read_hazards_before = session.link().read_hazards();
+        const long retime_hazards_before = session.link().retime_hazards();
+        session.starts.clear();
         session.compare();
         session.comparison.restart_counts();
 
@@ -801,8 +800,12 @@ Result wrap_case(const Settings &settings, TableSets &sets)
                     std::to_string(session.link().codes().data_code) + ", wraps " + std::to_string(wraps) + ", " +
                     std::to_string(session.comparison.mismatched) + " words wrong, " + std::to_string(errors) +
                     " PRBS errors");
+        result.note(label + ": buffer fill " + fixed(fill_before, 1) + " ps after training, " +
+                    fixed(session.link().buffer_fill_ps(), 1) + " ps after the drift; " +
+                    std::to_string(session.link().read_hazards() - read_hazards_before) + " read and " +
+                    std::to_string(session.link().retime_hazards() - retime_hazards_before) + " retime hazards");
         if (session.comparison.mismatched != 0)
-            result.note(label + ": sel changes " + joined(session.sel_changes) + "; wrong " + joined(session.comparison.details));
+            result.note(label + ": write starts " + joined(session.starts) + "; wrong " + joined(session.comparison.details));
     }
     return result;
 }
@@ -833,6 +836,7 @@ Result lock_restart_case(const Settings &settings, TableSets &sets)
 
     int passed_codes = 0;
     int tried_codes = 0;
+    int corrected_outside = 0; // restarts whose corrected alignment left the search's 16..31
     for (int target = 0; target < code_count; target += static_cast<int>(step)) {
         ++tried_codes;
         const std::string label = "lock code " + std::to_string(target);
@@ -871,13 +875,22 @@ Result lock_restart_case(const Settings &settings, TableSets &sets)
             session.wait_valid();
             session.comparison.on = true;
             compare_window(session, count, leg + " after the restart", local);
+            const auto entry = static_cast<std::int8_t>(session.link().read_rx_register(rx_start_entry) & 0xFF);
+            const int alignment = session.link().read_rx_register(rx_alignment) & 0x3F;
+            const int fill = session.link().read_rx_register(rx_write_start) & 0xFF;
+            if (alignment < 16 || alignment > 31)
+                ++corrected_outside;
+            if (target % 16 == 0 || !local.passed)
+                local.note(leg + ": start entry " + std::to_string(entry) + ", fill " + std::to_string(fill) +
+                           " codes, alignment " + std::to_string(alignment));
         }
         if (local.passed)
             ++passed_codes;
         result.passed = result.passed && local.passed;
         result.notes.insert(result.notes.end(), local.notes.begin(), local.notes.end());
     }
-    result.note(std::to_string(passed_codes) + " of " + std::to_string(tried_codes) + " lock codes kept the trained latency");
+    result.note(std::to_string(passed_codes) + " of " + std::to_string(tried_codes) + " lock codes kept the trained latency; " +
+                std::to_string(corrected_outside) + " restarts left the alignment outside 16..31, where only the correction keeps it");
     return result;
 }
 
@@ -905,7 +918,7 @@ Result constant_case(const Settings &settings, TableSets &sets)
         result.check(false, "training stopped, " + status_text(status));
         return result;
     }
-    // Words are compared from the end of the drift, whose sel steps are the wrap cases' subject
+    // Words are compared from the end of the drift, whose wraps are the wrap cases' subject
     session.wait_valid();
     session.link().set_drift(build_rate);
     session.words(build_words);
