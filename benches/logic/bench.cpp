@@ -920,10 +920,15 @@ Result constant_case(const Settings &settings, TableSets &sets)
     }
     // Words are compared from the end of the drift, whose wraps are the wrap cases' subject
     session.wait_valid();
+    const double fill_before = session.link().buffer_fill_ps();
+    const long read_hazards_before = session.link().read_hazards();
     session.link().set_drift(build_rate);
     session.words(build_words);
     session.link().set_drift(0.0);
     session.words(64);
+    result.note("buffer fill " + fixed(fill_before, 1) + " ps after training, " +
+                fixed(session.link().buffer_fill_ps(), 1) + " ps after the drift, " +
+                std::to_string(session.link().read_hazards() - read_hazards_before) + " read hazards");
     session.compare();
     const int integral = static_cast<std::int16_t>(session.link().read_rx_register(rx_integral));
     result.check(std::abs(integral) >= smallest_integral,

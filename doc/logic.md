@@ -19,7 +19,7 @@ The word register on ck1 carries PRBS7 (x^7 + x^6 + 1, so b[n] = b[n-6] xor b[n-
 The 2 GHz samples of rx_deser are registered on ck2, and each ck1 edge takes the last two as one raw word of 16 data and 16 edge bits. Edge bit n lies between data bits n-1 and n, with data bit -1 from the previous word.
 
 - The CDR votes on the raw word, before the gearbox. Where data bits n-1 and n differ, an edge bit equal to bit n-1 votes early (the code must rise) and one equal to bit n votes late.
-- `rx_gearbox` keeps the last three raw words as a 48-bit window and outputs the 16 bits from `alignment` (0..31). Training puts `alignment` into 8..23, so the window can follow a move of up to 8 bits either way.
+- `rx_gearbox` keeps the last three raw words as a 48-bit window, with the next raw word's samples above it, and outputs the 16 bits from `alignment` (0..47). Training puts `alignment` into 16..31, and a write start corrects it by 4 bits an entry (see below).
 
 ### CDR and codes
 
@@ -29,49 +29,48 @@ The data phase is kept unwrapped as the data code and a wrap count, which steps 
 
 `pi_decode` turns a code c = 16q + w into the lines of one mixer cell per the Interpolator codes table of doc/blocks.md. The data I cell is at the data code, the data Q cell at data code + 16, and the edge cells likewise at the edge code.
 
-### Capture select
+### Write start of rx_deser's elastic stage
 
-rx_deser captures slicer k on f(90·((k + sel) mod 4)). The logic computes the slicer output's transition after f0 in codes (one code is 250/64 ps) as
+rx_deser retimes the slicers onto the data clock dclk, writes one 4-bit entry a cycle into a three-entry buffer on dclk and reads it on the fixed clocks (doc/notes/rx_deser-elastic.md). The logic only starts the buffer: it drives `deser_wstart` and the write launch phase `deser_wphase`. A code wrap or any drift after a start changes only the buffer's fill, so no bit is lost or repeated in the fixed domain, and nothing after the buffer follows drift.
 
-  τ = data code + sel_phase + sel_clock_to_q (mod 64)
+`data_phase` applies the note's start rule. With θ = (data code + `dclk_phase`) mod 64, where `dclk_phase` (register 0x07) is dclk after f0 at data code 0 less the tap delay, in codes,
 
-where `sel_phase` is the d0 clock's phase after f0 at data code 0 and `sel_clock_to_q` the slicer's clock-to-q, both registers. The rule sel = ⌊(τ + 40)/16⌋ mod 4 puts the capture 24 to 40 codes (94 to 156 ps) after the transition. The chosen sel is then held until the capture leaves 32 ± `sel_guard` codes (default 16, so 62.5 to 187.5 ps). Training sets sel by the rule at the nominal offset before the scan, freezes it through the scan, and sets it by the rule again at the trained offset before the alignment search.
+  P = ((θ − 16) mod 64) div 16
 
-### What a sel change and a code wrap do to the data
+so dclk samples the tap 16 to 31 codes after it rises. The rule is taken at a start and held in `wphase` until the next one, so wphase is static while wstart rises. A start drops `wstart` for two ck1 words, which stops and empties both buffer sides, and raises it again on a ck2 edge (`wstart` is a ck2 flop).
 
-There is no elastic buffer in this version, because rx_deser has no spare slot. A code wrap alone (63 to 0 or back) is a 3.9 ps step of the clock and leaves sel and the data alone. What moves the data in the fixed domain is a change of sel, one for each 16 codes of drift, so four for a full turn of 64 codes:
+Training starts the write side twice: at the end of the start state, before the slicer decisions are used (offset calibration, acquisition), and in the align state 3 words after the trained offset is set, so the fill is centred at the final data code before the alignment search. A restart runs both again.
 
-- sel up one (later data): one bit is captured twice.
-- sel down one (earlier data): one bit is never captured.
+**Entries a start moves.** `data_phase` keeps the unwrapped data phase (data code and wrap count) and, of the last start, the fill in codes and its entry count. With u = 64 × wraps + data code + `dclk_phase` − 16, a start at u puts the fill at 144 − (u mod 64) codes from a write to its f180 read, before the cell's own delays, so the output moves one entry (4 bits) later each time u passes a multiple of 64. The entry count of a start is u div 64, and a start moves the output by its entry count less the last start's. `word_alignment` adds 4 bits of alignment for every entry later and takes 4 off for every entry earlier, so the words come back at the trained latency. The correction applies only to an alignment that training has loaded (or the override), and is kept across restarts; a correction that would leave 0..47 sets the slip flag (status bit 12) and drops the kept alignment. A training that stops with an error drops it too.
 
-After training, `rx_gearbox` follows each step: `alignment` moves up or down by one, 2 words after the change (register 0x09 bits 10:8). A step up costs nothing only when the repeated bit falls on the boundary of the word where the alignment moves. Where it falls depends on the data phase at the step and on when rx_deser's captures take the new sel, so no fixed delay suits every step. In the loop test a delay of 2 words gave no wrong word over four steps up, and 1 or 3 gave one a step. When the testbench's rx_deser took the new sel 40 ps or 150 ps after the ck1 edge, one to four of the four steps up left a wrong word at every delay of 1 to 3 words (a sweep run by hand, with a trial step inside the word that did not help either and was taken out again). A step down has no cure: the lost bit is gone, and the word that should hold it is wrong (one bit in the loop test). The words after either step come back at the same latency. A full turn of the code therefore costs up to four wrong words, which is review S1's case, open until the elastic stage is built. With no frequency offset between the dies, the code only moves with slow drift, and a sel step needs 16 codes (62.5 ps) of it beyond the guard.
+**Alignment window.** Since nothing after the buffer follows drift, the alignment search looks at 16..31, the half of the 0..31 window with the least latency (review C2, D4): the words leave half a word earlier than from the former 8..23. The corrections need room above 31, and `rx_gearbox` takes it from the ck2 samples that `raw_data` takes on the same ck1 edge: alignment 32..47 reads them directly, so the room adds no latency. Alignments 0..15 give the room below. From a trained 16..31, 16 bits (4 entries, 1000 ps of drift between starts) of correction fit either way.
 
-Note that sel is a static select in rx_deser. Changing it while the capture flops run may also give one marginal capture on the changed stream. The transistor rx_deser has not been run through a sel change.
+**Restart from the kept phase.** The restart keeps the CDR's phase and the kept alignment. The alignment search still runs; when it finds the word at the kept, corrected alignment or 16 bits from it, training loads the kept alignment, so the latency is that of the first training. Any other position is loaded as found.
 
 ### Slicer offset calibration
 
 `offset_cal` trims all eight slicers at once with `amp_cal` high. For trim bits 4 down to 0 it sets the bit, waits 6 words (10 for the first bit, while the amplifier's input switch settles), and counts 64 decisions of each slicer (16 words, four decisions a word). A slicer with 32 or more ones of 64 is at or above its threshold, so the bit is cleared, as the offset bench's search does. A last pass of 64 decisions at the final trim finds the failures: a slicer fails only if its trim ended at 0 with all 64 decisions high, or at 31 with all 64 low.
 
-In the raw word, data bit j came from data slicer (j + 1 - sel) mod 4 and edge bit j from edge slicer (j + 1 - sel) mod 4, from rx_deser's stream order.
+In the raw word, data bit j came from data slicer (j − 1) mod 4 and edge bit j from edge slicer (j − 1) mod 4, because rx_deser writes slicers 3, 0, 1, 2 of a cycle as one entry. `offset_cal` keeps its select input, tied to 2, which is that order.
 
 ### Training
 
-Training starts when reset is released, or on control bit 0 (which the model uses after writing the select registers). Every state has a time-out in words, and a state that runs out stops training with its error code.
+Training starts when reset is released, or on control bit 0 (which the model uses after writing the dclk phase register). Every state has a time-out in words, and a state that runs out stops training with its error code.
 
 | State | Code | What it does | Ends when | Time-out (words) | Error code |
 |---|---|---|---|---|---|
-| start | 1 | clears the pipeline and counters | 4 words | 16 | 1 |
+| start | 1 | clears the pipeline and counters, then starts rx_deser's write side | 4 words | 16 | 1 |
 | bias | 2 | waits for bias, the same count as at wake | `bias_wait` words | `bias_wait` + 16 | 2 |
 | offset | 3 | offset calibration | 6 passes, 136 words | 256 | 3, or 4 for a failed slicer |
 | acquire | 4 | CDR at acquisition gain | 8 reversals of the proportional step | 128 | 5 |
 | scan | 5 | 64 words of tracking gain, then the edge code held and the data offset stepped 0..16 at 32 words a step | 17 steps | 1024 | 6, or 7 with no error-free offset |
-| align | 6 | pattern request high, search for the alignment word in 8..23 | 4 words matching at one alignment | `round_trip` + `align_timeout` | 8 |
+| align | 6 | write start at word 3, pattern request high, search for the alignment word in 16..31 from word 8 | 4 words matching at one alignment | `round_trip` + `align_timeout` | 8 |
 | track | 7 | tracking gain, PRBS check | | | |
 | error | 8 | codes held, CDR held | restart | | |
 
 The scan first runs the CDR at tracking gain for 64 words with the data offset still at its setting. Holding the code straight after acquisition would keep the acquisition dither, which is several codes because the loop has about five words of latency at one code a word. Each scan step then spends 7 words settling, 2 seeding the checker and 23 counting. The data offset becomes the centre of the longest run of error-free offsets, rounded down, and the first of equal runs. The run is kept step by step during the scan, so no long comparison chain is left for one word. The alignment word is 0x1ACF (bit 0 first), whose 16 rotations are all different. Its search starts only after `round_trip`, the worst round trip of the request through the controller to the TX and back, in words. In track the checker is reseeded `round_trip` words after the request falls, and `word_valid` rises then.
 
-An override bit in the control register takes the code, trims, sel or alignment from its register and skips the state that would train it.
+An override bit in the control register takes the code, trims or alignment from its register and skips the state that would train it. With the alignment override, training leaves the align state at word 8, after its write start.
 
 ### Idle and half rate
 
@@ -82,21 +81,22 @@ Neither is built in this version. The `idle` inputs are synchronised and shown i
 | Finding | Where it sits |
 |---|---|
 | R2: the same divider release at every start | `clock_run` is a ck1 register, so the TX starts the forwarded clock on a word boundary |
-| P1: the same fill at every start | `data_phase` keeps the data code and its wrap count (register 0x05). No elastic buffer exists yet, so nothing is restored from them |
+| P1: the same fill at every start | every start re-centres rx_deser's fill by the start rule; `data_phase` keeps the unwrapped phase and the last start's entry count, and `word_alignment` corrects 4 bits an entry, so words come back at the trained latency (`lock_restart`) |
 | R5, S6: trim range and the failure rule | `offset_cal`: a slicer fails only at trim 0 with 64 of 64 decisions high, or at 31 with 64 of 64 low |
 | R6: integral 1/4096 and votes before the gearbox | `cdr` votes on the raw word and keeps 4 bits below the fraction for the integral |
 | R7: the scan moves the CDR's data samples | `training` holds the edge code from the end of the 64 settling words through the scan and the alignment, at tracking gain before and after |
-| R11: alignment over 0..31, trained into 8..23 | `rx_gearbox` window of 48 bits, `align_search` looks only at 8..23, `word_alignment` follows sel steps |
-| S1: a backward wrap loses bits | open. The gearbox follows each sel step, so the latency holds, but a step down loses a bit and a step up can leave one wrong word (see above) |
+| R11: alignment over 0..31, trained into 8..23 | now 0..47 trained into 16..31 (C2); a wrap no longer moves the words, only a start does, by whole entries |
+| S1, C2: a wrap loses or repeats bits | rx_deser's elastic stage; the logic starts its write side by the start rule and sel is gone (`wrap_earlier`, `wrap_later` pass) |
 | S2: the integral moves the phase without votes | `cdr` adds the integral only in a word that holds a vote |
 | S4: the pattern request and its round trip | `pattern_request` out of rx_logic, a synchroniser in tx_logic, and the alignment time-out counted from the end of `round_trip` (register 0x0C) |
-| P4: the start fill of the buffer | open with S1 |
+| P4: the start fill of the buffer | the start rule puts the fill at 80 to 112 codes before the cell's delays; the drift room after a start is that less the read window (see doc/notes/rx_deser-elastic-logic.md) |
 
 ## Failures met
 
 - The first loop runs centred the scan two codes late (error-free offsets 2..11 against 4..12). The edge code was held straight after acquisition, where the CDR dithers by several codes because the loop has about five words of latency at one code a word. The scan now starts with 64 words at tracking gain, and the same run gives 3..12.
 - Register writes in the first two ck1 edges after reset falls are lost, because the register file is still in reset. The loop test lost its select registers that way and trained sel from the wrong phase. Writes must wait for the third edge.
 - The loop test's first view of rx_deser applied a new sel to captures made before the change, and showed one wrong word at every step up. Each capture now takes the sel of its own instant, as in rx_deser.
+- The loop test's first ideal elastic stage stepped its fixed clocks with `#62.5` under a 1 ps timescale. Each step rounded to 63 ps, so the fixed clocks crept 2 ps a cycle against ck2 and the dclk writes, the fill ran out within a few hundred words, and training stopped with error 7. Every wait now goes to an absolute time (doc/notes/logic-loop-fixed-clock-creep.md).
 - A word comparison on PRBS7 cannot see a one-bit rotation: the stream one bit off equals the same stream eight words later (127 bits are 8 words less one bit). A wrong alignment passed the loop test until the TX was switched to random user words for the comparison.
 
 ## Ports of tx_logic
@@ -132,7 +132,8 @@ Neither is built in this version. The `idle` inputs are synchronised and shown i
 | ck2 | in | 1 | | rx_deser ck2, 2 GHz, rises with ck1 |
 | reset | in | 1 | asynchronous | reset, active high |
 | deser_q | in | 16 | ck2 | rx_deser q0..q15 (bit j is qj) |
-| deser_sel | out | 2 | ck1 | rx_deser sel1 sel0 |
+| deser_wstart | out | 1 | ck2 | rx_deser wstart, low holds both buffer sides |
+| deser_wphase | out | 2 | ck1 | rx_deser wphase1 wphase0, static while wstart rises |
 | divider_reset | out | 1 | asynchronous | div2 and rx_deser rst: `reset` itself until idle is built |
 | data_i_si, data_i_sq, data_i_t | out | 1, 1, 16 | ck1 | data I mixer at the data code (t bit k is tk) |
 | data_q_si, data_q_sq, data_q_t | out | 1, 1, 16 | ck1 | data Q mixer at the data code + 16 |
@@ -172,16 +173,15 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0x00 | status | R | 3:0 state, 7:4 error code, 8 done, 9 error, 10 aligned, 11 tracking gain, 12 word slip seen, 13 pattern request, 14 idle request seen | |
-| 0x01 | control | RW | 0 restart training (clears itself), 1 hold CDR, 2 edge code override, 3 data offset override, 4 trim override, 5 sel override, 6 alignment override, 7 restart PRBS check (clears itself) | 0 |
+| 0x01 | control | RW | 0 restart training (clears itself), 1 hold CDR, 2 edge code override, 3 data offset override, 4 trim override, 6 alignment override, 7 restart PRBS check (clears itself); bit 5 reserved | 0 |
 | 0x02 | mode | RW | 0 half rate, 1 idle enable (both reserved) | 0 |
 | 0x03 | edge code | RW | 5:0 code, 15:8 fraction (read) | 0 |
 | 0x04 | data offset | RW | 4:0 offset | 8 |
 | 0x05 | data phase | R | 5:0 data code, 15:8 wrap count (two's complement) | |
-| 0x06 | sel | RW | 1:0 sel | 0 |
-| 0x07 | sel phase | RW | 5:0 d0 clock after f0 at data code 0, codes | 0 |
-| 0x08 | sel clock to q | RW | 5:0 slicer clock-to-q, codes | 8 |
-| 0x09 | sel guard | RW | 5:0 codes | 16 |
-| 0x0A | alignment | RW | 4:0 | 16 |
+| 0x06 | write start | R | 7:0 fill of the last start, codes before the cell's delays (81..144), 9:8 wphase | |
+| 0x07 | dclk phase | RW | 5:0 dclk after f0 at data code 0, less the tap delay, codes | 0 |
+| 0x08 | start entry | R | 7:0 entry count of the last start, two's complement | |
+| 0x0A | alignment | RW | 5:0, 0..47 (a larger write sets 47) | 24 |
 | 0x0B | bias wait | RW | 15:0 words | 64 |
 | 0x0C | round trip | RW | 15:0 words | 32 |
 | 0x0D | alignment time-out | RW | 15:0 words after the round trip | 128 |
@@ -201,9 +201,9 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | `make logic-lint` | `verilator --lint-only -Wall` on tx_logic, rx_logic and acaphi_logic |
 | `make logic-synth` | yosys reads the sources through slang and synthesises acaphi_logic to generic cells, failing on a latch |
 | `make logic-reset` | Icarus run of acaphi_logic through reset with every input driven, printing `reset_unknowns` (output bits that are x or z eight words after reset falls) |
-| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (51 cases pass, 1 listed miss, about 10 CPU-s) |
+| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (54 cases pass, no listed miss, about 7 CPU-s) |
 
-The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 + 1 register and with the first two words typed in (0x3040, 0x4F14). pi_decode is compared with the Interpolator codes table for all 64 codes, and each step between codes must turn the output phasor forward. The loop test (`test_training_loop`) closes tx_logic and rx_logic over an ideal behavioural link in the testbench: a pad delay with ±12 ps of uniform sampling jitter, eight slicers with fixed offsets, the capture of rx_deser as its notes describe it, and a controller that delays the pattern request by 12 words each way. It is a check of the sequencing, not a link model. We also checked that the cases fail on 13 deliberate changes to copies of the RTL (the PRBS taps, a sign in pi_decode, swapped halves in each gearbox, the CDR's vote sign, the integral gate, the trim search's sense and its tie at 32, the failure rule, the select rule, the zcal sense, the scan centre and the alignment position). Each change failed at least one case.
+The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 + 1 register and with the first two words typed in (0x3040, 0x4F14). pi_decode is compared with the Interpolator codes table for all 64 codes, and each step between codes must turn the output phasor forward. The loop test (`test_training_loop`) closes tx_logic and rx_logic over an ideal behavioural link in the testbench: a pad delay with ±12 ps of uniform sampling jitter, eight slicers with fixed offsets, rx_deser's elastic stage as doc/notes/rx_deser-elastic.md gives it with no delays of its own and `read_start_cycles` 4, and a controller that delays the pattern request by 12 words each way. It is a check of the sequencing, not a link model. We also checked that the cases fail on 13 deliberate changes to copies of the RTL (the PRBS taps, a sign in pi_decode, swapped halves in each gearbox, the CDR's vote sign, the integral gate, the trim search's sense and its tie at 32, the failure rule, the select rule, the zcal sense, the scan centre and the alignment position). Each change failed at least one case. That check was made before the elastic stage, and has not been repeated on the start rule and the correction; their own unit test has typed answers that catch a swapped sign or phase.
 
 | Case | Result | Run |
 |---|---|---|
@@ -212,17 +212,17 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | reset_unknowns | 0 of 346 output bits (also 0 while reset is held) | `make logic-reset` |
 | prbs_gen, prbs_check | serial reference over 254 words, first words, period 127, errors counted once each, a slipped stream fails | `test_prbs` |
 | pi_decode | 64 of 64 codes, signs flip only at zero weight, every step forward | `test_pi_decode` |
-| gearboxes | TX bit order; RX raw words; all 32 alignments at one lag | `test_gearboxes` |
+| gearboxes | TX bit order; RX raw words; all 48 alignments at one lag | `test_gearboxes` |
 | cdr | both gains to the exact phase, 3000 words without votes leave phase and integral alone, balanced word, hold, reversals, wrap | `test_cdr` |
-| capture select | rule for 64 codes (capture 24..40 codes after the transition), hysteresis over two turns each way, freeze | `test_capture_select` |
+| write start | P and the fill at 8 typed points (code 0 at phase 0: P 3, fill 96; code 16: P 0, 144; code 32: P 1, 128; code 63: P 2, 97 ...); all 64 codes sample the tap 16..31 codes after it rises; 94 codes up with one wrap moves 1 entry and alignment 20 to 24, 130 codes down with two wraps back moves -2 and 24 to 16; a correction past 47 or below 0 sets slip and drops the kept alignment; a stopped training drops it | `test_write_start` |
 | offset_cal | quiet (137 words) and 2 mV rms noisy slicers all pass within a step; two slicers 60 mV out fail; slicers that end at trim 0 and 30 with two-sided decisions pass; a slicer at exactly 32 of 64 clears every bit and passes at trim 0 | `test_offset_cal` |
 | zcal | all 16 pull-up and pull-down targets in 8 decisions, rail flag, inverted decision | `test_zcal` |
 | tx_logic | driver codes held at 8 until calibration ends, clock after it; PRBS7 words from reset; alignment word on request and PRBS back in step | `test_tx_logic` |
 | scan centre | longest run centred, first of equal runs, all 17 clean gives 8, a run at the top, no clean offset gives error 7 | `test_training_scan` |
-| rx registers | defaults, write and read back, the restart bit reading 0, unlisted address 0, overrides reaching the code, trim and sel lines | `test_rx_regs` |
-| loop training | trained in 891 words, data offset 7 (scan error-free 3..12, eye centre 8 in this link), trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |
-| loop drift 300 ps later | 4 sel steps up followed, no word wrong in this run (not general, see the sel change section) | `test_training_loop` |
-| loop drift 300 ps earlier | 3 sel steps down followed at the same latency, 3 words wrong with one bit each (listed miss, review S1) | `test_training_loop` |
+| rx registers | defaults, write and read back, the restart bit reading 0, unlisted address 0, the start after reset (P 3, fill 88, entry -1), overrides reaching the code and trim lines, and the restart's start at code 42 and dclk phase 43 (P 0, fill 139, entry 1) | `test_rx_regs` |
+| loop training | trained in 919 words, data offset 8, trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |
+| loop drift 250 ps later, restart | one wrap up, no word wrong at the latency; the restart's start moves 1 entry, alignment 24 to 28, words at the first training's latency | `test_training_loop` |
+| loop drift 250 ps earlier, restart | one wrap down, no word wrong; the restart moves back 1 entry, alignment 24 | `test_training_loop` |
 | loop failures | an 80 mV slicer stops training with error 4; an unanswered request stops it with error 8 | `test_training_loop` |
 
-Not run here: the OpenROAD flow, the Verilator bench around the link model, and any case on the corner tables. The select and alignment-step delays (registers 0x07 to 0x09) are checked only against the testbench's idea of rx_deser.
+Not run here: the OpenROAD flow and `make logic-synth`. The start rule is checked against the note's behaviour (the loop test's ideal stage and the model's), not yet against the transistor rx_deser.

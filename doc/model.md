@@ -11,20 +11,43 @@ Time 0 is a rising edge of the TX ck0, and serial bit n leaves in the slot that 
 - **Amplifier.** `amp.table` maps pad minus `vref_mv` to the differential output (held at its end values beyond the table), then a single pole of `pole_ps` and the delay `delay_ps`. The limiting comes ahead of the pole, and the pole is integrated exactly for an input linear between grid points.
 - **Slicer clocks.** Data slicer k fires at `d(90k)` of `phases.table` at the data code, edge slicer k at `e(90k)` at the edge code, both modulo 250 ps, plus `decision_ps` of `slicer.figures`. With jitter on, each instant gets its own Gaussian draw.
 - **Slicers.** A slicer decides one when the amplifier output, plus Gaussian noise at its input, is above its threshold. The threshold is `shift_mv` of `slicer.table` at the slicer's trim, plus an offset the library can set.
-- **Deserialiser.** Stream p is captured on f(90p), with f0 the mean of `phases.table`'s f0 column, and carries slicer (p − sel) mod 4. Each capture is evaluated at its own edge with the sel and codes of that moment. A capture takes the last decision whose output (`slicer_q_delay_ps` after the clock) settled `setup_ps` before the capture. A transition inside setup and hold counts as a capture hazard. The ck2 edge 50 ps after f0 of fixed cycle n + 2 launches the words of cycles n − 1 and n, each holding streams 1, 2, 3 of its cycle and stream 0 of the next, which is rx_deser's order.
+- **Deserialiser.** rx_deser's elastic stage as doc/notes/rx_deser-elastic.md gives it, bit by bit; see the next section.
 - **RX start.** The RX clocks start when `clock_run` rises: ck1 and ck2 first rise on the first ck2 instant at least 500 ps later (plus 125 ps for each `--release-edge`). The RX reset is released after 4 RX words.
-- **Feedback.** The codes, trims, `deser_sel` and `amp_cal` are read from `rx_logic` at every ck2 edge and reach the analog lines 40 ps later (`select_delay_ps`, flip-flop and decode). After a sel change at a ck1 edge, the first capture with the new sel is therefore f180 of that cycle. With `amp_cal` high the slicers see the amplifier's output at vref. The pattern request reaches `tx_logic` 8 TX words after `rx_logic` raises it.
+- **Feedback.** The codes, trims, `deser_wstart`, `deser_wphase` and `amp_cal` are read from `rx_logic` at every ck2 edge and reach the analog lines 40 ps later (`select_delay_ps`, flip-flop and decode). With `amp_cal` high the slicers see the amplifier's output at vref. The pattern request reaches `tx_logic` 8 TX words after `rx_logic` raises it.
+
+## rx_deser's elastic stage
+
+Every slicer, data and edge, decides on each rising edge of its own clock, and its output crosses at rx_deser's input `slicer_q_rise_ps` (to one) or `slicer_q_fall_ps` (to zero) after the clock edge. dclk is `d0` of `phases.table` at the data code (data slicer 0's clock) and dclkb is `d180`; like the slicer clocks they follow the code at the lines, each next edge at least half a cycle after the last. f0..f270 are the fixed clocks, f0 the mean of the f0 column.
+
+| Clock | What the model does |
+|---|---|
+| dclkb | h0, h3 of each group (data, edges) take slicers 0 and 3 |
+| dclk | the held word {r3, r0, r1, r2} is written to entry wp when wrun is set (wp then advances mod 3, else wp is 0); wrun ← launch; launch ← tap[P]; then r0 ← h0, r3 ← h3, r1 and r2 take slicers 1 and 2 |
+| f0 | start0 ← wstart; for P < 2, ra ← entry[rp] |
+| f90, f270 | start1, start3 |
+| f180 | rb_prev ← rb; rb ← ra (P < 2) or entry[rp] (P ≥ 2); start2; the read side runs from the `read_start_cycles`-th f180 edge after start2 rose, and rp advances mod 3 while it runs, else rp is 0 |
+| ck2 | q0..q3 ← rb_prev data, q4..q7 ← rb data, q8..q11 ← rb_prev edges, q12..q15 ← rb edges |
+
+The windows of deser.figures are applied where the note puts them, and each is counted as a hazard:
+
+- **Retiming.** A flop takes the newest slicer output that crossed `retime_setup_ps` before its edge. A crossing between setup and `retime_hold_ps` after the edge is a retime hazard, and the flop keeps the older level.
+- **Launch.** tap[P] is startP `tap_delay_ps` after its f(90P) edge; launch takes it if it arrived `launch_setup_ps` before the dclk edge, and a change later than that is a launch hazard.
+- **Read.** An entry arrives `write_delay_ps` after its dclk edge. A read takes it if it arrived `read_setup_ps` before the read instant, else the entry's previous word; an arrival within setup and `read_hold_ps` of a running read is a read hazard.
+
+The buffer's fill is the time from the dclk edge that wrote an entry to the read instant that took it (f180, or f0 for P < 2), the note's definition. The model prints it for the last entry read in tracking, at the handed codes.
+
+The model sets rx_logic's `dclk_phase` register (0x07) to θ at data code 0: d0 after f0 at code 0, less `tap_delay_ps`, in codes, rounded. `deser_clock_ps` is read and checked but the link still places ck2 by its own 50 ps option, like the other fixed delays below.
 
 ## A run
 
 The model bench calls the model twice at one corner:
 
 1. `acaphi_model --tables DIR --zcal-only` runs `tx_logic` alone on `zcal.table`. The replica's slicer takes its decision from the table at each rising edge of `zcal_ck`. The run prints `zp` and `zn` and writes them to `DIR/zcal.figures`, and the bench makes the pulse responses at those codes. A code that ends at 0 or 15 fails the run.
-2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the capture-select registers and restarts training: `sel phase` is d0 after f0 at code 0 and `sel clock to q` is `slicer_q_delay_ps`, both in codes. Training then runs to done or error, followed by 2048 words of tracking.
+2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the `dclk_phase` register, reads it back and restarts training. Training then runs to done or error, followed by 2048 words of tracking.
 
 The lane's pattern is either one table (`# data neighbour1 neighbour2`, one row a bit, 0 or 1) or three bit files (`--lane-pattern data.bits --neighbours n1.bits,n2.bits`, one character a bit). Without it the model takes PRBS7, PRBS9 and PRBS11 from all ones, 400 bits, as the lane generates them.
 
-The codes handed to the lane are the edge code held most often in tracking, the data code at the trained offset from it, and the sel and trims at the end. They are written to `DIR/codes.figures` (`data_code`, `edge_code`, `deser_sel`, `trim0`..`trim7`, `zp`, `zn`).
+The codes handed to the lane are the edge code held most often in tracking, the data code at the trained offset from it, and the write phase and trims at the end. They are written to `DIR/codes.figures` (`data_code`, `edge_code`, `deser_wphase`, `trim0`..`trim7`, `zp`, `zn`). The lane reads `deser_wphase` for rx_deser's static wphase lines.
 
 A missing or garbled table, a missing column, a short row, a code or phase out of range, a swapped amplifier or trim sign, or a training error ends the run with a message and a non-zero status. Jitter (0.7 ps rms) and input noise (2 mV rms) are on during training and tracking, from seed 1.
 
@@ -37,7 +60,7 @@ A missing or garbled table, a missing column, a short row, a code or phase out o
 | `word` | RX word clock since the RX reset release, from 1 |
 | `state` | rx_logic's training state: 1 start, 2 bias, 3 offset, 4 acquire, 5 scan, 6 align, 7 track, 8 stopped |
 | `edge_code`, `data_code` | interpolator codes at the analog lines, 0..63 |
-| `deser_sel` | capture select at the analog lines |
+| `deser_wphase` | write launch phase P at the analog lines |
 | `trim0`..`trim7` | slicer trims at the analog lines (data slicers 0..3, then edge slicers 0..3) |
 | `errors` | bit errors of this word against the PRBS checker's expected word; it means something only once the checker is seeded (scan and tracking) |
 | `valid` | rx_logic's `word_valid` |
@@ -52,9 +75,11 @@ A missing or garbled table, a missing column, a short row, a code or phase out o
 | `zp`, `zn`, `zcal_words` | driver codes from zcal, and the TX words it took |
 | `training_words`, `training_error` | RX words from the restart to done, and 0 or rx_logic's error code (99 when it never finished) |
 | `data_code` .. `trim7` | the codes handed to the lane |
-| `latency_word_clocks`, `latency_spread_word_clocks`, `words_unmatched` | TX word register to RX word register, worst over the marked words; its spread; received words that matched none |
+| `dclk_phase_codes` | the dclk phase register written before training |
+| `buffer_fill_ps`, `buffer_fill_entries` | rx_deser's fill at the handed codes, from an entry's dclk write edge to its read, in ps and in 250 ps entries |
+| `latency_word_clocks`, `latency_spread_word_clocks`, `words_unmatched` | TX word register to RX word register through the buffer, worst over the marked words; its spread; received words that matched none |
 | `tracking_prbs_errors`, `tracking_prbs_bits` | rx_logic's checker over tracking |
-| `tracking_capture_hazards`, `training_capture_hazards` | slicer transitions inside rx_deser's setup and hold window, over tracking and before it |
+| `tracking_capture_hazards`, `training_capture_hazards` | rx_deser's retime, launch and read hazards, over tracking and before it |
 | `tracking_early_minus_late_votes` | rx_logic's vote balance register at the end of tracking |
 | `superposition_high_error_mv` | a long run of ones by superposition of the data pulse, less the bench's `high_mv` |
 | `fixed_phase_ps`, `fixed_phase_spread_ps` | f0 after ck0, mean over the codes and the largest distance from it (more than 10 ps is refused) |
@@ -96,20 +121,23 @@ Sampling margin is twice the distance from the actual sampling instant (clock ed
 
 | Case | Known answer |
 |---|---|
+| deser.figures | every key read into its own field; each of the 12 keys missing, a fractional or zero `read_start_cycles`, a zero rise, a 300 ps tap, a retime or read window that is empty, a negative `deser_clock_ps`, and the capture-select cell's old file: each refused; dclk phase 40 codes for d0 37 ps, f0 112 ps and a 17 ps tap, 0 and 1 codes 0.1 ps before and 4 ps after a turn |
 | readers | a missing file, garbled number, number cut short, short or long row, missing column, missing header, header only, missing figure, a figure without '=' or with a unit, a missing trim or code, trim 32, phase 250 ps, one code's f0 40 ps away, 511 zcal rows, decision 2, swapped amplifier or trim sign: each refused; f0's mean across the wrap at 249.5 ps |
 | superposition | a 1 mV/ps ramp pulse and a -5 mV neighbour pulse through gain 2: 205, 175 and 35 mV at 80, 150 and 200 ps; 7 ps of delay moves the output by 7 ps; the pole at 1 and 3 time constants |
 | peak distortion | cursors -20, 300, 50, -10 and neighbours 10, -15, 5 and 8, -4: worst one 251 mV, worst zero 73 mV, in both neighbour orders; the same as held pulses through gain 2 gives 356 mV |
 | margin | square PRBS7 eye: 1.0 UI centred, 0.68 UI 10 ps late with the right edge 21.25 ps away, 0.616 UI 12 ps early with the left edge 19.25 ps away; a threshold above the ones closed |
 | bathtub | Q(1e-12) = 7.034; noise only gives Q(7) at the centre; jitter of 2 ps rms gives edges 31.25 − 7.034 × 2 ps from the instant, 5 ps late moves them by 5 ps; ±3.9 ps dither a quarter of the time each |
-| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; trims within a step of the amplifier's offset; sel by the rule; every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
+| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; trims within a step of the amplifier's offset; dclk phase 43 codes; `deser_wphase` by the start rule at the handed code; the buffer fill within 8 ps of the start rule's (112 − u codes for P < 2, 144 − u for P ≥ 2, less the tap); every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
 | model runs, lane pattern | the lane's PRBS7, 9 and 11 as bit files and as one table give the default's eye exactly |
-| model runs, bad input | missing deser.figures or zcal.table, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
+| model runs, bad input | missing deser.figures or zcal.table, deser.figures without `read_start_cycles` or with a unit on `tap_delay_ps`, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
 
-On this machine `tests/run 'make -s model-test'` ends with `98 passed, 0 failed`.
+On this machine `make -s model-test` gives 131 pass lines and no fail.
 
 We planted single changes in a copy of the core to check that the unit cases catch them: a neighbour's sign in peak distortion, the data's ISI taken whole, the pole doubled, the delay's sign, a neighbour added twice, the jitter doubled, Q off by a factor of 2, the margin taken as the eye's width, the dither's sign, and the amplifier's clamp doubled. Each made one to eight cases fail. Shifting the bit index by one did not, because the lag search takes the shift back, so that change does nothing.
 
 ## Results
+
+The tt figures below predate rx_deser's elastic stage: they come from the capture-select cell and model, with `sel` in place of `deser_wphase`. No corner has been run with the elastic stage yet, because the transistor table maker's deser.figures with its keys do not exist yet.
 
 The first whole corner is tt: every table from the tables step of `signoff sim signoff/acaphi.toml lane --corner tt` (transistors, phases from the stepped clock-path run), then training on the model. The lane bench ran the model itself and hands its codes to the lane deck.
 
@@ -132,14 +160,16 @@ The interpolator's codes bunch in this phase table: code 6 to 7 moves the data c
 
 The run of ones by superposition falls 38.8 mV (5.5%) short of the bench's own run of ones. The pulse has settled to -0.07 mV at 899 ps, so the tail is not cut off. The likely cause is that the driver into the open line is less linear than superposition assumes. We have not checked this, and the eye agreement row will show how much it matters.
 
-On the synthetic corner (`test_model --corner`, synthetic tables, model) the current RTL trained in 906 RX words and gave the figures below. They check the model and say nothing about the design.
+On the synthetic corner (`test_model --corner`, synthetic tables with the elastic stage's keys, model; `make -s model-test`) the current RTL trained in 880 RX words and gave the figures below. They check the model and say nothing about the design.
 
 | Figure | Synthetic corner |
 |---|---|
 | zp, zn | 9, 6 |
-| data, edge code, sel | 5, 61, 2 |
+| data, edge code, deser_wphase | 5, 61, 2 |
+| dclk phase | 43 codes |
+| buffer fill at the handed codes | 430.5 ps, 1.72 entries (the start rule gives 430.5 ps) |
 | latency | 5.662 word clocks, 256 marked words, no spread |
-| PRBS errors in tracking | 0 in 32784 bits |
+| PRBS errors in tracking | 0 in 32784 bits, no retime, launch or read hazard |
 | amplifier eye, worst-case eye | 658.7 mV and 0.484 UI, 656.7 mV |
 | clean margin, best over codes | 0.475 UI, 0.475 UI at code 5 |
 | margin at 1e-12 | 0.211 UI |
@@ -154,7 +184,7 @@ On the synthetic corner (`test_model --corner`, synthetic tables, model) the cur
 
 ## Assumptions and limits
 
-- The TX pipeline (500 ps), the RX start (500 ps after `clock_run`, then the next ck2 instant), rx_deser's ck2 delay (50 ps), the logic's line delay (40 ps) and the request's trip (8 words) are fixed numbers, not tables. They move latency, the start's phase and where a sel change lands, not the eye.
+- The TX pipeline (500 ps), the RX start (500 ps after `clock_run`, then the next ck2 instant), rx_deser's ck2 delay (50 ps), the logic's line delay (40 ps) and the request's trip (8 words) are fixed numbers, not tables. They move latency and the start's phase, not the eye. The model's ck2 stays at 50 ps after f0 although deser.figures now carries `deser_clock_ps`.
 - The slicer's resolve time and metastability are not modelled. A sample near the threshold decides by its sign.
 - Noise and jitter are white and Gaussian. The slicer's own noise has no table, so the 2 mV stands for all noise at the decision. The amplifier has one pole, and the pulse responses come from one driver code.
 - Half rate and idle are not modelled yet.

@@ -24,3 +24,7 @@ Run: `wrap_later` with noise and jitter off and `step_delay_words` set, syntheti
 Where the repeat lands depends on when rx_deser's sel lines change against its capture sequence, and the transistor rx_deser has not been run through a sel change.
 
 Fix: open, with the logic. Either sel changes at a fixed point of the capture sequence so the repeat falls on a word boundary, or the gearbox skips the repeated bit itself, or the elastic stage that review S1 asks for removes it. The case stays a listed miss until then.
+
+## Fixed by the elastic stage
+
+sel is gone: rx_deser now retimes every slicer onto the data clock and passes the words through a three-entry buffer (doc/notes/rx_deser-elastic.md), so a wrap changes only the buffer's fill. With the logic's write start and the model's elastic stage, `wrap_later` and `wrap_earlier` give no wrong word and no checker error at any of their four start shifts (doc/notes/logic-bench.md, Results), and both left the list of misses.

@@ -44,8 +44,8 @@ Every case runs with 0.7 ps rms jitter and 2 mV rms noise at each slicer's input
 | `training_release_start` | R2 | RX start at each of the 8 release edges, CDR loaded at codes 0, 16, 32, 48 | trains; lock within 10 codes of the start and in all four quadrants; 256 words equal at the trained latency in each of the 32 runs |
 | `calibration_failure_high`, `_low` | R5 | slicer 2 (6) 40 mV beyond its lowest (highest) threshold | training stops with error 4; failure register exactly that slicer's bit; its trim at the rail of the table's sign |
 | `scan_centre_synthetic`, `_tt`, `_ss`, `_ff` | R7 | training on the table set | edge code constant over the scan steps; trained offset within 1 code of the middle of the open clean-margin run from the held code |
-| `wrap_later`, `wrap_earlier` | S1, R11, P4 | after training, the data drifts 270 ps at ±0.2 ps a word, from four start shifts a quarter UI apart (lock codes across one sel step) | no wrong word, no PRBS checker error, wrap count moved in the drift's direction |
-| `lock_restart` | P1 | each of the 64 lock codes; drift 270 ps later, restart training, drift 270 ps earlier, restart | lock within 2 codes of the target; 256 words equal at the first training's latency after each drift and each restart |
+| `wrap_later`, `wrap_earlier` | S1, C2, P4 | after training, the data drifts 270 ps at ±0.2 ps a word, from four start shifts a quarter UI apart (lock codes across one write phase) | no wrong word, no PRBS checker error, wrap count moved in the drift's direction; the buffer fill and rx_deser's hazards are noted |
+| `lock_restart` | P1 | each of the 64 lock codes; drift 270 ps later, restart training from the kept phase, drift 270 ps earlier, restart | lock within 2 codes of the target; 256 words equal at the first training's latency after each drift and each restart; the start entry and alignment are noted |
 | `constant_zeros`, `constant_ones` | S2 | 2000 words of drift at ±0.2 ps a word build the integral, then 4096 constant words, then PRBS | integral at least 16 units; phase, read every 64 words and unwrapped, unchanged over the constant words; every word equal at the trained latency |
 | `request_round_trip` | S4 | pattern request delayed so the round trip fills the round-trip register (32 words) | trains; the round trip from the request leaving rx_logic to the alignment word at the RX word register within the register's last word; no wrong word and no checker error over 1024 words |
 | `request_past_round_trip` | S4 | the same delay plus one word | PRBS checker errors after `word_valid`, so the round trip really is the worst the register allows |
@@ -59,45 +59,38 @@ The integral in the constant-word cases is built on purpose. A phase that moved 
 
 The noisy trim tolerance is one step wider. With 2 mV rms at the slicer against a 2.9 mV trim step, the 64 decisions of one pass can take the wrong side near a boundary, and the successive approximation then ends one code outside the pair.
 
-A wrap case may also set `step_delay_words`, which the bench writes to register 0x09 bits 10:8 before the training restart. No committed case sets it, so the register keeps its default as in the model's own start.
+A start in the bench is rx_logic's own: the bench writes only the `dclk_phase` register (from the phase table and `tap_delay_ps`, as the model does) before the training restart.
 
 ## Results
 
-Run: `signoff sim signoff/acaphi.toml logic --corner tt`, with the model's per-edge rx_deser captures and the current RTL, on the synthetic corner (`test_model --corner`). These are model figures on synthetic tables, and no corner's table set was committed yet.
+Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/h2/logic` with rx_deser's elastic stage in the model and the logic's write start, on the synthetic corner (`test_model --corner`, synthetic tables extended with the elastic stage's keys). These are model figures on synthetic tables. The corner table sets in `tests/cases/model/` still hold the capture-select cell's deser.figures, so the corner scan cases cannot load them.
 
 | Case | Result | Figures |
 |---|---|---|
-| training_release_start | pass | latency 5.162 to 5.912 word clocks over the 32 runs; dither span 1 code, 0.495 codes rms |
+| training_release_start | pass | latency 5.162 to 6.162 word clocks over the 32 runs (5.162 to 5.912 before the elastic stage) |
 | calibration_failure_high, _low | pass | offsets 84.5 and -85.4 mV, trims 31 and 0 |
-| scan_centre_synthetic | pass | edge code held at 60, scan 6..12, offset 9, eye centre 9.0 |
-| wrap_later | listed miss | 3-4 wrong words and 6-12 checker errors a wrap, one word after each sel step |
-| wrap_earlier | listed miss | 3-4 wrong words and 10-20 checker errors a wrap, one word at each sel step |
-| lock_restart | pass | 64 of 64 lock codes kept the trained latency |
-| constant_zeros, _ones | pass | integral 131 and -133, phase unchanged over 4032 words |
-| request_round_trip | pass | request 24 words late, round trip 32.0 words against 32 |
+| scan_centre_synthetic | pass | edge code held at 61, scan 5..11, offset 8, eye centre 8.0 |
+| wrap_later | pass | 0 wrong words and 0 checker errors at each of the 4 start shifts; fill 317 to 434 ps after training, 48 to 157 ps after the drift; no read or retime hazard |
+| wrap_earlier | pass | 0 wrong words, 0 checker errors; fill 317 to 434 ps, 587 to 696 ps after the drift; no hazard |
+| lock_restart | pass | 64 of 64 lock codes kept the trained latency; each later restart moved the output 1 or 2 entries and the alignment 4 or 8 bits up, each earlier one moved it back; no restart left 16..31 |
+| constant_zeros | pass | integral 155, phase unchanged over 4032 words; fill 434 ps, 28 ps after the 400 ps drift later |
+| constant_ones | listed miss | integral -169, phase unchanged; the 400 ps drift earlier takes the fill from 434 ps past 756 ps, 180 read hazards, 13 of 512 PRBS words wrong after it |
+| request_round_trip | pass | request 24 words late, round trip 32.00 words against 32 |
 | request_past_round_trip | pass | request 25 words late, 8273 checker errors |
 | request_beyond_timeout | pass | error 8 |
 | trim_between_steps | pass | trims 3 7 11 14 17 21 25 28 at both noise levels |
-| zcal_synthetic | pass | zp 9, zn 6 |
-| scan_centre and zcal at tt, ss, ff | listed misses | no table set in `tests/cases/model/` yet |
+| zcal_synthetic, _tt, _ss, _ff | pass | zp, zn 9, 6; 7, 7; 14, 13; 1, 1 |
+| scan_centre_tt, _ss, _ff | listed misses | `tests/cases/model/CORNER/deser.figures` has no `retime_setup_ps` |
 
-Figures: `failures = 0`, `reset_unknowns = 0` (of 346 output bits), `cases = 20`, `listed_misses = 8`. The bench took 79 CPU-s of user time and 84 s of wall time, `lock_restart` 63.9 CPU-s of it, with an up-to-date build. Earlier runs of the bench, on a more loaded machine, took up to 116 CPU-s.
+Figures: `failures = 1` (constant_ones, before it was listed; 0 with the list as committed), `reset_unknowns = 0` of 347 output bits, `cases = 20`, `listed_misses = 4`, `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The bench took 86.2 CPU-s of user time and 86.0 s of wall time, `lock_restart` 69.8 CPU-s of it, with an up-to-date build.
 
-We also ran `scan_centre_tt` and `zcal_tt` by hand on the tt tables of a lane-bench run in progress (transistor tables from the block benches, in that run's folder, not committed). Both passed: edge code held at 0, scan 4..13, offset 8 against an eye centre of 8.5, and zp 7, zn 7. These cases stay listed until a table set is committed.
-
-With the corner table sets of CI's run of b35e320 in `tests/cases/model/` (gate-filtered interpolator), `signoff sim signoff/acaphi.toml logic --out build/logic_new` gave `failures = 0`, `cases = 20`, `listed_misses = 2` (wrap_earlier and wrap_later), `reset_unknowns = 0`. The corner cases, model on transistor tables:
-
-| Case | Figures |
-|---|---|
-| scan_centre_tt | edge code held at 56, scan 3..15, offset 9, eye centre 9.0 |
-| scan_centre_ss | edge code held at 4, scan 3..13, offset 8, eye centre 8.5 |
-| scan_centre_ff | edge code held at 60, scan 3..15, offset 9, eye centre 9.5 |
+`lock_restart` shows that no trained alignment plus its correction left the search's 16..31 in these runs, so there the search alone would also have found the kept latency; the correction outside 16..31 is checked by the unit test `test_write_start` and not by this case.
 
 ## Listed misses
 
-- **wrap_earlier.** rx_deser has no elastic stage in this version, so each backward sel step loses one bit and one word, as doc/logic.md says (review S1, P4).
-- **wrap_later.** Each forward sel step also gives one wrong word, although the gearbox is meant to skip the repeated bit. See logic-bench-forward-sel-step.md.
-- **Corner table sets.** Committed since the run of 433cb3b and renewed from the run of b35e320; the R7 and zcal cases at tt, ss and ff run on them and pass, so they are no longer listed.
+- **constant_ones.** The case builds its integral with 400 ps of drift earlier, more than rx_deser's buffer takes after a start at this phase (see doc/notes/rx_deser-elastic-logic.md). constant_zeros drifts 400 ps the other way and passed with 8 ps to spare. The case stays as it is.
+- **scan_centre_tt, _ss, _ff.** Wait for the transistor table maker's deser.figures at each corner, which carry the elastic stage's keys.
+- **wrap_earlier, wrap_later.** Left the list: the elastic stage removed the bit lost or repeated at each sel step (doc/notes/logic-bench-forward-sel-step.md).
 
 ## Planted fault
 
