@@ -13,7 +13,7 @@ if (system("test -r '" . trace . "' && echo found") ne "found") {
 }
 
 # The columns are taken by number, so the header must be exactly this one
-header = "# word state edge_code data_code deser_sel trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 errors valid tracking"
+header = "# word state edge_code data_code deser_wphase trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 errors valid tracking"
 if (system("head -n 1 '" . trace . "'") ne header) {
     print "plot_training.gp: " . trace . " does not start with the trace header"
     exit status 1
@@ -62,13 +62,13 @@ plot trace using 1:(signed($3)) with steps lw 1.2 lc rgb "#c0392b" title "edge c
 # TRIMS AND SELECT
 set tmargin at screen 0.61
 set bmargin at screen 0.35
-set ylabel "trim code, select"
+set ylabel "trim code, write phase"
 set yrange [-1:32]
 set ytics 0, 8, 32
 # Equal trims overlap, so each is drawn thinner than the one before
 plot for [slicer = 0:7] trace using 1:(column(6 + slicer)) with steps lw (4.5 - 0.5 * slicer) \
          title (slicer < 4 ? sprintf("trim%d data", slicer) : sprintf("trim%d edge", slicer)), \
-     trace using 1:5 with steps lw 2 dt 2 lc rgb "black" title "deser sel"
+     trace using 1:5 with steps lw 2 dt 2 lc rgb "black" title "deser wphase"
 
 # STATES
 set tmargin at screen 0.32

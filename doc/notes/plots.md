@@ -12,7 +12,7 @@ The PNGs are generated files, committed with their generators. `make plots` rema
 ## Training trace
 
 - Top: edge and data code against the RX word. Codes wrap at 64 (4 UI), so the plot shows them in -32..31 to keep the acquisition dither around code 0 from jumping across the panel.
-- Middle: the eight slicer trims and `deser_sel`. The trims are drawn from thick to thin because equal trims lie on top of each other.
+- Middle: the eight slicer trims and `deser_wphase` (the write phase of the last start). The trims are drawn from thick to thin because equal trims lie on top of each other.
 - Bottom: the training state. A dashed line marks the first word counted in tracking.
 
 The trace's columns are listed in doc/model.md (Training trace).
@@ -25,7 +25,7 @@ The trace's columns are listed in doc/model.md (Training trace).
 
 ## Results at tt
 
-`make plots`, model on the tt table set from CI's signoff run of commit b35e320 (the gate-filtered interpolator), about 1.4 s model CPU.
+`make plots`, model on the tt table set from CI's signoff run of commit b35e320 (the gate-filtered interpolator), about 1.4 s model CPU. These figures and the committed PNGs predate rx_deser's elastic stage (the select then stood where `deser_wphase` is now). `make plots` needs tt's deser.figures with the stage's keys before it runs again.
 
 | Figure | Value |
 |---|---|
