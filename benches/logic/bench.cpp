@@ -854,6 +854,8 @@ Result lock_restart_case(const Settings &settings, TableSets &sets)
         session.wait_valid();
         session.compare();
         compare_window(session, count, label + ", trained", local);
+        const auto trained_entry = static_cast<std::int8_t>(session.link().read_rx_register(rx_start_entry) & 0xFF);
+        const int trained_alignment = session.link().read_rx_register(rx_alignment) & 0x3F;
 
         // Each leg: drift a wrap's worth, settle, compare, restart training, compare
         for (int direction : {1, -1}) {
@@ -880,6 +882,14 @@ Result lock_restart_case(const Settings &settings, TableSets &sets)
             const int fill = session.link().read_rx_register(rx_write_start) & 0xFF;
             if (alignment < 16 || alignment > 31)
                 ++corrected_outside;
+
+            // 270 ps is 69 codes: one or two entries later, then back to the trained entry or one from it
+            const int moved = entry - trained_entry;
+            local.check(direction > 0 ? moved == 1 || moved == 2 : std::abs(moved) <= 1,
+                        leg + ": the start moved " + std::to_string(moved) + " entries from training");
+            local.check(alignment - trained_alignment == 4 * moved,
+                        leg + ": alignment " + std::to_string(alignment) + " against " + std::to_string(trained_alignment) +
+                            " + 4 x " + std::to_string(moved));
             if (target % 16 == 0 || !local.passed)
                 local.note(leg + ": start entry " + std::to_string(entry) + ", fill " + std::to_string(fill) +
                            " codes, alignment " + std::to_string(alignment));

@@ -208,8 +208,8 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | Case | Result | Run |
 |---|---|---|
 | lint, three tops | clean | `make logic-lint` |
-| synthesis of acaphi_logic | 5766 generic cells, no latch | `make logic-synth` |
-| reset_unknowns | 0 of 346 output bits (also 0 while reset is held) | `make logic-reset` |
+| synthesis of acaphi_logic | 5927 generic cells, no latch (5766 before the elastic stage) | `make logic-synth` |
+| reset_unknowns | 0 of 347 output bits (also 0 while reset is held) | `make logic-reset` |
 | prbs_gen, prbs_check | serial reference over 254 words, first words, period 127, errors counted once each, a slipped stream fails | `test_prbs` |
 | pi_decode | 64 of 64 codes, signs flip only at zero weight, every step forward | `test_pi_decode` |
 | gearboxes | TX bit order; RX raw words; all 48 alignments at one lag | `test_gearboxes` |
@@ -225,4 +225,4 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | loop drift 250 ps earlier, restart | one wrap down, no word wrong; the restart moves back 1 entry, alignment 24 | `test_training_loop` |
 | loop failures | an 80 mV slicer stops training with error 4; an unanswered request stops it with error 8 | `test_training_loop` |
 
-Not run here: the OpenROAD flow and `make logic-synth`. The start rule is checked against the note's behaviour (the loop test's ideal stage and the model's), not yet against the transistor rx_deser.
+Not run here: the OpenROAD flow. The start rule is checked against the note's behaviour (the loop test's ideal stage and the model's), not yet against the transistor rx_deser.
