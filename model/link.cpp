@@ -104,14 +104,13 @@ struct Link::State {
     int write_pointer = 0;
     std::array<Entry, 3> entries{};
     std::array<std::uint8_t, 2> ra{}, rb{}, rb_prev{};
-    double ra_written = 0.0;
     int read_pointer = 0;
     int read_count = 0;
-    long reads = 0;
     double fill = std::numeric_limits<double>::quiet_NaN();
     long retime_hazards = 0;
     long launch_hazards = 0;
     long read_hazards = 0;
+
     long rx_words = 0;
     RegisterAccess rx_access;
 
@@ -406,11 +405,6 @@ void Link::State::fixed_edge(double time, int quarter)
         const bool running = read_count >= first_read;
         rb_prev = rb;
         rb = early ? ra : read_entry(read_pointer, time, running);
-        if (running) {
-            if (read_count == first_read)
-                reads = 0;
-            ++reads;
-        }
         read_pointer = running ? (read_pointer + 1) % 3 : 0;
         set_start(2, start[1]);
         break;
@@ -642,7 +636,6 @@ long Link::capture_hazards() const
 long Link::retime_hazards() const { return state_->retime_hazards; }
 long Link::read_hazards() const { return state_->read_hazards; }
 double Link::buffer_fill_ps() const { return state_->fill; }
-long Link::buffer_reads() const { return state_->reads; }
 double Link::fixed_phase_ps() const { return state_->fixed; }
 
 void Link::set_slicer_offset(int slicer, double offset_mv)

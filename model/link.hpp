@@ -84,7 +84,6 @@ public:
     long retime_hazards() const;       // slicer outputs crossing inside a dclk or dclkb window
     long read_hazards() const;         // entries written or overwritten inside the read window
     double buffer_fill_ps() const;     // dclk edge of the last entry read to its read instant
-    long buffer_reads() const;         // entries read since the last write start
     double fixed_phase_ps() const;     // f0 after the TX ck0, mean over codes
 
     // Analog hooks for logic cases
