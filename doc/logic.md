@@ -201,9 +201,9 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | `make logic-lint` | `verilator --lint-only -Wall` on tx_logic, rx_logic and acaphi_logic |
 | `make logic-synth` | yosys reads the sources through slang and synthesises acaphi_logic to generic cells, failing on a latch |
 | `make logic-reset` | Icarus run of acaphi_logic through reset with every input driven, printing `reset_unknowns` (output bits that are x or z eight words after reset falls) |
-| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (54 cases pass, no listed miss, about 7 CPU-s) |
+| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (57 cases pass, no listed miss, about 7 CPU-s) |
 
-The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 + 1 register and with the first two words typed in (0x3040, 0x4F14). pi_decode is compared with the Interpolator codes table for all 64 codes, and each step between codes must turn the output phasor forward. The loop test (`test_training_loop`) closes tx_logic and rx_logic over an ideal behavioural link in the testbench: a pad delay with ±12 ps of uniform sampling jitter, eight slicers with fixed offsets, rx_deser's elastic stage as doc/notes/rx_deser-elastic.md gives it with no delays of its own and `read_start_cycles` 4, and a controller that delays the pattern request by 12 words each way. It is a check of the sequencing, not a link model. We also checked that the cases fail on 13 deliberate changes to copies of the RTL (the PRBS taps, a sign in pi_decode, swapped halves in each gearbox, the CDR's vote sign, the integral gate, the trim search's sense and its tie at 32, the failure rule, the select rule, the zcal sense, the scan centre and the alignment position). Each change failed at least one case. That check was made before the elastic stage, and has not been repeated on the start rule and the correction; their own unit test has typed answers that catch a swapped sign or phase.
+The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 + 1 register and with the first two words typed in (0x3040, 0x4F14). pi_decode is compared with the Interpolator codes table for all 64 codes, and each step between codes must turn the output phasor forward. The loop test (`test_training_loop`) closes tx_logic and rx_logic over an ideal behavioural link in the testbench: a pad delay with ±12 ps of uniform sampling jitter, eight slicers with fixed offsets, rx_deser's elastic stage as doc/notes/rx_deser-elastic.md gives it with no delays of its own and `read_start_cycles` 4, and a controller that delays the pattern request by 12 words each way. It is a check of the sequencing, not a link model. We also checked that the cases fail on 13 deliberate changes to copies of the RTL (the PRBS taps, a sign in pi_decode, swapped halves in each gearbox, the CDR's vote sign, the integral gate, the trim search's sense and its tie at 32, the failure rule, the select rule, the zcal sense, the scan centre and the alignment position). Each change failed at least one case. For the elastic stage's logic we made 8 more such changes (the 16 codes left out of the start rule, the correction's sign, 1 bit an entry in place of 4, the move taken from the wrong side, the search in 8..23, the kept alignment ignored, no start after the scan, the halves of the gearbox's top word swapped); each failed at least one unit case.
 
 | Case | Result | Run |
 |---|---|---|
@@ -218,6 +218,7 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | offset_cal | quiet (137 words) and 2 mV rms noisy slicers all pass within a step; two slicers 60 mV out fail; slicers that end at trim 0 and 30 with two-sided decisions pass; a slicer at exactly 32 of 64 clears every bit and passes at trim 0 | `test_offset_cal` |
 | zcal | all 16 pull-up and pull-down targets in 8 decisions, rail flag, inverted decision | `test_zcal` |
 | tx_logic | driver codes held at 8 until calibration ends, clock after it; PRBS7 words from reset; alignment word on request and PRBS back in step | `test_tx_logic` |
+| training's starts and alignment | exactly two write starts a training, the first leaving the start state and the second in align at the trained offset; a kept alignment 16 bits from the match (36 and 4 against 20) is loaded, one that is not (37) or none gives the match; the search takes 16..31 of the two matches at all 16 shifts | `test_training_align` |
 | scan centre | longest run centred, first of equal runs, all 17 clean gives 8, a run at the top, no clean offset gives error 7 | `test_training_scan` |
 | rx registers | defaults, write and read back, the restart bit reading 0, unlisted address 0, the start after reset (P 3, fill 88, entry -1), overrides reaching the code and trim lines, and the restart's start at code 42 and dclk phase 43 (P 0, fill 139, entry 1) | `test_rx_regs` |
 | loop training | trained in 919 words, data offset 8, trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |
