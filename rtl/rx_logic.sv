@@ -190,8 +190,8 @@ module rx_logic (
     );
 
     // WRITE START
-    // wstart falls with a start for two words, so both buffer sides stop and empty, and rises again
-    // with wphase already static.
+    // wstart falls with a start for two words, so both buffer sides stop and empty, and rises again.
+    // wphase changes only in the word after wstart fell, so it is static around both edges.
     logic [1:0] start_low;
     logic       start_level;
 
@@ -199,12 +199,17 @@ module rx_logic (
         if (reset1) begin
             start_low <= 2'd0;
             start_level <= 1'b0;
-        end else if (buffer_start) begin
-            start_low <= 2'd2;
-            start_level <= 1'b0;
-        end else if (start_low != 2'd0) begin
-            start_low <= start_low - 2'd1;
-            start_level <= start_low == 2'd1;
+            deser_wphase <= 2'd0;
+        end else begin
+            if (buffer_start) begin
+                start_low <= 2'd2;
+                start_level <= 1'b0;
+            end else if (start_low != 2'd0) begin
+                start_low <= start_low - 2'd1;
+                start_level <= start_low == 2'd1;
+            end
+            if (start_low == 2'd2)
+                deser_wphase <= wphase;
         end
     end
 
@@ -214,8 +219,6 @@ module rx_logic (
         else
             deser_wstart <= start_level;
     end
-
-    assign deser_wphase = wphase;
 
     // Early minus late votes since training reached track, saturating
     always_ff @(posedge ck1 or posedge reset1) begin

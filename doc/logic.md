@@ -37,7 +37,7 @@ rx_deser retimes the slicers onto the data clock dclk, writes one 4-bit entry a 
 
   P = ((θ − 16) mod 64) div 16
 
-so dclk samples the tap 16 to 31 codes after it rises. The rule is taken at a start and held in `wphase` until the next one, so wphase is static while wstart rises. A start drops `wstart` for two ck1 words, which stops and empties both buffer sides, and raises it again on a ck2 edge (`wstart` is a ck2 flop).
+so dclk samples the tap 16 to 31 codes after it rises. The rule is taken at a start and held until the next one. A start drops `wstart` for two ck1 words, which stops and empties both buffer sides, and raises it again on a ck2 edge (`wstart` is a ck2 flop). `deser_wphase` takes the new phase in the word after wstart fell, so it is static around both of wstart's edges.
 
 Training starts the write side twice: at the end of the start state, before the slicer decisions are used (offset calibration, acquisition), and in the align state 3 words after the trained offset is set, so the fill is centred at the final data code before the alignment search. A restart runs both again.
 

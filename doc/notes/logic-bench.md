@@ -82,7 +82,7 @@ Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/h2/logic` wi
 | zcal_synthetic, _tt, _ss, _ff | pass | zp, zn 9, 6; 7, 7; 14, 13; 1, 1 |
 | scan_centre_tt, _ss, _ff | listed misses | `tests/cases/model/CORNER/deser.figures` has no `retime_setup_ps` |
 
-Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 20`, `listed_misses = 4`, `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The bench took 92.5 CPU-s of user time and 93.2 s of wall time, `lock_restart` 78.7 CPU-s of it, with an up-to-date build, on a machine shared with other runs (an earlier run of the same cases took 86.2 CPU-s).
+Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 20`, `listed_misses = 4`, `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The bench took 103.5 CPU-s of user time and 104.0 s of wall time, `lock_restart` 84.7 CPU-s of it, with an up-to-date build, on a machine shared with other runs at a load average of 5; the same cases took 86.2 CPU-s (lock_restart 69.8, and 64.8 run alone) on a quieter machine, against 79 CPU-s before the elastic stage.
 
 `lock_restart` shows that no trained alignment plus its correction left the search's 16..31 in these runs, so there the search alone would also have found the kept latency; the correction outside 16..31 is checked by the unit test `test_write_start` and not by this case.
 
