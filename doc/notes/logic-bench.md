@@ -63,7 +63,7 @@ A start in the bench is rx_logic's own: the bench writes only the `dclk_phase` r
 
 ## Results
 
-Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/h2/logic` with rx_deser's elastic stage in the model and the logic's write start, on the synthetic corner (`test_model --corner`, synthetic tables extended with the elastic stage's keys). These are model figures on synthetic tables. The corner table sets in `tests/cases/model/` still hold the capture-select cell's deser.figures, so the corner scan cases cannot load them.
+Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logic` with rx_deser's elastic stage in the model and the logic's write start, on the synthetic corner (`test_model --corner`, synthetic tables extended with the elastic stage's keys). These are model figures on synthetic tables. The corner table sets in `tests/cases/model/` still hold the capture-select cell's deser.figures, so the corner scan cases cannot load them.
 
 | Case | Result | Figures |
 |---|---|---|
