@@ -43,7 +43,7 @@ Training starts the write side twice: at the end of the start state, before the 
 
 **Entries a start moves.** `data_phase` keeps the unwrapped data phase (data code and wrap count) and, of the last start, the fill in codes and its entry count. With u = 64 × wraps + data code + `dclk_phase` − 16, a start at u puts the fill at 144 − (u mod 64) codes from a write to its f180 read, before the cell's own delays, so the output moves one entry (4 bits) later each time u passes a multiple of 64. The entry count of a start is u div 64, and a start moves the output by its entry count less the last start's. `word_alignment` adds 4 bits of alignment for every entry later and takes 4 off for every entry earlier, so the words come back at the trained latency. The correction applies only to an alignment that training has loaded (or the override), and is kept across restarts; a correction that would leave 0..47 sets the slip flag (status bit 12) and drops the kept alignment. A training that stops with an error drops it too.
 
-**Alignment window.** Since nothing after the buffer follows drift, the alignment search looks at 16..31, the half of the 0..31 window with the least latency (review C2, D4): the words leave half a word earlier than from the former 8..23. The corrections need room above 31, and `rx_gearbox` takes it from the ck2 samples that `raw_data` takes on the same ck1 edge: alignment 32..47 reads them directly, so the room adds no latency. Alignments 0..15 give the room below. From a trained 16..31, 16 bits (4 entries, 1000 ps of drift between starts) of correction fit either way.
+**Alignment window.** Since nothing after the buffer follows drift, the alignment search looks at 16..31, the half of the 0..31 window with the least latency (review C2, D4): the words leave half a word earlier than from the former 8..23. The corrections need room above 31, and `rx_gearbox` takes it from the ck2 samples that `raw_data` takes on the same ck1 edge: alignment 32..47 reads them directly, so the room adds no latency. Alignments 0..15 give the room below. From a trained 16..31, 16 bits of correction fit either way: 4 entries, about 1000 ps of net drift over successive starts (between two starts the buffer itself takes about 300 ps, see doc/notes/rx_deser-elastic-logic.md).
 
 **Restart from the kept phase.** The restart keeps the CDR's phase and the kept alignment. The alignment search still runs; when it finds the word at the kept, corrected alignment or 16 bits from it, training loads the kept alignment, so the latency is that of the first training. Any other position is loaded as found.
 
