@@ -91,6 +91,7 @@ struct Link::State {
         std::array<std::uint8_t, 2> word{};     // data, edges: bit 0 is r3, then r0, r1, r2
         std::array<std::uint8_t, 2> previous{};
         double written = -std::numeric_limits<double>::infinity(); // dclk edge of the write
+        double previous_written = -std::numeric_limits<double>::infinity();
     };
     std::array<SlicerTrack, slicer_count> slicers;
     double last_dclk = -std::numeric_limits<double>::infinity();
@@ -339,12 +340,10 @@ std::array<std::uint8_t, 2> Link::State::read_entry(int pointer, double time, bo
     const double arrived = entry.written + deser.write_delay_ps;
     if (running && arrived > time - deser.read_setup_ps && arrived < time + deser.read_hold_ps)
         ++read_hazards;
-    if (arrived <= time - deser.read_setup_ps) {
-        if (running)
-            fill = time - entry.written;
-        return entry.word;
-    }
-    return entry.previous;
+    const bool taken = arrived <= time - deser.read_setup_ps;
+    if (running)
+        fill = time - (taken ? entry.written : entry.previous_written);
+    return taken ? entry.word : entry.previous;
 }
 
 void Link::State::dclkb_edge(double time)
@@ -362,6 +361,7 @@ void Link::State::dclk_edge(double time)
     if (write_run) {
         Entry &entry = entries[write_pointer];
         entry.previous = entry.word;
+        entry.previous_written = entry.written;
         entry.word = held;
         entry.written = time;
         write_pointer = (write_pointer + 1) % 3;

@@ -32,7 +32,7 @@ The windows of deser.figures are applied where the note puts them, and each is c
 
 - **Retiming.** A flop takes the newest slicer output that crossed `retime_setup_ps` before its edge. A crossing between setup and `retime_hold_ps` after the edge is a retime hazard, and the flop keeps the older level.
 - **Launch.** tap[P] is startP `tap_delay_ps` after its f(90P) edge; launch takes it if it arrived `launch_setup_ps` before the dclk edge, and a change later than that is a launch hazard.
-- **Read.** An entry arrives `write_delay_ps` after its dclk edge. A read takes it if it arrived `read_setup_ps` before the read instant, else the entry's previous word; an arrival within setup and `read_hold_ps` of a running read is a read hazard.
+- **Read.** An entry arrives `write_delay_ps` after its dclk edge. A read takes it if it arrived `read_setup_ps` before the read instant, else the entry's previous word (written three cycles earlier); an arrival within setup and `read_hold_ps` of a running read is a read hazard. The fill counts from the write of the word actually read.
 
 The buffer's fill is the time from the dclk edge that wrote an entry to the read instant that took it (f180, or f0 for P < 2), the note's definition. The model prints it for the last entry read in tracking, at the handed codes.
 
@@ -128,11 +128,11 @@ Sampling margin is twice the distance from the actual sampling instant (clock ed
 | margin | square PRBS7 eye: 1.0 UI centred, 0.68 UI 10 ps late with the right edge 21.25 ps away, 0.616 UI 12 ps early with the left edge 19.25 ps away; a threshold above the ones closed |
 | bathtub | Q(1e-12) = 7.034; noise only gives Q(7) at the centre; jitter of 2 ps rms gives edges 31.25 − 7.034 × 2 ps from the instant, 5 ps late moves them by 5 ps; ±3.9 ps dither a quarter of the time each |
 | model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; trims within a step of the amplifier's offset; dclk phase 43 codes; `deser_wphase` by the start rule at the handed code; the buffer fill within 8 ps of the start rule's (112 − u codes for P < 2, 144 − u for P ≥ 2, less the tap); every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
-| model runs, elastic stage | a 60 ps tap gives dclk phase 29, a start with P < 2 read through ra on f0, the fill of the start rule within 8 ps (305.5 ps) and no PRBS error; `read_start_cycles` 3 takes exactly 250 ps off the fill, and the latency stays or drops by a whole word clock as the trained alignment takes up the entry |
+| model runs, elastic stage | a 60 ps tap gives dclk phase 29, a start with P < 2 read through ra on f0, the fill of the start rule within 8 ps (305.5 ps) and no PRBS error; `read_start_cycles` 3 takes exactly 250 ps off the fill, and the latency stays or drops by a whole word clock as the trained alignment takes up the entry; `read_start_cycles` 2 reads 70 ps before each write, so every read takes the word three cycles older and the fill is 250 ps above 4's, with no PRBS error |
 | model runs, lane pattern | the lane's PRBS7, 9 and 11 as bit files and as one table give the default's eye exactly |
 | model runs, bad input | missing deser.figures or zcal.table, deser.figures without `read_start_cycles` or with a unit on `tap_delay_ps`, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
 
-On this machine `make -s model-test` gives 133 pass lines and no fail.
+On this machine `make -s model-test` gives 134 pass lines and no fail.
 
 We planted single changes in a copy of the core to check that the unit cases catch them: a neighbour's sign in peak distortion, the data's ISI taken whole, the pole doubled, the delay's sign, a neighbour added twice, the jitter doubled, Q off by a factor of 2, the margin taken as the eye's width, the dither's sign, and the amplifier's clamp doubled. Each made one to eight cases fail. Shifting the bit index by one did not, because the lag search takes the shift back, so that change does nothing.
 
