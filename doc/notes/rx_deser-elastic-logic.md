@@ -22,7 +22,7 @@ The logic and the model follow doc/notes/rx_deser-elastic.md. This note gives wh
 
 - The drift a start leaves room for depends on where the start lands in the rule's range. From a fill F the data may move F − `write_delay_ps` − `read_setup_ps` later and 750 ps + `write_delay_ps` − `read_hold_ps` − F earlier. The rule puts F at 312 to 437 ps less `tap_delay_ps`, so on the synthetic set the worse side has about 284 ps (a start at the low end of the range, later) to 368 ps (mid-range). The logic bench's 270 ps wrap cases fit; its 400 ps integral-building drift does not, in one direction.
 - Whole read cycles cannot centre the fill: `read_start_cycles` moves it by 250 ps, and the cell's own tap and write delays take 20 ps off both the fill and the later room on the synthetic set. If the tap delay, write delay and read setup of the real cell add up to more than about 40 ps, a start at the low end of the range leaves less than the wrap cases' 270 ps later. A dclk_phase set a few codes above θ would move the rule's window against those delays, at the cost of the tap's 16-code margin; we did not do that, since the shared note defines dclk_phase as θ.
-- **Latency against the 6 word clocks.** Over training_release_start's 32 runs the worst latency is 6.162 word clocks (synthetic tables, model), above the specification's 6, and a quarter word above the 5.912 before the stage; the model row's own release gives 5.662. The spread of one word clock is the search window's 16 bits over the releases. A copy of the RTL with the search at 24..39 of the 0..47 reach (built in a scratch folder, not committed) gave 4.662 to 5.662 in the same case, passed wrap_later, and passed lock_restart at all 64 codes: it keeps at least 8 bits (2 entries) of room above, enough for the 270 ps legs. We kept 16..31, the half of 0..31 that the shared note and review C2 name, and leave the choice to the latency row at the circuits' release.
+- **Latency against the 6 word clocks.** Over training_release_start's 32 runs the worst latency is 6.162 word clocks (synthetic tables, model), above the specification's 6, and a quarter word above the 5.912 before the stage; the model row's own release gives 5.662. The spread of one word clock is the search window's 16 bits over the releases. A copy of the RTL with the search at 24..39 of the 0..47 reach (built in a scratch folder, not committed) gave 4.662 to 5.662 in the same case, passed wrap_later, and passed lock_restart at all 64 codes: it keeps at least 8 bits (2 entries) of room above, enough for the 270 ps legs. We kept 16..31, the least-latency half of the 0..31 window as review C2 puts it, and leave the choice to the latency row at the circuits' release.
 - The model reads `deser_clock_ps` and checks it but keeps ck2 at its own 50 ps, like the other fixed delays of the link.
 
 ## Synthetic deser.figures
