@@ -4,4 +4,4 @@ The folders tt/, ss/ and ff/ hold table sets for the logic bench's corner cases 
 
 To renew a set, run `signoff sim signoff/acaphi.toml model --corner CORNER` and copy amp.figures, amp.table, deser.figures, impedance.table, phases.table, pulse.figures, pulse.table, slicer.figures, slicer.table and zcal.table from its run folder.
 
-Each deser.figures here is still the capture-select cell's (setup_ps, hold_ps and the slicer's q delays), without the elastic stage's keys, so the model refuses these sets and scan_centre_CORNER is a listed miss until the transistor table maker's elastic figures are copied in.
+tt/deser.figures is the elastic stage's, from the transistor table maker (benches/tables/deser), copied in unchanged; the other tt tables are still from b35e320. ss/ and ff/ still hold the capture-select cell's deser.figures (setup_ps, hold_ps and the slicer's q delays), without the elastic stage's keys, so the model refuses those sets and scan_centre_ss and _ff are listed misses until their elastic figures are copied in.
