@@ -80,7 +80,8 @@ Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logi
 | request_beyond_timeout | pass | error 8 |
 | trim_between_steps | pass | trims 3 7 11 14 17 21 25 28 at both noise levels |
 | zcal_synthetic, _tt, _ss, _ff | pass | zp, zn 9, 6; 7, 7; 14, 13; 1, 1 |
-| scan_centre_tt, _ss, _ff | listed misses | `tests/cases/model/CORNER/deser.figures` has no `retime_setup_ps` |
+| scan_centre_tt | pass | on the tt cell's deser.figures: edge code held at 57, scan 2..13, offset 7, eye centre 8.0 |
+| scan_centre_ss, _ff | listed misses | `tests/cases/model/CORNER/deser.figures` has no `retime_setup_ps` |
 
 Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 20`, `listed_misses = 4`, `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The bench took 103.5 CPU-s of user time and 104.0 s of wall time, `lock_restart` 84.7 CPU-s of it, with an up-to-date build, on a machine shared with other runs at a load average of 5; the same cases took 86.2 CPU-s (lock_restart 69.8, and 64.8 run alone) on a quieter machine, against 79 CPU-s before the elastic stage.
 
@@ -89,7 +90,8 @@ Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 20`, 
 ## Listed misses
 
 - **constant_ones.** The case builds its integral with 400 ps of drift earlier, more than rx_deser's buffer takes after a start at this phase (see doc/notes/rx_deser-elastic-logic.md). constant_zeros drifts 400 ps the other way and passed with 8 ps to spare. The case stays as it is.
-- **scan_centre_tt, _ss, _ff.** Wait for the transistor table maker's deser.figures at each corner, which carry the elastic stage's keys.
+- **scan_centre_ss, _ff.** Wait for the transistor table maker's deser.figures at ss and ff, which carry the elastic stage's keys. tt's came in and scan_centre_tt passes.
+- The wrap cases run on the synthetic set. Run by hand on the tt cell's figures, wrap_later fails at one start shift (doc/notes/rx_deser-elastic-logic.md, On the tt cell's figures).
 - **wrap_earlier, wrap_later.** Left the list: the elastic stage removed the bit lost or repeated at each sel step (doc/notes/logic-bench-forward-sel-step.md).
 
 ## Planted fault

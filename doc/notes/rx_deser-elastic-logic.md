@@ -25,6 +25,21 @@ The logic and the model follow doc/notes/rx_deser-elastic.md. This note gives wh
 - **Latency against the 6 word clocks.** Over training_release_start's 32 runs the worst latency is 6.162 word clocks (synthetic tables, model), above the specification's 6, and a quarter word above the 5.912 before the stage; the model row's own release gives 5.662. The spread of one word clock is the search window's 16 bits over the releases. A copy of the RTL with the search at 24..39 of the 0..47 reach (built in a scratch folder, not committed) gave 4.662 to 5.662 in the same case, passed wrap_later, and passed lock_restart at all 64 codes: it keeps at least 8 bits (2 entries) of room above, enough for the 270 ps legs. We kept 16..31, the least-latency half of the 0..31 window as review C2 puts it, and leave the choice to the latency row at the circuits' release.
 - The model reads `deser_clock_ps` and checks it but keeps ck2 at its own 50 ps, like the other fixed delays of the link.
 
+## On the tt cell's figures
+
+tt/deser.figures from the transistor table maker: tap 58.38 ps, write 56.53 ps, read setup -34.41 ps and hold 47.35 ps, retime setup 7.49 ps and hold 2.46 ps, launch setup 1.08 ps, `read_start_cycles` 4, ck2 34.30 ps after f0. The other tt tables are from b35e320.
+
+| Run (model, tt tables) | Result |
+|---|---|
+| `acaphi_model --tables` on a copy of tests/cases/model/tt | trained in 924 words, data code 0, wphase 2, fill 330.8 ps (1.32 entries), latency 5.688 word clocks, no PRBS error, no hazard |
+| scan_centre_tt | pass: edge code held at 57, scan 2..13, offset 7, eye centre 8.0 |
+| wrap_earlier on tt (the case file with `tables = tt`, by hand, not committed) | pass at all 4 start shifts: fill 276 to 336 ps after training, 542 to 598 ps after the drift |
+| wrap_later on tt, the same way | fails at start shift 46.88 ps: fill 276.1 ps after training; 270 ps later leaves 6 ps against the 22 ps that the write delay and read setup need, so the buffer underran (1123 read hazards, 294 of 1611 words wrong, 2323 checker errors); the other 3 shifts pass with 26 to 60 ps left |
+
+Cause: the cell's tap delay moves the rule's fill range to 254 to 379 ps, and write delay plus read setup take 22 ps more off the room later, so a start at the low end leaves 232 ps later and 505 ps earlier. The rule sits about 74 ps off the centre of the room, and a whole read cycle is too coarse to move it.
+
+What would fix it: a dclk_phase above θ moves the rule's window later against the tap. In a scratch copy (not committed) with the model writing θ + 14 codes, dclk samples the tap 2 to 17 codes (8 to 66 ps) after it rises, more than the 1.08 ps launch setup, and wrap_later and wrap_earlier on tt both passed at all 4 shifts (fill 315 to 417 ps after training, 38 to 151 ps left later, 589 to 690 ps reached earlier). That departs from the shared note, which defines dclk_phase as θ, so it needs the note changed first; the offset would be the model's, from deser.figures (about tap + write delay + (read setup − read hold)/2, capped by the tap's margin).
+
 ## Synthetic deser.figures
 
 `test_model --corner` writes made-up figures for the model's tests: slicer_q 32 ps (rise 28, fall 32), retime setup 12 and hold 4 ps, tap 8 ps, launch setup 10 ps, write 12 ps, read setup 8 and hold 6 ps, `read_start_cycles` 4, ck2 50 ps after f0. They say nothing about the cell.
