@@ -138,7 +138,9 @@ We planted single changes in a copy of the core to check that the unit cases cat
 
 ## Results
 
-The tt figures below predate rx_deser's elastic stage: they come from the capture-select cell and model, with `sel` in place of `deser_wphase`. No corner has been run with the elastic stage yet, because the transistor table maker's deser.figures with its keys do not exist yet.
+With the elastic stage, on tests/cases/model/tt (the tt cell's deser.figures from the transistor table maker, the other tables from b35e320; model, `acaphi_model --tables` on a copy): trained in 924 RX words, data code 0, edge code 57, deser_wphase 2, dclk phase 60 codes, buffer fill 330.8 ps (1.32 entries), latency 5.688 word clocks, no PRBS error in 32784 bits, no retime, launch or read hazard, 1.2 s CPU. ss and ff have not run: their elastic deser.figures are not in yet.
+
+The tt table below predates rx_deser's elastic stage: it comes from the capture-select cell and model, with `sel` in place of `deser_wphase`.
 
 The first whole corner is tt: every table from the tables step of `signoff sim signoff/acaphi.toml lane --corner tt` (transistors, phases from the stepped clock-path run), then training on the model. The lane bench ran the model itself and hands its codes to the lane deck.
 

@@ -63,7 +63,7 @@ A start in the bench is rx_logic's own: the bench writes only the `dclk_phase` r
 
 ## Results
 
-Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logic` with rx_deser's elastic stage in the model and the logic's write start, on the synthetic corner (`test_model --corner`, synthetic tables extended with the elastic stage's keys). These are model figures on synthetic tables. The corner table sets in `tests/cases/model/` still hold the capture-select cell's deser.figures, so the corner scan cases cannot load them.
+Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logic` with rx_deser's elastic stage in the model and the logic's write start, on the synthetic corner (`test_model --corner`, synthetic tables extended with the elastic stage's keys), and on the corner sets of `tests/cases/model/` for the scan and zcal cases. These are model figures. tt's deser.figures is the transistor table maker's for the elastic cell; ss and ff still hold the capture-select cell's, which the model refuses.
 
 | Case | Result | Figures |
 |---|---|---|
@@ -83,7 +83,7 @@ Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logi
 | scan_centre_tt | pass | on the tt cell's deser.figures: edge code held at 57, scan 2..13, offset 7, eye centre 8.0 |
 | scan_centre_ss, _ff | listed misses | `tests/cases/model/CORNER/deser.figures` has no `retime_setup_ps` |
 
-Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 20`, `listed_misses = 4`, `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The bench took 103.5 CPU-s of user time and 104.0 s of wall time, `lock_restart` 84.7 CPU-s of it, with an up-to-date build, on a machine shared with other runs at a load average of 5; the same cases took 86.2 CPU-s (lock_restart 69.8, and 64.8 run alone) on a quieter machine, against 79 CPU-s before the elastic stage.
+Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 20`, `listed_misses = 3` (constant_ones, scan_centre_ss, scan_centre_ff), `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The last run, with tt's elastic deser.figures in, took 79.1 CPU-s of user time and 79.1 s of wall time, `lock_restart` 64.3 CPU-s of it, with an up-to-date build (79 CPU-s before the elastic stage); runs on the loaded machine took up to 103.5 CPU-s.
 
 `lock_restart` shows that no trained alignment plus its correction left the search's 16..31 in these runs, so there the search alone would also have found the kept latency; the correction outside 16..31 is checked by the unit test `test_write_start` and not by this case.
 
