@@ -40,7 +40,7 @@ tt/deser.figures from the transistor table maker: tap 58.38 ps, write 56.53 ps, 
 
 Cause: the cell's tap delay moves the rule's fill range to 254 to 379 ps, and write delay plus read setup take 22 ps more off the room later, so a start at the low end leaves 232 ps later and 505 ps earlier. The rule sits about 74 ps off the centre of the room, and a whole read cycle is too coarse to move it.
 
-What would fix it: a dclk_phase above θ moves the rule's window later against the tap. In a scratch copy (not committed) with the model writing θ + 14 codes, dclk samples the tap 2 to 17 codes (8 to 66 ps) after it rises, more than the 1.08 ps launch setup, and wrap_later and wrap_earlier on tt both passed at all 4 shifts (fill 315 to 417 ps after training, 38 to 151 ps left later, 589 to 690 ps reached earlier). That departs from the shared note, which defines dclk_phase as θ, so it needs the note changed first; the offset would be the model's, from deser.figures (about tap + write delay + (read setup − read hold)/2, capped by the tap's margin).
+What would fix it: a dclk_phase above θ moves the rule's window later against the tap. In a scratch copy (not committed) with the model writing θ + 14 codes, dclk samples the tap 2 to 17 codes (8 to 66 ps) after it rises, more than the 1.08 ps launch setup, and wrap_later and wrap_earlier on tt both passed at all 4 shifts (fill 315 to 417 ps after training, 38 to 151 ps left later, 589 to 690 ps reached earlier), and lock_restart on tt kept the trained latency at all 64 lock codes. That departs from the shared note, which defines dclk_phase as θ, so it needs the note changed first; the offset would be the model's, from deser.figures (about tap + write delay + (read setup − read hold)/2, capped by the tap's margin).
 
 ## Synthetic deser.figures
 
