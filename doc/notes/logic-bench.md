@@ -45,6 +45,7 @@ Every case runs with 0.7 ps rms jitter and 2 mV rms noise at each slicer's input
 | `calibration_failure_high`, `_low` | R5 | slicer 2 (6) 40 mV beyond its lowest (highest) threshold | training stops with error 4; failure register exactly that slicer's bit; its trim at the rail of the table's sign |
 | `scan_centre_synthetic`, `_tt`, `_ss`, `_ff` | R7 | training on the table set | edge code constant over the scan steps; trained offset within 1 code of the middle of the open clean-margin run from the held code |
 | `wrap_later`, `wrap_earlier` | S1, C2, P4 | after training, the data drifts 270 ps at ±0.2 ps a word, from four start shifts a quarter UI apart (lock codes across one write phase) | no wrong word, no PRBS checker error, wrap count moved in the drift's direction; the buffer fill and rx_deser's hazards are noted |
+| `wrap_later_tt`, `wrap_earlier_tt` | S1, C2, P4 | the same on the tt table set, with the tt cell's deser.figures | the same |
 | `lock_restart` | P1 | each of the 64 lock codes; drift 270 ps later, restart training from the kept phase, drift 270 ps earlier, restart | lock within 2 codes of the target; 256 words equal at the first training's latency after each drift and each restart; the later restart's start 1 or 2 entries from training's, the earlier one's within 1; alignment moved 4 bits an entry |
 | `constant_zeros`, `constant_ones` | S2 | 2000 words of drift at ±0.2 ps a word build the integral, then 4096 constant words, then PRBS | integral at least 16 units; phase, read every 64 words and unwrapped, unchanged over the constant words; every word equal at the trained latency |
 | `request_round_trip` | S4 | pattern request delayed so the round trip fills the round-trip register (32 words) | trains; the round trip from the request leaving rx_logic to the alignment word at the RX word register within the register's last word; no wrong word and no checker error over 1024 words |
@@ -72,6 +73,8 @@ Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logi
 | scan_centre_synthetic | pass | edge code held at 61, scan 5..11, offset 8, eye centre 8.0 |
 | wrap_later | pass | 0 wrong words and 0 checker errors at each of the 4 start shifts; fill 317 to 434 ps after training, 48 to 157 ps after the drift; no read or retime hazard |
 | wrap_earlier | pass | 0 wrong words, 0 checker errors; fill 317 to 434 ps, 587 to 696 ps after the drift; no hazard |
+| wrap_earlier_tt | pass | fill 276 to 336 ps after training, 542 to 598 ps after the drift; no hazard |
+| wrap_later_tt | listed miss | at start shift 46.88 ps the fill of 276.1 ps underruns (1123 read hazards, 294 of 1611 words wrong, 2323 checker errors); the other shifts pass with 26 to 60 ps left |
 | lock_restart | pass | 64 of 64 lock codes kept the trained latency; each later restart moved the output 1 or 2 entries from training and the alignment 4 bits an entry up, each earlier one brought it back within an entry; no restart left 16..31 |
 | constant_zeros | pass | integral 155, phase unchanged over 4032 words; fill 434 ps, 28 ps after the 400 ps drift later |
 | constant_ones | listed miss | integral -169, phase unchanged; the 400 ps drift earlier takes the fill from 434 ps past 756 ps, 180 read hazards, 13 of 512 PRBS words wrong after it |
@@ -90,8 +93,8 @@ Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 20`, 
 ## Listed misses
 
 - **constant_ones.** The case builds its integral with 400 ps of drift earlier, more than rx_deser's buffer takes after a start at this phase (see doc/notes/rx_deser-elastic-logic.md). constant_zeros drifts 400 ps the other way and passed with 8 ps to spare. The case stays as it is.
+- **wrap_later_tt.** The start rule with the tt cell's tap, write and read figures leaves too little room later at the low end of its range (doc/notes/rx_deser-elastic-logic.md, On the tt cell's figures). A dclk phase 14 codes above θ passed it in a scratch copy; that needs the shared note changed first.
 - **scan_centre_ss, _ff.** Wait for the transistor table maker's deser.figures at ss and ff, which carry the elastic stage's keys. tt's came in and scan_centre_tt passes.
-- The wrap cases run on the synthetic set. Run by hand on the tt cell's figures, wrap_later fails at one start shift (doc/notes/rx_deser-elastic-logic.md, On the tt cell's figures).
 - **wrap_earlier, wrap_later.** Left the list: the elastic stage removed the bit lost or repeated at each sel step (doc/notes/logic-bench-forward-sel-step.md).
 
 ## Planted fault
