@@ -86,7 +86,7 @@ Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logi
 | scan_centre_tt | pass | on the tt cell's deser.figures: edge code held at 57, scan 2..13, offset 7, eye centre 8.0 |
 | scan_centre_ss, _ff | listed misses | `tests/cases/model/CORNER/deser.figures` has no `retime_setup_ps` |
 
-Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 20`, `listed_misses = 3` (constant_ones, scan_centre_ss, scan_centre_ff), `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The last run, with tt's elastic deser.figures in, took 79.1 CPU-s of user time and 79.1 s of wall time, `lock_restart` 64.3 CPU-s of it, with an up-to-date build (79 CPU-s before the elastic stage); runs on the loaded machine took up to 103.5 CPU-s.
+Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 22`, `listed_misses = 4` (constant_ones, wrap_later_tt, scan_centre_ss, scan_centre_ff), `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The last run took 93.6 CPU-s of user time and 93.6 s of wall time, `lock_restart` 74.1 CPU-s of it, with an up-to-date build, on a machine shared with other runs; the same bench before the two tt wrap cases took 79.1 CPU-s on a quieter machine (lock_restart 64.3), against 79 CPU-s before the elastic stage. The two tt wrap cases add about 4 CPU-s.
 
 `lock_restart` shows that no trained alignment plus its correction left the search's 16..31 in these runs, so there the search alone would also have found the kept latency; the correction outside 16..31 is checked by the unit test `test_write_start` and not by this case.
 
