@@ -6,7 +6,8 @@ module rx_logic (
 
     // DESERIALISER
     input  logic [15:0] deser_q,              // ck2, q0..q7 data, q8..q15 edges
-    output logic [1:0]  deser_sel,            // capture select, sel0 is bit 0
+    output logic        deser_wstart,         // ck2, write start of both buffer sides, low holds them
+    output logic [1:0]  deser_wphase,         // write launch phase, wphase0 is bit 0
     output logic        divider_reset,        // div2 and rx_deser rst
 
     // INTERPOLATORS
@@ -74,18 +75,13 @@ module rx_logic (
     logic        edge_override;
     logic        offset_override;
     logic        trim_override;
-    logic        sel_override;
     logic        alignment_override;
     logic        half_rate_setting;
     logic [5:0]  edge_setting;
     logic [4:0]  offset_setting;
     logic [1:0]  pairing_setting;
-    logic [1:0]  sel_setting;
-    logic [5:0]  sel_phase;
-    logic [5:0]  sel_clock_to_q;
-    logic [5:0]  sel_guard;
-    logic [2:0]  sel_step_delay;
-    logic [4:0]  alignment_setting;
+    logic [5:0]  dclk_phase;
+    logic [5:0]  alignment_setting;
     logic [15:0] bias_wait;
     logic [15:0] round_trip;
     logic [15:0] align_timeout;
@@ -96,7 +92,8 @@ module rx_logic (
     logic [15:0] raw_data;
     logic [15:0] raw_edge;
     logic [47:0] window;
-    logic [4:0]  alignment;
+    logic [5:0]  alignment;
+    logic        alignment_kept;
     logic        slip;
     logic [5:0]  edge_code_next;
     logic [7:0]  fraction;
@@ -113,9 +110,11 @@ module rx_logic (
     logic        keep_probe;
     logic [5:0]  data_code_next;
     logic [7:0]  wraps;
-    logic [1:0]  sel;
-    logic        step_up;
-    logic        step_down;
+    logic [1:0]  wphase;
+    logic [7:0]  start_entry;
+    logic [7:0]  start_fill;
+    logic        moved_valid;
+    logic signed [7:0] moved;
     logic [39:0] cal_trims;
     logic [39:0] trims;
     logic        cal_busy;
@@ -125,7 +124,7 @@ module rx_logic (
     logic [31:0] prbs_errors;
     logic [31:0] prbs_bits;
     logic        align_found;
-    logic [4:0]  align_position;
+    logic [5:0]  align_position;
     logic [15:0] vote_balance;
 
     // Training outputs
@@ -133,14 +132,13 @@ module rx_logic (
     logic        cdr_hold;
     logic        cdr_tracking;
     logic        cdr_clear;
-    logic        sel_freeze;
-    logic        sel_recentre;
+    logic        buffer_start;
     logic        check_seed;
     logic        check_count;
     logic        check_clear;
     logic        request;
     logic        alignment_load;
-    logic [4:0]  alignment_value;
+    logic [5:0]  alignment_value;
     logic        aligned;
     logic [3:0]  state;
     logic [3:0]  error_code;
@@ -156,12 +154,11 @@ module rx_logic (
         .ck(ck1), .reset(reset1),
         .register_write, .register_address, .register_write_data, .register_read_data,
         .restart, .check_restart, .hold, .edge_override, .offset_override, .trim_override,
-        .sel_override, .alignment_override, .half_rate_setting, .edge_setting, .offset_setting, .pairing_setting,
-        .sel_setting,
-        .sel_phase, .sel_clock_to_q, .sel_guard, .sel_step_delay, .alignment_setting, .bias_wait, .round_trip,
+        .alignment_override, .half_rate_setting, .edge_setting, .offset_setting, .pairing_setting,
+        .dclk_phase, .alignment_setting, .bias_wait, .round_trip,
         .align_timeout, .trim_setting,
         .status, .edge_code(edge_code_next), .fraction, .offset, .pairing, .data_code(data_code_next), .wraps,
-        .sel, .alignment, .cal_failed, .integral, .trims, .prbs_errors, .prbs_bits,
+        .wphase, .start_entry, .start_fill, .alignment, .cal_failed, .integral, .trims, .prbs_errors, .prbs_bits,
         .scan({scan_found, 2'd0, scan_last, 3'd0, scan_first}), .vote_balance, .scan_clean
     );
 
@@ -177,8 +174,8 @@ module rx_logic (
         .ck(ck1), .reset(reset1),
         .load(alignment_override || alignment_load),
         .load_value(alignment_override ? alignment_setting : alignment_value),
-        .follow(done && !alignment_override && !sel_override),
-        .step_up, .step_down, .step_delay(sel_step_delay), .alignment, .slip
+        .forget(failed), .correct(moved_valid), .entries(moved),
+        .alignment, .kept(alignment_kept), .slip
     );
 
     align_search align_search (.window, .found(align_found), .position(align_position));
@@ -195,18 +192,40 @@ module rx_logic (
     assign pairing = offset_override ? pairing_setting : trained_pairing;
 
     data_phase data_phase (
-        .ck(ck1), .reset(reset1), .edge_code(edge_code_next), .offset,
-        .data_code(data_code_next), .wraps
+        .ck(ck1), .reset(reset1), .edge_code(edge_code_next), .offset, .dclk_phase, .start(buffer_start),
+        .data_code(data_code_next), .wraps, .wphase, .start_entry, .start_fill, .moved_valid, .moved
     );
 
-    capture_select capture_select (
-        .ck(ck1), .reset(reset1), .data_code(data_code_next), .sel_phase, .clock_to_q(sel_clock_to_q),
-        .guard(sel_guard), .freeze(sel_freeze), .recentre(sel_recentre),
-        .override(sel_override), .override_sel(sel_setting),
-        .sel, .step_up, .step_down
-    );
+    // WRITE START
+    // wstart falls with a start for two words, so both buffer sides stop and empty, and rises again.
+    // wphase changes only in the word after wstart fell, so it is static around both edges.
+    logic [1:0] start_low;
+    logic       start_level;
 
-    assign deser_sel = sel;
+    always_ff @(posedge ck1 or posedge reset1) begin
+        if (reset1) begin
+            start_low <= 2'd0;
+            start_level <= 1'b0;
+            deser_wphase <= 2'd0;
+        end else begin
+            if (buffer_start) begin
+                start_low <= 2'd2;
+                start_level <= 1'b0;
+            end else if (start_low != 2'd0) begin
+                start_low <= start_low - 2'd1;
+                start_level <= start_low == 2'd1;
+            end
+            if (start_low == 2'd2)
+                deser_wphase <= wphase;
+        end
+    end
+
+    always_ff @(posedge ck2 or posedge reset2) begin
+        if (reset2)
+            deser_wstart <= 1'b0;
+        else
+            deser_wstart <= start_level;
+    end
 
     // Early minus late votes since training reached track, saturating
     always_ff @(posedge ck1 or posedge reset1) begin
@@ -225,8 +244,9 @@ module rx_logic (
     end
 
     // SLICER TRIMS
+    // rx_deser writes slicers 3, 0, 1, 2 of a cycle as one entry, the order of the former select 2
     offset_cal offset_cal (
-        .ck(ck1), .reset(reset1), .start(cal_start), .raw_data, .raw_edge, .sel,
+        .ck(ck1), .reset(reset1), .start(cal_start), .raw_data, .raw_edge, .sel(2'd2),
         .trims(cal_trims), .busy(cal_busy), .done(cal_done), .failed(cal_failed)
     );
 
@@ -247,9 +267,10 @@ module rx_logic (
         .skip_align(alignment_override),
         .cal_start, .cal_done, .cal_failed,
         .reversal, .balances, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .probe, .keep_probe,
-        .pairing(trained_pairing), .sel_freeze, .sel_recentre,
+        .pairing(trained_pairing), .buffer_start,
         .word_errors, .check_seed, .check_count, .check_clear,
-        .align_found, .align_position, .pattern_request(request), .alignment_load, .alignment_value, .aligned,
+        .align_found, .align_position, .alignment_kept, .kept_alignment(alignment),
+        .pattern_request(request), .alignment_load, .alignment_value, .aligned,
         .state, .error_code, .done, .failed, .word_valid(valid),
         .scan_clean, .scan_first, .scan_last, .scan_found
     );

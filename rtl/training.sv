@@ -1,4 +1,4 @@
-// Training sequencer: bias wait, offset calibration, CDR acquisition, offset scan, pairing check and word alignment, each with a time-out.
+// Training sequencer: write start, bias wait, offset calibration, CDR acquisition, offset scan, pairing check, write start and word alignment, each with a time-out.
 module training (
     input  logic        ck,
     input  logic        reset,
@@ -30,8 +30,7 @@ module training (
     output logic [5:0]  probe,               // codes added to the held edge code, two's complement
     output logic        keep_probe,          // the probe moves the edge phase
     output logic [1:0]  pairing,
-    output logic        sel_freeze,
-    output logic        sel_recentre,
+    output logic        buffer_start,        // rx_deser write start at the current data code
 
     // PRBS CHECK
     input  logic [4:0]  word_errors,
@@ -41,10 +40,12 @@ module training (
 
     // ALIGNMENT
     input  logic        align_found,
-    input  logic [4:0]  align_position,
+    input  logic [5:0]  align_position,
+    input  logic        alignment_kept,      // trained before and corrected at every start since
+    input  logic [5:0]  kept_alignment,
     output logic        pattern_request,
     output logic        alignment_load,
-    output logic [4:0]  alignment_value,
+    output logic [5:0]  alignment_value,
     output logic        aligned,
 
     // STATUS
@@ -97,6 +98,8 @@ module training (
     localparam int STEP_SEED = 2;
     localparam int STEP_WORDS = 32;
     localparam int ALIGN_MATCHES = 4;
+    localparam int ALIGN_START = 3;          // words into align: the trained offset has reached the data code
+    localparam int ALIGN_FIRST = 8;          // words into align: the start's output and correction have settled
     localparam int PROBE_CODES = 4;          // past the crossing, well inside the eye
     localparam int PROBE_SETTLE = 8;
     localparam int PROBE_WORDS = 32;
@@ -112,7 +115,8 @@ module training (
     logic        settling;
     logic        step_clean;
     logic [2:0]  match_count;
-    logic [4:0]  match_position;
+    logic [5:0]  match_position;
+    logic [5:0]  align_choice;
     logic [16:0] align_limit;
 
     logic [4:0]  run_start;                  // error-free offsets so far
@@ -163,7 +167,8 @@ module training (
     // CONTROLS BY STATE
     assign cdr_hold = state != ACQUIRE && state != TRACK && !(state == SCAN && settling);
     assign cdr_tracking = state != ACQUIRE;
-    assign sel_freeze = state == SCAN;
+    // A kept alignment 16 bits from the match keeps the trained latency
+    assign align_choice = alignment_kept && kept_alignment[3:0] == align_position[3:0] ? kept_alignment : align_position;
     assign pattern_request = state == ALIGN;
     assign check_count = state == TRACK && word_valid && !check_seed;
     assign done = state == TRACK;
@@ -181,18 +186,18 @@ module training (
             step_clean <= 1'b1;
             settling <= 1'b0;
             match_count <= 3'd0;
-            match_position <= 5'd16;
+            match_position <= 6'd24;
             offset <= 5'd8;
             probe <= 6'd0;
             keep_probe <= 1'b0;
             pairing <= PAIR_NORMAL;
             cal_start <= 1'b0;
             cdr_clear <= 1'b0;
-            sel_recentre <= 1'b0;
+            buffer_start <= 1'b0;
             check_seed <= 1'b0;
             check_clear <= 1'b0;
             alignment_load <= 1'b0;
-            alignment_value <= 5'd16;
+            alignment_value <= 6'd24;
             aligned <= 1'b0;
             word_valid <= 1'b0;
             scan_clean <= 16'd0;
@@ -215,7 +220,7 @@ module training (
             keep_probe <= 1'b0;
             if (keep_probe)
                 probe <= 6'd0;
-            sel_recentre <= 1'b0;
+            buffer_start <= 1'b0;
             check_seed <= 1'b0;
             check_clear <= 1'b0;
             alignment_load <= 1'b0;
@@ -235,7 +240,9 @@ module training (
                         acquire_retried <= 1'b0;
                         cdr_clear <= 1'b1;
                         check_clear <= 1'b1;
+                        // The write side starts before the slicer decisions are used
                         if (words == 17'(START_WORDS - 1)) begin
+                            buffer_start <= 1'b1;
                             state <= BIAS;
                             words <= 17'd0;
                         end else if (words >= 17'(START_LIMIT)) begin
@@ -282,7 +289,6 @@ module training (
 
                         if (skip_acquire || reversals == 4'(ACQUIRE_REVERSALS)) begin
                             words <= 17'd0;
-                            sel_recentre <= 1'b1;
                             if (skip_scan) begin
                                 state <= ALIGN;
                             end else begin
@@ -319,7 +325,6 @@ module training (
                         if (settling) begin
                             if (words == 17'(TRACK_SETTLE - 1)) begin
                                 settling <= 1'b0;
-                                sel_recentre <= 1'b1;
                                 offset <= 5'd0;
                             end
                         end else begin
@@ -414,20 +419,21 @@ module training (
                     end
 
                     ALIGN: begin
-                        sel_recentre <= words >= 17'd2 && words < 17'd4;
+                        // The write side starts again at the trained offset, after the pair state's moves
+                        buffer_start <= words == 17'(ALIGN_START);
                         match_count <= 3'd0;
 
                         if (skip_align) begin
-                            if (words != 17'd0) begin
+                            if (words >= 17'(ALIGN_FIRST)) begin
                                 state <= TRACK;
                                 words <= 17'd0;
                             end
-                        end else if (words >= {1'b0, round_trip} && align_found) begin
+                        end else if (words >= {1'b0, round_trip} && words >= 17'(ALIGN_FIRST) && align_found) begin
                             match_position <= align_position;
                             match_count <= (match_count != 3'd0 && align_position == match_position) ? match_count + 3'd1 : 3'd1;
                             if (match_count == 3'(ALIGN_MATCHES - 1) && align_position == match_position) begin
                                 alignment_load <= 1'b1;
-                                alignment_value <= align_position;
+                                alignment_value <= align_choice;
                                 aligned <= 1'b1;
                                 state <= TRACK;
                                 words <= 17'd0;

@@ -10,8 +10,9 @@ module test_training_acquire;
     wire  [4:0]  word_errors;
     wire  [3:0]  state, error_code;
     wire  [15:0] scan_clean;
-    wire  [4:0]  scan_first, scan_last, alignment_value;
-    wire         cal_start, cdr_hold, cdr_tracking, cdr_clear, sel_freeze, sel_recentre;
+    wire  [4:0]  scan_first, scan_last;
+    wire  [5:0]  alignment_value;
+    wire         cal_start, cdr_hold, cdr_tracking, cdr_clear, buffer_start;
     wire         check_seed, check_count, check_clear, pattern_request, alignment_load, aligned;
     wire         done, failed, word_valid, scan_found;
     logic        reversal;
@@ -28,8 +29,8 @@ module test_training_acquire;
         .offset_setting(5'd8), .pairing_setting(2'd0), .skip_offset_cal(1'b1), .skip_acquire(1'b0),
         .skip_scan(1'b0), .skip_align(1'b1), .cal_start, .cal_done(1'b0), .cal_failed(8'd0), .reversal,
         .balances({6'd0, 6'd0, state == 4'd9 ? ($signed(probe) > 0 ? -6'sd8 : 6'sd8) : 6'sd0}), .cdr_hold, .cdr_tracking, .cdr_clear, .offset, .probe, .keep_probe, .pairing,
-        .sel_freeze, .sel_recentre, .word_errors, .check_seed, .check_count, .check_clear,
-        .align_found(1'b0), .align_position(5'd0), .pattern_request, .alignment_load, .alignment_value,
+        .buffer_start, .word_errors, .check_seed, .check_count, .check_clear,
+        .align_found(1'b0), .align_position(6'd24), .alignment_kept(1'b0), .kept_alignment(6'd24), .pattern_request, .alignment_load, .alignment_value,
         .aligned, .state, .error_code, .done, .failed, .word_valid,
         .scan_clean, .scan_first, .scan_last, .scan_found
     );

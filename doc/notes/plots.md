@@ -14,7 +14,7 @@ The PNGs are generated files, committed with their generators. `make plots` rema
 The trace covers training and the first 512 words of tracking; the title gives the last word drawn and the trace's last word, because the eight tracking records (doc/model.md) run on for 16384 words.
 
 - Top: edge and data code against the RX word. Codes wrap at 64 (4 UI), so the plot shows them in -32..31 to keep the acquisition dither around code 0 from jumping across the panel.
-- Middle: the eight slicer trims and `deser_sel`. The trims are drawn from thick to thin because equal trims lie on top of each other. The model trains them on the slicers' measured offsets (mismatch seed 1, slicer_offset.table), so they leave 16 during the offset state.
+- Middle: the eight slicer trims and `deser_wphase` (the write phase of the last start). The trims are drawn from thick to thin because equal trims lie on top of each other. The model trains them on the slicers' measured offsets (mismatch seed 1, slicer_offset.table), so they leave 16 during the offset state.
 - Bottom: the training state. A dashed line marks the first word counted in tracking.
 
 The trace's columns are listed in doc/model.md (Training trace).

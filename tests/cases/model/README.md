@@ -8,3 +8,5 @@ Two files were added later by their makers, on transistors, from this branch's m
 - pulse.figures, which gained `tx_pipeline_ps`, written by the pulse table maker (benches/tables/pulse) through `MODEL_STEPS="zcal pulse" signoff sim signoff/acaphi.toml model --corner CORNER` at ss and ff and the whole model bench at tt. Its pulse.table and its other figures are those of the set above, byte for byte, so only pulse.figures was copied.
 
 To renew a set, run `signoff sim signoff/acaphi.toml model --corner CORNER` and copy amp.figures, amp.table, deser.figures, impedance.table, phases.table, pulse.figures, pulse.table, slicer.figures, slicer.table, slicer_offset.table and zcal.table from its run folder.
+
+tt/deser.figures is the elastic stage's, from the transistor table maker (benches/tables/deser), copied in unchanged.
