@@ -91,6 +91,45 @@ Cfbn fbn vss {0.15f*wire*cfactor}
 Cqb qb vss {0.15f*wire*cfactor}
 .ends rx_deser_latch
 
+* LATE CLOCK PHASE PAIR
+* Four minimum inverters ahead of the pair delay it by about 30 ps at tt.
+.subckt rx_deser_lateclock in c cb vdd vss params: wire=1 fins=1
+Nd1p d1 in vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum, delay only
+Nd1n d1 in vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd2p d2 d1 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd2n d2 d1 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd3p d3 d2 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd3n d3 d2 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd4p d4 d3 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ drives the pair
+Nd4n d4 d3 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Ncbp cb d4 vdd vdd pmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
+Ncbn cb d4 vss vss nmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
+Ncp c cb vdd vdd pmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
+Ncn c cb vss vss nmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
+
+Cd1 d1 vss {0.15f*wire*cfactor}
+Cd2 d2 vss {0.15f*wire*cfactor}
+Cd3 d3 vss {0.15f*wire*cfactor}
+Cd4 d4 vss {0.15f*wire*cfactor}
+Ccb cb vss {0.15f*wire*cfactor}
+Cc c vss {0.15f*wire*cfactor}
+.ends rx_deser_lateclock
+
+* GATED CLOCK PAIR
+* cb is the NAND of the clock and a latched enable, so c pulses only for the entry being written.
+.subckt rx_deser_gate ck en c cb vdd vss params: wire=1
+Npa cb ck vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7   $ eight flops, as the cw pair
+Npb cb en vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
+Nna cb ck x vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7   $ series pair on the clock edge that writes
+Nnb x en vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
+Ncp c cb vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
+Ncn c cb vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
+
+Cx x vss {0.15f*wire*cfactor}
+Ccb cb vss {0.15f*wire*cfactor}
+Cc c vss {0.15f*wire*cfactor}
+.ends rx_deser_gate
+
 .subckt rx_deser d0 d1 d2 d3 e0 e1 e2 e3 dclk dclkb f0 f90 f180 f270 wstart wphase0 wphase1 rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ck2 ck1 vdd vss params: wire=1
 
 * INPUT INVERTERS
@@ -115,11 +154,14 @@ Nine3n en3 e3 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.4
 * CLOCK PAIRS
 Xclockw dclk cw cwb vdd vss rx_deser_clock wire={wire} fins=3   $ thirteen flops and three latches, FO5
 Xclockh dclkb ch chb vdd vss rx_deser_clock wire={wire} fins=2   $ four flops, FO4
-Xclock0 f0 c0 c0b vdd vss rx_deser_clock wire={wire} fins=3   $ nine flops, FO6
-Xclock90 f90 c90 c90b vdd vss rx_deser_clock wire={wire} fins=1   $ one flop
-Xclockd f180 cd cdb vdd vss rx_deser_clock wire={wire} fins=3   $ twelve flops, FO8
-Xclocke f180 ce ceb vdd vss rx_deser_clock wire={wire} fins=3   $ eleven flops, FO7
-Xclock270 f270 c270 c270b vdd vss rx_deser_clock wire={wire} fins=1   $ one flop
+Xclock0 f0 c0 c0b vdd vss rx_deser_clock wire={wire} fins=1   $ start0
+Xclock90 f90 c90 c90b vdd vss rx_deser_clock wire={wire} fins=1   $ start1
+Xclock180 f180 c180 c180b vdd vss rx_deser_clock wire={wire} fins=1   $ start2, a1, a2 and rrun, FO4
+Xclock270 f270 c270 c270b vdd vss rx_deser_clock wire={wire} fins=1   $ start3
+* The read flops' pairs are four stages later, so that the fill is centred (rx_deser-read-centre.md).
+Xclockra f0 cra crab vdd vss rx_deser_lateclock wire={wire} fins=2   $ eight flops, FO4
+Xclockd f180 cd cdb vdd vss rx_deser_lateclock wire={wire} fins=3   $ eight flops, FO3
+Xclocke f180 ce ceb vdd vss rx_deser_lateclock wire={wire} fins=3   $ eleven flops, FO4
 Xclockqd ck2 cqd cqdb vdd vss rx_deser_clock wire={wire} fins=3   $ eight flops, FO5
 Xclockqe ck2 cqe cqeb vdd vss rx_deser_clock wire={wire} fins=3   $ eight flops, FO5
 
@@ -141,7 +183,7 @@ Xre3 he3 cw cwb re3 vdd vss rx_deser_flop wire={wire}
 * START CHAIN
 Xstart0 wstart c0 c0b start0 vdd vss rx_deser_flop wire={wire}
 Xstart1 start0 c90 c90b start1 vdd vss rx_deser_flop wire={wire}
-Xstart2 start1 cd cdb start2 vdd vss rx_deser_flop wire={wire}
+Xstart2 start1 c180 c180b start2 vdd vss rx_deser_flop wire={wire}
 Xstart3 start2 c270 c270b start3 vdd vss rx_deser_flop wire={wire}
 
 * LAUNCH TAP
@@ -196,24 +238,9 @@ Nsnext0nb snext0x wenb2 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-1
 Xwenable0 wenb0 cw cwb wen0 vdd vss rx_deser_latch wire={wire}
 Xwenable1 wenb1 cw cwb wen1 vdd vss rx_deser_latch wire={wire}
 Xwenable2 wenb2 cw cwb wen2 vdd vss rx_deser_latch wire={wire}
-Ngate0pa g0b dclk vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7   $ eight flops, as the cw pair
-Ngate0pb g0b wen0 vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate0na g0b dclk gate0x vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate0nb gate0x wen0 vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate0cp g0 g0b vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate0cn g0 g0b vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate1pa g1b dclk vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate1pb g1b wen1 vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate1na g1b dclk gate1x vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate1nb gate1x wen1 vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate1cp g1 g1b vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate1cn g1 g1b vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate2pa g2b dclk vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate2pb g2b wen2 vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate2na g2b dclk gate2x vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate2nb gate2x wen2 vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate2cp g2 g2b vdd vdd pmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
-Ngate2cn g2 g2b vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-7 pdeo=4.26e-7
+Xgate0 dclk wen0 g0 g0b vdd vss rx_deser_gate wire={wire}
+Xgate1 dclk wen1 g1 g1b vdd vss rx_deser_gate wire={wire}
+Xgate2 dclk wen2 g2 g2b vdd vss rx_deser_gate wire={wire}
 
 * ENTRIES
 * Word order {r3, r0, r1, r2}: r3 is slicer 3 of the previous cycle.
@@ -244,9 +271,9 @@ Xw2e3 re2 g2 g2b w2e3 vdd vss rx_deser_flop wire={wire}
 
 * READ POINTER
 * p0..p2 one-hot on f180; a low rrun returns it to entry 0.
-Xa1 start2 cd cdb a1 vdd vss rx_deser_flop wire={wire}
-Xa2 a1 cd cdb a2 vdd vss rx_deser_flop wire={wire}
-Xrrun a2 cd cdb rrun vdd vss rx_deser_flop wire={wire}
+Xa1 start2 c180 c180b a1 vdd vss rx_deser_flop wire={wire}
+Xa2 a1 c180 c180b a2 vdd vss rx_deser_flop wire={wire}
+Xrrun a2 c180 c180b rrun vdd vss rx_deser_flop wire={wire}
 Xp0 pnext0 ce ceb p0 vdd vss rx_deser_flop wire={wire}
 Xp1 pnext1 ce ceb p1 vdd vss rx_deser_flop wire={wire}
 Xp2 pnext2 ce ceb p2 vdd vss rx_deser_flop wire={wire}
@@ -346,56 +373,56 @@ Nmxe3n xe3 me3 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.
 
 * READ ON F0 AND F180
 * rb takes ra (the f0 read) for P < 2 and the entry for P >= 2.
-Xrad0 xd0 c0 c0b rad0 vdd vss rx_deser_flop wire={wire}
+Xrad0 xd0 cra crab rad0 vdd vss rx_deser_flop wire={wire}
 Nb0d0n rad0 wphase1b bd0 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum, static select
 Nb0d0p rad0 wphase1 bd0 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1d0n xd0 wphase1 bd0 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1d0p xd0 wphase1b bd0 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Xrbd0 bd0 cd cdb rbd0 vdd vss rx_deser_flop wire={wire}
 Xrbprevd0 rbd0 cd cdb rbprevd0 vdd vss rx_deser_flop wire={wire}
-Xrad1 xd1 c0 c0b rad1 vdd vss rx_deser_flop wire={wire}
+Xrad1 xd1 cra crab rad1 vdd vss rx_deser_flop wire={wire}
 Nb0d1n rad1 wphase1b bd1 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb0d1p rad1 wphase1 bd1 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1d1n xd1 wphase1 bd1 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1d1p xd1 wphase1b bd1 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Xrbd1 bd1 cd cdb rbd1 vdd vss rx_deser_flop wire={wire}
 Xrbprevd1 rbd1 cd cdb rbprevd1 vdd vss rx_deser_flop wire={wire}
-Xrad2 xd2 c0 c0b rad2 vdd vss rx_deser_flop wire={wire}
+Xrad2 xd2 cra crab rad2 vdd vss rx_deser_flop wire={wire}
 Nb0d2n rad2 wphase1b bd2 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb0d2p rad2 wphase1 bd2 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1d2n xd2 wphase1 bd2 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1d2p xd2 wphase1b bd2 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Xrbd2 bd2 cd cdb rbd2 vdd vss rx_deser_flop wire={wire}
 Xrbprevd2 rbd2 cd cdb rbprevd2 vdd vss rx_deser_flop wire={wire}
-Xrad3 xd3 c0 c0b rad3 vdd vss rx_deser_flop wire={wire}
+Xrad3 xd3 cra crab rad3 vdd vss rx_deser_flop wire={wire}
 Nb0d3n rad3 wphase1b bd3 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb0d3p rad3 wphase1 bd3 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1d3n xd3 wphase1 bd3 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1d3p xd3 wphase1b bd3 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Xrbd3 bd3 cd cdb rbd3 vdd vss rx_deser_flop wire={wire}
 Xrbprevd3 rbd3 cd cdb rbprevd3 vdd vss rx_deser_flop wire={wire}
-Xrae0 xe0 c0 c0b rae0 vdd vss rx_deser_flop wire={wire}
+Xrae0 xe0 cra crab rae0 vdd vss rx_deser_flop wire={wire}
 Nb0e0n rae0 wphase1b be0 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb0e0p rae0 wphase1 be0 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1e0n xe0 wphase1 be0 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1e0p xe0 wphase1b be0 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Xrbe0 be0 ce ceb rbe0 vdd vss rx_deser_flop wire={wire}
 Xrbpreve0 rbe0 ce ceb rbpreve0 vdd vss rx_deser_flop wire={wire}
-Xrae1 xe1 c0 c0b rae1 vdd vss rx_deser_flop wire={wire}
+Xrae1 xe1 cra crab rae1 vdd vss rx_deser_flop wire={wire}
 Nb0e1n rae1 wphase1b be1 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb0e1p rae1 wphase1 be1 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1e1n xe1 wphase1 be1 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1e1p xe1 wphase1b be1 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Xrbe1 be1 ce ceb rbe1 vdd vss rx_deser_flop wire={wire}
 Xrbpreve1 rbe1 ce ceb rbpreve1 vdd vss rx_deser_flop wire={wire}
-Xrae2 xe2 c0 c0b rae2 vdd vss rx_deser_flop wire={wire}
+Xrae2 xe2 cra crab rae2 vdd vss rx_deser_flop wire={wire}
 Nb0e2n rae2 wphase1b be2 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb0e2p rae2 wphase1 be2 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1e2n xe2 wphase1 be2 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1e2p xe2 wphase1b be2 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Xrbe2 be2 ce ceb rbe2 vdd vss rx_deser_flop wire={wire}
 Xrbpreve2 rbe2 ce ceb rbpreve2 vdd vss rx_deser_flop wire={wire}
-Xrae3 xe3 c0 c0b rae3 vdd vss rx_deser_flop wire={wire}
+Xrae3 xe3 cra crab rae3 vdd vss rx_deser_flop wire={wire}
 Nb0e3n rae3 wphase1b be3 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb0e3p rae3 wphase1 be3 vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nb1e3n xe3 wphase1 be3 vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
@@ -449,12 +476,16 @@ Cc0 c0 vss {0.15f*wire*cfactor}
 Cc0b c0b vss {0.15f*wire*cfactor}
 Cc90 c90 vss {0.15f*wire*cfactor}
 Cc90b c90b vss {0.15f*wire*cfactor}
+Cc180 c180 vss {0.15f*wire*cfactor}
+Cc180b c180b vss {0.15f*wire*cfactor}
+Cc270 c270 vss {0.15f*wire*cfactor}
+Cc270b c270b vss {0.15f*wire*cfactor}
+Ccra cra vss {0.15f*wire*cfactor}
+Ccrab crab vss {0.15f*wire*cfactor}
 Ccd cd vss {0.15f*wire*cfactor}
 Ccdb cdb vss {0.15f*wire*cfactor}
 Cce ce vss {0.15f*wire*cfactor}
 Cceb ceb vss {0.15f*wire*cfactor}
-Cc270 c270 vss {0.15f*wire*cfactor}
-Cc270b c270b vss {0.15f*wire*cfactor}
 Ccqd cqd vss {0.15f*wire*cfactor}
 Ccqdb cqdb vss {0.15f*wire*cfactor}
 Ccqe cqe vss {0.15f*wire*cfactor}
@@ -498,15 +529,12 @@ Csnext0x snext0x vss {0.15f*wire*cfactor}
 Cwen0 wen0 vss {0.15f*wire*cfactor}
 Cwen1 wen1 vss {0.15f*wire*cfactor}
 Cwen2 wen2 vss {0.15f*wire*cfactor}
-Cg0b g0b vss {0.15f*wire*cfactor}
-Cgate0x gate0x vss {0.15f*wire*cfactor}
 Cg0 g0 vss {0.15f*wire*cfactor}
-Cg1b g1b vss {0.15f*wire*cfactor}
-Cgate1x gate1x vss {0.15f*wire*cfactor}
+Cg0b g0b vss {0.15f*wire*cfactor}
 Cg1 g1 vss {0.15f*wire*cfactor}
-Cg2b g2b vss {0.15f*wire*cfactor}
-Cgate2x gate2x vss {0.15f*wire*cfactor}
+Cg1b g1b vss {0.15f*wire*cfactor}
 Cg2 g2 vss {0.15f*wire*cfactor}
+Cg2b g2b vss {0.15f*wire*cfactor}
 Cw0d0 w0d0 vss {0.15f*wire*cfactor}
 Cw0d1 w0d1 vss {0.15f*wire*cfactor}
 Cw0d2 w0d2 vss {0.15f*wire*cfactor}

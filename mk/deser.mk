@@ -1,10 +1,10 @@
 # DESERIALISER AND CLOCK DIVIDER
-# The deser bench at one corner through signoff. DESER_PHASES="0 4 8 12" runs other
-# data clock phases (indices 0..15, steps of 15.625 ps) for a recorded sweep.
+# The deser bench at one corner through signoff. DESER_STARTS="20" runs some of the
+# write starts (theta codes 0..63) while designing.
 .PHONY: block-deser deser-test
 
 block-deser:
-	DESER_PHASES="$(DESER_PHASES)" signoff sim signoff/acaphi.toml deser --corner $(CORNER)
+	DESER_STARTS="$(DESER_STARTS)" signoff sim signoff/acaphi.toml deser --corner $(CORNER)
 
 deser-test:
 	@mkdir -p $(BUILD)/deser/tests

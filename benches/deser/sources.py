@@ -4,18 +4,25 @@ import sys
 
 UI = 62.5e-12
 CYCLE = 4 * UI
+CODE = CYCLE / 64          # one data code
 CLOCK_START = 40e-12       # first f0 rising crossing
 SLICER_EDGE = 15e-12       # 0-100% ramp of a slicer output
 CLOCK_EDGE = 12e-12
 EDGE_LEAD = UI / 2         # edge slicer clock ahead of its data slicer
 EDGE_STREAM_OFFSET = 40    # the edge slicers carry the PRBS7 forty bits ahead
-# A short run compares only a few cycles. From 33 bits into the PRBS7 every slicer's data
-# and edge bits change at least twice in cycles 2 to 7, so each capture sees both levels.
 STREAM_START = 33
 LEAD_CYCLES = 3            # stream cycles before time 0
+WSTART_AFTER_F0 = 90e-12   # a ck2 rise about 50 ps after f0, plus a logic clock-to-q
+WSTART_EDGE = 15e-12
 
-# Capture instant aimed at, in ps after the d0 transition (rx_deser design note, Select rule)
-SELECT_CENTRE = 125.0
+# A start at each quarter cycle, four codes inside its P range, two at each end of it,
+# so every start moves 270 ps both ways and each range's worst end is started once.
+STARTS = (20, 43, 52, 11)
+DRIFT_PS = 270.0
+SETTLE_CYCLES = 10         # start to the first compared word
+HOLD_CYCLES = 0            # still data clock between drift legs
+GAP_CYCLES = 4             # wstart low, and the data clock moved to the next start
+FIRST_RISE_CYCLE = 3       # the dividers run from cycle 1
 
 
 def prbs7(count):
@@ -29,57 +36,126 @@ def prbs7(count):
     return bits
 
 
-def select_rule(transition_ps):
-    """sel from the d0 slicer output transition time after the f0 rising edge, in ps."""
-    return int(round((transition_ps + SELECT_CENTRE) / (UI * 1e12))) % 4
+def start_rule(theta):
+    """Write launch phase P from theta in codes (rx_deser elastic stage, Start rule)."""
+    return ((theta - 16) % 64) // 16
 
 
-def pwl(name, node, bits, first_transition):
-    """A held-bit waveform; bit m is valid from first_transition + m*CYCLE, and the
-    bit in force at time 0 is held from there."""
-    start = 0
-    while start + 1 < len(bits) and first_transition + (start + 1) * CYCLE - SLICER_EDGE / 2 <= 0.0:
-        start += 1
-    points = [(0.0, bits[start])]
-    for m in range(start + 1, len(bits)):
-        if bits[m] != bits[m - 1]:
-            centre = first_transition + m * CYCLE
-            points.append((centre - SLICER_EDGE / 2, bits[m - 1]))
-            points.append((centre + SLICER_EDGE / 2, bits[m]))
+def plan(starts, drift_ps, leg_cycles, tap_delay_ps):
+    """Data clock phase knots (f0 cycle, phase in ps after f0) and the starts' timing in f0 cycles."""
+    knots = []
+    events = []
+    cycle = FIRST_RISE_CYCLE
+    phase = starts[0] * CODE * 1e12 + tap_delay_ps
+    knots.append((0, phase))
+    for number, theta in enumerate(starts):
+        target = theta * CODE * 1e12 + tap_delay_ps
+        if number > 0:
+            # Move to this start's theta the short way round while wstart is low
+            step = (target - phase + 125.0) % 250.0 - 125.0
+            knots.append((cycle, phase))
+            cycle += GAP_CYCLES
+            phase += step
+            knots.append((cycle, phase))
+        rise = cycle
+        cycle += SETTLE_CYCLES
+        compare_from = cycle
+        for move in (drift_ps, -drift_ps, -drift_ps, drift_ps):
+            knots.append((cycle, phase))
+            cycle += leg_cycles
+            phase += move
+            knots.append((cycle, phase))
+            cycle += HOLD_CYCLES
+        events.append(dict(number=number, theta=theta, phase=start_rule(theta), rise=rise,
+                           compare_from=compare_from, compare_to=cycle + 2, fall=cycle + 3))
+        # The buffer's reads reach the outputs two cycles later
+        cycle += 4
+    knots.append((cycle, phase))
+    return knots, events, cycle
+
+
+def phase_at(knots, cycle):
+    """Piecewise linear in f0 cycles; flat outside."""
+    if cycle <= knots[0][0]:
+        return knots[0][1]
+    for (c0, p0), (c1, p1) in zip(knots, knots[1:]):
+        if c0 <= cycle <= c1:
+            return p0 if c1 == c0 else p0 + (p1 - p0) * (cycle - c0) / (c1 - c0)
+    return knots[-1][1]
+
+
+def clock_time(knots, nominal):
+    """Real time of a data clock event nominally `nominal` seconds after CLOCK_START."""
+    cycle = nominal / CYCLE
+    return CLOCK_START + nominal + phase_at(knots, cycle) * 1e-12
+
+
+def split_at_zero(events, edge):
+    """The level in force at time 0 and the changes after it; an edge under way at 0 counts as done."""
+    level0 = 1 - events[0][1]
+    changes = []
+    for time, level in events:
+        if time - edge / 2 <= 0.0:
+            level0 = level
+        else:
+            changes.append((time, level))
+    return level0, changes
+
+
+def held(name, node, changes, first_level, edge, resistance):
+    """A level source from (time, level) changes with linear edges of `edge`."""
+    points = [(0.0, first_level)]
+    level = first_level
+    for time, new in changes:
+        if new == level:
+            continue
+        if time - edge / 2 <= points[-1][0]:
+            raise ValueError(f"{name}: edges closer than {edge * 1e12:.1f} ps at {time * 1e12:.1f} ps")
+        points.append((time - edge / 2, level))
+        points.append((time + edge / 2, new))
+        level = new
     text = [f"V{name} {node}_source 0 pwl("]
-    for time, level in points:
-        text.append(f"+ {time * 1e12:.4f}p {{{level}*vdd}}")
+    for time, value in points:
+        text.append(f"+ {time * 1e12:.4f}p {{{value}*vdd}}")
     text.append("+ )")
-    text.append(f"R{name} {node}_source {node} {{200*rfactor}}")
+    text.append(f"R{name} {node}_source {node} {{{resistance}*rfactor}}")
     return "\n".join(text)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Slicer-like PRBS7 sources, fixed clocks and selects for one data clock phase of the rx_deser bench.")
-    parser.add_argument("--phase-index", type=int, required=True, help="data clock phase step, 0..15")
+    parser = argparse.ArgumentParser(description="Sources of the rx_deser wrap bench: fixed clocks, a data clock that starts the write side at four phases and drifts 270 ps each way from each, slicer-like PRBS7 outputs following it, wstart, wphase and rst.")
+    parser.add_argument("--leg-cycles", type=int, default=4, help="f0 cycles for each 270 ps drift")
+    parser.add_argument("--drift-ps", type=float, default=DRIFT_PS)
+    parser.add_argument("--tap-delay-ps", type=float, required=True, help="assumed f(90P) to tap delay, added to theta")
     parser.add_argument("--slicer-delay-ps", type=float, default=30.0)
-    parser.add_argument("--sel", type=int, default=None, help="override the sel rule (window scan)")
-    parser.add_argument("--stop-ns", type=float, required=True)
+    parser.add_argument("--starts", default=",".join(str(theta) for theta in STARTS), help="theta codes, comma separated")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--bits-out", required=True, help="sent streams for the word check")
+    parser.add_argument("--bits-out", required=True, help="sent streams and compare windows for the word check")
     args = parser.parse_args()
 
-    if not 0 <= args.phase_index < 16:
-        sys.exit("sources.py: --phase-index must be 0..15")
-    if not 0.0 < args.slicer_delay_ps < 250.0:
-        sys.exit("sources.py: --slicer-delay-ps must be inside one 4 GHz cycle")
-    if args.sel is not None and not 0 <= args.sel <= 3:
-        sys.exit("sources.py: --sel must be 0..3")
-    if not 0.5 < args.stop_ns < 100.0:
-        sys.exit("sources.py: --stop-ns out of range")
+    try:
+        starts = [int(field) for field in args.starts.split(",")]
+    except ValueError:
+        sys.exit("sources.py: --starts must be whole codes")
+    if not starts or any(not 0 <= theta < 64 for theta in starts):
+        sys.exit("sources.py: every start must be 0..63")
+    if not 2 <= args.leg_cycles <= 100:
+        sys.exit("sources.py: --leg-cycles must be 2..100")
+    if not 0.0 <= args.drift_ps <= 500.0:
+        sys.exit("sources.py: --drift-ps out of range")
+    if not 0.0 <= args.tap_delay_ps < 125.0:
+        sys.exit("sources.py: --tap-delay-ps out of range")
+    if not 0.0 < args.slicer_delay_ps < 125.0:
+        sys.exit("sources.py: --slicer-delay-ps must be under half a cycle")
+    # A drift of more than 40% of a cycle each cycle is no longer a slow wander
+    if args.drift_ps / args.leg_cycles > 0.4 * CYCLE * 1e12:
+        sys.exit("sources.py: the drift is too fast for its legs")
 
-    phase_ps = args.phase_index * 250.0 / 16
-    transition_ps = phase_ps + args.slicer_delay_ps
-    sel = select_rule(transition_ps) if args.sel is None else args.sel
-
-    cycles = int(args.stop_ns * 1e-9 / CYCLE) + 3 + LEAD_CYCLES
-    stream = prbs7(STREAM_START + 4 * cycles + EDGE_STREAM_OFFSET + 8)[STREAM_START:]
-    deck = [f"* phase {phase_ps:.3f} ps, d0 transition {transition_ps:.3f} ps after f0, sel {sel}"]
+    knots, starts_planned, cycles = plan(starts, args.drift_ps, args.leg_cycles, args.tap_delay_ps)
+    stop = CLOCK_START + (cycles + 1) * CYCLE
+    stream_cycles = cycles + 3 + LEAD_CYCLES
+    stream = prbs7(STREAM_START + 4 * stream_cycles + EDGE_STREAM_OFFSET + 8)[STREAM_START:]
+    deck = [f"* {len(starts_planned)} starts, {args.drift_ps:.0f} ps drift in {args.leg_cycles} cycles, stop {stop * 1e9:.4f} ns"]
 
     # FIXED CLOCKS
     for k in range(4):
@@ -89,39 +165,54 @@ def main():
                     f"{(CYCLE / 2 - CLOCK_EDGE) * 1e12:.4f}p {CYCLE * 1e12:.1f}p)")
         deck.append(f"Rf{90 * k} f{90 * k}_source f{90 * k} {{50*rfactor}}")
 
-    # SLICER OUTPUTS
-    # Slicer k holds bit 4m + k from its clock edge plus the slicer delay for one cycle.
-    # The streams begin LEAD_CYCLES before the first clock edge, so no slicer holds one
-    # bit from time 0 across two captures.
-    for k in range(4):
-        data_first = CLOCK_START + transition_ps * 1e-12 + k * UI - LEAD_CYCLES * CYCLE
-        edge_first = data_first - EDGE_LEAD
-        data_bits = [stream[4 * m + k] for m in range(cycles)]
-        edge_bits = [stream[4 * m + k + EDGE_STREAM_OFFSET] for m in range(cycles)]
-        deck.append(pwl(f"d{k}", f"d{k}", data_bits, data_first))
-        deck.append(pwl(f"e{k}", f"e{k}", edge_bits, edge_first))
+    # DATA CLOCK
+    # Cycle n of the data clock rises at n cycles plus the phase of that moment after f0.
+    dclk = []
+    for n in range(-LEAD_CYCLES, cycles + 2):
+        dclk.append((clock_time(knots, n * CYCLE), 1))
+        dclk.append((clock_time(knots, n * CYCLE + CYCLE / 2), 0))
+    level0, changes = split_at_zero(dclk, CLOCK_EDGE)
+    deck.append(held("dclk", "dclk", changes, level0, CLOCK_EDGE, 50))
+    deck.append(held("dclkb", "dclkb", [(time, 1 - level) for time, level in changes], 1 - level0, CLOCK_EDGE, 50))
 
-    # RESET
-    # Released half a cycle after the first f0 edge, clear of every f0 edge.
+    # SLICER OUTPUTS
+    # Slicer k holds bit 4n + k from its clock edge plus the slicer delay until the next one.
+    for k in range(4):
+        for group, lead, offset in (("d", 0.0, 0), ("e", EDGE_LEAD, EDGE_STREAM_OFFSET)):
+            events = []
+            for n in range(-LEAD_CYCLES, cycles + 2):
+                time = clock_time(knots, n * CYCLE + k * UI - lead) + args.slicer_delay_ps * 1e-12
+                events.append((time, stream[4 * (n + LEAD_CYCLES) + k + offset]))
+            level0, changes = split_at_zero(events, SLICER_EDGE)
+            deck.append(held(f"{group}{k}", f"{group}{k}", changes, level0, SLICER_EDGE, 200))
+
+    # START, PHASE AND RESET
+    wstart, wphase0, wphase1 = [], [], []
+    for event in starts_planned:
+        before = CLOCK_START + (event["rise"] - 2) * CYCLE + UI
+        wphase0.append((before, event["phase"] & 1))
+        wphase1.append((before, event["phase"] >> 1))
+        wstart.append((CLOCK_START + event["rise"] * CYCLE + WSTART_AFTER_F0, 1))
+        wstart.append((CLOCK_START + event["fall"] * CYCLE + WSTART_AFTER_F0, 0))
+    deck.append(held("wstart", "wstart", wstart, 0, WSTART_EDGE, "1k"))
+    deck.append(held("wphase0", "wphase0", wphase0, 0, WSTART_EDGE, "1k"))
+    deck.append(held("wphase1", "wphase1", wphase1, 0, WSTART_EDGE, "1k"))
     release = CLOCK_START + CYCLE / 2
     deck.append(f"Vrst rst_source 0 pwl(0 {{vdd}} {(release - 10e-12) * 1e12:.4f}p {{vdd}} {(release + 10e-12) * 1e12:.4f}p 0)")
     deck.append("Rrst rst_source rst {1k*rfactor}")
 
-    # SELECT
-    # sel is 0 at the start and takes its value 10 to 20 ps in, long before the first
-    # compared capture. It was held for the operating point, which failed at ss with sel1 high.
-    for bit, level in ((0, sel & 1), (1, sel >> 1)):
-        deck.append(f"Vsel{bit} sel{bit}_source 0 pwl(0 0 10p 0 20p {{{level}*vdd}})")
-        deck.append(f"Rsel{bit} sel{bit}_source sel{bit} {{1k*rfactor}}")
-
     with open(args.out, "w") as handle:
         handle.write("\n".join(deck) + "\n")
 
-    # Stream n of the sent data starts at d0 of cycle 0
+    # Stream bit 4n + k is slicer k's bit of data clock cycle n - LEAD_CYCLES
     with open(args.bits_out, "w") as handle:
-        handle.write(f"phase_ps {phase_ps:.3f}\ntransition_ps {transition_ps:.3f}\nsel {sel}\n")
-        handle.write("data " + "".join(str(bit) for bit in stream[:4 * cycles]) + "\n")
-        handle.write("edge " + "".join(str(bit) for bit in stream[EDGE_STREAM_OFFSET:EDGE_STREAM_OFFSET + 4 * cycles]) + "\n")
+        handle.write(f"stop_s {stop:.6e}\n")
+        handle.write("data " + "".join(str(bit) for bit in stream[:4 * stream_cycles]) + "\n")
+        handle.write("edge " + "".join(str(bit) for bit in stream[EDGE_STREAM_OFFSET:EDGE_STREAM_OFFSET + 4 * stream_cycles]) + "\n")
+        for event in starts_planned:
+            handle.write(f"start {event['number']} theta {event['theta']} phase {event['phase']} "
+                         f"from {CLOCK_START + event['compare_from'] * CYCLE:.6e} "
+                         f"to {CLOCK_START + event['compare_to'] * CYCLE:.6e}\n")
 
 
 if __name__ == "__main__":
