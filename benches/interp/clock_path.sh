@@ -110,13 +110,23 @@ rx_clock_path() {
     done
     echo
     echo "* DESERIALISER CLOCK INPUTS, as inside rx_deser"
-    echo "* Only these devices of rx_deser touch f0..f270; its flops hang behind them."
+    echo "* Only these devices of rx_deser touch dclk, dclkb and f0..f270; its flops hang behind them."
+    echo "Xdeser_clockw d0 deser_cw deser_cwb vdd 0 rx_deser_clock fins=3"
+    echo "Xdeser_clockh d180 deser_ch deser_chb vdd 0 rx_deser_clock fins=2"
+    for k in 0 1 2; do
+        echo "Xdeser_gate$k d0 deser_wen$k deser_g$k deser_g${k}b vdd 0 rx_deser_gate"
+    done
     echo "Xdeser_clock0 f0 deser_c0 deser_c0b vdd 0 rx_deser_clock fins=1"
+    echo "Xdeser_clockra f0 deser_cra deser_crab vdd 0 rx_deser_lateclock fins=2"
     echo "Xdeser_clock90 f90 deser_c90 deser_c90b vdd 0 rx_deser_clock fins=1"
-    echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=2"
-    echo "Xdeser_clockd f180 deser_cwd deser_cwdb vdd 0 rx_deser_clock fins=3"
-    echo "Xdeser_clocke f180 deser_cwe deser_cweb vdd 0 rx_deser_clock fins=3"
+    echo "Xdeser_clock180 f180 deser_c180 deser_c180b vdd 0 rx_deser_clock fins=1"
+    echo "Xdeser_clockd f180 deser_cd deser_cdb vdd 0 rx_deser_lateclock fins=3"
+    echo "Xdeser_clocke f180 deser_ce deser_ceb vdd 0 rx_deser_lateclock fins=3"
+    echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=1"
     echo "Xdeser_divide f0 tie_high deser_ck2 deser_ck2b vdd 0 clkdiv"
+    echo "Rdeser_enable deser_wen0 tie_high 1k"
+    echo "Rdeser_disable1 deser_wen1 tie_low 1k"
+    echo "Rdeser_disable2 deser_wen2 tie_low 1k"
     echo
 }
 

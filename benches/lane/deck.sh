@@ -37,7 +37,7 @@ cell_ports() {
         pi) echo "ip in qp qn si sq $(seq -s ' ' -f 't%g' 0 15) en outp outn nbias vdd vss" ;;
         c2c) echo "inp inn en out outb nbias vdd vss" ;;
         slicer) echo "inp inn ck trim0 trim1 trim2 trim3 trim4 q qb vdd vss" ;;
-        rx_deser) echo "d0 d1 d2 d3 e0 e1 e2 e3 f0 f90 f180 f270 sel0 sel1 rst $(seq -s ' ' -f 'q%g' 0 15) ck2 ck1 vdd vss" ;;
+        rx_deser) echo "d0 d1 d2 d3 e0 e1 e2 e3 dclk dclkb f0 f90 f180 f270 wstart wphase0 wphase1 rst $(seq -s ' ' -f 'q%g' 0 15) ck2 ck1 vdd vss" ;;
         clkdiv) echo "ck rst q qb vdd vss" ;;
         *) return 1 ;;
     esac
@@ -253,9 +253,9 @@ deck_rx_data() {
     echo
 }
 
-# deck_rx_clock DATA_CODE EDGE_CODE SEL DIVIDER_RELEASE DESER_RELEASE
+# deck_rx_clock DATA_CODE EDGE_CODE WPHASE DIVIDER_RELEASE DESER_RELEASE START_ENABLE
 deck_rx_clock() {
-    local code_di=$1 code_dq=$(( ($1 + 16) % 64 )) code_ei=$2 code_eq=$(( ($2 + 16) % 64 )) sel=$3
+    local code_di=$1 code_dq=$(( ($1 + 16) % 64 )) code_ei=$2 code_eq=$(( ($2 + 16) % 64 )) wphase=$3
     echo "* RX RESETS"
     reset_source rx_divider_reset "$4"
     reset_source rx_deser_reset "$5"
@@ -281,10 +281,34 @@ deck_rx_clock() {
     echo "Xc2c_fq q qb enable f90 f270 nbias vdd_deser 0 c2c"
     echo
 
+    echo "* WRITE START FROM THE LOGIC"
+    echo "* A dynamic logic flip-flop on rx_ck2 takes the enable, which rises at START_ENABLE, and"
+    echo "* drives wstart through 1k, so wstart rises on a ck2 edge plus a clock-to-q as rx_logic launches it."
+    echo ".subckt lane_logic_flop d ck q vdd vss"
+    echo "Nckbp ckb ck vdd vdd pmos_lvt l=21n nfin=1"
+    echo "Nckbn ckb ck vss vss nmos_lvt l=21n nfin=1"
+    echo "Nckdp ckd ckb vdd vdd pmos_lvt l=21n nfin=1"
+    echo "Nckdn ckd ckb vss vss nmos_lvt l=21n nfin=1"
+    echo "Nmtgn d ckb master vss nmos_lvt l=21n nfin=1"
+    echo "Nmtgp d ckd master vdd pmos_lvt l=21n nfin=1"
+    echo "Nminvp masterb master vdd vdd pmos_lvt l=21n nfin=1"
+    echo "Nminvn masterb master vss vss nmos_lvt l=21n nfin=1"
+    echo "Nstgn masterb ckd slave vss nmos_lvt l=21n nfin=1"
+    echo "Nstgp masterb ckb slave vdd pmos_lvt l=21n nfin=1"
+    echo "Nsinvp q slave vdd vdd pmos_lvt l=21n nfin=2"
+    echo "Nsinvn q slave vss vss nmos_lvt l=21n nfin=2"
+    echo "Cq q vss 0.5f"
+    echo ".ends lane_logic_flop"
+    echo "Vrx_start_enable rx_start_enable_source 0 pwl(0 0 $6 0 $(awk -v t="$6" 'BEGIN {print t + 15e-12}') {vdd})"
+    echo "Rrx_start_enable rx_start_enable_source rx_start_enable 1k"
+    echo "Xrx_start_flop rx_start_enable rx_ck2 rx_start_q vdd_deser 0 lane_logic_flop"
+    echo "Rwstart rx_start_q wstart 1k"
+    echo
+
     echo "* DESERIALISER"
-    echo "Rsel0 sel0 $([ $(( sel % 2 )) = 1 ] && echo tie_high || echo tie_low) 1k"
-    echo "Rsel1 sel1 $([ $(( sel / 2 )) = 1 ] && echo tie_high || echo tie_low) 1k"
-    echo "Xrx_deser slice_d0 slice_d1 slice_d2 slice_d3 slice_e0 slice_e1 slice_e2 slice_e3 f0 f90 f180 f270 sel0 sel1 rx_deser_reset $(seq -s ' ' -f 'q%g' 0 15) rx_ck2 rx_ck1 vdd_deser 0 rx_deser"
+    echo "Rwphase0 wphase0 $([ $(( wphase % 2 )) = 1 ] && echo tie_high || echo tie_low) 1k"
+    echo "Rwphase1 wphase1 $([ $(( wphase / 2 )) = 1 ] && echo tie_high || echo tie_low) 1k"
+    echo "Xrx_deser slice_d0 slice_d1 slice_d2 slice_d3 slice_e0 slice_e1 slice_e2 slice_e3 d0 d180 f0 f90 f180 f270 wstart wphase0 wphase1 rx_deser_reset $(seq -s ' ' -f 'q%g' 0 15) rx_ck2 rx_ck1 vdd_deser 0 rx_deser"
     echo "* Gearbox inputs"
     for k in $(seq 0 15); do
         echo "Cgearbox$k q$k 0 0.5f"
