@@ -92,7 +92,7 @@ Cqb qb vss {0.15f*wire*cfactor}
 .ends rx_deser_latch
 
 * LATE CLOCK PHASE PAIR
-* Four minimum inverters ahead of the pair delay it by about 30 ps at tt.
+* Eight minimum inverters ahead of the pair delay it by about 50 ps at tt.
 .subckt rx_deser_lateclock in c cb vdd vss params: wire=1 fins=1
 Nd1p d1 in vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum, delay only
 Nd1n d1 in vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
@@ -100,10 +100,18 @@ Nd2p d2 d1 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-
 Nd2n d2 d1 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nd3p d3 d2 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nd3n d3 d2 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
-Nd4p d4 d3 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ drives the pair
+Nd4p d4 d3 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
 Nd4n d4 d3 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
-Ncbp cb d4 vdd vdd pmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
-Ncbn cb d4 vss vss nmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
+Nd5p d5 d4 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd5n d5 d4 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd6p d6 d5 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd6n d6 d5 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd7p d7 d6 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd7n d7 d6 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nd8p d8 d7 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ drives the pair
+Nd8n d8 d7 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Ncbp cb d8 vdd vdd pmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
+Ncbn cb d8 vss vss nmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
 Ncp c cb vdd vdd pmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
 Ncn c cb vss vss nmos_lvt l=21n nfin={fins} aseo={fins*1.19e-15} adeo={fins*1.19e-15} pseo={fins*1.42e-7} pdeo={fins*1.42e-7}
 
@@ -111,6 +119,10 @@ Cd1 d1 vss {0.15f*wire*cfactor}
 Cd2 d2 vss {0.15f*wire*cfactor}
 Cd3 d3 vss {0.15f*wire*cfactor}
 Cd4 d4 vss {0.15f*wire*cfactor}
+Cd5 d5 vss {0.15f*wire*cfactor}
+Cd6 d6 vss {0.15f*wire*cfactor}
+Cd7 d7 vss {0.15f*wire*cfactor}
+Cd8 d8 vss {0.15f*wire*cfactor}
 Ccb cb vss {0.15f*wire*cfactor}
 Cc c vss {0.15f*wire*cfactor}
 .ends rx_deser_lateclock
@@ -158,7 +170,7 @@ Xclock0 f0 c0 c0b vdd vss rx_deser_clock wire={wire} fins=1   $ start0
 Xclock90 f90 c90 c90b vdd vss rx_deser_clock wire={wire} fins=1   $ start1
 Xclock180 f180 c180 c180b vdd vss rx_deser_clock wire={wire} fins=1   $ start2, a1, a2 and rrun, FO4
 Xclock270 f270 c270 c270b vdd vss rx_deser_clock wire={wire} fins=1   $ start3
-* The read flops' pairs are four stages later, so that the fill is centred (rx_deser-read-centre.md).
+* The read flops' pairs are eight stages later, so that the fill is centred (rx_deser-read-centre.md).
 Xclockra f0 cra crab vdd vss rx_deser_lateclock wire={wire} fins=2   $ eight flops, FO4
 Xclockd f180 cd cdb vdd vss rx_deser_lateclock wire={wire} fins=3   $ eight flops, FO3
 Xclocke f180 ce ceb vdd vss rx_deser_lateclock wire={wire} fins=3   $ eleven flops, FO4

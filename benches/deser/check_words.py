@@ -148,16 +148,15 @@ def main():
     if not steady:
         sys.exit(1)
 
-    # ck1 rises within 150 ps after every second ck2 edge, and never elsewhere
+    # ck1 rises within 150 ps after the first ck2 edge and every second one after it, and never elsewhere
     ck1_edges = rising_crossings(times, columns[1], half)
+    even_edges = edges[0::2]
     ck1_aligned = len(ck1_edges) > 0
-    for parity in (0, 1):
-        if all(any(0 < ck1 - edge < CK1_AFTER_CK2 for edge in edges[parity::2]) for ck1 in ck1_edges):
-            break
-    else:
-        ck1_aligned = False
-    for edge in edges[parity::2]:
-        if ck1_aligned and edge + CK1_AFTER_CK2 < times[-1]:
+    for ck1 in ck1_edges:
+        if not any(0 < ck1 - edge < CK1_AFTER_CK2 for edge in even_edges):
+            ck1_aligned = False
+    for edge in even_edges:
+        if edge + CK1_AFTER_CK2 < times[-1]:
             if sum(1 for ck1 in ck1_edges if 0 < ck1 - edge < CK1_AFTER_CK2) != 1:
                 ck1_aligned = False
 

@@ -6,8 +6,8 @@ The lane bench (`benches/lane/lane`, the command bench `lane` of signoff/acaphi.
 
 - TX: the bench's 8 GHz CML system clock through 50 Ω, an `rx_bias` for the TX tails, `div2`, two `c2c` for ck0..ck270, `clkdiv` for the 2 GHz word clock, four `tx_ser2`, the data `tx_mux4` and `tx_driver`, and the forwarded clock as two more `tx_mux4` and `tx_driver` on 1010 and 0101. All three drivers share the trained zp and zn lines.
 - Channel: `channel_data` with both neighbours driven by PRBS9 and PRBS11 through 45 Ω with 15 ps edges, and `channel_clock`. Pads are in the channel model.
-- RX: `rx_bias`, `rx_amp`, `rx_clkrx`, `div2`, four `pi` cells (data I and Q, edge I and Q), six `c2c` (four slicer clock pairs, two for the fixed clocks, tails from nbias), eight slicers at the trained trims and `rx_deser` at the trained sel. Each output of `rx_deser` is loaded by 0.5 fF for the gearbox's flip-flop.
-- Bench sources reach only the IP's edges: the TX words (2 GHz, 15 ps edges, 200 Ω), the system clock, the static code, trim and select lines (1 kΩ from tied rails), the enable and the resets. Each block group has its own supply source, so the energy is split by block.
+- RX: `rx_bias`, `rx_amp`, `rx_clkrx`, `div2`, four `pi` cells (data I and Q, edge I and Q), six `c2c` (four slicer clock pairs, two for the fixed clocks, tails from nbias), eight slicers at the trained trims and `rx_deser` with dclk and dclkb on the data I clocks d0 and d180 and wphase from the model's deser_wphase. wstart comes from a dynamic logic flip-flop on rx_ck2 in the deck (two clock inverters, two transmission gates, two inverters, through 1 kΩ), whose enable rises 250 ps after rx_deser's reset is released, so wstart rises on a ck2 edge plus a clock-to-q as rx_logic launches it. Each output of `rx_deser` is loaded by 0.5 fF for the gearbox's flip-flop.
+- Bench sources reach only the IP's edges: the TX words (2 GHz, 15 ps edges, 200 Ω), the system clock, the static code, trim and wphase lines (1 kΩ from tied rails), the enable and the resets. Each block group has its own supply source, so the energy is split by block.
 
 The deck pieces live in `benches/lane/deck.sh`, which the pulse table maker uses too. Before writing a deck, `check_ports` compares each cell's ports in the netlist with the ports the deck is written for, so a moved port stops the bench with both lists. `make lane-test` checks the port check (ports as written, a continued line, swapped ports, a missing cell), the code lines (bit 0 first) and the word lanes, and the pulse table's analysis (doc/notes/model-bench.md).
 
