@@ -1,12 +1,14 @@
 # rx_deser
 
-rx_deser takes the four data and four edge slicer outputs, retimes them into the fixed 4 GHz domain of f0..f270, and launches them two 4 GHz cycles at a time on ck2 (2 GHz). It also makes ck2 and ck1 from f0 with two `clkdiv` cells.
+rx_deser retimes the four data and four edge slicer outputs onto the data clock, writes them four bits at a time into a three-entry buffer on the data clock, reads the buffer on the fixed clocks and launches the words two 4 GHz cycles at a time on ck2 (2 GHz). A data-code step or wrap only moves the buffer's fill, so no decision is lost or repeated. It also makes ck2 and ck1 from f0 with two `clkdiv` cells, as before. The behaviour, the start rule and the table figures are those of rx_deser-elastic.md; this note is the transistor cell.
 
 | Port | Direction | Level and timing |
 |---|---|---|
-| d0..d3, e0..e3 | in | slicer outputs, CMOS, valid one 4 GHz cycle from just after their clock edge |
+| d0..d3, e0..e3 | in | slicer outputs, CMOS, valid one 4 GHz cycle from their clock edge plus the slicer's clock-to-q |
+| dclk, dclkb | in | data clock 0 and its complement (the data I c2c's out and outb; d0 and d180 in the lane) |
 | f0, f90, f180, f270 | in | fixed 4 GHz CMOS clocks from the two c2c cells |
-| sel0, sel1 | in | capture select, sel = sel0 + 2·sel1, static CMOS |
+| wstart | in | start of both buffer sides, CMOS from the logic, launched on a ck2 rising edge; low holds both sides |
+| wphase0, wphase1 | in | write launch phase P = wphase0 + 2·wphase1, static while wstart rises |
 | rst | in | synchronous reset of both dividers, active high |
 | q0..q7 | out | data bits, serial order, earliest in q0, launched on the rising edge of ck2 |
 | q8..q15 | out | edge bits in the same order and alignment as q0..q7 |
@@ -14,99 +16,77 @@ rx_deser takes the four data and four edge slicer outputs, retimes them into the
 
 ## Design
 
-Stream p (p = 0..3) is captured on f(90p) and carries slicer (p − sel) mod 4. The four captures of one f0 cycle are then four consecutive bits in serial order for every sel, so the rest of the cell needs no select. Each stream has a 4:1 transmission-gate select behind a two-fin input inverter, which is also the load the slicer sees.
+Every flip-flop is the static transmission-gate master-slave of the first cell (`rx_deser_flop`, one-fin devices), on a local clock pair; the sixteen output flops drive the port from the slave through a two-fin inverter (`rx_deser_outflop`).
 
-From the captures the bits move into the f180 domain with every hop at least 125 ps long:
+- **Input.** A one-fin inverter on each slicer output, which is the load the slicer sees (one flop each). The bits are inverted from here to the read mux.
+- **Retiming.** Slicers 0 and 3 change within 40 ps of a dclk edge (slicer 0 just after it, slicer 3 62.5 ps before it), so they are first held on dclkb (h0, h3). On dclk, r0 ← h0, r1 ← s1, r2 ← s2, r3 ← h3, so the word after dclk edge n is {r3, r0, r1, r2}, four consecutive bits (r3 from the previous cycle).
+- **Write side.** launch ← tap[P] and wrun ← launch on dclk. The write pointer is three one-hot flops (s0..s2) on dclk with two NANDs and an inverter per step; a low wrun puts it back on entry 0. Each entry's enable (wrun AND s_i, as a NAND) is latched while dclk is low (`rx_deser_latch`), and `rx_deser_gate` (a NAND of dclk and the latched enable, then an inverter) clocks the entry's eight flops only on the dclk edge that writes it, so the moving pointer cannot glitch an entry clock.
+- **Start chain and tap.** start0..start3 on f0, f90, f180 and f270 from wstart. tap[P] is picked by a two-level tree of transmission gates on the static wphase lines and goes straight into the launch flop.
+- **Read side.** a1, a2 and rrun follow start2 on f180, so the read pointer (p0..p2, built like the write pointer) first moves on the fourth f180 edge after start2 rose: read_start_cycles = 4. Each bit's read mux is three transmission gates on p_i and its complement and an inverter, which restores the bit's polarity. ra takes it on f0; rb takes ra for P < 2 (wphase1 low) or the mux for P ≥ 2, through two transmission gates on wphase1, and rb_prev takes rb, both on f180.
+- **Read clocks.** ra, rb, rb_prev and the read pointer are clocked through `rx_deser_lateclock`, eight minimum inverters ahead of the pair, so that the fill is centred (rx_deser-read-centre.md). The start chain and the read start flops keep plain pairs, so tap_delay_ps and the 62.5 ps hops of the start chain do not move.
+- **Outputs and dividers.** q0..q3 ← rb_prev and q4..q7 ← rb data on ck2, q8..q15 the edges alike; the /2 and /4 and their reset are those of the first cell (rx_deser-divider-reset.md).
 
-| Stream | Capture | Next | Word register on f180 | Hop lengths (ps) |
-|---|---|---|---|---|
-| 1 of cycle n | f90 | f270 | word bit 0 | 125, 187.5 |
-| 2 of cycle n | f180 | | word bit 1 | 250 on the same clock pair |
-| 3 of cycle n | f270 | | word bit 2 | 187.5 |
-| 0 of cycle n + 1 | f0 | | word bit 3 | 125 |
+The cell has 1866 transistors (the two clkdiv cells included), against 926 for the capture-select cell it replaces: 75 flops, 16 output flops, 3 latches, 3 gated pairs, 8 plain and 3 late clock pairs, 180 single devices (input inverters, pointers, muxes, tap tree, read choice, divider reset). Every transistor adds to the lane deck's CPU. We kept flops where the behaviour names one; latches in place of the entry flops would save 192 transistors but write each word one dclk edge earlier than rx_deser-elastic.md says.
 
-Stream 2 is captured on the same f180 clock pair as the word register, so its 250 ps hop is a plain shift with no skew. A second f180 register keeps the previous word, and the outputs take {previous, current} on ck2, so q0..q7 are eight consecutive data bits and consecutive words concatenate to the received stream. ck2 rises about 50 ps after f0 (clkdiv and the output clock pair), which is mid-way between f180 launches, so the ck2 registers have about 100 ps of setup and hold slack.
+## Figures
 
-Every flip-flop is a static transmission-gate master-slave with one-fin devices, driven by a local clock pair (an inverter for cb and one for c). There is one pair for each capture phase, two for f180 (data and edge groups) and two on ck2. The output flip-flops drive the port from the slave node through a two-fin inverter.
+The deser table maker (`benches/tables/deser`) measures the cell itself; the deser bench runs it first in its own run folder and prints deser.figures. Every figure is at the pins, at vdd/2, from transistors.
 
-The /2 and /4 are two `clkdiv` cells. The /2 takes `rst AND NOT ck1` as its reset so that the /4 still gets a ck2 edge in reset (see rx_deser-divider-reset.md). After release ck2 and ck1 rise on the same f0 edge. `rst` is sampled by f0 like any synchronous input, so it must fall clear of the f0 rising edge; in a first bench run it fell 30 ps before f0 and at ss the dividers started one f0 cycle later than at tt.
+- **Retiming window.** One cell, eight bisections in 1 ps steps, one for each slicer input against its own flop's clock (dclkb for h0 and h3, dclk for r1 and r2; both clocks rise together in this deck). A case starts its flop on the old level (setup) or the new one (hold), as in the first cell (rx_deser-capture-instant.md). retime_setup_ps is the largest instant, retime_hold_ps minus the smallest.
+- **Launch setup.** A ninth bisection in the same runs moves f0, so start0 and the tap (wphase 0) rise against the fixed dclk edge into a launch flop holding 0; launch_setup_ps is the lead of the tap at the launch flop's input.
+- **Write and read.** Two more cells start from an operating point with wrun high, both pointers on entry 0, the retiming flops on a new word and entry 0 on its inverse, so the first dclk edge writes entry 0 and all eight bits change at the read mux output, four up and four down. ra and rb (wphase 2) read it on one edge of f0 and f180 together. write_delay_ps is dclk to the latest bit; the bisection (1.25 ps steps) moves dclk against the read edge, and read_setup_ps is the least lead of the latest bit for which all sixteen read flops take the new word, read_hold_ps minus the least for which any does. Both refer to the latest bit, so the model can place every write at its dclk edge plus write_delay_ps.
+- **Tap, read start, ck2.** One run: wstart rises before f0 and walks down the start chain with wphase 0, so tap_delay_pP is startP after f(90P) plus the tap mux from start0 (the four paths through the mux are alike, two gates each); tap_delay_ps is the largest. The run goes on until the read pointer first moves (read_start_cycles, counted in f180 edges after the one that set start2) and releases the dividers (deser_clock_ps, f0 to ck2).
+- **Slicer clock to q**, with the cell as the load, as before.
 
-## Select rule
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| retime_setup_ps | 7.49 | SS_RS | FF_RS |
+| retime_hold_ps | 2.46 | SS_RH | FF_RH |
+| tap_delay_ps (P = 0, 1, 2, 3) | 58.38 (50.48, 44.61, 58.38, 41.23) | SS_TD | FF_TD |
+| launch_setup_ps | 1.08 | SS_LS | FF_LS |
+| write_delay_ps | 56.53 | SS_WD | FF_WD |
+| read_setup_ps | -34.41 | SS_ST | FF_ST |
+| read_hold_ps | 47.35 | SS_HD | FF_HD |
+| read_start_cycles | 4 | SS_RC | FF_RC |
+| deser_clock_ps | 34.30 | SS_CK | FF_CK |
+| slicer_q_delay_ps (rise, fall) | 28.98 (23.38, 28.98) | SS_QD | FF_QD |
+| drift allowed later, at the shortest fill (ps) | 290.4 | SS_DL | FF_DL |
+| drift allowed earlier, at the longest fill (ps) | 321.7 | SS_DE | FF_DE |
 
-Let τ be the time from the rising crossing of f0 to the transition of the d0 slicer output, both at vdd/2 at the rx_deser ports, reduced to 0 ≤ τ < 250 ps. Then
+tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt); RUNS_SSFF. The drift rows follow rx_deser-read-centre.md: 312.5 ps less write_delay_ps less read_setup_ps, and 312.5 ps plus write_delay_ps less read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by 17 ps between paths; the start rule uses the largest, which puts every dclk edge 16 to 35 codes after its tap, always clear of launch_setup_ps.
 
-  sel = round((τ + 125 ps) / 62.5 ps) mod 4
+The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14), on a machine shared with three other helpers' simulations; the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
 
-puts the capture edge of each data stream x = 62.5·sel − τ (mod 250) = 93.75 to 156.25 ps after its data transition. The edge slicers switch 31.25 ps ahead of the data slicers, so the same edge falls 62.5 to 125 ps before the next edge-slicer transition. The capture window of one stream therefore runs from the data transition to the next edge transition, 218.75 ps, shifted by the capture path's sampling instant.
 
-The deser table maker (`benches/tables/deser`, run by the model bench at each corner) finds that instant on the cell itself, by bisection in 1 ps steps: a data edge at a d or e port is captured when it crosses at least this long before the clock at its f port, and captured means the flop's q has settled on the new level 100 ps after the edge, since the shortest hop is 125 ps. With sel = 0 the eight inputs make eight cases in one run, a rising and a falling edge on each phase. The flop's previous state moves the instant (rx_deser-capture-instant.md), so the setup cases start from a slave on the old level and the hold cases from one on the new level.
+## Lane
 
-| Sampling instant before the clock (ps) | f0 rise, old | f0 fall, old | f90 rise, new | f90 fall, new | f180 fall, old | f180 rise, new | f270 rise, old | f270 fall, new |
-|---|---|---|---|---|---|---|---|---|
-| tt | 14.5 | 17.5 | 11.5 | 15.5 | 16.5 | 10.5 | 16.5 | 15.5 |
-| ss | 18.5 | 25.5 | 14.5 | 22.5 | 26.5 | 13.5 | 20.5 | 23.5 |
-| ff | 9.5 | 11.5 | 7.5 | 10.5 | 11.5 | 5.5 | 10.5 | 11.5 |
+The lane deck (`benches/lane/deck.sh`) ties dclk to d0 and dclkb to d180, sets wphase from the model's deser_wphase, and starts the write side from a logic flip-flop on rx_ck2 whose enable rises 250 ps after rx_deser's reset is released (doc/notes/lane.md). The words are whole about 2.2 ns after wstart, so the bench compares from 2.75 ns after the enable and runs to 12.6 ns instead of 11.1 ns, for 128 compared bits.
 
-deser.figures takes setup_ps as the largest instant and hold_ps as minus the smallest: 17.47 and -10.49 ps at tt, 26.49 and -13.49 ps at ss, 11.49 and -5.48 ps at ff (tables/deser through signoff sim, transistors). A negative hold means the data may change that long before the edge. The instants also depend on the charge left on the flops' floating keeper nodes at the start, which the deck's 1 Gohm node shunt sets to 0 V: with the operating point from gmin stepping and no shunt they were up to 4 ps smaller (16.49 and -7.49 ps at tt), so the hold figure is good to about 3 ps. So a stream is captured cleanly for x from 17.5 to 229.2 ps at tt, from 26.5 to 232.2 ps at ss and from 11.5 to 224.2 ps at ff. The rule keeps x in 93.75..156.25 ps, which leaves these margins on τ (the error in τ, or the change of the slicer delay, that the chosen sel tolerates):
+Until the model writes deser_wphase, we ran the lane by hand at tt: a copy of `benches/lane/lane` in build/ with the model step replaced by the committed tt table set (tests/cases/model/tt, made with the first cell) and the codes that `acaphi_model --tables` trained on it (data 2, edge 57, all trims 16, zp and zn 7), on signoff's tt header and the cells of this branch. wphase came from the start rule by hand: phases.table puts d0 50.37 ps after f0 at data code 2, less tap_delay_ps 58.38 is -8.0 ps, so θ = 61.9 codes and P = 2.
 
-| Corner | τ later than assumed | τ earlier than assumed |
-|---|---|---|
-| tt | 76.3 ps | 73.0 ps |
-| ss | 67.3 ps | 76.0 ps |
-| ff | 82.3 ps | 68.0 ps |
+| Figure | tt |
+|---|---|
+| PRBS7 errors, bits compared | 0 of 128 |
+| lane deck CPU (12.6 ns) | 1984 s |
+| deser supply energy (rx_deser, the two fixed-clock c2c and the bench's start flop) | 0.0208 pJ/bit |
+| lane margin at the data slicers | 0.725 UI |
 
-Because each sel covers 62.5 ps and the window is about 200 ps wide, a sel may also be held with hysteresis while x stays inside the window less a guard. With a 10 ps guard that is x from 36.5 to 214.2 ps (the tightest of tt, ss and ff), 57 ps before and 58 ps after the rule's interval.
+The first cell's lane deck took 1171 to 1591 CPU-s for 11.1 ns in CI runs (README, CPU); this one has 940 more rx_deser transistors and 1.5 ns more to run. Not run: the lane at ss and ff.
 
-The first window bench, a replica of the input inverter, one select and a capture flop on a light and a heavy clock pair, gave later instants (21.0 ps at tt and 32.9 ps at ss for the worst case). It is gone with the block runner.
+## Wrap bench
 
-The same table maker gives slicer_q_delay_ps, from the slicer's clock at vdd/2 to its q at vdd/2 at the rx_deser input, with a 20 mV input through 150 Ω around rx_amp's 371 mV common mode and the cell as the load. It is the slower of the two edges (q falls later): 29.35 ps at tt, 37.89 ps at ss and 24.07 ps at ff, with rises of 23.75, 30.14 and 19.71 ps. The table maker took 51, 50 and 67 CPU-s at tt, ss and ff.
+Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser CORNER=...`). After the clkdiv deck and the table maker, one run for each write start, from zero with the dividers in reset as before (rx_deser-bench-operating-point.md):
 
-## Sizes
+- fixed clocks with 12 ps edges through 50 Ω; dclk and dclkb as PWL sources through 50 Ω whose edges follow a phase that `sources.py` plans; slicer-like PRBS7 sources (15 ps edges, 200 Ω, 30 ps after their slicer clock, edge slicers 31.25 ps earlier and forty bits ahead) that follow the same phase, so each slicer keeps its bit for one data clock cycle however the clock moves;
+- wstart rising 90 ps after an f0 edge (a ck2 rise plus a logic clock-to-q), 15 ps edge through 1 kΩ, wphase from the start rule two cycles before it, static;
+- the start at θ + tap_delay_ps after f0, θ = 20, 43, 52 and 11 codes: one start in each P range, four codes inside it, two at each end, so both the shortest and the longest fill of the rule are started once;
+- from ten cycles after the start, the data clock moves 270 ps later in four f0 cycles (67.5 ps a cycle), back, 270 ps earlier and back, so its edge crosses the f0 edge where the data code wraps in each direction.
 
-Size reasons are beside the devices and cite inv_lvt_tt and inv_lvt_ss in tools/sizing/tables. Input capacitances below are gate capacitance only, at 62 aF a fin (gmid_nmos_lvt_tt and gmid_pmos_lvt_tt at Vgs = 0.7 V); the behavioural view uses the same values.
+`check_words.py` reads q0..q15 20 ps before each ck2 rise, takes the words launched from ten cycles after the start to two cycles after the last move, and finds the one shift of the sent stream with the fewest words in error, data and edge at the same shift: a lost or repeated bit leaves every word on one side of it in error. deser_wrap_errors is the sum over the starts; the row holds it at 0, and a second row holds it at ss with rfactor and cfactor 0.8. deser_starts_run must be 4. A run also fails on a sample within 30% of vdd of vdd/2, on ck1 off the first and every second ck2 edge, or on ck2 off 500 ps.
 
-| Port | Gates | C (fF) |
-|---|---|---|
-| each d, e | one 2-fin inverter | 0.25 |
-| f0 | clkdiv clock input and a 1-fin clock pair | 0.37 |
-| f90 | a 1-fin clock pair | 0.12 |
-| f180 | two 3-fin clock pairs | 0.74 |
-| f270 | a 2-fin clock pair | 0.25 |
-| sel0, sel1 | inverter and two NOR inputs | 0.50 |
-| rst | inverter and clkdiv reset | 0.31 |
+WRAP_RESULTS
 
-## Results
 
-Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser CORNER=...`): fixed clocks with 12 ps edges through 50 Ω, slicer-like PWL sources with 15 ps edges through 200 Ω carrying PRBS7 in the slicer timing above (slicer delay 30 ps, edge slicers 31.25 ps earlier, edge streams forty bits ahead of the data stream), sel from the rule, and `rst` released half a cycle after the first f0 edge. Each output drives a two-fin inverter and 0.3 fF, ck2 and ck1 a four-fin inverter. A run is 1.36 ns from zero, with the supplies at vdd, both dividers in reset and every flop holding 0 (rx_deser-bench-operating-point.md): the word launched on the first ck2 edge after reset is skipped and the second is compared (8 data and 8 edge bits), read 20 ps before the next ck2 rising edge. The streams start 33 bits into the PRBS7, where every slicer's bits change at least twice in the compared cycles. A phase passes only with zero errors, the same shift for data and edge, no sample within 30% of vdd of vdd/2, and ck1 rising within 150 ps after the first ck2 edge and every second one and nowhere else. The bench runs phases 0 and 9 of the sixteen 15.625 ps steps, where the rule captures earliest (x = 95 ps, sel 2) and latest (x = 141.9 ps, sel 1) after the data transition. `DESER_PHASES="..." make block-deser` runs others. `benches/deser/check_words.py` does the sampling and compare, and tests/cases/deser holds its tests. Faults found in the bench's own measurements while shortening it are in rx_deser-bench-measures.md.
+## Not run
 
-| Figure | tt | ss | ff | ss, rfactor and cfactor 0.8 |
-|---|---|---|---|---|
-| phases passed, of those run (rows deser_phases_failed, deser_phases_run) | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
-| data and edge errors, phases 0 and 9 | 0 | 0 | 0 | 0 |
-| data shift, phase 0 and 9 (bits, same for edge) | 11, 8 | 11, 8 | 11, 8 | 11, 8 |
-| ck2 to latest q crossing, phase 0 and 9 (ps) | 31.4, 31.4 | 43.2, 43.2 | 24.2, 24.2 | 39.0, 39.1 |
-| ck1 with the first and every second ck2 edge | yes | yes | yes | yes |
-| supply current over the last 1 ns, phase 0 and 9 (µA) | 141.2, 131.3 | 136.3, 126.9 | 152.4, 142.0 | 116.9, 109.3 |
-| CPU for the whole bench with clkdiv (s) | 94 | 94 | 105 | 99 |
-
-All figures are from transistors (deser bench through signoff sim, `--at rfactor=0.8 --at cfactor=0.8` for the last column). The ck2 to q figure reads only the outputs that change at the compared word's ck2 edge; from the zero start nine rise and one falls there, so it is the slower rise. With the operating point start of the earlier runs only falling outputs changed there at tt and ff, and the figures were 29.9, 43.0 and 22.7 ps at phase 0 (rx_deser-bench-operating-point.md). The supply figure is the cell alone (its own clock pairs, dividers, flip-flops and output drivers); the loads and sources have their own supplies. It reads from 0.36 ns and so depends on the start too: 129.6 µA at tt from the operating point start. At tt 141.2 µA is 99 µW, 0.0062 pJ/bit at 16 Gb/s, under a tenth of the 0.07 pJ/bit budgeted for the deserialiser and fixed-domain clocks. The f ports take about 1.5 fF in all from the c2c cells, about 3 µW at 4 GHz, which the c2c supply carries.
-
-The phase decks hold sel at 0 at the start and set it 10 to 20 ps into the run. This was for the operating point, which did not converge at ss with sel1 high; the decks now start from zero, because the operating point failed at ss with the passives at 0.8 by every stepping (rx_deser-bench-operating-point.md).
-
-The removed block runner (10.2 ns a phase, three skipped words and 128 data and 128 edge bits compared) passed phases 0, 2, 4, 6, 8 and 12 at tt (sel 2, 3, 3, 0, 0, 1) and phases 0 and 1 at ss, with zero errors, and a behavioural view of the cell passed phase 0 at tt with the transistors' shift. Its data shift moved by one bit for each 62.5 ps of τ: 15, 14, 14, 13 and 12 bits at tt for phases 0, 2, 4, 8 and 12.
-
-The other fourteen phases were run at tt, ss and ff as a sweep, with the operating point start (`DESER_PHASES`, two bench runs of seven phases at each corner, 461 and 457 CPU-s at tt, 427 and 438 at ss, 424 and 434 at ff, transistors). Every one passed with zero errors, the same shift for data and edge, no unsettled sample and ck1 aligned, with the same shifts at all three corners:
-
-| Phases | sel | data shift (bits) |
-|---|---|---|
-| 1 to 4 | 3 | 10 |
-| 5 to 8 | 0 | 9 |
-| 9 to 12 | 1 | 8 |
-| 13 to 15 | 2 | 7 |
-| 0 | 2 | 11 |
-
-The shift drops by one bit for each 62.5 ps of τ and jumps by four where τ passes 250 ps between phases 0 and 15, as it should.
-
-At ss with rfactor and cfactor 0.8, started from zero, the same fourteen phases passed too, with the same sel and shifts and ck2 to q of 39.0 to 39.1 ps (`DESER_PHASES` with `--at rfactor=0.8 --at cfactor=0.8`, two bench runs of seven phases, 388 and 396 CPU-s, transistors).
-
-Not run: the reset from both starting states of the /4, and a change of sel while running.
+NOTRUN
