@@ -89,4 +89,8 @@ WRAP_RESULTS
 
 ## Not run
 
-NOTRUN
+- The wrap bench at ss, ff and at the ss crossing (rfactor and cfactor 0.8), and the table maker at the crossing: each deser bench run at a corner takes about an hour of CPU (above), and only tt fitted.
+- The lane at ss and ff.
+- A data clock drift beyond the allowed one, to show that the word check then counts errors; the word check's own tests cover a lost entry, a flipped bit and a group at another shift on synthetic waves.
+- The behavioural view (cells/behavioural/rx_deser.sp) keeps the first cell's ports; no bench or row uses it.
+- The reset from both starting states of the /4, as for the first cell.

@@ -3,3 +3,5 @@
 The folders tt/, ss/ and ff/ hold table sets for the logic bench's corner cases (scan_centre_CORNER, zcal_CORNER) and for `make plots`. They are generated files: the block benches' table makers (benches/tables/*) wrote them inside the model bench of a whole `signoff run signoff/acaphi.toml` (`bash .ci/run` on a clean clone of commit b35e320, the first with the gate-filtered interpolator), on transistors, and they are copied here unchanged from build/signoff/acaphi/spec/model/CORNER/.
 
 To renew a set, run `signoff sim signoff/acaphi.toml model --corner CORNER` and copy amp.figures, amp.table, deser.figures, impedance.table, phases.table, pulse.figures, pulse.table, slicer.figures, slicer.table and zcal.table from its run folder.
+
+deser.figures in tt/, ss/ and ff/ is newer than the rest of each set: it holds the elastic rx_deser's figures (doc/notes/rx_deser-elastic.md, Table figures), made by `benches/tables/deser` inside the deser bench of `signoff sim signoff/acaphi.toml deser --corner CORNER` on the transistor cell of branch elastic-circuit, copied unchanged from its run folder's tables/deser.figures. The other tables of the sets were made with the first rx_deser as a load.
