@@ -168,7 +168,8 @@ Xclockw dclk cw cwb vdd vss rx_deser_clock wire={wire} fins=3   $ thirteen flops
 Xclockh dclkb ch chb vdd vss rx_deser_clock wire={wire} fins=2   $ four flops, FO4
 Xclock0 f0 c0 c0b vdd vss rx_deser_clock wire={wire} fins=1   $ start0
 Xclock90 f90 c90 c90b vdd vss rx_deser_clock wire={wire} fins=1   $ start1
-Xclock180 f180 c180 c180b vdd vss rx_deser_clock wire={wire} fins=1   $ start2, a1, a2 and rrun, FO4
+Xclock180 f180 c180 c180b vdd vss rx_deser_clock wire={wire} fins=1   $ start2 alone, so start3 takes it 62.5 ps on at ss (rx_deser-start-hop.md)
+Xclockrs f180 crs crsb vdd vss rx_deser_clock wire={wire} fins=1   $ a1, a2 and rrun, FO3
 Xclock270 f270 c270 c270b vdd vss rx_deser_clock wire={wire} fins=1   $ start3
 * The read flops' pairs are eight stages later, so that the fill is centred (rx_deser-read-centre.md).
 Xclockra f0 cra crab vdd vss rx_deser_lateclock wire={wire} fins=2   $ eight flops, FO4
@@ -283,9 +284,9 @@ Xw2e3 re2 g2 g2b w2e3 vdd vss rx_deser_flop wire={wire}
 
 * READ POINTER
 * p0..p2 one-hot on f180; a low rrun returns it to entry 0.
-Xa1 start2 c180 c180b a1 vdd vss rx_deser_flop wire={wire}
-Xa2 a1 c180 c180b a2 vdd vss rx_deser_flop wire={wire}
-Xrrun a2 c180 c180b rrun vdd vss rx_deser_flop wire={wire}
+Xa1 start2 crs crsb a1 vdd vss rx_deser_flop wire={wire}
+Xa2 a1 crs crsb a2 vdd vss rx_deser_flop wire={wire}
+Xrrun a2 crs crsb rrun vdd vss rx_deser_flop wire={wire}
 Xp0 pnext0 ce ceb p0 vdd vss rx_deser_flop wire={wire}
 Xp1 pnext1 ce ceb p1 vdd vss rx_deser_flop wire={wire}
 Xp2 pnext2 ce ceb p2 vdd vss rx_deser_flop wire={wire}
@@ -490,6 +491,8 @@ Cc90 c90 vss {0.15f*wire*cfactor}
 Cc90b c90b vss {0.15f*wire*cfactor}
 Cc180 c180 vss {0.15f*wire*cfactor}
 Cc180b c180b vss {0.15f*wire*cfactor}
+Ccrs crs vss {0.15f*wire*cfactor}
+Ccrsb crsb vss {0.15f*wire*cfactor}
 Cc270 c270 vss {0.15f*wire*cfactor}
 Cc270b c270b vss {0.15f*wire*cfactor}
 Ccra cra vss {0.15f*wire*cfactor}

@@ -120,6 +120,7 @@ rx_clock_path() {
     echo "Xdeser_clockra f0 deser_cra deser_crab vdd 0 rx_deser_lateclock fins=2"
     echo "Xdeser_clock90 f90 deser_c90 deser_c90b vdd 0 rx_deser_clock fins=1"
     echo "Xdeser_clock180 f180 deser_c180 deser_c180b vdd 0 rx_deser_clock fins=1"
+    echo "Xdeser_clockrs f180 deser_crs deser_crsb vdd 0 rx_deser_clock fins=1"
     echo "Xdeser_clockd f180 deser_cd deser_cdb vdd 0 rx_deser_lateclock fins=3"
     echo "Xdeser_clocke f180 deser_ce deser_ceb vdd 0 rx_deser_lateclock fins=3"
     echo "Xdeser_clock270 f270 deser_c270 deser_c270b vdd 0 rx_deser_clock fins=1"
