@@ -21,12 +21,12 @@ Every flip-flop is the static transmission-gate master-slave of the first cell (
 - **Input.** A one-fin inverter on each slicer output, which is the load the slicer sees (one flop each). The bits are inverted from here to the read mux.
 - **Retiming.** Slicers 0 and 3 change within 40 ps of a dclk edge (slicer 0 just after it, slicer 3 62.5 ps before it), so they are first held on dclkb (h0, h3). On dclk, r0 ← h0, r1 ← s1, r2 ← s2, r3 ← h3, so the word after dclk edge n is {r3, r0, r1, r2}, four consecutive bits (r3 from the previous cycle).
 - **Write side.** launch ← tap[P] and wrun ← launch on dclk. The write pointer is three one-hot flops (s0..s2) on dclk with two NANDs and an inverter per step; a low wrun puts it back on entry 0. Each entry's enable (wrun AND s_i, as a NAND) is latched while dclk is low (`rx_deser_latch`), and `rx_deser_gate` (a NAND of dclk and the latched enable, then an inverter) clocks the entry's eight flops only on the dclk edge that writes it, so the moving pointer cannot glitch an entry clock.
-- **Start chain and tap.** start0..start3 on f0, f90, f180 and f270 from wstart. tap[P] is picked by a two-level tree of transmission gates on the static wphase lines and goes straight into the launch flop.
+- **Start chain and tap.** start0..start3 on f0, f90, f180 and f270 from wstart, each on a one-fin pair of its own, so every 62.5 ps hop is made at ss (rx_deser-start-hop.md). tap[P] is picked by a two-level tree of transmission gates on the static wphase lines and goes straight into the launch flop.
 - **Read side.** a1, a2 and rrun follow start2 on f180, so the read pointer (p0..p2, built like the write pointer) first moves on the fourth f180 edge after start2 rose: read_start_cycles = 4. Each bit's read mux is three transmission gates on p_i and its complement and an inverter, which restores the bit's polarity. ra takes it on f0; rb takes ra for P < 2 (wphase1 low) or the mux for P ≥ 2, through two transmission gates on wphase1, and rb_prev takes rb, both on f180.
 - **Read clocks.** ra, rb, rb_prev and the read pointer are clocked through `rx_deser_lateclock`, eight minimum inverters ahead of the pair, so that the fill is centred (rx_deser-read-centre.md). The start chain and the read start flops keep plain pairs, so tap_delay_ps and the 62.5 ps hops of the start chain do not move.
 - **Outputs and dividers.** q0..q3 ← rb_prev and q4..q7 ← rb data on ck2, q8..q15 the edges alike; the /2 and /4 and their reset are those of the first cell (rx_deser-divider-reset.md).
 
-The cell has 1866 transistors (the two clkdiv cells included), against 926 for the capture-select cell it replaces: 75 flops, 16 output flops, 3 latches, 3 gated pairs, 8 plain and 3 late clock pairs, 180 single devices (input inverters, pointers, muxes, tap tree, read choice, divider reset). Every transistor adds to the lane deck's CPU. We kept flops where the behaviour names one; latches in place of the entry flops would save 192 transistors but write each word one dclk edge earlier than rx_deser-elastic.md says.
+The cell has 1870 transistors (the two clkdiv cells included), against 926 for the capture-select cell it replaces: 75 flops, 16 output flops, 3 latches, 3 gated pairs, 9 plain and 3 late clock pairs, 180 single devices (input inverters, pointers, muxes, tap tree, read choice, divider reset). Every transistor adds to the lane deck's CPU. We kept flops where the behaviour names one; latches in place of the entry flops would save 192 transistors but write each word one dclk edge earlier than rx_deser-elastic.md says.
 
 ## Figures
 
@@ -84,7 +84,18 @@ Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser C
 
 `check_words.py` reads q0..q15 20 ps before each ck2 rise, takes the words launched from ten cycles after the start to two cycles after the last move, and finds the one shift of the sent stream with the fewest words in error, data and edge at the same shift: a lost or repeated bit leaves every word on one side of it in error. deser_wrap_errors is the sum over the starts; the row holds it at 0, and a second row holds it at ss with rfactor and cfactor 0.8. deser_starts_run must be 4. A run also fails on a sample within 30% of vdd of vdd/2, on ck1 off the first and every second ck2 edge, or on ck2 off 500 ps.
 
-WRAP_RESULTS
+| Start (θ codes, P) | 20, 0 | 43, 1 | 52, 2 | 11, 3 |
+|---|---|---|---|---|
+| words compared (8 data and 8 edge bits each) | 9 | 9 | 9 | 9 |
+| words in error | 0 | 0 | 0 | 1 |
+| data and edge shift (bits) | 39, 39 | 39, 39 | 39, 39 | 43, 43 |
+| ngspice analysis time (s) | 719 | 797 | 722 | 617 |
+
+tt, `signoff sim signoff/acaphi.toml deser --corner tt --out build/deser_tt`, transistors, on the cell before the start-hop fix (rx_deser-start-hop.md; its start chain made every hop at tt). The row deser_wrap_errors is missed: 1 word. The whole bench took 59.6 min of CPU (table maker 708 s, four starts 2855 s, clkdiv 5 s), against the 150 CPU-s a corner we aimed at; the run at the passives' crossing was stopped, so as not to run three simulations at once, and ss and ff were not run.
+
+The word in error is start 11's word launched at 4.825 ns: its last edge bit (q15, edge slicer 2) reads 0 where 1 was sent; its data bits and the eight words around it are right, so no bit was lost or repeated. That word was written and read around 4.29 ns, where the data clock reaches the far end of its 270 ps move later and turns back in one cycle: the data clock's period goes from 317.5 ps to 182.5 ps there, and the slicer sources, which follow the same phase at their own offsets, move by up to about 50 ps against dclk within that cycle. The fill there is also near its least (about 62 ps before the write delay, against 56.5 ps of write delay and -34.4 ps of read setup). We have not separated the two; a slower move, or a hold of a cycle at each end (HOLD_CYCLES in sources.py), would tell them apart, at about 150 CPU-s more a start. Open: it needs a row on signoff/pending until then.
+
+The shift is the same for the starts in P ranges 0 to 2 and four bits more for P = 3, whose first write comes one dclk cycle later in the stream: a start moves the output by whole entries, as rx_deser-elastic.md says.
 
 
 ## Not run
