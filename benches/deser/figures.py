@@ -86,9 +86,10 @@ def read(values, path):
     exact(values, path, READ_NAMES)
     if not 0.0 < values["write_delay_ps"] < FIXED_PERIOD_PS / 2:
         fail(f"{path}: write_delay_ps = {values['write_delay_ps']} is outside half a fixed cycle")
+    # The late read pairs put both near 50 ps at tt and 75 ps at ss
     for name in ("read_setup_ps", "read_hold_ps"):
-        if not -FIXED_PERIOD_PS / 4 < values[name] < FIXED_PERIOD_PS / 4:
-            fail(f"{path}: {name} = {values[name]} is outside a quarter cycle")
+        if not -FIXED_PERIOD_PS / 2 < values[name] < FIXED_PERIOD_PS / 2:
+            fail(f"{path}: {name} = {values[name]} is outside half a fixed cycle")
     # Every read flop has taken the word by the setup lead, so none can have taken it at minus the hold
     if values["read_setup_ps"] < -values["read_hold_ps"]:
         fail(f"{path}: read setup {values['read_setup_ps']} ps is earlier than minus the hold {values['read_hold_ps']} ps")

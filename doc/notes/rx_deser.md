@@ -40,18 +40,18 @@ The deser table maker (`benches/tables/deser`) measures the cell itself; the des
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| retime_setup_ps | 7.49 | SS_RS | FF_RS |
-| retime_hold_ps | 2.46 | SS_RH | FF_RH |
-| tap_delay_ps (P = 0, 1, 2, 3) | 58.38 (50.48, 44.61, 58.38, 41.23) | SS_TD | FF_TD |
-| launch_setup_ps | 1.08 | SS_LS | FF_LS |
-| write_delay_ps | 56.53 | SS_WD | FF_WD |
-| read_setup_ps | -34.41 | SS_ST | FF_ST |
-| read_hold_ps | 47.35 | SS_HD | FF_HD |
-| read_start_cycles | 4 | SS_RC | FF_RC |
-| deser_clock_ps | 34.30 | SS_CK | FF_CK |
-| slicer_q_delay_ps (rise, fall) | 28.98 (23.38, 28.98) | SS_QD | FF_QD |
-| drift allowed later, at the shortest fill (ps) | 290.4 | SS_DL | FF_DL |
-| drift allowed earlier, at the longest fill (ps) | 321.7 | SS_DE | FF_DE |
+| retime_setup_ps | 7.49 | 11.49 | FF_RS |
+| retime_hold_ps | 2.46 | 5.47 | FF_RH |
+| tap_delay_ps (P = 0, 1, 2, 3) | 58.38 (50.48, 44.61, 58.38, 41.23) | 75.05 (75.05, 68.71, 70.44, 60.69) | FF_TD |
+| launch_setup_ps | 1.08 | -1.52 | FF_LS |
+| write_delay_ps | 56.53 | 79.96 | FF_WD |
+| read_setup_ps | -34.41 | -47.47 | FF_ST |
+| read_hold_ps | 47.35 | 73.13 | FF_HD |
+| read_start_cycles | 4 | 4 | FF_RC |
+| deser_clock_ps | 34.30 | 46.07 | FF_CK |
+| slicer_q_delay_ps (rise, fall) | 28.98 (23.38, 28.98) | 37.40 (29.71, 37.40) | FF_QD |
+| drift allowed later, at the shortest fill (ps) | 290.4 | 280.0 | FF_DL |
+| drift allowed earlier, at the longest fill (ps) | 321.7 | 319.3 | FF_DE |
 
 tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt); RUNS_SSFF. The drift rows follow rx_deser-read-centre.md: 312.5 ps less write_delay_ps less read_setup_ps, and 312.5 ps plus write_delay_ps less read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by 17 ps between paths; the start rule uses the largest, which puts every dclk edge 16 to 35 codes after its tap, always clear of launch_setup_ps.
 
