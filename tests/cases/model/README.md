@@ -4,4 +4,4 @@ The folders tt/, ss/ and ff/ hold table sets for the logic bench's corner cases 
 
 To renew a set, run `signoff sim signoff/acaphi.toml model --corner CORNER` and copy amp.figures, amp.table, deser.figures, impedance.table, phases.table, pulse.figures, pulse.table, slicer.figures, slicer.table and zcal.table from its run folder.
 
-deser.figures in tt/, ss/ and ff/ is newer than the rest of each set: it holds the elastic rx_deser's figures (doc/notes/rx_deser-elastic.md, Table figures), made by `benches/tables/deser` inside the deser bench of `signoff sim signoff/acaphi.toml deser --corner CORNER` on the transistor cell of branch elastic-circuit, copied unchanged from its run folder's tables/deser.figures. The other tables of the sets were made with the first rx_deser as a load.
+deser.figures in tt/, ss/ and ff/ is newer than the rest of each set: it holds the elastic rx_deser's figures (doc/notes/rx_deser-elastic.md, Table figures), made by `benches/tables/deser` inside the deser bench of `signoff sim signoff/acaphi.toml deser --corner CORNER` on the transistor cell of branch elastic-circuit, copied unchanged from its run folder's tables/deser.figures: tt from the cell before the start-hop fix (doc/notes/rx_deser-start-hop.md), ss and ff after it; at ss the last step, figures.py, was rerun by hand on that run's own measurements after its read hold limit was widened. The other tables of the sets were made with the first rx_deser as a load.
