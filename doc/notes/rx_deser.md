@@ -40,22 +40,22 @@ The deser table maker (`benches/tables/deser`) measures the cell itself; the des
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| retime_setup_ps | 7.49 | 11.49 | FF_RS |
-| retime_hold_ps | 2.46 | 5.47 | FF_RH |
-| tap_delay_ps (P = 0, 1, 2, 3) | 58.38 (50.48, 44.61, 58.38, 41.23) | 75.05 (75.05, 68.71, 70.44, 60.69) | FF_TD |
-| launch_setup_ps | 1.08 | -1.52 | FF_LS |
-| write_delay_ps | 56.53 | 79.96 | FF_WD |
-| read_setup_ps | -34.41 | -47.47 | FF_ST |
-| read_hold_ps | 47.35 | 73.13 | FF_HD |
-| read_start_cycles | 4 | 4 | FF_RC |
-| deser_clock_ps | 34.30 | 46.07 | FF_CK |
-| slicer_q_delay_ps (rise, fall) | 28.98 (23.38, 28.98) | 37.40 (29.71, 37.40) | FF_QD |
-| drift allowed later, at the shortest fill (ps) | 290.4 | 280.0 | FF_DL |
-| drift allowed earlier, at the longest fill (ps) | 321.7 | 319.3 | FF_DE |
+| retime_setup_ps | 7.49 | 11.49 | 4.49 |
+| retime_hold_ps | 2.46 | 5.47 | 3.46 |
+| tap_delay_ps (P = 0, 1, 2, 3) | 58.38 (50.48, 44.61, 58.38, 41.23) | 75.05 (75.05, 68.71, 70.44, 60.69) | 36.00 (36.00, 31.86, 34.07, 29.36) |
+| launch_setup_ps | 1.08 | -1.52 | -1.64 |
+| write_delay_ps | 56.53 | 79.96 | 42.63 |
+| read_setup_ps | -34.41 | -47.47 | -25.11 |
+| read_hold_ps | 47.35 | 73.13 | 36.28 |
+| read_start_cycles | 4 | 4 | 4 |
+| deser_clock_ps | 34.30 | 46.07 | 27.16 |
+| slicer_q_delay_ps (rise, fall) | 28.98 (23.38, 28.98) | 37.40 (29.71, 37.40) | 23.73 (19.38, 23.73) |
+| drift allowed later, at the shortest fill (ps) | 290.4 | 280.0 | 295.0 |
+| drift allowed earlier, at the longest fill (ps) | 321.7 | 319.3 | 318.9 |
 
-tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt) on the cell before the start-hop fix (rx_deser-start-hop.md), whose tap delays at tt differ from the fixed cell's only in P = 2 and 3. ss and ff are the table maker inside the same bench (`--corner ss` and `--corner ff`, stopped after the tables) on the fixed cell; at ss figures.py was rerun by hand on that run's own window, read, tap and delay figures, after its limit on the read hold was widened from a quarter to half a cycle (73.13 ps had been refused). The drift rows follow rx_deser-read-centre.md: 312.5 ps less write_delay_ps less read_setup_ps, and 312.5 ps plus write_delay_ps less read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by 17 ps between paths; the start rule uses the largest, which puts every dclk edge 16 to 35 codes after its tap, always clear of launch_setup_ps.
+tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt) on the cell before the start-hop fix (rx_deser-start-hop.md), whose tap delays at tt differ from the fixed cell's only in P = 2 and 3. ss and ff are the table maker inside the same bench (`--corner ss` and `--corner ff`, stopped after the tables) on the fixed cell; at ss figures.py was rerun by hand on that run's own window, read, tap and delay figures, after its limit on the read hold was widened from a quarter to half a cycle (73.13 ps had been refused). The drift rows follow rx_deser-read-centre.md: 312.5 ps less write_delay_ps less read_setup_ps, and 312.5 ps plus write_delay_ps less read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by up to 17 ps between paths; the start rule uses the largest, which puts every dclk edge 16 to 35 codes after its tap, always clear of launch_setup_ps.
 
-The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14) and 746 s at ss (109, 520, 102, 15), on a machine shared with three other helpers' simulations; the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
+The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14) 746 s at ss (109, 520, 102, 15) and 811 s at ff (115, 572, 105, 19), on a machine shared with three other helpers' simulations; the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
 
 
 ## Lane
