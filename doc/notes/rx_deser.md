@@ -55,7 +55,7 @@ The deser table maker (`benches/tables/deser`) measures the cell itself; the des
 
 tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt) on the cell before the start-hop fix (rx_deser-start-hop.md), whose tap delays at tt differ from the fixed cell's only in P = 2 and 3. ss and ff are the table maker inside the same bench (`--corner ss` and `--corner ff`, stopped after the tables) on the fixed cell; at ss figures.py was rerun by hand on that run's own window, read, tap and delay figures, after its limit on the read hold was widened from a quarter to half a cycle (73.13 ps had been refused). The drift rows follow rx_deser-read-centre.md: 312.5 ps less write_delay_ps less read_setup_ps, and 312.5 ps plus write_delay_ps less read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by up to 17 ps between paths; the start rule uses the largest, which puts every dclk edge 16 to 35 codes after its tap, always clear of launch_setup_ps.
 
-The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14) 746 s at ss (109, 520, 102, 15) and 811 s at ff (115, 572, 105, 19), on a machine shared with three other helpers' simulations; the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
+The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14), 746 s at ss (109, 520, 102, 15) and 811 s at ff (115, 572, 105, 19), on a machine shared with three other helpers' simulations; the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
 
 
 ## Lane
@@ -100,7 +100,7 @@ The shift is the same for the starts in P ranges 0 to 2 and four bits more for P
 
 ## Not run
 
-- The wrap bench at ss, ff and at the ss crossing (rfactor and cfactor 0.8), and the table maker at the crossing: each deser bench run at a corner takes about an hour of CPU (above), and only tt fitted.
+- The wrap bench on the cell with the start-hop fix, and at ss, ff and the ss crossing (rfactor and cfactor 0.8), and the table maker at the crossing: each deser bench run at a corner takes about an hour of CPU (above), and only tt fitted.
 - The lane at ss and ff.
 - A data clock drift beyond the allowed one, to show that the word check then counts errors; the word check's own tests cover a lost entry, a flipped bit and a group at another shift on synthetic waves.
 - The behavioural view (cells/behavioural/rx_deser.sp) keeps the first cell's ports; no bench or row uses it.
