@@ -319,8 +319,8 @@ int full_run(const Arguments &arguments, double *latency = nullptr)
 
     // TRAINING
     // The write start rule needs dclk's phase after f0 at code 0, less the
-    // tap delay, in codes, before training starts again.
-    const int dclk_phase = dclk_phase_codes(tables, link.fixed_phase_ps());
+    // tap delay, in codes, with the centring codes, before training starts again.
+    const int dclk_phase = dclk_phase_setting(tables, link.fixed_phase_ps());
     if (!link.run_until([&] { return link.rx_reset_done(); }, 100.0 * word_clock_ps))
         throw Error("the RX clocks did not start after the forwarded clock");
 
@@ -331,7 +331,9 @@ int full_run(const Arguments &arguments, double *latency = nullptr)
         throw Error("rx_logic did not take the dclk phase register");
     link.write_rx_register(0x01, 0x0001);
     const long restart_words = link.rx_words();
-    figure("dclk_phase_codes", dclk_phase);
+    figure("dclk_phase_codes", dclk_phase_codes(tables, link.fixed_phase_ps()));
+    figure("dclk_centring_codes", dclk_centring_codes(tables.deserialiser));
+    figure("dclk_phase_register", dclk_phase);
 
     const bool finished = link.run_until([&] { return link.training_done() || link.training_error(); },
                                          12000.0 * word_clock_ps);
@@ -390,7 +392,8 @@ int full_run(const Arguments &arguments, double *latency = nullptr)
             most = count;
             handed.edge_code = code;
         }
-    const int offset = (last.data_code - last.edge_code + code_count) % code_count;
+    // The offset register, since the lines' data code lags an edge step by a word
+    const int offset = trained_offset & 0x1F;
     handed.data_code = (handed.edge_code + offset) % code_count;
     for (const std::vector<int> &record : tracking.records) {
         tracking.data_deviation.emplace_back();

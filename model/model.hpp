@@ -156,6 +156,10 @@ std::array<double, slicer_count> slicer_offsets_mv(const Tables &tables);
 // rx_logic's dclk_phase register: dclk after f0 at data code 0, less the tap delay, in codes
 int dclk_phase_codes(const Tables &tables, double fixed_ps);
 
+// Centring codes added to theta, and the register value with them
+int dclk_centring_codes(const Deserialiser &deser);
+int dclk_phase_setting(const Tables &tables, double fixed_ps);
+
 // BITS
 using Bits = std::vector<std::uint8_t>;
 

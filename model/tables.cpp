@@ -468,4 +468,20 @@ int dclk_phase_codes(const Tables &tables, double fixed_ps)
     return static_cast<int>(std::lround(wrapped / code_ps)) % code_count;
 }
 
+// Codes the model adds to theta in the dclk_phase register, so the start rule puts the fill
+// mid-way between its read limits: a write delay plus setup late, a write delay less hold
+// early. The dclk edge must still sample the tap launch_setup_ps plus a 6 ps guard after it.
+int dclk_centring_codes(const Deserialiser &deser)
+{
+    const double code_ps = fixed_period_ps / code_count;
+    const double wanted = deser.tap_delay_ps + deser.write_delay_ps + (deser.read_setup_ps - deser.read_hold_ps) / 2.0;
+    const int cap = static_cast<int>(std::floor(16.0 - (deser.launch_setup_ps + 6.0) / code_ps));
+    return std::max(0, std::min(static_cast<int>(std::lround(wanted / code_ps)), cap));
+}
+
+int dclk_phase_setting(const Tables &tables, double fixed_ps)
+{
+    return (dclk_phase_codes(tables, fixed_ps) + dclk_centring_codes(tables.deserialiser)) % code_count;
+}
+
 } // namespace model

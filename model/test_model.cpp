@@ -303,6 +303,31 @@ void test_readers(const std::string &cases, const std::string &scratch)
     check("deser: dclk phase just below a turn is 0", dclk_phase_codes(tables, 112.0) == 0);
     tables.phases.data[0][0] = 133.0;
     check("deser: dclk phase 4 ps past a turn is 1", dclk_phase_codes(tables, 112.0) == 1);
+
+    // Centring: tt's figures want 74.0 ps, 19 codes, capped at 14 by a 1.08 ps launch setup;
+    // ff's want 47.9 ps, 12 codes, under the cap; a 30 ps launch setup caps at 6; a negative want gives 0
+    Deserialiser centre;
+    centre.tap_delay_ps = 58.38;
+    centre.write_delay_ps = 56.53;
+    centre.read_setup_ps = -34.41;
+    centre.read_hold_ps = 47.35;
+    centre.launch_setup_ps = 1.08;
+    check("deser: centring capped at 14", dclk_centring_codes(centre) == 14);
+    centre.tap_delay_ps = 36.00;
+    centre.write_delay_ps = 42.63;
+    centre.read_setup_ps = -25.11;
+    centre.read_hold_ps = 36.28;
+    centre.launch_setup_ps = -1.64;
+    check("deser: centring 12 under the cap", dclk_centring_codes(centre) == 12);
+    centre.launch_setup_ps = 30.0;
+    check("deser: centring capped at 6 by a slow launch", dclk_centring_codes(centre) == 6);
+    centre.tap_delay_ps = -90.0;
+    check("deser: centring never negative", dclk_centring_codes(centre) == 0);
+    centre.tap_delay_ps = 36.00;
+    centre.launch_setup_ps = -1.64;
+    tables.deserialiser = centre;
+    tables.phases.data[0][0] = 130.0;
+    check("deser: register wraps past 63", dclk_phase_setting(tables, 112.0) == (dclk_phase_codes(tables, 112.0) + 12) % 64);
     refuses("tables: missing folder", [&] { load_tables(scratch + "/no_such_folder"); });
 }
 

@@ -36,12 +36,12 @@ def prbs7(count):
     return bits
 
 
-def start_rule(theta):
-    """Write launch phase P from theta in codes (rx_deser elastic stage, Start rule)."""
-    return ((theta - 16) % 64) // 16
+def start_rule(theta, centring=0):
+    """Write launch phase P from theta in codes and the centring codes (rx_deser elastic stage, Start rule)."""
+    return ((theta + centring - 16) % 64) // 16
 
 
-def plan(starts, drift_ps, leg_cycles, tap_delay_ps):
+def plan(starts, drift_ps, leg_cycles, tap_delay_ps, centring=0):
     """Data clock phase knots (f0 cycle, phase in ps after f0) and the starts' timing in f0 cycles."""
     knots = []
     events = []
@@ -66,7 +66,7 @@ def plan(starts, drift_ps, leg_cycles, tap_delay_ps):
             phase += move
             knots.append((cycle, phase))
             cycle += HOLD_CYCLES
-        events.append(dict(number=number, theta=theta, phase=start_rule(theta), rise=rise,
+        events.append(dict(number=number, theta=theta, phase=start_rule(theta, centring), rise=rise,
                            compare_from=compare_from, compare_to=cycle + 2, fall=cycle + 3))
         # The buffer's reads reach the outputs two cycles later
         cycle += 4
@@ -127,6 +127,7 @@ def main():
     parser.add_argument("--leg-cycles", type=int, default=4, help="f0 cycles for each 270 ps drift")
     parser.add_argument("--drift-ps", type=float, default=DRIFT_PS)
     parser.add_argument("--tap-delay-ps", type=float, required=True, help="assumed f(90P) to tap delay, added to theta")
+    parser.add_argument("--centring-codes", type=int, default=0, help="codes the logic adds to theta in the start rule")
     parser.add_argument("--slicer-delay-ps", type=float, default=30.0)
     parser.add_argument("--starts", default=",".join(str(theta) for theta in STARTS), help="theta codes, comma separated")
     parser.add_argument("--out", required=True)
@@ -145,13 +146,15 @@ def main():
         sys.exit("sources.py: --drift-ps out of range")
     if not 0.0 <= args.tap_delay_ps < 125.0:
         sys.exit("sources.py: --tap-delay-ps out of range")
+    if not 0 <= args.centring_codes < 16:
+        sys.exit("sources.py: --centring-codes must be 0..15")
     if not 0.0 < args.slicer_delay_ps < 125.0:
         sys.exit("sources.py: --slicer-delay-ps must be under half a cycle")
     # A drift of more than 40% of a cycle each cycle is no longer a slow wander
     if args.drift_ps / args.leg_cycles > 0.4 * CYCLE * 1e12:
         sys.exit("sources.py: the drift is too fast for its legs")
 
-    knots, starts_planned, cycles = plan(starts, args.drift_ps, args.leg_cycles, args.tap_delay_ps)
+    knots, starts_planned, cycles = plan(starts, args.drift_ps, args.leg_cycles, args.tap_delay_ps, args.centring_codes)
     stop = CLOCK_START + (cycles + 1) * CYCLE
     stream_cycles = cycles + 3 + LEAD_CYCLES
     stream = prbs7(STREAM_START + 4 * stream_cycles + EDGE_STREAM_OFFSET + 8)[STREAM_START:]

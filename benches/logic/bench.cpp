@@ -422,7 +422,7 @@ public:
             throw Error("the RX clocks did not start");
         link_.run_for(4.0 * word_clock_ps);
 
-        const int dclk_phase = dclk_phase_codes(set_.tables, link_.fixed_phase_ps());
+        const int dclk_phase = dclk_phase_setting(set_.tables, link_.fixed_phase_ps());
         link_.write_rx_register(rx_dclk_phase, static_cast<std::uint16_t>(dclk_phase));
         if ((link_.read_rx_register(rx_dclk_phase) & 0x3F) != dclk_phase)
             throw Error("rx_logic did not take the dclk phase register");
