@@ -198,8 +198,8 @@ Worked by hand on the revised plan; nothing was simulated by the reviewer.
    * - P1
      - Wake restarted the elastic buffer at the power-up fill, so a later lock code rotated every word after wake.
      - high
-     - The capture select is chosen from an unwrapped data phase (code and wrap count) kept with the codes.
-     - Logic bench case lock_restart (all 64 lock codes); wake itself waits for the idle logic
+     - The logic keeps the unwrapped data phase (code and wrap count) and the last start's fill, and corrects rx_gearbox's alignment by 4 bits for each entry a start moves.
+     - Logic bench case lock_restart (all 64 lock codes, restarts after 270 ps each way); unit test test_write_start; wake itself waits for the idle logic
    * - P2
      - CI exceeded its CPU budget on the plan's own figures.
      - high
@@ -213,10 +213,130 @@ Worked by hand on the revised plan; nothing was simulated by the reviewer.
    * - P4
      - A mean fill of one entry underflowed on a backward wrap.
      - medium
-     - Not fixed: rx_deser has no elastic stage yet, so a backward sel step loses one bit.
-     - Logic bench case wrap_earlier, a listed miss; elastic-buffer on signoff/pending
+     - rx_deser's three-entry buffer, started by the write start rule with the model's centring codes, so the start fill sits mid-way in the buffer's room.
+     - Logic bench cases wrap_earlier, wrap_later (synthetic set) and wrap_earlier_tt, wrap_later_tt (tt cell's figures); the deser bench's four starts (deser_wrap_errors)
    * - P5
      - A short idle request woke in 47-51 word clocks.
      - medium
      - Wake counted from the withdrawn request; the clock runs about 10 words after idle.
      - Not yet run (idle logic and model)
+
+Review of the corners work
+--------------------------
+
+Found by reading the cells, the logic, the model and the benches after the corners work, with short single-block runs. C4 to C8, C12 and C13 belong to later work and are listed as not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The offset scan took the longest straight run, so an eye across offset 0/16 was centred on one side (four codes off at tt with the data clocks skewed).
+     - high
+     - The scan takes the longest clean run on the circle of 16 offsets, joined across 15/0; the bench's reference wraps too.
+     - Logic bench skew_sweep and skew_sweep_earlier at tt, ss and ff (ff's listed: 2-3 codes off where its codes step unevenly); unit test test_training_scan; model row scan_distance
+   * - C2
+     - The elastic buffer could not sit in RTL on the fixed clock: a decision that moved past the select's window was never captured.
+     - high
+     - Each slicer output retimed onto dclk in rx_deser, a three-entry buffer written on dclk and read on the fixed clock, started from the fixed domain by the write start rule; sel is gone; rx_gearbox trained into the least-latency half of its window.
+     - Logic bench wrap_earlier, wrap_later, wrap_earlier_tt, wrap_later_tt; deser bench deser_wrap_errors at tt, ss, ff and ss with the passives at 0.8; the lane at every corner
+   * - C3
+     - Latency was judged at one assumed divider release with constant RX start, deserialiser and TX delays.
+     - medium
+     - The TX pipeline from the pulse table's run, the RX start from the release rule that the phase table's run checks, the buffer from deser.figures; the model prints the latency at the circuits' release and the worst of the 8. The logic's line delay, the request trip and ck2's delay in the link are still constants.
+     - latency row at every corner; latency_worst_word_clocks printed beside it
+   * - C4
+     - The clock path's random jitter is about 0.75-0.81 ps rms at ss, above the 0.7 ps the margin row assumes.
+     - high
+     - Not built in this version.
+     - Not yet run (jitter bench)
+   * - C5
+     - Tails short of their unit current; div2's swing below 0.30 V at ss with the passives low.
+     - high
+     - Not built in this version.
+     - Not yet run (div2 swing rows, tail bench)
+   * - C6
+     - c2c draws current when disabled.
+     - medium
+     - Not built in this version.
+     - Not yet run (idle bench)
+   * - C7
+     - At half rate the interpolator bunches.
+     - medium
+     - Not built in this version.
+     - Not yet run (interp at half rate)
+   * - C8
+     - Benches share results through benches/tables/shared.
+     - medium
+     - Not built in this version: the model, lane, tx and interp benches still share table makers.
+     - Not yet run
+   * - C9
+     - The model trained on slicers with no offset, so calibration never acted in the loop.
+     - medium
+     - The model bench measures the eight slicers' thresholds for mismatch seed 1 in its own deck and trains on them; the lane runs the same seed on rx_amp and the slicers.
+     - Model and lane benches at every corner (trims off 16 in the training trace); tests/cases/model run_cases
+   * - C10
+     - The trained data code landed two codes from the widest clean margin on another channel.
+     - medium
+     - C1's circle, the pairing search after the scan (D3), and the landing held against the model's margin scan.
+     - scan_distance row at every corner; logic bench skew sweeps
+   * - C11
+     - margin_ui at ss moved 0.290-0.304 UI with the dither record's seed.
+     - low
+     - The worst of 8 fixed seeds, with the spread printed.
+     - Model bench margin_ui, margin_ui_spread; unit test of worst_over_seeds
+   * - C12
+     - Comments that no longer matched the measured figures.
+     - low
+     - Not done in this version.
+     - Not yet run (reading)
+   * - C13
+     - The eye is not centred on the slicers' threshold.
+     - medium
+     - Planned after the specification stands (threshold training).
+     - Not yet run
+
+Review of the revised plan, second round
+----------------------------------------
+
+Worked by hand on the plan revised with C1 to C13; nothing was simulated by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Three entries were too shallow if the write side started only before acquisition.
+     - high
+     - The write side starts again after the scan and the pair state, at the trained data phase.
+     - Logic bench wrap cases and unit test test_training_align (two write starts a training)
+   * - D2
+     - The data-to-edge spacing moves with the edge code by up to twice the INL.
+     - high
+     - A quadrant's drift while tracking at every corner's tables; no spacing correction built.
+     - Logic bench drift_tt, drift_ss, drift_ff
+   * - D3
+     - After a circular scan the phase detector could pair an edge sample with the wrong data samples.
+     - high
+     - After the scan a pair state probes the held edge code 4 codes late and early at up to four positions and keeps the pairing whose votes turn late, then early.
+     - Logic bench skew sweeps with tracking compared; unit tests test_training_scan, test_cdr
+   * - D4
+     - The alignment window moved without its latency.
+     - high
+     - rx_gearbox trained into the least-latency half of its window, with room for the start correction.
+     - latency row at every corner
+   * - D5
+     - The CPU table under-costed half rate and the larger rx_deser.
+     - medium
+     - Not met: rx_deser has 1870 devices against 926, and the deser bench's four starts cost tens of CPU-minutes a corner.
+     - ci-cpu-budget on signoff/pending; .ci/run prints CPU time
