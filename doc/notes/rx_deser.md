@@ -75,11 +75,11 @@ The first cell's lane deck took 1171 to 1591 CPU-s for 11.1 ns in CI runs (READM
 
 ## Wrap bench
 
-Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser CORNER=...`). After the clkdiv deck and the table maker, one run for each write start, from zero with the dividers in reset as before (rx_deser-bench-operating-point.md):
+Bench `deser_wrap` in signoff/acaphi.toml (`benches/deser/wrap`, `make deser-wrap CORNER=...`), the deser script with its write starts; bench `deser` (`make block-deser`) stops after the clkdiv deck. CI runs the wrap bench at ss and at ss with the passives at 0.8 only, because it takes most of an hour of CPU a corner (deser-wrap-tt-ff on signoff/pending). After the clkdiv deck and the table maker, one run for each write start, side by side, from zero with the dividers in reset as before (rx_deser-bench-operating-point.md):
 
 - fixed clocks with 12 ps edges through 50 Ω; dclk and dclkb as PWL sources through 50 Ω whose edges follow a phase that `sources.py` plans; slicer-like PRBS7 sources (15 ps edges, 200 Ω, 30 ps after their slicer clock, edge slicers 31.25 ps earlier and forty bits ahead) that follow the same phase, so each slicer keeps its bit for one data clock cycle however the clock moves;
 - wstart rising 90 ps after an f0 edge (a ck2 rise plus a logic clock-to-q), 15 ps edge through 1 kΩ, wphase from the start rule two cycles before it, static;
-- the start at θ + tap_delay_ps after f0, θ = 20, 43, 52 and 11 codes: one start in each P range, four codes inside it, two at each end, so both the shortest and the longest fill of the rule are started once;
+- the start at θ + tap_delay_ps after f0, one start in each P range, four codes inside it, two at each end, so both the shortest and the longest fill of the rule are started once. The rule takes the centring codes that the model writes into dclk_phase (rx_deser-elastic.md, Start rule; `centring.py` from the bench's own table), so with the tt, ss and ff cells' 14, 14 and 12 codes the starts are θ = 6, 29, 38, 61 (tt, ss) and 8, 31, 40, 63 (ff); the run below had no centring (θ = 20, 43, 52, 11);
 - from ten cycles after the start, the data clock moves 270 ps later in four f0 cycles (67.5 ps a cycle), back, 270 ps earlier and back, so its edge crosses the f0 edge where the data code wraps in each direction.
 
 `check_words.py` reads q0..q15 20 ps before each ck2 rise, takes the words launched from ten cycles after the start to two cycles after the last move, and finds the one shift of the sent stream with the fewest words in error, data and edge at the same shift: a lost or repeated bit leaves every word on one side of it in error. deser_wrap_errors is the sum over the starts; the row holds it at 0, and a second row holds it at ss with rfactor and cfactor 0.8. deser_starts_run must be 4. A run also fails on a sample within 30% of vdd of vdd/2, on ck1 off the first and every second ck2 edge, or on ck2 off 500 ps.
@@ -93,14 +93,14 @@ Bench `deser` in signoff/acaphi.toml (`benches/deser/deser`, `make block-deser C
 
 tt, `signoff sim signoff/acaphi.toml deser --corner tt --out build/deser_tt`, transistors, on the cell before the start-hop fix (rx_deser-start-hop.md; its start chain made every hop at tt). The row deser_wrap_errors is missed: 1 word. The whole bench took 59.6 min of CPU (table maker 708 s, four starts 2855 s, clkdiv 5 s), against the 150 CPU-s a corner we aimed at; the run at the passives' crossing was stopped, so as not to run three simulations at once, and ss and ff were not run.
 
-The word in error is start 11's word launched at 4.825 ns: its last edge bit (q15, edge slicer 2) reads 0 where 1 was sent; its data bits and the eight words around it are right, so no bit was lost or repeated. That word was written and read around 4.29 ns, where the data clock reaches the far end of its 270 ps move later and turns back in one cycle: the data clock's period goes from 317.5 ps to 182.5 ps there, and the slicer sources, which follow the same phase at their own offsets, move by up to about 50 ps against dclk within that cycle. The fill there is also near its least (about 62 ps before the write delay, against 56.5 ps of write delay and -34.4 ps of read setup). We have not separated the two; a slower move, or a hold of a cycle at each end (HOLD_CYCLES in sources.py), would tell them apart, at about 150 CPU-s more a start. Open: it needs a row on signoff/pending until then.
+The word in error is start 11's word launched at 4.825 ns: its last edge bit (q15, edge slicer 2) reads 0 where 1 was sent; its data bits and the eight words around it are right, so no bit was lost or repeated. That word was written and read around 4.29 ns, where the data clock reaches the far end of its 270 ps move later and turns back in one cycle: the data clock's period goes from 317.5 ps to 182.5 ps there, and the slicer sources, which follow the same phase at their own offsets, move by up to about 50 ps against dclk within that cycle. The fill there is also near its least (about 62 ps before the write delay, against 56.5 ps of write delay and -34.4 ps of read setup). We have not separated the two; a slower move, or a hold of a cycle at each end (HOLD_CYCLES in sources.py), would tell them apart, at about 150 CPU-s more a start. The start at θ = 11 had the least fill of the rule without centring; the centring codes since added move every start's fill about 55 ps later into the buffer's room, and the logic bench's wrap_later_tt, which underran there in the model, passes with them. The wrap bench has not been rerun at tt with the centring.
 
 The shift is the same for the starts in P ranges 0 to 2 and four bits more for P = 3, whose first write comes one dclk cycle later in the stream: a start moves the output by whole entries, as rx_deser-elastic.md says.
 
 
 ## Not run
 
-- The wrap bench on the cell with the start-hop fix, and at ss, ff and the ss crossing (rfactor and cfactor 0.8), and the table maker at the crossing: each deser bench run at a corner takes about an hour of CPU (above), and only tt fitted.
+- The wrap bench at tt and ff on the cell with the start-hop fix and the centring codes: each run at a corner takes about an hour of CPU (above). ss and the ss crossing run in CI.
 - The lane at ss and ff.
 - A data clock drift beyond the allowed one, to show that the word check then counts errors; the word check's own tests cover a lost entry, a flipped bit and a group at another shift on synthetic waves.
 - The behavioural view (cells/behavioural/rx_deser.sp) keeps the first cell's ports; no bench or row uses it.
