@@ -4,7 +4,7 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 ```
  TX die                                                         3 mm interposer           RX die
- tx_logic: words 16b @ 1 GHz -> 8b @ 2 GHz -> tx_ser2 x4 -> tx_mux4 -> tx_driver (zp, zn) == dq ==> rx_amp (vs vref) -> slicer x8 (trims) -> rx_deser (sel) -> rx_logic
+ tx_logic: words 16b @ 1 GHz -> 8b @ 2 GHz -> tx_ser2 x4 -> tx_mux4 -> tx_driver (zp, zn) == dq ==> rx_amp (vs vref) -> slicer x8 (trims) -> rx_deser (wstart, wphase) -> rx_logic
  8 GHz -> div2 -> c2c -> ck0..ck270 -^        1010 -> tx_mux4 -> tx_driver x2 ===== clk ====> rx_clkrx -> div2 -> pi x4 (codes) -> c2c -> data and edge clocks
            clkdiv -> ck2 (2 GHz)              tx_zcal against the reference resistor sets zp, zn      div2 -> c2c -> fixed clocks -> rx_deser, rx_logic
 ```
@@ -39,13 +39,15 @@ Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0
 
 The interpolator was rebuilt so that its codes step evenly: behind div2 its largest code step was 16.6 ps at tt and 28.8 ps at ff, against 3.9 ps ideal, and the training logic, which centres the data code in codes, landed up to 11 ps off the eye's centre in time. Each pair gate now sits behind a resistive filter, the pairs run in weak inversion, and a CML buffer restores the swing (doc/notes/pi-linearity.md). In the interp bench the largest step is 5.9 ps at ss, 6.0 at tt and 8.6 at ff (transistors, doc/notes/pi-linearity.md). Training now lands on the widest clean margin at tt, one code from it at ss and two at ff; the model-lane margin agreement, 24.5% at ss before, is within 13.1% at every corner, and the stretch margin at 1e-12 misses 0.3 UI only at ss, by 0.005 UI.
 
-Two logic cases stay listed misses (wrap_earlier and wrap_later): rx_deser has no elastic stage yet, so a sel step while the data code wraps loses or repeats a bit (review S1 and P4, on signoff/pending).
+rx_deser now has an elastic stage (doc/notes/rx_deser-elastic.md, doc/notes/rx_deser.md). Every slicer output is retimed onto the data clock, four data and four edge bits a cycle are written into a three-entry buffer on the data clock and read on the fixed clock, and the logic starts the write side from the fixed domain by a start rule on the data code. A data-code wrap then moves only the buffer's fill, so the logic bench's wrap_earlier and wrap_later, listed misses before, pass, and the capture select is gone. The model adds centring codes to the rule's dclk_phase register so that the start fill sits mid-way in the buffer's room (the cell's tap and read delays had put it 74 ps low at tt). The cell has 1870 devices against 926. Training starts the write side before acquisition and again after the offset scan, and the logic keeps the unwrapped data phase so that a later start corrects the word alignment by whole entries (logic bench lock_restart).
+
+Training also takes the offset scan's longest clean run on the circle of 16 offsets and then searches for the crossing with the data code kept, so the phase detector pairs each edge sample with the right data samples (doc/notes/scan-circle.md). The model trains the trims on the offsets of mismatch seed 1, measured in the model bench's own deck, and the lane runs rx_amp and the slicers with the same seed. margin_ui is the worst of eight dither records. The TX pipeline and the RX start come from the benches' own runs, and the model prints the latency at the circuits' release and the worst of the 8 releases (doc/model.md).
 
 A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter, because ngspice's devices are silent in transient. margin_ui is the model's estimate at 1e-12 with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking; it is the specification's stretch row and gates nothing.
 
-The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and capture select (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt are in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png (model on the committed tt table set, renewed from the CI run of b35e320; doc/notes/plots.md).
+The codes come from training on the model. The lane and model benches run the block tables in the plan's order (impedance table, zcal on the model, pulse responses at the trained driver codes, clock phases from one stepped run of the clock path, amplifier, slicer and deserialiser tables), train the Verilated logic on them, and the lane bench then runs the whole transistor deck at the trained interpolator codes, trims, impedance codes and write phase (doc/notes/model-bench.md, doc/notes/lane.md, doc/model.md, doc/logic.md). The training trace and the margin scan at tt are in doc/plots/training_trace_tt.png and doc/plots/margin_scan_tt.png (model on the committed tt table set, renewed from the CI run of b35e320; doc/notes/plots.md).
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench (doc/notes/crossed-corners.md). div2 stopped dividing at ss with the resistors and capacitors at 0.8; its latches and buffers were mended (doc/notes/div2.md), and that crossing is a row of CI (div2_start_passives_low). The deser bench's operating point failed at the same crossing; the bench now starts from zero and meets its rows there, also a row of CI (deser_phases_passives_low). With the new interpolator the interp bench is monotonic at all four crossings with at most 7.8 deg of INL, but its least swing at ss with the passives at 0.8 is 0.2977 V against the 0.30 V the plan sets at ss (crossed-interp on signoff/pending).
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run outside CI on each block's shortest bench (doc/notes/crossed-corners.md). div2 stopped dividing at ss with the resistors and capacitors at 0.8; its latches and buffers were mended (doc/notes/div2.md), and that crossing is a row of CI (div2_start_passives_low). The deser bench's operating point failed at the same crossing; the bench now starts from zero, and the elastic rx_deser's wrap bench runs there as a row of CI (deser_wrap_passives_low). The other three crossings were not run with the elastic cell. With the new interpolator the interp bench is monotonic at all four crossings with at most 7.8 deg of INL, but its least swing at ss with the passives at 0.8 is 0.2977 V against the 0.30 V the plan sets at ss (crossed-interp on signoff/pending).
 
 ## CPU
 
