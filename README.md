@@ -11,7 +11,29 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 ## Results
 
-Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints. The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an empty HOME, which ended SIGNOFF OPEN with only the idle, half-rate and flow rows open (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), the first with the gate-filtered interpolator (doc/notes/pi-linearity.md).
+Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints.
+
+### This version (elastic rx_deser, scan on a circle, offsets in the loop)
+
+`bash .ci/run` on a clean clone of d196445 with an empty HOME ran every bench, but its model and lane benches stopped on a stale check of deser.figures in benches/model/model (the capture-select cell's `setup_ps`), which the next commit mends. Its other rows are below. The model and lane figures come from `signoff sim signoff/acaphi.toml lane --corner C` on the mended script, run on the tables that CI run had made (transistors for the lane, model for the rest).
+
+| Figure | tt | ss | ff | Limit | From |
+|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, bits compared after lock | LANE_PRBS | | | 0 in at least 127 | transistors, lane |
+| rx_deser words in error over four write starts with 270 ps moves each way | not run in CI | **5 of 36**; 0 of 36 with the passives at 0.8 | not run in CI | 0 (our row, ss) | transistors, deser_wrap |
+| Trained data, edge code, write phase | 0, 56, 3 | 13, 4, 0 | 6, 61, 0 | | model (logic trained) |
+| Trained data code from the widest clean margin | **2 codes** | 0 | 0 | 1 (our row) | model |
+| Buffer fill at the handed codes | 326 ps | 401 ps | 437 ps | | model |
+| Latency at the circuits' release; worst of the 8 releases | 5.19; 5.94 | 5.22; 5.97 | 5.29; 6.04 | 6 | model |
+| Sampling margin at 1e-12 (estimate), worst of 8 dither records | 0.439 UI | 0.411 UI | 0.425 UI | 0.3 UI (stretch) | model |
+| Interpolator behind rx_clkrx and div2: INL, non-monotonic steps, least swing | | 6.85 deg, 0, 0.3155 V | | 15 deg, 0 at ss | transistors, interp (CI run) |
+| Logic bench: failures, cases, listed misses; reset unknowns | 0, 31, 4; 0 | | | 0; 0 | model and RTL (`benches/logic/logic`) |
+
+The trims now train on mismatch seed 1's offsets (tt: 16, 18, 18, 20, 16, 18, 18, 13), and the lane runs the same seed. The listed logic misses are constant_ones (its 400 ps of drift to build the integral overruns the buffer's room), skew_sweep_ff and skew_sweep_earlier_ff (ff's uneven codes, 2-3 codes off), and skew_sweep_ss (at 4/8 UI the landing is right but 248 of 256 tracked words differ; cause not found). The figures in the table after this one are the previous version's (capture-select rx_deser), kept for comparison.
+
+### Previous version
+
+The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an empty HOME, which ended SIGNOFF OPEN with only the idle, half-rate and flow rows open (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), the first with the gate-filtered interpolator (doc/notes/pi-linearity.md).
 
 | Figure | tt | ss | ff | Limit (specification) | From |
 |---|---|---|---|---|---|
