@@ -73,6 +73,8 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ## CPU
 
+The clean-clone CI of d196445 printed 16669 CPU-s (278 CPU-minutes) and 3819 s of wall time on this 8-core machine, although its model and lane benches stopped after their tables (see Results), so a whole run costs more. The elastic rx_deser added the deser table maker (about 14 CPU-minutes a corner, which the model and lane benches wait for) and the deser_wrap bench (four starts of about 12 CPU-minutes each, run at ss and its crossing only), and the lane deck grew to about 2000 CPU-s at tt. CI is far over the plan's 180 CPU-minutes (ci-cpu-budget on signoff/pending). The table below is the previous version's.
+
 The model, lane, tx and interp benches share their tables (benches/tables/shared): each table is made once a corner by whichever bench asks first, and the others copy it, so a bench's own CPU depends on the order in which signoff ran them. The lane and model figures are their own step timers in the CI run above (CPU-s); the other benches were not timed one by one in that run, and their figures below are our `signoff sim` runs, on a machine shared with other jobs.
 
 | Bench | tt | ss | ff | Corners in CI | Run |
