@@ -19,7 +19,12 @@ Each figure names the run that made it and whether it comes from transistors or 
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s, bits compared after lock | LANE_PRBS | | | 0 in at least 127 | transistors, lane |
+| PRBS7 errors at 16 Gb/s, bits compared after lock | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | transistors, lane |
+| Amplifier eye, height and width | 333.3 mV, 0.836 UI | 292.0 mV, 0.677 UI | 328.9 mV, 0.907 UI | 200 mV and 0.55 UI at ss | transistors, lane |
+| Model against lane: eye height, margin at the sampling instant | 0.26%, 15.11% | 2.88%, 4.99% | 1.12%, 2.03% | 20% each | model and transistors |
+| Energy per bit | 0.872 pJ | 0.741 pJ | 1.068 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.033, 0.305 ps | 0.314, 0.690 ps | 0.088, 0.159 ps | 1 ps each (plan) | transistors, lane |
+| Edge slicers' vote balance | -1 | -0.63 | -0.41 | not judged | transistors, lane |
 | rx_deser words in error over four write starts with 270 ps moves each way | not run in CI | **5 of 36**; 0 of 36 with the passives at 0.8 | not run in CI | 0 (our row, ss) | transistors, deser_wrap |
 | Trained data, edge code, write phase | 0, 56, 3 | 13, 4, 0 | 6, 61, 0 | | model (logic trained) |
 | Trained data code from the widest clean margin | **2 codes** | 0 | 0 | 1 (our row) | model |
