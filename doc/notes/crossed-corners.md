@@ -126,6 +126,20 @@ pi was rebuilt for even code steps (pi-linearity.md), and the phase table maker 
 - INL is better than the old cell's at ss with the passives low (7.8 against 13.8 deg).
 - The c2c duty errors exceed the plan's 1 ps at three crossings, behind div2 as well as behind pi, so they are not the interpolator's alone. No row holds them; the duty of div2 and rx_clkrx in the lane, which rows hold, were not run at the crossings. Listed with crossed-interp.
 
+### The elastic rx_deser
+
+rx_deser was rebuilt with the elastic stage (rx_deser-elastic.md) after the runs above, and the deser bench now runs only the clkdiv deck; the cell's own bench is deser_wrap (four write starts, each moved 270 ps later and earlier, words compared).
+
+| Figure | tt / ss / ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| clkdiv_period_ps (deser, 249 to 251) | 250 at each | 250 | 250 | 250 | 250 |
+| clkdiv_ck_to_q_ps (deser) | | 43.5 | 34.1 | 43.7 | 30.5 |
+| CPU-s (`/usr/bin/time`, user) | | 8.3 | 7.2 | 8.2 | 9.2 |
+| deser_wrap_errors (deser_wrap, 0) | ss: 5 words of 36 (CI run of d196445) | not run | not run | 0 of 36 (the same CI run, row deser_wrap_passives_low) | not run |
+
+- deser: `signoff sim signoff/acaphi.toml deser` with each crossing's options and `--out build/crossed/deser_CROSSING`, transistors, on the sources of 2db7306.
+- deser_wrap costs most of an hour of CPU a corner, so it ran at the one crossing that CI holds as a row; the other three are not run.
+
 ### Runs lost to the machine, not to the design
 
 - tx at ss and -10 °C first stopped at signoff's 10-minute time-out of the bench, at a load of 12 on 8 cores, after its zcal step (zp 13, zn 12, 0.85%, 3.06%). The second run finished in 375 s of wall time, and the table gives its figures.
