@@ -234,7 +234,16 @@ struct Tracking {
     long unmatched = 0;
 };
 
-int full_run(const Arguments &arguments, double *latency = nullptr)
+// One release's run: its latency, the trained gearbox alignment and the handed data code;
+// the widest clean margin's code only from the run that prints its figures
+struct ReleaseRun {
+    double latency = 0.0;
+    int alignment = -1;
+    int data_code = -1;
+    int widest_code = -1;
+};
+
+int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
 {
     const std::clock_t cpu_start = std::clock();
     const std::string prefix = arguments.tables + "/";
@@ -329,11 +338,20 @@ int full_run(const Arguments &arguments, double *latency = nullptr)
     link.write_rx_register(0x07, static_cast<std::uint16_t>(dclk_phase));
     if ((link.read_rx_register(0x07) & 0x3F) != dclk_phase)
         throw Error("rx_logic did not take the dclk phase register");
+    // The scan centres its clean run in time by the interpolator's steps
+    const std::array<int, weight_count> steps = code_step_eighths(tables.phases);
+    for (int weight = 0; weight < weight_count; ++weight) {
+        link.write_rx_register(code_step_register + weight, static_cast<std::uint16_t>(steps[weight]));
+        if ((link.read_rx_register(code_step_register + weight) & 0x1F) != steps[weight])
+            throw Error("rx_logic did not take the code step of weight " + std::to_string(weight));
+    }
     link.write_rx_register(0x01, 0x0001);
     const long restart_words = link.rx_words();
     figure("dclk_phase_codes", dclk_phase_codes(tables, link.fixed_phase_ps()));
     figure("dclk_centring_codes", dclk_centring_codes(tables.deserialiser));
     figure("dclk_phase_register", dclk_phase);
+    for (int weight = 0; weight < weight_count; ++weight)
+        figure("code_step_eighths_w" + std::to_string(weight), steps[weight]);
 
     const bool finished = link.run_until([&] { return link.training_done() || link.training_error(); },
                                          12000.0 * word_clock_ps);
@@ -465,8 +483,11 @@ int full_run(const Arguments &arguments, double *latency = nullptr)
     if (tracking.latencies.empty())
         throw Error("no received word matched a marked word, so latency has no value");
     const auto [shortest, longest] = std::minmax_element(tracking.latencies.begin(), tracking.latencies.end());
-    if (latency)
-        *latency = *longest;
+    if (release) {
+        release->latency = *longest;
+        release->alignment = link.read_rx_register(0x0A) & 0x3F;
+        release->data_code = handed.data_code;
+    }
     if (arguments.latency_only)
         return 0;
     figure("latency_word_clocks", *longest);
@@ -603,7 +624,10 @@ int full_run(const Arguments &arguments, double *latency = nullptr)
     write_file(prefix + "margin_scan.table", scan.str());
     figure("best_clean_margin_ui", best_margin);
     figure("best_clean_margin_code", best_code);
-    figure("scan_distance_codes", scan_distance(scan_margins, handed.data_code).distance_codes);
+    const ScanDistance distance = scan_distance(scan_margins, handed.data_code);
+    figure("scan_distance_codes", distance.distance_codes);
+    if (release)
+        release->widest_code = distance.widest_code;
     figure("margin_ui", estimate.worst);
     figure("margin_ui_spread", estimate.spread);
     figure("margin_ui_worst_seed", arguments.seed + static_cast<std::uint64_t>(estimate.worst_seed));
@@ -637,16 +661,16 @@ int main(int argc, char **argv)
         const Arguments arguments = parse(argc, argv);
         if (arguments.zcal_only)
             return zcal_only(arguments);
-        double latency = 0.0;
-        const int status = full_run(arguments, &latency);
+        std::vector<ReleaseRun> runs(8);
+        const int status = full_run(arguments, &runs[arguments.release_edge]);
         if (status != 0)
             return status;
+        const int widest = runs[arguments.release_edge].widest_code;
 
         // LATENCY OVER THE 8 RELEASES
         // The same tables trained again from each other divider release, quietly; latency_word_clocks
         // above is the release of --release-edge
         const std::clock_t cpu_start = std::clock();
-        std::vector<double> latencies(8, latency);
         for (int release = 0; release < 8; ++release) {
             if (release == arguments.release_edge)
                 continue;
@@ -655,11 +679,32 @@ int main(int argc, char **argv)
             other.latency_only = true;
             other.trace.clear();
             quiet = true;
-            const int other_status = full_run(other, &latencies[release]);
+            const int other_status = full_run(other, &runs[release]);
             quiet = false;
             if (other_status != 0)
                 throw Error("training from release edge " + std::to_string(release) + " failed");
         }
+        // Each release's landing against the widest clean margin of the printed run's scan, and a table
+        std::vector<double> latencies;
+        std::ostringstream table;
+        table << "# release latency_word_clocks word_alignment data_code scan_distance_codes\n";
+        int worst_distance = -1;
+        int worst_distance_release = 0;
+        for (int release = 0; release < 8; ++release) {
+            const ReleaseRun &run = runs[release];
+            const int difference = ((run.data_code - widest) % 16 + 16) % 16;
+            const int distance = std::min(difference, 16 - difference);
+            if (distance > worst_distance) {
+                worst_distance = distance;
+                worst_distance_release = release;
+            }
+            latencies.push_back(run.latency);
+            table << release << " " << run.latency << " " << run.alignment << " " << run.data_code << " " << distance
+                  << "\n";
+        }
+        write_file(arguments.tables + "/releases.table", table.str());
+        figure("scan_distance_worst_codes", worst_distance);
+        figure("scan_distance_worst_release_edge", worst_distance_release);
         const auto worst = std::max_element(latencies.begin(), latencies.end());
         figure("latency_release_edge", arguments.release_edge);
         figure("latency_worst_word_clocks", *worst);

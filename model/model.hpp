@@ -160,6 +160,12 @@ int dclk_phase_codes(const Tables &tables, double fixed_ps);
 int dclk_centring_codes(const Deserialiser &deser);
 int dclk_phase_setting(const Tables &tables, double fixed_ps);
 
+// rx_logic's code step registers (0x20 + w): the data clocks' step from weight w to w + 1,
+// the mean over the four quadrants and the four phases, in eighths of a code, 1..31
+constexpr int weight_count = 16;
+constexpr int code_step_register = 0x20;
+std::array<int, weight_count> code_step_eighths(const Phases &phases);
+
 // BITS
 using Bits = std::vector<std::uint8_t>;
 

@@ -484,4 +484,30 @@ int dclk_phase_setting(const Tables &tables, double fixed_ps)
     return (dclk_phase_codes(tables, fixed_ps) + dclk_centring_codes(tables.deserialiser)) % code_count;
 }
 
+// The steps repeat every quadrant, since the four clocks of a code are its I and Q mixers and their
+// complements. A step past the register's 31 eighths (15 ps) is held at 31, and the scan's centre
+// then leans towards it.
+std::array<int, weight_count> code_step_eighths(const Phases &phases)
+{
+    const double code_ps = fixed_period_ps / code_count;
+    std::array<int, weight_count> eighths{};
+    for (int weight = 0; weight < weight_count; ++weight) {
+        double sum = 0.0;
+        for (int quadrant = 0; quadrant < 4; ++quadrant) {
+            const int code = quadrant * weight_count + weight;
+            for (int phase = 0; phase < 4; ++phase) {
+                const double step = phases.data[(code + 1) % code_count][phase] - phases.data[code][phase];
+                sum += std::fmod(std::fmod(step + fixed_period_ps / 2.0, fixed_period_ps) + fixed_period_ps,
+                                 fixed_period_ps) - fixed_period_ps / 2.0;
+            }
+        }
+        const double mean = sum / 16.0;
+        if (!std::isfinite(mean) || mean <= 0.0)
+            throw Error("phase table: the data clocks do not move later from weight " + std::to_string(weight) +
+                        " to " + std::to_string(weight + 1) + " (mean step " + std::to_string(mean) + " ps)");
+        eighths[weight] = std::max(1, std::min(31, static_cast<int>(std::lround(8.0 * mean / code_ps))));
+    }
+    return eighths;
+}
+
 } // namespace model

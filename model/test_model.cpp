@@ -1,5 +1,6 @@
 #include "model.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <functional>
@@ -329,6 +330,36 @@ void test_readers(const std::string &cases, const std::string &scratch)
     tables.phases.data[0][0] = 130.0;
     check("deser: register wraps past 63", dclk_phase_setting(tables, 112.0) == (dclk_phase_codes(tables, 112.0) + 12) % 64);
     refuses("tables: missing folder", [&] { load_tables(scratch + "/no_such_folder"); });
+}
+
+// CODE STEPS
+// Even codes give 8 eighths at every weight. Steps of 2.0 ps below weight 8 and 5.8125 ps from
+// it (one period over 64 codes) give 4 and 12 eighths; a step of 20 ps is held at 31; the four
+// clocks a quarter apart and across the period's wrap give the same steps; a phase table
+// whose clocks move earlier is refused.
+void test_code_steps()
+{
+    auto table = [](const std::function<double(int)> &step) {
+        Phases phases;
+        double time = 10.0;
+        for (int code = 0; code < code_count; ++code) {
+            for (int k = 0; k < 4; ++k)
+                phases.data[code][k] = std::fmod(time + 62.5 * k + 200.0, fixed_period_ps);
+            time += step(code);
+        }
+        return phases;
+    };
+    const std::array<int, weight_count> even = code_step_eighths(table([](int) { return 3.90625; }));
+    check("code steps: even codes give 8 eighths", std::all_of(even.begin(), even.end(), [](int e) { return e == 8; }));
+    const std::array<int, weight_count> uneven =
+        code_step_eighths(table([](int code) { return code % 16 < 8 ? 2.0 : 5.8125; }));
+    check("code steps: 2 ps is 4 eighths, 5.81 ps 12", uneven[0] == 4 && uneven[7] == 4 && uneven[8] == 12 && uneven[15] == 12);
+    const std::array<int, weight_count> bunched =
+        code_step_eighths(table([](int code) { return code % 16 == 5 ? 20.0 : (250.0 - 4 * 20.0) / 60.0; }));
+    check("code steps: a 20 ps step is held at 31", bunched[5] == 31 && bunched[4] == 6);
+    refuses("code steps: clocks moving earlier", [&] {
+        code_step_eighths(table([](int code) { return code % 16 == 3 ? -1.0 : 3.96; }));
+    });
 }
 
 // SUPERPOSITION
@@ -689,6 +720,7 @@ int main(int argc, char **argv)
         test_peak_distortion();
         test_margin();
         test_scan_distance();
+        test_code_steps();
         test_bathtub();
         test_seeds();
     } catch (const std::exception &error) {

@@ -86,6 +86,7 @@ module rx_logic (
     logic [15:0] round_trip;
     logic [15:0] align_timeout;
     logic [39:0] trim_setting;
+    logic [15:0][4:0] code_steps;
     logic [15:0] status;
 
     // Signals between the blocks
@@ -156,7 +157,7 @@ module rx_logic (
         .restart, .check_restart, .hold, .edge_override, .offset_override, .trim_override,
         .alignment_override, .half_rate_setting, .edge_setting, .offset_setting, .pairing_setting,
         .dclk_phase, .alignment_setting, .bias_wait, .round_trip,
-        .align_timeout, .trim_setting,
+        .align_timeout, .trim_setting, .code_steps,
         .status, .edge_code(edge_code_next), .fraction, .offset, .pairing, .data_code(data_code_next), .wraps,
         .wphase, .start_entry, .start_fill, .alignment, .cal_failed, .integral, .trims, .prbs_errors, .prbs_bits,
         .scan({scan_found, 2'd0, scan_last, 3'd0, scan_first}), .vote_balance, .scan_clean
@@ -262,11 +263,11 @@ module rx_logic (
     // TRAINING
     training training (
         .ck(ck1), .reset(reset1), .restart,
-        .bias_wait, .round_trip, .align_timeout, .offset_setting, .pairing_setting,
+        .bias_wait, .round_trip, .align_timeout, .offset_setting, .pairing_setting, .code_steps,
         .skip_offset_cal(trim_override), .skip_acquire(edge_override), .skip_scan(offset_override),
         .skip_align(alignment_override),
         .cal_start, .cal_done, .cal_failed,
-        .reversal, .balances, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .probe, .keep_probe,
+        .reversal, .edge_weight(edge_code_next[3:0]), .balances, .cdr_hold, .cdr_tracking, .cdr_clear, .offset(trained_offset), .probe, .keep_probe,
         .pairing(trained_pairing), .buffer_start,
         .word_errors, .check_seed, .check_count, .check_clear,
         .align_found, .align_position, .alignment_kept, .kept_alignment(alignment),

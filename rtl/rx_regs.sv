@@ -25,6 +25,7 @@ module rx_regs (
     output logic [15:0] round_trip,
     output logic [15:0] align_timeout,
     output logic [39:0] trim_setting,
+    output logic [15:0][4:0] code_steps,    // interpolator step at each weight, eighths of a code
 
     // STATUS
     input  logic [15:0] status,
@@ -73,6 +74,8 @@ module rx_regs (
             align_timeout <= 16'd128;
             for (int k = 0; k < 8; k++)
                 trim_setting[5 * k +: 5] <= 5'd16;
+            for (int w = 0; w < 16; w++)
+                code_steps[w] <= 5'd8;
         end else begin
             restart <= 1'b0;
             check_restart <= 1'b0;
@@ -98,6 +101,9 @@ module rx_regs (
                     6'h0D: align_timeout <= register_write_data;
                     6'h10, 6'h11, 6'h12, 6'h13, 6'h14, 6'h15, 6'h16, 6'h17:
                         trim_setting[5 * register_address[2:0] +: 5] <= register_write_data[4:0];
+                    6'h20, 6'h21, 6'h22, 6'h23, 6'h24, 6'h25, 6'h26, 6'h27,
+                    6'h28, 6'h29, 6'h2A, 6'h2B, 6'h2C, 6'h2D, 6'h2E, 6'h2F:
+                        code_steps[register_address[3:0]] <= register_write_data[4:0];
                     default: ;
                 endcase
             end
@@ -132,6 +138,9 @@ module rx_regs (
             6'h1C: read_value = scan;
             6'h1D: read_value = vote_balance;
             6'h1E: read_value = scan_clean;
+            6'h20, 6'h21, 6'h22, 6'h23, 6'h24, 6'h25, 6'h26, 6'h27,
+            6'h28, 6'h29, 6'h2A, 6'h2B, 6'h2C, 6'h2D, 6'h2E, 6'h2F:
+                read_value = {11'd0, code_steps[register_address[3:0]]};
             default: read_value = 16'd0;
         endcase
     end

@@ -1,4 +1,4 @@
-// Training sequencer: write start, bias wait, offset calibration, CDR acquisition, offset scan, pairing check, write start and word alignment, each with a time-out.
+// Training sequencer: write start, bias wait, offset calibration, CDR acquisition, offset scan and its centre in time, pairing check, write start and word alignment, each with a time-out.
 module training (
     input  logic        ck,
     input  logic        reset,
@@ -10,6 +10,7 @@ module training (
     input  logic [15:0] align_timeout,       // words after the round trip
     input  logic [4:0]  offset_setting,      // data offset when not scanned
     input  logic [1:0]  pairing_setting,     // phase detector pairing with it
+    input  logic [15:0][4:0] code_steps,     // time from weight w to w + 1, eighths of a code
     input  logic        skip_offset_cal,
     input  logic        skip_acquire,
     input  logic        skip_scan,
@@ -22,6 +23,7 @@ module training (
 
     // CDR AND CODES
     input  logic        reversal,
+    input  logic [3:0]  edge_weight,         // of the edge code, held through the scan
     input  logic [2:0][5:0] balances,        // early minus late votes of the last word, each pairing
     output logic        cdr_hold,
     output logic        cdr_tracking,
@@ -69,6 +71,7 @@ module training (
     localparam logic [3:0] TRACK = 4'd7;
     localparam logic [3:0] STOPPED = 4'd8;
     localparam logic [3:0] PAIR = 4'd9;
+    localparam logic [3:0] CENTRE = 4'd10;
 
     // ERROR CODES
     localparam logic [3:0] ERROR_START = 4'd1;
@@ -130,6 +133,11 @@ module training (
     logic [1:0]  position;                   // edge position of the search
     logic [5:0]  moved;                      // its codes
     logic [1:0]  found;                      // the first pairing whose votes turn late, then early; 3 none
+    logic [3:0]  walk_index;                 // offsets from the run's start
+    logic        walking;                    // second pass of the centre
+    logic [9:0]  run_time;                   // run's first to last offset, eighths of a code
+    logic [9:0]  walked_time;                // first offset to the walk's
+    logic [4:0]  centre;                     // the run's middle in time
 
     assign moved = {2'd0, position, 2'd0};
 
@@ -157,12 +165,21 @@ module training (
     assign last_step = step == 5'(SCAN_STEPS - 1);
     assign joined_length = run_length_next + (run_start_next != 5'd0 ? head_length : 5'd0);
 
-    // Middle of the best run, the earlier of two middles, wrapped onto the circle
-    logic [4:0] centre;
     logic [4:0] last;
 
-    assign centre = best_length == 5'(SCAN_STEPS) ? 5'd8 : {1'b0, 4'(best_start + ((best_length - 5'd1) >> 1))};
     assign last = {1'b0, 4'(best_start + best_length - 5'd1)};
+
+    // MIDDLE OF THE BEST RUN IN TIME
+    // The interpolator's codes are uneven (3 to 6 ps at tt), so the middle offset of the run is not
+    // the middle of its time. One pass sums the steps over the run, a second walks to the offset
+    // nearest half of it, the earlier of two; with equal steps this is the middle offset.
+    logic [3:0] walk_weight;
+    logic [4:0] walk_step;
+    logic       walk_last;
+
+    assign walk_weight = edge_weight + best_start[3:0] + walk_index;
+    assign walk_step = code_steps[walk_weight];
+    assign walk_last = {1'b0, walk_index} + 5'd1 >= best_length;
 
     // CONTROLS BY STATE
     assign cdr_hold = state != ACQUIRE && state != TRACK && !(state == SCAN && settling);
@@ -213,6 +230,11 @@ module training (
             early_sums <= '0;
             probe_word <= 7'd0;
             position <= 2'd0;
+            walk_index <= 4'd0;
+            walking <= 1'b0;
+            run_time <= 10'd0;
+            walked_time <= 10'd0;
+            centre <= 5'd8;
         end else begin
             words <= words + 17'd1;
             cal_start <= 1'b0;
@@ -351,8 +373,12 @@ module training (
                                 step <= step + 5'd1;
                                 offset <= step + 5'd1;
                                 if (last_step) begin
-                                    state <= PAIR;
+                                    state <= CENTRE;
                                     words <= 17'd0;
+                                    walk_index <= 4'd0;
+                                    walking <= 1'b0;
+                                    run_time <= 10'd0;
+                                    walked_time <= 10'd0;
                                 end
                             end
                         end
@@ -360,6 +386,30 @@ module training (
                         if (words >= 17'(SCAN_LIMIT)) begin
                             state <= STOPPED;
                             error_code <= ERROR_SCAN_TIMEOUT;
+                        end
+                    end
+
+                    CENTRE: begin
+                        // A circle clean all round keeps offset 8; no run leaves the pair state to stop
+                        if (best_length == 5'(SCAN_STEPS) || best_length == 5'd0) begin
+                            centre <= 5'd8;
+                            state <= PAIR;
+                            words <= 17'd0;
+                        end else if (!walking) begin
+                            if (walk_last) begin
+                                walking <= 1'b1;
+                                walk_index <= 4'd0;
+                            end else begin
+                                run_time <= run_time + 10'(walk_step);
+                                walk_index <= walk_index + 4'd1;
+                            end
+                        end else if ({walked_time, 1'b0} + 11'(walk_step) >= {1'b0, run_time} || walk_last) begin
+                            centre <= {1'b0, 4'(best_start[3:0] + walk_index)};
+                            state <= PAIR;
+                            words <= 17'd0;
+                        end else begin
+                            walked_time <= walked_time + 10'(walk_step);
+                            walk_index <= walk_index + 4'd1;
                         end
                     end
 

@@ -426,6 +426,12 @@ public:
         link_.write_rx_register(rx_dclk_phase, static_cast<std::uint16_t>(dclk_phase));
         if ((link_.read_rx_register(rx_dclk_phase) & 0x3F) != dclk_phase)
             throw Error("rx_logic did not take the dclk phase register");
+        const std::array<int, weight_count> steps = code_step_eighths(set_.tables.phases);
+        for (int weight = 0; weight < weight_count; ++weight) {
+            link_.write_rx_register(code_step_register + weight, static_cast<std::uint16_t>(steps[weight]));
+            if ((link_.read_rx_register(code_step_register + weight) & 0x1F) != steps[weight])
+                throw Error("rx_logic did not take the code step of weight " + std::to_string(weight));
+        }
 
         // The override loads the CDR phase; training then acquires from it
         if (start_code >= 0) {
@@ -695,6 +701,33 @@ Run longest_circular_run(const std::vector<double> &margins)
 // Middle of a run on the circle, the earlier of two middles; the whole circle gives 8
 int run_centre(const Run &run) { return run.length == 16 ? 8 : (run.first + (run.length - 1) / 2) % 16; }
 
+// The run's middle in time on the phase table, from the held edge code: the offset whose
+// data clocks (the mean of the four) lie nearest half-way between the run's first and last,
+// the earlier of two. The logic takes the same middle from its rounded code step registers.
+int run_time_centre(const Run &run, const Phases &phases, int edge)
+{
+    if (run.length == 16 || run.length == 0)
+        return 8;
+    auto step = [&](int code) {
+        double sum = 0.0;
+        for (int k = 0; k < 4; ++k) {
+            const double difference = phases.data[(code + 1) % code_count][k] - phases.data[code % code_count][k];
+            sum += std::fmod(std::fmod(difference + fixed_period_ps / 2.0, fixed_period_ps) + fixed_period_ps,
+                             fixed_period_ps) - fixed_period_ps / 2.0;
+        }
+        return sum / 4.0;
+    };
+    std::vector<double> times = {0.0};
+    for (int index = 0; index + 1 < run.length; ++index)
+        times.push_back(times.back() + step(edge + run.first + index));
+    const double middle = times.back() / 2.0;
+    int nearest = 0;
+    for (int index = 1; index < run.length; ++index)
+        if (std::fabs(times[index] - middle) < std::fabs(times[nearest] - middle) - 1e-9)
+            nearest = index;
+    return (run.first + nearest) % 16;
+}
+
 int circular16(int difference)
 {
     difference = ((difference % 16) + 16) % 16;
@@ -724,9 +757,9 @@ std::vector<double> margin_scan(const Tables &tables, const Codes &codes)
 }
 
 // CASE: OFFSET SCAN CENTRE AGAINST THE EYE (R7, C1)
-// The eye's centre is the middle of the data offsets, from the held edge
-// code, whose clean margin is positive on PRBS7 at the trained trims, taken
-// on the circle of 16 offsets as training takes it.
+// The eye's centre is the middle in time of the data offsets, from the held
+// edge code, whose clean margin is positive on PRBS7 at the trained trims,
+// taken on the circle of 16 offsets as training takes it.
 Result scan_centre_case(const Settings &settings, TableSets &sets)
 {
     Result result;
@@ -775,7 +808,7 @@ Result scan_centre_case(const Settings &settings, TableSets &sets)
         result.check(false, "the eye is closed at every offset");
         return result;
     }
-    const int centre = run_centre(open);
+    const int centre = run_time_centre(open, set.tables.phases, edge);
     result.check(std::abs(circular16(offset - centre)) <= tolerance,
                  "trained offset " + std::to_string(offset) + " against the eye centre " + std::to_string(centre));
     result.note("edge code held at " + std::to_string(edge) + ", scan " + std::to_string(scan & 0x1F) + ".." +
@@ -1423,6 +1456,27 @@ int self_test()
     expect(run_centre(circle("+-----+++++---++")) == 8, "circular_straight_longer");
     expect(run_centre(circle("++++++++++++++++")) == 8 && circle("----------------").length == 0, "circular_whole_and_none");
     expect(refuses([&] { longest_circular_run(std::vector<double>(17, 0.5)); }), "circular_run_needs_16");
+
+    // Middle in time: even steps give the middle offset 7 of offsets 2..12; steps of 2 below
+    // weight 8 and 6 from it (in 1/256 of a period) put it at 9 from an edge at code 0 (12 + 24)
+    // and at 6 from an edge at code 8 (36 + 8)
+    Phases even;
+    Phases uneven;
+    for (int code = 0; code < code_count; ++code)
+        for (int k = 0; k < 4; ++k) {
+            even.data[code][k] = std::fmod(code * 3.90625 + 62.5 * k, fixed_period_ps);
+            double time = 0.0;
+            for (int before = 0; before < code; ++before)
+                time += before % 16 < 8 ? 2.0 : 6.0;
+            uneven.data[code][k] = std::fmod(time * fixed_period_ps / 256.0 + 62.5 * k, fixed_period_ps);
+        }
+    const Run middle_run{2, 11};
+    expect(run_time_centre(middle_run, even, 0) == run_centre(middle_run) && run_time_centre(middle_run, even, 5) == 7,
+           "time_centre_even_steps");
+    expect(run_time_centre(middle_run, uneven, 0) == 9, "time_centre_later_for_short_steps_first");
+    expect(run_time_centre(middle_run, uneven, 8) == 6, "time_centre_earlier_for_long_steps_first");
+    expect(run_time_centre(Run{14, 4}, uneven, 0) == 15 && run_time_centre(Run{0, 16}, uneven, 3) == 8,
+           "time_centre_across_zero_and_whole");
     expect(circular16(15 - 0) == -1 && circular16(0 - 15) == 1 && circular16(12 - 4) == 8, "circular16");
 
     // Skewed phases stay inside one fixed period

@@ -62,7 +62,10 @@ module test_rx_regs;
         expect_register(6'h0B, 16'd64);
         expect_register(6'h0C, 16'd32);
         expect_register(6'h0D, 16'd128);
-        expect_register(6'h2A, 16'd0);
+        expect_register(6'h20, 16'd8);
+        expect_register(6'h2A, 16'd8);
+        expect_register(6'h2F, 16'd8);
+        expect_register(6'h30, 16'd0);
         expect_register(6'h1F, 16'd0);
         if (wrong == 0)
             $display("pass: logic_rx_registers_defaults");
@@ -75,6 +78,12 @@ module test_rx_regs;
         write_register(6'h07, 16'h002B);
         write_register(6'h02, 16'h0003);
         write_register(6'h01, 16'h0003);
+        // Code steps keep 5 bits, each at its own weight
+        write_register(6'h20, 16'h0011);
+        write_register(6'h2F, 16'hFFE3);
+        expect_register(6'h20, 16'h0011);
+        expect_register(6'h2F, 16'h0003);
+        expect_register(6'h2E, 16'd8);
         expect_register(6'h0B, 16'hBEEF);
         expect_register(6'h07, 16'h002B);
         expect_register(6'h02, 16'h0003);

@@ -26,7 +26,7 @@ module test_training_acquire;
 
     training dut (
         .ck, .reset, .restart, .bias_wait(16'd2), .round_trip(16'd4), .align_timeout(16'd8),
-        .offset_setting(5'd8), .pairing_setting(2'd0), .skip_offset_cal(1'b1), .skip_acquire(1'b0),
+        .offset_setting(5'd8), .pairing_setting(2'd0), .code_steps({16{5'd8}}), .edge_weight(4'd0), .skip_offset_cal(1'b1), .skip_acquire(1'b0),
         .skip_scan(1'b0), .skip_align(1'b1), .cal_start, .cal_done(1'b0), .cal_failed(8'd0), .reversal,
         .balances({6'd0, 6'd0, state == 4'd9 ? ($signed(probe) > 0 ? -6'sd8 : 6'sd8) : 6'sd0}), .cdr_hold, .cdr_tracking, .cdr_clear, .offset, .probe, .keep_probe, .pairing,
         .buffer_start, .word_errors, .check_seed, .check_count, .check_clear,

@@ -1,4 +1,4 @@
-// Unit test: the training scan centres the longest error-free run on the circle of 16 offsets, then searches for the crossing and the pairing.
+// Unit test: the training scan centres the longest error-free run on the circle of 16 offsets in time, then searches for the crossing and the pairing.
 `timescale 1ps / 1ps
 module test_training_scan;
     logic        ck = 1'b0, reset = 1'b1, restart = 1'b0;
@@ -11,6 +11,8 @@ module test_training_scan;
     logic signed [5:0] others = 6'sd0;
     logic signed [5:0] votes = 6'sd8;        // a word's votes in the good pairing
     int          centre_expected = 0;
+    logic [15:0][4:0] steps = {16{5'd8}};    // code steps by weight, eighths of a code
+    logic [3:0]  weight = 4'd0;              // of the held edge code
     wire  [4:0]  offset;
     wire  [5:0]  probe;
     wire         keep_probe;
@@ -43,7 +45,7 @@ module test_training_scan;
 
     training dut (
         .ck, .reset, .restart, .bias_wait(16'd2), .round_trip(16'd4), .align_timeout(16'd8),
-        .offset_setting(5'd8), .pairing_setting(2'd0), .skip_offset_cal(1'b1), .skip_acquire(1'b1),
+        .offset_setting(5'd8), .pairing_setting(2'd0), .code_steps(steps), .edge_weight(weight), .skip_offset_cal(1'b1), .skip_acquire(1'b1),
         .skip_scan(1'b0), .skip_align(1'b1), .cal_start, .cal_done(1'b0), .cal_failed(8'd0), .reversal(1'b0),
         .balances, .cdr_hold, .cdr_tracking, .cdr_clear, .offset, .probe, .keep_probe, .pairing, .buffer_start,
         .word_errors, .check_seed, .check_count, .check_clear,
@@ -142,6 +144,22 @@ module test_training_scan;
         votes = 6'sd2;
         scan("logic_search_majority_at_the_limit", 16'b1111_1110_0000_0000, 0, 0, 6'sd0, 12, -1, 1, 0);
         votes = 6'sd8;
+        // Uneven steps, tt's by weight: the run of offsets 3..14 from an edge at weight 8 spans 89 eighths,
+        // whose middle is nearest offset 10, not the middle offset 8; from weight 0 it lies at offset 7
+        steps = {5'd10, 5'd6, 5'd6, 5'd6, 5'd6, 5'd6, 5'd7, 5'd7, 5'd8, 5'd10, 5'd12, 5'd12, 5'd10, 5'd8, 5'd7, 5'd6};
+        weight = 4'd8;
+        scan("logic_scan_time_centre_later", 16'b0111_1111_1111_1000, 0, 0, 6'sd0, 10, 0, 0, 0);
+        weight = 4'd0;
+        scan("logic_scan_time_centre_earlier", 16'b0111_1111_1111_1000, 0, 0, 6'sd0, 7, 0, 0, 0);
+        // Across 15/0: offsets 12..5 from weight 0 centre at 1, from weight 8 at 15 (the middle offset is 0)
+        scan("logic_scan_time_centre_straddle", 16'b1111_0000_0011_1111, 0, 0, 6'sd0, 1, 0, 0, 0);
+        weight = 4'd8;
+        scan("logic_scan_time_centre_straddle_back", 16'b1111_0000_0011_1111, 0, 0, 6'sd0, 15, 0, 0, 0);
+        // A single clean offset, and a circle clean all round, whatever the steps
+        scan("logic_scan_time_centre_one_offset", 16'b0000_0010_0000_0000, 0, 0, 6'sd0, 9, 0, 0, 0);
+        scan("logic_scan_time_centre_every_offset", 16'hFFFF, 0, 0, 6'sd0, 8, 0, 0, 0);
+        steps = {16{5'd8}};
+        weight = 4'd0;
         $finish;
     end
 endmodule
