@@ -8,7 +8,7 @@ module rx_gearbox (
     input  logic [5:0]  alignment,           // 0..47
     output logic [15:0] raw_data,            // unaligned, bit 0 first
     output logic [15:0] raw_edge,            // edge bit n before data bit n
-    output logic [47:0] window,              // three raw words, oldest in bits 15:0
+    output logic [55:0] window,              // three raw words, oldest in bits 15:0, and the next word's first sample
     output logic [15:0] word
 );
     logic [15:0] sample_now;
@@ -43,14 +43,13 @@ module rx_gearbox (
         end
     end
 
-    assign window = {raw_data, raw_previous, raw_oldest};
-
     // ALIGNED WORD
-    // Alignments 32..47 reach into the samples that raw_data takes on this edge, so a start's
-    // correction has room above the trained 16..31 without adding latency.
+    // Alignments 32..47 reach into the samples that raw_data takes on this edge, a word clock
+    // earlier than 16..31, so training uses 24..39 and a start's correction has room either way.
     logic [63:0] reach;
 
-    assign reach = {sample_now[7:0], sample_before[7:0], window};
+    assign reach = {sample_now[7:0], sample_before[7:0], raw_data, raw_previous, raw_oldest};
+    assign window = reach[55:0];
 
     always_ff @(posedge ck1 or posedge reset1) begin
         if (reset1)

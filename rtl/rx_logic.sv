@@ -92,7 +92,7 @@ module rx_logic (
     // Signals between the blocks
     logic [15:0] raw_data;
     logic [15:0] raw_edge;
-    logic [47:0] window;
+    logic [55:0] window;
     logic [5:0]  alignment;
     logic        alignment_kept;
     logic        slip;

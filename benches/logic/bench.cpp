@@ -1063,7 +1063,7 @@ Result lock_restart_case(const Settings &settings, TableSets &sets)
 
     int passed_codes = 0;
     int tried_codes = 0;
-    int corrected_outside = 0; // restarts whose corrected alignment left the search's 16..31
+    int corrected_outside = 0; // restarts whose corrected alignment left the search's 24..39
     for (int target = 0; target < code_count; target += static_cast<int>(step)) {
         ++tried_codes;
         const std::string label = "lock code " + std::to_string(target);
@@ -1107,7 +1107,7 @@ Result lock_restart_case(const Settings &settings, TableSets &sets)
             const auto entry = static_cast<std::int8_t>(session.link().read_rx_register(rx_start_entry) & 0xFF);
             const int alignment = session.link().read_rx_register(rx_alignment) & 0x3F;
             const int fill = session.link().read_rx_register(rx_write_start) & 0xFF;
-            if (alignment < 16 || alignment > 31)
+            if (alignment < 24 || alignment > 39)
                 ++corrected_outside;
 
             // 270 ps is 69 codes: one or two entries later, then back to the trained entry or one from it
@@ -1127,7 +1127,7 @@ Result lock_restart_case(const Settings &settings, TableSets &sets)
         result.notes.insert(result.notes.end(), local.notes.begin(), local.notes.end());
     }
     result.note(std::to_string(passed_codes) + " of " + std::to_string(tried_codes) + " lock codes kept the trained latency; " +
-                std::to_string(corrected_outside) + " restarts left the alignment outside 16..31, where only the correction keeps it");
+                std::to_string(corrected_outside) + " restarts left the alignment outside 24..39, where only the correction keeps it");
     return result;
 }
 

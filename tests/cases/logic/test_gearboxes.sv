@@ -8,7 +8,7 @@ module test_gearboxes;
     logic [15:0] deser_q = 16'd0;
     logic [5:0]  alignment = 6'd0;
     wire  [15:0] raw_data, raw_edge, word;
-    wire  [47:0] window;
+    wire  [55:0] window;
 
     // ck1 and ck2 rise together, as the tops require
     always #250 ck2 = ~ck2;

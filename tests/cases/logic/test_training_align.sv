@@ -71,7 +71,7 @@ module test_training_align;
     endtask
 
     // ALIGNMENT SEARCH over a stream of repeated alignment words, 64 bits at offset s
-    logic [47:0] window;
+    logic [55:0] window;
     wire         found;
     wire  [5:0]  position;
     align_search search (.window, .found, .position);
@@ -109,18 +109,18 @@ module test_training_align;
         else
             $display("fail: logic_training_kept_alignment: %0d of 4 wrong", wrong);
 
-        // The search takes the later of the two matches, in 16..31
+        // The word repeated from bit s matches at s, s + 16 and s + 32; the search takes the one in 24..39
         wrong = 0;
         for (int s = 0; s < 16; s++) begin
-            window = 48'(({4{ALIGN_WORD}} << s) >> 16);
+            window = 56'({4{ALIGN_WORD}} << s);
             #1;
-            if (!found || position != 6'(s + 16))
+            if (!found || position != 6'(s < 8 ? s + 32 : s + 16))
                 wrong++;
         end
         if (wrong == 0)
-            $display("pass: logic_align_search_latest_half");
+            $display("pass: logic_align_search_window");
         else
-            $display("fail: logic_align_search_latest_half: %0d of 16 shifts wrong", wrong);
+            $display("fail: logic_align_search_window: %0d of 16 shifts wrong", wrong);
         $finish;
     end
 endmodule
