@@ -19,7 +19,7 @@ The word register on ck1 carries PRBS7 (x^7 + x^6 + 1, so b[n] = b[n-6] xor b[n-
 The 2 GHz samples of rx_deser are registered on ck2, and each ck1 edge takes the last two as one raw word of 16 data and 16 edge bits. Edge bit n lies between data bits n-1 and n, with data bit -1 from the previous word.
 
 - The CDR votes on the raw word, before the gearbox. Where data bits n-1 and n differ, an edge bit equal to bit n-1 votes early (the code must rise) and one equal to bit n votes late.
-- `rx_gearbox` keeps the last three raw words as a 48-bit window, with the next raw word's samples above it, and outputs the 16 bits from `alignment` (0..47). Training puts `alignment` into 16..31, and a write start corrects it by 4 bits an entry (see below).
+- `rx_gearbox` keeps the last three raw words as a 48-bit window, with the next raw word's samples above it, and outputs the 16 bits from `alignment` (0..47). Training puts `alignment` into 24..39, and a write start corrects it by 4 bits an entry (see below).
 
 ### CDR and codes
 
@@ -43,7 +43,7 @@ Training starts the write side twice: at the end of the start state, before the 
 
 **Entries a start moves.** `data_phase` keeps the unwrapped data phase (data code and wrap count) and, of the last start, the fill in codes and its entry count. With u = 64 × wraps + data code + `dclk_phase` − 16, a start at u puts the fill at 144 − (u mod 64) codes from a write to its f180 read, before the cell's own delays, so the output moves one entry (4 bits) later each time u passes a multiple of 64. The entry count of a start is u div 64, and a start moves the output by its entry count less the last start's. `word_alignment` adds 4 bits of alignment for every entry later and takes 4 off for every entry earlier, so the words come back at the trained latency. The correction applies only to an alignment that training has loaded (or the override), and is kept across restarts; a correction that would leave 0..47 sets the slip flag (status bit 12) and drops the kept alignment. A training that stops with an error drops it too.
 
-**Alignment window.** Since nothing after the buffer follows drift, the alignment search looks at 16..31, the half of the 0..31 window with the least latency (review C2, D4): the words leave half a word earlier than from the former 8..23. The corrections need room above 31, and `rx_gearbox` takes it from the ck2 samples that `raw_data` takes on the same ck1 edge: alignment 32..47 reads them directly, so the room adds no latency. Alignments 0..15 give the room below. From a trained 16..31, 16 bits of correction fit either way: 4 entries, about 1000 ps of net drift over successive starts (between two starts the buffer itself takes about 300 ps, see doc/notes/rx_deser-elastic-logic.md).
+**Alignment window.** Since nothing after the buffer follows drift, the alignment search looks at 24..39 (review C2, D4). `rx_gearbox` reads alignments 32..47 from the ck2 samples that `raw_data` takes on the same ck1 edge, a word clock earlier than the same bits at 16..31, so a match that 16..31 would take at 16..23 leaves a word clock earlier at 32..39. Over the 8 divider releases the latency then spans 4.7 to 5.5 word clocks on the model, where 16..31 gave 5.2 to 6.0 (doc/notes/latency-release.md). From a trained 24..39, at least 8 bits of correction fit above (2 entries, about 500 ps of net later drift over successive starts) and 24 below (between two starts the buffer itself takes about 300 ps, see doc/notes/rx_deser-elastic-logic.md).
 
 **Restart from the kept phase.** The restart keeps the CDR's phase and the kept alignment. The alignment search still runs; when it finds the word at the kept, corrected alignment or 16 bits from it, training loads the kept alignment, so the latency is that of the first training. Any other position is loaded as found.
 
@@ -64,14 +64,15 @@ Training starts when reset is released, or on control bit 0 (which the model use
 | offset | 3 | offset calibration | 6 passes, 136 words | 256 | 3, or 4 for a failed slicer |
 | acquire | 4 | CDR at acquisition gain; without a reversal in 128 words, once more at the data offset half a UI away | 8 reversals of the proportional step | 128, twice | 5 |
 | scan | 5 | 64 words of tracking gain, then the edge code held and the data offset stepped 0..15 at 32 words a step | 16 steps | 1024 | 6 |
-| pair | 9 | data offset to the centre of the scan's run on the circle, then a search for the crossing: up to four edge positions 4 codes apart with the data code kept, each probed 4 codes late and 4 early | a pairing whose votes turn late, then early, or the fourth position; 80 to 320 words | fixed count | 7 with no error-free offset |
-| align | 6 | write start at word 3, pattern request high, search for the alignment word in 16..31 from word 8 | 4 words matching at one alignment | `round_trip` + `align_timeout` | 8 |
+| centre | 10 | sums the code steps over the scan's best run, then walks it to the offset nearest half of that time | 2 to 32 words | fixed count | |
+| pair | 9 | data offset to the centre, then a search for the crossing: up to four edge positions 4 codes apart with the data code kept, each probed 4 codes late and 4 early | a pairing whose votes turn late, then early, or the fourth position; 80 to 320 words | fixed count | 7 with no error-free offset |
+| align | 6 | write start at word 3, pattern request high, search for the alignment word in 24..39 from word 8 | 4 words matching at one alignment | `round_trip` + `align_timeout` | 8 |
 | track | 7 | tracking gain, PRBS check | | | |
 | error | 8 | codes held, CDR held | restart | | |
 
 The scan first runs the CDR at tracking gain for 64 words with the data offset still at its setting. Holding the code straight after acquisition would keep the acquisition dither, which is several codes because the loop has about five words of latency at one code a word. Each scan step then spends 7 words settling, 2 seeding the checker and 23 counting.
 
-The offsets lie on a circle of 16: offset 16 is offset 0 one bit later, so the scan steps 0..15 only. The data offset becomes the centre of the longest run of error-free offsets on that circle, rounded down. A run that reaches offset 15 joins the run from offset 0, and the centre of a joined run wraps: offsets 13..15 and 0..1 give 15, 15 and 0..5 give 2. A joined run replaces a straight one only when it is longer, so of equal runs the first straight one wins, and a circle that is clean all round gives 8. The runs are kept step by step during the scan, so no long comparison chain is left for one word (review C1).
+The offsets lie on a circle of 16: offset 16 is offset 0 one bit later, so the scan steps 0..15 only. The data offset becomes the middle in time of the longest run of error-free offsets on that circle. The interpolator's codes are uneven (3.0 to 5.8 ps at tt), so the middle offset of a run can lie two codes from the middle of its time. The centre state therefore adds the code step registers (0x20 + w, the step from weight w to w + 1 in eighths of a code) over the run, starting at the held edge code's weight plus the run's first offset, and then walks the run again to the first offset whose time from the run's start is at least half the total less half its own step, which is the nearest offset, the earlier of two (doc/notes/scan-circle.md, Third attempt). With the reset steps (all 8) this is the middle offset, rounded down. A run that reaches offset 15 joins the run from offset 0, and the centre of a joined run wraps: with equal steps offsets 13..15 and 0..1 give 15, 15 and 0..5 give 2. A joined run replaces a straight one only when it is longer, so of equal runs the first straight one wins, and a circle that is clean all round gives 8. The runs are kept step by step during the scan, so no long comparison chain is left for one word (review C1).
 
 Once the offset is far from 8, an edge sample need no longer fall between the two data samples that the phase detector pairs it with (review D3). With the data clocks 5/8 UI late, for example, the eye's centre lies at offset 14 and both data samples of a pair follow the edge sample. The held edge code may also sit off the crossing: with the data samples near the next edge samples, the detector has false balance points, one with the edge samples on the eye's centre.
 
@@ -100,9 +101,9 @@ Neither is built in this version. The `idle` inputs are synchronised and shown i
 | R5, S6: trim range and the failure rule | `offset_cal`: a slicer fails only at trim 0 with 64 of 64 decisions high, or at 31 with 64 of 64 low |
 | R6: integral 1/4096 and votes before the gearbox | `cdr` votes on the raw word and keeps 4 bits below the fraction for the integral |
 | R7: the scan moves the CDR's data samples | `training` holds the edge code from the end of the 64 settling words through the scan and the alignment, at tracking gain before and after |
-| C1: an eye across offset 0/16 centred on one side | `training` takes the longest run on the circle of 16 offsets, joined across 15/0 |
+| C1: an eye across offset 0/16 centred on one side | `training` takes the longest run on the circle of 16 offsets, joined across 15/0, and its middle in time by the code step registers |
 | D3: the pairing of edge and data samples after a circular scan | `training`'s pair state searches four edge positions with the data code kept and takes the position and pairing whose votes turn late, then early |
-| R11: alignment over 0..31, trained into 8..23 | now 0..47 trained into 16..31 (C2); a wrap no longer moves the words, only a start does, by whole entries |
+| R11: alignment over 0..31, trained into 8..23 | now 0..47 trained into 24..39 (C2, D4); a wrap no longer moves the words, only a start does, by whole entries |
 | S1, C2: a wrap loses or repeats bits | rx_deser's elastic stage; the logic starts its write side by the start rule and sel is gone (`wrap_earlier`, `wrap_later` pass) |
 | S2: the integral moves the phase without votes | `cdr` adds the integral only in a word that holds a vote |
 | S4: the pattern request and its round trip | `pattern_request` out of rx_logic, a synchroniser in tx_logic, and the alignment time-out counted from the end of `round_trip` (register 0x0C) |
@@ -213,6 +214,7 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | 0x1C | scan | R | 4:0 first error-free offset, 12:8 last, 15 found | |
 | 0x1D | vote balance | R | 15:0 early minus late votes since training reached track, two's complement, saturating | |
 | 0x1E | scan map | R | bit k for offset k error-free | |
+| 0x20 .. 0x2F | code steps | RW | 4:0 time from weight w (the address less 0x20) to w + 1, eighths of a code | 8 |
 
 ## Verification
 
@@ -221,7 +223,7 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | `make logic-lint` | `verilator --lint-only -Wall` on tx_logic, rx_logic and acaphi_logic |
 | `make logic-synth` | yosys reads the sources through slang and synthesises acaphi_logic to generic cells, failing on a latch |
 | `make logic-reset` | Icarus run of acaphi_logic through reset with every input driven, printing `reset_unknowns` (output bits that are x or z eight words after reset falls) |
-| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (57 cases pass, no listed miss, about 7 CPU-s) |
+| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (94 cases pass, no listed miss, about 7 CPU-s) |
 
 The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 + 1 register and with the first two words typed in (0x3040, 0x4F14). pi_decode is compared with the Interpolator codes table for all 64 codes, and each step between codes must turn the output phasor forward. The loop test (`test_training_loop`) closes tx_logic and rx_logic over an ideal behavioural link in the testbench: a pad delay with ±12 ps of uniform sampling jitter, eight slicers with fixed offsets, rx_deser's elastic stage as doc/notes/rx_deser-elastic.md gives it with no delays of its own and `read_start_cycles` 4, and a controller that delays the pattern request by 12 words each way. It is a check of the sequencing, not a link model. We also checked that the cases fail on 13 deliberate changes to copies of the RTL (the PRBS taps, a sign in pi_decode, swapped halves in each gearbox, the CDR's vote sign, the integral gate, the trim search's sense and its tie at 32, the failure rule, the select rule, the zcal sense, the scan centre and the alignment position). Each change failed at least one case. For the elastic stage's logic we made 8 more such changes (the 16 codes left out of the start rule, the correction's sign, 1 bit an entry in place of 4, the move taken from the wrong side, the search in 8..23, the kept alignment ignored, no start after the scan, the halves of the gearbox's top word swapped); each failed at least one unit case.
 
@@ -238,11 +240,11 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | offset_cal | quiet (137 words) and 2 mV rms noisy slicers all pass within a step; two slicers 60 mV out fail; slicers that end at trim 0 and 30 with two-sided decisions pass; a slicer at exactly 32 of 64 clears every bit and passes at trim 0 | `test_offset_cal` |
 | zcal | all 16 pull-up and pull-down targets in 8 decisions, rail flag, inverted decision | `test_zcal` |
 | tx_logic | driver codes held at 8 until calibration ends, clock after it; PRBS7 words from reset; alignment word on request and PRBS back in step | `test_tx_logic` |
-| training's starts and alignment | exactly two write starts a training, the first leaving the start state and the second in align at the trained offset; a kept alignment 16 bits from the match (36 and 4 against 20) is loaded, one that is not (37) or none gives the match; the search takes 16..31 of the two matches at all 16 shifts | `test_training_align` |
-| scan centre | longest run centred, first of equal runs, all 16 clean gives 8, runs at the top and bottom, runs across 15/0 centred at 15, 0 and 2, a joined run equal to a straight one (straight kept) and longer (joined taken), no clean offset gives error 7 | `test_training_scan` |
+| training's starts and alignment | exactly two write starts a training, the first leaving the start state and the second in align at the trained offset; a kept alignment 16 bits from the match (36 and 4 against 20) is loaded, one that is not (37) or none gives the match; the word repeated from each of 16 shifts s is found at s + 32 for s below 8 and s + 16 above, in 24..39 | `test_training_align` |
+| scan centre | longest run centred, first of equal runs, all 16 clean gives 8, runs at the top and bottom, runs across 15/0 centred at 15, 0 and 2, a joined run equal to a straight one (straight kept) and longer (joined taken), no clean offset gives error 7; with tt's steps by weight, offsets 3..14 centre at 10 from an edge at weight 8 and at 7 from weight 0 (middle offset 8), offsets 12..5 at 1 and 15 (middle 0), one clean offset at itself and a clean circle at 8 | `test_training_scan` |
 | pairing search | a pairing voting late, then early is taken whatever the others vote (1 and 2 against constant votes of the others); crossings 3, 5, 10 and 14 codes later found at positions 0, 4, 8 and 12 with the edge moved there once and the data code kept within 4 codes throughout; none in a UI gives the centre with pairing 1 at offset 12 and 2 at offset 2; 96 votes each way are a majority, 64 are not | `test_training_scan` |
 | acquisition retry | reversals at once: 9 words at offset 8; reversals only half a UI away: 138 words, then offset 0; none: error 5 after 258 words | `test_training_acquire` |
-| rx registers | defaults, write and read back, the restart bit reading 0, unlisted addresses 0 (0x1F among them), the start after reset (P 3, fill 88, entry -1), overrides reaching the code and trim lines, the pairing field read back with the offset, and the restart's start at code 42 and dclk phase 43 (P 0, fill 139, entry 1) | `test_rx_regs` |
+| rx registers | defaults, write and read back, the restart bit reading 0, unlisted addresses 0 (0x1F and 0x30 among them), code steps 8 at reset and 5 bits each at its own address, the start after reset (P 3, fill 88, entry -1), overrides reaching the code and trim lines, the pairing field read back with the offset, and the restart's start at code 42 and dclk phase 43 (P 0, fill 139, entry 1) | `test_rx_regs` |
 | loop training | trained in 919 words, data offset 8, trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |
 | loop drift 250 ps later, restart | one wrap up, no word wrong at the latency; the restart's start moves 1 entry, alignment 24 to 28, words at the first training's latency | `test_training_loop` |
 | loop drift 250 ps earlier, restart | one wrap down, no word wrong; the restart moves back 1 entry, alignment 24 | `test_training_loop` |

@@ -36,14 +36,14 @@ The windows of deser.figures are applied where the note puts them, and each is c
 
 The buffer's fill is the time from the dclk edge that wrote an entry to the read instant that took it (f180, or f0 for P < 2), the note's definition. The model prints it for the last entry read in tracking, at the handed codes.
 
-The model sets rx_logic's `dclk_phase` register (0x07) to θ at data code 0: d0 after f0 at code 0, less `tap_delay_ps`, in codes, rounded. `deser_clock_ps` is read and checked but the link still places ck2 by its own 50 ps option, like the other fixed delays below.
+The model sets rx_logic's `dclk_phase` register (0x07) to θ at data code 0: d0 after f0 at code 0, less `tap_delay_ps`, in codes, rounded. It sets the code step registers (0x20 + w) to the data clocks' step from weight w to w + 1, the mean over the four quadrants and the four clocks of `phases.table`, in eighths of a code, rounded and held within 1..31, so the offset scan centres its run in time (doc/notes/scan-circle.md). A table whose clocks move earlier from one weight to the next is refused. `deser_clock_ps` is read and checked but the link still places ck2 by its own 50 ps option, like the other fixed delays below.
 
 ## A run
 
 The model bench calls the model twice at one corner:
 
 1. `acaphi_model --tables DIR --zcal-only` runs `tx_logic` alone on `zcal.table`. The replica's slicer takes its decision from the table at each rising edge of `zcal_ck`. The run prints `zp` and `zn` and writes them to `DIR/zcal.figures`, and the bench makes the pulse responses at those codes. A code that ends at 0 or 15 fails the run.
-2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the `dclk_phase` register, reads it back and restarts training. Training then runs to done or error, followed by eight records of 2048 words of tracking, record r with the noise and jitter draws started again from seed r (1 to 8 by default; `--seed N` starts from N). After the figures below, the model trains again from each of the other seven divider releases (`--release-edge` 0..7), quietly, and prints the worst and best latency beside the release's own.
+2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the `dclk_phase` register and the 16 code step registers, reads them back and restarts training. Training then runs to done or error, followed by eight records of 2048 words of tracking, record r with the noise and jitter draws started again from seed r (1 to 8 by default; `--seed N` starts from N). After the figures below, the model trains again from each of the other seven divider releases (`--release-edge` 0..7), quietly, prints the worst and best latency beside the release's own and the worst landing of the eight, and writes `DIR/releases.table` (release, latency, trained alignment, handed data code, its distance from the widest clean margin of the printed run's scan).
 
 The lane's pattern is either one table (`# data neighbour1 neighbour2`, one row a bit, 0 or 1) or three bit files (`--lane-pattern data.bits --neighbours n1.bits,n2.bits`, one character a bit). Without it the model takes PRBS7, PRBS9 and PRBS11 from all ones, 400 bits, as the lane generates them.
 
@@ -58,7 +58,7 @@ A missing or garbled table, a missing column, a short row, a code or phase out o
 | Column | Meaning |
 |---|---|
 | `word` | RX word clock since the RX reset release, from 1 |
-| `state` | rx_logic's training state: 1 start, 2 bias, 3 offset, 4 acquire, 5 scan, 6 align, 7 track, 8 stopped |
+| `state` | rx_logic's training state: 1 start, 2 bias, 3 offset, 4 acquire, 5 scan, 6 align, 7 track, 8 stopped, 9 pair, 10 centre |
 | `edge_code`, `data_code` | interpolator codes at the analog lines, 0..63 |
 | `deser_wphase` | write launch phase P at the analog lines |
 | `trim0`..`trim7` | slicer trims at the analog lines (data slicers 0..3, then edge slicers 0..3) |
@@ -76,9 +76,11 @@ A missing or garbled table, a missing column, a short row, a code or phase out o
 | `training_words`, `training_error` | RX words from the restart to done, and 0 or rx_logic's error code (99 when it never finished) |
 | `data_code` .. `trim7` | the codes handed to the lane |
 | `dclk_phase_codes` | the dclk phase register written before training |
+| `code_step_eighths_w0` .. `w15` | the code step registers written before training |
 | `buffer_fill_ps`, `buffer_fill_entries` | rx_deser's fill at the handed codes, from an entry's dclk write edge to its read, in ps and in 250 ps entries |
 | `latency_word_clocks`, `latency_spread_word_clocks`, `words_unmatched` | TX word register to RX word register through the buffer at the circuits' release (or `--release-edge`), worst over the marked words; its spread; received words that matched none |
 | `latency_release_edge`, `latency_worst_word_clocks`, `latency_worst_release_edge`, `latency_best_word_clocks` | the release of `latency_word_clocks`; the worst of the 8 releases and which; the best |
+| `scan_distance_worst_codes`, `scan_distance_worst_release_edge` | the largest distance of a release's handed data code from the printed run's widest clean margin, on the circle of 16 codes, and the first release with it |
 | `slicer_offset_mv_slicerK` | slicer K's measured offset at its input, against `slicer.table` (K 0..3 data, 4..7 edge) |
 | `trimmed_threshold_mv_slicerK`, `trimmed_threshold_worst_mv` | slicer K's threshold at its trained trim, at its input; the largest distance of one from the amplifier's output at vref |
 | `tracking_prbs_errors`, `tracking_prbs_bits` | rx_logic's checker over the eight tracking records |
@@ -127,6 +129,7 @@ Sampling margin is twice the distance from the actual sampling instant (clock ed
 
 | Case | Known answer |
 |---|---|
+| code steps | even codes give 8 eighths at every weight; 2.0 and 5.81 ps steps give 4 and 12; a 20 ps step is held at 31; clocks moving earlier at one weight refused |
 | deser.figures | every key read into its own field; each of the 12 keys missing, a fractional or zero `read_start_cycles`, a zero rise, a 300 ps tap, a retime or read window that is empty, a negative `deser_clock_ps`, and the capture-select cell's old file: each refused; dclk phase 40 codes for d0 37 ps, f0 112 ps and a 17 ps tap, 0 and 1 codes 0.1 ps before and 4 ps after a turn |
 | readers | a missing file, garbled number, number cut short, short or long row, missing column, missing header, header only, missing figure, a figure without '=' or with a unit, a missing trim or code, trim 32, phase 250 ps, one code's f0 40 ps away, 511 zcal rows, decision 2, swapped amplifier or trim sign: each refused; f0's mean across the wrap at 249.5 ps |
 | slicer offsets | slicer 7 at trim 20 turning at 5 mV on the pad is 36.6 mV at its input through 10 + 3x, against -11.6 mV of shift; slicer 0 at trim 14 and -1 mV is 1.1 mV (3.1x below vref); a slicer twice, slicer 8, trim 32, trim 20.5, a pad beyond 64 mV, no `pad_mv` column: each refused |
@@ -137,11 +140,11 @@ Sampling margin is twice the distance from the actual sampling instant (clock ed
 | margin | square PRBS7 eye: 1.0 UI centred, 0.68 UI 10 ps late with the right edge 21.25 ps away, 0.616 UI 12 ps early with the left edge 19.25 ps away; a threshold above the ones closed |
 | bathtub | Q(1e-12) = 7.034; noise only gives Q(7) at the centre; jitter of 2 ps rms gives edges 31.25 − 7.034 × 2 ps from the instant, 5 ps late moves them by 5 ps; ±3.9 ps dither a quarter of the time each |
 | model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; each slicer's trim within a step of its own offset (offsets of -2 to +3 trim steps in the synthetic slicer_offset.table) and every trimmed threshold within a step of vref; `margin_ui` equal to the least slicer's worst record, spread below 0.2 UI, eight records; latency at release 0 between the best and worst of the 8; dclk phase 43 codes; `deser_wphase` by the start rule at the handed code; the buffer fill within 8 ps of the start rule's (112 − u codes for P < 2, 144 − u for P ≥ 2, less the tap); every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
-| model runs, elastic stage | a 60 ps tap gives dclk phase 29, a start with P < 2 read through ra on f0, the fill of the start rule within 8 ps (305.5 ps) and no PRBS error; `read_start_cycles` 3 takes exactly 250 ps off the fill, and the latency stays or drops by a whole word clock as the trained alignment takes up the entry; `read_start_cycles` 2 reads 70 ps before each write, so every read takes the word three cycles older and the fill is 250 ps above 4's, with no PRBS error |
+| model runs, elastic stage | a 60 ps tap gives dclk phase 29, a start with P < 2 read through ra on f0, the fill of the start rule within 8 ps (305.5 ps) and no PRBS error; `read_start_cycles` 3 puts the fill 250 ps below the start rule's at its handed code (within 8 ps), and the latency stays or drops by a whole word clock as the trained alignment takes up the entry; `read_start_cycles` 2 reads 70 ps before each write, so every read takes the word three cycles older and the fill is 250 ps above the start rule's, with no PRBS error |
 | model runs, lane pattern | the lane's PRBS7, 9 and 11 as bit files and as one table give the default's eye exactly |
 | model runs, bad input | missing deser.figures, slicer_offset.table or zcal.table, a garbled slicer offset, slicer 7's offset missing, deser.figures without `read_start_cycles` or with a unit on `tap_delay_ps`, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
 
-On this machine `make -s model-test` gives 134 pass lines and no fail.
+On this machine `make -s model-test` gives 190 pass lines and no fail.
 
 We planted single changes in a copy of the core to check that the unit cases catch them: a neighbour's sign in peak distortion, the data's ISI taken whole, the pole doubled, the delay's sign, a neighbour added twice, the jitter doubled, Q off by a factor of 2, the margin taken as the eye's width, the dither's sign, and the amplifier's clamp doubled. Each made one to eight cases fail. Shifting the bit index by one did not, because the lag search takes the shift back, so that change does nothing.
 

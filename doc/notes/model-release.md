@@ -13,7 +13,7 @@ On the tt tables of the model bench's run below, training hands a data code that
 | `margin_ui` at 1e-12, UI | 0.428 | 0.428 | 0.428 | 0.524 | 0.524 |
 | latency, word clocks | 5.188 | 5.438 | 5.688 | 5.938 | 5.188 |
 
-Model on the tables of `signoff sim signoff/acaphi.toml model --corner tt --out build/model-tt2` (transistors), `acaphi_model --tables DIR --release-edge N`. The widest clean margin is 0.793 UI at code 2. At the circuits' release (0) training lands two codes early and leaves 0.577 UI, against 0.793 UI at the start we used before. The edge code is the same at every release, so the offset scan's centre moves with the word phase. We have not found the cause; the scan on a circle (design review C1) and the elastic stage, which change the scan and the capture, are the places to look. The lane runs the codes handed at the circuits' release: at tt it measured 0.493 UI at data code 0 (margin agreement 17.17%, against 11.1% at code 2 in CI's run of b35e320), every lane row still met (doc/notes/model-bench.md).
+Model on the tables of `signoff sim signoff/acaphi.toml model --corner tt --out build/model-tt2` (transistors), `acaphi_model --tables DIR --release-edge N`. The widest clean margin is 0.793 UI at code 2. At the circuits' release (0) training lands two codes early and leaves 0.577 UI, against 0.793 UI at the start we used before. The edge code is the same at every release, so the offset scan's centre seemed to move with the word phase. The cause turned out to be two things, neither in the release (doc/notes/scan-circle.md, Third attempt). The scan centred its clean run in codes, and tt's codes are uneven (3.0 to 5.8 ps), so the middle offset lay two codes early of the run's middle in time. And the edge code that the scan holds is the loop's dither state when the hold falls (56 or 57 at tt), which depends on the word phase, while the handed code is the trained offset from the edge code held most in tracking. Training now centres the run in time by the interpolator's code steps, and lands on the widest clean margin at the circuits' release at tt, ss and ff, within one code at the other releases. The lane runs the codes handed at the circuits' release: at tt it measured 0.493 UI at data code 0 (margin agreement 17.17%, against 11.1% at code 2 in CI's run of b35e320), every lane row still met (doc/notes/model-bench.md).
 
 ## A restart after a wrap loses the latency at two releases
 

@@ -1,0 +1,34 @@
+# Latency over the divider releases
+
+rx_gearbox's word register takes 16 bits at `alignment` from a 64-bit reach: the last three raw words and the two ck2 samples that the next raw word takes on the same ck1 edge. Alignments 32..47 read those samples, a word clock earlier than the same bits at 16..31. Training's alignment search now looks at 24..39, where it looked at 16..31.
+
+## Where the worst release loses its time
+
+The model trains from each of the 8 divider releases and prints the worst latency beside the circuits' release (doc/model.md). Before this change ff gave 5.29 word clocks at the circuits' release and 6.04 at its worst, over the specification's limit of 6 word clocks.
+
+Of the lines in the architecture's latency budget, only "phase to the RX word register" changes with the release. Each release moves the RX clocks one forwarded-clock cycle (125 ps) against the data. The buffer's read on f0 or f180 puts the data into the fixed domain in steps of 250 ps (one entry, 4 bits), so the trained alignment moves 4 bits every two releases. A lower alignment takes older bits, 0.25 word clocks later for every 4 bits. The other lines are the same at every release: on ff's tables, latency plus alignment/16 is 7.166 word clocks at all 8 releases.
+
+| ff release | 0, 1 | 2, 3 | 4, 5 | 6, 7 |
+|---|---|---|---|---|
+| alignment, search in 16..31 | 30 | 26 | 22 | 18 |
+| latency, word clocks | 5.29 | 5.54 | 5.79 | 6.04 |
+| alignment, search in 24..39 | 30 | 26 | 38 | 34 |
+| latency, word clocks | 5.29 | 5.54 | 4.79 | 5.04 |
+
+Model (`acaphi_model --tables` with the lane's pattern, `releases.table`), on copies of the ff tables of CI's clean-clone run of d196445 (transistor table sets).
+
+The word register's phase cannot take the time back. ck1 comes from rx_deser's dividers, and its phase against the data is what the release sets. The alignment can. Any 16 alignments hold each word once, so the 8 releases always spread over 0.75 word clocks, but the window sets where that spread lies. With 16..31 the word was never taken from the samples, so a release whose match fell at 16..23 waited a word clock that 32..39 does not need.
+
+## Cost
+
+A start after training corrects the alignment by 4 bits for each entry that the output moved (doc/logic.md, Entries a start moves). From 16..31 there were at least 16 bits of room each way. From 24..39 there are at least 8 bits above (2 entries, about 500 ps of net later drift over successive starts without a training) and at least 24 below. The logic bench's `lock_restart` (270 ps each way from 64 lock codes) and the wrap cases pass with it. A window higher still (28..43) would take ff's worst to 5.29, but leave one entry of room above, which 270 ps of drift already needs.
+
+## Results
+
+| Corner | circuits' release | best, before | worst, before | best | worst |
+|---|---|---|---|---|---|
+| tt | 5.19 | 5.19 | 5.94 | 4.69 | 5.44 |
+| ss | 5.22 | 5.22 | 5.97 | 4.72 | 5.47 |
+| ff | 5.29 | 5.29 | 6.04 | 4.79 | 5.54 |
+
+Model, word clocks, on the same table sets. The circuits' release keeps its alignment, its handed codes and its latency at every corner, with no PRBS error, hazard or unmatched word in tracking.
