@@ -235,12 +235,12 @@ struct Tracking {
 };
 
 // One release's run: its latency, the trained gearbox alignment and the handed data code;
-// the widest clean margin's code only from the run that prints its figures
+// the margin scan only from the run that prints its figures
 struct ReleaseRun {
     double latency = 0.0;
     int alignment = -1;
     int data_code = -1;
-    int widest_code = -1;
+    std::vector<double> margins;
 };
 
 int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
@@ -624,10 +624,9 @@ int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
     write_file(prefix + "margin_scan.table", scan.str());
     figure("best_clean_margin_ui", best_margin);
     figure("best_clean_margin_code", best_code);
-    const ScanDistance distance = scan_distance(scan_margins, handed.data_code);
-    figure("scan_distance_codes", distance.distance_codes);
+    figure("scan_distance_codes", scan_distance(scan_margins, handed.data_code).distance_codes);
     if (release)
-        release->widest_code = distance.widest_code;
+        release->margins = scan_margins;
     figure("margin_ui", estimate.worst);
     figure("margin_ui_spread", estimate.spread);
     figure("margin_ui_worst_seed", arguments.seed + static_cast<std::uint64_t>(estimate.worst_seed));
@@ -665,7 +664,6 @@ int main(int argc, char **argv)
         const int status = full_run(arguments, &runs[arguments.release_edge]);
         if (status != 0)
             return status;
-        const int widest = runs[arguments.release_edge].widest_code;
 
         // LATENCY OVER THE 8 RELEASES
         // The same tables trained again from each other divider release, quietly; latency_word_clocks
@@ -685,6 +683,7 @@ int main(int argc, char **argv)
                 throw Error("training from release edge " + std::to_string(release) + " failed");
         }
         // Each release's landing against the widest clean margin of the printed run's scan, and a table
+        const std::vector<double> &margins = runs[arguments.release_edge].margins;
         std::vector<double> latencies;
         std::ostringstream table;
         table << "# release latency_word_clocks word_alignment data_code scan_distance_codes\n";
@@ -692,8 +691,7 @@ int main(int argc, char **argv)
         int worst_distance_release = 0;
         for (int release = 0; release < 8; ++release) {
             const ReleaseRun &run = runs[release];
-            const int difference = ((run.data_code - widest) % 16 + 16) % 16;
-            const int distance = std::min(difference, 16 - difference);
+            const int distance = scan_distance(margins, run.data_code).distance_codes;
             if (distance > worst_distance) {
                 worst_distance = distance;
                 worst_distance_release = release;

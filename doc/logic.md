@@ -230,7 +230,7 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | Case | Result | Run |
 |---|---|---|
 | lint, three tops | clean | `make logic-lint` |
-| synthesis of acaphi_logic | 5927 generic cells, no latch (5766 before the elastic stage) | `make logic-synth` |
+| synthesis of acaphi_logic | 8042 generic cells, no latch (7367 before the scan's centre in time and the 24..39 search) | `make logic-synth` |
 | reset_unknowns | 0 of 347 output bits (also 0 while reset is held) | `make logic-reset` |
 | prbs_gen, prbs_check | serial reference over 254 words, first words, period 127, errors counted once each, a slipped stream fails | `test_prbs` |
 | pi_decode | 64 of 64 codes, signs flip only at zero weight, every step forward | `test_pi_decode` |

@@ -139,12 +139,12 @@ Sampling margin is twice the distance from the actual sampling instant (clock ed
 | peak distortion | cursors -20, 300, 50, -10 and neighbours 10, -15, 5 and 8, -4: worst one 251 mV, worst zero 73 mV, in both neighbour orders; the same as held pulses through gain 2 gives 356 mV |
 | margin | square PRBS7 eye: 1.0 UI centred, 0.68 UI 10 ps late with the right edge 21.25 ps away, 0.616 UI 12 ps early with the left edge 19.25 ps away; a threshold above the ones closed |
 | bathtub | Q(1e-12) = 7.034; noise only gives Q(7) at the centre; jitter of 2 ps rms gives edges 31.25 − 7.034 × 2 ps from the instant, 5 ps late moves them by 5 ps; ±3.9 ps dither a quarter of the time each |
-| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; each slicer's trim within a step of its own offset (offsets of -2 to +3 trim steps in the synthetic slicer_offset.table) and every trimmed threshold within a step of vref; `margin_ui` equal to the least slicer's worst record, spread below 0.2 UI, eight records; latency at release 0 between the best and worst of the 8; dclk phase 43 codes; `deser_wphase` by the start rule at the handed code; the buffer fill within 8 ps of the start rule's (112 − u codes for P < 2, 144 − u for P ≥ 2, less the tap); every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
+| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; each slicer's trim within a step of its own offset (offsets of -2 to +3 trim steps in the synthetic slicer_offset.table) and every trimmed threshold within a step of vref; `margin_ui` equal to the least slicer's worst record, spread below 0.2 UI, eight records; latency at release 0 between the best and worst of the 8; `releases.table` with 8 rows, release 0's latency, code and distance as printed, and the worst latency and landing among its rows; dclk phase 43 codes; `deser_wphase` by the start rule at the handed code; the buffer fill within 8 ps of the start rule's (112 − u codes for P < 2, 144 − u for P ≥ 2, less the tap); every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
 | model runs, elastic stage | a 60 ps tap gives dclk phase 29, a start with P < 2 read through ra on f0, the fill of the start rule within 8 ps (305.5 ps) and no PRBS error; `read_start_cycles` 3 puts the fill 250 ps below the start rule's at its handed code (within 8 ps), and the latency stays or drops by a whole word clock as the trained alignment takes up the entry; `read_start_cycles` 2 reads 70 ps before each write, so every read takes the word three cycles older and the fill is 250 ps above the start rule's, with no PRBS error |
 | model runs, lane pattern | the lane's PRBS7, 9 and 11 as bit files and as one table give the default's eye exactly |
 | model runs, bad input | missing deser.figures, slicer_offset.table or zcal.table, a garbled slicer offset, slicer 7's offset missing, deser.figures without `read_start_cycles` or with a unit on `tap_delay_ps`, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
 
-On this machine `make -s model-test` gives 190 pass lines and no fail.
+On this machine `make -s model-test` gives 191 pass lines and no fail.
 
 We planted single changes in a copy of the core to check that the unit cases catch them: a neighbour's sign in peak distortion, the data's ISI taken whole, the pole doubled, the delay's sign, a neighbour added twice, the jitter doubled, Q off by a factor of 2, the margin taken as the eye's width, the dither's sign, and the amplifier's clamp doubled. Each made one to eight cases fail. Shifting the bit index by one did not, because the lag search takes the shift back, so that change does nothing.
 

@@ -9,7 +9,7 @@ Training's offset scan took the longest straight run of error-free offsets over 
 - With no crossing in the four positions the offset returns to the centre, with pairing 1 at an offset of 8 or more and 2 below. The search takes 80 to 320 words.
 - Acquisition that sees no reversal in 128 words tries once more with the data offset half a UI away before it stops with error 5.
 - The logic bench's `scan_centre` reference takes its run on the same circle, and the model prints `scan_distance_codes`, the handed data code's distance from the widest clean margin of its margin scan on the circle of 16 codes. The `scan_distance` row holds it at 1 or less at every corner.
-- Cost: 7199 generic cells for acaphi_logic in `make logic-synth`, against 5766 before; most of the rise is the votes of three pairings and their six sums. The training takes 80 to 320 words more.
+- Cost: 7199 generic cells for acaphi_logic in `make logic-synth`, against 5766 before; most of the rise is the votes of three pairings and their six sums. The training takes 80 to 320 words more. The centre in time (third attempt) takes 8042 cells against 7367, with the 24..39 alignment search of doc/notes/latency-release.md.
 
 ## Skew sweeps
 
