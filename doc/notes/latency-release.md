@@ -33,4 +33,6 @@ A start after training corrects the alignment by 4 bits for each entry that the 
 
 Model, word clocks, on the same table sets. The circuits' release keeps its alignment, its handed codes and its latency at every corner, with no PRBS error, hazard or unmatched word in tracking.
 
+`signoff sim signoff/acaphi.toml model --corner tt` with its own tables gave 5.189 word clocks at the circuits' release, 4.689 to 5.439 over the 8 releases.
+
 The logic bench's `training_release_start` (synthetic tables, 32 runs over the releases and start quadrants) gives 4.662 to 5.662 word clocks, against 5.162 to 6.162 with 16..31. A scratch copy of the RTL with this window gave the same range before (doc/notes/rx_deser-elastic-logic.md, Latency against the 6 word clocks), where 16..31 was kept until the latency row judged more than the circuits' release.
