@@ -21,7 +21,7 @@ The word register's phase cannot take the time back. ck1 comes from rx_deser's d
 
 ## Cost
 
-A start after training corrects the alignment by 4 bits for each entry that the output moved (doc/logic.md, Entries a start moves). From 16..31 there were at least 16 bits of room each way. From 24..39 there are at least 8 bits above (2 entries, about 500 ps of net later drift over successive starts without a training) and at least 24 below. The logic bench's `lock_restart` (270 ps each way from 64 lock codes) and the wrap cases pass with it. A window higher still (28..43) would take ff's worst to 5.29, but leave one entry of room above, which 270 ps of drift already needs.
+A start after training corrects the alignment by 4 bits for each entry that the output moved (doc/logic.md, Entries a start moves). From 16..31 there were at least 16 bits of room each way. From 24..39 there are at least 8 bits above (2 entries, about 500 ps of net later drift over successive starts without a training) and at least 24 below. The logic bench's `lock_restart` (270 ps each way from 64 lock codes) and the wrap cases pass with it. A window higher still (28..43) would take ff's worst to 5.29, but leave only 4 bits (one entry) above, all of which the 270 ps later legs of `lock_restart` use.
 
 ## Results
 
