@@ -238,8 +238,8 @@ Found by reading the cells, the logic, the model and the benches after the corne
    * - C1
      - The offset scan took the longest straight run, so an eye across offset 0/16 was centred on one side (four codes off at tt with the data clocks skewed).
      - high
-     - The scan takes the longest clean run on the circle of 16 offsets, joined across 15/0; the bench's reference wraps too.
-     - Logic bench skew_sweep and skew_sweep_earlier at tt, ss and ff (ff's listed: 2-3 codes off where its codes step unevenly); unit test test_training_scan; model row scan_distance
+     - The scan takes the longest clean run on the circle of 16 offsets, joined across 15/0, and its centre in time from the interpolator's code steps (registers 0x20-0x2F, from the phase table); the bench's reference wraps too.
+     - Logic bench skew_sweep and skew_sweep_earlier at tt, ss and ff (skew_sweep_ff listed: edge slicers in rx_deser's retime window); unit test test_training_scan; model row scan_distance
    * - C2
      - The elastic buffer could not sit in RTL on the fixed clock: a decision that moved past the select's window was never captured.
      - high
@@ -283,7 +283,7 @@ Found by reading the cells, the logic, the model and the benches after the corne
    * - C10
      - The trained data code landed two codes from the widest clean margin on another channel.
      - medium
-     - C1's circle, the pairing search after the scan (D3), and the landing held against the model's margin scan.
+     - C1's circle and centre in time, the pairing search after the scan (D3), and the landing held against the model's margin scan (doc/notes/scan-circle.md).
      - scan_distance row at every corner; logic bench skew sweeps
    * - C11
      - margin_ui at ss moved 0.290-0.304 UI with the dither record's seed.
@@ -333,8 +333,8 @@ Worked by hand on the plan revised with C1 to C13; nothing was simulated by the 
    * - D4
      - The alignment window moved without its latency.
      - high
-     - rx_gearbox trained into the least-latency half of its window, with room for the start correction.
-     - latency row at every corner
+     - rx_gearbox trained into 24..39 of its 0..47 reach, which gives the least latency over the 8 divider releases and keeps 2 entries of room above for the start correction (doc/notes/latency-release.md).
+     - latency row at every corner; latency_worst_word_clocks printed beside it; logic bench training_release_start, lock_restart
    * - D5
      - The CPU table under-costed half rate and the larger rx_deser.
      - medium

@@ -72,14 +72,14 @@ Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logi
 
 | Case | Result | Figures |
 |---|---|---|
-| training_release_start | pass | latency 5.162 to 6.162 word clocks over the 32 runs (5.162 to 5.912 before the elastic stage) |
+| training_release_start | pass | latency 4.662 to 5.662 word clocks over the 32 runs with the 24..39 search (5.162 to 6.162 with 16..31, 5.162 to 5.912 before the elastic stage) |
 | calibration_failure_high, _low | pass | offsets 84.5 and -85.4 mV, trims 31 and 0 |
 | scan_centre_synthetic | pass | edge code held at 61, scan 5..11, offset 8, eye centre 8.0 |
 | wrap_later | pass | 0 wrong words and 0 checker errors at each of the 4 start shifts; fill 317 to 434 ps after training, 48 to 157 ps after the drift; no read or retime hazard |
 | wrap_earlier | pass | 0 wrong words, 0 checker errors; fill 317 to 434 ps, 587 to 696 ps after the drift; no hazard |
 | wrap_earlier_tt | pass | fill 276 to 336 ps after training, 542 to 598 ps after the drift; no hazard |
 | wrap_later_tt | listed miss | at start shift 46.88 ps the fill of 276.1 ps underruns (1123 read hazards, 294 of 1611 words wrong, 2323 checker errors); the other shifts pass with 26 to 60 ps left |
-| lock_restart | pass | 64 of 64 lock codes kept the trained latency; each later restart moved the output 1 or 2 entries from training and the alignment 4 bits an entry up, each earlier one brought it back within an entry; no restart left 16..31 |
+| lock_restart | pass | 64 of 64 lock codes kept the trained latency; each later restart moved the output 1 or 2 entries from training and the alignment 4 bits an entry up, each earlier one brought it back within an entry; no restart left the search window (16..31 when this run was made) |
 | constant_zeros | pass | integral 155, phase unchanged over 4032 words; fill 434 ps, 28 ps after the 400 ps drift later |
 | constant_ones | listed miss | integral -169, phase unchanged; the 400 ps drift earlier takes the fill from 434 ps past 756 ps, 180 read hazards, 13 of 512 PRBS words wrong after it |
 | request_round_trip | pass | request 24 words late, round trip 32.00 words against 32 |
@@ -92,7 +92,7 @@ Run: `signoff sim signoff/acaphi.toml logic --corner tt --out build/elastic/logi
 
 Figures: `failures = 0`, `reset_unknowns = 0` of 347 output bits, `cases = 22`, `listed_misses = 4` (constant_ones, wrap_later_tt, scan_centre_ss, scan_centre_ff), `cdr_dither_span_codes = 2`, `cdr_dither_rms_codes = 0.493`. The last run took 93.6 CPU-s of user time and 93.6 s of wall time, `lock_restart` 74.1 CPU-s of it, with an up-to-date build, on a machine shared with other runs; the same bench before the two tt wrap cases took 79.1 CPU-s on a quieter machine (lock_restart 64.3), against 79 CPU-s before the elastic stage. The two tt wrap cases add about 4 CPU-s.
 
-`lock_restart` shows that no trained alignment plus its correction left the search's 16..31 in these runs, so there the search alone would also have found the kept latency; the correction outside 16..31 is checked by the unit test `test_write_start` and not by this case.
+`lock_restart` showed, with the search at 16..31, that no trained alignment plus its correction left the search window in these runs, so there the search alone would also have found the kept latency; the correction outside 16..31 is checked by the unit test `test_write_start` and not by this case.
 
 With the circular scan, the crossing search and the skew and drift cases, `benches/logic/logic` at commit 59adc3f gave `failures = 0`, `cases = 29`, `listed_misses = 7`, `reset_unknowns = 0`, in 128 CPU-s of user time (lock_restart 82, the six skew sweeps 29, the drifts 1.2). The new cases, model on the committed transistor table sets:
 

@@ -8,21 +8,21 @@ The logic and the model follow doc/notes/rx_deser-elastic.md. This note gives wh
 - **When.** At the end of training's start state, before the slicer decisions are used, and 3 words into the align state, after the trained offset has reached the data code. A restart runs both.
 - **Entries a start moves.** With no delays, the first read takes the entry written 144 − (u mod 64) codes earlier (f180 reference), so the output steps one entry later each time u passes a multiple of 64. The entry count of a start is u div 64, and the move is its difference from the last start's.
 - **Correction.** `word_alignment` adds 4 bits per entry later, takes 4 off per entry earlier, to an alignment that training or the override loaded. A correction outside 0..47 sets the slip flag and drops the kept alignment, and so does a stopped training.
-- **Room for it.** The search looks at 16..31, the least-latency half of 0..31. Alignments 32..47 read the ck2 samples that `raw_data` takes on the same ck1 edge, so the room above costs no latency; 0..15 is the room below. That is 4 entries either way.
+- **Room for it.** The search first looked at 16..31, the least-latency half of 0..31, with 4 entries of room either way. It now looks at 24..39 (doc/notes/latency-release.md): alignments 32..47 read the ck2 samples that `raw_data` takes on the same ck1 edge, a word clock earlier, which leaves 2 entries above and 6 below.
 - **Restart.** The search still runs after a restart, so an unanswered request still stops training with error 8. A match at the kept alignment or 16 bits from it loads the kept one, so the latency is the first training's.
 
 ## Limits met
 
 | Run | Figure |
 |---|---|
-| training_release_start, synthetic tables, model | latency 5.162 to 6.162 word clocks over 8 releases and 4 lock quadrants, against 5.162 to 5.912 before the stage |
+| training_release_start, synthetic tables, model | latency 5.162 to 6.162 word clocks over 8 releases and 4 lock quadrants with the 16..31 search, against 5.162 to 5.912 before the stage; 4.662 to 5.662 with the 24..39 search that replaced it |
 | wrap_later, wrap_earlier, 4 start shifts | fill after training 317 to 434 ps; after 270 ps of drift 48 to 157 ps (later) and 587 to 696 ps (earlier); no hazard |
 | constant_ones, 400 ps earlier | fill 434 ps would reach 834 ps; overran past 756 ps (750 ps + write delay − read hold), 180 read hazards, words one entry off after it |
 | constant_zeros, 400 ps later | fill 434 ps to 28 ps, 8 ps above the read setup plus the write delay |
 
 - The drift a start leaves room for depends on where the start lands in the rule's range. From a fill F the data may move F − `write_delay_ps` − `read_setup_ps` later and 750 ps + `write_delay_ps` − `read_hold_ps` − F earlier. The rule puts F at 312 to 437 ps less `tap_delay_ps`, so on the synthetic set the worse side has about 284 ps (a start at the low end of the range, later) to 368 ps (mid-range). The logic bench's 270 ps wrap cases fit; its 400 ps integral-building drift does not, in one direction.
 - Whole read cycles cannot centre the fill: `read_start_cycles` moves it by 250 ps, and the cell's own tap and write delays take 20 ps off both the fill and the later room on the synthetic set. If the tap delay, write delay and read setup of the real cell add up to more than about 40 ps, a start at the low end of the range leaves less than the wrap cases' 270 ps later. A dclk_phase set a few codes above θ would move the rule's window against those delays, at the cost of the tap's 16-code margin; we did not do that, since the shared note defines dclk_phase as θ.
-- **Latency against the 6 word clocks.** Over training_release_start's 32 runs the worst latency is 6.162 word clocks (synthetic tables, model), above the specification's 6, and a quarter word above the 5.912 before the stage; the model row's own release gives 5.662. The spread of one word clock is the search window's 16 bits over the releases. A copy of the RTL with the search at 24..39 of the 0..47 reach (built in a scratch folder, not committed) gave 4.662 to 5.662 in the same case, passed wrap_later, and passed lock_restart at all 64 codes: it keeps at least 8 bits (2 entries) of room above, enough for the 270 ps legs. We kept 16..31, the least-latency half of the 0..31 window as review C2 puts it, and leave the choice to the latency row at the circuits' release.
+- **Latency against the 6 word clocks.** Over training_release_start's 32 runs the worst latency is 6.162 word clocks (synthetic tables, model), above the specification's 6, and a quarter word above the 5.912 before the stage; the model row's own release gives 5.662. The spread of one word clock is the search window's 16 bits over the releases. A copy of the RTL with the search at 24..39 of the 0..47 reach (built in a scratch folder, not committed) gave 4.662 to 5.662 in the same case, passed wrap_later, and passed lock_restart at all 64 codes: it keeps at least 8 bits (2 entries) of room above, enough for the 270 ps legs. We first kept 16..31, the least-latency half of the 0..31 window as review C2 puts it; the search is now 24..39, so that the worst release is inside the specification's 6 word clocks too (doc/notes/latency-release.md).
 - The model reads `deser_clock_ps` and checks it but keeps ck2 at its own 50 ps, like the other fixed delays of the link.
 
 ## On the tt cell's figures
