@@ -18,10 +18,10 @@ A failed operating point cost 200-300 CPU-s before ngspice gave up. We did not f
 The failed source stepping at ss in the phase deck came with sel = 2. The same deck with sel1 low converged, and so did the window deck, whose sel is 0.
 
 Fix:
-- Every deck of `benches/tables/deser` and of the deser bench uses source stepping alone with the shunt (`.options noopiter gminsteps=0 rshunt=1e9`). gmin stepping also worked for the window deck but cost about 7-10 CPU-s an operating point against about 1.5 s, and the bisection repeats it six times.
+- Every deck of `benches/tables/deser` and of the deser bench uses source stepping alone with the shunt (`.options noopiter gminsteps=0 rshunt=1e9`). gmin stepping also worked for the window deck but cost about 7-10 CPU-s an operating point against about 1.5 s, and the bisection repeats it six times. The table maker's bisection decks now run source stepping once a deck and start every step's Newton iterations from its voltages as .nodeset, with source stepping behind them (rx_deser-table-cpu.md).
 - The phase decks hold sel at 0 for the operating point and set it 10 to 20 ps into the run, long before the first compared capture. With gmin stepping first instead, the failed gmin stepping cost about 25 CPU-s a phase at tt and ff.
 
-A `.nodeset` saved from a converged point did not let the direct attempt converge, and starting the transient from a saved state with `uic` changed a borderline capture, so neither is used.
+In the deser bench's phase decks a `.nodeset` saved from a converged point did not let the direct attempt converge, and starting the transient from a saved state with `uic` changed a borderline capture, so neither is used there.
 
 ## ss with the passives at 0.8: the deck now starts from zero
 

@@ -1,6 +1,6 @@
 # Table makers: CPU
 
-The model and lane benches run every table maker at every corner, six times in CI. We cut the CPU of benches/tables/zcal and benches/tables/pulse without changing their tables beyond the tolerances below. slicer and deser are measured but not changed yet.
+The model and lane benches run every table maker at every corner, six times in CI. We cut the CPU of benches/tables/zcal, benches/tables/pulse and benches/tables/deser without changing their tables beyond the tolerances below. slicer is measured but not changed yet.
 
 | Table | Tolerance against the old maker |
 |---|---|
@@ -43,7 +43,7 @@ The data-pulse deck is unchanged and now carries most of the maker's CPU. Its op
 
 ## Attempts not kept
 
-- deser window deck at ff with a 2 ps time step and maximum step instead of 1 ps: analysis time 51 s against 81 s, but the e0 fall instant moved from 11.47 to 12.47 ps, at the edge of the 1 ps tolerance on setup and hold. The maker was not edited.
+- deser window deck at ff with a 2 ps time step and maximum step instead of 1 ps: analysis time 51 s against 81 s, but the e0 fall instant moved from 11.47 to 12.47 ps, at the edge of the 1 ps tolerance on setup and hold. The maker was not edited then; see the deser section below.
 
 ## Results
 
@@ -66,7 +66,7 @@ All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7
 
 - pulse is 8% cheaper, not half. Its data-pulse deck (3.75 ns with the TX clock, serialiser and RX) and that deck's operating point are the next target, for example an operating point from a saved state.
 - slicer: the trim decks spend their time in the 340 ps transients (one step of the rest deck: 1.8 CPU-s for the operating point, 12 CPU-s for the transient, tt), not in the operating points.
-- deser: the window deck's six transients; its operating point is about 3 CPU-s (ff).
+- deser: see rx_deser-table-cpu.md, Left.
 
 ## Shared tables
 
