@@ -41,6 +41,15 @@ The difference and near decks take `.options noopiter gminsteps=0` beside the 1 
 
 The data-pulse deck is unchanged and now carries most of the maker's CPU. Its operating point falls through dynamic and true gmin stepping to source stepping (about 40 s at tt). In a standalone operating point of that deck at tt, source stepping with gminsteps=0 failed, with and without noopiter, and ngspice fell back to a transient operating point, so we did not take it. Moving the pulse one word earlier would shorten the run by 0.5 ns, but at tt the pad is still more than 0.5 mV off the zeros level until 1.86 ns, so the settling check would fail; we kept the 2.6 ns rule.
 
+### deser
+
+The details are in rx_deser-table-cpu.md. The figures keep their meaning (rx_deser-elastic.md, Table figures) and every deck still holds the whole rx_deser cell.
+
+- Source stepping solves each deck's operating point once; every bisection step starts Newton's method from its voltages (`benches/tables/deser_nodeset` writes them as .nodeset) and converges in a few iterations.
+- `bypass=1` in every deck.
+- The window's and read deck's bisections run over 32 ps brackets to a 0.5 ps last step, 6 steps each (6 and 7 steps to 1 ps before); the launch case's f0 edge leads by the measured tap delay, so the tap deck runs first.
+- The read deck's runs are 302 ps instead of 402, and the tap deck counts the read start in a second run with steps of up to 5 ps.
+
 ## Attempts not kept
 
 - deser window deck at ff with a 2 ps time step and maximum step instead of 1 ps: analysis time 51 s against 81 s, but the e0 fall instant moved from 11.47 to 12.47 ps, at the edge of the 1 ps tolerance on setup and hold. The maker was not edited then; see the deser section below.
