@@ -24,7 +24,7 @@ The model and lane benches run every table maker at every corner, six times in C
 | zcal | 101 | impedance, 32 operating points (8 s); difference, 272 operating points (72 s); near, 32 operating points and 300 ps transients (35 s) |
 | pulse | 230 | timing, 1 ns of the TX clock (19 s); static, two operating points and 2.1 ns (80 s, of which the ones level 38 s); data pulse, 3.75 ns with the TX (the rest; its operating point alone 40 s) |
 | slicer | 89 | weights, 7 slicers by 9 bisection steps of 340 ps (39 s); rest, 25 slicers by 4 steps (58 s); resolve and clock to q (5 s); sampling instant (under 1 s) |
-| deser | 53 | window, 6 bisection steps of 172 ps with rx_deser (61 s wall); slicer clock to q (13 s) |
+| deser | 53 | before the elastic rx_deser: window, 6 bisection steps of 172 ps with rx_deser (61 s wall); slicer clock to q (13 s). The elastic maker's decks: rx_deser-table-cpu.md |
 
 Every operating point of the zcal difference deck went through dynamic gmin stepping, on the slicer's trim varactors. In the pulse static deck, the ones level solved after the 2.1 ns transient failed dynamic and true gmin stepping and ended in source stepping.
 
@@ -66,10 +66,11 @@ CPU is the user time of `signoff sim` for one maker at one corner, in CPU-s. The
 | pulse | tt | 230 | 213 | pulse.table equal at every point (0.0000 mV), figures equal |
 | pulse | ff | 208 | 198 | the same |
 | slicer | tt | 89 | not changed | |
-| deser | tt | 53 | not changed | |
-| deser | ff | 58 | not changed | |
+| deser | tt | 863 | TT_NEW | every figure within TT_DIFF ps, read_start_cycles 4 in both |
+| deser | ss | 906 | SS_NEW | within SS_DIFF ps, the same |
+| deser | ff | 892 | FF_NEW | within FF_DIFF ps, the same |
 
-All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7.
+All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7. The deser rows' old CPU is the maker's in CI's run of d196445 (model bench at tt and ss, lane bench at ff), against whose deser.figures the new ones are compared; the 53 and 58 CPU-s measured before were of the maker before the elastic rx_deser. On this machine's load the old window deck took 160 s at tt against CI's 133 s, so the ratio on one load is about a fifth higher than the table's.
 
 ## Left
 

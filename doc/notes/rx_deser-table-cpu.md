@@ -1,0 +1,45 @@
+# rx_deser table maker: CPU
+
+`benches/tables/deser` measures deser.figures on the whole rx_deser cell (transistors) in four decks: the write delay and read setup and hold (two cells, one bisection each), the tap delays, read start and ck2, the retiming window and launch setup (nine bisections in one cell), and the slicer clock to q. In CI's run of d196445 it cost 863, 906 and 892 CPU-s at tt, ss and ff, and the model, lane and deser_wrap benches and the rx_amp fault's model run each wait for it.
+
+## Where the CPU went (old maker, CI's run of d196445, analysis time)
+
+| Deck | tt | ss | ff | What it ran |
+|---|---|---|---|---|
+| read | 605 s | 619 s | 636 s | 7 steps of 402 ps, two cells, each step's operating point by source stepping |
+| window | 133 s | 148 s | 130 s | 6 steps of 222 ps, one cell, the same |
+| tap | 108 s | 119 s | 148 s | one run of 1500 ps |
+| delay | 12 s | 19 s | 26 s | one run of 160 ps, two slicers and rx_deser |
+
+A step costs about 2.6 Newton iterations a time point and a point a picosecond, most of it in loading the BSIM-CMG devices, so the CPU follows the cells and picoseconds simulated. In one read step at tt the operating point took 52 s and the 402 ps transient 60 s: source stepping on the two cells cost about 220 ms an iteration against 58 ms in the transient.
+
+## Changes
+
+- One operating point a deck. Source stepping solves it once, in a 2 ps run with the same .ic, and `wrnodev` writes it; `benches/tables/deser_nodeset` turns it into .nodeset lines, and each bisection step, with the same .ic, converges from them by Newton's method in 4 iterations. The read deck's two cells start alike, so source stepping solves cell a alone (16 s against 51 s for both at tt) and deser_nodeset copies its nodes to cell b. A window step at tt gave the old deck's launch lead to 0.1 fs (-9.9353 ps).
+- `bypass=1` in every deck, so a device whose voltages have not moved is not evaluated again. One window step at tt took 18.4 CPU-s against 21.8 s without it, run side by side, with every crossing the same to seven digits.
+- Steps of up to 2 ps in the window's runs (`.tran 1p T 0 2p`; with `.tran 1p T` the decks' `.options maxstep=2p` left them at 1 ps steps, 262 time points in a 222 ps window step against 159 with the limit in the .tran line). A window step took 469 iterations against 714, its flops' crossings within 0.05 ps of the 1 ps run's. The read deck keeps 1 ps steps: at 2 ps it took 239 s against 336 s at tt, but its setup came out 0.54 ps shorter at tt and read_setup_ps 0.79 ps off the old maker's at ff. The tap deck's first run also stays at 1 ps.
+- Narrower brackets with a 0.5 ps last step: the window's leads over -16..16 ps (6 steps; -16..48 ps and 1 ps before), the read deck's dclk offsets over -36..-4 ps for setup and -54..-22 ps for hold (6 steps; -128..0 ps and 1 ps before). At tt, ss and ff every window instant lay within -6..12 ps and every read threshold 8 ps or more inside its bracket. The launch case's f0 edge used to lead the data clock by a fixed 40 ps, so at ss (a tap delay of 75 ps) its instant lay 33 ps into the offset and took the 64 ps bracket; the tap deck now runs first and the f0 edge leads by its tap delay at wphase 0. The finer step is there because a step's decision near an instant flips on a change of 0.01 ps in the deck, which moves a figure by a whole step (below).
+- Shorter read runs: the read edges at 100 ps and the check 150 ps after them (252 ps against 402). All ra and rb levels of six read steps at tt were within 5 mV of a rail at the check.
+- A flop between 40 and 60 % of vdd at a step's check fails the run, so an undecided step no longer passes for a decision. At ss some retiming flops still sit at 0.2 or 0.5 V at the window's check, in the old maker's runs too, so the band is no wider.
+- The tap deck makes two runs from the same operating point: the first, at 1 ps steps, to ck2 after the second f0 edge (450 ps); the second counts f180 edges until the read pointer moves, with f0 and f90 rising once, f270 low and steps of up to 5 ps. Its start2 must rise within 5 ps of the first run's (0.26 ps at tt).
+
+## Results
+
+CPU is the user time of `signoff sim` on a scratch configuration under build/deser-cost/ that includes signoff/acaphi.toml and adds `benches/tables/deser $SIGNOFF_DIR` with cells rx_deser, clkdiv and slicer, one corner a run (transistors). The machine ran other helpers' ngspice jobs at a load of 6 to 8 on 8 cores, against CI's run beside its own benches, so the ratios are rough.
+
+RESULTS_TABLE
+
+## Attempts not kept
+
+- Each step from the saved voltages with uic, with no operating point: the device models' internal nodes, which wrnodev does not write, start at 0 V. An f0 edge 34 ps into the run reached the tap 0.2 ps later than from a solved operating point (launch lead -9.740 against -9.935 ps), and the tap delay at wphase 0 came out 0.22 ps low with its f0 edge 40 ps in. From .nodeset with Newton's method the same step reproduced the old deck.
+- Steps of up to 5 ps: one window step took 311 iterations against 714 and its flops' crossings moved by up to 0.14 ps, but the read deck gave a write delay 0.5 ps later, a setup 1.3 ps longer and a hold 2.7 ps longer than at 1 ps (tt). Only the tap deck's counting run takes them.
+- The read deck at steps of up to 2 ps, in a whole maker run at tt, ss and ff: 478, 484 and 515 CPU-s, every figure within 0.36 ps of the old maker's but read_setup_ps, 0.79 ps shorter at ff.
+- The counting run at steps of up to 10 ps with all four clocks running stopped with a time step too small at node f0 (tt).
+- The window's data clock at 80 ps with the check 60 ps after it (142 ps runs): at tt one probe of d2 was at 0.31 V at the check and took the word by 100 ps, so that instant moved by 0.5 ps. The check stays 100 ps after the edge, and the data clock is at 140 ps, so that the launch case's f0 edge comes 40 ps into the run or later at ss.
+- A 1 ps last step on the old steps' whole picoseconds gives the old decisions only while the decks are identical: with the data clock 40 ps earlier or from saved voltages, the e0 and e1 steps at tt, 0.01 ps from their instants, flipped and retime_hold_ps moved from 2.46 to 3.46 ps.
+
+## Left
+
+- The maker is about SPEEDUP times cheaper, not eight. Each bisection step is a whole-cell transient, and the read deck's twelve cell-steps of 252 ps and the window's six of 242 ps are set by the brackets, the 0.5 ps last step and the flops' settling. Fewer steps need narrower brackets: across the corners the read setup lead is 0.59 to 0.60 times the write delay and the hold 0.85 to 0.92 times it, so brackets from a first step's write delay could drop one or two steps a bisection, at the risk of a failed maker when the cell changes.
+- The tap deck's counting run still simulates four f180 cycles for a count.
+- `bypass=1` and a step limit in the .tran line may help other decks the same way: a deck with `.tran 1p` runs at 1 ps steps whatever its `.options maxstep` says.
