@@ -25,9 +25,35 @@ A step costs about 2.6 Newton iterations a time point and a point a picosecond, 
 
 ## Results
 
-CPU is the user time of `signoff sim` on a scratch configuration under build/deser-cost/ that includes signoff/acaphi.toml and adds `benches/tables/deser $SIGNOFF_DIR` with cells rx_deser, clkdiv and slicer, one corner a run (transistors). The machine ran other helpers' ngspice jobs at a load of 6 to 8 on 8 cores, against CI's run beside its own benches, so the ratios are rough.
+CPU is the user time of `signoff sim` on a scratch configuration under build/deser-cost/ that includes signoff/acaphi.toml and adds `benches/tables/deser $SIGNOFF_DIR` with cells rx_deser, clkdiv and slicer, one corner a run (transistors). The machine ran other helpers' ngspice jobs at a load of 6 to 8 on 8 cores, against CI's run beside its own benches, so the ratios are rough: the old maker's window deck, run here at tt beside the new maker's ff, took 160 s against CI's 133 s.
 
-RESULTS_TABLE
+| | tt | ss | ff |
+|---|---|---|---|
+| CPU-s, old maker (CI's run of d196445) | 863 | 906 | 892 |
+| CPU-s, new maker | 544 | 520 | 492 |
+| read deck: operating point, steps (analysis s) | 17, 324 | 13, 294 | 18, 286 |
+| tap deck | 8, 81 | 14, 81 | 15, 76 |
+| window deck | 11, 80 | 14, 79 | 19, 56 |
+| delay deck | 18 | 22 | 15 |
+
+The figures, old maker (CI's run of d196445: the model bench at tt and ss, the lane bench at ff) against new:
+
+| Figure | tt old | tt new | ss old | ss new | ff old | ff new |
+|---|---|---|---|---|---|---|
+| retime_setup_ps | 7.49 | 7.24 | 11.49 | 11.24 | 4.49 | 4.74 |
+| retime_hold_ps | 2.46 | 2.71 | 5.47 | 5.22 | 3.46 | 3.71 |
+| tap_delay_ps | 50.48 | 50.48 | 75.05 | 75.05 | 36.00 | 36.00 |
+| launch_setup_ps | 1.08 | 1.28 | -1.52 | -1.81 | -1.64 | -2.00 |
+| write_delay_ps | 56.52 | 56.58 | 79.96 | 80.03 | 42.63 | 42.60 |
+| read_setup_ps | -34.02 | -33.78 | -47.47 | -47.72 | -25.11 | -25.34 |
+| read_hold_ps | 48.12 | 47.88 | 73.13 | 73.37 | 36.28 | 36.51 |
+| read_start_cycles | 4 | 4 | 4 | 4 | 4 | 4 |
+| deser_clock_ps | 34.30 | 34.30 | 46.07 | 46.07 | 27.16 | 27.16 |
+| slicer_q_delay_ps | 28.98 | 28.98 | 37.40 | 37.40 | 23.73 | 23.73 |
+| slicer_q_rise_ps | 23.38 | 23.38 | 29.71 | 29.71 | 19.38 | 19.38 |
+| slicer_q_fall_ps | 28.98 | 28.98 | 37.40 | 37.40 | 23.73 | 23.73 |
+
+The bisected figures move by a quarter of a picosecond, half the new last step, as the 1 ps steps' midpoints give way to the 0.5 ps steps'; the tap, clock and slicer figures are the same to 0.01 ps, and write_delay_ps, the latest write of the steps, moves with the steps run.
 
 ## Attempts not kept
 
@@ -40,6 +66,6 @@ RESULTS_TABLE
 
 ## Left
 
-- The maker is about SPEEDUP times cheaper, not eight. Each bisection step is a whole-cell transient, and the read deck's twelve cell-steps of 252 ps and the window's six of 242 ps are set by the brackets, the 0.5 ps last step and the flops' settling. Fewer steps need narrower brackets: across the corners the read setup lead is 0.59 to 0.60 times the write delay and the hold 0.85 to 0.92 times it, so brackets from a first step's write delay could drop one or two steps a bisection, at the risk of a failed maker when the cell changes.
+- The maker is about 1.6 to 1.8 times cheaper, not eight. Each bisection step is a whole-cell transient, and the read deck's twelve cell-steps of 252 ps and the window's six of 242 ps are set by the brackets, the 0.5 ps last step and the flops' settling. Fewer steps need narrower brackets: across the corners the read setup lead is 0.59 to 0.60 times the write delay and the hold 0.85 to 0.92 times it, so brackets from a first step's write delay could drop one or two steps a bisection, at the risk of a failed maker when the cell changes.
 - The tap deck's counting run still simulates four f180 cycles for a count.
 - `bypass=1` and a step limit in the .tran line may help other decks the same way: a deck with `.tran 1p` runs at 1 ps steps whatever its `.options maxstep` says.

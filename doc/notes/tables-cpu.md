@@ -48,7 +48,8 @@ The details are in rx_deser-table-cpu.md. The figures keep their meaning (rx_des
 - Source stepping solves each deck's operating point once; every bisection step starts Newton's method from its voltages (`benches/tables/deser_nodeset` writes them as .nodeset) and converges in a few iterations.
 - `bypass=1` in every deck.
 - The window's and read deck's bisections run over 32 ps brackets to a 0.5 ps last step, 6 steps each (6 and 7 steps to 1 ps before); the launch case's f0 edge leads by the measured tap delay, so the tap deck runs first.
-- The read deck's runs are 302 ps instead of 402, and the tap deck counts the read start in a second run with steps of up to 5 ps.
+- The window's runs take steps of up to 2 ps (their `.options maxstep=2p` had left them at the .tran line's 1 ps); the read deck stays at 1 ps, in runs of 252 ps instead of 402; the tap deck counts the read start in a second run with steps of up to 5 ps.
+- A flop within 40-60 % of vdd at a step's check fails the run.
 
 ## Attempts not kept
 
@@ -66,11 +67,11 @@ CPU is the user time of `signoff sim` for one maker at one corner, in CPU-s. The
 | pulse | tt | 230 | 213 | pulse.table equal at every point (0.0000 mV), figures equal |
 | pulse | ff | 208 | 198 | the same |
 | slicer | tt | 89 | not changed | |
-| deser | tt | 863 | TT_NEW | every figure within TT_DIFF ps, read_start_cycles 4 in both |
-| deser | ss | 906 | SS_NEW | within SS_DIFF ps, the same |
-| deser | ff | 892 | FF_NEW | within FF_DIFF ps, the same |
+| deser | tt | 863 | 544 | every figure within 0.25 ps, read_start_cycles 4 in both |
+| deser | ss | 906 | 520 | within 0.29 ps, the same |
+| deser | ff | 892 | 492 | within 0.36 ps, the same |
 
-All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7. The deser rows' old CPU is the maker's in CI's run of d196445 (model bench at tt and ss, lane bench at ff), against whose deser.figures the new ones are compared; the 53 and 58 CPU-s measured before were of the maker before the elastic rx_deser. On this machine's load the old window deck took 160 s at tt against CI's 133 s, so the ratio on one load is about a fifth higher than the table's.
+All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7. The deser rows' old CPU is the maker's in CI's run of d196445 (model bench at tt and ss, lane bench at ff), against whose deser.figures the new ones are compared; the 53 and 58 CPU-s measured before were of the maker before the elastic rx_deser. On this machine's load the old window deck took 160 s at tt against CI's 133 s, so on one load the ratio may be up to a fifth higher than the table's.
 
 ## Left
 
