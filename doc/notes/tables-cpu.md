@@ -1,6 +1,6 @@
 # Table makers: CPU
 
-The model and lane benches run every table maker at every corner, six times in CI. We cut the CPU of benches/tables/zcal and benches/tables/pulse without changing their tables beyond the tolerances below. slicer and deser are measured but not changed yet.
+The model and lane benches run every table maker at every corner, six times in CI. We cut the CPU of benches/tables/zcal, benches/tables/pulse and benches/tables/deser without changing their tables beyond the tolerances below. slicer is measured but not changed yet.
 
 | Table | Tolerance against the old maker |
 |---|---|
@@ -24,7 +24,7 @@ The model and lane benches run every table maker at every corner, six times in C
 | zcal | 101 | impedance, 32 operating points (8 s); difference, 272 operating points (72 s); near, 32 operating points and 300 ps transients (35 s) |
 | pulse | 230 | timing, 1 ns of the TX clock (19 s); static, two operating points and 2.1 ns (80 s, of which the ones level 38 s); data pulse, 3.75 ns with the TX (the rest; its operating point alone 40 s) |
 | slicer | 89 | weights, 7 slicers by 9 bisection steps of 340 ps (39 s); rest, 25 slicers by 4 steps (58 s); resolve and clock to q (5 s); sampling instant (under 1 s) |
-| deser | 53 | window, 6 bisection steps of 172 ps with rx_deser (61 s wall); slicer clock to q (13 s) |
+| deser | 53 | before the elastic rx_deser: window, 6 bisection steps of 172 ps with rx_deser (61 s wall); slicer clock to q (13 s). The elastic maker's decks: rx_deser-table-cpu.md |
 
 Every operating point of the zcal difference deck went through dynamic gmin stepping, on the slicer's trim varactors. In the pulse static deck, the ones level solved after the 2.1 ns transient failed dynamic and true gmin stepping and ended in source stepping.
 
@@ -41,9 +41,19 @@ The difference and near decks take `.options noopiter gminsteps=0` beside the 1 
 
 The data-pulse deck is unchanged and now carries most of the maker's CPU. Its operating point falls through dynamic and true gmin stepping to source stepping (about 40 s at tt). In a standalone operating point of that deck at tt, source stepping with gminsteps=0 failed, with and without noopiter, and ngspice fell back to a transient operating point, so we did not take it. Moving the pulse one word earlier would shorten the run by 0.5 ns, but at tt the pad is still more than 0.5 mV off the zeros level until 1.86 ns, so the settling check would fail; we kept the 2.6 ns rule.
 
+### deser
+
+The details are in rx_deser-table-cpu.md. The figures keep their meaning (rx_deser-elastic.md, Table figures) and every deck still holds the whole rx_deser cell.
+
+- Source stepping solves each deck's operating point once; every bisection step starts Newton's method from its voltages (`benches/tables/deser_nodeset` writes them as .nodeset) and converges in a few iterations.
+- `bypass=1` in every deck.
+- The window's and read deck's bisections run over 32 ps brackets to a 0.5 ps last step, 6 steps each (6 and 7 steps to 1 ps before); the launch case's f0 edge leads by the measured tap delay, so the tap deck runs first.
+- The window's runs take steps of up to 2 ps (their `.options maxstep=2p` had left them at the .tran line's 1 ps); the read deck stays at 1 ps, in runs of 252 ps instead of 402; the tap deck counts the read start in a second run with steps of up to 5 ps.
+- A flop within 40-60 % of vdd at a step's check fails the run.
+
 ## Attempts not kept
 
-- deser window deck at ff with a 2 ps time step and maximum step instead of 1 ps: analysis time 51 s against 81 s, but the e0 fall instant moved from 11.47 to 12.47 ps, at the edge of the 1 ps tolerance on setup and hold. The maker was not edited.
+- deser window deck at ff with a 2 ps time step and maximum step instead of 1 ps: analysis time 51 s against 81 s, but the e0 fall instant moved from 11.47 to 12.47 ps, at the edge of the 1 ps tolerance on setup and hold. The maker was not edited then; see the deser section below.
 
 ## Results
 
@@ -57,16 +67,17 @@ CPU is the user time of `signoff sim` for one maker at one corner, in CPU-s. The
 | pulse | tt | 230 | 213 | pulse.table equal at every point (0.0000 mV), figures equal |
 | pulse | ff | 208 | 198 | the same |
 | slicer | tt | 89 | not changed | |
-| deser | tt | 53 | not changed | |
-| deser | ff | 58 | not changed | |
+| deser | tt | 863 | 544 | every figure within 0.25 ps, read_start_cycles 4 in both |
+| deser | ss | 906 | 520 | within 0.29 ps, the same |
+| deser | ff | 892 | 492 | within 0.36 ps, the same |
 
-All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7.
+All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7. The deser rows' old CPU is the maker's in CI's run of d196445 (model bench at tt and ss, lane bench at ff), against whose deser.figures the new ones are compared; the 53 and 58 CPU-s measured before were of the maker before the elastic rx_deser. On this machine's load the old window deck took 160 s at tt against CI's 133 s, so on one load the ratio may be up to a fifth higher than the table's.
 
 ## Left
 
 - pulse is 8% cheaper, not half. Its data-pulse deck (3.75 ns with the TX clock, serialiser and RX) and that deck's operating point are the next target, for example an operating point from a saved state.
 - slicer: the trim decks spend their time in the 340 ps transients (one step of the rest deck: 1.8 CPU-s for the operating point, 12 CPU-s for the transient, tt), not in the operating points.
-- deser: the window deck's six transients; its operating point is about 3 CPU-s (ff).
+- deser: see rx_deser-table-cpu.md, Left.
 
 ## Shared tables
 
