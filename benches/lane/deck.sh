@@ -22,6 +22,14 @@ neighbour_launch=40e-12
 tx_divider_release=0.1e-9
 tx_word_clock_release=0.45e-9
 
+# Form of the system clock, word and neighbour sources: voltage (V, pwl and pulse) or
+# behavioural (B, pwl of time). ngspice sets a time-step breakpoint at every corner of a
+# V source and cuts the next step to a tenth, so the lane's 8 GHz clock and 16 Gb/s
+# neighbours cost it a third of its time points; a B source sets none. The behavioural
+# form writes a pulse out up to source_stop, which the deck must set.
+source_form=voltage
+source_stop=
+
 supply_groups="txdata txclock txgen amp clock interp slicer deser"
 
 # Ports each deck line below is written for, checked against the netlist
@@ -82,6 +90,41 @@ pwl_bits() {
 # Word w carries stream bits 8w..8w+7; bit k of a word goes out in slot k.
 word_lane() {
     awk -v k="$2" '{ n = split($0, bit, ""); s = ""; for (i = k + 1; i <= n; i += 8) s = s bit[i]; print s }' "$1"
+}
+
+# bench_source NAME NODE SPEC: a source from node to ground in the deck's source form;
+# SPEC is pwl(T V T V ...) or pulse(V1 V2 TD TR TF PW PER) in seconds or with a p suffix
+bench_source() {
+    local name=$1 node=$2 spec=$3
+    case $source_form in
+        voltage) echo "V$name $node 0 $spec" ;;
+        behavioural)
+            echo "$spec" | awk -v name="$name" -v node="$node" -v stop="$source_stop" '
+                function seconds(word) { return sub(/p$/, "", word) ? word * 1e-12 : word + 0 }
+                {
+                    kind = $0; sub(/\(.*/, "", kind)
+                    body = $0; sub(/^[a-z]*\(/, "", body); sub(/\)$/, "", body)
+                    n = split(body, word, / +/)
+                    if (kind == "pwl") {
+                        if (n < 2 || n % 2) { print "bench_source: odd pwl in " name > "/dev/stderr"; exit 1 }
+                        out = word[1] ", " word[2]
+                        for (i = 3; i < n; i += 2) out = out ", " word[i] ", " word[i + 1]
+                    } else if (kind == "pulse") {
+                        if (n != 7) { print "bench_source: pulse of " name " needs 7 values" > "/dev/stderr"; exit 1 }
+                        if (stop == "") { print "bench_source: no source_stop for pulse " name > "/dev/stderr"; exit 1 }
+                        low = word[1]; high = word[2]
+                        delay = seconds(word[3]); rise = seconds(word[4]); fall = seconds(word[5])
+                        width = seconds(word[6]); period = seconds(word[7])
+                        out = (delay > 0 ? "0, " low ", " : "")
+                        for (t = delay; t <= stop; t += period)
+                            out = out sprintf("%.9e, %s, %.9e, %s, %.9e, %s, %.9e, %s, ", t, low, t + rise, high, t + rise + width, high, t + rise + width + fall, low)
+                        sub(/, $/, "", out)
+                    } else { print "bench_source: no behavioural form for " kind " in " name > "/dev/stderr"; exit 1 }
+                    print "B" name " " node " 0 V=pwl(time, " out ")"
+                }' || return 1
+            ;;
+        *) echo "bench_source: unknown source form '$source_form'" >&2; return 1 ;;
+    esac
 }
 
 # Bench reset held high from the start and released with a 15 ps edge: reset_source NAME TIME
@@ -146,8 +189,8 @@ deck_start() {
 
 deck_tx_clock() {
     echo "* TX SYSTEM CLOCK, 8 GHz CML from the bench"
-    echo "Vsystem_p system_p_source 0 pulse({vdd-0.35} {vdd} 0 15p 15p 47.5p 125p)"
-    echo "Vsystem_n system_n_source 0 pulse({vdd} {vdd-0.35} 0 15p 15p 47.5p 125p)"
+    bench_source system_p system_p_source "pulse({vdd-0.35} {vdd} 0 15p 15p 47.5p 125p)" || return 1
+    bench_source system_n system_n_source "pulse({vdd} {vdd-0.35} 0 15p 15p 47.5p 125p)" || return 1
     echo "Rsystem_p system_p_source system_p 50"
     echo "Rsystem_n system_n_source system_n 50"
     reset_source tx_divider_reset "$tx_divider_release"
@@ -177,9 +220,9 @@ deck_tx_data() {
     else
         echo "* TX WORDS from the bench, 2 GHz"
         for k in 0 1 2 3; do
-            echo "Vword_even$k word_even${k}_source 0 $(pwl_bits <(word_lane "$bits" $k) "$word_start" 500e-12 15e-12 "$vdd")"
+            bench_source word_even$k word_even${k}_source "$(pwl_bits <(word_lane "$bits" $k) "$word_start" 500e-12 15e-12 "$vdd")" || return 1
             echo "Rword_even$k word_even${k}_source word_even$k 200"
-            echo "Vword_odd$k word_odd${k}_source 0 $(pwl_bits <(word_lane "$bits" $(( k + 4 ))) "$word_start" 500e-12 15e-12 "$vdd")"
+            bench_source word_odd$k word_odd${k}_source "$(pwl_bits <(word_lane "$bits" $(( k + 4 ))) "$word_start" 500e-12 15e-12 "$vdd")" || return 1
             echo "Rword_odd$k word_odd${k}_source word_odd$k 200"
         done
         echo
@@ -214,7 +257,7 @@ deck_channel() {
         if [ "$source" = - ]; then
             echo "Rneighbour$k tx_n$k 0 45"
         else
-            echo "Vneighbour$k neighbour${k}_source 0 $source"
+            bench_source neighbour$k neighbour${k}_source "$source" || return 1
             echo "Rneighbour$k neighbour${k}_source tx_n$k 45"
         fi
     done
