@@ -6,10 +6,10 @@ The lane bench (`benches/lane/lane`, the command bench `lane` of signoff/acaphi.
 
 - TX: the bench's 8 GHz CML system clock through 50 Ω, an `rx_bias` for the TX tails, `div2`, two `c2c` for ck0..ck270, `clkdiv` for the 2 GHz word clock, four `tx_ser2`, the data `tx_mux4` and `tx_driver`, and the forwarded clock as two more `tx_mux4` and `tx_driver` on 1010 and 0101. All three drivers share the trained zp and zn lines.
 - Channel: `channel_data` with both neighbours driven by PRBS9 and PRBS11 through 45 Ω with 15 ps edges, and `channel_clock`. Pads are in the channel model.
-- RX: `rx_bias`, `rx_amp`, `rx_clkrx`, `div2`, four `pi` cells (data I and Q, edge I and Q), six `c2c` (four slicer clock pairs, two for the fixed clocks, tails from nbias), eight slicers at the trained trims and `rx_deser` with dclk and dclkb on the data I clocks d0 and d180 and wphase from the model's deser_wphase. wstart comes from a dynamic logic flip-flop on rx_ck2 in the deck (two clock inverters, two transmission gates, two inverters, through 1 kΩ), whose enable rises 250 ps after rx_deser's reset is released, so wstart rises on a ck2 edge plus a clock-to-q as rx_logic launches it. rx_amp and the eight slicers are mismatch seed 1's copies (delvtrand at 25 mV/sqrt(nfin) on every device, drawn by benches/offset/mismatch.py in the model steps' offsets folder), the seed whose offsets the model trained the trims on; the bench prints `mismatch_seed`. Each output of `rx_deser` is loaded by 0.5 fF for the gearbox's flip-flop.
-- Bench sources reach only the IP's edges: the TX words (2 GHz, 15 ps edges, 200 Ω), the system clock, the static code, trim and wphase lines (1 kΩ from tied rails), the enable and the resets. Each block group has its own supply source, so the energy is split by block.
+- RX: `rx_bias`, `rx_amp`, `rx_clkrx`, `div2`, four `pi` cells (data I and Q, edge I and Q), six `c2c` (four slicer clock pairs, two for the fixed clocks, tails from nbias), eight slicers at the trained trims and `rx_deser` with dclk and dclkb on the data I clocks d0 and d180 and wphase from the model's deser_wphase. wstart comes from a dynamic logic flip-flop on rx_ck2 in the deck (two clock inverters, two transmission gates, two inverters, through 1 kΩ), whose enable rises 100 ps before rx_deser's reset is released, so wstart rises on ck2's first rising edge after the release plus a clock-to-q, as rx_logic launches it. rx_amp and the eight slicers are mismatch seed 1's copies (delvtrand at 25 mV/sqrt(nfin) on every device, drawn by benches/offset/mismatch.py in the model steps' offsets folder), the seed whose offsets the model trained the trims on; the bench prints `mismatch_seed`. Each output of `rx_deser` is loaded by 0.5 fF for the gearbox's flip-flop.
+- Bench sources reach only the IP's edges: the TX words (2 GHz, 15 ps edges, 200 Ω), the system clock, the static code, trim and wphase lines (1 kΩ from tied rails), the enable and the resets. Each block group has its own supply source, so the energy is split by block. The system clock, the words and the neighbours are behavioural (B) sources with the same corners, which set no time-step breakpoints; the enable and the resets stay V sources (doc/notes/lane-cost.md).
 
-The deck pieces live in `benches/lane/deck.sh`, which the pulse table maker uses too. Before writing a deck, `check_ports` compares each cell's ports in the netlist with the ports the deck is written for, so a moved port stops the bench with both lists. `make lane-test` checks the port check (ports as written, a continued line, swapped ports, a missing cell), the code lines (bit 0 first) and the word lanes, and the pulse table's analysis (doc/notes/model-bench.md).
+The deck pieces live in `benches/lane/deck.sh`, which the pulse table maker uses too. Before writing a deck, `check_ports` compares each cell's ports in the netlist with the ports the deck is written for, so a moved port stops the bench with both lists. `make lane-test` checks the port check (ports as written, a continued line, swapped ports, a missing cell), the code lines (bit 0 first), the word lanes and both source forms (a pwl's pairs in order, a pulse written out over three periods, a pulse without an end, an odd pwl or an unknown form failing), and the pulse table's analysis (doc/notes/model-bench.md).
 
 ## Steps at a corner
 
@@ -17,8 +17,8 @@ The deck pieces live in `benches/lane/deck.sh`, which the pulse table maker uses
 2. It runs the model bench's steps in its own run folder (doc/notes/model-bench.md), handing the model its three streams and its eye window (bits 24 to 152 after the ck0 rise that launches bit 0). The model trains the codes and prints its eye and clean margin on that pattern. Its figures are printed with a `model_` prefix.
 3. A deck of rx_bias alone gives vref and the tail bias at the corner.
 4. A TX run (TX, forwarded clock, channel and the RX clock receiver) finds the first rise of ck2, of ck0 and of the clock receiver's output. The words are timed half a 2 GHz cycle from ck2, and the RX divider's reset is released three and a half 8 GHz cycles after the clock receiver's first rise. Data bit 0's slot opens on the ck0 rise nearest 549 ps after the sampling ck2 rise less the pulse table's slot delay, and neighbour bit n starts 40 ps after slot n, as in the pulse table.
-5. The whole deck runs for 11.1 ns at the trained codes.
-6. The deserialiser's data bits are sampled on every falling edge of its ck2 from 2.4 ns after the first word, compared with the PRBS7 sent, and the bench prints prbs_errors and prbs_bits. It then prints the amplifier's eye, the sampling margin at the four data slicers' instants (`measure margin`, each clock's rising edges plus the slicer's decision instant from slicer.figures), eye_error_pct and margin_error_pct against the model, the energy per bit overall and by block group, the edge slicers' vote balance and the edge of the RX divider's input on which it first changed after its release (`rx_divider_start_edge`).
+5. The whole deck runs at the trained codes to 50 ps past the last compared word's ck2 edge, taking ck2's first rise as late as 0.3 ns after rx_deser's release: 11.49 ns at tt.
+6. The deserialiser's data bits are sampled on 16 falling edges of its ck2 from 2 ns after wstart rises (measured in the deck), between the part-written word's edge and the first whole word's, and never within 2.4 ns of the first word; the bench fails unless it finds all 16. They are compared with the PRBS7 sent, and the bench prints prbs_errors and prbs_bits. It then prints the amplifier's eye, the sampling margin at the four data slicers' instants (`measure margin`, each clock's rising edges plus the slicer's decision instant from slicer.figures), eye_error_pct and margin_error_pct against the model, the energy per bit overall and by block group, the edge slicers' vote balance and the edge of the RX divider's input on which it first changed after its release (`rx_divider_start_edge`). The energy and the duty and quadrature windows end on the last whole bit 1 ps or more before the deck's end, because the linearised record can end half a step short of it. The deck's log gives its time points and Newton iterations (`lane_deck_points`, `lane_deck_iterations`).
 
 eye_error_pct is |model amp_eye_mv - lane amp_eye_mv| in % of the lane's, and margin_error_pct is |model clean_margin_ui - lane_margin_ui| in % of the lane's. Either fails the bench when the lane's figure is 0 or less, because the ratio then has no base.
 
