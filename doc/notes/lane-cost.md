@@ -30,21 +30,22 @@ Steps of at most 3 ps were tried again with the B sources: 4147 time points agai
 
 ## Results
 
-Old: the CI machine's run of d196445's sources (`signoff sim`, lane bench). New: copies of `benches/lane/lane` with the model steps replaced by that run's outputs at the same corner (the same trained codes, trims, offsets and mismatch cells), transistors, on this machine with six to eight ngspice runs beside it; then `signoff sim signoff/acaphi.toml lane --corner tt`.
+Old: a run of d196445's sources (`signoff sim`, lane bench). New: copies of `benches/lane/lane` with the model steps replaced by that run's outputs at the same corner (the same trained codes, trims, offsets and mismatch cells), transistors, on this machine with six to eight ngspice runs beside it; then `signoff sim signoff/acaphi.toml lane --corner tt`.
 
 | Corner, run | Errors, bits | Amplifier eye (mV) | Margin agreement (%) | Energy (pJ/bit) | Duty error (ps) | Quadrature error (ps) | Deck (ns) | Time points | Iterations | Deck CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt, old | 0 in 128 | 333.301 | 15.11 | 0.871736 | 0.033 | 0.305 | 12.6 | 8634 | about 34300 (estimate) | 1963.6 |
-| tt, new (copy with the run's codes) | 0 in 128 | 333.181 | 14.49 | 0.873078 | 0.031 | 0.294 | 11.49 | 5817 | not printed | 1794.9 |
+| tt, new: a copy with the run's codes, its energy, duty and quadrature windows still to the deck's end | 0 in 128 | 333.181 | 14.49 | 0.873078 | 0.031 | 0.294 | 11.49 | 5817 | not printed | 1794.9 |
+| tt, new: `signoff sim signoff/acaphi.toml lane --corner tt --out build/signoff/tt`, tables made in the run, the same trained codes | 0 in 128 | 333.181 | 14.49 | 0.871952 | 0.021 | 0.283 | 11.49 | 5818 | 25159 | 1743.5 |
 | ss, old | 0 in 128 | 292.046 | 4.99 | 0.740984 | 0.314 | 0.690 | 12.6 | 8389 | about 33300 (estimate) | 1808.7 |
 | ss, new (copy with the run's codes) | 0 in 128 | 291.774 | 4.84 | 0.740983 | 0.278 | 0.639 | 11.52 | 5829 | 23515 | 1935.5 |
-FF_ROW
-SIGNOFF_ROW
+| ff, old | 0 in 128 | 328.936 | 2.03 | 1.06785 | 0.088 | 0.159 | 12.6 | 8920 | about 35400 (estimate) | 2067.8 |
+| ff, new (copy with the run's codes) | 0 in 128 | 328.840 | 1.58 | 1.06853 | 0.104 | 0.094 | 11.46 | 5844 | 27308 | 1723.1 |
 
-The old decks' iterations are their time points at 3.97 iterations a point, the rate of the 3 ns copy; the new ss deck took 4.03. The time points fell by 33% at tt and 31% at ss, and the iterations by about 29% at ss.
+The old decks' iterations are their time points at 3.97 iterations a point, the rate of the 3 ns copy at tt; the new decks took 4.32, 4.03 and 4.67. The time points fell by 33%, 31% and 34% at tt, ss and ff, and the iterations by about 27%, 29% and 23%. The signoff run met every lane row at tt; its whole bench took 3965 CPU-s with every table made in it.
 
-- Every kept figure is within the bounds we set (errors and bits unchanged, eye within 1 mV, margin agreement within 1 point, energy within 1%, duty and quadrature within 0.05 ps) but one: the quadrature error at ss moved by 0.051 ps. That move comes from the shorter window, not from the sources: the old ss record measured from the same start to the new window's end gives 0.628 ps quadrature and 0.264 ps duty, against the new deck's 0.639 and 0.278 ps. On the old records both figures fall by 0.03 to 0.06 ps at every corner when the window ends 1.2 ns earlier, and they do not come back when it starts earlier instead, so the clock path is still drifting slowly at the end of the deck (its bias from the start from zero, lane.md).
-- CPU-s on this machine are not comparable with the CI machine's: the new ss deck took 82 ms an iteration here, the 3 ns copy of the old deck 71 ms, and the CI runs about 54 to 57 ms (estimated iterations). By time points and iterations the deck is about 30% cheaper, short of the 40% we aimed at.
+- Errors, bits, eye, margin agreement, energy and duty stay within the bounds we set at every corner (errors and bits unchanged, eye within 1 mV, margin agreement within 1 point, energy within 1%, duty within 0.05 ps). The quadrature error does not: it moved by 0.051 ps at ss and 0.065 ps at ff (0.022 ps at tt), against a bound of 0.05 ps; every lane row is still met, the limit being 1 ps. Most of it comes from the shorter window: the old records measured from the same start to the new window's end give 0.628 and 0.131 ps quadrature at ss and ff (duty 0.264 and 0.103 ps), against the new decks' 0.639 and 0.094 ps. On the old records both figures move by 0.03 to 0.06 ps at every corner when the window ends 1.2 ns earlier, and they do not come back when it starts earlier instead, so the clock path is still drifting slowly at the end of the deck (its bias from the start from zero, lane.md). The other 0.037 ps at ff comes from the new sources and start.
+- CPU-s on this machine are not comparable with the CI machine's: the new ss deck took 82 ms an iteration here, the 3 ns copy of the old deck 71 ms, and the CI runs about 54 to 57 ms (estimated iterations). By time points the deck is 31 to 34% cheaper, and by iterations about 23 to 29% (4.3 and 4.7 iterations a point at tt and ff against about 4.0 before), short of the 40% we aimed at.
 
 CPU-s depend on the machine's load. Time points and iterations do not.
 
