@@ -57,6 +57,7 @@ An operating point read back as a `.nodeset` was not used: within one bench run 
 | CI's `signoff run` of commit b35e320 (gate-filtered interpolator, forwarded clock replayed in the phase table), tt, transistors | 2, 57, 3, all 16, 7, 7 | 0 in 128 | 335.1 mV, 0.836 UI | 0.714 UI (model 0.793 UI, 11.1% apart) | 0.864 pJ/bit | 0 | 3 | 1176 CPU-s |
 | the same run, ss | 12, 4, 0, all 16, 14, 13 | 0 in 128 | 299.4 mV, 0.687 UI | 0.490 UI (model 0.554 UI, 13.1% apart) | 0.732 pJ/bit | -0.59 | 3 | 1116 CPU-s |
 | the same run, ff | 4, 61, 3, all 16, 1, 1 | 0 in 128 | 326.8 mV, 0.911 UI | 0.537 UI (model 0.588 UI, 9.5% apart) | 1.058 pJ/bit | -0.41 | 3 | 1241 CPU-s |
+| `signoff sim signoff/acaphi.toml lane --corner tt` with the cheaper deck (lane-cost.md), transistors | 0, 56, wphase 3, trims 16 18 18 20 16 18 18 13, 7, 7 (trained on the model) | 0 in 128 | 333.2 mV, 0.837 UI | 0.516 UI (model 0.590 UI, 14.49% apart) | 0.872 pJ/bit | -0.97 | 3 | 1744 CPU-s for 11.49 ns, 5818 time points, on a machine at a load of six to eight |
 | trial at tt: a scratch copy of `benches/lane/lane` with the model steps replaced by fixed codes, same deck and measurements, transistors | 28, 20, 1, all 16, 7, 7 (not trained) | 0 in 128 | 332.5 mV, 0.806 UI | 0.119 UI (d0 0.197, d90 0.119, d180 0.203, d270 0.119) | 0.804 pJ/bit | +0.91 (61 late, 3 early) | 3 | 1446 CPU-s for 11.1 ns |
 
 In the run of e572401 the margin agreement at ss is 24.5%, over the specification's 20% (signoff/pending). The lane's four data slicers sample 10.8 to 11.5 ps early of their eye centres there (lane_margin_offset_ps), and the model's widest clean margin, 0.678 UI, is at data code 36, three codes later within the UI (16 codes a UI) than the trained code 1; the model's clean margin at code 1 is 0.372 UI and the lane's 0.299 UI. Training thus lands about 11 ps early at ss since div2 was mended for the crossed corner, and on that slope of the eye the small timing differences between model and lane weigh more than at the centre. The interpolator's codes bunched (5.6 to 8.6 ps steps in mid quadrant at ss, 16.6 ps at tt, 28.8 ps at ff), and training centres the data code in codes, not in time. With the gate-filtered interpolator (pi-linearity.md) training lands on the widest clean margin at tt and within one and two codes of it at ss and ff, and the agreement is 11.1, 13.1 and 9.5% (CI run of b35e320 above).
