@@ -194,9 +194,10 @@ Xre2 en2 cw cwb re2 vdd vss rx_deser_flop wire={wire}
 Xre3 he3 cw cwb re3 vdd vss rx_deser_flop wire={wire}
 
 * START CHAIN
+* start2 takes start0 half a cycle on, not start1: the tap tree loads start1 for P = 1, and at ss its 62.5 ps hop then missed, which started the read a cycle late (rx_deser-read-start-slip.md).
 Xstart0 wstart c0 c0b start0 vdd vss rx_deser_flop wire={wire}
 Xstart1 start0 c90 c90b start1 vdd vss rx_deser_flop wire={wire}
-Xstart2 start1 c180 c180b start2 vdd vss rx_deser_flop wire={wire}
+Xstart2 start0 c180 c180b start2 vdd vss rx_deser_flop wire={wire}
 Xstart3 start2 c270 c270b start3 vdd vss rx_deser_flop wire={wire}
 
 * LAUNCH TAP
