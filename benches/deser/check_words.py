@@ -5,7 +5,7 @@ import sys
 WORD_PERIOD = 500e-12
 SAMPLE_BEFORE_EDGE = 20e-12   # setup of the logic flip-flop that takes the word
 CK1_AFTER_CK2 = 150e-12
-MIN_WORDS = 8                 # words a start must compare
+MIN_WORDS = 5                 # words a start must compare: from the first whole word to the reads after the moves
 
 
 def fail(message):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import sys
 
 UI = 62.5e-12
@@ -19,8 +20,9 @@ WSTART_EDGE = 15e-12
 # so every start moves 270 ps both ways and each range's worst end is started once.
 STARTS = (20, 43, 52, 11)
 DRIFT_PS = 270.0
-SETTLE_CYCLES = 10         # start to the first compared word
-HOLD_CYCLES = 0            # still data clock between drift legs
+MOVE_AFTER_CYCLES = 2      # start to the first move, after the launch flop took the tap
+SETTLE_CYCLES = 8          # start to the first compared word, the first whole word at the outputs
+TAIL_CYCLES = 4.4          # end of the moves to the last compared launch, reads of the last fill included
 GAP_CYCLES = 4             # wstart low, and the data clock moved to the next start
 FIRST_RISE_CYCLE = 3       # the dividers run from cycle 1
 
@@ -58,18 +60,17 @@ def plan(starts, drift_ps, leg_cycles, tap_delay_ps, centring=0):
             phase += step
             knots.append((cycle, phase))
         rise = cycle
-        cycle += SETTLE_CYCLES
-        compare_from = cycle
-        for move in (drift_ps, -drift_ps, -drift_ps, drift_ps):
+        cycle += MOVE_AFTER_CYCLES
+        # Earlier first, then straight through to later at the same rate, and stay: the
+        # shortest fill, at the end, reaches the outputs soonest.
+        for move, legs in ((-drift_ps, 1), (2 * drift_ps, 2)):
             knots.append((cycle, phase))
-            cycle += leg_cycles
+            cycle += legs * leg_cycles
             phase += move
             knots.append((cycle, phase))
-            cycle += HOLD_CYCLES
         events.append(dict(number=number, theta=theta, phase=start_rule(theta, centring), rise=rise,
-                           compare_from=compare_from, compare_to=cycle + 2, fall=cycle + 3))
-        # The buffer's reads reach the outputs two cycles later
-        cycle += 4
+                           compare_from=rise + SETTLE_CYCLES, compare_to=cycle + TAIL_CYCLES, fall=cycle + TAIL_CYCLES + 1))
+        cycle += TAIL_CYCLES + 2
     knots.append((cycle, phase))
     return knots, events, cycle
 
@@ -155,7 +156,9 @@ def main():
         sys.exit("sources.py: the drift is too fast for its legs")
 
     knots, starts_planned, cycles = plan(starts, args.drift_ps, args.leg_cycles, args.tap_delay_ps, args.centring_codes)
-    stop = CLOCK_START + (cycles + 1) * CYCLE
+    # The last compared word is sampled on the ck2 edge after it, at most two cycles on
+    stop = CLOCK_START + (starts_planned[-1]["compare_to"] + 2.1) * CYCLE
+    cycles = math.ceil(cycles)
     stream_cycles = cycles + 3 + LEAD_CYCLES
     stream = prbs7(STREAM_START + 4 * stream_cycles + EDGE_STREAM_OFFSET + 8)[STREAM_START:]
     deck = [f"* {len(starts_planned)} starts, {args.drift_ps:.0f} ps drift in {args.leg_cycles} cycles, stop {stop * 1e9:.4f} ns"]
