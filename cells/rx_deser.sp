@@ -29,6 +29,37 @@ Csfbn sfbn vss {0.15f*wire*cfactor}
 Cq q vss {0.15f*wire*cfactor}
 .ends rx_deser_flop
 
+* START FLIP-FLOP
+* The flop with its master output m (inverted) as a port. m holds the bit from the clock's rise until its fall, so the next start flop, a quarter cycle on, takes a settled bit and keeps a quarter cycle of hold, whatever loads q.
+.subckt rx_deser_startflop d c cb q m vdd vss params: wire=1
+Nmtgn d cb mlatch vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum, 125 ps or more a hop
+Nmtgp d c mlatch vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nminvp m mlatch vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum, FO3 with the hop inverter
+Nminvn m mlatch vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nmfbp1 mfbp m vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum keeper
+Nmfbp2 mlatch cb mfbp vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nmfbn2 mlatch c mfbn vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nmfbn1 mfbn m vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+
+Nstgn m c slatch vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum
+Nstgp m cb slatch vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nsinvp q slatch vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ one TG and one inverter next, 6 ps at tt (inv_lvt_tt)
+Nsinvn q slatch vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nsfbp1 sfbp q vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum keeper
+Nsfbp2 slatch c sfbp vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nsfbn2 slatch cb sfbn vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nsfbn1 sfbn q vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+
+Cmlatch mlatch vss {0.15f*wire*cfactor}
+Cm m vss {0.15f*wire*cfactor}
+Cmfbp mfbp vss {0.15f*wire*cfactor}
+Cmfbn mfbn vss {0.15f*wire*cfactor}
+Cslatch slatch vss {0.15f*wire*cfactor}
+Csfbp sfbp vss {0.15f*wire*cfactor}
+Csfbn sfbn vss {0.15f*wire*cfactor}
+Cq q vss {0.15f*wire*cfactor}
+.ends rx_deser_startflop
+
 * OUTPUT FLIP-FLOP
 * The port driver hangs on slatch beside the keeper inverter, so the logic load stays off the latch.
 .subckt rx_deser_outflop d c cb q vdd vss params: wire=1
@@ -194,11 +225,17 @@ Xre2 en2 cw cwb re2 vdd vss rx_deser_flop wire={wire}
 Xre3 he3 cw cwb re3 vdd vss rx_deser_flop wire={wire}
 
 * START CHAIN
-* start2 takes start0 half a cycle on, not start1: the tap tree loads start1 for P = 1, and at ss its 62.5 ps hop then missed, which started the read a cycle late (rx_deser-read-start-slip.md).
-Xstart0 wstart c0 c0b start0 vdd vss rx_deser_flop wire={wire}
-Xstart1 start0 c90 c90b start1 vdd vss rx_deser_flop wire={wire}
-Xstart2 start0 c180 c180b start2 vdd vss rx_deser_flop wire={wire}
-Xstart3 start2 c270 c270b start3 vdd vss rx_deser_flop wire={wire}
+* Each hop takes the previous master, not its q: the tap tree loads q for the chosen P, and at ss a hop from a loaded q missed its edge and started the read a cycle late (rx_deser-read-start-slip.md).
+Xstart0 wstart c0 c0b start0 startm0 vdd vss rx_deser_startflop wire={wire}
+Nhop1p hop1 startm0 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7   $ minimum, 125 ps to settle
+Nhop1n hop1 startm0 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Xstart1 hop1 c90 c90b start1 startm1 vdd vss rx_deser_startflop wire={wire}
+Nhop2p hop2 startm1 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nhop2n hop2 startm1 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Xstart2 hop2 c180 c180b start2 startm2 vdd vss rx_deser_startflop wire={wire}
+Nhop3p hop3 startm2 vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Nhop3n hop3 startm2 vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-7 pdeo=1.42e-7
+Xstart3 hop3 c270 c270b start3 vdd vss rx_deser_flop wire={wire}
 
 * LAUNCH TAP
 * tap = start(wphase0 + 2 wphase1), a tree of transmission gates on static lines.
@@ -522,6 +559,12 @@ Cstart0 start0 vss {0.15f*wire*cfactor}
 Cstart1 start1 vss {0.15f*wire*cfactor}
 Cstart2 start2 vss {0.15f*wire*cfactor}
 Cstart3 start3 vss {0.15f*wire*cfactor}
+Cstartm0 startm0 vss {0.15f*wire*cfactor}
+Cstartm1 startm1 vss {0.15f*wire*cfactor}
+Cstartm2 startm2 vss {0.15f*wire*cfactor}
+Chop1 hop1 vss {0.15f*wire*cfactor}
+Chop2 hop2 vss {0.15f*wire*cfactor}
+Chop3 hop3 vss {0.15f*wire*cfactor}
 Cwphase0b wphase0b vss {0.15f*wire*cfactor}
 Cwphase1b wphase1b vss {0.15f*wire*cfactor}
 Ctap01 tap01 vss {0.15f*wire*cfactor}
