@@ -37,7 +37,7 @@ Let θ be the time from the f0 rising edge to the dclk rising edge, less tap_del
 
   P = ((θ − 16) mod 64) div 16
 
-so that the dclk edge samples the tap 16 to 31 codes (62.5 to 125 ps) after it rises. The first write instant then lies 144 to 207 codes after the f0 edge that took wstart, and the read instant (f180, or f0 for P < 2) puts the fill, from the write of an entry to its read, at 80 to 112 codes (312 to 437 ps) before the circuit's own delays, which read_start_cycles centres. The drift allowed after a start is then at least 312 ps less the write-to-read setup and hold in each direction, more than the 270 ps of the logic bench's wrap cases.
+so that the dclk edge samples the tap 16 to 31 codes (62.5 to 125 ps) after it rises. The first write instant then lies 144 to 207 codes after the f0 edge that took wstart, and the read instant (f180, or f0 for P < 2) puts the fill, from the write of an entry to its read, at 80 to 112 codes (312 to 437 ps) before the circuit's own delays, which read_start_cycles centres. The read instant takes one of two phases for the four write phases, so the fill spreads over 31 codes (121 ps), not the quarter cycle of the architecture. In the cell each start flop takes the master of the one before, so the tap tree's load on startP never makes a later start flop, or the read start, miss its edge (rx_deser-read-start-slip.md).
 
 The logic gets θ as (data code + dclk_phase) mod 64, where dclk_phase, a register, is θ at data code 0 plus the centring codes (the model sets it from the phase table and deser.figures, as it set sel_phase before).
 
@@ -45,7 +45,7 @@ The cell's own delays move the fill range off the middle of the buffer's room: t
 
   centring = min(round((tap_delay + write_delay + (read_setup − read_hold) / 2) / code), floor(16 − (launch_setup + 6 ps) / code))
 
-so the fill sits mid-way between its limits, but the dclk edge still samples the tap at least 6 ps past its launch setup. The tt, ss and ff cells give 14, 14 and 12 codes (tt and ss capped). The model (dclk_centring_codes) and the deser bench (benches/deser/centring.py) compute it from the same figures. The write side starts before acquisition and again after the offset scan. A start re-centres the fill, so any start after word alignment (a wake or a restart from the kept phase) moves the output by whole entries of 4 bits. The logic keeps the unwrapped data phase (code and wrap count) and the fill of the last start, and corrects rx_gearbox's alignment by 4 bits for each whole entry that the start moved, so words come back at the trained latency.
+so the fill sits mid-way between its limits, but the dclk edge still samples the tap at least 6 ps past its launch setup. The tt, ss and ff cells give 14, 14 and 12 codes (tt and ss capped). At ss the cap leaves the fill 38 ps short of the room's middle: from the table figures a wrap later from the rule's shortest fill leaves 13.6 ps, and 270 ps misses by 6.4 ps (rx_deser-read-start-slip.md, Room at ss). The model (dclk_centring_codes) and the deser bench (benches/deser/centring.py) compute it from the same figures. The write side starts before acquisition and again after the offset scan. A start re-centres the fill, so any start after word alignment (a wake or a restart from the kept phase) moves the output by whole entries of 4 bits. The logic keeps the unwrapped data phase (code and wrap count) and the fill of the last start, and corrects rx_gearbox's alignment by 4 bits for each whole entry that the start moved, so words come back at the trained latency.
 
 ## Table figures (deser.figures)
 

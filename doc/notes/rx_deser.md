@@ -21,12 +21,12 @@ Every flip-flop is the static transmission-gate master-slave of the first cell (
 - **Input.** A one-fin inverter on each slicer output, which is the load the slicer sees (one flop each). The bits are inverted from here to the read mux.
 - **Retiming.** Slicers 0 and 3 change within 40 ps of a dclk edge (slicer 0 just after it, slicer 3 62.5 ps before it), so they are first held on dclkb (h0, h3). On dclk, r0 ← h0, r1 ← s1, r2 ← s2, r3 ← h3, so the word after dclk edge n is {r3, r0, r1, r2}, four consecutive bits (r3 from the previous cycle).
 - **Write side.** launch ← tap[P] and wrun ← launch on dclk. The write pointer is three one-hot flops (s0..s2) on dclk with two NANDs and an inverter per step; a low wrun puts it back on entry 0. Each entry's enable (wrun AND s_i, as a NAND) is latched while dclk is low (`rx_deser_latch`), and `rx_deser_gate` (a NAND of dclk and the latched enable, then an inverter) clocks the entry's eight flops only on the dclk edge that writes it, so the moving pointer cannot glitch an entry clock.
-- **Start chain and tap.** start0..start3 on f0, f90, f180 and f270 from wstart, each on a one-fin pair of its own, so every 62.5 ps hop is made at ss (rx_deser-start-hop.md). tap[P] is picked by a two-level tree of transmission gates on the static wphase lines and goes straight into the launch flop.
+- **Start chain and tap.** start0..start3 on f0, f90, f180 and f270 from wstart, each on a one-fin pair of its own (rx_deser-start-hop.md). Each start flop after start0 takes the master of the one before through a minimum inverter (`rx_deser_startflop`), which holds the bit from its clock's rise to its fall, so a hop never hangs on a q that the tap tree loads (rx_deser-read-start-slip.md). tap[P] is picked by a two-level tree of transmission gates on the static wphase lines and goes straight into the launch flop.
 - **Read side.** a1, a2 and rrun follow start2 on f180, so the read pointer (p0..p2, built like the write pointer) first moves on the fourth f180 edge after start2 rose: read_start_cycles = 4. Each bit's read mux is three transmission gates on p_i and its complement and an inverter, which restores the bit's polarity. ra takes it on f0; rb takes ra for P < 2 (wphase1 low) or the mux for P ≥ 2, through two transmission gates on wphase1, and rb_prev takes rb, both on f180.
 - **Read clocks.** ra, rb, rb_prev and the read pointer are clocked through `rx_deser_lateclock`, eight minimum inverters ahead of the pair, so that the fill is centred (rx_deser-read-centre.md). The start chain and the read start flops keep plain pairs, so tap_delay_ps and the 62.5 ps hops of the start chain do not move.
 - **Outputs and dividers.** q0..q3 ← rb_prev and q4..q7 ← rb data on ck2, q8..q15 the edges alike; the /2 and /4 and their reset are those of the first cell (rx_deser-divider-reset.md).
 
-The cell has 1870 transistors (the two clkdiv cells included), against 926 for the capture-select cell it replaces: 75 flops, 16 output flops, 3 latches, 3 gated pairs, 9 plain and 3 late clock pairs, 180 single devices (input inverters, pointers, muxes, tap tree, read choice, divider reset). Every transistor adds to the lane deck's CPU. We kept flops where the behaviour names one; latches in place of the entry flops would save 192 transistors but write each word one dclk edge earlier than rx_deser-elastic.md says.
+The cell has 1876 transistors (the two clkdiv cells included), against 926 for the capture-select cell it replaces: 75 flops (three of them start flops with their master as a port), 16 output flops, 3 latches, 3 gated pairs, 9 plain and 3 late clock pairs, 186 single devices (input inverters, start hops, pointers, muxes, tap tree, read choice, divider reset). Every transistor adds to the lane deck's CPU. We kept flops where the behaviour names one; latches in place of the entry flops would save 192 transistors but write each word one dclk edge earlier than rx_deser-elastic.md says.
 
 ## Figures
 
@@ -50,10 +50,10 @@ The deser table maker (`benches/tables/deser`) measures the cell itself; the des
 | read_start_cycles | 4 | 4 | 4 |
 | deser_clock_ps | 34.30 | 46.07 | 27.16 |
 | slicer_q_delay_ps (rise, fall) | 28.98 (23.38, 28.98) | 37.40 (29.71, 37.40) | 23.73 (19.38, 23.73) |
-| drift allowed later, at the shortest fill (ps) | 290.4 | 280.0 | 295.0 |
-| drift allowed earlier, at the longest fill (ps) | 321.7 | 319.3 | 318.9 |
+| left after 270 ps later, at the rule's shortest fill (ps) | 20.6 | -6.4 | 39.8 |
+| left after 270 ps earlier, at the rule's longest fill (ps) | 55.4 | 69.7 | 38.0 |
 
-tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt) on the cell before the start-hop fix (rx_deser-start-hop.md), whose tap delays at tt differ from the fixed cell's only in P = 2 and 3. ss and ff are the table maker inside the same bench (`--corner ss` and `--corner ff`, stopped after the tables) on the fixed cell; at ss figures.py was rerun by hand on that run's own window, read, tap and delay figures, after its limit on the read hold was widened from a quarter to half a cycle (73.13 ps had been refused). The drift rows follow rx_deser-read-centre.md: 312.5 ps less write_delay_ps less read_setup_ps, and 312.5 ps plus write_delay_ps less read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by up to 17 ps between paths; the start rule uses the largest, which puts every dclk edge 16 to 35 codes after its tap, always clear of launch_setup_ps.
+tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt) on the cell before the start-hop fix (rx_deser-start-hop.md), whose tap delays at tt differ from the fixed cell's only in P = 2 and 3. ss and ff are the table maker inside the same bench (`--corner ss` and `--corner ff`, stopped after the tables) on the fixed cell; at ss figures.py was rerun by hand on that run's own window, read, tap and delay figures, after its limit on the read hold was widened from a quarter to half a cycle (73.13 ps had been refused). The last two rows are the room of rx_deser-read-start-slip.md (Room at ss): the rule's fill with the centring codes, (81 + c) to (112 + c) codes less tap_delay_ps, against write_delay_ps + read_setup_ps and 750 ps + write_delay_ps − read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by up to 17 ps between paths; the start rule uses the largest, which puts every dclk edge 16 to 35 codes after its tap, always clear of launch_setup_ps.
 
 The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14), 746 s at ss (109, 520, 102, 15) and 811 s at ff (115, 572, 105, 19), on a machine shared with three other helpers' simulations; the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
 
@@ -80,9 +80,10 @@ Bench `deser_wrap` in signoff/acaphi.toml (`benches/deser/wrap`, `make deser-wra
 - fixed clocks with 12 ps edges through 50 Ω; dclk and dclkb as PWL sources through 50 Ω whose edges follow a phase that `sources.py` plans; slicer-like PRBS7 sources (15 ps edges, 200 Ω, 30 ps after their slicer clock, edge slicers 31.25 ps earlier and forty bits ahead) that follow the same phase, so each slicer keeps its bit for one data clock cycle however the clock moves;
 - wstart rising 90 ps after an f0 edge (a ck2 rise plus a logic clock-to-q), 15 ps edge through 1 kΩ, wphase from the start rule two cycles before it, static;
 - the start at θ + tap_delay_ps after f0, one start in each P range, four codes inside it, two at each end, so both the shortest and the longest fill of the rule are started once. The rule takes the centring codes that the model writes into dclk_phase (rx_deser-elastic.md, Start rule; `centring.py` from the bench's own table), so with the tt, ss and ff cells' 14, 14 and 12 codes the starts are θ = 6, 29, 38, 61 (tt, ss) and 8, 31, 40, 63 (ff); the run below had no centring (θ = 20, 43, 52, 11);
-- from ten cycles after the start, the data clock moves 270 ps later in four f0 cycles (67.5 ps a cycle), back, 270 ps earlier and back, so its edge crosses the f0 edge where the data code wraps in each direction.
+- from two cycles after the start (once the launch flop has taken the tap), the data clock moves 270 ps earlier in four f0 cycles (67.5 ps a cycle), then straight on to 270 ps later in eight, and stays there, so its edge crosses the f0 edge where the data code wraps in each direction. The longest fill comes first, because its entries reach the outputs about three cycles after they are written; the shortest, at the end, reaches them within two;
+- 2 ps time steps (rx_deser-read-start-slip.md, Bench time step).
 
-`check_words.py` reads q0..q15 20 ps before each ck2 rise, takes the words launched from ten cycles after the start to two cycles after the last move, and finds the one shift of the sent stream with the fewest words in error, data and edge at the same shift: a lost or repeated bit leaves every word on one side of it in error. deser_wrap_errors is the sum over the starts; the row holds it at 0, and a second row holds it at ss with rfactor and cfactor 0.8. deser_starts_run must be 4. A run also fails on a sample within 30% of vdd of vdd/2, on ck1 off the first and every second ck2 edge, or on ck2 off 500 ps.
+`check_words.py` reads q0..q15 20 ps before each ck2 rise, takes the words launched from eight cycles after the start (the first whole word at the outputs) to 4.4 cycles after the last move, six words at ss, and finds the one shift of the sent stream with the fewest words in error, data and edge at the same shift: a lost or repeated bit leaves every word on one side of it in error. deser_wrap_errors is the sum over the starts; the row holds it at 0, and a second row holds it at ss with rfactor and cfactor 0.8. deser_starts_run must be 4. A run also fails on a sample within 30% of vdd of vdd/2, on ck1 off the first and every second ck2 edge, or on ck2 off 500 ps.
 
 | Start (θ codes, P) | 20, 0 | 43, 1 | 52, 2 | 11, 3 |
 |---|---|---|---|---|
