@@ -147,8 +147,9 @@ def main():
         sys.exit("sources.py: --drift-ps out of range")
     if not 0.0 <= args.tap_delay_ps < 125.0:
         sys.exit("sources.py: --tap-delay-ps out of range")
-    if not 0 <= args.centring_codes < 16:
-        sys.exit("sources.py: --centring-codes must be 0..15")
+    # centring.py allows more than 16 codes only where the launch flop takes a tap after dclk
+    if not 0 <= args.centring_codes < 32:
+        sys.exit("sources.py: --centring-codes must be 0..31")
     if not 0.0 < args.slicer_delay_ps < 125.0:
         sys.exit("sources.py: --slicer-delay-ps must be under half a cycle")
     # A drift of more than 40% of a cycle each cycle is no longer a slow wander
