@@ -45,7 +45,7 @@ The cell's own delays move the fill range off the middle of the buffer's room: t
 
   centring = min(round((tap_delay + write_delay + (read_setup − read_hold) / 2) / code), floor(16 − (launch_setup + 6 ps) / code))
 
-so the fill sits mid-way between its limits, but the dclk edge still samples the tap at least 6 ps past its launch setup. The tt, ss and ff cells give 14, 14 and 12 codes (tt and ss capped). At ss the cap leaves the fill 38 ps short of the room's middle: from the table figures a wrap later from the rule's shortest fill leaves 13.6 ps, and 270 ps misses by 6.4 ps (rx_deser-read-start-slip.md, Room at ss). The model (dclk_centring_codes) and the deser bench (benches/deser/centring.py) compute it from the same figures. The write side starts before acquisition and again after the offset scan. A start re-centres the fill, so any start after word alignment (a wake or a restart from the kept phase) moves the output by whole entries of 4 bits. The logic keeps the unwrapped data phase (code and wrap count) and the fill of the last start, and corrects rx_gearbox's alignment by 4 bits for each whole entry that the start moved, so words come back at the trained latency.
+so the fill sits mid-way between its limits, but the dclk edge still samples the tap at least 6 ps past its launch setup. The tt, ss and ff cells gave 14, 14 and 12 codes (tt and ss capped); with the start hops on the masters (rx_deser-read-start-slip.md) the ss cell gives 15 (capped) and ss with the passives at 0.8 gives 16 (capped). At ss the cap leaves the fill 27.5 ps short of the room's middle: from the table figures 270 ps later from the rule's shortest fill leaves 4.2 ps, and a wrap 24.2 ps (rx_deser-read-start-slip.md, Room at ss). The model (dclk_centring_codes) and the deser bench (benches/deser/centring.py) compute it from the same figures. The write side starts before acquisition and again after the offset scan. A start re-centres the fill, so any start after word alignment (a wake or a restart from the kept phase) moves the output by whole entries of 4 bits. The logic keeps the unwrapped data phase (code and wrap count) and the fill of the last start, and corrects rx_gearbox's alignment by 4 bits for each whole entry that the start moved, so words come back at the trained latency.
 
 ## Table figures (deser.figures)
 

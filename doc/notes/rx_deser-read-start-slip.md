@@ -20,6 +20,8 @@ The table maker does not see it with P = 2 or 3 in the bench: it counts read_sta
 
 tt and ff are the figures in rx_deser.md (tt on the cell before the start-hop fix). Three entries hold a wrap each way and the rule's spread at ss with 103 ps to spare, and 270 ps each way with 63 ps. But the centring is capped at 14 codes by the launch margin, where the figures ask for 24, so the fill sits 38 ps short of the room's middle: at the rule's shortest fill (θ + c − 16 at 31 codes into a half cycle) a wrap later leaves 13.6 ps and 270 ps later misses by 6.4 ps. The bench's starts sit 4 codes inside the ranges and keep 9.2 ps. The centring formula matches the figures; the failing starts were not short of room, their read started a cycle late, so the centring is unchanged.
 
+With the fix below the ss tap delay fell to 68.34 ps (the tap tree no longer shares start0 with a hop) and launch_setup_ps to -3.01 ps, so the cap and the centring are 15 codes (the bench's own table, `signoff sim signoff/acaphi.toml deser_wrap --corner ss`, transistors): the fill is 306.7 to 427.8 ps, 27.5 ps short of the room's middle, and 270 ps later from the rule's shortest fill leaves 4.2 ps (a wrap 24.2 ps), 270 ps earlier from its longest 59.1 ps (a wrap 79.1 ps). The bench's starts keep 19.8 ps later and 74.7 ps earlier.
+
 **Attempts.**
 
 1. The read clock pairs delayed about 50 ps (rx_deser-read-centre.md): moved the room 20 ps later at tt. Kept.
@@ -33,6 +35,14 @@ The behaviour of rx_deser-elastic.md is unchanged: every startP still rises on t
 
 The wrap bench's decks ran with 1 ps steps. One start (θ = 6 at ss, the cell of attempt 3a, the bench's new moves, on the CI run's tables and ss header, direct ngspice) with 1 ps and with 2 ps steps gave the same words (0 of 7 in error, shift 31 and 31) and every one of 143 output crossings (ck2, ck1, q0..q15) within 0.12 ps; 8194 against 4835 time points and 599 against 365 s of analysis time, run side by side. The bench now takes 2 ps steps.
 
+## Results
+
+| Run (transistors, signoff sim, this cell) | Words in error, compared | Shift at each start (bits) | Centring (codes) |
+|---|---|---|---|
+| `deser_wrap --corner ss --out build/wrap_ss`, starts θ = 5, 28, 37, 60 (P = 0..3) | 0 of 24 | 31, 31, 31, 31 | 15 |
+
+All four starts now give the same shift, as the start rule says. The run at ss with the passives at 0.8 first stopped in sources.py, which refused its 16 centring codes (launch_setup_ps -6.10 ps there, so the cap is 16); sources.py now takes up to 31.
+
 ## Not done
 
-- The rule's shortest fill with 270 ps of later drift at ss (-6.4 ps from the figures). Reads on all four fixed phases would bring the spread to a quarter cycle, as the architecture asks, and give about 30 ps each way; two more inverters in the three late read pairs would move the room about 12 ps at ss. Neither was tried; both change the latency and the logic's fill.
+- Little room is left on the later side at ss: 4.2 ps after 270 ps from the rule's shortest fill, by the figures. Reads on all four fixed phases would bring the spread to a quarter cycle, as the architecture asks, and give about 30 ps each way; two more inverters in the three late read pairs would move the room about 12 ps at ss. Neither was tried; both change the latency and the logic's fill.

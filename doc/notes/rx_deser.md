@@ -42,18 +42,19 @@ The deser table maker (`benches/tables/deser`) measures the cell itself; the des
 |---|---|---|---|
 | retime_setup_ps | 7.49 | 11.49 | 4.49 |
 | retime_hold_ps | 2.46 | 5.47 | 3.46 |
-| tap_delay_ps (P = 0, 1, 2, 3) | 58.38 (50.48, 44.61, 58.38, 41.23) | 75.05 (75.05, 68.71, 70.44, 60.69) | 36.00 (36.00, 31.86, 34.07, 29.36) |
-| launch_setup_ps | 1.08 | -1.52 | -1.64 |
+| tap_delay_ps (P = 0, 1, 2, 3) | 58.38 (50.48, 44.61, 58.38, 41.23) | 68.34 (68.34, 59.84, 64.43, 59.92) | 36.00 (36.00, 31.86, 34.07, 29.36) |
+| launch_setup_ps | 1.08 | -3.01 | -1.64 |
 | write_delay_ps | 56.53 | 79.96 | 42.63 |
 | read_setup_ps | -34.41 | -47.47 | -25.11 |
 | read_hold_ps | 47.35 | 73.13 | 36.28 |
 | read_start_cycles | 4 | 4 | 4 |
 | deser_clock_ps | 34.30 | 46.07 | 27.16 |
 | slicer_q_delay_ps (rise, fall) | 28.98 (23.38, 28.98) | 37.40 (29.71, 37.40) | 23.73 (19.38, 23.73) |
-| left after 270 ps later, at the rule's shortest fill (ps) | 20.6 | -6.4 | 39.8 |
-| left after 270 ps earlier, at the rule's longest fill (ps) | 55.4 | 69.7 | 38.0 |
+| centring codes | 14 | 15 | 12 |
+| left after 270 ps later, at the rule's shortest fill (ps) | 20.6 | 4.2 | 39.8 |
+| left after 270 ps earlier, at the rule's longest fill (ps) | 55.4 | 59.1 | 38.0 |
 
-tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt) on the cell before the start-hop fix (rx_deser-start-hop.md), whose tap delays at tt differ from the fixed cell's only in P = 2 and 3. ss and ff are the table maker inside the same bench (`--corner ss` and `--corner ff`, stopped after the tables) on the fixed cell; at ss figures.py was rerun by hand on that run's own window, read, tap and delay figures, after its limit on the read hold was widened from a quarter to half a cycle (73.13 ps had been refused). The last two rows are the room of rx_deser-read-start-slip.md (Room at ss): the rule's fill with the centring codes, (81 + c) to (112 + c) codes less tap_delay_ps, against write_delay_ps + read_setup_ps and 750 ps + write_delay_ps − read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by up to 17 ps between paths; the start rule uses the largest, which puts every dclk edge 16 to 35 codes after its tap, always clear of launch_setup_ps.
+tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt) on the cell before the start-hop fix (rx_deser-start-hop.md), whose tap delays at tt differ from the fixed cell's only in P = 2 and 3. ss and ff are the table maker inside the same bench (`--corner ss` and `--corner ff`, stopped after the tables) on the fixed cell; at ss figures.py was rerun by hand on that run's own window, read, tap and delay figures, after its limit on the read hold was widened from a quarter to half a cycle (73.13 ps had been refused). The ss tap delays and launch setup are from the wrap bench's own table on the cell with the start hops on the masters (rx_deser-read-start-slip.md; `signoff sim signoff/acaphi.toml deser_wrap --corner ss --out build/wrap_ss`), whose other ss figures came out as above; tt and ff have not been rerun on it. The last two rows are the room of rx_deser-read-start-slip.md (Room at ss): the rule's fill with the centring codes, (81 + c) to (112 + c) codes less tap_delay_ps, against write_delay_ps + read_setup_ps and 750 ps + write_delay_ps − read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by up to 17 ps between paths; the start rule uses the largest, so no dclk edge comes nearer its tap than the centring allows.
 
 The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14), 746 s at ss (109, 520, 102, 15) and 811 s at ff (115, 572, 105, 19), on a machine shared with three other helpers' simulations; the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
 
@@ -75,15 +76,27 @@ The first cell's lane deck took 1171 to 1591 CPU-s for 11.1 ns in CI runs (READM
 
 ## Wrap bench
 
-Bench `deser_wrap` in signoff/acaphi.toml (`benches/deser/wrap`, `make deser-wrap CORNER=...`), the deser script with its write starts; bench `deser` (`make block-deser`) stops after the clkdiv deck. CI runs the wrap bench at ss and at ss with the passives at 0.8 only, because it takes most of an hour of CPU a corner (deser-wrap-tt-ff on signoff/pending). After the clkdiv deck and the table maker, one run for each write start, side by side, from zero with the dividers in reset as before (rx_deser-bench-operating-point.md):
+Bench `deser_wrap` in signoff/acaphi.toml (`benches/deser/wrap`, `make deser-wrap CORNER=...`), the deser script with its write starts; bench `deser` (`make block-deser`) stops after the clkdiv deck. CI runs the wrap bench at ss and at ss with the passives at 0.8 only, for CPU (deser-wrap-tt-ff on signoff/pending): about 47 CPU-minutes at ss, most of it the table maker and four starts of about 6.5 CPU-minutes each. After the clkdiv deck and the table maker, one run for each write start, side by side, from zero with the dividers in reset as before (rx_deser-bench-operating-point.md):
 
 - fixed clocks with 12 ps edges through 50 Ω; dclk and dclkb as PWL sources through 50 Ω whose edges follow a phase that `sources.py` plans; slicer-like PRBS7 sources (15 ps edges, 200 Ω, 30 ps after their slicer clock, edge slicers 31.25 ps earlier and forty bits ahead) that follow the same phase, so each slicer keeps its bit for one data clock cycle however the clock moves;
 - wstart rising 90 ps after an f0 edge (a ck2 rise plus a logic clock-to-q), 15 ps edge through 1 kΩ, wphase from the start rule two cycles before it, static;
-- the start at θ + tap_delay_ps after f0, one start in each P range, four codes inside it, two at each end, so both the shortest and the longest fill of the rule are started once. The rule takes the centring codes that the model writes into dclk_phase (rx_deser-elastic.md, Start rule; `centring.py` from the bench's own table), so with the tt, ss and ff cells' 14, 14 and 12 codes the starts are θ = 6, 29, 38, 61 (tt, ss) and 8, 31, 40, 63 (ff); the run below had no centring (θ = 20, 43, 52, 11);
+- the start at θ + tap_delay_ps after f0, one start in each P range, four codes inside it, two at each end, so both the shortest and the longest fill of the rule are started once. The rule takes the centring codes that the model writes into dclk_phase (rx_deser-elastic.md, Start rule; `centring.py` from the bench's own table), so with 14 codes (tt) the starts are θ = 6, 29, 38, 61, with 15 (ss) 5, 28, 37, 60, with 16 (ss, passives at 0.8) 4, 27, 36, 59 and with 12 (ff) 8, 31, 40, 63; the first tt run below had no centring (θ = 20, 43, 52, 11);
 - from two cycles after the start (once the launch flop has taken the tap), the data clock moves 270 ps earlier in four f0 cycles (67.5 ps a cycle), then straight on to 270 ps later in eight, and stays there, so its edge crosses the f0 edge where the data code wraps in each direction. The longest fill comes first, because its entries reach the outputs about three cycles after they are written; the shortest, at the end, reaches them within two;
 - 2 ps time steps (rx_deser-read-start-slip.md, Bench time step).
 
 `check_words.py` reads q0..q15 20 ps before each ck2 rise, takes the words launched from eight cycles after the start (the first whole word at the outputs) to 4.4 cycles after the last move, six words at ss, and finds the one shift of the sent stream with the fewest words in error, data and edge at the same shift: a lost or repeated bit leaves every word on one side of it in error. deser_wrap_errors is the sum over the starts; the row holds it at 0, and a second row holds it at ss with rfactor and cfactor 0.8. deser_starts_run must be 4. A run also fails on a sample within 30% of vdd of vdd/2, on ck1 off the first and every second ck2 edge, or on ck2 off 500 ps.
+
+| Start (θ codes, P) at ss | 5, 0 | 28, 1 | 37, 2 | 60, 3 |
+|---|---|---|---|---|
+| words compared | 6 | 6 | 6 | 6 |
+| words in error | 0 | 0 | 0 | 0 |
+| data and edge shift (bits) | 31, 31 | 31, 31 | 31, 31 | 31, 31 |
+| time points | 4425 | 4398 | 4449 | 4402 |
+| ngspice analysis time (s) | 387 | 391 | 396 | 396 |
+
+ss, `signoff sim -j 1 signoff/acaphi.toml deser_wrap --corner ss --out build/wrap_ss`, transistors, this cell (start hops on the masters) and these moves: deser_wrap_errors 0 and deser_starts_run 4, both met. The table maker took 1272 s of analysis time (window 196, read 908, tap 144, slicer 25), the clkdiv deck 7 s, on a machine at a load of about 5 to 8. CI's run of d196445 took 715 s a start at ss for the old moves with 1 ps steps (10878 time points, 8.54 ns); these moves take 5.9 ns, and with 2 ps steps 59% fewer time points. The four starts of the old moves compared 9 words each from ten cycles after the start; these compare 6, from the first whole word to 4.4 cycles after the moves, both extremes of the fill included.
+
+The runs before these moves:
 
 | Start (θ codes, P) | 20, 0 | 43, 1 | 52, 2 | 11, 3 |
 |---|---|---|---|---|
