@@ -40,8 +40,9 @@ The wrap bench's decks ran with 1 ps steps. One start (θ = 6 at ss, the cell of
 | Run (transistors, signoff sim, this cell) | Words in error, compared | Shift at each start (bits) | Centring (codes) |
 |---|---|---|---|
 | `deser_wrap --corner ss --out build/wrap_ss`, starts θ = 5, 28, 37, 60 (P = 0..3) | 0 of 24 | 31, 31, 31, 31 | 15 |
+| `deser_wrap --corner ss --at rfactor=0.8 --at cfactor=0.8 --out build/wrap_ss_low`, starts θ = 4, 27, 36, 59 | 0 of 24 | 31, 31, 31, 31 | 16 |
 
-All four starts now give the same shift, as the start rule says. The run at ss with the passives at 0.8 first stopped in sources.py, which refused its 16 centring codes (launch_setup_ps -6.10 ps there, so the cap is 16); sources.py now takes up to 31.
+All four starts now give the same shift, as the start rule says. The run at ss with the passives at 0.8 first stopped in sources.py, which refused its 16 centring codes (launch_setup_ps -6.10 ps there, so the cap is 16); sources.py now takes up to 31. From that run's figures (tap_delay_ps 55.26, write_delay_ps 68.81, read_setup_ps -41.20, read_hold_ps 64.03) the room there is 27.6 to 754.8 ps and the fill 323.6 to 444.7 ps, which leaves 26.0 ps later and 40.0 ps earlier after 270 ps. tt and ff were not run on this cell.
 
 ## Not done
 

@@ -94,7 +94,7 @@ Bench `deser_wrap` in signoff/acaphi.toml (`benches/deser/wrap`, `make deser-wra
 | time points | 4425 | 4398 | 4449 | 4402 |
 | ngspice analysis time (s) | 387 | 391 | 396 | 396 |
 
-ss, `signoff sim -j 1 signoff/acaphi.toml deser_wrap --corner ss --out build/wrap_ss`, transistors, this cell (start hops on the masters) and these moves: deser_wrap_errors 0 and deser_starts_run 4, both met. The table maker took 1272 s of analysis time (window 196, read 908, tap 144, slicer 25), the clkdiv deck 7 s, on a machine at a load of about 5 to 8. CI's run of d196445 took 715 s a start at ss for the old moves with 1 ps steps (10878 time points, 8.54 ns); these moves take 5.9 ns, and with 2 ps steps 59% fewer time points. The four starts of the old moves compared 9 words each from ten cycles after the start; these compare 6, from the first whole word to 4.4 cycles after the moves, both extremes of the fill included.
+ss, `signoff sim -j 1 signoff/acaphi.toml deser_wrap --corner ss --out build/wrap_ss`, transistors, this cell (start hops on the masters) and these moves: deser_wrap_errors 0 and deser_starts_run 4, both met. At ss with the passives at 0.8 (`--at rfactor=0.8 --at cfactor=0.8 --out build/wrap_ss_low`, 16 centring codes, starts θ = 4, 27, 36, 59) the four starts also gave 0 words in error of 24, all at shift 31, in 334 to 360 s each (4392 to 4510 time points), and the table maker 793 s; deser_wrap_passives_low met. The table maker took 1272 s of analysis time (window 196, read 908, tap 144, slicer 25), the clkdiv deck 7 s, on a machine at a load of about 5 to 8. CI's run of d196445 took 715 s a start at ss for the old moves with 1 ps steps (10878 time points, 8.54 ns); these moves take 5.9 ns, and with 2 ps steps 59% fewer time points. The four starts of the old moves compared 9 words each from ten cycles after the start; these compare 6, from the first whole word to 4.4 cycles after the moves, both extremes of the fill included.
 
 The runs before these moves:
 
