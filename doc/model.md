@@ -195,7 +195,7 @@ On the synthetic corner (`test_model --corner`, synthetic tables with the elasti
 
 - **Capture-select registers lost.** The first writes of `sel phase` and `sel clock to q` came on the first ck1 edge after the RX reset fell, inside rx_logic's reset synchroniser, so sel followed the wrong rule and 3504 captures fell inside rx_deser's window. Fix: the model waits 4 words, writes, reads both back and fails on a mismatch.
 - **A sel change applied to past captures.** The ck2 edge evaluated the last one and a half cycles of captures with the codes of that edge, so a sel change reached captures made before it. Fix: each capture is its own event at its f edge, and the logic's lines settle 40 ps after the edge.
-- **Noise that fell with the gain.** With the noise referred to the amplifier's input, the tt tables with the amplifier scaled to a gain of 0.005 (as the slicer helper's fault `tests/faults/rx_amp_cal_gates.patch` leaves it, under 2 mV out) still trained, and gave a margin of 0.45 UI. Fix: the noise is taken at the slicer's input, and the same tables now stop training with error 7 (no error-free offset).
+- **Noise that fell with the gain.** With the noise referred to the amplifier's input, the tt tables with the amplifier scaled to a gain of 0.005 (as the fault `tests/faults/rx_amp_cal_gates.patch` leaves it, under 2 mV out) still trained, and gave a margin of 0.45 UI. Fix: the noise is taken at the slicer's input, and the same tables now stop training with error 7 (no error-free offset).
 - **Negative drift outran the TX.** Data moving earlier by more than the TX pipeline's 500 ps asked for amplifier output that did not exist yet. Fix: `data_delay_ps` gives the room, and the model says so when it is short.
 
 ## Assumptions and limits

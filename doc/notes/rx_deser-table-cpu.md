@@ -25,7 +25,7 @@ A step costs about 2.6 Newton iterations a time point and a point a picosecond, 
 
 ## Results
 
-CPU is the user time of `signoff sim` on a scratch configuration under build/deser-cost/ that includes signoff/acaphi.toml and adds `benches/tables/deser $SIGNOFF_DIR` with cells rx_deser, clkdiv and slicer, one corner a run (transistors). The machine ran other helpers' ngspice jobs at a load of 6 to 8 on 8 cores, against CI's run beside its own benches, so the ratios are rough: the old maker's window deck, run here at tt beside the new maker's ff, took 160 s against CI's 133 s.
+CPU is the user time of `signoff sim` on a scratch configuration under build/deser-cost/ that includes signoff/acaphi.toml and adds `benches/tables/deser $SIGNOFF_DIR` with cells rx_deser, clkdiv and slicer, one corner a run (transistors). The machine ran other ngspice jobs at a load of 6 to 8 on 8 cores, against CI's run beside its own benches, so the ratios are rough: the old maker's window deck, run here at tt beside the new maker's ff, took 160 s against CI's 133 s.
 
 | | tt | ss | ff |
 |---|---|---|---|

@@ -56,7 +56,7 @@ The deser table maker (`benches/tables/deser`) measures the cell itself; the des
 
 tt is the deser bench through `signoff sim signoff/acaphi.toml deser --corner tt` (run folder build/deser_tt) on the cell before the start-hop fix (rx_deser-start-hop.md), whose tap delays at tt differ from the fixed cell's only in P = 2 and 3. ss and ff are the table maker inside the same bench (`--corner ss` and `--corner ff`, stopped after the tables) on the fixed cell; at ss figures.py was rerun by hand on that run's own window, read, tap and delay figures, after its limit on the read hold was widened from a quarter to half a cycle (73.13 ps had been refused). The ss tap delays and launch setup are from the wrap bench's own table on the cell with the start hops on the masters (rx_deser-read-start-slip.md; `signoff sim signoff/acaphi.toml deser_wrap --corner ss --out build/wrap_ss`), whose other ss figures came out as above; tt and ff have not been rerun on it. The last two rows are the room of rx_deser-read-start-slip.md (Room at ss): the rule's fill with the centring codes, (81 + c) to (112 + c) codes less tap_delay_ps, against write_delay_ps + read_setup_ps and 750 ps + write_delay_ps − read_hold_ps. A negative read setup means the entry may reach the read mux that long after the f edge at the pin, since the read pairs are late. The tap delays differ by up to 17 ps between paths; the start rule uses the largest, so no dclk edge comes nearer its tap than the centring allows.
 
-The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14), 746 s at ss (109, 520, 102, 15) and 811 s at ff (115, 572, 105, 19), on a machine shared with three other helpers' simulations; the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
+The table maker took 708 s of ngspice analysis time at tt (window 126, write and read 455, tap 114, slicer 14), 746 s at ss (109, 520, 102, 15) and 811 s at ff (115, 572, 105, 19), on a machine shared with three other simulation jobs (the maker before doc/notes/rx_deser-table-cpu.md, which cut it to 544, 520 and 492 CPU-s); the first cell's took 51 CPU-s. Most of it is the two full cells of the read bisection, which every step repeats with its operating point.
 
 
 ## Lane

@@ -57,7 +57,7 @@ The details are in rx_deser-table-cpu.md. The figures keep their meaning (rx_des
 
 ## Results
 
-CPU is the user time of `signoff sim` for one maker at one corner, in CPU-s. The machine ran other helpers' jobs at the same time.
+CPU is the user time of `signoff sim` for one maker at one corner, in CPU-s. The machine ran other jobs at the same time.
 
 | Maker | Corner | Old | New | Comparison |
 |---|---|---|---|---|
