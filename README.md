@@ -13,28 +13,35 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints.
 
-### This version (elastic rx_deser, scan on a circle, offsets in the loop)
+### This version (tracking: elastic rx_deser, scan on a circle centred in time, offsets in the loop)
 
-`bash .ci/run` on a clean clone of d196445 with an empty HOME ran every bench, but its model and lane benches stopped on a stale check of deser.figures in benches/model/model (the capture-select cell's `setup_ps`), which the next commit mends. Its other rows are below. The model and lane figures come from `signoff sim signoff/acaphi.toml lane --corner C` on the mended script, run on the tables that CI run had made (transistors for the lane, model for the rest).
+`bash .ci/run` on a clean clone of 8784aac with an empty HOME ended SIGNOFF OPEN, exit 0: every row met but the idle, half-rate and flow rows that are not built yet, and the three faults caught. Its `signoff run signoff/acaphi.toml` (schematic netlists with wire loads of 0.15 fF a net) gave the figures below (transistors for the lane and block benches, model for the rest). The deser_wrap figures at tt and ff are `signoff sim signoff/acaphi.toml deser_wrap --corner C` on the same sources, outside CI.
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s, bits compared after lock | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | transistors, lane |
-| Amplifier eye, height and width | 333.3 mV, 0.836 UI | 292.0 mV, 0.677 UI | 328.9 mV, 0.907 UI | 200 mV and 0.55 UI at ss | transistors, lane |
-| Model against lane: eye height, margin at the sampling instant | 0.26%, 15.11% | 2.88%, 4.99% | 1.12%, 2.03% | 20% each | model and transistors |
-| Energy per bit | 0.872 pJ | 0.741 pJ | 1.068 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
-| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.033, 0.305 ps | 0.314, 0.690 ps | 0.088, 0.159 ps | 1 ps each (plan) | transistors, lane |
-| Edge slicers' vote balance | -1 | -0.63 | -0.41 | not judged | transistors, lane |
-| rx_deser words in error over four write starts with 270 ps moves each way | not run in CI | **5 of 36**; 0 of 36 with the passives at 0.8 | not run in CI | 0 (our row, ss) | transistors, deser_wrap |
-| Trained data, edge code, write phase | 0, 56, 3 | 13, 4, 0 | 6, 61, 0 | | model (logic trained) |
-| Trained data code from the widest clean margin | **2 codes** | 0 | 0 | 1 (our row) | model |
-| Buffer fill at the handed codes | 326 ps | 401 ps | 437 ps | | model |
-| Latency at the circuits' release; worst of the 8 releases | 5.19; 5.94 | 5.22; 5.97 | 5.29; 6.04 | 6 | model |
-| Sampling margin at 1e-12 (estimate), worst of 8 dither records | 0.439 UI | 0.411 UI | 0.425 UI | 0.3 UI (stretch) | model |
-| Interpolator behind rx_clkrx and div2: INL, non-monotonic steps, least swing | | 6.85 deg, 0, 0.3155 V | | 15 deg, 0 at ss | transistors, interp (CI run) |
-| Logic bench: failures, cases, listed misses; reset unknowns | 0, 31, 4; 0 | | | 0; 0 | model and RTL (`benches/logic/logic`) |
+| Amplifier eye, height and width | 333.9 mV, 0.837 UI | 291.8 mV, 0.678 UI | 328.8 mV, 0.907 UI | 200 mV and 0.55 UI at ss | transistors, lane |
+| Amplifier eye by peak distortion (worst data and neighbour pattern) | | 297.4 mV | | 200 mV at ss (our row) | model |
+| Model against lane: eye height, margin at the sampling instant | 0.44%, 10.84% | 2.98%, 4.83% | 1.09%, 1.59% | 20% each | model and transistors |
+| Energy per bit | 0.873 pJ | 0.741 pJ | 1.069 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.021, 0.283 ps | 0.278, 0.639 ps | 0.104, 0.094 ps | 1 ps each (plan) | transistors, lane |
+| Edge slicers' vote balance | -0.97 | -0.59 | -0.34 | not judged | transistors, lane |
+| rx_deser words in error over four write starts, each moved 270 ps earlier and then to 270 ps later | 0 of 24; 0 of 24 with the passives at 0.8 (outside CI) | 0 of 24; 0 of 24 with the passives at 0.8 | WRAP_FF | 0 (our row, ss) | transistors, deser_wrap |
+| Trained data, edge code, write phase; centring codes | 2, 56, 0; 14 | 13, 4, 0; 15 | 6, 61, 0; 11 | | model (logic trained) |
+| Trained data code from the widest clean margin, at the circuits' release; worst of the 8 releases | 0; 1 | 0; 1 | 0; 1 | 1 (our row, the circuits' release) | model |
+| Buffer fill at the handed codes | 448 ps | 398 ps | 437 ps | | model |
+| Latency at the circuits' release; worst of the 8 releases | 5.19; 5.69 | 5.22; 5.47 | 5.29; 5.54 | 6 | model |
+| Clean margin at the trained code; margin at 1e-12 (estimate), worst of 8 dither records | 0.801; 0.528 UI | 0.615; 0.403 UI | 0.834; 0.423 UI | 0.3 UI (stretch) | model |
+| Slicer resolve, 20 mV, worst of five common modes | | 45.7 ps | | 60 ps at ss | transistors, slicer |
+| Residual slicer offset after trim, 32 seeds by 8 slicers | 4.5 mV | 5.5 mV | 5.5 mV | 15 mV | transistors, offset |
+| Interpolator behind rx_clkrx and div2: INL, non-monotonic steps, least swing | | 6.85 deg, 0, 0.3155 V | | 15 deg, 0 at ss; 0.30 V (plan) | transistors, interp |
+| Logic bench: failures, cases, listed misses; reset unknowns | 0, 31, 2; 0 | | | 0; 0 | model and RTL (`benches/logic/logic`) |
 
-The trims now train on mismatch seed 1's offsets (tt: 16, 18, 18, 20, 16, 18, 18, 13), and the lane runs the same seed. The listed logic misses are constant_ones (its 400 ps of drift to build the integral overruns the buffer's room), skew_sweep_ff and skew_sweep_earlier_ff (ff's uneven codes, 2-3 codes off), and skew_sweep_ss (at 4/8 UI the landing is right but 248 of 256 tracked words differ; cause not found). The figures in the table after this one are the previous version's (capture-select rx_deser), kept for comparison.
+- The deser wrap errors at ss (5 words of 36 in the run of d196445) came from the read side starting a cycle late for write phases 0 and 1: the tap tree loaded the start flop that the next hop took. Each start hop now takes the previous flop's master latch through an inverter (doc/notes/rx_deser-read-start-slip.md). By the ss table figures 270 ps later from the start rule's shortest fill leaves 4.2 ps of room, the least of any corner.
+- The offset scan now centres its clean run in time, from the interpolator's code steps that the model writes into registers 0x20-0x2F from the phase table, so uneven codes no longer pull the landing off the widest margin (doc/notes/scan-circle.md). At releases other than the circuits' the CDR's dither when the scan holds the edge code can leave it one code off.
+- rx_gearbox's alignment search is 24..39 of its 0..47 reach, which took the worst release's latency from 6.04 to 5.54 word clocks at ff and keeps two entries of correction room above (doc/notes/latency-release.md).
+- The trims train on mismatch seed 1's offsets, and the lane runs the same seed. The listed logic misses are constant_ones (its 400 ps of drift to build the integral overruns the buffer's room) and skew_sweep_ff (at 5/8 UI the edge slicers e1 and e3 cross inside rx_deser's retime windows).
+- A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter. The margin at 1e-12 is the model's estimate with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking.
 
 ### Previous version
 
@@ -78,22 +85,21 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ## CPU
 
-The clean-clone CI of d196445 printed 16669 CPU-s (278 CPU-minutes) and 3819 s of wall time on this 8-core machine, although its model and lane benches stopped after their tables (see Results), so a whole run costs more. The elastic rx_deser added the deser table maker (about 14 CPU-minutes a corner, which the model and lane benches wait for) and the deser_wrap bench (four starts of about 12 CPU-minutes each, run at ss and its crossing only), and the lane deck grew to about 2000 CPU-s at tt. CI is far over the plan's 180 CPU-minutes (ci-cpu-budget on signoff/pending). The table below is the previous version's.
+The clean-clone CI of 8784aac printed 18483 CPU-s (308 CPU-minutes) and 4613 s of wall time on this 8-core machine, against the plan's 180 CPU-minutes (aim 150): CI is over its budget (ci-cpu-budget on signoff/pending). A deser_wrap run of ours outside CI shared the machine with it for its last 30 minutes. Against the run of d196445 (16669 CPU-s without its three lane decks) the deser table maker is 1.6 to 1.8 times cheaper (doc/notes/rx_deser-table-cpu.md), a deser_wrap start about half (doc/notes/rx_deser-read-start-slip.md) and the lane deck about 30% by its time points (doc/notes/lane-cost.md).
 
-The model, lane, tx and interp benches share their tables (benches/tables/shared): each table is made once a corner by whichever bench asks first, and the others copy it, so a bench's own CPU depends on the order in which signoff ran them. The lane and model figures are their own step timers in the CI run above (CPU-s); the other benches were not timed one by one in that run, and their figures below are our `signoff sim` runs, on a machine shared with other jobs.
+The model, lane, tx and interp benches share their tables (benches/tables/shared): each table is made once a corner by whichever bench asks first, and the others copy it, so a bench's own CPU depends on the order in which signoff ran them. Every command bench but deser and deser_wrap prints its own CPU (`cpu_s_NAME_bench`, user and system of the bench and its children, benches/common/cpu.sh); the figures below are those of the CI run above, in CPU-s.
 
-| Bench | tt | ss | ff | Corners in CI | Run |
+| Bench | tt | ss | ff | Corners in CI | Note |
 |---|---|---|---|---|---|
-| lane deck (11.1 ns) | 1171 | 1021 | 1168 | 3 | CI run above |
-| lane and model together: tables, training, deck | 1903 | 1379, and the phase table made by interp | 2092 | 3 | CI run above, the two benches' step timers |
-| phase table maker (TX run, then the stepped RX run with the forwarded clock replayed) | 347 | | 393 | 3, shared by model, lane and interp | CI run above, the model's and lane's step timers |
-| interp, zcal and the phase table made | 354 | 370 | 425 | ss | `signoff sim ... interp --corner C`, /usr/bin/time (doc/notes/interp.md) |
-| offset (32 seeds, two workers) | 686 | 737 | 737 | 3 | `signoff sim ... offset --corner C`, beside three lane decks; attempts in doc/notes/offset.md |
-| tx, zcal table shared | 112 | | | 3 | `signoff sim ... tx --corner tt` |
-| div2 (release deck to the c2c cells) | 152 | | 137 | 3, and ss with the passives at 0.8 | `signoff sim ... div2`, with KLU then |
-| deser (phase decks from zero) | 94 | 94 | 105 | 3, and ss with the passives at 0.8 (99) | `signoff sim ... deser` (doc/notes/rx_deser-bench-operating-point.md) |
-| slicer | | 38 | | ss | `signoff sim ... slicer --corner ss` |
-| faults: slicer deck, logic bench, model bench at ss with rx_amp's tables made again | | | | | 297 s of wall time in the CI run above |
+| lane, with the tables it made | 2052 | 2516 | 2990 | 3 | of which the lane deck 1683, 1553, 1793 (11.5 ns, about 5830 time points) |
+| model, with the tables it made | 1155 | 32 | 568 | 3 | the deser table maker 543 at tt and 515 at ff; the phase table 484 at tt |
+| deser_wrap, its own deser table and four starts | | about 2500 | | ss, and ss with the passives at 0.8 (about 3000) | ngspice analysis time of the run folders |
+| offset (32 seeds) | 655 | 683 | 666 | 3 | |
+| interp | | 494 | | ss | phase table shared |
+| div2 | 181 | 181 | 224 | 3, and ss with the passives at 0.8 (213) | |
+| tx | 115 | 133 | 121 | 3 | zcal table shared |
+| logic | 134 | | | 1 | |
+| faults: logic bench, slicer deck, model bench at ss with rx_amp's tables made again | | | | | 806 s of wall time |
 
 `bash .ci/run` on a clean clone of b35e320 with an empty HOME printed a CPU time of 9372 s (156 CPU-minutes) and a wall time of 2360 s on this 8-core machine, inside the plan's budget of 180 CPU-minutes and above its aim of 150. The same check on a clean clone of 1f6d6f8 (the same decks; only the logic bench's table sets and docs differ) printed 12085 s (201 CPU-minutes) and 3023 s of wall time, with the lane decks at 1565, 1437 and 1591 CPU-s: the machine's load moves the total by a third, so the budget is not held with margin and stays open (ci-cpu-budget on signoff/pending). Every row figure in its values.csv is the same as in b35e320's, it ended SIGNOFF OPEN with the same seven rows open, and its faults were caught (3 of 3). The run of e572401 took 14381 s and 3901 s. The phase table maker now runs the TX once and replays its forwarded clock at the RX pads, which halved it (doc/notes/phases-cpu.md). The lane decks also took less CPU than in that run (1171, 1021 and 1168 against 1759, 1620 and 1889 CPU-s) with four more devices in each pi cell; we did not separate the machine's load from the deck in that difference. The attempts that were not kept are in doc/notes/tables-cpu.md and doc/notes/offset.md.
 

@@ -58,3 +58,4 @@ CPU-s depend on the machine's load. Time points and iterations do not.
 
 - The deck is still mostly device load at about four iterations a point. Looser tolerances (trtol, reltol), which tables-cpu.md measured at 6 and 10% on the old deck, were not run again on the new one.
 - A deck of the TX, the channel and the RX pads alone, whose pad waveforms drive a second deck of the RX, would take the TX's 1338 devices out of the RX's time points; it moves the coupling at the pads and was not tried.
+- `.options bypass=1`, which cut a deser table step by about 16% (rx_deser-table-cpu.md), gave nothing on the lane deck: a 3 ns copy of the tt deck took 353 CPU-s with it against 348 s without, with the same 1564 time points (transistors, ngspice run alone on copies under build/, machine otherwise quiet). Not kept.
