@@ -338,5 +338,5 @@ Worked by hand on the plan revised with C1 to C13; nothing was simulated by the 
    * - D5
      - The CPU table under-costed half rate and the larger rx_deser.
      - medium
-     - Not met: rx_deser has 1870 devices against 926, and the deser bench's four starts cost tens of CPU-minutes a corner.
-     - ci-cpu-budget on signoff/pending; .ci/run prints CPU time
+     - Not met: rx_deser has 1876 devices against 926. The deser table maker is 1.6-1.8 times cheaper, a deser_wrap start about half and the lane deck about 30% by its time points, but the clean-clone CI of 8784aac took 308 CPU-minutes.
+     - ci-cpu-budget on signoff/pending; .ci/run prints CPU time; every command bench but deser and deser_wrap prints its own (cpu_s_NAME_bench)
