@@ -244,7 +244,7 @@ Found by reading the cells, the logic, the model and the benches after the corne
      - The elastic buffer could not sit in RTL on the fixed clock: a decision that moved past the select's window was never captured.
      - high
      - Each slicer output retimed onto dclk in rx_deser, a three-entry buffer written on dclk and read on the fixed clock, started from the fixed domain by the write start rule; sel is gone; rx_gearbox trained into the least-latency half of its window.
-     - Logic bench wrap_earlier, wrap_later, wrap_earlier_tt, wrap_later_tt; deser_wrap bench (deser_wrap_errors) at ss and at ss with the passives at 0.8, tt and ff outside CI and not yet run on the current cell (deser-wrap-tt-ff); the lane at every corner
+     - Logic bench wrap_earlier, wrap_later, wrap_earlier_tt, wrap_later_tt; deser_wrap bench (deser_wrap_errors) at ss and at ss with the passives at 0.8 in CI, tt and ff outside CI (0 of 24 words at each; deser-wrap-tt-ff); the lane at every corner
    * - C3
      - Latency was judged at one assumed divider release with constant RX start, deserialiser and TX delays.
      - medium

@@ -26,7 +26,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 | Energy per bit | 0.873 pJ | 0.741 pJ | 1.069 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
 | Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.021, 0.283 ps | 0.278, 0.639 ps | 0.104, 0.094 ps | 1 ps each (plan) | transistors, lane |
 | Edge slicers' vote balance | -0.97 | -0.59 | -0.34 | not judged | transistors, lane |
-| rx_deser words in error over four write starts, each moved 270 ps earlier and then to 270 ps later | 0 of 24; 0 of 24 with the passives at 0.8 (outside CI) | 0 of 24; 0 of 24 with the passives at 0.8 | WRAP_FF | 0 (our row, ss) | transistors, deser_wrap |
+| rx_deser words in error over four write starts, each moved 270 ps earlier and then to 270 ps later | 0 of 24; 0 of 24 with the passives at 0.8 (outside CI) | 0 of 24; 0 of 24 with the passives at 0.8 | 0 of 24; 0 of 24 with the passives at 0.8 (outside CI) | 0 (our row, ss) | transistors, deser_wrap |
 | Trained data, edge code, write phase; centring codes | 2, 56, 0; 14 | 13, 4, 0; 15 | 6, 61, 0; 11 | | model (logic trained) |
 | Trained data code from the widest clean margin, at the circuits' release; worst of the 8 releases | 0; 1 | 0; 1 | 0; 1 | 1 (our row, the circuits' release) | model |
 | Buffer fill at the handed codes | 448 ps | 398 ps | 437 ps | | model |

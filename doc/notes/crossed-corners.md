@@ -135,10 +135,10 @@ rx_deser was rebuilt with the elastic stage (rx_deser-elastic.md) after the runs
 | clkdiv_period_ps (deser, 249 to 251) | 250 at each | 250 | 250 | 250 | 250 |
 | clkdiv_ck_to_q_ps (deser) | | 43.5 | 34.1 | 43.7 | 30.5 |
 | CPU-s (`/usr/bin/time`, user) | | 8.3 | 7.2 | 8.2 | 9.2 |
-| deser_wrap_errors (deser_wrap, 0) | ss: 5 words of 36 (CI run of d196445) | not run | not run | 0 of 36 (the same CI run, row deser_wrap_passives_low) | not run |
+| deser_wrap_errors (deser_wrap, 0) | 0 of 24 at each (ss in the CI run of 8784aac, tt and ff outside CI); ss: 5 of 36 before the start-hop fix (CI run of d196445) | not run | not run | 0 of 24 (CI run of 8784aac, row deser_wrap_passives_low); 0 of 36 before the fix | not run |
 
 - deser: `signoff sim signoff/acaphi.toml deser` with each crossing's options and `--out build/crossed/deser_CROSSING`, transistors, on the sources of 2db7306.
-- deser_wrap costs most of an hour of CPU a corner, so it ran at the one crossing that CI holds as a row; the other three are not run.
+- deser_wrap costs about half an hour of CPU a corner, so it ran at the one crossing that CI holds as a row; the other three are not run. Run at tt and ff, the same bench also set its row's passives of 0.8 there: 0 of 24 words at both (`signoff sim signoff/acaphi.toml deser_wrap --corner tt`, `--corner ff`, transistors, sources of 8784aac).
 
 ### Runs lost to the machine, not to the design
 
