@@ -114,8 +114,7 @@ The shift is the same for the starts in P ranges 0 to 2 and four bits more for P
 
 ## Not run
 
-- The wrap bench at tt and ff on this cell (about 47 CPU-minutes a corner, above). ss and the ss crossing run in CI.
-- The lane at ss and ff, and the lane at any corner on this cell (six devices more than the tt lane above).
+- Since run: the wrap bench at tt and ff on this cell, outside CI (`signoff sim signoff/acaphi.toml deser_wrap --corner tt`, `--corner ff`, sources of 8784aac, transistors): 0 of 24 words at each, and 0 of 24 with the passives at 0.8 there; ss and the ss crossing ran in the clean-clone CI of 8784aac (0 of 24 each). The lane ran at tt, ss and ff on this cell in that CI run: 0 errors in 128 bits at each (README).
 - A data clock drift beyond the allowed one, to show that the word check then counts errors; the word check's own tests cover a lost entry, a flipped bit and a group at another shift on synthetic waves.
 - The behavioural view (cells/behavioural/rx_deser.sp) keeps the first cell's ports; no bench or row uses it.
 - The reset from both starting states of the /4, as for the first cell.
