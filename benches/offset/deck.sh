@@ -1,7 +1,8 @@
 # Sourced by benches/offset/offset, which sets header, netlist, seed_cells and slicers.
 
-# write_circuit SEED FILE: the circuit, with the trims, pad and cal set by .param lines
-# trimK_B (0 or 1), padlevel (V above vdd/2) and calhigh (0 or 1) in each deck
+# write_circuit SEED FILE: the circuit, with the trims, pad, cal and clock set by .param lines
+# trimK_B (0 or 1), padlevel (V above vdd/2), calhigh (0 or 1) and clockstart (0 to below 1)
+# in each deck
 write_circuit() {
     local seed=$1 deck=$2 k bit
     {
@@ -49,9 +50,10 @@ Cqbload qbload 0 {0.15f*cfactor}
 .ends
 
 * CLOCK
-* Every decision starts from the operating point with the clock low and is read 75 ps
-* later, about 50 ps after the clock edge at the slicers.
-Vclock clocksource 0 pulse(0 {vdd} 0 19p 19p 106p 250p)
+* One rising edge over 19 ps, from the operating point with the clock low. A decision that
+* starts later in the edge sets clockstart, the fraction of the edge already gone, and
+* holds the buffers' nodes of that instant by .ic (benches/offset/search.py).
+Vclock clocksource 0 pwl(0 {vdd*clockstart} {19p*(1-clockstart)} {vdd})
 EOF
         echo ""
         echo "* AMPLIFIER"
@@ -83,6 +85,7 @@ write_op_deck() {
         done
         echo ".param padlevel = 0"
         echo ".param calhigh = 1"
+        echo ".param clockstart = 0"
         echo ".include $1"
         echo ""
         echo "* Source stepping alone for the operating point, because the trim varactors and the idle"

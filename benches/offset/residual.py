@@ -18,14 +18,17 @@ def rail_hit(code, decision):
 
 # Each seed's lines, as search.py prints them:
 #   final SEED SLICER CODE DECISION   trim code after the search, and op - on (V) in the check round
-#   upper SEED PAD_MV FOUND           lowest pad above vref known to put every slicer high
+#   upper SEED PAD_MV FOUND KIND      lowest pad above vref known to put every slicer high (KIND
+#                                     exact), or a residual found on an earlier seed at which every
+#                                     slicer is already high (KIND bound)
 #   lower SEED PAD_MV FOUND           a pad known to put every slicer low: the highest one found,
 #                                     or minus upper when that settles it; printed only when a
 #                                     slicer was high in the check round
-# FOUND is 0 when the bisection ran out of its 64 mV range. A seed's residual is the larger of
-# upper and -lower, an upper bound of every slicer's threshold within the bisection's last step.
+# FOUND is 0 when the search ran out of its 64 mV range. A seed's residual is the larger of
+# upper and -lower, an upper bound of every slicer's threshold within the search's last step.
+# It is exact when upper is, or when -lower is the larger; otherwise it is a bound.
 def read_seed(path, seed, slicers):
-    finals, bounds = {}, {}
+    finals, bounds, kind = {}, {}, None
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -46,7 +49,7 @@ def read_seed(path, seed, slicers):
                 if not math.isfinite(decision) or decision == 0:
                     raise ResidualError(f"{path}:{number}: no decision in '{line}'")
                 finals[slicer] = (int(code), decision)
-            elif fields[0] in ("upper", "lower") and len(fields) == 4:
+            elif (fields[0] == "upper" and len(fields) == 5) or (fields[0] == "lower" and len(fields) == 4):
                 line_seed, value, found = int(fields[1]), float(fields[2]), float(fields[3])
                 if fields[0] in bounds:
                     raise ResidualError(f"{path}:{number}: a second {fields[0]} line")
@@ -54,6 +57,10 @@ def read_seed(path, seed, slicers):
                     raise ResidualError(f"{path}:{number}: bad value in '{line}'")
                 if found == 0:
                     raise ResidualError(f"{path}:{number}: a slicer's threshold lies beyond 64 mV ('{line}')")
+                if fields[0] == "upper":
+                    if fields[4] not in ("exact", "bound"):
+                        raise ResidualError(f"{path}:{number}: kind '{fields[4]}' is neither exact nor bound")
+                    kind = fields[4]
                 bounds[fields[0]] = value
             else:
                 raise ResidualError(f"{path}:{number}: unexpected line '{line}'")
@@ -72,8 +79,9 @@ def read_seed(path, seed, slicers):
     any_high = any(decision < 0 for code, decision in finals.values())
     if any_high and "lower" not in bounds:
         raise ResidualError(f"{path}: a slicer was high in the check round but there is no lower line")
-    residual = max(bounds["upper"], -bounds.get("lower", 0.0))
-    return finals, residual
+    lower = -bounds.get("lower", 0.0)
+    residual = max(bounds["upper"], lower)
+    return finals, residual, kind == "exact" or lower > bounds["upper"]
 
 
 def measure(folders, seeds, slicers):
@@ -82,17 +90,37 @@ def measure(folders, seeds, slicers):
         found = [folder for folder in folders if os.path.exists(os.path.join(folder, f"final_seed{seed}.txt"))]
         if len(found) != 1:
             raise ResidualError(f"seed {seed}: final_seed{seed}.txt found in {len(found)} folders, expected 1")
-        finals, residual = read_seed(os.path.join(found[0], f"final_seed{seed}.txt"), seed, slicers)
+        finals, residual, exact = read_seed(os.path.join(found[0], f"final_seed{seed}.txt"), seed, slicers)
         codes = [finals[slicer][0] for slicer in range(slicers)]
         rails = sum(1 for code, decision in finals.values() if rail_hit(code, decision))
-        rows.append((seed, codes, residual, rails))
+        rows.append((seed, codes, residual, rails, exact))
     return rows
 
 
 def summary(rows):
+    """(worst residual, rail hits). The worst must be a seed's exact residual: a bound is a
+    residual found on an earlier seed, so a bound above every exact one means a broken search."""
     if not rows:
         raise ResidualError("no seed measured")
-    return max(abs(row[2]) for row in rows), sum(row[3] for row in rows)
+    worst = max(abs(row[2]) for row in rows)
+    exact = [abs(row[2]) for row in rows if row[4]]
+    if not exact or max(exact) < worst:
+        raise ResidualError(f"the largest residual, {worst:g} mV, is only a bound")
+    return worst, sum(row[3] for row in rows)
+
+
+def next_level(level, path, seed, slicers):
+    """The larger of level (mV, or none) and the seed's residual, for a worker's next seed."""
+    residual = read_seed(path, seed, slicers)[1]
+    if level == "none":
+        return residual
+    try:
+        value = float(level)
+    except ValueError:
+        raise ResidualError(f"level '{level}' is neither a number nor none")
+    if not math.isfinite(value) or value <= 0:
+        raise ResidualError(f"level '{level}' must be above 0")
+    return max(value, residual)
 
 
 def main(arguments):
@@ -115,9 +143,9 @@ def main(arguments):
         worst, rails = summary(rows)
         if options.table:
             with open(options.table, "w") as handle:
-                handle.write("# seed residual_mv rail_hits " + " ".join(f"code{k}" for k in range(options.slicers)) + "\n")
-                for seed, codes, residual, count in rows:
-                    handle.write(f"{seed} {residual:.3f} {count} " + " ".join(map(str, codes)) + "\n")
+                handle.write("# seed residual_mv kind rail_hits " + " ".join(f"code{k}" for k in range(options.slicers)) + "\n")
+                for seed, codes, residual, count, exact in rows:
+                    handle.write(f"{seed} {residual:.3f} {'exact' if exact else 'bound'} {count} " + " ".join(map(str, codes)) + "\n")
     except ResidualError as error:
         print(f"residual.py: {error}", file=sys.stderr)
         return 1

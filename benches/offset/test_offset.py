@@ -90,33 +90,47 @@ def write_seed(folder, seed, text):
 folder = os.path.join(scratch, "seeds")
 # Seed 1: both slicers low at their codes, every slicer high from 2.5 mV.
 # Seed 2: slicer 1 railed at code 0 and high at vref, every slicer low below -6.25 mV.
-write_seed(folder, 1, "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 2.5 1\n")
-write_seed(folder, 2, "final 2 0 31 0.6\nfinal 2 1 0 -0.6\nupper 2 3.0 1\nlower 2 -6.25 1\n")
-rows = residual.measure([folder], 2, 2)
+# Seed 3: every slicer high at seed 2's 6.25 mV, a bound.
+write_seed(folder, 1, "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 2.5 1 exact\n")
+write_seed(folder, 2, "final 2 0 31 0.6\nfinal 2 1 0 -0.6\nupper 2 3.0 1 exact\nlower 2 -6.25 1\n")
+write_seed(folder, 3, "final 3 0 15 0.6\nfinal 3 1 17 0.6\nupper 3 6.25 1 bound\n")
+rows = residual.measure([folder], 3, 2)
 worst, rails = residual.summary(rows)
 check("residual is the larger of upper and -lower", abs(rows[1][2] - 6.25) < 1e-9, f"({rows[1][2]})")
+check("residual from -lower is exact", rows[1][4] and rows[0][4])
+check("bound seed is not exact", not rows[2][4] and abs(rows[2][2] - 6.25) < 1e-9)
 check("worst residual over seeds", abs(worst - 6.25) < 1e-9, f"({worst})")
 check("rail hits at code 31 with q low and code 0 with q high", rails == 2, f"({rails})")
 check("worst in the other order", residual.summary(list(reversed(rows)))[0] == worst)
-check("worst of unequal seeds either way", residual.summary([(1, [], 7.0, 0), (2, [], 3.0, 0)])[0] == 7.0
-      and residual.summary([(1, [], 3.0, 0), (2, [], 7.0, 0)])[0] == 7.0)
+check("worst of unequal seeds either way", residual.summary([(1, [], 7.0, 0, True), (2, [], 3.0, 0, True)])[0] == 7.0
+      and residual.summary([(1, [], 3.0, 0, True), (2, [], 7.0, 0, True)])[0] == 7.0)
+fails("worst that is only a bound fails", residual.summary, [(1, [], 3.0, 0, True), (2, [], 7.0, 0, False)])
+fails("worst that is only a bound fails in the other order", residual.summary, [(1, [], 7.0, 0, False), (2, [], 3.0, 0, True)])
 check("no rail hit at code 31 with q high", not residual.rail_hit(31, -0.6))
 check("no rail hit at code 0 with q low", not residual.rail_hit(0, 0.6))
 check("no rail hit inside the range", not residual.rail_hit(16, -0.6) and not residual.rail_hit(16, 0.6))
+seed_file = os.path.join(folder, "final_seed2.txt")
+check("next level from none is the seed's residual", residual.next_level("none", seed_file, 2, 2) == 6.25)
+check("next level keeps a larger level", residual.next_level("7.5", seed_file, 2, 2) == 7.5)
+check("next level takes a larger residual", residual.next_level("4", seed_file, 2, 2) == 6.25)
+fails("garbled level fails", residual.next_level, "4x", seed_file, 2, 2)
+fails("level of 0 fails", residual.next_level, "0", seed_file, 2, 2)
 
 # BAD RESULTS
 bad = os.path.join(scratch, "bad")
 cases = {
     "missing seed fails": None,
-    "threshold beyond range fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 64 0\n",
+    "threshold beyond range fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 64 0 exact\n",
     "missing upper line fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\n",
-    "missing lower line fails": "final 1 0 15 0.6\nfinal 1 1 0 -0.6\nupper 1 2.5 1\n",
-    "missing slicer line fails": "final 1 0 15 0.6\nupper 1 2.5 1\n",
-    "code beyond 31 fails": "final 1 0 40 0.6\nfinal 1 1 17 0.6\nupper 1 2.5 1\n",
-    "non-number fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 2.x5 1\n",
-    "short line fails": "final 1 0 15 0.6\nfinal 1 1 17\nupper 1 2.5 1\n",
-    "wrong seed fails": "final 1 0 15 0.6\nfinal 3 1 17 0.6\nupper 1 2.5 1\n",
-    "unknown line fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 2.5 1\nnoise\n",
+    "upper line without its kind fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 2.5 1\n",
+    "unknown kind fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 2.5 1 near\n",
+    "missing lower line fails": "final 1 0 15 0.6\nfinal 1 1 0 -0.6\nupper 1 2.5 1 exact\n",
+    "missing slicer line fails": "final 1 0 15 0.6\nupper 1 2.5 1 exact\n",
+    "code beyond 31 fails": "final 1 0 40 0.6\nfinal 1 1 17 0.6\nupper 1 2.5 1 exact\n",
+    "non-number fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 2.x5 1 exact\n",
+    "short line fails": "final 1 0 15 0.6\nfinal 1 1 17\nupper 1 2.5 1 exact\n",
+    "wrong seed fails": "final 1 0 15 0.6\nfinal 3 1 17 0.6\nupper 1 2.5 1 exact\n",
+    "unknown line fails": "final 1 0 15 0.6\nfinal 1 1 17 0.6\nupper 1 2.5 1 exact\nnoise\n",
 }
 for name, text in cases.items():
     case_folder = os.path.join(bad, name.replace(" ", "_"))
@@ -135,60 +149,107 @@ class Slicers:
     def __init__(self, offsets, thresholds, step=3e-3):
         self.offsets, self.thresholds, self.step, self.calls = offsets, thresholds, step, []
 
-    def __call__(self, codes, pad, cal_open):
-        self.calls.append((list(codes), pad, cal_open))
+    def __call__(self, codes, pad, cal_open, want="all"):
+        self.calls.append((list(codes), pad, cal_open, want))
         if cal_open:
             return [-0.6 if pad > threshold else 0.6 for threshold in self.thresholds]
         return [-0.6 if offset + (code - 16) * self.step > 0 else 0.6 for offset, code in zip(self.offsets, codes)]
 
 
-# -10 mV needs code 19 (three steps of 3 mV), +20 mV code 9; beyond the trim it rails.
-model = Slicers([-10e-3, 20e-3, -100e-3, 100e-3], [0, 0, 0, 0])
-codes, decisions = search.calibrate(model, 4)
-check("search finds the largest code with q low", codes[:2] == [19, 9], f"({codes})")
-check("search rails at 31 and 0", codes[2:] == [31, 0], f"({codes})")
-check("search takes five rounds and a check", len(model.calls) == 6 and model.calls[0][0] == [16] * 4)
+def full_search(offsets, step=3e-3):
+    """offset_cal's five rounds as the rule states them, for comparison."""
+    codes = [0] * len(offsets)
+    for weight in (16, 8, 4, 2, 1):
+        codes = [code + weight if offset + (code + weight - 16) * step <= 0 else code for offset, code in zip(offsets, codes)]
+    return codes
+
+
+# -10 mV needs code 19 (three steps of 3 mV), +20 mV code 9.
+model = Slicers([-10e-3, 20e-3], [0, 0])
+codes, decisions = search.calibrate(model, 2)
+check("search finds the largest code with q low", codes == [19, 9], f"({codes})")
+check("bit 3 taken from bit 4: four rounds and a check", len(model.calls) == 5 and model.calls[0][0] == [16] * 2
+      and model.calls[1][0] == [20, 12], f"({[call[0] for call in model.calls]})")
 check("check round at the final codes", model.calls[-1][0] == codes)
-check("check round keeps q low inside the trim and q high at code 0",
-      decisions[0] > 0 and decisions[1] > 0 and decisions[3] < 0, f"({decisions})")
+check("check round keeps q low inside the trim", decisions[0] > 0 and decisions[1] > 0, f"({decisions})")
 model = Slicers([20e-3, -10e-3], [0, 0])
 check("search in the other order", search.calibrate(model, 2)[0] == [9, 19])
 
+# Beyond the trim it rails: -100 mV ends at 31 and +100 mV at 0, past the guess of bit 3, so
+# bit 3 is decided and the lower bits searched again.
+model = Slicers([-10e-3, 20e-3, -100e-3, 100e-3], [0] * 4)
+codes, decisions = search.calibrate(model, 4)
+check("search rails at 31 and 0", codes == [19, 9, 31, 0], f"({codes})")
+check("rails take bit 3 and a second search", len(model.calls) == 9 and model.calls[4][0] == [24, 8, 24, 8],
+      f"({[call[0] for call in model.calls]})")
+check("check round keeps q high at code 0", decisions[3] < 0 and decisions[2] > 0, f"({decisions})")
+# Thresholds at 23.5 and 8.5 codes end at the edge of their halves with the guess right:
+# bit 3 is decided once and agrees.
+model = Slicers([-22.5e-3, 22.5e-3], [0, 0])
+codes, _ = search.calibrate(model, 2)
+check("edge of the half checked once", codes == [23, 8] and len(model.calls) == 6, f"({codes}, {len(model.calls)} runs)")
+# A threshold just past 8 codes from the middle, either side, needs bit 3 the other way.
+for offsets in ([-25.5e-3, 25.5e-3], [25.5e-3, -25.5e-3], [-48e-3, 3e-3], [3e-3, 46e-3]):
+    model = Slicers(offsets, [0, 0])
+    codes, _ = search.calibrate(model, 2)
+    check(f"codes as the full search for offsets {offsets}", codes == full_search(offsets), f"({codes} against {full_search(offsets)})")
 
-def bounds(thresholds, check_round):
+
+def bounds(thresholds, check_round, level=None):
     model = Slicers([0] * len(thresholds), thresholds)
-    result = search.residual_bounds(model, [16] * len(thresholds), check_round)
-    return result, len(model.calls)
+    result = search.residual_bounds(model, [16] * len(thresholds), check_round, level)
+    return result, model
 
 
 # Every slicer high from 2.2 mV: the first grid point above on 0.5 mV is 2.5 mV.
-(upper, found, lower, _), runs = bounds([1.0e-3, 2.2e-3], [0.6, 0.6])
-check("upper bound on the 0.5 mV grid", found == 1 and abs(upper - 2.5) < 1e-9, f"({upper})")
-check("no lower search when every slicer was low", lower is None and runs == 4, f"({lower}, {runs} runs)")
-(upper, found, lower, _), runs = bounds([2.2e-3, 1.0e-3], [0.6, 0.6])
+(upper, found, exact, lower, _), model = bounds([1.0e-3, 2.2e-3], [0.6, 0.6])
+check("upper bound on the 0.5 mV grid", found == 1 and exact and abs(upper - 2.5) < 1e-9, f"({upper})")
+check("upper search steps down from 4 mV", [call[1] for call in model.calls] == [4e-3, 3.5e-3, 3e-3, 2.5e-3, 2e-3]
+      and all(call[3] == "high" for call in model.calls), f"({model.calls})")
+check("no lower search when every slicer was low", lower is None)
+(upper, found, exact, lower, _), model = bounds([2.2e-3, 1.0e-3], [0.6, 0.6])
 check("upper bound in the other order", abs(upper - 2.5) < 1e-9, f"({upper})")
-(upper, found, _, _), runs = bounds([20e-3], [0.6])
+(upper, found, exact, _, _), model = bounds([5.7e-3, 1.0e-3], [0.6, 0.6])
+check("upper search steps up from 4 mV", abs(upper - 6.0) < 1e-9 and len(model.calls) == 5, f"({upper}, {len(model.calls)} runs)")
+(upper, found, exact, _, _), model = bounds([-2e-3, -1e-3], [0.6, 0.6])
+check("upper bound at the grid's first point", abs(upper - 0.5) < 1e-9 and len(model.calls) == 8, f"({upper})")
+(upper, found, exact, _, _), model = bounds([20e-3], [0.6])
 check("upper bound beyond 8 mV on the 0.4375 mV grid", found == 1 and abs(upper - 20.25) < 1e-9, f"({upper})")
-(upper, found, _, _), runs = bounds([70e-3], [0.6])
+(upper, found, _, _, _), model = bounds([70e-3], [0.6])
 check("threshold beyond 64 mV is not found", found == 0)
+
+# A level found on an earlier seed: one run there when every slicer is high, a bound; otherwise
+# the search steps up from it and is exact.
+(upper, found, exact, _, _), model = bounds([1.0e-3, 2.2e-3], [0.6, 0.6], 4.5)
+check("seed inside the level keeps it as a bound", not exact and upper == 4.5 and len(model.calls) == 1, f"({upper}, {exact})")
+(upper, found, exact, _, _), model = bounds([4.7e-3, 2.2e-3], [0.6, 0.6], 4.5)
+check("seed above the level is searched", exact and abs(upper - 5.0) < 1e-9 and len(model.calls) == 2, f"({upper}, {exact})")
+(upper, found, exact, _, _), model = bounds([2.2e-3, 5.2e-3], [0.6, 0.6], 4.5)
+check("seed above the level in the other order", exact and abs(upper - 5.5) < 1e-9 and len(model.calls) == 3, f"({upper})")
+(upper, found, exact, _, _), model = bounds([9e-3], [0.6], 4.5)
+check("seed above the level beyond 8 mV", exact and abs(upper - 9.3125) < 1e-9, f"({upper})")
 
 # Lower side: settled by one run at minus the upper bound when every slicer is low there,
 # and otherwise the full search, which ends at the highest grid point below the lowest threshold.
-(upper, found, lower, lower_found), runs = bounds([-1.2e-3, 2.2e-3], [0.6, -0.6])
-check("lower side settled by one run", lower_found == 1 and abs(lower + 2.5) < 1e-9 and runs == 5,
-      f"({lower}, {runs} runs)")
-(upper, found, lower, lower_found), runs = bounds([-3.2e-3, 2.2e-3], [0.6, -0.6])
-check("lower side searched when it is the larger", lower_found == 1 and abs(lower + 3.5) < 1e-9 and runs == 9,
-      f"({lower}, {runs} runs)")
-(upper, found, lower, lower_found), runs = bounds([2.2e-3, -3.2e-3], [-0.6, 0.6])
+(upper, found, exact, lower, lower_found), model = bounds([-1.2e-3, 2.2e-3], [0.6, -0.6])
+check("lower side settled by one run", lower_found == 1 and abs(lower + 2.5) < 1e-9 and len(model.calls) == 6
+      and model.calls[-1][1:] == (-2.5e-3, True, "low"), f"({lower}, {model.calls})")
+(upper, found, exact, lower, lower_found), model = bounds([-3.2e-3, 2.2e-3], [0.6, -0.6])
+check("lower side searched when it is the larger", lower_found == 1 and abs(lower + 3.5) < 1e-9 and len(model.calls) == 10,
+      f"({lower}, {len(model.calls)} runs)")
+(upper, found, exact, lower, lower_found), model = bounds([2.2e-3, -3.2e-3], [-0.6, 0.6])
 check("lower side in the other order", abs(lower + 3.5) < 1e-9, f"({lower})")
-(upper, found, lower, lower_found), runs = bounds([-20e-3, 2.2e-3], [0.6, -0.6])
+(upper, found, exact, lower, lower_found), model = bounds([-20e-3, 2.2e-3], [0.6, -0.6])
 check("lower side beyond 8 mV", lower_found == 1 and abs(lower + 20.25) < 1e-9, f"({lower})")
+(upper, found, exact, lower, lower_found), model = bounds([-1.2e-3, 2.2e-3], [0.6, -0.6], 4.5)
+check("lower side at minus the level", not exact and abs(lower + 4.5) < 1e-9 and len(model.calls) == 2, f"({lower})")
 
 lines = search.seed_lines(Slicers([-10e-3, 20e-3], [-3.2e-3, 2.2e-3]), 5, 2)
-check("seed lines in residual.py's form", lines[0] == "final 5 0 19 6.00000000e-01" and lines[-1] == "upper 5 2.5 1", f"({lines})")
+check("seed lines in residual.py's form", lines[0] == "final 5 0 19 6.00000000e-01" and lines[-1] == "upper 5 2.5 1 exact", f"({lines})")
 write_seed(os.path.join(scratch, "search"), 5, "\n".join(lines) + "\n")
 check("search lines give the residual", abs(residual.read_seed(os.path.join(scratch, "search", "final_seed5.txt"), 5, 2)[1] - 2.5) < 1e-9)
+lines = search.seed_lines(Slicers([-10e-3, 20e-3], [-3.2e-3, 2.2e-3]), 5, 2, 4.5)
+check("seed lines with a bound", lines[-1] == "upper 5 4.5 1 bound", f"({lines})")
 
 # NODESETS
 nodes = search.read_nodes(os.path.join(inputs, "nodes.ic"))
@@ -207,7 +268,7 @@ fails("missing operating point fails", search.read_nodes, os.path.join(inputs, "
 # DECISION RUNS
 deck = search.decision_deck("circuit.spice", {False: nodes, True: nodes}, [1], 0.0, False, "1p")
 check("deck sets code 1 and cal high", ".param trim0_0 = 1" in deck and ".param trim0_1 = 0" in deck and ".param calhigh = 1" in deck)
-check("deck runs 75 ps with the given step", "tran 1p 75p 0 1p" in deck)
+check("deck runs 75 ps with the given step from the clock's start", "tran 1p 75p 0 1p" in deck and ".param clockstart = 0\n" in deck)
 check("early deck stops at the given time", "tran 1p 60p 0 1p" in search.decision_deck("c", {False: nodes, True: nodes}, [1], 0.0, False, "1p", "60p"))
 check("early read kept when every slicer is latched", search.resolved([0.31, -0.6, 0.6]))
 check("full run when the first slicer is not latched", not search.resolved([0.29, -0.6, 0.6]))
@@ -218,8 +279,54 @@ check("source stepping noticed", search.read_decisions(os.path.join(inputs, "dec
 for name in ("missing", "garbled", "zero", "twice"):
     fails(f"{name} decision fails", search.read_decisions, os.path.join(inputs, f"decision_{name}.log"), 2)
 fails("absent decision log fails", search.read_decisions, os.path.join(inputs, "absent.log"), 2)
-check("search refuses a garbled step", subprocess.run([sys.executable, os.path.join(here, "search.py"), "1", "8", "c", "h", "o", "f", "1ns"],
-                                                       capture_output=True).returncode != 0)
+check("stop time read", search.read_stop(os.path.join(inputs, "decision_good.log")) == 3.95673e-11)
+for name in ("missing", "garbled", "twice"):
+    fails(f"{name} stop time fails", search.read_stop, os.path.join(inputs, f"decision_stop_{name}.log"))
+
+# START
+start = search.read_start(os.path.join(inputs, "start.txt"), 1)
+check("start read", start[0] == 1.7536e-11 and start[1] == {"xclock0.pre": 0.611823497235, "xclock0.mid": 0.312832548655,
+                                                            "clock0": -0.00339408586395}, f"({start})")
+for name in ("missing_node", "extra_node", "garbled", "late", "twice", "unknown_line"):
+    fails(f"start with {name.replace('_', ' ')} fails", search.read_start, os.path.join(inputs, f"start_{name}.txt"), 1)
+fails("absent start fails", search.read_start, os.path.join(inputs, "absent.txt"), 1)
+fails("start for a slicer it lacks fails", search.read_start, os.path.join(inputs, "start.txt"), 2)
+# The table's clocks pass 10 mV between 17.5 and 18.5 ps, in slicer 1 first.
+t0, levels = search.start_from_data(os.path.join(inputs, "start.data"), 2)
+check("start at the last point with every clock below 10 mV", t0 == 1.75e-11 and levels["clock1"] == 0.009 and levels["xclock0.mid"] == 0.31,
+      f"({t0}, {levels})")
+for name in ("high", "flat", "garbled", "heading"):
+    fails(f"start table {name} fails", search.start_from_data, os.path.join(inputs, f"start_{name}.data"), 2)
+
+deck = search.started_deck("circuit.spice", {False: nodes, True: nodes}, start, [5], 2e-3, True, "1p", "high")
+check("started deck holds the buffers by .ic", ".ic v(clock0) = -0.00339408586395" in deck and ".ic v(xclock0.pre) = 0.611823497235" in deck)
+check("started deck drops the held nodes' nodesets", ".nodeset v(clock0)" not in deck and ".nodeset v(xslicer0.xn)" in deck)
+check("started deck starts the clock's edge at its level", f".param clockstart = {1.7536e-11 / 19e-12:.12g}" in deck, deck)
+check("started deck reads by 75 ps of the edge", "tran 10p 1000p 0 1p" in deck and "set autostop" in deck
+      and "0.3*time/5.6964e-11" in deck)
+check("started deck sets code 5, the pad and cal open", ".param trim0_2 = 1" in deck and ".param padlevel = 0.002" in deck
+      and ".param calhigh = 0" in deck)
+check("started deck stops when decided", ".meas tran decided when par('max(max(abs(" in deck and "')=0.3" in deck)
+check("stop when every slicer is latched", search.stop_expression(2, "all", 1.7e-11) ==
+      "max(min(abs(v(xslicer0.op)-v(xslicer0.on)), abs(v(xslicer1.op)-v(xslicer1.on))), 0.3*time/5.75e-11)")
+check("pad test above stops on a slicer latched low", "max(min(abs(" in search.stop_expression(2, "high", 1.7e-11)
+      and ", max((v(xslicer0.op)-v(xslicer0.on)), (v(xslicer1.op)-v(xslicer1.on))))" in search.stop_expression(2, "high", 1.7e-11))
+check("pad test below stops on a slicer latched high",
+      ", -min((v(xslicer0.op)-v(xslicer0.on)), (v(xslicer1.op)-v(xslicer1.on))))" in search.stop_expression(2, "low", 1.7e-11))
+fails("unknown run kind fails", search.stop_expression, 2, "either", 1.7e-11)
+
+# COMMAND
+for name, arguments in (("a garbled step", ["seed", "1", "8", "c", "h", "o", "s", "f", "1ns", "none"]),
+                        ("a garbled level", ["seed", "1", "8", "c", "h", "o", "s", "f", "1p", "4x"]),
+                        ("a level of 0", ["seed", "1", "8", "c", "h", "o", "s", "f", "1p", "0"]),
+                        ("seed 0", ["seed", "0", "8", "c", "h", "o", "s", "f", "1p", "none"]),
+                        ("an unknown mode", ["run", "1", "8", "c", "h", "o", "s", "f", "1p", "none"]),
+                        ("a worker index at the count", ["worker", "2", "2", "32", "8", "h", "o", "s", "1p"]),
+                        ("a garbled seed count", ["worker", "0", "2", "3x", "8", "h", "o", "s", "1p"]),
+                        ("too few arguments", ["start", "8", "c", "h", "f"]),
+                        ("a missing circuit", ["seed", "1", "8", os.path.join(scratch, "absent.spice"), "h", "o", "s", "f", "1p", "none"])):
+    check(f"search refuses {name}", subprocess.run([sys.executable, os.path.join(here, "search.py")] + arguments,
+                                                   capture_output=True).returncode != 0)
 
 print(f"offset tests: {failures} failed")
 sys.exit(1 if failures else 0)
