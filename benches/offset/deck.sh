@@ -1,8 +1,8 @@
 # Sourced by benches/offset/offset, which sets header, netlist, seed_cells and slicers.
 
-# write_circuit SEED FILE: the circuit, with the trims, pad, cal and clock set by .param lines
-# trimK_B (0 or 1), padlevel (V above vdd/2), calhigh (0 or 1) and clockstart (0 to below 1)
-# in each deck
+# write_circuit SEED FILE [edge]: the circuit, with the trims, pad and cal set by .param lines
+# trimK_B (0 or 1), padlevel (V above vdd/2) and calhigh (0 or 1) in each deck; with edge, the
+# clock's edge starts at the fraction clockstart (0 to below 1) of it, set the same way
 write_circuit() {
     local seed=$1 deck=$2 k bit
     {
@@ -48,13 +48,21 @@ Nqbp qbload qb vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.
 Cqload qload 0 {0.15f*cfactor}
 Cqbload qbload 0 {0.15f*cfactor}
 .ends
-
-* CLOCK
-* One rising edge over 19 ps, from the operating point with the clock low. A decision that
-* starts later in the edge sets clockstart, the fraction of the edge already gone, and
-* holds the buffers' nodes of that instant by .ic (benches/offset/search.py).
-Vclock clocksource 0 pwl(0 {vdd*clockstart} {19p*(1-clockstart)} {vdd})
 EOF
+        echo ""
+        echo "* CLOCK"
+        if [ "${3:-}" = edge ]; then
+            # A decision that starts within the edge sets clockstart, the fraction of it already
+            # gone (benches/offset/search.py). A behavioural source sets no breakpoint at the
+            # edge's end, whose short steps and the short first steps before it were a fifth of
+            # a started decision's points.
+            echo "* One rising edge over 19 ps, from the operating point with the clock low"
+            echo "Bclock clocksource 0 V = {vdd}*min(1, {clockstart} + time/19p)"
+        else
+            echo "* Every decision starts from the operating point with the clock low and is read 75 ps"
+            echo "* later, about 50 ps after the clock edge at the slicers."
+            echo "Vclock clocksource 0 pulse(0 {vdd} 0 19p 19p 106p 250p)"
+        fi
         echo ""
         echo "* AMPLIFIER"
         echo "Xamp pad vref cal en outp outn vdd 0 rx_amp_seed$seed"

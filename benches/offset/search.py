@@ -84,21 +84,20 @@ FIRST = 7
 
 def upper_bound(decide, codes, level):
     """(upper_mv, found, exact): the lowest grid pad at which every slicer is high, as the
-    bisection finds it while "every slicer high" rises with the pad. With a residual level
-    (mV on the grid) already found, a seed high at that level stops there, a bound."""
+    bisection finds it while "every slicer high" rises with the pad. With a residual level in
+    mV already found, a seed all high at that level stops there, and that level is its bound."""
     if level is not None:
         if all_high(decide, codes, level * 1e-3):
             return level, 1, False
-        start = next((index for index, pad in enumerate(GRID) if pad > level * 1e-3 + 1e-12), len(GRID))
-        known_low = True
+        index = next((index for index, pad in enumerate(GRID) if pad > level * 1e-3 + 1e-12), len(GRID))
     else:
-        start, known_low = FIRST, False
-    index = start
-    if not known_low and index < len(GRID) and all_high(decide, codes, GRID[index]):
-        while index > 0 and all_high(decide, codes, GRID[index - 1]):
-            index -= 1
-        return GRID[index] * 1e3, 1, True
-    index += 0 if known_low else 1
+        # From 4 mV, the bisection's first level, down while every slicer stays high
+        index = FIRST
+        if all_high(decide, codes, GRID[index]):
+            while index > 0 and all_high(decide, codes, GRID[index - 1]):
+                index -= 1
+            return GRID[index] * 1e3, 1, True
+        index += 1
     while index < len(GRID):
         if all_high(decide, codes, GRID[index]):
             return GRID[index] * 1e3, 1, True
@@ -115,8 +114,9 @@ def residual_bounds(decide, codes, check, level=None):
     if highs(check) == 0:
         return upper, found, exact, None, None
 
-    # The residual is the larger of upper and -lower, so one run at minus the upper bound
-    # settles the lower side when every slicer is low there. Otherwise the full search runs.
+    # The residual is the larger of upper and -lower, so one run at minus upper (or at minus the
+    # level that bounds it) settles the lower side when every slicer is low there. Otherwise
+    # the full search runs.
     if found and highs(decide(codes, -upper * 1e-3, True, "low")) == 0:
         return upper, found, exact, -upper, 1
     low, high, lower_found = bisect(decide, codes, -8e-3, 0.0, 4, False)
@@ -441,8 +441,8 @@ def started_deck(circuit, nodes, start, codes, pad, cal_open, tmax, want="all"):
     lines.append(".options gminsteps=0 rshunt=1e9 pivtol=1e-25")
     lines.append(f".meas tran decided when par('{stop_expression(slicers, want, t0)}')={RESOLVED}")
     # The stop time is far past the read, so that ngspice's first step, a hundredth of the
-    # smaller of tstep and tstop/100 and a hundredth of the time to the clock's corner, is as
-    # long as it gets: two points fewer than with the read's end as the stop.
+    # smaller of tstep and tstop/100, is 0.1 ps: four points fewer than with the read's end as
+    # the stop. The read ends the run.
     lines += [".control", "set noaskquit", "set autostop", f"tran 10p 1000p 0 {tmax}"]
     lines += read_lines(slicers)
     lines += ["rusage totiter", ".endc", ".end"]
@@ -482,7 +482,7 @@ def write_circuit(seed, cells, circuit, slicers):
     for name in ("header", "netlist"):
         if not environment.get(name):
             raise SearchError(f"${name} is not set")
-    command = f'source "{os.path.join(here, "deck.sh")}" && write_circuit {seed} "{circuit}"'
+    command = f'source "{os.path.join(here, "deck.sh")}" && write_circuit {seed} "{circuit}" edge'
     if subprocess.run(["bash", "-c", command], env=environment).returncode != 0:
         raise SearchError(f"cannot write {circuit}")
 

@@ -194,6 +194,12 @@ for offsets in ([-25.5e-3, 25.5e-3], [25.5e-3, -25.5e-3], [-48e-3, 3e-3], [3e-3,
     codes, _ = search.calibrate(model, 2)
     check(f"codes as the full search for offsets {offsets}", codes == full_search(offsets), f"({codes} against {full_search(offsets)})")
 
+# Every pair of offsets over the trim range and past it, in 1.3 mV steps, both orders
+offsets = [step * 1.3e-3 for step in range(-40, 41)]
+wrong = [(a, b) for a in offsets for b in offsets[::7]
+         if search.calibrate(Slicers([a, b], [0, 0]), 2)[0] != full_search([a, b])]
+check("codes as the full search over the trim range", not wrong, f"({wrong[:3]})")
+
 
 def bounds(thresholds, check_round, level=None):
     model = Slicers([0] * len(thresholds), thresholds)
@@ -213,6 +219,11 @@ check("upper bound in the other order", abs(upper - 2.5) < 1e-9, f"({upper})")
 check("upper search steps up from 4 mV", abs(upper - 6.0) < 1e-9 and len(model.calls) == 5, f"({upper}, {len(model.calls)} runs)")
 (upper, found, exact, _, _), model = bounds([-2e-3, -1e-3], [0.6, 0.6])
 check("upper bound at the grid's first point", abs(upper - 0.5) < 1e-9 and len(model.calls) == 8, f"({upper})")
+# The lowest 0.5 mV grid point above the larger threshold, as the bisection gives it
+levels = [step * 0.37e-3 for step in range(-5, 22)]
+wrong = [(a, b) for a in levels for b in levels[::3]
+         if abs(bounds([a, b], [0.6, 0.6])[0][0] - max(0.5, math.ceil(max(a, b) / 0.5e-3 + 1e-9) * 0.5)) > 1e-9]
+check("upper bound as the bisection's from -1.9 to 7.8 mV", not wrong, f"({wrong[:3]})")
 (upper, found, exact, _, _), model = bounds([20e-3], [0.6])
 check("upper bound beyond 8 mV on the 0.4375 mV grid", found == 1 and abs(upper - 20.25) < 1e-9, f"({upper})")
 (upper, found, _, _, _), model = bounds([70e-3], [0.6])
