@@ -53,11 +53,10 @@ EOF
         echo "* CLOCK"
         if [ "${3:-}" = edge ]; then
             # A decision that starts within the edge sets clockstart, the fraction of it already
-            # gone (benches/offset/search.py). A behavioural source sets no breakpoint at the
-            # edge's end, whose short steps and the short first steps before it were a fifth of
-            # a started decision's points.
+            # gone (benches/offset/search.py). The edge ends at 19 ps as the pulse's does, with its
+            # breakpoint: a behavioural source without one moved four trim codes at ff.
             echo "* One rising edge over 19 ps, from the operating point with the clock low"
-            echo "Bclock clocksource 0 V = {vdd}*min(1, {clockstart} + time/19p)"
+            echo "Vclock clocksource 0 pwl(0 {vdd*clockstart} {19p*(1-clockstart)} {vdd})"
         else
             echo "* Every decision starts from the operating point with the clock low and is read 75 ps"
             echo "* later, about 50 ps after the clock edge at the slicers."

@@ -440,9 +440,9 @@ def started_deck(circuit, nodes, start, codes, pad, cal_open, tmax, want="all"):
     lines += [f".ic v({name}) = {value:.12g}" for name, value in levels.items()]
     lines.append(".options gminsteps=0 rshunt=1e9 pivtol=1e-25")
     lines.append(f".meas tran decided when par('{stop_expression(slicers, want, t0)}')={RESOLVED}")
-    # The stop time is far past the read, so that ngspice's first step, a hundredth of the
-    # smaller of tstep and tstop/100, is 0.1 ps: four points fewer than with the read's end as
-    # the stop. The read ends the run.
+    # The stop time is far past the read, so that ngspice's first step, a hundredth of the time
+    # to the clock's corner here, is as long as it gets: two points fewer than with the read's
+    # end as the stop. The read ends the run.
     lines += [".control", "set noaskquit", "set autostop", f"tran 10p 1000p 0 {tmax}"]
     lines += read_lines(slicers)
     lines += ["rusage totiter", ".endc", ".end"]
