@@ -9,10 +9,10 @@ The offset bench (`offset`, a command bench in signoff/acaphi.toml, script bench
 | Circuit | rx_bias, rx_amp with cal high (its input on vref), eight slicers on outp and outn, each on its own two-inverter clock buffer and loaded by two 2-fin inverters as rx_deser's latch. All eight are clocked together. |
 | Mismatch | Every device of rx_amp and of the eight slicers gets `delvtrand` with sigma 25 mV/sqrt(nfin). rx_bias and the bench devices get none. |
 | Seeds | 1 to 32, each with its own copy of the subcircuits, written from $SIGNOFF_NETLIST by benches/offset/mismatch.py |
-| Trim search | offset_cal's rule below, one decision a round, run by benches/offset/search.py |
-| Residual | pad bisection with cal open, below |
-| Decisions | one ngspice run each, from the operating point with the clock low, Newton seeded by a saved operating point (below) |
-| Workers | OFFSET_WORKERS (default 4) workers, each with its own folder `worker*/` under the run folder, take the seeds in turn |
+| Trim search | offset_cal's rule below, one decision a round, run by benches/offset/search.py; bit 3 is taken from bit 4 and decided only when a slicer ends at the edge of its half |
+| Residual | pad search with cal open on the bisection's grid, below; a seed all high at the largest residual its worker has found keeps that as its bound |
+| Decisions | one ngspice run each, from just before the clock edge reaches the slicers, stopped once decided (below) |
+| Workers | OFFSET_WORKERS (default 4) workers, each one search.py process with its own folder `worker*/` under the run folder, take the seeds in turn |
 
 ### Draws
 
@@ -28,15 +28,24 @@ The bench follows this rule, which is also the rule for offset_cal in the logic:
 
 q = 1 means `inp - inn + (trim - 16)·step > 0`, so a slicer that still says 1 at code 0, or 0 at code 31, has an offset beyond its trim. The bench counts these as `rail_hits`.
 
-ngspice's devices make no noise in a transient, so 64 decisions from one static input repeat exactly, and the bench takes one decision a round. Each decision is a transient of 75 ps from the operating point with the clock low, read from the sign of the StrongARM outputs (op - on) 50 ps after the clock edge, with time steps of at most 1 ps. The first decision after an operating point differed from the periodic one by 0.5 mV at code 0 and by less than the 0.125 mV bisection step at code 16 (one slicer at ss with the previous trim inverters, a scratch deck, transistors), which is small against the 15 mV limit.
+ngspice's devices make no noise in a transient, so 64 decisions from one static input repeat exactly, and the bench takes one decision a round. Each decision is read from the sign of the StrongARM outputs (op - on) once every slicer is latched, at most 75 ps into the clock edge (below), with time steps of at most 1 ps. The first decision after an operating point differed from the periodic one by 0.5 mV at code 0 and by less than the 0.125 mV bisection step at code 16 (one slicer at ss with the previous trim inverters, a scratch deck, transistors), which is small against the 15 mV limit.
+
+The bench does not run the round of bit 3. A slicer whose bit 4 is set is taken low at 24, and one whose bit 4 is clear high at 8: a threshold 8 codes from the middle is 26 mV, about 3 sigma of the 8.5 mV offset budget. A slicer for which that is wrong runs every later round on one side and ends at the edge of its half, code 23 above or 8 below. Only when a slicer ends there does the bench run the round of bit 3 at the codes after bit 4, and when any of its decisions differs from the guess it runs bits 2 to 0 again from them. Every run the full search would make is then made with the same codes, so the codes are the full search's. A slicer within a code of 24 or 8 needs kickback of more than a code (3 mV) to break this; we saw up to 2 mV (Findings).
 
 ### Decisions
 
-benches/offset/search.py runs the rule and writes one deck a decision under `worker*/decisions_seedS/`. Each deck holds the seed's circuit (`circuit_seedS.spice`, written by deck.sh, with the trims, pad and cal set by `.param` lines) and a `.nodeset` of every node.
+benches/offset/search.py runs the rule and writes one deck a decision under `worker*/decisions_seedS/`. Each deck holds the seed's circuit (`circuit_seedS.spice`, written by deck.sh with its `edge` clock, with the trims, pad, cal and the clock's start set by `.param` lines), a `.nodeset` of every node and `.ic` lines for the clock buffers.
 
-- The nodeset is seed 1's operating point at code 0, with cal high and with cal open, found once a corner by source stepping and saved by `wrnodev` in the run folder's `op/`. The nodes a decision sets (trim inputs, both trim inverters, pad) are written at their new levels.
-- Newton starts from the nodeset and converges in about five iterations, against about 127 for source stepping. It needs `pivtol=1e-25` to pass the varactors' internal nodes (doc/notes/slicer-operating-point.md). Source stepping stays as the fallback, and `search_seedS.txt` counts the runs that took it.
-- The transient first runs to 60 ps. When every slicer's op - on is at least 0.3 V there, a latch well into regeneration, its sign is the decision; otherwise the same deck runs to 75 ps and that is read.
+- The nodeset is seed 1's operating point at code 0, with cal high and with cal open, found once a corner by source stepping and saved by `wrnodev` in the run folder's `op/`. The nodes a decision sets (trim inputs, both trim inverters, pad) are written at their new levels. Newton starts from it and converges in about five iterations; it needs `pivtol=1e-25` to pass the varactors' internal nodes (doc/notes/slicer-operating-point.md). Source stepping stays as the fallback, and `search_seedS.txt` counts the runs that took it.
+- Start: until the clock edge reaches the slicers every decision sits at its operating point and only the clock buffers move. One run a corner (`op/start.sp`: seed 1 at code 0 with cal high, the earlier decision's deck and steps from the clock low, stopped once every slicer clock is up by 0.1 V) keeps the buffers' nodes at its last time point with every slicer clock below 10 mV: 16.54 ps at tt, 17.54 at ss, 15.54 at ff (`op/start.txt`). Each decision starts there: its operating point with those 24 nodes held by `.ic`, and the clock source from its level at that instant, a PWL to vdd at the edge's end with the pulse's breakpoint there (a behavioural source without it moved codes at ff, doc/notes/offset-started-decisions.md).
+- `tran 10p 1000p 0 1p`: with the stop far past the read, ngspice's first step is a hundredth of the time to that breakpoint, two points fewer than with 75 ps as the stop. The read ends the run.
+- Stop: a `.meas` on one behavioural expression and ngspice's `autostop` end the run at the first point at which it is decided: every slicer's |op - on| at least 0.3 V, or, for a pad test, one slicer latched against the test (low when every slicer is to be high, high when every slicer is to be low). The expression carries `0.3·t/(74.5 ps - start)`, so a run still undecided is read about 75 ps into the edge, as the earlier bench read it.
+
+### Residual
+
+After the check round cal is opened and the pad is driven through 45 Ω. The bench finds the lowest pad on the bisection's grid (0.5 mV steps up to 8 mV, then 0.4375 mV steps up to 64 mV) at which every slicer is high. A worker's first seed is searched from 4 mV, down while every slicer stays high or up until it is, and past 8 mV by the old bisection over 8 to 64 mV. While "every slicer high" rises with the pad this ends where the bisection ends. Each later seed of the worker is first tried at the largest residual the worker has found so far: when every slicer is high there the seed cannot raise the figure and prints that level as its bound (`upper SEED LEVEL 1 bound`); otherwise the search steps up from the level and is exact. When the check round left a slicer high, the bench tries the pad at minus the upper level (or minus the bound): when every slicer is low there, the lower side cannot be the larger and the bench prints that level as the lower bound. Otherwise it bisects below vref for the highest level at which every slicer is low, four steps over -8 to 0 mV and seven more down to -64 mV. A seed's residual is the larger of the upper level and minus the lower one, an upper bound of every slicer's threshold in millivolts at the amplifier input, within 0.5 mV when exact. `residual_mv` is the largest over the 32 seeds, and `offset.table` in the run folder lists each seed's residual, whether it is exact or a bound, its rail hits and codes. benches/offset/residual.py reads search.py's lines, and fails on a missing seed, slicer or bound, a garbled line, a threshold beyond 64 mV, and a largest residual that is only a bound.
+
+Which seeds are exact depends on OFFSET_WORKERS; `residual_mv` does not, since every bound is a residual found exactly on an earlier seed of the same worker.
 
 ### Residual
 
@@ -45,6 +54,22 @@ After the check round cal is opened and the pad is driven through 45 Ω. The ben
 A search that ends at the upper edge of its bit leaves every slicer just below its threshold, so the residual is one-sided and up to one trim step (3.1 mV at ss at the slicer, about 3.5 mV at the pad).
 
 ## Results
+
+Transistors, schematic with wire loads, through `OFFSET_WORKERS=2 signoff sim signoff/acaphi.toml offset --corner C --out build/s18` (927b650), on a machine shared with other benches (load 8 to 11 on 8 cores). CPU is the bench's `cpu_s_offset_bench`. Iterations are the sum of ngspice's `Total iterations` over the bench's decisions, which the machine's load does not move; runs are its decisions.
+
+| Corner | residual_mv | rail_hits | CPU (s) | Wall (s) | Runs | Iterations | Read at 75 ps | Earlier bench: CPU (s), runs, iterations |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.5 | 0 | 234 (216 in an earlier run of the same decks) | 195 | 208 | 27146 | 0 | 655, 329, 81911 |
+| ss | 5.5 | 0 | 298 (262) | 274 | 229 | 35523 | 0 | 683, 352, 84047 |
+| ff | 5.5 | 0 | 203 | 150 | 209 | 23909 | 0 | 666, 332, 82953 |
+
+The earlier bench's figures are those of the clean-clone CI of 8784aac (its run folders build/signoff/acaphi/spec/offset/C). We ran that bench again at ss beside this work (ce6406a's sources, `--out build/old_ref`, load 8 to 9): 624 CPU-s, with the same table, runs and iterations.
+
+- residual_mv and rail_hits are the earlier bench's at every corner. Every trim code of all 32 seeds is the earlier bench's at tt, ss and ff, and so is every exact residual (5 seeds at tt, 6 at ss, 4 at ff). Every bound is at or above its seed's earlier residual. No decision fell back to source stepping and none was left to its 75 ps read.
+- By iterations the bench costs 33% of the earlier one at tt, 42% at ss and 29% at ff. Its CPU moved by 9% to 14% between two runs of the same decks with the machine's load, 234 and 216 CPU-s at tt and 298 and 262 at ss. ff is inside the aim of 220 CPU-s a corner, tt at its edge and ss above it, at 42% to 48% of the earlier bench's CPU beside it (CPU, Third round).
+- With OFFSET_WORKERS at its default of 4 there are two more first seeds searched in full and two more levels to climb, a few more runs a corner than in the table.
+
+### Earlier benches
 
 Transistors, schematic with wire loads, through `OFFSET_WORKERS=2 signoff sim signoff/acaphi.toml offset --corner C --out build/offsetcpu/C`.
 
@@ -135,6 +160,40 @@ No change was kept, and the bench stays as it is. Half its CPU is out of reach w
 - The six decisions of the search and the check round are the rule's: 192 of the 328 at tt. With a free residual search the bench would still cost about 59% of today, about 400 CPU-s a corner on this machine.
 - What is left is small. A session saves about 4%. Running a slow latch on from 60 ps to 75 ps, in place of a second run, would save about 5% at ss and nothing at tt and ff, but ngspice's first step depends on the stop time, so those 19 reads would not be the same numbers. Guessing the upper bound from the check round and running only its two grid neighbours would save at most 2 of about 10.3 decisions a seed, and gives the bisection's answer only where "every slicer high" is monotonic in the pad.
 - A decision's CPU follows the machine's load: the same deck took 1.7 to 2.1 s as the load went from 5 to 9.
+
+### Third round: from the clock edge, stopped once decided
+
+The aim was a third of the bench's CPU, at most 220 CPU-s a corner, with the same 32 seeds, the same residual_mv and rail_hits, and the codes that the rule leaves. We first split one decision of the earlier bench by where its run ends (seed 1's first at tt, the same deck stopped at each time, scratch decks, transistors):
+
+| Run ends at | Time points | Iterations | CPU (s) |
+|---|---|---|---|
+| 16 ps, the clock edge reaching the slicers | 27 | 75 | 0.74 |
+| 30 ps | 43 | 133 | 1.11 |
+| 41 ps, every slicer past 0.3 V but one | 53 | 172 | 1.35 |
+| 60 ps, the bench's read | 72 | 248 | 1.81 |
+
+About 30% of a decision is spent before the slicers see the clock, where only the clock buffers move, and another 30% after every latch has resolved. The parse of the deck is 0.07 to 0.1 s of it. Of the 10.3 runs a seed, the six of the rule take 192 of 328 at tt and the residual the rest.
+
+| Attempt | Figures | Cost | Kept |
+|---|---|---|---|
+| Stop each run once every slicer's \|op - on\| is 0.3 V (`autostop` on a `.meas`), from t = 0 | op - on to five digits as in the 60 ps run, up to the stop | 195 iterations against 248 (seed 1's first at tt) | yes |
+| Start at 17 ps: the decision's operating point with the clock buffers' nodes held by `.ic` from a run to 17 ps, the clock source from its level there | seed 14's slicer 3 at ss, cal open: threshold 5.328 to 5.336 mV against 5.336 to 5.344 in the earlier deck (bisection to 8 µV) | 184 against 231 iterations to the same 60 ps | yes, at the last point with every slicer clock below 10 mV |
+| The same started at 19 ps | 5.375 to 5.383 mV, 40 µV up | 169 iterations | no |
+| Stop at 20 mV of \|op - on\| | a slicer 85 µV from its threshold turned after -16.6 mV (doc/notes/offset-started-decisions.md) | | no |
+| Bit 3 taken from bit 4, decided only for a slicer that ends at the edge of its half | codes of the full search in the model over every pair of offsets from -52 to +52 mV; at tt, ss and ff every code as the earlier bench | one run fewer a seed, and one more in 0 to 4 seeds a corner | yes |
+| Residual from 4 mV by the grid, later seeds of a worker tried first at the largest residual found | exact residuals as the earlier bench's; bounds at or above them | 6.5 runs a seed at tt against 10.3 | yes |
+| One search.py process a worker; python3 is a pyenv shim here and cost 0.25 s a start, four a seed | | about 20 CPU-s a corner | yes |
+| `tran 10p 1000p 0 1p`, the read ending the run | | two points fewer a run | yes |
+| A behavioural clock source, no breakpoint at 19 ps | four codes one off at ff, one at ss (doc/notes/offset-started-decisions.md); figures unchanged | 13% fewer iterations at ff | no |
+| A first step of 0.5 ps (`tran 50p 5000p`) | | the same iterations: the first step stays 0.1 ps | no |
+| `bypass=1` | | the same iterations and CPU | no |
+
+The bench now runs 6.5 to 7.2 decisions a seed at 114 to 155 iterations each, against 10.3 to 11 at 239 to 250. ss is the corner that misses the aim:
+
+- Its latches resolve later, about 52 ps into the edge against 41 at tt, so a run that stops once decided saves less of the earlier 60 ps read, and its 13 seeds with a slicer high in the check round need a run at minus the level.
+- The decisions left are the rule's four rounds and its check round, and one pad run for each seed's residual; five of a seed's runs are the rule's.
+- What is left is small. A stop at 0.2 V would save about one point a run (the latch doubles in about 2 ps at ss) against a margin that we did not measure below 0.3 V. Dropping the check round where no code is at a rail, and always running the lower pad test in its place, would save the 13 lower runs at ss, but the check round is the rule's. A later start moved the threshold (19 ps above).
+- CPU follows the machine's load: the same started deck took 1.33 and 1.54 s back to back.
 
 ## Findings
 
