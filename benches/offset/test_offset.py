@@ -326,6 +326,21 @@ check("pad test below stops on a slicer latched high",
       ", -min((v(xslicer0.op)-v(xslicer0.on)), (v(xslicer1.op)-v(xslicer1.on))))" in search.stop_expression(2, "low", 1.7e-11))
 fails("unknown run kind fails", search.stop_expression, 2, "either", 1.7e-11)
 
+# WORKER
+saved = {name: os.environ.pop(name, None) for name in ("header", "netlist")}
+fails("circuit without $header fails", search.write_circuit, 1, "cells.spice", os.path.join(scratch, "circuit.spice"), 8)
+os.environ.update({"header": "h.spice", "netlist": "n.spice"})
+search.write_circuit(3, os.path.join(scratch, "cells_seed3.spice"), os.path.join(scratch, "circuit_seed3.spice"), 2)
+circuit = open(os.path.join(scratch, "circuit_seed3.spice")).read()
+check("worker's circuit has the started edge and the seed's cells",
+      "Vclock clocksource 0 pwl(0 {vdd*clockstart} {19p*(1-clockstart)} {vdd})" in circuit
+      and "Xslicer1 outp outn clock1 trim1_0" in circuit and "slicer_seed3_1" in circuit and ".include h.spice" in circuit)
+for name, value in saved.items():
+    if value is None:
+        os.environ.pop(name, None)
+    else:
+        os.environ[name] = value
+
 # COMMAND
 for name, arguments in (("a garbled step", ["seed", "1", "8", "c", "h", "o", "s", "f", "1ns", "none"]),
                         ("a garbled level", ["seed", "1", "8", "c", "h", "o", "s", "f", "1p", "4x"]),
