@@ -1,4 +1,5 @@
-# Sourced by benches/offset/offset, which sets header, netlist, seed_cells and slicers.
+# Sourced by benches/offset/offset, its search.py workers and benches/model/offsets, which set header,
+# netlist, seed_cells and slicers.
 
 # write_circuit SEED FILE [edge]: the circuit, with the trims, pad and cal set by .param lines
 # trimK_B (0 or 1), padlevel (V above vdd/2) and calhigh (0 or 1) in each deck; with edge, the
