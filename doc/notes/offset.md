@@ -177,15 +177,15 @@ About 30% of a decision is spent before the slicers see the clock, where only th
 | Attempt | Figures | Cost | Kept |
 |---|---|---|---|
 | Stop each run once every slicer's \|op - on\| is 0.3 V (`autostop` on a `.meas`), from t = 0 | op - on to five digits as in the 60 ps run, up to the stop | 195 iterations against 248 (seed 1's first at tt) | yes |
-| Start at 17 ps: the decision's operating point with the clock buffers' nodes held by `.ic` from a run to 17 ps, the clock source from its level there | seed 14's slicer 3 at ss, cal open: threshold 5.328 to 5.336 mV against 5.336 to 5.344 in the earlier deck (bisection to 8 µV) | 184 against 231 iterations to the same 60 ps | yes, at the last point with every slicer clock below 10 mV |
+| Start at 17 ps: the decision's operating point with the clock buffers' nodes held by `.ic` at their levels in the earlier deck's run at its last point before 17 ps, the clock source from its level there | seed 14's slicer 3 at ss, cal open: threshold 5.328 to 5.336 mV against 5.336 to 5.344 in the earlier deck (bisection to 8 µV) | 184 against 231 iterations to the same 60 ps | yes, at the last point with every slicer clock below 10 mV |
 | The same started at 19 ps | 5.375 to 5.383 mV, 40 µV up | 169 iterations | no |
 | Stop at 20 mV of \|op - on\| | a slicer 85 µV from its threshold turned after -16.6 mV (doc/notes/offset-started-decisions.md) | | no |
 | Bit 3 taken from bit 4, decided only for a slicer that ends at the edge of its half | codes of the full search in the model over every pair of offsets from -52 to +52 mV; at tt, ss and ff every code as the earlier bench | one run fewer a seed, and one more in 0 to 4 seeds a corner | yes |
 | Residual from 4 mV by the grid, later seeds of a worker tried first at the largest residual found | exact residuals as the earlier bench's; bounds at or above them | 6.5 runs a seed at tt against 10.3 | yes |
-| One search.py process a worker; python3 is a pyenv shim here and cost 0.25 s a start, four a seed | | about 20 CPU-s a corner | yes |
+| One search.py process a worker; python3 is a pyenv shim here and cost 0.25 s a start, two a seed before | | about 15 CPU-s a corner | yes |
 | `tran 10p 1000p 0 1p`, the read ending the run | | two points fewer a run | yes |
 | A behavioural clock source, no breakpoint at 19 ps | four codes one off at ff, one at ss (doc/notes/offset-started-decisions.md); figures unchanged | 13% fewer iterations at ff | no |
-| A first step of 0.5 ps (`tran 50p 5000p`) | | the same iterations: the first step stays 0.1 ps | no |
+| A first step of 0.5 ps (`tran 50p 5000p`, on the behavioural source's deck) | | the same iterations: the first step stays 0.1 ps | no |
 | `bypass=1` | | the same iterations and CPU | no |
 
 The bench now runs 6.5 to 7.2 decisions a seed at 114 to 155 iterations each, against 10.3 to 11 at 239 to 250. ss is the corner that misses the aim:
