@@ -1,7 +1,9 @@
-# Sourced by benches/offset/offset, which sets header, netlist, seed_cells and slicers.
+# Sourced by benches/offset/offset, its search.py workers and benches/model/offsets, which set header,
+# netlist, seed_cells and slicers.
 
-# write_circuit SEED FILE: the circuit, with the trims, pad and cal set by .param lines
-# trimK_B (0 or 1), padlevel (V above vdd/2) and calhigh (0 or 1) in each deck
+# write_circuit SEED FILE [edge]: the circuit, with the trims, pad and cal set by .param lines
+# trimK_B (0 or 1), padlevel (V above vdd/2) and calhigh (0 or 1) in each deck; with edge, the
+# clock's edge starts at the fraction clockstart (0 to below 1) of it, set the same way
 write_circuit() {
     local seed=$1 deck=$2 k bit
     {
@@ -47,12 +49,20 @@ Nqbp qbload qb vdd vdd pmos_lvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.
 Cqload qload 0 {0.15f*cfactor}
 Cqbload qbload 0 {0.15f*cfactor}
 .ends
-
-* CLOCK
-* Every decision starts from the operating point with the clock low and is read 75 ps
-* later, about 50 ps after the clock edge at the slicers.
-Vclock clocksource 0 pulse(0 {vdd} 0 19p 19p 106p 250p)
 EOF
+        echo ""
+        echo "* CLOCK"
+        if [ "${3:-}" = edge ]; then
+            # A decision that starts within the edge sets clockstart, the fraction of it already
+            # gone (benches/offset/search.py). The edge ends at 19 ps as the pulse's does, with its
+            # breakpoint: a behavioural source without one moved four trim codes at ff.
+            echo "* One rising edge over 19 ps, from the operating point with the clock low"
+            echo "Vclock clocksource 0 pwl(0 {vdd*clockstart} {19p*(1-clockstart)} {vdd})"
+        else
+            echo "* Every decision starts from the operating point with the clock low and is read 75 ps"
+            echo "* later, about 50 ps after the clock edge at the slicers."
+            echo "Vclock clocksource 0 pulse(0 {vdd} 0 19p 19p 106p 250p)"
+        fi
         echo ""
         echo "* AMPLIFIER"
         echo "Xamp pad vref cal en outp outn vdd 0 rx_amp_seed$seed"
@@ -83,6 +93,7 @@ write_op_deck() {
         done
         echo ".param padlevel = 0"
         echo ".param calhigh = 1"
+        echo ".param clockstart = 0"
         echo ".include $1"
         echo ""
         echo "* Source stepping alone for the operating point, because the trim varactors and the idle"
