@@ -1,0 +1,3 @@
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=21n nfin=1
+.ends inv
