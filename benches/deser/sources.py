@@ -24,7 +24,7 @@ MOVE_AFTER_CYCLES = 2      # start to the first move, after the launch flop took
 SETTLE_CYCLES = 8          # start to the first compared word, the first whole word at the outputs
 TAIL_CYCLES = 4.4          # end of the moves to the last compared launch, reads of the last fill included
 GAP_CYCLES = 4             # wstart low, and the data clock moved to the next start
-FIRST_RISE_CYCLE = 3       # the dividers run from cycle 1
+FIRST_RISE_CYCLE = 1       # after the first ck2 rise; the deck starts the cell's run and pointer flops in reset
 
 
 def prbs7(count):
@@ -194,16 +194,19 @@ def main():
             deck.append(held(f"{group}{k}", f"{group}{k}", changes, level0, SLICER_EDGE, 200))
 
     # START, PHASE AND RESET
+    # wphase holds the first start's P from time 0, and each later one's from two cycles before it
     wstart, wphase0, wphase1 = [], [], []
     for event in starts_planned:
-        before = CLOCK_START + (event["rise"] - 2) * CYCLE + UI
-        wphase0.append((before, event["phase"] & 1))
-        wphase1.append((before, event["phase"] >> 1))
+        if event["number"] > 0:
+            before = CLOCK_START + (event["rise"] - 2) * CYCLE + UI
+            wphase0.append((before, event["phase"] & 1))
+            wphase1.append((before, event["phase"] >> 1))
         wstart.append((CLOCK_START + event["rise"] * CYCLE + WSTART_AFTER_F0, 1))
         wstart.append((CLOCK_START + event["fall"] * CYCLE + WSTART_AFTER_F0, 0))
+    first = starts_planned[0]["phase"]
     deck.append(held("wstart", "wstart", wstart, 0, WSTART_EDGE, "1k"))
-    deck.append(held("wphase0", "wphase0", wphase0, 0, WSTART_EDGE, "1k"))
-    deck.append(held("wphase1", "wphase1", wphase1, 0, WSTART_EDGE, "1k"))
+    deck.append(held("wphase0", "wphase0", wphase0, first & 1, WSTART_EDGE, "1k"))
+    deck.append(held("wphase1", "wphase1", wphase1, first >> 1, WSTART_EDGE, "1k"))
     release = CLOCK_START + CYCLE / 2
     deck.append(f"Vrst rst_source 0 pwl(0 {{vdd}} {(release - 10e-12) * 1e12:.4f}p {{vdd}} {(release + 10e-12) * 1e12:.4f}p 0)")
     deck.append("Rrst rst_source rst {1k*rfactor}")
