@@ -24,7 +24,7 @@
 | delay | all but the two input inverters the slicers drive, the flops those drive and their clock pairs | 44 |
 
 - **KLU** in every deck (`.options klu`). One window step at tt took 8.7 CPU-s against 12.3 s with Sparse, run side by side, with every crossing and level the same to six digits.
-- **One cell a bisection, hold first.** The read deck's two cells become two one-cell decks from one operating point. The hold runs first over -46..-30 ps of dclk offset in 5 steps (it lay at -40..-36 ps at tt, ss, ff and at ss with the passives at 0.8). Across those four the setup lead was 0.5946 to 0.5967 times the write delay, so the setup runs 3 steps over 4 ps about 0.5958 times the hold runs' write delay, less their lead-to-offset shift. Both brackets end on the wide brackets' 0.5 ps steps on whole and half picoseconds, so a step lands where the old maker's did. A case that leaves its bracket runs again over the old wide one (-54..-22 and -36..-4 ps, 6 steps) and says so on stderr. Eight one-cell runs replace twelve.
+- **One cell a bisection, hold first.** The read deck's two cells become two one-cell decks from one operating point. The hold runs first over -46..-30 ps of dclk offset in 5 steps (it lay at -36.7, -39.7, -39.7 and -41.2 ps at tt, ss, ff and at ss with the passives at 0.8). Across those four the setup lead was 0.5946 to 0.5967 times the write delay, so the setup runs 3 steps over 4 ps about 0.5958 times the hold runs' write delay, less their lead-to-offset shift. Both brackets end on the wide brackets' 0.5 ps steps on whole and half picoseconds, so a step lands where the old maker's did. A case that leaves its bracket runs again over the old wide one (-54..-22 and -36..-4 ps, 6 steps) and says so on stderr. Eight one-cell runs replace twelve.
 - **Earlier sources.** The read decks' clocks rise 40 ps earlier (read source at 60 ps, check at 210 ps, runs of 212 ps) and the tap deck's first f0 edge comes at 60 ps; the operating point already holds every flop, so nothing waits for it.
 
 ## Results
