@@ -76,10 +76,10 @@ The first cell's lane deck took 1171 to 1591 CPU-s for 11.1 ns in CI runs (READM
 
 ## Wrap bench
 
-Bench `deser_wrap` in signoff/acaphi.toml (`benches/deser/wrap`, `make deser-wrap CORNER=...`), the deser script with its write starts; bench `deser` (`make block-deser`) stops after the clkdiv deck. CI runs the wrap bench at ss and at ss with the passives at 0.8 only, for CPU (deser-wrap-tt-ff on signoff/pending): about 47 CPU-minutes at ss, most of it the table maker and four starts of about 6.5 CPU-minutes each. After the clkdiv deck and the table maker, one run for each write start, side by side, from zero with the dividers in reset as before (rx_deser-bench-operating-point.md):
+Bench `deser_wrap` in signoff/acaphi.toml (`benches/deser/wrap`, `make deser-wrap CORNER=...`), the deser script with its write starts; bench `deser` (`make block-deser`) stops after the clkdiv deck. CI runs the wrap bench at ss and at ss with the passives at 0.8 only, for CPU (deser-wrap-tt-ff on signoff/pending): about 47 CPU-minutes at ss, most of it the table maker and four starts of about 6.5 CPU-minutes each. After the clkdiv deck and the table maker, one run for each write start, side by side (DESER_PARALLEL at a time), from zero with the dividers in reset as before (rx_deser-bench-operating-point.md) and, since rx_deser-wrap-cpu.md, the start chain, launch and run flops and both pointers in the state a low wstart leaves:
 
 - fixed clocks with 12 ps edges through 50 Ω; dclk and dclkb as PWL sources through 50 Ω whose edges follow a phase that `sources.py` plans; slicer-like PRBS7 sources (15 ps edges, 200 Ω, 30 ps after their slicer clock, edge slicers 31.25 ps earlier and forty bits ahead) that follow the same phase, so each slicer keeps its bit for one data clock cycle however the clock moves;
-- wstart rising 90 ps after an f0 edge (a ck2 rise plus a logic clock-to-q), 15 ps edge through 1 kΩ, wphase from the start rule two cycles before it, static;
+- wstart rising 90 ps after an f0 edge (a ck2 rise plus a logic clock-to-q), 15 ps edge through 1 kΩ, at the first ck2 rise after the reset's release (at the third before rx_deser-wrap-cpu.md), wphase from the start rule, static from time 0;
 - the start at θ + tap_delay_ps after f0, one start in each P range, four codes inside it, two at each end, so both the shortest and the longest fill of the rule are started once. The rule takes the centring codes that the model writes into dclk_phase (rx_deser-elastic.md, Start rule; `centring.py` from the bench's own table), so with 14 codes (tt) the starts are θ = 6, 29, 38, 61, with 15 (ss) 5, 28, 37, 60, with 16 (ss, passives at 0.8) 4, 27, 36, 59 and with 12 (ff) 8, 31, 40, 63; the first tt run below had no centring (θ = 20, 43, 52, 11);
 - from two cycles after the start (once the launch flop has taken the tap), the data clock moves 270 ps earlier in four f0 cycles (67.5 ps a cycle), then straight on to 270 ps later in eight, and stays there, so its edge crosses the f0 edge where the data code wraps in each direction. The longest fill comes first, because its entries reach the outputs about three cycles after they are written; the shortest, at the end, reaches them within two;
 - 2 ps time steps (rx_deser-read-start-slip.md, Bench time step).
