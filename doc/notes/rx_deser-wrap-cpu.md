@@ -33,8 +33,9 @@ The 2820 CPU-s are user plus system time of the whole `signoff sim` run. A run o
 
 ## What would cut more, not done
 
+- A table of the start rule's figures alone. The read decks, which give three of its five figures, are three quarters of the maker, and the launch instant shares the window's run and its partial cell; the tap's counting run and the slicer deck, which it could leave out, cost about 7 CPU-s.
 - Faster moves. Legs of 3 cycles (90 ps a cycle, within sources.py's limit of 100) would save 3 of 21.4 cycles a start, but the data clock's period would swing from 340 to 160 ps at the turns, where a word was once lost at tt at 67.5 ps a cycle (rx_deser.md, Wrap bench). That is another check, not a cheaper one.
 - Fewer words. The six words at ss are the minimum the moves leave: the first holds the entries written as the earlier move begins, the third those at its far end, the last the first entries written after the later move ends, at the shortest fill.
 - A shorter settle before the first move. The move waits two cycles after wstart so that the launch flop has taken the tap; starting it earlier moves the data clock under the launch and lands the earlier move's far end before the first whole word.
 - The four starts in one deck. KLU makes the matrix cheap, but most of a start's CPU is device evaluation, which four cells multiply by four at every time point, and the time points of four data clock phases add up; run in sequence, each start after the first needs four cycles of gap and its own tail.
-- Steps of up to 3 ps. 1948 of the 4064 steps of the start at θ = 5 sat at the 2 ps limit (3896 of 5415 ps), so 3 ps would save about a sixth of the time points, at crossings we have not compared with the 1 ps steps that the 2 ps were held against (rx_deser-read-start-slip.md, Bench time step).
+- Steps of up to 3 ps. 1948 of the 4064 steps of the start at θ = 5 at ss sat at the 2 ps limit. The same deck (build/s18/wrap's start05.sp, copied under build/ and run alone) at 3 ps took 3217 time points and 256 CPU-s, and at 1 ps 6738 points and 501 CPU-s; all three compared the same six words with none in error at shift 23. Against the 1 ps run every ck2, ck1 and output crossing of the 2 ps run was within 0.107 ps, and of the 3 ps run within 0.274 ps. Four starts of 256 s would bring the ss setting to about 1180 CPU-s, but at two and a half times the 2 ps crossing error on a check whose room at ss is 4.2 ps, so the 2 ps stay.
