@@ -57,7 +57,7 @@ The figures, CI's clean-clone run of 8784aac (the model bench's tables, the comm
 | slicer_q_rise_ps | 23.38 | 23.38 | 29.71 | 29.71 | 19.38 | 19.38 |
 | slicer_q_fall_ps | 28.98 | 28.98 | 37.40 | 37.40 | 23.73 | 23.73 |
 
-Every figure is within 0.12 ps of the committed maker's but read_setup_ps at ss, 0.49 ps shorter: one 0.5 ps step, where a step 0.01 ps from the threshold decided the other way. write_delay_ps, the latest write of the runs, comes from eight runs at other offsets than the twelve before and is up to 0.12 ps shorter. The run with entries 1 and 2 still in the read cell (CPU 156, 153 and 161 s) gave the same figures to 0.01 ps. At ss with the passives at 0.8, the wrap bench's own table (`signoff sim -j 1 signoff/acaphi.toml deser_wrap --corner ss --out build/s18/wrap`, 141 s of analysis time) gave every figure within 0.04 ps of the same bench's table in the clean-clone CI of 8784aac (launch_setup_ps -5.88 against -5.89, write_delay_ps 68.69 against 68.73), and the same 15 centring codes.
+Every figure is within 0.12 ps of the committed maker's but read_setup_ps at ss, 0.49 ps shorter: one 0.5 ps step, where a step 0.01 ps from the threshold decided the other way. write_delay_ps, the latest write of the runs, comes from eight runs at other offsets than the twelve before and is up to 0.12 ps shorter. The setup bracket and the read figures have since moved from awk into `benches/deser/read_figures.py`; on these runs' hold and setup figures it gives the same brackets and read.figures, and a rerun at tt with it (build/deser-cost/tt4) gave the same figures in 153 CPU-s, every deck 10 to 20 % slower than in the run above on the same shared machine. The run with entries 1 and 2 still in the read cell (CPU 156, 153 and 161 s) gave the same figures to 0.01 ps. At ss with the passives at 0.8, the wrap bench's own table (`signoff sim -j 1 signoff/acaphi.toml deser_wrap --corner ss --out build/s18/wrap`, 141 s of analysis time) gave every figure within 0.04 ps of the same bench's table in the clean-clone CI of 8784aac (launch_setup_ps -5.88 against -5.89, write_delay_ps 68.69 against 68.73), and the same 15 centring codes.
 
 ## Attempts not kept
 
