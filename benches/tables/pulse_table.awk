@@ -1,6 +1,7 @@
-# Usage: awk -v half=V -v n1=S -v n2=S -v window=PS -v baseline=V -v high=V -v search=S -v sample=S -v table=FILE
-#            -f pulse_table.awk PULSE_RECORD STATIC_RECORD > FIGURES
-# sample is the TX ck2 rise that samples the pulse's word.
+# Usage: awk -v half=V -v n1=S -v n2=S -v window=PS -v baseline=V -v high=V -v search=S -v sample=S
+#            -v rise=S -v planned=S -v tolerance=S -v table=FILE -f pulse_table.awk PULSE_RECORD STATIC_RECORD > FIGURES
+# sample is the TX ck2 rise that samples the pulse's word. rise is the first ck2 rise of the
+# data run, which must lie within tolerance of the planned rise the words were placed for.
 function number(x) { return x ~ /^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ }
 function fail(message) { print "tables/pulse: " message > "/dev/stderr"; bad = 1; exit 1 }
 function at(series, t, rows,   i, f) {
@@ -25,6 +26,9 @@ file == 2 {
 END {
     if (bad) exit 1
     if (file != 2) fail("expected two records")
+    if (!number(rise) || !number(planned) || !number(tolerance)) fail("no ck2 rise, planned rise or tolerance ('" rise "', '" planned "', '" tolerance "')")
+    if (rise - planned >= tolerance || planned - rise >= tolerance)
+        fail(sprintf("first ck2 rise at %.1f ps, %.1f ps or more from the %.1f ps the words were placed for", 1e12 * rise, 1e12 * tolerance, 1e12 * planned))
     if (!(high > baseline + 0.3)) fail("ones level " high " V is not above zeros level " baseline " V")
     step = time[1] - time[0]
 
