@@ -22,3 +22,10 @@ At ss the old data deck with one more pwl source added, 1 mV into 1 kohm with a 
 - So at ss the pulse's rising edge moves by up to 0.46 ps with the solver's time steps alone, and the old ss table is one draw of that. No change to the deck can be held to 1 mV of it at ss; ours differs by 2.65 mV (slot delay 0.08 ps).
 - Cause: not found. The difference sits on the leading edge of slot 0, so we suspect a TX stage at ss whose output edge depends on how close its data arrives to its clock.
 - Fix: none yet. A check worth adding to the tx bench is the slot 0 edge at ss under a moved time step.
+
+## The data deck's operating point must be found the old way
+
+Source stepping alone (`.options noopiter gminsteps=0`) found the data deck's operating point in 0.7 CPU-s instead of 9.5 through dynamic gmin stepping (tt), and the table moved by 0.004 mV at tt and stayed within 0.72 mV of the old one at ss. At ff the first ck2 rise came at 566.7 ps instead of 691 ps, and the maker stopped on its check of that rise; let through, the table moved by 5.46 mV and the slot delay by 0.19 ps.
+
+- Cause: the TX dividers are bistable at the operating point, and the state they settle in depends on the path of the solver. The pulse leaves at a fixed time after the tails' enable only when they start as in the old run.
+- Fix: the data deck keeps ngspice's own sequence.

@@ -109,11 +109,11 @@ Every deck spends most of its CPU loading the BSIM-CMG devices: on the pulse tab
 - The lane deck's steps follow the truncation error of its data and clock edges, not the step limit: on a copy of the tt deck cut at 4 ns it took 2715 time points (2000 at the least for 2 ps steps) and 3.9 iterations a point. With KLU it took 1362 CPU-s at tt (332.85 mV, 0.837 UI). On the 4 ns copy, `trtol=14` took 6% less CPU and `reltol=2e-3` 10% less; we kept ngspice's tolerances.
 - Three more trials on the same 4 ns copy of the tt lane deck (one ngspice each, three at once, on a machine at a load of 7 to 9): Gear integration with 2 ps steps, 11361 iterations and 2864 time points in 584 CPU-s; Gear with 3 ps steps, 10113 iterations, 2448 points and 131 rejected, 526 CPU-s; `trtol=10` with 3 ps steps, 10384 iterations, 2576 points and 267 rejected, 507 CPU-s. The trapezoidal run at 2 ps took 10692 iterations in 2715 points (493 CPU-s on a quieter machine). None cut the iterations by more than 5%, so none was kept: the lane deck's CPU is the BSIM-CMG load of about 3600 devices at about four iterations a 1.5 ps point, and the cuts have to come from the devices or the simulated time, not the solver.
 
-## Pulse and slicer, second cut
+## Pulse, slicer and amplifier, second cut
 
-The model bench, the lane bench and the rx_amp fault's model run each make every table, so a CPU-second of a maker counts about 7 times in CI. The pulse maker cost about 206 CPU-s a corner and the slicer maker 87 to 93 (CI's clean-clone run of 8784aac).
+The model bench, the lane bench and the rx_amp fault's model run each make every table, so a CPU-second of a maker counts about 7 times in CI. In CI's clean-clone run of 8784aac the pulse maker cost 206 to 385 CPU-s a corner, the slicer maker 87 to 122 and the amplifier maker 10 to 17.
 
-CPU below is user plus system time of one maker through `signoff sim` of a scratch configuration under build/ (one command bench a maker, the model bench's cell list), or of one ngspice on a copy of a deck. The machine ran other helpers' jobs at a load of 2 to 10 on 8 cores, so compare within a row.
+CPU below is user plus system time, of one maker through `signoff sim` of a scratch configuration under build/ (a command bench a maker, the model bench's cell list), of a step of the model bench (`cpu_s_table_*`), or of one ngspice on a copy of a deck. Other helpers' jobs kept the machine at a load of 2 to 10 on 8 cores, so compare within a row.
 
 ### Where the pulse maker's CPU went (old maker, tt)
 
@@ -121,41 +121,49 @@ CPU below is user plus system time of one maker through `signoff sim` of a scrat
 |---|---|---|
 | timing | 17.0 | the TX clock and tx_mux4 for 1 ns, for the first ck2 rise |
 | static | 30.4 | tx_driver held, channel, rx_amp and eight held slicers, 2.1 ns and two operating points |
-| data pulse | 173.6 | the whole TX, channel, rx_amp and eight held slicers, 3.76 ns: 22 s operating point, 155 s transient, of which 117 s device load |
+| data pulse | 173.6 | the whole TX, channel, rx_amp and eight held slicers, 3.76 ns |
 | whole maker | 221.5 | |
 
-The eight slicers, held in reset on rx_amp's outputs, were 472 of the data deck's 800 devices and 90% of the static deck's.
+On a copy of the data deck, ngspice's rusage gave 22 s for the operating point and 155 s for the transient, 117 s of it loading the devices. The eight slicers, held in reset on rx_amp's outputs, were 472 of its 800 devices and 90% of the static deck's.
 
 ### Changes
 
-- No slicers in either deck: rx_amp alone loads the pad. On the tt decks the data pulse moved by 0.049 mV at most and the neighbours' pulses by 2.5 uV; the static deck took 6.5 CPU-s instead of 30.4 and the data deck 101 instead of 174.
-- No timing deck. The words are placed for a first ck2 rise at 0.71 ns and the data deck measures its own (0.691, 0.708 and 0.734 ns at ff, tt and ss); pulse_table.awk fails the table when it is 100 ps or more away. The sampling ck2 rise behind `tx_pipeline_ps` is now the data deck's own, 2 to 11 ps later than the timing deck's, which loaded ck2 with no tx_ser2.
-- One tx_ser2, for slot 0; the bench holds tx_mux4's other three inputs low. The pulse moved by 0.44 mV (tt) and 0.32 mV (ff) at its falling edge, and the data deck took 78 CPU-s instead of 101 (tt).
-
-### Slicer
-
-The rest of the codes are bisected from +-1 mV around the line between the weight codes in 3 steps, instead of from +-2 mV in 4. The line missed by 0.63 mV at most (CI's tables at tt, ss, ff and the rx_amp fault's ss). The +-1 mV bracket's halves are nodes of the +-2 mV bisection's tree, so a code inside it gets the same bracket as before, and a code that ends at its edge is bisected again from +-2 mV in 4 steps (`benches/tables/slicer_edges.awk` finds them). The weights keep +-64 mV and 9 steps: code 0 sits at 62.1 mV at ff.
+- pulse: no slicers in either deck; rx_amp alone loads the pad. On the tt decks the data pulse moved by 0.049 mV at most and the neighbours' pulses by 2.5 uV; the static deck took 6.5 CPU-s instead of 30.4 and the data deck 101 instead of 174.
+- pulse: no timing deck. The words are placed for a first ck2 rise at 0.71 ns and the data deck measures its own (0.691, 0.708 and 0.734 ns at ff, tt and ss); pulse_table.awk fails the table when it lies 100 ps or more away. The sampling ck2 rise behind `tx_pipeline_ps` is now the data deck's own, 2 to 11 ps later than the timing deck's, which had no tx_ser2 on ck2.
+- pulse: one tx_ser2, for slot 0; the bench holds tx_mux4's other three inputs low. The pulse moved by 0.44 mV (tt) and 0.32 mV (ff) at its falling edge, and the data deck took 78 CPU-s instead of 101 (tt).
+- slicer: the 25 codes between the weight codes are bisected from +-1 mV around the line between their nearest weight codes in 3 steps, instead of from +-2 mV in 4. The line missed by 0.63 mV at most (CI's tables at tt, ss, ff and the rx_amp fault's ss). The +-1 mV bracket's halves are nodes of the +-2 mV bisection's tree, so a code inside it gets the same bracket as before; a code that ends at its edge is bisected again from +-2 mV in 4 steps (`benches/tables/slicer_edges.awk` finds them). A copy of the maker with +-0.25 mV brackets in 1 step sent all 25 codes round again and gave the old table byte for byte (tt). The weights keep +-64 mV and 9 steps: code 0 sits at 62.1 mV at ff.
+- amp: the DC transfer runs in its own deck without the slicer loads, whose gates draw no DC current. The sweep moved by 2.4 uV at most and took 0.2 CPU-s instead of 4.8 (tt); the step response keeps the eight slicers.
 
 ### Attempts not kept
 
 | Change | Deck | CPU-s before, after | Largest difference | Why not |
 |---|---|---|---|---|
-| `bypass=1` | data deck, tt | 173.6, 174.6 | | nothing saved; the BSIM-CMG devices are loaded every iteration |
-| system clock as a B source (`source_form=behavioural`) | data deck without slicers, tt | 101, 82 | 1.05 mV at 81 ps, slot delay 0.017 ps | over 1 mV at tt |
-| pipeline cleared after the operating point, pulse in the first word, run of 2.26 ns | data deck without slicers, tt | 101, 58 | 5.06 mV at 151 ps | the TX clock path still settling (pulse-table-cpu.md) |
+| `bypass=1` | pulse data deck, tt | 173.6, 174.6 | | nothing saved |
+| system clock as a B source (`source_form=behavioural`) | pulse data deck without slicers, tt | 101, 82 | 1.05 mV at 81 ps, slot delay 0.017 ps | over 1 mV at tt |
+| pipeline cleared after the operating point, pulse in the first word, run of 2.26 ns | pulse data deck without slicers, tt | 101, 58 | 5.06 mV at 151 ps | the TX clock path still settling (pulse-table-cpu.md) |
 | the same by `.ic` on the latch outputs | the same | 101, 148 | 4.97 mV at 151 ps | operating point by source stepping, 87 s |
+| operating point by source stepping alone (`noopiter gminsteps=0`) | pulse maker | tt 75 to 65 for the data deck, ss 83.4 to 73.4 | 0.43 mV (tt), 0.72 mV (ss), 5.46 mV and slot delay +0.19 ps (ff) | at ff the clock divider started elsewhere: first ck2 rise at 566.7 ps, and the maker failed on it |
 
-No slicer change kept its decisions and took less: a 2-decision bisection step is what the table measures, each rest code needs 3 steps on the old grid, and a finer or moved grid would move codes by up to 0.25 mV.
+A slicer bisection step is two 4 GHz decisions on the transistor cell, and that is what the table measures. Each rest code needs 3 steps to stay on the old 0.25 mV grid, and any other grid or time step moves a code by up to 0.25 mV, past the 0.2 mV aim, so the slicer maker kept its decisions and saved only the fourth rest step.
 
 ### Results
 
-Old against new maker, each at the corner's driver codes (tt 7 and 7, ss 14 and 13, ff 1 and 1), transistors. Old tables for ss and ff are CI's of 8784aac (the same cells and makers as ce6406a); old tt was run here and matched CI's byte for byte.
+Old against new maker at the corner's driver codes (tt 7 and 7, ss 14 and 13, ff 1 and 1), transistors. The old tables at ss and ff are CI's of 8784aac, whose cells and makers are those of ce6406a; the old maker at tt, run here, gave CI's tt tables byte for byte.
 
 | Maker | Corner | Old CPU-s | New CPU-s | Largest table difference | Figures |
 |---|---|---|---|---|---|
-| pulse | tt | 221.5 | 88.9 | 0.44 mV at 151 ps | slot_delay_ps +0.017, others equal |
-| pulse | ss | 206.2 (CI) | 83.4 | 2.65 mV at 168 ps | slot_delay_ps -0.079 |
-| pulse | ff | 385.1 (CI, beside the phase table) | 90.5 | 0.32 mV at 139 ps | slot_delay_ps +0.009, tx_pipeline_ps +0.001 |
-| slicer | tt | 103.0 | 93.1 | equal | equal |
+| pulse | tt | 221.5 (here), 232.4 (CI lane) | 83.3 | 0.44 mV at 151 ps | slot_delay_ps +0.017, others equal |
+| pulse | ss | 206.2 (CI fault), 260.2 (CI lane) | 81.7 | 2.65 mV at 168 ps | slot_delay_ps -0.079, others equal |
+| pulse | ff | 385.1 (CI lane) | 88.5 | 0.32 mV at 139 ps | slot_delay_ps +0.009, tx_pipeline_ps +0.001 |
+| slicer | tt | 103.0 (here), 93.3 (CI model) | 92.4 | equal | equal |
+| slicer | ss | 86.8 (CI fault), 97.4 (CI lane) | 93.5 | equal | equal |
+| slicer | ff | 121.9 (CI lane) | 95.1 | equal | equal |
+| amp | tt | 13.7 (here), 9.6 (CI lane) | 10.5 | 0.0028 mV | out_at_vref_mv by 0.06 nV, others equal |
+| amp | ss | 14.4 (here), 12.3 (CI lane) | 12.0 | 0.0079 mV | delay_ps +0.00002, pole_ps +0.00001, gain_small -0.000003, out_at_vref_mv by 0.6 nV |
+| amp | ff | 17.0 (CI lane) | 11.0 | 0.0021 mV | gain +0.000001, out_at_vref_mv by 0.8 nV |
 
-At ss the pulse table misses the 1 mV aim, but a change of time steps alone moves the old ss deck by 10.8 mV (pulse-table-cpu.md).
+New pulse, slicer and ff amp figures are the steps of `MODEL_STEPS="zcal pulse amp slicer offsets" signoff sim signoff/acaphi.toml model --corner C` (the tt and ss runs still had the old amp; its new tt and ss figures are from the scratch bench). The CI figures of the lane ran beside its phase table.
+
+- The pulse misses the aim of 70 CPU-s a corner by 12 to 19 s, and the ss table differs by 2.65 mV against an aim of 1 mV. A change of time steps alone moves the old ss deck by 10.8 mV (pulse-table-cpu.md), so no changed deck can be held to 1 mV at ss.
+- The slicer misses its aim of 40 CPU-s: it saved about 10 CPU-s a corner.
+- Over the seven makes of each table in CI, the cuts save about 1000 CPU-s (17 CPU-minutes), counting 135 CPU-s a pulse make, 10 a slicer make and 3 an amp make, as measured here at tt; CI's own old figures would give more.
