@@ -25,7 +25,7 @@ At ss the old data deck with one more pwl source added, 1 mV into 1 kohm with a 
 
 ## The data deck's operating point must be found the old way
 
-Source stepping alone (`.options noopiter gminsteps=0`) found the data deck's operating point in 0.7 CPU-s instead of 9.5 through dynamic gmin stepping (tt), and the table moved by 0.004 mV at tt and stayed within 0.72 mV of the old one at ss. At ff the first ck2 rise came at 566.7 ps instead of 691 ps, and the maker stopped on its check of that rise; let through, the table moved by 5.46 mV and the slot delay by 0.19 ps.
+Source stepping alone (`.options noopiter gminsteps=0`) found the data deck's operating point in 0.7 CPU-s instead of 9.5 through dynamic gmin stepping (tt), and the table moved by 0.016 mV at tt and stayed within 0.72 mV of the old one at ss. At ff the first ck2 rise came at 566.7 ps instead of 691 ps, and the maker stopped on its check of that rise; let through, the table moved by 5.46 mV and the slot delay by 0.19 ps.
 
 - Cause: the TX dividers are bistable at the operating point, and the state they settle in depends on the path of the solver. The pulse leaves at a fixed time after the tails' enable only when they start as in the old run.
 - Fix: the data deck keeps ngspice's own sequence.
