@@ -1,5 +1,5 @@
 # TABLE MAKERS
-# The slicer maker's edge search and the pulse maker's latch list, on written inputs
+# The slicer maker's edge search on written brackets
 .PHONY: makers-test
 
 makers-test:
