@@ -152,17 +152,17 @@ Old against new maker at the corner's driver codes (tt 7 and 7, ss 14 and 13, ff
 
 | Maker | Corner | Old CPU-s | New CPU-s | Largest table difference | Figures |
 |---|---|---|---|---|---|
-| pulse | tt | 221.5 (here), 232.4 (CI lane) | 83.3 | 0.44 mV at 151 ps | slot_delay_ps +0.017, others equal |
-| pulse | ss | 206.2 (CI fault), 260.2 (CI lane) | 81.7 | 2.65 mV at 168 ps | slot_delay_ps -0.079, others equal |
+| pulse | tt | 221.5 (here), 232.4 (CI lane) | 83.3, 87.2 | 0.44 mV at 151 ps | slot_delay_ps +0.017, others equal |
+| pulse | ss | 206.2 (CI fault), 260.2 (CI lane) | 81.7, 91.5 | 2.65 mV at 168 ps | slot_delay_ps -0.079, others equal |
 | pulse | ff | 385.1 (CI lane) | 88.5 | 0.32 mV at 139 ps | slot_delay_ps +0.009, tx_pipeline_ps +0.001 |
-| slicer | tt | 103.0 (here), 93.3 (CI model) | 92.4 | equal | equal |
-| slicer | ss | 86.8 (CI fault), 97.4 (CI lane) | 93.5 | equal | equal |
+| slicer | tt | 103.0 (here), 93.3 (CI model) | 92.4, 100.1 | equal | equal |
+| slicer | ss | 86.8 (CI fault), 97.4 (CI lane) | 93.5, 100.1 | equal | equal |
 | slicer | ff | 121.9 (CI lane) | 95.1 | equal | equal |
-| amp | tt | 13.7 (here), 9.6 (CI lane) | 10.5 | 0.0028 mV | out_at_vref_mv by 0.06 nV, others equal |
-| amp | ss | 14.4 (here), 12.3 (CI lane) | 12.0 | 0.0079 mV | delay_ps +0.00002, pole_ps +0.00001, gain_small -0.000003, out_at_vref_mv by 0.6 nV |
+| amp | tt | 13.7 (here), 9.6 (CI lane) | 10.5, 10.7 | 0.0028 mV | out_at_vref_mv by 0.06 nV, others equal |
+| amp | ss | 14.4 (here), 12.3 (CI lane) | 12.0, 11.7 | 0.0079 mV | delay_ps +0.00002, pole_ps +0.00001, gain_small -0.000003, out_at_vref_mv by 0.6 nV |
 | amp | ff | 17.0 (CI lane) | 11.0 | 0.0021 mV | gain +0.000001, out_at_vref_mv by 0.8 nV |
 
-New pulse, slicer and ff amp figures are the steps of `MODEL_STEPS="zcal pulse amp slicer offsets" signoff sim signoff/acaphi.toml model --corner C` (the tt and ss runs still had the old amp; its new tt and ss figures are from the scratch bench). The CI figures of the lane ran beside its phase table.
+New figures are the steps of `MODEL_STEPS="zcal pulse amp slicer offsets" signoff sim signoff/acaphi.toml model --corner C`: a first run at each corner (the tt and ss ones with the old amp, whose new figure there is from the scratch bench) and, at tt and ss, a second with every maker as committed, at a higher load (offsets, unchanged, took 38.7 s against 28.8 at tt). Both runs gave the same tables. The CI figures of the lane ran beside its phase table.
 
 - The pulse misses the aim of 70 CPU-s a corner by 12 to 19 s, and the ss table differs by 2.65 mV against an aim of 1 mV. A change of time steps alone moves the old ss deck by 10.8 mV (pulse-table-cpu.md), so no changed deck can be held to 1 mV at ss.
 - The slicer misses its aim of 40 CPU-s: it saved about 10 CPU-s a corner.
