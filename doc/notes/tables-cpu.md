@@ -162,7 +162,7 @@ Old against new maker at the corner's driver codes (tt 7 and 7, ss 14 and 13, ff
 | amp | ss | 14.4 (here), 12.3 (CI lane) | 12.0, 11.7 | 0.0079 mV | delay_ps +0.00002, pole_ps +0.00001, gain_small -0.000003, out_at_vref_mv by 0.6 nV |
 | amp | ff | 17.0 (CI lane) | 11.0 | 0.0021 mV | gain +0.000001, out_at_vref_mv by 0.8 nV |
 
-New figures are the steps of `MODEL_STEPS="zcal pulse amp slicer offsets" signoff sim signoff/acaphi.toml model --corner C`: a first run at each corner (the tt and ss ones with the old amp, whose new figure there is from the scratch bench) and, at tt and ss, a second with every maker as committed, at a higher load (offsets, unchanged, took 38.7 s against 28.8 at tt). Both runs gave the same tables. The CI figures of the lane ran beside its phase table.
+New figures are the steps of `MODEL_STEPS="zcal pulse amp slicer offsets" signoff sim signoff/acaphi.toml model --corner C`: a first run at each corner (the tt and ss ones with the old amp, whose new figure there is from the scratch bench) and, at tt and ss, a second with every maker as committed, at a higher load (offsets, unchanged, took 38.7 s against 28.8 at tt). Both runs gave the same pulse, slicer, zcal, impedance and offset tables. The CI figures of the lane ran beside its phase table.
 
 - The pulse misses the aim of 70 CPU-s a corner by 12 to 19 s, and the ss table differs by 2.65 mV against an aim of 1 mV. A change of time steps alone moves the old ss deck by 10.8 mV (pulse-table-cpu.md), so no changed deck can be held to 1 mV at ss.
 - The slicer misses its aim of 40 CPU-s: it saved about 10 CPU-s a corner.
