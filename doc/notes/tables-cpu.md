@@ -142,7 +142,7 @@ On a copy of the data deck, ngspice's rusage gave 22 s for the operating point a
 | system clock as a B source (`source_form=behavioural`) | pulse data deck without slicers, tt | 101, 82 | 1.05 mV at 81 ps, slot delay 0.017 ps | over 1 mV at tt |
 | pipeline cleared after the operating point, pulse in the first word, run of 2.26 ns | pulse data deck without slicers, tt | 101, 58 | 5.06 mV at 151 ps | the TX clock path still settling (pulse-table-cpu.md) |
 | the same by `.ic` on the latch outputs | the same | 101, 148 | 4.97 mV at 151 ps | operating point by source stepping, 87 s |
-| operating point by source stepping alone (`noopiter gminsteps=0`) | pulse maker | tt 75 to 65 for the data deck, ss 83.4 to 73.4 | 0.43 mV (tt), 0.72 mV (ss), 5.46 mV and slot delay +0.19 ps (ff) | at ff the clock divider started elsewhere: first ck2 rise at 566.7 ps, and the maker failed on it |
+| operating point by source stepping alone (`noopiter gminsteps=0`) | pulse maker | tt 78 to 65 for the data deck, ss 83.4 to 73.4 for the maker | 0.43 mV (tt), 0.72 mV (ss), 5.46 mV and slot delay +0.19 ps (ff) | at ff the clock divider started elsewhere: first ck2 rise at 566.7 ps, and the maker failed on it |
 
 A slicer bisection step is two 4 GHz decisions on the transistor cell, and that is what the table measures. Each rest code needs 3 steps to stay on the old 0.25 mV grid, and any other grid or time step moves a code by up to 0.25 mV, past the 0.2 mV aim, so the slicer maker kept its decisions and saved only the fourth rest step.
 
@@ -164,6 +164,6 @@ Old against new maker at the corner's driver codes (tt 7 and 7, ss 14 and 13, ff
 
 New figures are the steps of `MODEL_STEPS="zcal pulse amp slicer offsets" signoff sim signoff/acaphi.toml model --corner C`: a first run at each corner (the tt and ss ones with the old amp, whose new figure there is from the scratch bench) and, at tt and ss, a second with every maker as committed, at a higher load (offsets, unchanged, took 38.7 s against 28.8 at tt). Both runs gave the same pulse, slicer, zcal, impedance and offset tables. The CI figures of the lane ran beside its phase table.
 
-- The pulse misses the aim of 70 CPU-s a corner by 12 to 19 s, and the ss table differs by 2.65 mV against an aim of 1 mV. A change of time steps alone moves the old ss deck by 10.8 mV (pulse-table-cpu.md), so no changed deck can be held to 1 mV at ss.
+- The pulse misses the aim of 70 CPU-s a corner by 12 to 22 s, and the ss table differs by 2.65 mV against an aim of 1 mV. A change of time steps alone moves the old ss deck by 10.8 mV (pulse-table-cpu.md), so no changed deck can be held to 1 mV at ss.
 - The slicer misses its aim of 40 CPU-s: it saved about 10 CPU-s a corner.
 - Over the seven makes of each table in CI, the cuts save about 1000 CPU-s (17 CPU-minutes), counting 135 CPU-s a pulse make, 10 a slicer make and 3 an amp make, as measured here at tt; CI's own old figures would give more.
