@@ -20,7 +20,7 @@ We ran copies of the tt deck cut at 3 ns (transistors, ngspice alone, two at onc
 
 ## Changes
 
-- The system clock, the TX words and the neighbours are B sources (`source_form=behavioural` in benches/lane/deck.sh), with the same corners. The enable and the resets stay V sources: with those as B sources too the deck stopped at 0.221 ns. The pulse table maker keeps the V form, so its decks are unchanged byte for byte.
+- The system clock, the TX words and the neighbours are B sources (`source_form=behavioural` in benches/lane/deck.sh), with the same corners. The enable and the resets stay V sources: with those as B sources too the deck stopped at 0.221 ns. The pulse table maker keeps the V form (its decks have since changed for their own CPU, doc/notes/pulse-table-cpu.md).
 - The write enable rises 100 ps before rx_deser's release, so wstart is launched on ck2's first rising edge after it (0.08 to 0.12 ns after the release at tt, ss and ff in the runs before) rather than the first one 250 ps or more after it.
 - The compared words start 2 ns after wstart's rise, measured in the deck: half a word after the part-written word's falling edge (1.73 ns) and before the first whole word's (2.23 ns). The comparison still starts no earlier than 2.4 ns after the first word sent. The bench samples exactly 16 words and fails if it finds fewer.
 - The deck ends 50 ps after the 16th word's edge when ck2's first rise comes 0.3 ns after the release: rx_deser's release plus 10.1 ns, 11.49 ns at tt.

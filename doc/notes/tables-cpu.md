@@ -43,7 +43,7 @@ The data-pulse deck is unchanged and now carries most of the maker's CPU. Its op
 
 ### deser
 
-The details are in rx_deser-table-cpu.md. The figures keep their meaning (rx_deser-elastic.md, Table figures) and every deck still holds the whole rx_deser cell.
+The details are in rx_deser-table-cpu.md. The figures keep their meaning (rx_deser-elastic.md, Table figures). In this first cut every deck held the whole rx_deser cell; the second cut (rx_deser-table-cpu.md) gives each deck a partial cell that keeps every element the measured path and its clocks drive.
 
 - Source stepping solves each deck's operating point once; every bisection step starts Newton's method from its voltages (`benches/tables/deser_nodeset` writes them as .nodeset) and converges in a few iterations.
 - `bypass=1` in every deck.
