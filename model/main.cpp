@@ -24,7 +24,7 @@ const char *const usage =
     "usage: acaphi_model --tables DIR [--zcal-only]\n"
     "                    [--lane-pattern TABLE | --lane-pattern FILE --neighbours FILE,FILE]\n"
     "                    [--lane-window FIRST:LAST]\n"
-    "                    [--jitter-ps X] [--noise-mv X] [--seed N] [--target-rate R]\n"
+    "                    [--jitter-ps X] [--measured-jitter-ps X] [--noise-mv X] [--seed N] [--target-rate R]\n"
     "                    [--tracking-words N] [--release-edge N] [--request-delay WORDS]\n"
     "                    [--zcal-invert] [--bathtub FILE] [--trace FILE]\n";
 
@@ -37,6 +37,7 @@ struct Arguments {
     long lane_first = 16;
     long lane_last = 176;
     double jitter_ps = 0.7;
+    double measured_jitter_ps = -1.0; // the jitter bench's estimate; below zero when not given
     double noise_mv = 2.0;
     std::uint64_t seed = 1;
     double target_rate = 1e-12;
@@ -95,6 +96,11 @@ Arguments parse(int argc, char **argv)
                 throw Error("--lane-window must span at least 16 bits");
         } else if (flag == "--jitter-ps")
             arguments.jitter_ps = number(flag, value());
+        else if (flag == "--measured-jitter-ps") {
+            arguments.measured_jitter_ps = number(flag, value());
+            if (arguments.measured_jitter_ps < 0)
+                throw Error("--measured-jitter-ps must not be negative");
+        }
         else if (flag == "--noise-mv")
             arguments.noise_mv = number(flag, value());
         else if (flag == "--seed")
@@ -564,6 +570,8 @@ int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
 
     double clean = std::numeric_limits<double>::infinity();
     std::vector<double> record_margins(dither_seeds, std::numeric_limits<double>::infinity());
+    const bool measured = arguments.measured_jitter_ps >= 0;
+    std::vector<double> measured_margins(dither_seeds, std::numeric_limits<double>::infinity());
     std::vector<std::vector<Bathtub>> bathtubs(dither_seeds);
     for (int k = 0; k < 4; ++k) {
         Sampling sampling;
@@ -592,6 +600,14 @@ int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
                                                           unit_interval_ps, 0.1));
             slicer_margins.push_back(bathtubs[record].back().margin_ui);
             record_margins[record] = std::min(record_margins[record], slicer_margins.back());
+            // The same record at the jitter bench's figure; margin_ui above keeps the assumed jitter
+            if (measured)
+                measured_margins[record] =
+                    std::min(measured_margins[record],
+                             statistical_margin(long_wave, long_data, sampling, lag, arguments.noise_mv,
+                                                arguments.measured_jitter_ps, dither, arguments.target_rate,
+                                                unit_interval_ps, 0.1)
+                                 .margin_ui);
         }
         figure("margin_ui_slicer" + std::to_string(k), worst_over_seeds(slicer_margins).worst);
     }
@@ -635,6 +651,12 @@ int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
     figure("margin_q", q_from_rate(arguments.target_rate));
     figure("margin_jitter_rms_ps", arguments.jitter_ps);
     figure("margin_noise_rms_mv", arguments.noise_mv);
+    if (measured) {
+        const SeedSpread at_measured = worst_over_seeds(measured_margins);
+        figure("margin_ui_measured_jitter", at_measured.worst);
+        figure("margin_ui_measured_jitter_spread", at_measured.spread);
+        figure("margin_measured_jitter_rms_ps", arguments.measured_jitter_ps);
+    }
 
     // BATHTUB, of the worst record
     const std::vector<Bathtub> &worst_tubs = bathtubs[estimate.worst_seed];

@@ -608,6 +608,16 @@ void test_bathtub()
     const double dithered = 31.25 - 3.9 - q_from_rate(4e-12) * sigma;
     near("bathtub: dither", bathtub.margin_ui, 2.0 * dithered / 62.5, 0.006);
 
+    // Twice the jitter: each edge comes in by Q(1e-12) sigma more, so the margin loses 2 Q sigma / UI
+    const Bathtub once = statistical_margin(wave, alternate, sampling, lag, 0.0, 1.0, still, 1e-12, 40.0, 0.05);
+    const Bathtub twice = statistical_margin(wave, alternate, sampling, lag, 0.0, 2.0, still, 1e-12, 40.0, 0.05);
+    near("bathtub: twice the jitter loses 2 Q sigma of the UI", once.margin_ui - twice.margin_ui,
+         2.0 * q_from_rate(1e-12) * 1.0 / 62.5, 0.004);
+    near("bathtub: twice the jitter, right edge", once.right_ps - twice.right_ps, q_from_rate(1e-12) * 1.0, 0.15);
+    refuses("bathtub: negative jitter", [&] {
+        statistical_margin(wave, alternate, sampling, lag, 0.0, -0.7, still, 1e-12, 40.0, 0.05);
+    });
+
     refuses("bathtub: dither not summing to 1", [&] {
         statistical_margin(wave, alternate, sampling, lag, 0.0, sigma, {{0.0, 0.5}}, 1e-12, 40.0, 0.05);
     });
