@@ -6,6 +6,7 @@
 #        measure.py total FIGURES BLOCK [BLOCK ...]
 #        measure.py worst FIGURES NAME CANDIDATE [CANDIDATE ...]
 # Prints "name = number" lines; any missing or garbled input is an error.
+import bisect
 import math
 import re
 import sys
@@ -168,14 +169,25 @@ def own_noise(path, instances):
     # Each device prints DEVICE and then DEVICE_GENERATOR for each generator, a name sometimes
     # twice. The DEVICE line of an OSDI device inside a subcircuit with parameters can be
     # garbage (kilovolts beside microvolts of generators), so the generators are summed.
-    names = {name for name, _ in entries}
-    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    ordered = sorted({name for name, _ in entries})
+    devices = set()
+    for name in ordered:
+        # Names that start with NAME_ follow it closely in sorted order
+        index = bisect.bisect_left(ordered, name + "_")
+        if index < len(ordered) and ordered[index].startswith(name + "_"):
+            devices.add(name)
     generators = []
     for name, value in entries:
         if name in devices:
             continue
-        owners = [device for device in devices if name.startswith(device + "_")]
-        generators.append((max(owners, key=len) if owners else name, value))
+        owner = name
+        cut = name.rfind("_")
+        while cut > 0:
+            if name[:cut] in devices:
+                owner = name[:cut]
+                break
+            cut = name.rfind("_", 0, cut)
+        generators.append((owner, value))
     every = math.sqrt(sum(value ** 2 for _, value in generators))
     if total > 0 and abs(every - total) > 0.01 * total:
         raise MeasureError(f"{path}: generators add to {every:.4g} V, onoise_total is {total:.4g} V")
