@@ -277,14 +277,20 @@ tx_transient() {
 # NOISE DECKS
 # Each puts the block under test at Xdut, with its real next stage beside it.
 
-# noise_clkrx FILE: pads at vdd/2, the divider in reset as the load
+# noise_clkrx FILE: pads at vdd/2; the load is div2's three subcircuits on ckp and ckn, as
+# div2 wires them, with the latches' data held switched. The whole divider with its clock
+# at the crossing has a metastable loop, and its operating point failed at tt.
 noise_clkrx() {
     {
         noise_head "jitter: rx_clkrx noise at its crossing"
         echo "Vpad_p rx_clkp 0 dc {vdd/2} ac 1"
         echo "Vpad_n rx_clkn 0 dc {vdd/2}"
         echo "Xdut rx_clkp rx_clkn enable clock_p clock_n nbias vdd 0 rx_clkrx"
-        echo "Xload clock_p clock_n tie_high tie_low enable i ib q qb nbias vdd 0 div2"
+        echo "Vdata_high data_high 0 {vdd}"
+        echo "Vdata_low data_low 0 {vdd-0.3}"
+        echo "Xload_clock clock_p clock_n nbias load_clock load_clockb vdd 0 div2_clock"
+        echo "Xload_master data_high data_low clock_n clock_p tie_low nbias load_qb load_q vdd 0 div2_latch"
+        echo "Xload_slave data_high data_low clock_p clock_n tie_low nbias load_i load_ib vdd 0 div2_latch"
         noise_control "v(clock_p,clock_n)" Vpad_p noise_clkrx.txt level_clkrx.txt
     } > "$1"
 }
@@ -363,8 +369,9 @@ noise_c2c() {
 
 # noise_mux4 FILE LEVEL: the clock mux4 between slots 0 and 1, ck0 high and ck180 low, ck270
 # falling and ck90 rising; its shared node at LEVEL, where the pre-driver switches in the
-# transient. The pre-driver's output jumps in a DC sweep (its cross pairs), so the shared
-# node is the one read.
+# transient. The pre-driver's output jumps in a DC sweep (its cross pairs), so the shared node
+# is the one read. Its operating points fall to source stepping with ck90 and ck270 near
+# mid-level (doc/notes/jitter.md).
 noise_mux4() {
     local file=$1 level=$2
     {
@@ -374,19 +381,18 @@ noise_mux4() {
         echo "Vcentre centre 0 {vdd/2}"
         echo "Vx ck90 centre dc 0 ac 1"
         echo "Ex ck270 centre ck90 centre -1"
-        echo "* The slots' data held as the 1010 pattern gives it; static clocks would flip the retiming"
-        echo "* flops, so these sources overrule their outputs."
+        echo "* The slots' data held as the 1010 pattern gives it; static clocks would flip the"
+        echo "* retiming flops, so these sources overrule their outputs."
         echo "Vheld0 xdut.held0 0 {vdd}"
         echo "Vheld1 xdut.held1 0 0"
         echo "Vheld2 xdut.held2 0 {vdd}"
         echo "Vheld3 xdut.held3 0 0"
-        echo "* The driver hangs three stages behind the shared node and doubled the deck's CPU; its"
-        echo "* inputs' 73 and 3 fF stand in for it."
+        echo "* The driver hangs three stages behind the shared node; its inputs' 73 and 3 fF stand in."
         echo "Xdut tie_high tie_low tie_high tie_low ck0 ck90 ck180 ck270 out outb vdd 0 tx_mux4"
         echo "Cout out 0 73f"
         echo "Coutb outb 0 3f"
         noise_control "v(xdut.shared)" Vx noise_mux4.txt level_mux4.txt "v(xdut.shared)" "$level" -0.1 0.1
-    } > "$1"
+    } > "$file"
 }
 
 # noise_driver FILE ZP ZN: both replica drivers with their inputs at one level, set so that

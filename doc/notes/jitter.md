@@ -1,0 +1,78 @@
+# Clock path jitter
+
+The jitter bench (`benches/jitter/jitter`, maker `benches/tables/jitter`) estimates the random jitter of the forwarded-clock path at one corner, block by block, as architecture.md asks ("Clocking and the dual loop", last bullet; design review C4). For each block we take its own output noise from `.noise` at its crossing and divide it by its slope at that crossing in a transient of the same corner. The blocks add as a root sum of squares. The model bench calls the same maker in its own run folder and prints the margin at that total beside `margin_ui`.
+
+## What each block is measured at
+
+Two transients give the slopes, both started from zero (`uic`) with the bias nets at rx_bias's own operating point, at most 2 ps a step:
+
+- RX: a bench 8 GHz clock (0.5 V a side from 50 Ω, 150 fF pads) into rx_clkrx, div2 (never reset), four pi cells at codes 0, 16, 8 and 24, six c2c cells, and the data c2c's lane loads (two slicers, rx_deser's clock inputs). Read over 0.35-0.85 ns.
+- TX: the duty bench's TX clock generation (div2 from the bench's 8 GHz system clock, two c2c, clkdiv, the data mux4 as a load on the phases) and the two replica mux4 and drivers, into channel_clock and rx_clkrx. The clock generation is read over 0.4-0.9 ns, the mux4 and pads over 0.6-0.9 ns, because the mux4's retiming first passes the pattern about 0.55 ns after the start.
+
+A block's slope is the mean over its rising crossings and over its falling crossings, and the lower of the two. Every noise deck has ideal static sources only, so only the block's devices make noise; the noise of each generator ngspice prints is summed over the devices inside the block's instance.
+
+| Block | Node read | Operating point | Load in the noise deck |
+|---|---|---|---|
+| TX div2 | tx_i - tx_ib | system clock static (ckp high), the slave's input held at the latches' crossing level from the transient | two c2c |
+| TX c2c | its rising amplifier's output (sense) | inputs at the divider's common mode, differential swept until sense sits where the first inverter switches in the transient | none (below) |
+| tx_mux4 (clock) | its shared node | ck0 high, ck180 low, ck90 and ck270 swept as a pair until the shared node sits where the pre-driver switches in the transient; held0..3 held at 1010 | 73 fF for the driver's input |
+| tx_driver pair | rx_clkp - rx_clkn | both inputs at one level, swept until the pads sit at vdd/2 | channel_clock, rx_clkrx |
+| rx_clkrx | clock_p - clock_n | pads at vdd/2 | div2's clock converter and both latches, as div2 wires them to ckp and ckn, their data held switched |
+| div2 | i - ib | rx_clkrx switched by a static pad, the slave's input held at the crossing level | four pi cells at codes 0, 16, 8, 24, two c2c |
+| pi | outp - outn, code 0 and code 8 | all inputs at the divider's common mode at its crossing | a c2c each |
+| c2c (data) | sense, as the TX c2c | inputs at pi's common mode | none (below) |
+
+pi's figure is the worse of its two codes.
+
+### Why some blocks are read inside
+
+- c2c has no DC point at its output crossing. Its keepers latch middle and middleb: a sweep of the input in 10 µV steps jumped the output from 0.0002 to 0.665 V at ss. We read the rising amplifier's output at the level where the first inverter switches in the transient, which moves continuously with the input. A time shift there reaches the output unchanged; the inverters' own noise is left out (their edges are about three times as steep), and the falling amplifier, whose noise the keepers average in, is left out too, so the figure leans high.
+- tx_mux4's pre-driver jumps in a sweep for the same reason (its cross pairs), so we read the shared node at the pre-driver's switching level. The mux4's retiming flops flip when ck90 and ck270 sit at mid-level, so held0..3 are held by ideal sources at the 1010 pattern.
+- Nothing behind c2c's first inverter reaches its amplifier: the data clock loads moved the sense node's noise by 0.005% at ss (9.4891 against 9.4896 mV), so both c2c decks have no load on out and outb. The TX phases' mux4 loads flipped at every sweep point and cost 49 CPU-s in that deck.
+- div2's latches form a loop, so a balanced point of the whole divider is metastable. We hold the slave's input at the crossing level and the clock at its tracking level, so the slave passes a crossing as a CML stage does. In the real edge the slave's pair is switched, so its pair noise is counted high; the master's noise does not reach i while the slave tracks.
+
+## Noise band
+
+We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR follows the clock: tracking moves the edge code 1/8 code (0.49 ps) a word clock, so it keeps up with 1 ps of wander up to about 78 MHz, and 10 MHz is the conservative end. At 100 GHz every block's output has rolled off (pi's output pole is 15 ps at ss, div2's slew bank about 49 ps 10-90%). Noise above the clock's own frequency still moves a crossing, so the band is not cut at 4 or 8 GHz.
+
+## Results
+
+`signoff sim signoff/acaphi.toml jitter --corner ss --out build/s18` and `--corner tt`, schematic netlists, transistors, on the cells of ce6406a. The driver codes are the impedance table's nearest to 45 Ω (14/14 at ss).
+
+| Block | ss noise (mV rms) | ss slope (mV/ps) | ss jitter (ps rms) | tt jitter (ps rms) |
+|---|---|---|---|---|
+| TX div2 | 4.11 | 15.9 | 0.258 | |
+| TX c2c | 9.31 | 17.6 | 0.528 | |
+| tx_mux4 | 7.04 | 14.8 | 0.476 | |
+| tx_driver pair | 0.17 | 39.9 | 0.004 | |
+| rx_clkrx | 2.87 | 41.6 | 0.069 | |
+| div2 | 3.77 | 12.4 | 0.304 | |
+| pi, code 0 | 9.24 | 12.0 | 0.773 | |
+| pi, code 8 | 8.36 | 10.5 | 0.795 | |
+| c2c | 9.49 | 16.3 | 0.581 | |
+| Total (pi at code 8) | | | **1.280** | |
+| pi's share | | | **0.621** | |
+
+- clock_jitter fails at ss: 1.28 ps rms against 0.7. The RX blocks alone give 1.03 ps and the TX clock generation and replica path 0.76 ps. The review's 0.75-0.81 ps had no TX part and read c2c at 0.26-0.39 ps.
+- pi_jitter_share fails: 0.62 against 0.5. pi's 20 kΩ series and 40 kΩ shunt gate-filter resistors carry most of its noise (6.9 mV of the 10.4 mV at code 0 in our first deck), as review C4 found; the cell with rounding by capacitance is being built on another branch.
+- The model's margin at this jitter: on the committed ss table set (tests/cases/model/ss, model only), margin_ui is 0.397 UI at 0.7 ps and `margin_ui_measured_jitter` 0.294 UI at 1.28 ps, against the 0.3 UI stretch.
+
+## Design failures
+
+- clock_jitter and pi_jitter_share at ss, above. Cause: pi's gate filter resistors; then c2c's mirror-loaded amplifier and the TX c2c, and the TX mux4's shared node. Fix: pi's rounding by capacitance with resistors a few times smaller (review C4, another branch); the c2c and mux4 figures then decide the next step. No cell was changed here.
+
+## Faults met in the bench
+
+- ngspice's per-device line of an OSDI device can be garbage: in the driver deck the devices of the legs (subcircuits with a weight parameter) printed 2.4-5.6 kV each against 0.25 mV of total output noise. The generators' lines always add to onoise_total. The measure sums the generators and fails when they do not add to the total within 1%.
+- The TX transient's operating point took about 50 of its 75 CPU-s in gmin and source stepping. Both transients now start from zero with the bias nets set, as the lane does; the TX deck's clocks are B sources, which set no time-step breakpoints.
+- The mux4 deck's operating points are the bench's weak point. With ck90 and ck270 near mid-level the retiming flops are half clocked:
+  - with the flops free (a nodeset on held0..3) the sweep found the crossing, but the operating point at that input landed at 0.616 V against 0.318 V with held0 at 0.32 V: the flops had flipped;
+  - with held0..3 held by ideal sources (the bench as it stands) every operating point falls to source stepping: 24 CPU-s at ss, and more than 120 CPU-s at tt, where we stopped it;
+  - holding first1..3 as well took 275 CPU-s at tt and failed; a transient operating point (optran) failed near mid-level; held0..3 through 100 Ω, and sweeps that start at legal clock levels, failed at the sweep's first point at tt.
+  Not mended: the figure at ss is read, tt and ff may not finish (below).
+- rx_clkrx's deck with the whole div2 as its load failed its operating point at tt (gmin and source stepping, then nan): with the clock at its crossing the divider's loop is metastable. The load is now the three subcircuits of div2 on ckp and ckn, with the latches' data held, which converges in 0.3 CPU-s.
+- Reading the generators of a deck of about 10 000 lines by pairs of names took over a minute; names are now matched in sorted order.
+
+## CPU
+
+ss, from the run's `cpu_s_jitter_*` lines: the RX transient 23.2 CPU-s, the TX transient 27.4, the mux4 noise deck 24.3 (every operating point falls to source stepping), div2's 9.2, the other seven noise decks 14.4 together. The target was 60 CPU-s at ss; the bench takes about 100.
