@@ -37,25 +37,26 @@ We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR fo
 
 ## Results
 
-`signoff sim signoff/acaphi.toml jitter --corner ss --out build/s18` and `--corner tt`, schematic netlists, transistors, on the cells of ce6406a. The driver codes are the impedance table's nearest to 45 Ω (14/14 at ss).
+`signoff sim signoff/acaphi.toml jitter --corner ss --out build/s18` on the cells of ce6406a, schematic netlists, transistors. The driver codes are the impedance table's nearest to 45 Ω (14/14 at ss, 7/7 at tt). At tt the same command stopped in the tx_mux4 deck (above and below); the tt column is that run's other decks, with the driver deck run by hand on the same files.
 
 | Block | ss noise (mV rms) | ss slope (mV/ps) | ss jitter (ps rms) | tt jitter (ps rms) |
 |---|---|---|---|---|
-| TX div2 | 4.11 | 15.9 | 0.258 | |
-| TX c2c | 9.31 | 17.6 | 0.528 | |
-| tx_mux4 | 7.04 | 14.8 | 0.476 | |
-| tx_driver pair | 0.17 | 39.9 | 0.004 | |
-| rx_clkrx | 2.87 | 41.6 | 0.069 | |
-| div2 | 3.77 | 12.4 | 0.304 | |
-| pi, code 0 | 9.24 | 12.0 | 0.773 | |
-| pi, code 8 | 8.36 | 10.5 | 0.795 | |
-| c2c | 9.49 | 16.3 | 0.581 | |
-| Total (pi at code 8) | | | **1.280** | |
-| pi's share | | | **0.621** | |
+| TX div2 | 4.11 | 15.9 | 0.258 | 0.194 |
+| TX c2c | 9.31 | 17.6 | 0.528 | 0.325 |
+| tx_mux4 | 7.04 | 14.8 | 0.476 | not converged |
+| tx_driver pair | 0.17 | 39.9 | 0.004 | 0.003 |
+| rx_clkrx | 2.82 | 41.6 | 0.068 | 0.052 |
+| div2 | 3.77 | 12.4 | 0.304 | 0.224 |
+| pi, code 0 | 9.24 | 12.0 | 0.773 | 0.544 |
+| pi, code 8 | 8.36 | 10.5 | 0.795 | 0.595 |
+| c2c | 9.49 | 16.3 | 0.581 | 0.332 |
+| Total (pi at code 8) | | | **1.279** | 0.812 without tx_mux4 |
+| pi's share | | | **0.621** | 0.733 without tx_mux4 |
 
 - clock_jitter fails at ss: 1.28 ps rms against 0.7. The RX blocks alone give 1.03 ps and the TX clock generation and replica path 0.76 ps. The review's 0.75-0.81 ps had no TX part and read c2c at 0.26-0.39 ps.
-- pi_jitter_share fails: 0.62 against 0.5. pi's 20 kΩ series and 40 kΩ shunt gate-filter resistors carry most of its noise (6.9 mV of the 10.4 mV at code 0 in our first deck), as review C4 found; the cell with rounding by capacitance is being built on another branch.
-- The model's margin at this jitter: on the committed ss table set (tests/cases/model/ss, model only), margin_ui is 0.397 UI at 0.7 ps and `margin_ui_measured_jitter` 0.294 UI at 1.28 ps, against the 0.3 UI stretch.
+- pi_jitter_share fails: 0.62 against 0.5. pi's 20 kΩ series and 40 kΩ shunt gate-filter resistors carry most of its noise (6.9 mV of the 10.4 mV at code 0 in our first deck), as review C4 found.
+- The model's margin at this jitter: on the committed ss table set (tests/cases/model/ss, model only, `acaphi_model --tables COPY --measured-jitter-ps 1.27952`), margin_ui is 0.397 UI at 0.7 ps and `margin_ui_measured_jitter` 0.294 UI at 1.28 ps, against the 0.3 UI stretch.
+- The model bench makes the estimate at ss only, the corner of clock_jitter, because of the tx_mux4 deck at tt.
 
 ## Design failures
 
@@ -69,10 +70,10 @@ We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR fo
   - with the flops free (a nodeset on held0..3) the sweep found the crossing, but the operating point at that input landed at 0.616 V against 0.318 V with held0 at 0.32 V: the flops had flipped;
   - with held0..3 held by ideal sources (the bench as it stands) every operating point falls to source stepping: 24 CPU-s at ss, and more than 120 CPU-s at tt, where we stopped it;
   - holding first1..3 as well took 275 CPU-s at tt and failed; a transient operating point (optran) failed near mid-level; held0..3 through 100 Ω, and sweeps that start at legal clock levels, failed at the sweep's first point at tt.
-  Not mended: the figure at ss is read, tt and ff may not finish (below).
+  Not mended: the figure at ss is read; at tt the deck fell to a transient operating point after 120 CPU-s and we stopped it, so the bench fails at tt. ff was not run.
 - rx_clkrx's deck with the whole div2 as its load failed its operating point at tt (gmin and source stepping, then nan): with the clock at its crossing the divider's loop is metastable. The load is now the three subcircuits of div2 on ckp and ckn, with the latches' data held, which converges in 0.3 CPU-s.
 - Reading the generators of a deck of about 10 000 lines by pairs of names took over a minute; names are now matched in sorted order.
 
 ## CPU
 
-ss, from the run's `cpu_s_jitter_*` lines: the RX transient 23.2 CPU-s, the TX transient 27.4, the mux4 noise deck 24.3 (every operating point falls to source stepping), div2's 9.2, the other seven noise decks 14.4 together. The target was 60 CPU-s at ss; the bench takes about 100.
+ss, `cpu_s_jitter_bench` 99.2 CPU-s: the impedance table, the measures and the shell about 14, the RX transient 21.4, the TX transient 23.5, the mux4 noise deck 19.3 (every operating point falls to source stepping), div2's 11.0, the other seven noise decks 10.2 together. The target was 60 CPU-s at ss. The model bench adds the maker at ss, about 90 CPU-s.
