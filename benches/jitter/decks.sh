@@ -1,8 +1,8 @@
 # Jitter deck writers, sourced by benches/tables/jitter after benches/interp/clock_path.sh
 
 # NOISE BAND (Hz)
-# From 10 MHz, below which the CDR follows the clock path's wander, to 100 GHz, past every
-# block's output pole, so the integral has converged (doc/notes/jitter.md).
+# From 10 MHz, below which the CDR follows the clock path's wander, to 100 GHz, far past every
+# block's output pole; on to 1 THz adds 3-5% more (doc/notes/jitter.md).
 noise_low=1e7
 noise_high=1e11
 noise_points=10
@@ -64,12 +64,6 @@ load_data_clock() {
     echo "R${tag}wen0 ${tag}wen0 tie_high 1k"
     echo "R${tag}wen1 ${tag}wen1 tie_low 1k"
     echo "R${tag}wen2 ${tag}wen2 tie_low 1k"
-}
-
-# Slicer input of the loads, 20 mV static
-slice_input() {
-    echo "Vslice_p slice_p 0 {vdd/2+0.01}"
-    echo "Vslice_n slice_n 0 {vdd/2-0.01}"
 }
 
 # Control of a noise deck: noise_control OUTPUT SOURCE NOISEFILE LEVELFILE [BALANCE LEVEL LOW HIGH]
@@ -275,7 +269,8 @@ tx_transient() {
 }
 
 # NOISE DECKS
-# Each puts the block under test at Xdut, with its real next stage beside it.
+# Each puts the block under test at Xdut, with its real next stage beside it wherever that
+# stage reaches the node read.
 
 # noise_clkrx FILE: pads at vdd/2; the load is div2's three subcircuits on ckp and ckn, as
 # div2 wires them, with the latches' data held switched. The whole divider with its clock

@@ -33,7 +33,7 @@ pi's figure is the worse of its two codes.
 
 ## Noise band
 
-We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR follows the clock: tracking moves the edge code 1/8 code (0.49 ps) a word clock, so it keeps up with 1 ps of wander up to about 78 MHz, and 10 MHz is the conservative end. At 100 GHz every block's output has rolled off (pi's output pole is 15 ps at ss, div2's slew bank about 49 ps 10-90%). Noise above the clock's own frequency still moves a crossing, so the band is not cut at 4 or 8 GHz.
+We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR follows the clock: tracking moves the edge code 1/8 code (0.49 ps) a word clock, so it keeps up with 1 ps of wander up to about 78 MHz, and 10 MHz is the conservative end. Noise above the clock's own frequency still moves a crossing, so the band is not cut at 4 or 8 GHz. 100 GHz is far past every block's output pole (pi's is 15 ps at ss), but the integral has not quite stopped growing: at tt, pi at code 8 gives 9.67 mV to 30 GHz, 10.30 mV to 100 GHz and 10.84 mV to 1 THz; c2c 8.86, 9.91 and 10.24 mV; div2 3.99, 4.12 and 4.13 mV (noise decks of the tt run with the band changed). The stage behind each block filters that far, so we stop at 100 GHz.
 
 ## Results
 
@@ -56,7 +56,20 @@ We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR fo
 - clock_jitter fails at ss: 1.28 ps rms against 0.7. The RX blocks alone give 1.03 ps and the TX clock generation and replica path 0.76 ps. The review's 0.75-0.81 ps had no TX part and read c2c at 0.26-0.39 ps.
 - pi_jitter_share fails: 0.62 against 0.5. pi's 20 kΩ series and 40 kΩ shunt gate-filter resistors carry most of its noise (6.9 mV of the 10.4 mV at code 0 in our first deck), as review C4 found.
 - The model's margin at this jitter: on the committed ss table set (tests/cases/model/ss, model only, `acaphi_model --tables COPY --measured-jitter-ps 1.27952`), margin_ui is 0.397 UI at 0.7 ps and `margin_ui_measured_jitter` 0.294 UI at 1.28 ps, against the 0.3 UI stretch.
-- The model bench makes the estimate at ss only, the corner of clock_jitter, because of the tx_mux4 deck at tt.
+- The model bench makes the estimate at ss only, the corner of clock_jitter, because of the tx_mux4 deck at tt. `MODEL_STEPS="zcal jitter" signoff sim signoff/acaphi.toml model --corner ss` (a partial run, which ends in its failure by design) gave jitter_rms_ps 1.27946 at its zcal codes 14/13, with the maker at 112.8 CPU-s; the whole model bench with the margin at that figure was not run.
+
+### With the reworked interpolator
+
+The same command on a scratch configuration (build/pihalf/scratch.toml) whose pi is a copy of the reworked cell, rounding by capacitance with a half-rate bank, from the working tree of the branch that builds it, every other cell as above; ss, transistors, `cpu_s_jitter_bench` 116.8:
+
+| Block | ss jitter (ps rms) |
+|---|---|
+| pi, code 0 / code 8 | 0.548 / 0.551 (noise 7.10 / 6.69 mV, slope 12.9 / 12.1 mV/ps) |
+| div2 | 0.350 (slope 9.4 mV/ps: the new cell's larger sign gates load it more) |
+| Total | 1.135 |
+| pi's share | 0.485 |
+
+pi_jitter_share would pass with that cell; clock_jitter would still fail, now led by the two c2c cells, tx_mux4 and div2.
 
 ## Design failures
 
