@@ -358,6 +358,10 @@ noise_c2c() {
         echo "Vx inp common dc 0 ac 1"
         echo "Ex inn common inp common -1"
         echo "Xdut inp inn enable out outb nbias vdd 0 c2c"
+        echo "* middle and middleb held latched: near the switching point the keepers flip, and at ff"
+        echo "* the sweep stopped there. The sense node sees only the first inverter's gate."
+        echo "Vmiddle xdut.middle 0 {vdd}"
+        echo "Vmiddleb xdut.middleb 0 0"
         noise_control "v(xdut.senserising)" Vx "noise_$mode.txt" "level_$mode.txt" "v(xdut.senserising)" "$level" -0.1 0.1
     } > "$file"
 }

@@ -14,13 +14,13 @@ A block's slope is the mean over its rising crossings and over its falling cross
 | Block | Node read | Operating point | Load in the noise deck |
 |---|---|---|---|
 | TX div2 | tx_i - tx_ib | system clock static (ckp high), the slave's input held at the latches' crossing level from the transient | two c2c |
-| TX c2c | its rising amplifier's output (sense) | inputs at the divider's common mode, differential swept until sense sits where the first inverter switches in the transient | none (below) |
+| TX c2c | its rising amplifier's output (sense) | inputs at the divider's common mode, differential swept until sense sits where the first inverter switches in the transient; middle and middleb held latched | none (below) |
 | tx_mux4 (clock) | its shared node | ck0 high, ck180 low, ck90 and ck270 swept as a pair until the shared node sits where the pre-driver switches in the transient; held0..3 held at 1010 | 73 fF for the driver's input |
 | tx_driver pair | rx_clkp - rx_clkn | both inputs at one level, swept until the pads sit at vdd/2 | channel_clock, rx_clkrx |
 | rx_clkrx | clock_p - clock_n | pads at vdd/2 | div2's clock converter and both latches, as div2 wires them to ckp and ckn, their data held switched |
 | div2 | i - ib | rx_clkrx switched by a static pad, the slave's input held at the crossing level | four pi cells at codes 0, 16, 8, 24, two c2c |
 | pi | outp - outn, code 0 and code 8 | all inputs at the divider's common mode at its crossing | a c2c each |
-| c2c (data) | sense, as the TX c2c | inputs at pi's common mode | none (below) |
+| c2c (data) | sense, as the TX c2c | inputs at pi's common mode, middle and middleb held latched | none (below) |
 
 pi's figure is the worse of its two codes.
 
@@ -28,6 +28,7 @@ pi's figure is the worse of its two codes.
 
 - c2c has no DC point at its output crossing. Its keepers latch middle and middleb: a sweep of the input in 10 µV steps jumped the output from 0.0002 to 0.665 V at ss. We read the rising amplifier's output at the level where the first inverter switches in the transient, which moves continuously with the input. A time shift there reaches the output unchanged; the inverters' own noise is left out (their edges are about three times as steep), and the falling amplifier, whose noise the keepers average in, is left out too, so the figure leans high.
 - tx_mux4's pre-driver jumps in a sweep for the same reason (its cross pairs), so we read the shared node at the pre-driver's switching level. The mux4's retiming flops flip when ck90 and ck270 sit at mid-level, so held0..3 are held by ideal sources at the 1010 pattern.
+- In the c2c decks middle and middleb are held latched by ideal sources. Near the switching point the keepers flip, and at ff the sweep stopped there without converging. Held, the sense node's noise rose 3% at tt (10.20 against 9.90 mV), as the first inverter's gate no longer carries its Miller capacitance.
 - Nothing behind c2c's first inverter reaches its amplifier: the data clock loads moved the sense node's noise by 0.005% at ss (9.4891 against 9.4896 mV), so both c2c decks have no load on out and outb. The TX phases' mux4 loads flipped at every sweep point and cost 49 CPU-s in that deck.
 - div2's latches form a loop, so a balanced point of the whole divider is metastable. We hold the slave's input at the crossing level and the clock at its tracking level, so the slave passes a crossing as a CML stage does. In the real edge the slave's pair is switched, so its pair noise is counted high; the master's noise does not reach i while the slave tracks.
 
@@ -37,25 +38,25 @@ We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR fo
 
 ## Results
 
-`signoff sim signoff/acaphi.toml jitter --corner ss --out build/s18` on the cells of ce6406a, schematic netlists, transistors. The driver codes are the impedance table's nearest to 45 Ω (14/14 at ss, 7/7 at tt). At tt the same command stopped in the tx_mux4 deck (above and below); the tt column is that run's other decks, with the driver deck run by hand on the same files.
+`signoff sim signoff/acaphi.toml jitter --corner ss --out build/s18` on the cells of ce6406a, schematic netlists, transistors. The driver codes are the impedance table's nearest to 45 Ω (14/14 at ss, 7/7 at tt). At tt the same command stopped in the tx_mux4 deck (above and below); the tt column is that run's other decks, with the driver deck and the data c2c deck (with middle held) run by hand on the same files. ff: the bench ran to the c2c deck, whose sweep stopped where the keepers flip; with middle held it was run again (below).
 
 | Block | ss noise (mV rms) | ss slope (mV/ps) | ss jitter (ps rms) | tt jitter (ps rms) |
 |---|---|---|---|---|
 | TX div2 | 4.11 | 15.9 | 0.258 | 0.194 |
-| TX c2c | 9.31 | 17.6 | 0.528 | 0.325 |
+| TX c2c | 9.62 | 17.6 | 0.545 | 0.325, before middle was held |
 | tx_mux4 | 7.04 | 14.8 | 0.476 | not converged |
 | tx_driver pair | 0.17 | 39.9 | 0.004 | 0.003 |
 | rx_clkrx | 2.82 | 41.6 | 0.068 | 0.052 |
 | div2 | 3.77 | 12.4 | 0.304 | 0.224 |
 | pi, code 0 | 9.24 | 12.0 | 0.773 | 0.544 |
 | pi, code 8 | 8.36 | 10.5 | 0.795 | 0.595 |
-| c2c | 9.49 | 16.3 | 0.581 | 0.332 |
-| Total (pi at code 8) | | | **1.279** | 0.812 without tx_mux4 |
-| pi's share | | | **0.621** | 0.733 without tx_mux4 |
+| c2c | 9.79 | 16.3 | 0.599 | 0.342 |
+| Total (pi at code 8) | | | **1.295** | 0.817 without tx_mux4 |
+| pi's share | | | **0.614** | 0.729 without tx_mux4 |
 
-- clock_jitter fails at ss: 1.28 ps rms against 0.7. The RX blocks alone give 1.03 ps and the TX clock generation and replica path 0.76 ps. The review's 0.75-0.81 ps had no TX part and read c2c at 0.26-0.39 ps.
-- pi_jitter_share fails: 0.62 against 0.5. pi's 20 kΩ series and 40 kΩ shunt gate-filter resistors carry most of its noise (6.9 mV of the 10.4 mV at code 0 in our first deck), as review C4 found.
-- The model's margin at this jitter: on the committed ss table set (tests/cases/model/ss, model only, `acaphi_model --tables COPY --measured-jitter-ps 1.27952`), margin_ui is 0.397 UI at 0.7 ps and `margin_ui_measured_jitter` 0.294 UI at 1.28 ps, against the 0.3 UI stretch.
+- clock_jitter fails at ss: 1.30 ps rms against 0.7. The RX blocks alone give 1.05 ps and the TX clock generation and replica path 0.77 ps. The review's 0.75-0.81 ps had no TX part and read c2c at 0.26-0.39 ps.
+- pi_jitter_share fails: 0.61 against 0.5. pi's 20 kΩ series and 40 kΩ shunt gate-filter resistors carry most of its noise (6.9 mV of the 10.4 mV at code 0 in our first deck), as review C4 found.
+- The model's margin at this jitter: on the committed ss table set (tests/cases/model/ss, model only, `acaphi_model --tables COPY --measured-jitter-ps 1.29533`), margin_ui is 0.397 UI at 0.7 ps and `margin_ui_measured_jitter` 0.292 UI at 1.30 ps (spread 0.009 over the 8 records), against the 0.3 UI stretch.
 - The model bench makes the estimate at ss only, the corner of clock_jitter, because of the tx_mux4 deck at tt. `MODEL_STEPS="zcal jitter" signoff sim signoff/acaphi.toml model --corner ss` (a partial run, which ends in its failure by design) gave jitter_rms_ps 1.27946 at its zcal codes 14/13, with the maker at 112.8 CPU-s; the whole model bench with the margin at that figure was not run.
 
 ### With the reworked interpolator
@@ -69,7 +70,7 @@ The same command on a scratch configuration (build/pihalf/scratch.toml) whose pi
 | Total | 1.135 |
 | pi's share | 0.485 |
 
-pi_jitter_share would pass with that cell; clock_jitter would still fail, now led by the two c2c cells, tx_mux4 and div2.
+That run was before c2c's middle was held, which raises both c2c figures by about 3%. pi_jitter_share would pass with that cell; clock_jitter would still fail, now led by the two c2c cells, tx_mux4 and div2.
 
 ## Design failures
 
@@ -89,4 +90,4 @@ pi_jitter_share would pass with that cell; clock_jitter would still fail, now le
 
 ## CPU
 
-ss, `cpu_s_jitter_bench` 99.2 CPU-s: the impedance table, the measures and the shell about 14, the RX transient 21.4, the TX transient 23.5, the mux4 noise deck 19.3 (every operating point falls to source stepping), div2's 11.0, the other seven noise decks 10.2 together. The target was 60 CPU-s at ss. The model bench adds the maker at ss, about 90 CPU-s.
+ss, `cpu_s_jitter_bench` 97.9 CPU-s: the impedance table, the measures and the shell about 15, the RX transient 22.2, the TX transient 20.7, the mux4 noise deck 20.3 (every operating point falls to source stepping), div2's 9.9, the other seven noise decks 9.8 together. The target was 60 CPU-s at ss. The model bench adds the maker at ss, about 90 CPU-s.
