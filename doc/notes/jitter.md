@@ -38,7 +38,7 @@ We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR fo
 
 ## Results
 
-`signoff sim signoff/acaphi.toml jitter --corner ss --out build/s18` on the cells of ce6406a, schematic netlists, transistors. The driver codes are the impedance table's nearest to 45 Ω (14/14 at ss, 7/7 at tt). At tt the same command stopped in the tx_mux4 deck (above and below); the tt column is that run's other decks, with the driver deck and the data c2c deck (with middle held) run by hand on the same files. ff: the bench ran to the c2c deck, whose sweep stopped where the keepers flip; with middle held it was run again (below).
+`signoff sim signoff/acaphi.toml jitter --corner ss --out build/s18` on the cells of ce6406a, schematic netlists, transistors. The driver codes are the impedance table's nearest to 45 Ω (14/14 at ss, 7/7 at tt). At tt the same command stopped in the tx_mux4 deck (above and below); the tt column is that run's other decks, with the driver deck and the data c2c deck (with middle held) run by hand on the same files. ff: the bench first stopped in the c2c deck, whose sweep stopped where the keepers flip; with middle held (`--out build/s18-ff`, codes 1/1) every deck but tx_mux4 ran, and tx_mux4 fell to a transient operating point as at tt and was stopped at 150 CPU-s. Without tx_mux4, ff gives 0.645 ps in total, pi 0.505 ps (code 8), c2c 0.253, TX c2c 0.227, div2 0.157, TX div2 0.138 ps (the driver deck run by hand).
 
 | Block | ss noise (mV rms) | ss slope (mV/ps) | ss jitter (ps rms) | tt jitter (ps rms) |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ That run was before c2c's middle was held, which raises both c2c figures by abou
   - with the flops free (a nodeset on held0..3) the sweep found the crossing, but the operating point at that input landed at 0.616 V against 0.318 V with held0 at 0.32 V: the flops had flipped;
   - with held0..3 held by ideal sources (the bench as it stands) every operating point falls to source stepping: 24 CPU-s at ss, and more than 120 CPU-s at tt, where we stopped it;
   - holding first1..3 as well took 275 CPU-s at tt and failed; a transient operating point (optran) failed near mid-level; held0..3 through 100 Ω, and sweeps that start at legal clock levels, failed at the sweep's first point at tt.
-  Not mended: the figure at ss is read; at tt the deck fell to a transient operating point after 120 CPU-s and we stopped it, so the bench fails at tt. ff was not run.
+  Not mended: the figure at ss is read; at tt and ff the deck fell to a transient operating point after 120-150 CPU-s and we stopped it, so the bench fails at tt and ff.
 - rx_clkrx's deck with the whole div2 as its load failed its operating point at tt (gmin and source stepping, then nan): with the clock at its crossing the divider's loop is metastable. The load is now the three subcircuits of div2 on ckp and ckn, with the latches' data held, which converges in 0.3 CPU-s.
 - Reading the generators of a deck of about 10 000 lines by pairs of names took over a minute; names are now matched in sorted order.
 
