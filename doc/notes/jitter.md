@@ -54,10 +54,10 @@ We integrate from 10 MHz to 100 GHz, 10 points a decade. Below 10 MHz the CDR fo
 | Total (pi at code 8) | | | **1.295** | 0.817 without tx_mux4 |
 | pi's share | | | **0.614** | 0.729 without tx_mux4 |
 
-- clock_jitter fails at ss: 1.30 ps rms against 0.7. The RX blocks alone give 1.05 ps and the TX clock generation and replica path 0.77 ps. The review's 0.75-0.81 ps had no TX part and read c2c at 0.26-0.39 ps.
+- clock_jitter fails at ss: 1.30 ps rms against 0.7. The RX blocks alone give 1.04 ps and the TX clock generation and replica path 0.77 ps. The review's 0.75-0.81 ps had no TX part and read c2c at 0.26-0.39 ps.
 - pi_jitter_share fails: 0.61 against 0.5. pi's 20 kΩ series and 40 kΩ shunt gate-filter resistors carry most of its noise (6.9 mV of the 10.4 mV at code 0 in our first deck), as review C4 found.
 - The model's margin at this jitter: on the committed ss table set (tests/cases/model/ss, model only, `acaphi_model --tables COPY --measured-jitter-ps 1.29533`), margin_ui is 0.397 UI at 0.7 ps and `margin_ui_measured_jitter` 0.292 UI at 1.30 ps (spread 0.009 over the 8 records), against the 0.3 UI stretch.
-- The model bench makes the estimate at ss only, the corner of clock_jitter, because of the tx_mux4 deck at tt. `MODEL_STEPS="zcal jitter" signoff sim signoff/acaphi.toml model --corner ss` (a partial run, which ends in its failure by design) gave jitter_rms_ps 1.27946 at its zcal codes 14/13, with the maker at 112.8 CPU-s; the whole model bench with the margin at that figure was not run.
+- The model bench makes the estimate at ss only, the corner of clock_jitter, because of the tx_mux4 deck at tt. `MODEL_STEPS="zcal jitter" signoff sim signoff/acaphi.toml model --corner ss` (a partial run, which ends in its failure by design) gave jitter_rms_ps 1.27946 at its zcal codes 14/13 (before c2c's middle was held), with the maker at 112.8 CPU-s; the whole model bench with the margin at that figure was not run.
 
 ### With the reworked interpolator
 
