@@ -43,7 +43,7 @@ The model sets rx_logic's `dclk_phase` register (0x07) to θ at data code 0: d0 
 The model bench calls the model twice at one corner:
 
 1. `acaphi_model --tables DIR --zcal-only` runs `tx_logic` alone on `zcal.table`. The replica's slicer takes its decision from the table at each rising edge of `zcal_ck`. The run prints `zp` and `zn` and writes them to `DIR/zcal.figures`, and the bench makes the pulse responses at those codes. A code that ends at 0 or 15 fails the run.
-2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the `dclk_phase` register and the 16 code step registers, reads them back and restarts training. Training then runs to done or error, followed by eight records of 2048 words of tracking, record r with the noise and jitter draws started again from seed r (1 to 8 by default; `--seed N` starts from N). After the figures below, the model trains again from each of the other seven divider releases (`--release-edge` 0..7), quietly, prints the worst and best latency beside the release's own and the worst landing of the eight, and writes `DIR/releases.table` (release, latency, trained alignment, handed data code, its distance from the widest clean margin of the printed run's scan).
+2. `acaphi_model --tables DIR [--lane-pattern PATTERN]` repeats zcal, checks that it gives the codes in `zcal.figures`, and starts the RX. After the RX reset it writes the `dclk_phase` register and the 16 code step registers, reads them back and restarts training. Training then runs to done or error, followed by eight records of 2048 words of tracking, record r with the noise and jitter draws started again from seed r (1 to 8 by default; `--seed N` starts from N). `--jitter-ps X` sets the clock jitter of `margin_ui` (0.7 ps rms, the specification's), and `--measured-jitter-ps X` adds the same margin at a measured jitter beside it. After the figures below, the model trains again from each of the other seven divider releases (`--release-edge` 0..7), quietly, prints the worst and best latency beside the release's own and the worst landing of the eight, and writes `DIR/releases.table` (release, latency, trained alignment, handed data code, its distance from the widest clean margin of the printed run's scan).
 
 The lane's pattern is either one table (`# data neighbour1 neighbour2`, one row a bit, 0 or 1) or three bit files (`--lane-pattern data.bits --neighbours n1.bits,n2.bits`, one character a bit). Without it the model takes PRBS7, PRBS9 and PRBS11 from all ones, 400 bits, as the lane generates them.
 
@@ -95,6 +95,7 @@ A missing or garbled table, a missing column, a short row, a code or phase out o
 | `sampling_instant_ps_slicerK`, `clean_margin_ui_slicerK`, `margin_ui_slicerK` | each data slicer's instant after ck0 (clock plus decision instant) and its two margins, the second the worst of the eight records |
 | `margin_ui`, `margin_ui_spread`, `margin_ui_worst_seed`, `margin_seeds` | sampling margin at the target rate, worst of the four data slicers, in the worst of the eight dither records; the largest record's less the least; the worst record's seed; the count of records |
 | `margin_target_rate`, `margin_q`, `margin_jitter_rms_ps`, `margin_noise_rms_mv` | the margin's assumptions |
+| `margin_ui_measured_jitter`, `margin_ui_measured_jitter_spread`, `margin_measured_jitter_rms_ps` | the same margin with the clock jitter that `--measured-jitter-ps` gives (the model bench passes the jitter maker's `jitter_rms_ps` of its own run, at ss only, doc/notes/jitter.md), its spread over the eight records, and that jitter; printed only with the argument |
 | `best_clean_margin_ui`, `best_clean_margin_code` | the best data code of the scan |
 | `scan_distance_codes` | the handed data code's distance from `best_clean_margin_code` on the circle of 16 codes, since the scan repeats every UI (the first of equal widest margins; a closed eye at every code is refused). The `scan_distance` row holds it at 1 or less (review C1, C10) |
 | `data_offset`, `pairing`, `scan_first_offset`, `scan_last_offset` | the trained offset and the phase detector's pairing (register 0x04), and the run of error-free offsets that the scan centred (register 0x1C) |
