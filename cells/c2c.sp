@@ -1,13 +1,19 @@
 * AMPLIFIER
 * Mirror-loaded pair, sense rises with dp
-.subckt c2c_amplifier dp dn ntail sense vdd vss params: wire=1
-Ntail common ntail vss vss nmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ 6 units, 64 uA at tt, as the switched tail gave
-Ninputdiode mirror dp common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ slvt for headroom at a 0.51 V common mode
+.subckt c2c_amplifier dp dn ntail sense en vdd vss params: wire=1
+Ntail common ntail vss vss nmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ 6 units
+Ninputdiode mirror dp common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ slvt for headroom, inputs at 0.48-0.51 V common mode at ss
 Ninputout sense dn common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ matches
-Nmirrordiode mirror mirror vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same fins as the inputs
-Nmirrorout sense mirror vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ matches
+Nmirrordiode mirror mirrorgate vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same fins as the inputs
+Nmirrorout sense mirrorgate vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ matches
+* Disabled, the gated stages ahead hold both inputs at vdd, so the inputs join mirror to
+* sense. The switch opens the diode and the hold turns both mirror devices off, so no path
+* from vdd reaches the parked sense node (doc/notes/c2c-idle-current.md).
+Nmirrorswitch mirror en mirrorgate vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 4 fins moved the duty by at most 0.17 ps at ss
+Nmirrorhold mirrorgate en vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static, minimum
 Ccommon common vss {0.15f*wire*cfactor}
 Cmirror mirror vss {0.15f*wire*cfactor}
+Cmirrorgate mirrorgate vss {0.15f*wire*cfactor}
 .ends c2c_amplifier
 
 .subckt c2c inp inn en out outb nbias vdd vss params: wire=1
@@ -23,8 +29,8 @@ Cntail ntail vss {0.15f*wire*cfactor}
 
 * AMPLIFIERS
 * Two mirror images, so each output edge has one rising and one falling amplifier behind it
-Xrising inp inn ntail senserising vdd vss c2c_amplifier wire={wire}
-Xfalling inn inp ntail sensefalling vdd vss c2c_amplifier wire={wire}
+Xrising inp inn ntail senserising en vdd vss c2c_amplifier wire={wire}
+Xfalling inn inp ntail sensefalling en vdd vss c2c_amplifier wire={wire}
 
 * PARK
 * Disabled, out rests low and outb high. The dummies keep the two sense nets equally loaded.
@@ -52,8 +58,8 @@ Nkeepbp middleb middle vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15
 
 * OUTPUT BUFFERS
 * Two slicer clock inputs
-Noutn out middleb vss vss nmos_lvt l=21n nfin=9 aseo=1.071e-14 adeo=1.071e-14 pseo=1.278e-06 pdeo=1.278e-06 $ two slicer clocks in about 5 ps
-Noutp out middleb vdd vdd pmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ 6 to 9 evens the duty over corners, measured
+Noutn out middleb vss vss nmos_lvt l=21n nfin=9 aseo=1.071e-14 adeo=1.071e-14 pseo=1.278e-06 pdeo=1.278e-06 $ two slicer clock inputs
+Noutp out middleb vdd vdd pmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ 9 to 6 held the duty within 0.8 ps at every corner (c2c-duty.md)
 Noutbn outb middle vss vss nmos_lvt l=21n nfin=9 aseo=1.071e-14 adeo=1.071e-14 pseo=1.278e-06 pdeo=1.278e-06 $ same as out
 Noutbp outb middle vdd vdd pmos_lvt l=21n nfin=6 aseo=7.14e-15 adeo=7.14e-15 pseo=8.52e-07 pdeo=8.52e-07 $ same as out
 Cout out vss {0.15f*wire*cfactor}
