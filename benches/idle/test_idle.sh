@@ -49,6 +49,10 @@ done
 rejects "currents missing column" currents currents_no_column.data one:current_c
 rejects "currents missing file" currents no_such.data one:current_a
 rejects "currents bad group" currents currents.data one
+check "current from 50 ps" 2.000 "$(awk -v from=50e-12 -v until=100e-12 -v groups=one:current_a -f "$root/benches/idle/currents.awk" "$cases/currents.data" | figure idle_current_one_ua)"
+check "current from 50 ps to 250 ps, four samples" 501.000 "$(awk -v from=50e-12 -v until=250e-12 -v groups=one:current_a -f "$root/benches/idle/currents.awk" "$cases/currents.data" | figure idle_current_one_ua)"
+rejects "currents from after until" awk -v from=200e-12 -v until=100e-12 -v groups=one:current_a -f "$root/benches/idle/currents.awk" "$cases/currents.data"
+rejects "currents one sample from 60 ps" awk -v from=60e-12 -v until=100e-12 -v groups=one:current_a -f "$root/benches/idle/currents.awk" "$cases/currents.data"
 rejects "currents no until" awk -v groups=one:current_a -f "$root/benches/idle/currents.awk" "$cases/currents.data"
 
 # SWING: known full-swing times after the enable at 100 ps

@@ -1,0 +1,45 @@
+# Idle bench
+
+benches/idle/idle runs the RX with its tails gated as the idle logic will leave it, reads each block's supply current, then enables the tails and times the return to full clock swing (review R3 of the design review). It is a command bench of signoff/acaphi.toml at ss.
+
+## Deck
+
+- The RX as the lane wires it: rx_bias, rx_amp on the data pad, rx_clkrx on the clock pads, div2, the four pi cells at static codes (data 8, edge 0, each Q cell 16 on), the six c2c cells, the eight slicers on the amplifier and rx_deser's clock-input devices on d0, d180 and f0 to f270 as loads.
+- Each block has its own supply source; pi and c2c have one a cell.
+- Idle: en low, div2's rst high, the forwarded clock parked at vdd/2 ∓ 0.25 V through 50 Ω with the pads' 150 fF, the data pad parked low through 45 Ω. rx_bias stays on. The gated stages ahead of c2c leave its inputs at vdd, as in silicon.
+- Tail enable at 100 ps (15 ps edge). Two runs follow it:
+
+| Run | After the enable | Record, steps | Measures |
+|---|---|---|---|
+| parked | clock parked, div2 in reset, as at a wake | 16 ns, at most 20 ps | idle currents (mean before the enable), the CML levels of rx_clkrx and div2's i and q |
+| clocked | clock starts and div2 is released at the enable | 0.9 ns, at most 2 ps | the twelve c2c outputs |
+
+## Measures
+
+- currents.awk: the mean of each supply current before the enable; pi and c2c print the largest of their cells (idle_current_pi_ua, idle_current_c2c_ua). idle_c2c_current_ua is the row's figure, the same value.
+- swing.awk: the swing at time t is taken over the 250 ps before it, the largest |outp - outn| for a CML net (a level held by the reset counts) and max - min for a CMOS clock. The settled swing is the mean over the last 250 ps of the record. Full swing is reached at the first time after which the swing stays within 5% of the settled swing; the figure is that time less the enable. The record must be long enough that the mean swing a quarter of the record earlier is within 1% of the settled swing, or the bench fails.
+- worst.awk: tail_enable_to_swing_div2_ps is the later of i and q, tail_enable_to_swing_c2c_ps the latest of the twelve c2c outputs, and tail_enable_to_swing_ps the later of the two.
+- Tests: benches/idle/test_idle.sh (make idle-test) with known answers (a CMOS clock that starts at 400 ps reads 300 ps, a CML level that reaches its swing at 600 ps reads 500 ps, one low pulse later moves the figure to 1050 ps), the worst in both orders, and garbled, short, missing, flat, backwards and unsettled inputs, which fail.
+
+## Results
+
+`signoff sim signoff/acaphi.toml idle --corner ss --out build/s18` on the cell with the mirror switch (doc/notes/c2c-idle-current.md), transistors:
+
+| Figure | Value |
+|---|---|
+| idle_current_rx_bias_ua | 71.45 µA |
+| idle_current_rx_amp_ua | 0.24 µA |
+| idle_current_rx_clkrx_ua | 0.03 µA |
+| idle_current_div2_ua | 0.37 µA |
+| idle_current_pi_ua, largest cell | 0.26 µA |
+| idle_current_c2c_ua, largest cell | 0.14 µA (30.1 µA on the cell before) |
+| idle_current_slicer_ua, eight slicers | 356.5 µA |
+| tail_enable_to_swing_div2_ps | 3820 ps (swing 0.314 V held) |
+| tail enable to swing at rx_clkrx | 3815 ps (0.332 V) |
+| tail_enable_to_swing_c2c_ps | 228 ps |
+| tail_enable_to_swing_ps | 3820 ps |
+| cpu_s_idle_bench | 93.8 CPU-s |
+
+- The CML levels take 3.8 ns because nbias dips when the tails' gates charge from it, and rx_bias's loop restores it with a time constant of about 3 ns at ss (the levels at 4, 6 and 8 ns). The wake count must cover this; the link model is to take the figure.
+- The slicers draw 357 µA in idle. The c2c cells leave half the slicer clocks high, and both amplifier outputs sit at vdd, so those four slicers evaluate with equal inputs; at trim 16 they stay balanced in a simulation without noise and conduct through both latch halves. A real slicer resolves to one side; whether that holds after idle with the trained trims was not run. It is not part of the row.
+- The bench takes 94 CPU-s against an aim of 60: the parked record must run about five time constants of the nbias recovery to pass its own settle check, and the clocked run is 0.9 ns of the whole RX.
