@@ -19,5 +19,23 @@ Static sweeps of one cell over its input swing (±0.17 V about 0.479 V, as behin
 | 3. One 12-fin tail, 16-fin inputs, 24-fin LVT mirrors | +63 mV | +42 mV |
 
 - With one tail under both amplifiers, the other amplifier's diode side, whose gate is at the high input, carries the current, so the common node follows the high input. The mirror then sets the ceiling: the diode carries most of the tail current at the ends of the swing, and its drain must stay above the common node by the input device's vds. Wider or SLVT mirrors raise it.
-- Attempt 3 puts the sense node's balanced level at the mirror's, 0.44 V instead of 0.29 V, so the first inverters must switch near 0.44 V. With 3-fin LVT inverters (trip 0.33 V) the twelve clocks came out 8-12 ps high; with 3-fin RVT and 9-fin SLVT (trip 0.45 V with the park footer) 4-7 ps low.
+- Attempt 3 puts the sense node's balanced level at the mirror's, 0.44 V instead of 0.29 V, so the first inverters must switch near 0.44 V (table below).
 - One tail under both amplifiers joins the two sense nodes through the output-side inputs when both inputs sit at vdd, so the parks must rest both sense nodes at the same rail. Parked high, the rising first inverter needs a footer on en and a hold on middleb to leave out low; the falling one carries a dummy footer. That version drew 0.23 µA disabled.
+
+Attempt 3 with 12-fin inputs and 12-fin SLVT mirrors in the scratch deck above (2.5 ns, transistors, nbias from today's rx_bias at 0.395 V): high time less half the period, at 1.2-2.5 ns.
+
+| First inverters (NMOS, PMOS), trip at ss | Behind pi (d, e) | Behind div2 (f) | Least tail vds - vdssat |
+|---|---|---|---|
+| Cell before, 3 LVT, 3 LVT, 0.33 V | -1.11 to +0.45 ps | +0.80 to +0.94 ps | -104 mV |
+| 3 LVT, 3 LVT, 0.33 V | +8.0 to +9.6 ps | +11.9 to +12.3 ps | +57 mV |
+| 3 RVT with footer, 9 SLVT, 0.45 V | -7.1 to -5.4 ps | -4.1 to -3.8 ps | +57 mV |
+| 3 LVT with footer, 6 SLVT, 0.40 V | -2.35 to -0.73 ps | +1.15 to +1.54 ps | +57 mV |
+
+- The tail stays in saturation over the whole cycle behind pi and behind div2 (+57 to +72 mV at 0.395 V); its current is 87-88 µA for the 12 units, against 68-76 µA for two tails of 6 before.
+- The duty now depends on the input: the clocks behind div2 and behind pi lie 1.9-3.9 ps apart, against about 0.5 ps in the cell. The inputs load div2 and pi with three times the gate (24 fins a port against 8), and the amplifier's sense node no longer swings to the common node. The plan's 1 ps behind both is not met by any version, so the cell keeps its two 6-fin tails.
+
+## State
+
+- Not met: c2c's tail leaves saturation at the ends of the swing at ss (-104 mV behind pi at 0.395 V, about -127 mV at the unit current by the static sweep). Three recorded attempts; the best is attempt 3 (+35 mV static at 0.414 V, +57 mV in the transient at 0.395 V), which misses the duty.
+- Next: with attempt 3, a buffer ratio that centres the duty, then its spread over the interpolator codes in the interp bench; or a CML pre-stage with resistive loads, whose common node follows the higher input, ahead of the mirror amplifiers.
+- The duty behind pi is over the plan's 1 ps already on the cell: the interp bench at ss gave c2c_duty_error_pi_ps = 1.627 ps on 8784aac (CI clean clone) and 1.595 ps with the mirror switch (`signoff sim signoff/acaphi.toml interp --corner ss --out build/s18`, transistors, 550 CPU-s). The worst is d0 at codes 0-1 (-1.40 and -1.60 ps); over the 64 codes d0 runs from -1.60 to +0.93 ps. In the scratch deck at code 0 the pi output's own duty is -0.11 ps and c2c's output -1.11 ps, so c2c adds it. No row reads the figure.

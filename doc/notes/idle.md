@@ -11,12 +11,12 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 
 | Run | After the enable | Record, steps | Measures |
 |---|---|---|---|
-| parked | clock parked, div2 in reset, as at a wake | 16 ns, at most 20 ps | idle currents (mean before the enable), the CML levels of rx_clkrx and div2's i and q |
+| parked | clock parked, div2 in reset, as at a wake | 16 ns, at most 20 ps | idle currents (mean from 50 ps to the enable), the CML levels of rx_clkrx and div2's i and q |
 | clocked | clock starts and div2 is released at the enable | 0.9 ns, at most 2 ps | the twelve c2c outputs |
 
 ## Measures
 
-- currents.awk: the mean of each supply current before the enable; pi and c2c print the largest of their cells (idle_current_pi_ua, idle_current_c2c_ua). idle_c2c_current_ua is the row's figure, the same value.
+- currents.awk: the mean of each supply current from 50 ps to the enable; pi and c2c print the largest of their cells (idle_current_pi_ua, idle_current_c2c_ua). idle_c2c_current_ua is the row's figure, the same value.
 - swing.awk: the swing at time t is taken over the 250 ps before it, the largest |outp - outn| for a CML net (a level held by the reset counts) and max - min for a CMOS clock. The settled swing is the mean over the last 250 ps of the record. Full swing is reached at the first time after which the swing stays within 5% of the settled swing; the figure is that time less the enable. The record must be long enough that the mean swing a quarter of the record earlier is within 1% of the settled swing, or the bench fails.
 - worst.awk: tail_enable_to_swing_div2_ps is the later of i and q, tail_enable_to_swing_c2c_ps the latest of the twelve c2c outputs, and tail_enable_to_swing_ps the later of the two.
 - Tests: benches/idle/test_idle.sh (make idle-test) with known answers (a CMOS clock that starts at 400 ps reads 300 ps, a CML level that reaches its swing at 600 ps reads 500 ps, one low pulse later moves the figure to 1050 ps), the worst in both orders, and garbled, short, missing, flat, backwards and unsettled inputs, which fail.
@@ -28,18 +28,20 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 | Figure | Value |
 |---|---|
 | idle_current_rx_bias_ua | 71.45 µA |
-| idle_current_rx_amp_ua | 0.24 µA |
+| idle_current_rx_amp_ua | 0.27 µA |
 | idle_current_rx_clkrx_ua | 0.03 µA |
 | idle_current_div2_ua | 0.37 µA |
 | idle_current_pi_ua, largest cell | 0.26 µA |
-| idle_current_c2c_ua, largest cell | 0.14 µA (30.1 µA on the cell before) |
-| idle_current_slicer_ua, eight slicers | 356.5 µA |
-| tail_enable_to_swing_div2_ps | 3820 ps (swing 0.314 V held) |
+| idle_current_c2c_ua, largest cell | 0.15 µA (30.1 µA on the cell before, same deck) |
+| idle_current_slicer_ua, eight slicers | 3.0 µA |
+| idle_current_rx_deser_ua, clock inputs only | 0.20 µA |
+| tail_enable_to_swing_div2_ps | 3820 ps (0.314 V held by the reset) |
 | tail enable to swing at rx_clkrx | 3815 ps (0.332 V) |
 | tail_enable_to_swing_c2c_ps | 228 ps |
 | tail_enable_to_swing_ps | 3820 ps |
-| cpu_s_idle_bench | 93.8 CPU-s |
+| cpu_s_idle_bench | 98.8 CPU-s |
 
-- The CML levels take 3.8 ns because nbias dips when the tails' gates charge from it, and rx_bias's loop restores it with a time constant of about 3 ns at ss (the levels at 4, 6 and 8 ns). The wake count must cover this; the link model is to take the figure.
-- The slicers draw 357 µA in idle. The c2c cells leave half the slicer clocks high, and both amplifier outputs sit at vdd, so those four slicers evaluate with equal inputs; at trim 16 they stay balanced in a simulation without noise and conduct through both latch halves. A real slicer resolves to one side; whether that holds after idle with the trained trims was not run. It is not part of the row.
-- The bench takes 94 CPU-s against an aim of 60: the parked record must run about five time constants of the nbias recovery to pass its own settle check, and the clocked run is 0.9 ns of the whole RX.
+- The CML levels take 3.8 ns because nbias dips when the tails' gates charge from it, and rx_bias's loop restores it with a time constant of about 3 ns at ss (the levels at 4, 6 and 8 ns after the enable). The wake count must cover this; the link model is to take the figure. This is on today's rx_bias; a new replica moves it.
+- The c2c outputs reach full swing 150-230 ps after the enable with the clock running from it, the divider's start on its second edge included.
+- The slicers first read 357 µA: at the operating point each StrongARM and its SR latch sat at their balanced point, which a deck without noise never leaves, and conducted through both halves. The trims are varactors and do not unbalance them at DC, and a nodeset did not hold. A 20 µA, 10 ps kick into op and q at the start decides them, and the currents are read from 50 ps to the enable. A decided slicer draws 0.4 µA.
+- The bench takes 99 CPU-s against an aim of 60: the parked record must run about five time constants of the nbias recovery to pass its own settle check, and the clocked run is 0.9 ns of the whole RX.
