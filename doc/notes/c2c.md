@@ -11,7 +11,7 @@ c2c turns a CML clock into complementary CMOS clocks. Two of them make the fixed
 
 ## Design
 
-- Two mirror-loaded amplifiers, mirror images of each other, so each output edge has one rising and one falling amplifier behind it. Each has 4-fin SLVT inputs (SLVT for headroom: the inputs sit at 0.479 V common mode behind pi and 0.506 V behind div2 at ss) and a 6-fin LVT tail under nbias, so its current follows the other CML tails over corners. With today's rx_bias the tail carries 34-42 µA at ss over the cycle, against 51 µA of unit current, and leaves saturation at the ends of the swing (c2c-tail-headroom.md).
+- Two mirror-loaded amplifiers, mirror images of each other, so each output edge has one rising and one falling amplifier behind it. Each has 4-fin SLVT inputs (SLVT for headroom: the inputs sit at 0.479 V common mode behind pi and 0.506 V behind div2 at ss) and a 6-fin LVT tail under nbias, so its current follows the other CML tails over corners. With today's rx_bias the tail averages 34-38 µA at ss (24 µA at the ends of the swing), against 51 µA of unit current, and leaves saturation at the ends of the swing (c2c-tail-headroom.md).
 - A 3-fin inverter after each amplifier, with 1-fin cross-coupled inverters between the two. They make middle and middleb cross together, which averages the amplifiers' rise and fall delays.
 - Output buffers of 8 NMOS and 6 PMOS fins drive two slicer clock inputs of 20 fins each. The ratio was set by the duty error measured in the chain bench (see c2c-duty.md).
 - en passes nbias to both tails through a transmission gate and grounds the tail gate when low. It also parks the sense nodes, with dummies so both sense nodes carry the same load.

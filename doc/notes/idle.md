@@ -39,9 +39,9 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 | tail enable to swing at rx_clkrx | 3815 ps (0.332 V) |
 | tail_enable_to_swing_c2c_ps | 228 ps |
 | tail_enable_to_swing_ps | 3820 ps |
-| cpu_s_idle_bench | 98.8 CPU-s |
+| cpu_s_idle_bench | 98.8 CPU-s (109.6 in a later run of the same deck on the busy machine) |
 
 - The CML levels take 3.8 ns because nbias dips when the tails' gates charge from it, and rx_bias's loop restores it with a time constant of about 3 ns at ss (the levels at 4, 6 and 8 ns after the enable). The wake count must cover this; the link model is to take the figure. This is on today's rx_bias; a new replica moves it.
 - The c2c outputs reach full swing 150-230 ps after the enable with the clock running from it, the divider's start on its second edge included.
 - The slicers first read 357 µA: at the operating point each StrongARM and its SR latch sat at their balanced point, which a deck without noise never leaves, and conducted through both halves. The trims are varactors and do not unbalance them at DC, and a nodeset did not hold. A 20 µA, 10 ps kick into op and q at the start decides them, and the currents are read from 50 ps to the enable. A decided slicer draws 0.4 µA.
-- The bench takes 99 CPU-s against an aim of 60: the parked record must run about five time constants of the nbias recovery to pass its own settle check, and the clocked run is 0.9 ns of the whole RX.
+- The bench takes 99-110 CPU-s against an aim of 60: the parked record must run about five time constants of the nbias recovery to pass its own settle check, and the clocked run is 0.9 ns of the whole RX.
