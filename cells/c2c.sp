@@ -6,9 +6,9 @@ Ninputdiode mirror dp common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e
 Ninputout sense dn common vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ matches
 Nmirrordiode mirror mirrorgate vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same fins as the inputs
 Nmirrorout sense mirrorgate vdd vdd pmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ matches
-* Disabled, the gated stages ahead hold both inputs at vdd, so the inputs join mirror to
-* sense. The switch opens the diode and the hold turns both mirror devices off, so no path
-* from vdd reaches the parked sense node (doc/notes/c2c-idle-current.md).
+* Disabled, the switch opens the diode and the hold turns both mirror devices off, because the
+* gated stages ahead hold both inputs at vdd and the inputs then join the mirror to the parked
+* sense node (doc/notes/c2c-idle-current.md).
 Nmirrorswitch mirror en mirrorgate vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 4 fins moved the duty by at most 0.17 ps at ss
 Nmirrorhold mirrorgate en vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static, minimum
 Ccommon common vss {0.15f*wire*cfactor}
