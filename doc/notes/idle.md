@@ -9,10 +9,10 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 - Idle: en low, div2's rst high, the forwarded clock parked at vdd/2 ∓ 0.25 V through 50 Ω with the pads' 150 fF, the data pad parked low through 45 Ω. rx_bias stays on. The gated stages ahead of c2c leave its inputs at vdd, as in silicon.
 - Tail enable at 100 ps (15 ps edge). Two runs follow it:
 
-| Run | After the enable | Record, steps | Measures |
-|---|---|---|---|
-| parked | clock parked, div2 in reset, as at a wake | 16 ns, at most 20 ps | idle currents (mean from 50 ps to the enable), the CML levels of rx_clkrx and div2's i and q |
-| clocked | clock starts and div2 is released at the enable | 0.9 ns, at most 2 ps | the twelve c2c outputs |
+| Run | Deck | After the enable | Record, steps | Measures |
+|---|---|---|---|---|
+| clocked | the whole RX above | clock starts and div2 is released at the enable | 0.9 ns, at most 2 ps | idle currents (mean from 50 ps to the enable), the twelve c2c outputs |
+| parked | the blocks on nbias: rx_bias, rx_clkrx, div2, pi, c2c | clock parked, div2 in reset, as at a wake | 16 ns, at most 10 ps | the CML levels of rx_clkrx and div2's i and q |
 
 ## Measures
 
@@ -23,25 +23,25 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 
 ## Results
 
-`signoff sim signoff/acaphi.toml idle --corner ss --out build/s18` on the cell with the mirror switch (doc/notes/c2c-idle-current.md), transistors:
+`signoff sim signoff/acaphi.toml idle --corner C --out build/s18` on the cell with the mirror switch (doc/notes/c2c-idle-current.md), transistors. Only ss is a row; tt ran on the bench before its parked run lost rx_amp and the slicers and took 10 ps steps (the same idle deck and enable).
 
-| Figure | Value |
-|---|---|
-| idle_current_rx_bias_ua | 71.45 µA |
-| idle_current_rx_amp_ua | 0.27 µA |
-| idle_current_rx_clkrx_ua | 0.03 µA |
-| idle_current_div2_ua | 0.37 µA |
-| idle_current_pi_ua, largest cell | 0.26 µA |
-| idle_current_c2c_ua, largest cell | 0.15 µA (30.1 µA on the cell before, same deck) |
-| idle_current_slicer_ua, eight slicers | 3.0 µA |
-| idle_current_rx_deser_ua, clock inputs only | 0.20 µA |
-| tail_enable_to_swing_div2_ps | 3820 ps (0.314 V held by the reset) |
-| tail enable to swing at rx_clkrx | 3815 ps (0.332 V) |
-| tail_enable_to_swing_c2c_ps | 228 ps |
-| tail_enable_to_swing_ps | 3820 ps |
-| cpu_s_idle_bench | 98.8 CPU-s (109.6 in a later run of the same deck on the busy machine) |
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| idle_current_rx_bias_ua | 71.45 µA | 90.41 µA | 120.20 µA |
+| idle_current_rx_amp_ua | 0.26 µA | 0.05 µA | 0.03 µA |
+| idle_current_rx_clkrx_ua | 0.03 µA | 0.01 µA | 0.01 µA |
+| idle_current_div2_ua | 0.37 µA | 0.22 µA | 0.22 µA |
+| idle_current_pi_ua, largest cell | 0.26 µA | 0.11 µA | 0.10 µA |
+| idle_current_c2c_ua, largest cell | 0.146 µA (30.1 µA on the cell before) | 0.043 µA | 0.037 µA |
+| idle_current_slicer_ua, eight slicers | 2.97 µA | 0.86 µA | 0.54 µA |
+| idle_current_rx_deser_ua, clock inputs only | 0.20 µA | 0.09 µA | 0.08 µA |
+| tail_enable_to_swing_div2_ps (level held by the reset) | 3805 ps (0.314 V) | 2465 ps | 1560 ps |
+| tail enable to swing at rx_clkrx | 3795 ps (0.332 V) | 2455 ps | 1555 ps |
+| tail_enable_to_swing_c2c_ps | 228 ps | 210 ps | 199 ps |
+| cpu_s_idle_bench | 104.6 CPU-s | 121.5 CPU-s | 155.0 CPU-s |
 
-- The CML levels take 3.8 ns because nbias dips when the tails' gates charge from it, and rx_bias's loop restores it with a time constant of about 3 ns at ss (the levels at 4, 6 and 8 ns after the enable). The wake count must cover this; the link model is to take the figure. This is on today's rx_bias; a new replica moves it.
+- The CML levels take 3.8 ns at ss because nbias dips when the tails' gates charge from it, and rx_bias's loop restores it with a time constant of about 3 ns (the levels at 4, 6 and 8 ns after the enable). The wake count must cover this; the link model is to take the figure. It is on today's rx_bias; a new replica moves it.
 - The c2c outputs reach full swing 150-230 ps after the enable with the clock running from it, the divider's start on its second edge included.
-- The slicers first read 357 µA: at the operating point each StrongARM and its SR latch sat at their balanced point, which a deck without noise never leaves, and conducted through both halves. The trims are varactors and do not unbalance them at DC, and a nodeset did not hold. A 20 µA, 10 ps kick into op and q at the start decides them, and the currents are read from 50 ps to the enable. A decided slicer draws 0.4 µA.
-- The bench takes 99-110 CPU-s against an aim of 60: the parked record must run about five time constants of the nbias recovery to pass its own settle check, and the clocked run is 0.9 ns of the whole RX.
+- The slicers first read 357 µA: at the operating point each StrongARM and its SR latch sat at their balanced point, which a deck without noise never leaves, and conducted through both halves. The trims are varactors and do not unbalance them at DC, and a nodeset did not hold. A 20 µA, 10 ps kick into op and q at the start decides them, and the currents are read from 50 ps to the enable. A decided slicer draws 0.4 µA at ss.
+- The parked run first stopped on a time step too small just after the enable: at ss with ngspice's own charge tolerance (so chgtol is 1e-16), and at ff with 20 ps steps (so 10 ps).
+- The bench takes 105 CPU-s at ss against an aim of 60: the parked record must run about five time constants of the nbias recovery to pass its own settle check, and the clocked run is 0.9 ns of the whole RX. Leaving rx_amp, the slicers and rx_deser's clock inputs out of the parked run saved about 25 CPU-s.
