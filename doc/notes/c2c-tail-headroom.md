@@ -6,7 +6,7 @@ Cause: the tail is in saturation at the crossing (+4 to +19 mV at 0.395 V) and l
 
 ## Attempts
 
-Static sweeps of one cell over its input swing (±0.17 V about 0.479 V, as behind pi, and ±0.14 V about 0.506 V, as behind div2), least vds - vdssat of the tail, transistors at ss. The transient figures of the same cells follow the static ones within a few mV at the ends of the swing.
+Static sweeps of one cell over its input swing (±0.17 V about 0.479 V, as behind pi, and ±0.14 V about 0.506 V, as behind div2), least vds - vdssat of the tail, transistors at ss. For the cell the transient deck's -104 mV at 0.395 V matches the static sweep's -100 mV there.
 
 | Attempt | nbias 0.414 V | nbias 0.43 V |
 |---|---|---|
@@ -26,13 +26,13 @@ Attempt 3 with 12-fin inputs and 12-fin SLVT mirrors in the scratch deck above (
 
 | First inverters (NMOS, PMOS), trip at ss | Behind pi (d, e) | Behind div2 (f) | Least tail vds - vdssat |
 |---|---|---|---|
-| Cell before, 3 LVT, 3 LVT, 0.33 V | -1.11 to +0.45 ps | +0.80 to +0.94 ps | -104 mV |
+| The cell (two 6-fin tails, 4-fin inputs), 3 LVT, 3 LVT, 0.33 V | -1.11 to +0.45 ps | +0.80 to +0.94 ps | -104 mV |
 | 3 LVT, 3 LVT, 0.33 V | +8.0 to +9.6 ps | +11.9 to +12.3 ps | +57 mV |
 | 3 RVT with footer, 9 SLVT, 0.45 V | -7.1 to -5.4 ps | -4.1 to -3.8 ps | +57 mV |
 | 3 LVT with footer, 6 SLVT, 0.40 V | -2.35 to -0.73 ps | +1.15 to +1.54 ps | +57 mV |
 
 - The tail stays in saturation over the whole cycle behind pi and behind div2 (+57 to +72 mV at 0.395 V); its current is 87-88 µA for the 12 units, against 68-76 µA for two tails of 6 before.
-- The duty now depends on the input: the clocks behind div2 and behind pi lie 1.9-3.9 ps apart, against about 0.5 ps in the cell. The inputs load div2 and pi with three times the gate (24 fins a port against 8), and the amplifier's sense node no longer swings to the common node. The plan's 1 ps behind both is not met by any version, so the cell keeps its two 6-fin tails.
+- The duty now depends on the input: the clocks behind div2 lie 1.6-2.8 ps later than those behind pi (3.9 ps against d0 at code 0), against about 0.5 ps in the cell. The inputs load div2 and pi with three times the gate (24 fins a port against 8), and the amplifier's sense node no longer swings to the common node. The plan's 1 ps behind both is not met by any version, so the cell keeps its two 6-fin tails.
 
 ## State
 
