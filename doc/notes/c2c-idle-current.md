@@ -20,4 +20,6 @@ Operating points of one cell at ss with nbias at 0.395 V, transistors (scratch d
 ## Result
 
 - Idle bench at ss (`signoff sim signoff/acaphi.toml idle --corner ss --out build/s18`, transistors): idle_c2c_current_ua = 0.144 µA, the largest of the six cells, against the 1 µA row.
-- Enabled, the switch moved the duty of the twelve RX clocks by at most 0.17 ps (scratch deck at ss: the bench clock into rx_clkrx and div2, the four pi cells a quadrant apart at fixed codes, six c2c, the slicers and rx_deser's clock inputs as loads, transistors). The interp bench's figures are in c2c-tail-headroom.md.
+- Enabled, the switch moved the duty of the twelve RX clocks by at most 0.17 ps (scratch deck at ss: the bench clock into rx_clkrx and div2, the four pi cells a quadrant apart at fixed codes, six c2c, the slicers and rx_deser's clock inputs as loads, transistors).
+- The interp bench at ss (`signoff sim signoff/acaphi.toml interp --corner ss --out build/s18`, transistors), against the clean-clone CI of 8784aac, whose cells and clock-path benches are the same but for c2c: c2c_duty_error_pi_ps 1.595 ps (1.627 before), c2c_duty_error_div2_ps 0.561 ps (0.540), inl_deg 6.813 deg (6.849), nonmonotonic_steps 0 (0), pi_swing_v 0.3155 V (0.3155). The duty behind pi is over the plan's 1 ps on both; see c2c-tail-headroom.md.
+- The div2 bench at ss and at ss with the passives at 0.8 gave the same figures as before: start edge 2 at every one of the 8 releases, no misses, force 34.80 and 32.54 ps after the rise.

@@ -32,7 +32,7 @@ Attempt 3 with 12-fin inputs and 12-fin SLVT mirrors in the scratch deck above (
 | 3 LVT with footer, 6 SLVT, 0.40 V | -2.35 to -0.73 ps | +1.15 to +1.54 ps | +57 mV |
 
 - The tail stays in saturation over the whole cycle behind pi and behind div2 (+57 to +72 mV at 0.395 V); its current is 87-88 µA for the 12 units, against 68-76 µA for two tails of 6 before.
-- The duty now depends on the input: the clocks behind div2 lie 1.6-2.8 ps later than those behind pi (3.9 ps against d0 at code 0), against about 0.5 ps in the cell. The inputs load div2 and pi with three times the gate (24 fins a port against 8), and the amplifier's sense node no longer swings to the common node. The plan's 1 ps behind both is not met by any version, so the cell keeps its two 6-fin tails.
+- The duty now depends on the input: the high time behind div2 lies 1.6-2.8 ps above that behind pi (3.9 ps above d0 at code 0), against about 0.5 ps in the cell. The inputs load div2 and pi with three times the gate (24 fins a port against 8), and the amplifier's sense node no longer swings to the common node. The plan's 1 ps behind both is not met by any version, so the cell keeps its two 6-fin tails.
 
 ## State
 
