@@ -39,4 +39,4 @@ Attempt 3 with 12-fin inputs and 12-fin SLVT mirrors in the scratch deck above (
 - Not met: c2c's tail leaves saturation at the ends of the swing at ss (-104 mV behind pi at 0.395 V, about -127 mV at the unit current by the static sweep). Three recorded attempts; the best is attempt 3 (+35 mV static at 0.414 V, +57 mV in the transient at 0.395 V), which misses the duty.
 - A new rx_bias moves the cell's duty too. With every tail in the scratch deck at a forced nbias of 0.414 V (the unit current for a fin in saturation at ss) the clocks behind pi moved by -0.3 to -0.5 ps (d0 -1.62 ps at code 0) and behind div2 by -0.55 ps, and the least tail vds - vdssat was -106 mV behind div2 and -133 mV behind pi. The tail current hardly moved (34-39 µA): it is in triode over most of the cycle.
 - Next: with attempt 3, a buffer ratio that centres the duty, then its spread over the interpolator codes in the interp bench; or a CML pre-stage with resistive loads, whose common node follows the higher input, ahead of the mirror amplifiers.
-- The duty behind pi is over the plan's 1 ps already on the cell: the interp bench at ss gave c2c_duty_error_pi_ps = 1.627 ps on 8784aac (CI clean clone) and 1.595 ps with the mirror switch (`signoff sim signoff/acaphi.toml interp --corner ss --out build/s18`, transistors, 550 CPU-s). The worst is d0 at codes 0-1 (-1.40 and -1.60 ps); over the 64 codes d0 runs from -1.60 to +0.93 ps. In the scratch deck at code 0 the pi output's own duty is -0.11 ps and c2c's output -1.11 ps, so c2c adds it. No row reads the figure.
+- The duty behind pi is over the plan's 1 ps already on the cell: the interp bench at ss gave c2c_duty_error_pi_ps = 1.627 ps on 8784aac (CI clean clone) and 1.595 ps with the mirror switch (`signoff sim signoff/acaphi.toml interp --corner ss --out build/s18`, transistors, 550 CPU-s). The worst is d0 at codes 0-1 (-1.40 and -1.60 ps); over the 64 codes d0 runs from -1.60 to +0.93 ps. In the scratch deck at code 0 the pi output's own duty is -0.11 ps and c2c's d0 -1.11 ps, while d180 of the same cell reads +0.27 ps. d0 is rx_deser's dclk and carries its 3-fin clock buffer and three write gates, against a 2-fin buffer on d180: with those loads left out of the same deck d0 reads +0.20 ps and d180 +0.43 ps. The load, not the cell, takes d0 over 1 ps; a matching load on dclkb inside rx_deser would even it. No row reads the figure.

@@ -4,7 +4,7 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 
 ## Deck
 
-- The RX as the lane wires it: rx_bias, rx_amp on the data pad, rx_clkrx on the clock pads, div2, the four pi cells at static codes (data 8, edge 0, each Q cell 16 on), the six c2c cells, the eight slicers on the amplifier and rx_deser's clock-input devices on d0, d180 and f0 to f270 as loads.
+- The RX as the lane wires it: rx_bias, rx_amp on the data pad, rx_clkrx on the clock pads, div2, the four pi cells at static codes (data 8, edge 0, each Q cell 16 on), the six c2c cells, the eight slicers on the amplifier, and as loads rx_deser's clock-input devices on d0, d180 and f0 to f270, its three write gates on d0 and its f0 divider held in reset, as in the interp bench's clock path.
 - Each block has its own supply source; pi and c2c have one a cell.
 - Idle: en low, div2's rst high, the forwarded clock parked at vdd/2 ∓ 0.25 V through 50 Ω with the pads' 150 fF, the data pad parked low through 45 Ω. rx_bias stays on. The gated stages ahead of c2c leave its inputs at vdd, as in silicon.
 - Tail enable at 100 ps (15 ps edge). Two runs follow it:
@@ -23,7 +23,7 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 
 ## Results
 
-`signoff sim signoff/acaphi.toml idle --corner C --out build/s18` on the cell with the mirror switch (doc/notes/c2c-idle-current.md), transistors. Only ss is a row; tt ran on the bench before its parked run lost rx_amp and the slicers and took 10 ps steps (the same idle deck and enable).
+`signoff sim signoff/acaphi.toml idle --corner C --out build/s18` on the cell with the mirror switch (doc/notes/c2c-idle-current.md), transistors. Only ss is a row; tt ran on the bench before its parked run lost rx_amp and the slicers and took 10 ps steps, and tt and ff before rx_deser's write gates and f0 divider joined the loads (the same idle state and enable otherwise).
 
 | Figure | ss | tt | ff |
 |---|---|---|---|
@@ -34,11 +34,11 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 | idle_current_pi_ua, largest cell | 0.26 µA | 0.11 µA | 0.10 µA |
 | idle_current_c2c_ua, largest cell | 0.146 µA (30.1 µA on the cell before) | 0.043 µA | 0.037 µA |
 | idle_current_slicer_ua, eight slicers | 2.97 µA | 0.86 µA | 0.54 µA |
-| idle_current_rx_deser_ua, clock inputs only | 0.20 µA | 0.09 µA | 0.08 µA |
+| idle_current_rx_deser_ua, clock inputs only | 0.31 µA (with the write gates and divider) | 0.09 µA | 0.08 µA |
 | tail_enable_to_swing_div2_ps (level held by the reset) | 3805 ps (0.314 V) | 2465 ps | 1560 ps |
 | tail enable to swing at rx_clkrx | 3795 ps (0.332 V) | 2455 ps | 1555 ps |
 | tail_enable_to_swing_c2c_ps | 228 ps | 210 ps | 199 ps |
-| cpu_s_idle_bench | 104.6 CPU-s | 121.5 CPU-s | 155.0 CPU-s |
+| cpu_s_idle_bench | 104.6 CPU-s (109.6 with the write gates and divider) | 121.5 CPU-s | 155.0 CPU-s |
 
 - The CML levels take 3.8 ns at ss because nbias dips when the tails' gates charge from it, and rx_bias's loop restores it with a time constant of about 3 ns (the levels at 4, 6 and 8 ns after the enable). The wake count must cover this; the link model is to take the figure. It is on today's rx_bias; a new replica moves it.
 - The c2c outputs reach full swing 150-230 ps after the enable with the clock running from it, the divider's start on its second edge included.
