@@ -1,8 +1,8 @@
-# SHARED TABLES
-# The store that lets the model, lane, tx and interp benches share table makes
-.PHONY: shared-tables-test
+# TABLE MAKERS IN THE BENCHES
+# The model bench's table steps and their CPU lines, on stand-in makers
+.PHONY: tables-test
 
-shared-tables-test:
-	tests/cases/tables/shared_cases $(BUILD)/tables-test
+tables-test:
+	tests/cases/tables/model_steps $(BUILD)/tables-test
 
-UNIT_TESTS += "make -s shared-tables-test"
+UNIT_TESTS += "make -s tables-test"
