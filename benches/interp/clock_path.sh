@@ -157,6 +157,15 @@ deck_head() {
     echo
 }
 
+# KLU for the phase table's two runs: solver_klu
+# The same time points and crossings within 0.03 ps at tt, for a third less CPU
+# (doc/notes/phases-cpu.md). The release deck keeps ngspice's own solver.
+solver_klu() {
+    echo "* SPARSE SOLVER"
+    echo ".options klu"
+    echo
+}
+
 # Forwarded clock from the bench: bench_clock PERIOD
 # 0.5 V a side around vdd/2 from 50 ohm with 15 ps edges, and the pads' 150 fF
 bench_clock() {
@@ -315,7 +324,9 @@ tx_clock_path() {
 # FORWARDED CLOCK RUN of the phase table (seconds)
 # The TX runs alone with the pads' load until its clock repeats; the last period is kept,
 # and the one before it checks the repeat (doc/notes/phases-cpu.md).
-forward_stop=2.5e-9
+# At 2.0 ns the last two periods differ by 0.042, 0.039 and 0.033 ps at tt, ss and ff,
+# inside period.awk's 0.05 ps; 1.75 ns failed its 2 mV at ss.
+forward_stop=2.0e-9
 forward_period=250e-12
 
 # write_forward_deck FILE HEADER NETLIST ZP ZN
@@ -325,6 +336,7 @@ write_forward_deck() {
     local file=$1 header=$2 netlist=$3 zp=$4 zn=$5
     {
         deck_head "forwarded clock at the RX pads" "$header" "$netlist"
+        solver_klu
         tx_clock_path "$netlist" "$zp" "$zn" || return 1
         echo "* RX BIAS AND CLOCK RECEIVER, the pads' load"
         echo "Xrx_bias vref nbias vdd 0 rx_bias"
@@ -354,6 +366,7 @@ write_codes_deck() {
     [ -s "$sources" ] || { echo "write_codes_deck: no pad sources $sources" >&2; return 1; }
     {
         deck_head "clock path over the interpolator codes" "$header" "$netlist"
+        solver_klu
         echo "* FORWARDED CLOCK AT THE PADS, its recorded period repeated"
         cat "$sources"
         echo
