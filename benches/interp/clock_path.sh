@@ -158,8 +158,9 @@ deck_head() {
 }
 
 # KLU for the phase table's two runs: solver_klu
-# The same time points and crossings within 0.03 ps at tt, for a third less CPU
-# (doc/notes/phases-cpu.md). The release deck keeps ngspice's own solver.
+# The same time points, crossings within 0.03 ps at tt, ss and ff, and 5-30% less CPU a
+# run, most of it in the operating points (doc/notes/phases-cpu.md). The release deck keeps
+# ngspice's own solver.
 solver_klu() {
     echo "* SPARSE SOLVER"
     echo ".options klu"

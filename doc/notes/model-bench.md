@@ -4,7 +4,7 @@ The model bench (`benches/model/model`, the command bench `model` of signoff/aca
 
 ## Steps
 
-The run folder that signoff gives (`$SIGNOFF_DIR`) is the tables folder. Each step's output and messages stay there as `STEP.out` and `STEP.err`, and the bench prints each step's CPU seconds as `cpu_s_STEP`.
+The run folder that signoff gives (`$SIGNOFF_DIR`) is the tables folder. Every maker writes its tables there, and the bench reads no other folder's (doc/notes/tables-cpu.md, Tables in each bench). Each step's output and messages stay there as `STEP.out` and `STEP.err`, and the bench prints each step's CPU seconds as `cpu_s_STEP` (benches/common/cpu.sh). The clock phase maker, the longest, runs beside the pulse, amplifier, slicer, deserialiser and offset steps.
 
 | Step | Command | Writes |
 |---|---|---|
@@ -15,7 +15,7 @@ The run folder that signoff gives (`$SIGNOFF_DIR`) is the tables folder. Each st
 | amplifier | `benches/tables/amp DIR` | amp.table, amp.figures |
 | slicer | `benches/tables/slicer DIR` | slicer.table, slicer.figures |
 | deserialiser | `benches/tables/deser DIR` | deser.figures |
-| slicer offsets | `benches/model/offsets DIR 1`, in the bench's own folder, never shared | slicer_offset.table, offsets/ |
+| slicer offsets | `benches/model/offsets DIR 1` | slicer_offset.table, offsets/ |
 | training | `acaphi_model --tables DIR` | codes.figures and the model's figures |
 
 The pulse responses come after zcal, so the model sees the driver at the impedance that the lane will run (design review P3). After each maker, `measure table` and `measure figures` check its output against the column names and row counts of the block interfaces. A missing maker, a missing or garbled table and a failed step each stop the bench with a message that names the file.

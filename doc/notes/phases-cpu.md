@@ -1,6 +1,6 @@
 # phases: CPU of the phase table run
 
-`benches/tables/phases` makes phases.table from one stepped transistor run of the clock path. Stepping all four pi cells through 64 codes at 0.5 ns a code (34 ns) took 4109 CPU-s at tt in the lane bench (zp = zn = 7, loaded machine). It runs seven times in CI, so we cut the run down.
+`benches/tables/phases` makes phases.table from one stepped transistor run of the clock path. Stepping all four pi cells through 64 codes at 0.5 ns a code (34 ns) took 4109 CPU-s at tt in the lane bench (zp = zn = 7, loaded machine). It runs eight times in CI (the model and lane benches at each corner, the interp bench and the rx_amp fault's model run at ss), so we cut the run down.
 
 ## The run now
 
@@ -8,6 +8,8 @@
 - Each step is 425 ps: a 175 ps settle and one 250 ps period.
 - The first step still starts at 2.0 ns, after the RX divider's release and start.
 - rx_deser is replaced by the devices of it that hang on f0..f270.
+- The TX runs once, 2.0 ns, and the stepped run replays its forwarded clock at the RX pads (Split run, below).
+- Both runs solve with KLU (KLU and a shorter forwarded run, below).
 
 | Cell | Codes over the 16 steps | c2c outputs |
 |---|---|---|
@@ -175,7 +177,89 @@ Fix: the two compared periods now end at the row of the record's last half perio
 
 With the pads driven from the start, we first moved the release to 0.5 ns and the steps to 1.5 ns (whole periods, so the same phase to the clock): 8.3 ns and 498 CPU-s at tt. The RX divider started on edge 2 and phases.table agreed within 0.292 ps, but the pi swing was 6.5-6.9 mV lower at the first step and still 1 mV lower at step 7: nbias settles over about 3 ns after enable (rx_bias-enable-droop.md), and the steps came 0.5 ns earlier on it. That breaks the 2 mV agreement on swing.table, so the times stay.
 
+## KLU and a shorter forwarded run
+
+Both runs now solve with KLU, and the forwarded run stops at 2.0 ns instead of 2.5 ns. The steps, the settle, the start and the step limit are unchanged.
+
+### Where the CPU went
+
+Profile of the maker before this change at tt (zp = zn = 7, transistors; the stepped run halted at 2.0 ns with `stop when`, machine at a load of 4 to 8):
+
+| Part | Time points | CPU-s |
+|---|---|---|
+| forwarded run, 2.5 ns | 1525 | 111 |
+| stepped run, start to 2.0 ns | 1021 | 85 |
+| stepped run, the 16 steps (CI's 484 s less the above) | about 3480 | about 290 |
+
+The stepped run's points lie 1.95 ps apart on average, in the start and in the steps alike: the 2 ps limit sets them, and the truncation error rarely does. The forwarded run's operating point (dynamic gmin stepping) took 11.6 CPU-s of its run; the stepped run's took 1.7 s.
+
+### Trials
+
+Each trial is one change, transistors at tt unless said: KLU, bypass and the forwarded run's length against the maker before this round, the step limits and reltol against the maker with KLU and the 2.0 ns forwarded run; all one ngspice at a time on copies of the decks under build/ or a scratch configuration that includes signoff/acaphi.toml. CPU-s on this machine moved with its load: the forwarded run took 67 and 78 CPU-s in two runs of the same deck, and 115 CPU-s with 2.6% fewer iterations under reltol=2e-3. Time points and iterations do not move with the load.
+
+| Change | Run | Result | Kept |
+|---|---|---|---|
+| KLU | stepped run to 1.0 ns, with its operating point | 34.0 against 47.4 CPU-s; 515 points both, 1855 against 1857 iterations; crossings within 0.0004 ps | yes |
+| KLU | forwarded run to 1.0 ns, with its operating point | 42.5 against 63.8 CPU-s | yes |
+| KLU | whole stepped run (A/B below) | 348 against 366 CPU-s; 4503 points both, 18064 against 18074 iterations | yes |
+| `bypass=1` | stepped run to 1.0 ns | 53.9 against 47.4 CPU-s, the same points and iterations | no |
+| forwarded run to 2.0 ns | CI's forward.data of 8784aac cut at 2.0 ns | last two periods within 0.042 ps and 1.02 mV (tt), 0.039 ps and 0.77 mV (ss), 0.033 ps and 0.85 mV (ff); period.awk allows 0.05 ps and 2 mV | yes |
+| forwarded run to 1.75 ns | the same, cut at 1.75 ns | ss: 2.33 mV and 0.100 ps between the periods, so period.awk stops | no |
+| shorter settle | CI's crossings of 8784aac (below) | 0.42, 0.54 and 0.22 ps at tt, ss and ff for 160 ps | no |
+| steps of at most 3 ps | whole maker, with KLU and 2.0 ns | 3050 points and 13532 iterations against 4503 and 18064; phases.table +0.31 ps on average, 0.416 ps at most; duty.table 0.305 ps | no |
+| steps of at most 2.5 ps | the same | 3632 points, 15190 iterations; phases.table +0.148 ps on average, 0.273 ps at most (d90, code 12); duty.table 0.162 ps | no |
+| `reltol=2e-3` | the same, 2 ps | 4503 points, 17781 iterations in the stepped run and 4441 against 4562 in the forwarded run; phases.table within 0.032 ps | no |
+| source stepping for the forwarded run's operating point (`noopiter gminsteps=0`) | operating point alone | source stepping failed, then the transient operating point (timestep too small at tie_high) | no |
+
+- KLU changes the solver only, so it cuts the operating points and the matrix solves, not the device evaluations that carry most of a time point (tables-cpu.md, Solver and time steps): over the whole stepped run it saved 5%, against 28% on the first 1.0 ns with the operating point. KLU failed two operating points of other decks in CI's run of 6a53d64 (tables-cpu.md); both runs here converged with it at tt, ss and ff (below).
+- The step limit moves every phase one way, by about 0.06 ps × (h² − 4 ps²)/ps² against 2 ps steps for a limit h: +0.30 ps at 3 ps (+0.31 measured), +0.14 ps at 2.5 ps (+0.148). The same rule gives the 0.2 ps that 2 ps steps moved phases against 1 ps (Time step, above). 2.5 ps would save about 16% of the stepped run's iterations and take 0.27 of the 0.3 ps allowed at tt, so we kept 2 ps.
+- `reltol=2e-3` took 1.6% of the iterations, within the noise of this machine's CPU.
+
+### Settle
+
+In CI's runs of 8784aac at tt, ss and ff (zp = zn = 7, 14 and 13, 1 and 1), every rise that falls between a shorter settle and the 175 ps one has a successor one period later in the same step, which is the rise the maker takes now. The difference between the two is what a shorter settle would move in phases.table:
+
+| Settle | tt | ss | ff |
+|---|---|---|---|
+| 160 ps | 0.416 ps (d270, step 11, rise at 170 ps) | 0.542 ps (e270, step 15, rise at 161 ps) | 0.215 ps |
+| 125 ps | 0.447 ps | 0.653 ps | 0.223 ps |
+| 100 ps | 0.518 ps | 0.653 ps | 0.306 ps |
+
+A rise 161 to 170 ps after the code change still sits 0.4 to 0.5 ps from its place one period later, so the settle stays 175 ps. A step must then hold that settle and one whole period: the four cells' eight rises are spread over the period. One period is all a step measures already.
+
+### Results
+
+Transistors, through signoff with the model bench's cells and the trained driver codes (zp = zn = 7 at tt, 14 and 13 at ss, 1 and 1 at ff), against the old maker's tables of CI's run of 8784aac at the same codes and cells (tt from its model bench, ss from its interp bench, ff from its lane bench):
+
+| Corner | Run | phases.table | swing.table | duty.table | RX divider start |
+|---|---|---|---|---|---|
+| tt | `signoff sim signoff/acaphi.toml model --corner tt --out build/s18/model_tt` | 0.028 ps (f0, code 13); d and e 0.022 ps; +0.013 ps on average | 0.1 mV | 0.020 ps | edge 2, 3 rises after the release |
+| ss | the same with `MODEL_STEPS="zcal phases"` at ss | 0.017 ps (d90, code 30); +0.010 ps | the same | 0.016 ps | the same |
+| ff | the same at ff | 0.017 ps (d90, code 31); +0.009 ps | 0.1 mV | 0.012 ps | the same |
+
+0.1 mV is the table's last digit. The forwarded run's last two periods differ by 0.042 ps and 1.02 mV at tt, 0.038 ps and 0.77 mV at ss, 0.032 ps and 0.85 mV at ff.
+
+CPU of the maker (user and system, `cpu_s_table_phases`), machine at a load of 8 to 10:
+
+| Corner | Old maker, CI's run of 8784aac | New maker, this round |
+|---|---|---|
+| tt | 483.7 (model bench, beside the other makers) | 428.2 (model bench, beside the other makers); 357.5 alone (scratch configuration) |
+| ss | about 440 (the interp bench's 494 less its zcal, about 51) | 395.8 (model bench, zcal and phases only) |
+| ff | 509.8 (lane bench) | 432.9 (model bench, zcal and phases only) |
+
+The old and new maker back to back in one scratch configuration at tt (`benches/tables/phases DIR 7 7` on the model bench's cells, the old one from ce6406a), the machine's load falling from about 8 to 4 during the old run and about 4 during the new:
+
+| Run | Old maker | New maker |
+|---|---|---|
+| forwarded run | 112.7 CPU-s, 1525 points, 5731 iterations | 77.4 CPU-s, 1221 points, 4562 iterations |
+| stepped run | 366.0 CPU-s, 4503 points, 18074 iterations | 348.0 CPU-s, 4503 points, 18064 iterations |
+| whole maker | 481.7 CPU-s | 428.6 CPU-s |
+
+So the maker is about 11% cheaper, not 2.5 times: the forwarded run by 31% (20% of it its length), the stepped run by 5%.
+
+The goal of 200 CPU-s at tt, 2.5 times less, is not met; the best figure is 428.6 CPU-s in the A/B run (357.5 alone on a busier machine in the first trial). Three parts set the floor: the stepped run's 4503 time points at the 2 ps limit (the start and the 16 steps), the 175 ps settle with one period a step, and the forwarded run's 1221 points. About four Newton iterations a point over some 1600 BSIM-CMG devices make the stepped run's cost. KLU cuts only the solve; the number of points moves only with the step limit, which moves the phases (above), and the devices are the loads the table is about.
+
 ## Left to do
 
-- A step limit above 2 ps over the steps only (the start needs 2 ps or less), checked against this table at tt, ss and ff.
-- The lead before the steps is now set by nbias, not by the clock's arrival.
+- A step limit above 2 ps where the waveform only settles (the start, the forwarded run's first 1.5 ns): ngspice takes one limit a run, so this needs two runs with the state handed over, or a driver of the shared library; neither was built.
+- The lead before the steps is now set by nbias, not by the clock's arrival. The pi swing is still rising by 1 to 2.5 mV a period at 2.0-2.75 ns at tt (CI's run of 8784aac), so a shorter start would move swing.table by more than 2 mV.

@@ -79,17 +79,28 @@ All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7
 - slicer: the trim decks spend their time in the 340 ps transients (one step of the rest deck: 1.8 CPU-s for the operating point, 12 CPU-s for the transient, tt), not in the operating points.
 - deser: see rx_deser-table-cpu.md, Left.
 
-## Shared tables
+## Tables in each bench
 
-In CI the model and lane benches made the same tables at each corner, and the interp bench the phase table at ss once more: about 4700 CPU-s of the 19984 s of the run of 433cb3b. `benches/tables/shared NAME DIR ARGS` now runs a maker once and hands its folder to every bench that asks for the same table.
+The store of shared tables is removed (design review C8). It let a bench copy a table another bench had made, so a bench's figures and CPU depended on which bench ran first. Now every bench makes every table it reads in its own run folder, and nothing is kept between benches.
 
-- The key is a hash of the maker's name and arguments, the maker's own cells and the cells they hold (taken out of the netlist by `benches/tables/subcircuits.py`, in order of name), the corner deck, the `SIGNOFF_*` settings, every file under benches/, the measure tool, ngspice's version and its start-up file less the run's source path.
-- The maker sees only its own cells. A deck that needs another cell fails in ngspice, so a cell list that is too short cannot hand out a stale table.
-- One bench makes a table while the others wait on its lock (flock). An entry holds a mark once its maker has ended well; a failed or cut-off make is cleared and made again, and its folder is copied into the asking bench's folder for its logs.
-- The store is build/tables. A fault's copy of the project carries it, so a fault in rx_amp makes again only the tables whose cells hold rx_amp (pulse, amp, slicer, deser) and reuses zcal and phases.
-- Each bench prints `table_NAME_reused` (1 or 0). The CPU of a make is counted where it ran, so the bench that waited shows a few seconds.
+- benches/tables/shared, benches/tables/subcircuits.py, their cases and build/tables are gone. The model, lane, tx and interp benches call each maker with their own folder (SIGNOFF_DIR); the lane's model steps run in the lane's folder. The `table_NAME_reused` lines are gone.
+- A maker now reads the bench's whole netlist, not a cut of its own cells. On the same cells the tables agree with CI's shared ones of 8784aac within the phase table's changes (phases-cpu.md).
+- The model bench still runs the phase table maker beside the others, two simulations at most.
+- The model and lane benches print their CPU through benches/common/cpu.sh, with the names they printed before (`cpu_s_table_NAME`, `cpu_s_model_bench`, `cpu_s_lane_deck`, `cpu_s_lane_bench`). tests/cases/tables/model_steps checks the model bench's steps on stand-in makers: each maker writes into the bench's folder, a step's CPU is its own (0.3 and 1.2 CPU-s in both orders), a failed or missing maker stops the bench.
 
-The model, lane, tx (zcal) and interp (zcal and phases) benches use it. interp now runs zcal on the model first and makes its phase table at the trained driver codes, as the model bench does, so the two share one clock-path run at ss.
+Table CPU a bench makes at each corner, in CPU-s (transistors). tt is this round's whole model run; at ss and ff zcal and phases are this round's (`MODEL_STEPS="zcal phases"`) and the other makers CI's of 8784aac, which this round does not change. This machine ran at a load of 8 to 10 during this round's runs.
+
+| Bench | Corners in CI | Makers | tt | ss | ff |
+|---|---|---|---|---|---|
+| model | tt, ss, ff | zcal, pulse, amp, slicer, deser, offsets, phases | 1383 | about 1375 | about 1565 |
+| lane | tt, ss, ff | the same, through the model steps | the same | the same | the same |
+| tx | tt, ss, ff | zcal | 57 | 51 | 55 |
+| interp | ss | zcal, phases | | 473 for the whole bench (494 in CI) | |
+| fault rx_amp_loads_doubled | the model bench at ss | all of the model's | | about 1375 | |
+
+- Per maker at tt (this round, the phase maker beside the others): zcal 56.8, pulse 237.6, amp 16.2, slicer 114.1, deser 492.9, offsets 36.8, phases 428.2; the model bench 1394.8 in all.
+- In CI's run of 8784aac each table was made once a corner, and the fault's model run made pulse, amp, slicer and deser again: about 5600 CPU-s of makers in all. Made in every bench, the same makers come to about 10600 CPU-s, about 5000 more (83 CPU-minutes), of which the lane's second set is about 4300. The phase maker's cut (phases-cpu.md) takes back about 50 CPU-s at each of its eight makes in CI.
+- The tx bench took 166.3 CPU-s at tt against 114.6 in CI, where it copied zcal; its figures are the same.
 
 ## Solver and time steps
 
@@ -105,6 +116,6 @@ Every deck spends most of its CPU loading the BSIM-CMG devices: on the pulse tab
 
 - At 6 ps the phase table run stopped 44 ps in with a time step too small.
 - KLU went into every deck through the corner header (`[spice] options`) for CI's run of 6a53d64. There the deser bench's phase00 deck at ss and the deser table's delay deck at ff failed their operating points (source stepping, then the transient operating point, trouble with nodes f0 and f180), which both find with ngspice's own solver. The offset bench's decisions gave the same 5.5 mV at ss in the same CPU (634 against 620 s), and the small table decks gained nothing we could tell from the machine's load.
-- Then the phase table run at ff with KLU and 3 ps steps (the committed ff table set's driver codes 1 and 1, transistors) stopped 353 ps in on a time step too small at node tie_high. With no time left for a run that tells KLU from the step, both went out: no deck takes KLU, and the phase table run is back at 2 ps, as it ran at every corner in CI before.
+- Then the phase table run at ff with KLU and 3 ps steps (the committed ff table set's driver codes 1 and 1, transistors) stopped 353 ps in on a time step too small at node tie_high. With no time left for a run that tells KLU from the step, both went out: no deck takes KLU, and the phase table run is back at 2 ps, as it ran at every corner in CI before. Since then the phase table's two runs take KLU again at 2 ps, which told the two apart: with KLU alone both runs converge at tt, ss and ff with the same time points, for 5% less CPU over the stepped run and about 14% over the forwarded run (phases-cpu.md). The other decks keep ngspice's own solver.
 - The lane deck's steps follow the truncation error of its data and clock edges, not the step limit: on a copy of the tt deck cut at 4 ns it took 2715 time points (2000 at the least for 2 ps steps) and 3.9 iterations a point. With KLU it took 1362 CPU-s at tt (332.85 mV, 0.837 UI). On the 4 ns copy, `trtol=14` took 6% less CPU and `reltol=2e-3` 10% less; we kept ngspice's tolerances.
 - Three more trials on the same 4 ns copy of the tt lane deck (one ngspice each, three at once, on a machine at a load of 7 to 9): Gear integration with 2 ps steps, 11361 iterations and 2864 time points in 584 CPU-s; Gear with 3 ps steps, 10113 iterations, 2448 points and 131 rejected, 526 CPU-s; `trtol=10` with 3 ps steps, 10384 iterations, 2576 points and 267 rejected, 507 CPU-s. The trapezoidal run at 2 ps took 10692 iterations in 2715 points (493 CPU-s on a quieter machine). None cut the iterations by more than 5%, so none was kept: the lane deck's CPU is the BSIM-CMG load of about 3600 devices at about four iterations a 1.5 ps point, and the cuts have to come from the devices or the simulated time, not the solver.
