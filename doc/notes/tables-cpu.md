@@ -84,7 +84,7 @@ All tables are from transistor decks (the cells' netlists), pulse at zp = zn = 7
 The store of shared tables is removed (design review C8). It let a bench copy a table another bench had made, so a bench's figures and CPU depended on which bench ran first. Now every bench makes every table it reads in its own run folder, and nothing is kept between benches.
 
 - benches/tables/shared, benches/tables/subcircuits.py, their cases and build/tables are gone. The model, lane, tx and interp benches call each maker with their own folder (SIGNOFF_DIR); the lane's model steps run in the lane's folder. The `table_NAME_reused` lines are gone.
-- A maker now reads the bench's whole netlist, not a cut of its own cells. On the same cells the tables agree with CI's shared ones of 8784aac within the phase table's changes (phases-cpu.md).
+- A maker now reads the bench's whole netlist, not a cut of its own cells. On the same cells the model run at tt made every other table the same to the byte as CI's shared ones of 8784aac; phases.table moved within 0.03 ps (phases-cpu.md), and that moved the model's trained codes by one UI (training-phase-sensitivity.md).
 - The model bench still runs the phase table maker beside the others, two simulations at most.
 - The model and lane benches print their CPU through benches/common/cpu.sh, with the names they printed before (`cpu_s_table_NAME`, `cpu_s_model_bench`, `cpu_s_lane_deck`, `cpu_s_lane_bench`). tests/cases/tables/model_steps checks the model bench's steps on stand-in makers: each maker writes into the bench's folder, a step's CPU is its own (0.3 and 1.2 CPU-s in both orders), a failed or missing maker stops the bench.
 
