@@ -1,8 +1,11 @@
 # Clock-path deck writer, sourced by benches/div2/div2, benches/tables/phases and benches/interp/interp
 
+source "$root/benches/common/nbias_hold.sh"
+
 # TIMES (seconds)
 code_start=2.0e-9
 release_start=0.5e-9
+release_hold=0.2e-9
 release_cycles=7
 release_low=4
 
@@ -209,6 +212,8 @@ write_release_deck() {
         echo "* RELEASES"
         release_source divider_reset "$release_start" "$period" "$count"
         echo
+        # The swing is measured on the settled bias (doc/notes/div2-tail-headroom.md)
+        nbias_hold_lines "$release_hold"
         rx_clock_path static 8 divider_reset || return 1
         echo ".control"
         echo "set num_threads=1"
@@ -217,6 +222,7 @@ write_release_deck() {
         # A charge tolerance of 1e-16 (ngspice's own is 1e-14): at ff, behind the gate-filtered
         # interpolators, the time step collapsed in the third release (doc/notes/div2.md).
         echo "option numdgt=7 chgtol=1e-16"
+        nbias_hold_control
         echo "tran 0.5p $stop 0 2p"
         echo "linearize"
         echo "let ckdiff = v(clock_p) - v(clock_n)"
