@@ -8,13 +8,18 @@ Cvrefdecouple vref vss {1p*cfactor}
 Cvref vref vss {0.15f*wire*cfactor}
 
 * REPLICA
-* One CML half at full switch: 4 fins of tail with 30k/4 of load, split for a tap
+* A CML half stacked as a div2 latch half, 4 fins of tail with 30k/4 of load split for a tap.
+* The pair's gate sits on the tap, at vdd - IR/2, the common mode of every CML output that feeds
+* a pair, and the clock device is on with its gate at vdd, so the tail sits at the latch tail's
+* drain while its pair crosses in track.
 Rreplicatop vdd tap {3.75k*rfactor}
 Rreplicabottom tap drain {3.75k*rfactor}
-Nreplicapair drain vdd source vss nmos_slvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ on half of a pair, 2 fins a tail fin
-Nreplicatail source nbias vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 4 tail fins, 43 uA at tt, vgs 0.41 V
+Nreplicapair drain tap pairsource vss nmos_slvt l=21n nfin=24 aseo=2.856e-14 adeo=2.856e-14 pseo=3.408e-06 pdeo=3.408e-06 $ both halves of a latch pair at its crossing, 6 fins a tail fin
+Nreplicaclock pairsource vdd source vss nmos_slvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ a latch clock device on, 2 fins a tail fin
+Nreplicatail source nbias vss vss nmos_lvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 4 tail fins, 43 uA at tt
 Ctap tap vss {0.15f*wire*cfactor}
 Cdrain drain vss {0.15f*wire*cfactor}
+Cpairsource pairsource vss {0.15f*wire*cfactor}
 Csource source vss {0.15f*wire*cfactor}
 
 * TARGET
