@@ -53,19 +53,19 @@ Chold hold vss {0.15f*wire*cfactor}
 * force high steers most of the tail into outp, whatever the clock does.
 .subckt div2_latch dp dn track hold force ntail outp outn vdd vss params: wire=1
 Ntail common ntail vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ 16 units, 170 uA at tt
-Ntrackclock trackcommon track common vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ lvt: off at the clock's low level; slvt passed 14-16% of the tail to the idle pair at ss with the resistors low
-Nholdclock holdcommon hold common vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches the track clock
-Ntrackp outn dp trackcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ gm/ID 9 at 10 uA/fin switched, gmid_nmos_slvt_tt
-Ntrackn outp dn trackcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches
-Nholdp outn outp holdcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ 16 fins: 24 would slow the latch by 1.6 ps at tt
-Nholdn outp outn holdcommon vss nmos_slvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches
-Nforce outp force common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ twice a clock device, takes 2/3 of the tail or more
+Ntrackclock trackcommon track common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ slvt, 2 fins a tail fin: lvt at 1 fin a tail fin dropped 90 mV on and left the tail in triode at ss
+Nholdclock holdcommon hold common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ matches the track clock
+Ntrackp outn dp trackcommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ 48 fins, 3 uA/fin at the crossing at ss: 32 gave the tail 9 mV less headroom there
+Ntrackn outp dn trackcommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches
+Nholdp outn outp holdcommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ as the track pair, for the same headroom in hold
+Nholdn outp outn holdcommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches
+Nforce outp force common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ as wide as a clock device, whose path has a pair in series
 Nforcedummy outn vss common vss nmos_slvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ same drain load on outn
-* 43k/16 rather than 30k/16. The clock device leaves the tail short of saturation and the
-* pairs never switch fully, so 30k/N gave only 0.29 V at tt and 0.26 V at ss, and 38k/16
-* gave 0.27 V at ss with the resistors low.
-Rloadp vdd outp {2.7k*rfactor}
-Rloadn vdd outn {2.7k*rfactor}
+* 32k/16: a larger load pulls the low output down, and the pair on it takes the tail's headroom.
+* At ss with the passives at 0.8, 35k/16 left the tail 1 mV into triode and 43k/16 (with 32-fin
+* pairs) 35 mV (doc/notes/div2-tail-headroom.md).
+Rloadp vdd outp {2.0k*rfactor}
+Rloadn vdd outn {2.0k*rfactor}
 Ccommon common vss {0.15f*wire*cfactor}
 Ctrackcommon trackcommon vss {0.15f*wire*cfactor}
 Choldcommon holdcommon vss {0.15f*wire*cfactor}
@@ -75,12 +75,13 @@ Choldcommon holdcommon vss {0.15f*wire*cfactor}
 * CML BUFFER
 * Keeps the pi and c2c inputs off the latches. outp follows dp.
 .subckt div2_buffer dp dn ntail outp outn vdd vss params: wire=1
-Ntail common ntail vss vss nmos_lvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ 32 units, 340 uA at tt, for 9 ps of RC into four pi cells and a c2c
+Ntail common ntail vss vss nmos_lvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ 32 units, 340 uA at tt, into the slew bank, four pi cells and two c2c
 Ninputp outn dp common vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ 48 fins lift the common node, so the tail keeps its current at ss with the resistors low
 Ninputn outp dn common vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches
-* 35k/32: a plain pair, so only a little above the contract's 30k/N
-Rloadp vdd outp {1.1k*rfactor}
-Rloadn vdd outn {1.1k*rfactor}
+* 38k/32: the pi gate filters load i to ib with 20k, which takes a tenth of the swing.
+* 35k/32 gave 0.29 V at ss with the passives at 0.8, 38k/32 0.30 V.
+Rloadp vdd outp {1.2k*rfactor}
+Rloadn vdd outn {1.2k*rfactor}
 Ccommon common vss {0.15f*wire*cfactor}
 .ends div2_buffer
 
