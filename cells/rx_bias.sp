@@ -8,10 +8,9 @@ Cvrefdecouple vref vss {1p*cfactor}
 Cvref vref vss {0.15f*wire*cfactor}
 
 * REPLICA
-* A CML half stacked as a div2 latch half, 4 fins of tail with 30k/4 of load split for a tap.
-* The pair's gate sits on the tap, at vdd - IR/2, the common mode of every CML output that feeds
-* a pair, and the clock device is on with its gate at vdd, so the tail sits at the latch tail's
-* drain while its pair crosses in track.
+* A div2 latch half: 4 fins of tail, a clock device on, a pair at its crossing, 30k/4 of load
+* split for a tap. The pair's gate sits on the tap, at vdd - IR/2, the common mode of the CML
+* outputs that feed pairs, so this tail sits at a latch tail's drain (rx_bias-replica.md).
 Rreplicatop vdd tap {3.75k*rfactor}
 Rreplicabottom tap drain {3.75k*rfactor}
 Nreplicapair drain tap pairsource vss nmos_slvt l=21n nfin=24 aseo=2.856e-14 adeo=2.856e-14 pseo=3.408e-06 pdeo=3.408e-06 $ both halves of a latch pair at its crossing, 6 fins a tail fin
@@ -36,17 +35,18 @@ Camplifierbias amplifierbias vss {0.15f*wire*cfactor}
 
 * AMPLIFIER
 * The tap drives the diode side, so nbias rises when the replica current is short
-Namplifiertail common amplifierbias vss vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ four times the diode, 20 uA for a fast recovery at tail enable
-Ninputplus mirror tap common vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ gm/ID 25 at 1.2 uA/fin for gain, gmid_nmos_lvt_tt
-Ninputminus nbias target common vss nmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ matches the plus input
-Nmirrordiode mirror mirror vdd vdd pmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ 1.25 uA/fin puts the mirror near nbias, no systematic offset
-Nmirrorout nbias mirror vdd vdd pmos_lvt l=21n nfin=8 aseo=9.52e-15 adeo=9.52e-15 pseo=1.136e-06 pdeo=1.136e-06 $ matches the diode
+Namplifiertail common amplifierbias vss vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ eight times the diode, about 40 uA, for a fast recovery at tail enable
+Ninputplus mirror tap common vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ gm/ID 25 at 1.2 uA/fin for gain, gmid_nmos_lvt_tt
+Ninputminus nbias target common vss nmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches the plus input
+Nmirrordiode mirror mirror vdd vdd pmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ 1.25 uA/fin puts the mirror near nbias, no systematic offset
+Nmirrorout nbias mirror vdd vdd pmos_lvt l=21n nfin=16 aseo=1.904e-14 adeo=1.904e-14 pseo=2.272e-06 pdeo=2.272e-06 $ matches the diode
 Ccommon common vss {0.15f*wire*cfactor}
 Cmirror mirror vss {0.15f*wire*cfactor}
 
 * NBIAS
 * The decoupling is the loop's dominant pole and holds the tails' gates against kickback.
-* Enabling every tail takes about 5% of its charge, which the loop restores with a time constant of about 2 ns.
-Cnbiasdecouple nbias vss {0.5p*cfactor}
+* Enabling every tail pulls nbias down by 40 mV at ss, which the loop restores with a time
+* constant of about 1 ns; with 8-fin amplifier devices and 0.5 pF it took 3.7 ns (rx_bias-replica.md).
+Cnbiasdecouple nbias vss {0.25p*cfactor}
 Cnbias nbias vss {0.15f*wire*cfactor}
 .ends rx_bias
