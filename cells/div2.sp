@@ -122,7 +122,7 @@ Xqbuffer qinner qbinner ntail q qb vdd vss div2_buffer wire={wire}
 
 * SLEW BANK
 * Slows the edges into the interpolators so that a weighted sum of I and Q moves evenly
-* with the code. With about 8 fF of pi and c2c inputs the outputs settle in 20 ps at tt.
+* with the code. With the pi and c2c inputs the 10-90% edge of i - ib is about 47 ps at ss.
 Cslewi i vss {12f*cfactor}
 Cslewib ib vss {12f*cfactor}
 Cslewq q vss {12f*cfactor}

@@ -14,10 +14,10 @@ div2 divides the 8 GHz CML clock from rx_clkrx by two and gives 4 GHz I, Ib, Q a
 ## Design
 
 - Two CML latches in a loop. The master is transparent while ckp is low and tracks the slave's inverted output, the slave is transparent while ckp is high and tracks the master. i comes from the slave and q from the master, so q changes half an input period after i.
-- Each latch is a 16-fin LVT tail under the local tail gate, a 16-fin LVT clock pair and 16-fin SLVT track and hold pairs. The clock pair is LVT so that its device at the clock's low level is off: an SLVT one carried 14-16% of the tail into the idle pair at ss with the resistors low, and the latches stopped regenerating (see Resistors low at ss). The SLVT pairs keep the common nodes near 0.15 V at ss with their gates at CML levels. The latch loads are 2.7 kΩ·rfactor (43 kΩ/16), because the clock device leaves the tail short of saturation and the pairs never switch fully.
-- Two CML buffers drive the outputs, each a 32-fin LVT tail, a 48-fin SLVT pair and 1.1 kΩ·rfactor (35 kΩ/32) loads. Driven directly, the four pi cells' 24-fin pairs and sign gates held the latches to 0.28-0.29 V at ss (see div2-swing.md). The pair has 48 fins rather than 32 so that its common node stays high enough for the tail at ss with the resistors low.
+- Each latch is a 16-fin LVT tail under the local tail gate, a 32-fin SLVT clock pair and 48-fin SLVT track and hold pairs, with 2.0 kΩ·rfactor (32 kΩ/16) loads, so that the tail stays in saturation at ss with the passives at 0.8 (div2-tail-headroom.md). The LVT clock pair of 16 fins and 43 kΩ/16 loads of an earlier version left the tail 68 mV below vdsat there. With the common node higher, the off SLVT clock device now carries at most 3.4% of the tail once the clocks are 0.3 V apart at ss with the passives at 0.8, where a 16-fin SLVT pair of an earlier version passed 14-16% (see Resistors low at ss).
+- Two CML buffers drive the outputs, each a 32-fin LVT tail, a 48-fin SLVT pair and 1.2 kΩ·rfactor (38 kΩ/32) loads. Driven directly, the four pi cells' 24-fin pairs and sign gates held the latches to 0.28-0.29 V at ss (see div2-swing.md). The pair has 48 fins rather than 32 so that its common node stays high enough for the tail at ss with the resistors low. The pi gate filters load i to ib with about 20 kΩ, a tenth of the swing, so the loads are above the contract's 30 kΩ/N.
 - I and Q see the same buffer and load, so quadrature stays within 0.12 ps.
-- A slew bank of 12 fF·cfactor on each output slows the edges into the pi cells (see pi-interpolation-bunching). With the pi and c2c inputs (about 8 fF) the outputs have about 22 ps of RC at tt (1.1 kΩ and about 20 fF). Square edges made the interpolator's codes bunch at the quadrant ends.
+- A slew bank of 12 fF·cfactor on each output slows the edges into the pi cells (see pi-interpolation-bunching). With the pi and c2c inputs the 10-90% edge of i - ib (between ±0.24 V) is about 47 ps at ss and 30 ps at ss with the passives at 0.8, from the release.data of `signoff sim signoff/acaphi.toml div2 --corner ss` (transistors); the bank is most of the load. Square edges made the interpolator's codes bunch at the quadrant ends.
 - half switches the same bank in again through a 16-fin NMOS (about 400 Ω), so the edges keep their share of the period at 2 GHz out.
 - en passes nbias to every tail through a transmission gate and grounds the tail gate when low.
 
@@ -43,6 +43,8 @@ The `div2` bench (`benches/div2/div2`) drives rx_clkrx from the bench's 8 GHz cl
 | CPU-s | 315 | 297 | 322 |
 
 `signoff sim signoff/acaphi.toml div2 --corner CORNER`, transistors, with the cells as they are now. The swing is the smallest of the settled peaks of |i - ib| while the last release divides (7.1 to 7.4 ns), from the run's release.data. Before the change for the resistors low at ss, the same bench gave 23.7, 31.9 and 18.7 ps of force lag and 39.2, 30.9 and 44.2 ps left (266, 298 and 247 CPU-s). An earlier version of the bench, with 10 1/8 cycles between releases, 6 low and the first at 1 ns, gave the same figures at 411, 454 and 407 CPU-s.
+
+With the latches and the bias of div2-tail-headroom.md the bench at ss (`signoff sim signoff/acaphi.toml div2 --corner ss --out build/s18-div2`, which also runs ss with the passives at 0.8) gave 2nd-edge starts and 0 misses at both, 34.6 and 32.3 ps from the ckp rise to hold's fall, 28.5 and 30.6 ps left, div2_swing_v 0.3126 and 0.3043 V, at 221 and 205 CPU-s. The bench now holds nbias at its operating point until 0.2 ns (benches/common/nbias_hold.sh), and div2_swing_v is the least peak of |i - ib| and |q - qb| over every half cycle from the first release on while hold is low, but each start's first (benches/div2/swing.awk). tt and ff were not rerun.
 
 The start edge counts ckp rises after the one that took the release (see div2-start-edge.md). No release of these runs fell inside the first flop's aperture, so each started on the 3rd ckp rise after the release instant.
 

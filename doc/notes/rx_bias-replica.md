@@ -30,22 +30,22 @@ The replica is stacked as a div2 latch half, the tightest stack on nbias that ca
 - The pair has 24 fins for 4 tail fins, the density of both halves of a latch pair (48 fins each on 16 tail fins) at its crossing.
 - A clock device (nmos_slvt, 8 fins, 2 a tail fin as the latch's) is in series with its gate at vdd, as a latch's clock device in its half of the cycle.
 
-So the replica's tail sits where a latch tail sits while its pair crosses in track: 0.208 V at ss with the passives at 0.8 (replica headroom +15 mV), 0.28 V at ss (+75 mV). vref is unchanged (the 40k/40k divider, vdd/2 within the resistors' match), and the cell stays on in idle.
+So the replica's tail sits where a latch tail sits while its pair crosses in track: 0.21 V of vds at ss with the passives at 0.8 (13 mV above vdssat), 73 mV above vdssat at ss. vref is unchanged (the 40k/40k divider, vdd/2 within the resistors' match), and the cell stays on in idle.
 
 One replica cannot serve every stack. It matches the div2 latches. Tails that sit higher (the buffers, the pi unit tails) get 1-3% more than their unit; tails still in triode get less. After this change and div2's (doc/notes/div2-tail-headroom.md), tails bench at ss and at ss with the passives at 0.8, transistors:
 
 | Tail | Current, ss | Headroom, ss | Current, 0.8 | Headroom, 0.8 |
 |---|---|---|---|---|
-| replica | 1.000 | +75 mV | 1.000 | +15 mV |
-| div2 latches | 1.016 | +76 mV | 1.025 | +17 mV |
-| div2 buffers | 1.010 | +71 mV | 1.017 | +15 mV |
-| pi unit tails | 0.99 | +49 mV | 1.02 | -3 mV |
-| rx_clkrx | 0.974 | -43 mV | 0.993 | -92 mV |
-| div2 clock converter | 0.851 | -86 mV | 0.774 | -126 mV |
-| pi buffers | 0.87 | -30 mV | 0.84 | -72 mV |
-| c2c amplifiers | 0.73-0.78 | -109 to -126 mV | 0.67-0.72 | -150 to -162 mV |
+| replica | 1.000 | +73 mV | 1.000 | +13 mV |
+| div2 latches | 1.016 | +75 mV | 1.025 | +16 mV |
+| div2 buffers | 1.010 | +70 mV | 1.017 | +13 mV |
+| pi unit tails | 0.985 | +48 mV | 0.987 | -4 mV |
+| rx_clkrx | 0.974 | -43 mV | 0.971 | -93 mV |
+| div2 clock converter | 0.849 | -87 mV | 0.772 | -127 mV |
+| pi buffers | 0.878 | -31 mV | 0.846 | -73 mV |
+| c2c amplifiers | 0.71-0.74 | -127 mV | 0.62-0.64 | -163 mV |
 
-The tails still short are those whose stack leaves them in triode; a better replica cannot give them their current, only their own headroom can (open items in doc/notes/tails.md).
+`signoff sim signoff/acaphi.toml tails --corner ss --out build/s18-tails`, transistors, with the amplifier of the next section. The tails still short are those whose stack leaves them in triode; a better replica cannot give them their current, only their own headroom can (open items in doc/notes/tails.md).
 
 ## Recovery at tail enable
 
@@ -53,4 +53,4 @@ The cell said that enabling every tail takes about 5% of nbias's charge and that
 
 Cause: the amplifier's gm (8-fin inputs at 1.2 µA a fin) against 0.5 pF·cfactor of decoupling and the tails' gates.
 
-Fix: the amplifier's tail, inputs and mirror have 16 fins (about 40 µA at tt, the same density) and the decoupling is 0.25 pF·cfactor. The same deck now dips to 0.373 V (26% of the current) and recovers with a time constant of about 1 ns: 6.5 mV short at 2 ns, 2.6 mV (1.6% of the current) at 3 ns, monotonic. nbias moves by 0.6 mV over the last 250 ps of that run, the recovery included, so the smaller decoupling adds no visible kickback. vref stayed at 0.3325 V, vdd/2 at ss, through the enable. The cell's current rises by about 20 µA.
+Fix: the amplifier's tail, inputs and mirror have 16 fins (about 40 µA at tt, the same density) and the decoupling is 0.25 pF·cfactor. The same deck now dips to 0.373 V (26% of the current) and recovers with a time constant of about 1 ns: 6.5 mV short at 2 ns, 2.6 mV (1.6% of the current) at 3 ns, monotonic. nbias moves by 0.6 mV over the last 250 ps of that run, the recovery included, so the smaller decoupling adds no visible kickback. vref stayed at 0.3325 V, vdd/2 at ss, through the enable. The cell's current rises by about 20 µA (estimate from the fin ratio).
