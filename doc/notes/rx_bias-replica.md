@@ -54,3 +54,17 @@ The cell said that enabling every tail takes about 5% of nbias's charge and that
 Cause: the amplifier's gm (8-fin inputs at 1.2 µA a fin) against 0.5 pF·cfactor of decoupling and the tails' gates.
 
 Fix: the amplifier's tail, inputs and mirror have 16 fins (about 40 µA at tt, the same density) and the decoupling is 0.25 pF·cfactor. The same deck now dips to 0.373 V (26% of the current) and recovers with a time constant of about 1 ns: 6.5 mV short at 2 ns, 2.6 mV (1.6% of the current) at 3 ns, monotonic. nbias moves by 0.6 mV over the last 250 ps of that run, the recovery included, so the smaller decoupling adds no visible kickback. vref stayed at 0.3325 V, vdd/2 at ss, through the enable. The cell's current rises by about 20 µA (estimate from the fin ratio).
+
+## The clock path behind it
+
+The interp bench at ss, before (interp.md's run on the cells of a1c5955, whose rx_deser has since changed, and the README's CI of 8784aac) and with the replica, its faster loop and div2 of doc/notes/div2-tail-headroom.md (`signoff sim signoff/acaphi.toml interp --corner ss --out build/s18-interp`, transistors, its own zcal and phase tables, 459 CPU-s):
+
+| Figure | Before | Now | Plan |
+|---|---|---|---|
+| nonmonotonic_steps | 0 | 0 | 0 at ss |
+| inl_deg | 5.31° (6.85° in the CI run) | 6.43° | 15° at ss, goal 6° |
+| pi_swing_v | 0.3155 V | 0.3467 V | 0.30 V at ss |
+| c2c_duty_error_pi_ps | 0.980 ps (not printed in the CI run) | **1.951 ps** | 1 ps (plan, no row) |
+| c2c_duty_error_div2_ps | 0.564 ps | 0.267 ps | 1 ps (plan) |
+
+The phase table's deck enables its tails at 20 ps and steps the codes from 2 ns, so before, the codes ran on a bias still several percent short; with the faster loop they run on the settled bias, and pi swings more. The c2c duty error behind pi is worse than the plan's 1 ps. It comes from one cell: c2c_di, whose outputs d0 and d180 carry rx_deser's unequal write-clock loads, reads -0.98 to -1.95 ps over its 16 codes while the other three stay within ±0.65 ps. c2c's amplifier tails sit 127 mV below vdsat at ss with 0.71 of their current (tails bench), and pi's larger swing lowers their input common mode. We did not separate the shares of the settled bias and of div2's swing in this; c2c's own headroom is the c2c work.
