@@ -57,14 +57,27 @@ Fix: the amplifier's tail, inputs and mirror have 16 fins (about 40 µA at tt, t
 
 ## The clock path behind it
 
-The interp bench at ss, before (interp.md's run on the cells of a1c5955, whose rx_deser has since changed, and the README's CI of 8784aac) and with the replica, its faster loop and div2 of doc/notes/div2-tail-headroom.md (`signoff sim signoff/acaphi.toml interp --corner ss --out build/s18-interp`, transistors, its own zcal and phase tables, 459 CPU-s):
+The interp bench at ss on the cells of ce6406a (the same bench run outside signoff with those cells, its own zcal and phase tables, 527 CPU-s) and with the replica, its faster loop and the div2 of doc/notes/div2-tail-headroom.md (`signoff sim signoff/acaphi.toml interp --corner ss --out build/s18-interp`, 459 CPU-s), transistors:
 
-| Figure | Before | Now | Plan |
+| Figure | ce6406a | Now | Plan |
 |---|---|---|---|
 | nonmonotonic_steps | 0 | 0 | 0 at ss |
-| inl_deg | 5.31° (6.85° in the CI run) | 6.43° | 15° at ss, goal 6° |
+| inl_deg | 6.849° | 6.432° | 15° at ss, goal 6° |
 | pi_swing_v | 0.3155 V | 0.3467 V | 0.30 V at ss |
-| c2c_duty_error_pi_ps | 0.980 ps (not printed in the CI run) | **1.951 ps** | 1 ps (plan, no row) |
-| c2c_duty_error_div2_ps | 0.564 ps | 0.267 ps | 1 ps (plan) |
+| c2c_duty_error_pi_ps | **1.627 ps** | **1.951 ps** | 1 ps (plan, no row) |
+| c2c_duty_error_div2_ps | 0.540 ps | 0.267 ps | 1 ps (plan) |
 
-The phase table's deck enables its tails at 20 ps and steps the codes from 2 ns, so before, the codes ran on a bias still several percent short; with the faster loop they run on the settled bias, and pi swings more. The c2c duty error behind pi is worse than the plan's 1 ps. It comes from one cell: c2c_di, whose outputs d0 and d180 carry rx_deser's unequal write-clock loads, reads -0.98 to -1.95 ps over its 16 codes while the other three stay within ±0.65 ps. c2c's amplifier tails sit 127 mV below vdsat at ss with 0.71 of their current (tails bench), and pi's larger swing lowers their input common mode. We did not separate the shares of the settled bias and of div2's swing in this; c2c's own headroom is the c2c work.
+The c2c duty error behind pi was already above the plan's 1 ps on the cells of ce6406a (interp.md's 0.980 ps is from a1c5955, before the elastic rx_deser), and the new bias adds 0.32 ps. It comes from one cell: c2c_di, whose outputs d0 and d180 carry rx_deser's unequal write-clock loads, reads -0.98 to -1.95 ps over its 16 codes while the other three stay within ±0.65 ps. c2c's amplifier tails sit 127 mV below vdsat at ss with 0.71 of their current (tails bench). The phase table's deck enables its tails at 20 ps and steps the codes from 2 ns, so before, the codes ran on a bias still several percent short; with the faster loop they run on the settled bias, and pi swings more, which lowers c2c's input common mode. c2c's headroom and duty are the c2c work.
+
+The model bench at ss (`signoff sim signoff/acaphi.toml model --corner ss --out build/s18-model`, model on the bench's own tables, the phase table the interp run above made, 909 CPU-s), against the README's CI run of 8784aac:
+
+| Figure | Before | Now |
+|---|---|---|
+| Trained data code, edge code, write phase; centring codes | 13, 4, 0; 15 | 12, 3, 0; 15 |
+| Data code from the widest clean margin, circuits' release; worst of 8 | 0; 1 | 1; 2 |
+| Buffer fill | 398 ps | 400.5 ps |
+| Latency, circuits' release; worst of 8 | 5.22; 5.47 | 5.228; 5.478 word clocks |
+| Clean margin; margin at 1e-12 | 0.615; 0.403 UI | 0.557; 0.368 UI |
+| Worst eye by peak distortion | 297.4 mV | 297.5 mV |
+
+The margins fall because slicer 0, on d0, has the least clean margin (0.557 UI against 0.626-0.706 for the other data slicers): the duty error of c2c_di moves d0's falling edge. scan_distance (1 code, row at most 1) and latency still meet their rows, with no room left on scan_distance.
