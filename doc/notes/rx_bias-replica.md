@@ -80,4 +80,4 @@ The model bench at ss (`signoff sim signoff/acaphi.toml model --corner ss --out 
 | Clean margin; margin at 1e-12 | 0.615; 0.403 UI | 0.557; 0.368 UI |
 | Worst eye by peak distortion | 297.4 mV | 297.5 mV |
 
-The margins fall because slicer 0, on d0, has the least clean margin (0.557 UI against 0.626-0.706 for the other data slicers): the duty error of c2c_di moves d0's falling edge. scan_distance (1 code, row at most 1) and latency still meet their rows, with no room left on scan_distance.
+Slicer 0, clocked by c2c_di's d0, has the least clean margin (0.557 UI against 0.626-0.706 for the other data slicers). We take the fall in margin to come from c2c_di's duty error, which spaces d0 and d180 unevenly; this was inferred from the tables, not separated by a run. scan_distance (1 code, row at most 1) and latency still meet their rows, with no room left on scan_distance.
