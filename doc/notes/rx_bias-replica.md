@@ -67,7 +67,7 @@ The interp bench at ss on the cells of ce6406a (the same bench run outside signo
 | c2c_duty_error_pi_ps | **1.627 ps** | **1.951 ps** | 1 ps (plan, no row) |
 | c2c_duty_error_div2_ps | 0.540 ps | 0.267 ps | 1 ps (plan) |
 
-The c2c duty error behind pi was already above the plan's 1 ps on the cells of ce6406a (interp.md's 0.980 ps is from a1c5955, before the elastic rx_deser), and the new bias adds 0.32 ps. It comes from one cell: c2c_di, whose outputs d0 and d180 carry rx_deser's unequal write-clock loads, reads -0.98 to -1.95 ps over its 16 codes while the other three stay within ±0.65 ps. c2c's amplifier tails sit 127 mV below vdsat at ss with 0.71 of their current (tails bench). The phase table's deck enables its tails at 20 ps and steps the codes from 2 ns, so before, the codes ran on a bias still several percent short; with the faster loop they run on the settled bias, and pi swings more, which lowers c2c's input common mode. c2c's headroom and duty are the c2c work.
+The c2c duty error behind pi was already above the plan's 1 ps on the cells of ce6406a (interp.md's 0.980 ps is from a1c5955, before the elastic rx_deser), and the new bias adds 0.32 ps. It comes from one cell: c2c_di, whose outputs d0 and d180 carry rx_deser's unequal write-clock loads, reads -0.98 to -1.95 ps over its 16 codes while the other three stay within ±0.65 ps. c2c's amplifier tails sit 127 mV below vdsat at ss with 0.71 of their current (tails bench). The phase table's deck enables its tails at 20 ps and steps the codes from 2 ns, so before, the codes ran on a bias still several percent short; with the faster loop they run on the settled bias, and pi swings more, which lowers c2c's input common mode. To split the causes we ran the same bench once more outside signoff with this rx_bias and the div2 of ce6406a (490 CPU-s): 6.924°, 0.3317 V, 2.000 ps behind pi and 0.141 ps behind div2. The larger error behind pi therefore follows the bias, not div2's new swing. c2c's headroom and duty are the c2c work.
 
 The model bench at ss (`signoff sim signoff/acaphi.toml model --corner ss --out build/s18-model`, model on the bench's own tables, the phase table the interp run above made, 909 CPU-s), against the README's CI run of 8784aac:
 
