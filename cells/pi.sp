@@ -1,15 +1,15 @@
 * UNIT TAIL
 * Each unit has an I tail and a Q tail whose gates are switched between ntail and vss.
-* A series switch would need 2-4 kOhm of slvt per fin in the current path, and the
-* tails have no headroom left for it at ss.
+* A series switch would sit in the current path, and the tails have no headroom left for
+* it at ss: their drains are at 0.23 V.
 .subckt pi_unit tk ntail isource qsource vdd vss params: wire=1
 Ninvn tkb tk vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static code line, minimum
 Ninvp tkb tk vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static code line, minimum
 Nigaten igate tkb vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ parks the tail gate, minimum
-Nigatep igate tkb ntail vdd pmos_slvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ slvt, on with only ntail (0.4 V) of vsg
+Nigatep igate tkb ntail vdd pmos_slvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ slvt, on with only ntail (0.41 V) of vsg
 Nqgaten qgate tk vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ parks the tail gate, minimum
-Nqgatep qgate tk ntail vdd pmos_slvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ slvt, on with only ntail (0.4 V) of vsg
-Nitail isource igate vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ 30 uA a unit at 10 uA/fin, 480 uA in all for about 0.4 mW a cell
+Nqgatep qgate tk ntail vdd pmos_slvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ slvt, on with only ntail (0.41 V) of vsg
+Nitail isource igate vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ 31 uA a unit at tt, 10 uA/fin; 0.50 mA in all, and 0.55 mW a cell with the buffer
 Nqtail qsource qgate vss vss nmos_lvt l=21n nfin=3 aseo=3.57e-15 adeo=3.57e-15 pseo=4.26e-07 pdeo=4.26e-07 $ same as the I tail
 Ctkb tkb vss {0.15f*wire*cfactor}
 Cigate igate vss {0.15f*wire*cfactor}
@@ -22,20 +22,30 @@ Cqgate qgate vss {0.15f*wire*cfactor}
 .subckt pi_sign pin nin sign gatea gateb vdd vss params: wire=1
 Nsignbn signb sign vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static select, minimum
 Nsignbp signb sign vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static select, minimum
-Nastraightn pin signb gatea vss nmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ about 3 kOhm with the pmos, small beside the 20k filter
-Nastraightp pin sign gatea vdd pmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ carries the upper half of the CML level
-Nacrossn nin sign gatea vss nmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same as the straight gate
-Nacrossp nin signb gatea vdd pmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same as the straight gate
-Nbstraightn nin signb gateb vss nmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same as the straight gate
-Nbstraightp nin sign gateb vdd pmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same as the straight gate
-Nbcrossn pin sign gateb vss nmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same as the straight gate
-Nbcrossp pin signb gateb vdd pmos_slvt l=21n nfin=2 aseo=2.38e-15 adeo=2.38e-15 pseo=2.84e-07 pdeo=2.84e-07 $ same as the straight gate
+Nastraightn pin signb gatea vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ 1.4-1.8 kOhm with the pmos at tt, 2.1-2.7 kOhm at ss, in series with the 5k
+Nastraightp pin sign gatea vdd pmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ carries the upper half of the CML level
+Nacrossn nin sign gatea vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same as the straight gate
+Nacrossp nin signb gatea vdd pmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same as the straight gate
+Nbstraightn nin signb gateb vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same as the straight gate
+Nbstraightp nin sign gateb vdd pmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same as the straight gate
+Nbcrossn pin sign gateb vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same as the straight gate
+Nbcrossp pin signb gateb vdd pmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ same as the straight gate
 Csignb signb vss {0.15f*wire*cfactor}
 Cgatea gatea vss {0.15f*wire*cfactor}
 Cgateb gateb vss {0.15f*wire*cfactor}
 .ends pi_sign
 
-.subckt pi ip in qp qn si sq t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 en outp outn nbias vdd vss params: wire=1
+* HALF RATE CAPACITOR
+* One gate's second rounding capacitor behind a transmission gate, on when half is high.
+.subckt pi_bank gate half halfb vdd vss params: wire=1
+Nbankn gate half bottom vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ as a sign gate, 2.1-2.7 kOhm with the pmos at ss
+Nbankp gate halfb bottom vdd pmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ as a sign gate
+Nbankpark bottom halfb vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ holds the plate at vss at full rate, minimum
+Cbank bottom vss {7f*cfactor} $ about the 3f and the pair's gate, so half doubles the rounding
+Cbottom bottom vss {0.15f*wire*cfactor}
+.ends pi_bank
+
+.subckt pi ip in qp qn si sq t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 half en outp outn nbias vdd vss params: wire=1
 
 * ENABLE
 Nenbn enb en vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static enable, minimum
@@ -47,19 +57,33 @@ Nntailn ntail enb vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo
 Xisign ip in si igatea igateb vdd vss pi_sign wire={wire}
 Xqsign qp qn sq qgatea qgateb vdd vss pi_sign wire={wire}
 
-* GATE FILTERS
-* div2's swing switched a plain pair in a few ps and bunched the codes in mid quadrant.
-* 20k in series and a 40k shunt halve the swing and, with the gate, round it near 4 GHz,
-* so each pair steers through most of the 62.5 ps between I and Q (pi-linearity.md).
-Riseriesa igatea ipairgatea {20k*rfactor}
-Riseriesb igateb ipairgateb {20k*rfactor}
-Rishunt ipairgatea ipairgateb {40k*rfactor}
-Rqseriesa qgatea qpairgatea {20k*rfactor}
-Rqseriesb qgateb qpairgateb {20k*rfactor}
-Rqshunt qpairgatea qpairgateb {40k*rfactor}
+* GATE ROUNDING
+* Each pair gate is an RC from the sign gates, so each pair steers through most of the
+* 62.5 ps between I and Q. The capacitor sets the rounding, not the resistor: the noise
+* on a gate is kT/C, and a shunt divider would cut the slope but not the noise (pi-rounding.md).
+Riseriesa igatea ipairgatea {5k*rfactor} $ a quarter of the 20k before; 3k lowered div2's swing and gained no jitter
+Riseriesb igateb ipairgateb {5k*rfactor}
+Cirounda ipairgatea vss {3f*cfactor} $ with the pair's gate, 0.15 V of gate swing at ss and 2.9 mV/ps at the crossing
+Ciroundb ipairgateb vss {3f*cfactor}
+Rqseriesa qgatea qpairgatea {5k*rfactor}
+Rqseriesb qgateb qpairgateb {5k*rfactor}
+Cqrounda qpairgatea vss {3f*cfactor}
+Cqroundb qpairgateb vss {3f*cfactor}
+
+* HALF RATE BANK
+* half switches a second capacitor onto each pair gate, as div2's half bit doubles its slew bank.
+* Each capacitor hangs behind a transmission gate, not on a switch to vss: a bottom plate
+* left floating on the gate's swing was pumped through the off switch for nanoseconds, and
+* the duty behind the cell drifted by 4 ps (pi-rounding.md).
+Nhalfbn halfb half vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static select, minimum
+Nhalfbp halfb half vdd vdd pmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ static select, minimum
+Xihalfa ipairgatea half halfb vdd vss pi_bank wire={wire}
+Xihalfb ipairgateb half halfb vdd vss pi_bank wire={wire}
+Xqhalfa qpairgatea half halfb vdd vss pi_bank wire={wire}
+Xqhalfb qpairgateb half halfb vdd vss pi_bank wire={wire}
 
 * PAIRS
-Nia mixn ipairgatea isource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ 5 uA/fin balanced, weak inversion so gm follows the code's current; 24 fins crowded mid codes
+Nia mixn ipairgatea isource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ 5 uA/fin balanced at tt, weak inversion so gm follows the code's current; 24 fins crowded mid codes
 Nib mixp ipairgateb isource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches Nia
 Nqa mixn qpairgatea qsource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches Nia
 Nqb mixp qpairgateb qsource vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches Nia
@@ -83,17 +107,18 @@ Xunit14 t14 ntail isource qsource vdd vss pi_unit wire={wire}
 Xunit15 t15 ntail isource qsource vdd vss pi_unit wire={wire}
 
 * MIXER LOADS
-* The pairs never switch fully, so the mixer swings only 0.15-0.25 V. A larger load
-* lowers it at ss (pi-swing-at-ss.md); the buffer gives the output swing.
+* The pairs never switch fully, so the mixer swings only about 0.2 V a side at ss. A larger
+* load lowers it at ss (pi-swing-at-ss.md); the buffer gives the output swing.
 Rloadp vdd mixp {1.2k*rfactor}
 Rloadn vdd mixn {1.2k*rfactor}
 Cfilter mixp mixn {3f*cfactor}
 
 * BUFFER
 * Limiting, so the output swing does not depend on the mixer's headroom at ss. outp follows mixp.
-* 1.4k rather than div2's 1.1k: 1.1k gave 0.260 V at ss, 1.4k 0.315 V.
-Nbuffertail buffercommon ntail vss vss nmos_lvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ 32 units, 340 uA at tt, as div2's buffer
-Nbufferp outn mixp buffercommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ slvt at the mixer's common mode, 48 fins keep the tail's headroom at ss
+* 1.4k rather than div2's 1.1k: with the resistive gate filter 1.1k gave 0.260 V of least
+* swing at ss and 1.4k 0.315 V (pi-linearity.md).
+Nbuffertail buffercommon ntail vss vss nmos_lvt l=21n nfin=32 aseo=3.808e-14 adeo=3.808e-14 pseo=4.544e-06 pdeo=4.544e-06 $ 32 units, 0.30 mA at tt, as div2's buffer
+Nbufferp outn mixp buffercommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ slvt at the mixer's common mode, 48 fins keep the tail's drain at 0.155 V at ss
 Nbuffern outp mixn buffercommon vss nmos_slvt l=21n nfin=48 aseo=5.712e-14 adeo=5.712e-14 pseo=6.816e-06 pdeo=6.816e-06 $ matches
 Rbufferp vdd outp {1.4k*rfactor}
 Rbuffern vdd outn {1.4k*rfactor}
@@ -112,4 +137,5 @@ Cbuffercommon buffercommon vss {0.15f*wire*cfactor}
 Cqsource qsource vss {0.15f*wire*cfactor}
 Coutp outp vss {0.15f*wire*cfactor}
 Coutn outn vss {0.15f*wire*cfactor}
+Chalfb halfb vss {0.15f*wire*cfactor}
 .ends pi

@@ -1,6 +1,6 @@
 * Behavioural view of pi for lane integration: B-sources, R and C only
 
-.subckt pi ip in qp qn si sq t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 en outp outn nbias vdd vss params: wire=1
+.subckt pi ip in qp qn si sq t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 half en outp outn nbias vdd vss params: wire=1
 
 * INPUT LOADS
 * Pair gate of 24 fins through one sign gate, and the junctions of two sign gates
@@ -11,6 +11,7 @@ Cqn qn vss 1.4f
 Csi si vss 0.4f
 Csq sq vss 0.4f
 Cen en vss 0.2f
+Chalf half vss 0.2f
 Cnbias nbias vss 0.2f
 Ct0 t0 vss 0.25f
 Ct1 t1 vss 0.25f
