@@ -71,21 +71,21 @@ rx_clock_path() {
     echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd 0 rx_clkrx"
     echo
     echo "* DIVIDER"
-    echo "Xrx_div2 clock_p clock_n $reset tie_low enable i ib q qb nbias vdd 0 div2"
+    echo "Xrx_div2 clock_p clock_n $reset $(half_net) enable i ib q qb nbias vdd 0 div2"
     echo
     if [ "$mode" = spread ]; then
         echo "* INTERPOLATORS a quadrant apart: data I, data Q, edge I, edge Q"
         for cell in di:0 dq:16 ei:32 eq:48; do
             offset=${cell#*:}; cell=${cell%%:*}
             spread_lines "$cell" "$offset" || return 1
-            echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
+            echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) $(half_net) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
         done
     else
         echo "* INTERPOLATORS, data I and Q, edge I and Q"
         for cell in di:0 dq:16 ei:0 eq:16; do
             offset=${cell#*:}; cell=${cell%%:*}
             pi_lines "$cell" "$offset" "$code" || return 1
-            echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
+            echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) $(half_net) enable ${cell}_p ${cell}_n nbias vdd 0 pi"
         done
     fi
     echo
@@ -181,7 +181,7 @@ clock_control() {
     echo "option numdgt=7"
     echo "* Steps of at most 2 ps: against 1 ps they moved clock phases by 0.2 ps at most. 3 ps"
     echo "* stopped on a time step too small at ff (doc/notes/tables-cpu.md)."
-    echo "tran 0.5p $2 0 2p"
+    echo "tran 0.5p $2 0 $max_step"
     echo "linearize"
     echo "let pi_di = v(di_p) - v(di_n)"
     echo "let pi_dq = v(dq_p) - v(dq_n)"
@@ -274,9 +274,9 @@ tx_clock_path() {
     fi
     echo ".include $root/benches/channel/channel.sp"
     echo
-    echo "* TX SYSTEM CLOCK, 8 GHz CML from the bench"
-    echo "Vsystem_p system_p_source 0 pulse({vdd-0.35} {vdd} 0 15p 15p 47.5p 125p)"
-    echo "Vsystem_n system_n_source 0 pulse({vdd} {vdd-0.35} 0 15p 15p 47.5p 125p)"
+    echo "* TX SYSTEM CLOCK, CML from the bench at twice the forwarded clock"
+    echo "Vsystem_p system_p_source 0 pulse({vdd-0.35} {vdd} 0 15p 15p $(system_shape))"
+    echo "Vsystem_n system_n_source 0 pulse({vdd} {vdd-0.35} 0 15p 15p $(system_shape))"
     echo "Rsystem_p system_p_source system_p 50"
     echo "Rsystem_n system_n_source system_n 50"
     echo "Vtx_reset tx_reset_source 0 pwl(0 {vdd} 100p {vdd} 115p 0)"
@@ -284,7 +284,7 @@ tx_clock_path() {
     echo
     echo "* TX CLOCK GENERATION"
     echo "Xtx_bias tx_vref tx_nbias vdd 0 rx_bias"
-    echo "Xtx_div2 system_p system_n tx_reset tie_low enable tx_i tx_ib tx_q tx_qb tx_nbias vdd 0 div2"
+    echo "Xtx_div2 system_p system_n tx_reset $(half_net) enable tx_i tx_ib tx_q tx_qb tx_nbias vdd 0 div2"
     echo "Xtx_c2c_i tx_i tx_ib enable ck0 ck180 tx_nbias vdd 0 c2c"
     echo "Xtx_c2c_q tx_q tx_qb enable ck90 ck270 tx_nbias vdd 0 c2c"
     echo "Xtx_clkdiv ck0 tx_reset ck2 ck2b vdd 0 clkdiv"
@@ -336,7 +336,7 @@ write_forward_deck() {
         echo "set wr_vecnames"
         echo "option numdgt=7"
         echo "* The same steps as the stepped run, so the pads' record matches it"
-        echo "tran 0.5p $forward_stop 0 2p"
+        echo "tran 0.5p $forward_stop 0 $max_step"
         echo "linearize"
         echo "wrdata ${file%.sp}.data v(ck0) v(rx_clkp) v(rx_clkn)"
         echo ".endc"
@@ -364,4 +364,42 @@ write_codes_deck() {
         rx_clock_path spread 0 divider_reset || return 1
         clock_control "$file" "$stop"
     } > "$file"
+}
+
+# HALF RATE
+# half_rate switches the clock path to the 4 GHz forwarded clock: the TX system clock at
+# 4 GHz, div2's and pi's half bits high, and the phase table's windows, record and start
+# doubled. The maximum step doubles with the edges, which the half banks slow by two.
+rate_half=0
+max_step=2p
+# The pads' record keeps the same top frequency, 240 GHz, at either rate.
+forward_harmonics=60
+# The record's repeat bounds are per period, so they double with it: the same drift a ns.
+# The TX's bias still drifts by about 0.1 ps a ns at 5 ns.
+forward_repeat_ps=0.05
+forward_repeat_v=2e-3
+
+# Net on every div2 and pi half port
+half_net() {
+    if [ "$rate_half" = 1 ]; then echo tie_high; else echo tie_low; fi
+}
+
+# Pulse tail of the TX system clock, high time and period, at twice the forwarded clock
+system_shape() {
+    awk -v p="$forward_period" 'BEGIN {printf "%.5e %.5e", p / 4 - 15e-12, p / 2}'
+}
+
+half_rate() {
+    rate_half=1
+    max_step=4p
+    forward_period=500e-12
+    forward_stop=5.0e-9
+    spread_window=0.85e-9
+    spread_settle=0.35e-9
+    # div2 starts about 0.75 ns after its release at half rate: with the steps from 2.0 ns the
+    # first step of each cell was not settled (12 ps of duty error behind pi at ss, pi-rounding.md).
+    code_start=3.0e-9
+    forward_harmonics=120
+    forward_repeat_ps=0.1
+    forward_repeat_v=4e-3
 }

@@ -42,7 +42,7 @@ cell_ports() {
         rx_bias) echo "vref nbias vdd vss" ;;
         rx_clkrx) echo "inp inn en outp outn nbias vdd vss" ;;
         div2) echo "ckp ckn rst half en i ib q qb nbias vdd vss" ;;
-        pi) echo "ip in qp qn si sq $(seq -s ' ' -f 't%g' 0 15) en outp outn nbias vdd vss" ;;
+        pi) echo "ip in qp qn si sq $(seq -s ' ' -f 't%g' 0 15) half en outp outn nbias vdd vss" ;;
         c2c) echo "inp inn en out outb nbias vdd vss" ;;
         slicer) echo "inp inn ck trim0 trim1 trim2 trim3 trim4 q qb vdd vss" ;;
         rx_deser) echo "d0 d1 d2 d3 e0 e1 e2 e3 dclk dclkb f0 f90 f180 f270 wstart wphase0 wphase1 rst $(seq -s ' ' -f 'q%g' 0 15) ck2 ck1 vdd vss" ;;
@@ -324,7 +324,7 @@ deck_rx_clock() {
     for cell in di:$code_di dq:$code_dq ei:$code_ei eq:$code_eq; do
         code=${cell#*:}; cell=${cell%%:*}
         cell_lines "$cell" "$code" || return 1
-        echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) enable ${cell}_p ${cell}_n nbias vdd_interp 0 pi"
+        echo "Xpi_$cell i ib q qb ${cell}_si ${cell}_sq $(seq -s ' ' -f "${cell}_t%g" 0 15) tie_low enable ${cell}_p ${cell}_n nbias vdd_interp 0 pi"
     done
     echo "Xc2c_di di_p di_n enable d0 d180 nbias vdd_interp 0 c2c"
     echo "Xc2c_dq dq_p dq_n enable d90 d270 nbias vdd_interp 0 c2c"
