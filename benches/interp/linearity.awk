@@ -1,9 +1,10 @@
 # Monotonicity and INL of interpolator clocks over the 64 codes, from a phase table
 # ("# code NAME ..." then one row a code, phases in ps modulo the period).
-# Usage: awk -v clocks="d0,d90,e0,e90" [-v period=250] -f linearity.awk phases.table
+# Usage: awk -v clocks="d0,d90,e0,e90" [-v period=250] [-v names=half] -f linearity.awk phases.table
 # Prints per clock nonmonotonic_steps_NAME and inl_deg_NAME, and the worst of them as
-# nonmonotonic_steps and inl_deg. INL is against the ideal step of 360/64 degrees,
-# offset by the mean error. A step counts as nonmonotonic when the phase does not advance,
+# nonmonotonic_steps and inl_deg; with names=half, nonmonotonic_steps_half_NAME,
+# inl_half_deg_NAME, turn_half_deg_NAME, nonmonotonic_steps_half and inl_half_deg.
+# INL is against the ideal step of 360/64 degrees, offset by the mean error. A step counts as nonmonotonic when the phase does not advance,
 # the step from code 63 back to 0 included.
 
 function fail(message) {
@@ -25,6 +26,9 @@ BEGIN {
     if (clocks == "") fail("no clocks given")
     wanted = split(clocks, clock, ",")
     lsb = 360 / 64
+    if (names == "") { steps_name = "nonmonotonic_steps"; inl_name = "inl_deg"; turn_name = "turn_deg" }
+    else if (names == "half") { steps_name = "nonmonotonic_steps_half"; inl_name = "inl_half_deg"; turn_name = "turn_half_deg" }
+    else fail("names must be empty or half, got " names)
 }
 
 # HEADER
@@ -77,12 +81,12 @@ END {
             if (error < 0) error = -error
             if (error > inl) inl = error
         }
-        printf "nonmonotonic_steps_%s = %d\n", clock[k], steps
-        printf "inl_deg_%s = %.3f\n", clock[k], inl
-        printf "turn_deg_%s = %.2f\n", clock[k], turn
+        printf "%s_%s = %d\n", steps_name, clock[k], steps
+        printf "%s_%s = %.3f\n", inl_name, clock[k], inl
+        printf "%s_%s = %.2f\n", turn_name, clock[k], turn
         if (steps > worststeps) worststeps = steps
         if (inl > worstinl) worstinl = inl
     }
-    printf "nonmonotonic_steps = %d\n", worststeps
-    printf "inl_deg = %.3f\n", worstinl
+    printf "%s = %d\n", steps_name, worststeps
+    printf "%s = %.3f\n", inl_name, worstinl
 }

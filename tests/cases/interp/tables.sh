@@ -20,6 +20,18 @@ table() {
     done
 }
 
+# table_half BUMPCODE BUMP: d0 and d90 of a 500 ps clock, ideal but for one bump on d0, in degrees
+table_half() {
+    echo "# code d0 d90"
+    for code in $(seq 0 63); do
+        awk -v code="$code" -v c0="$1" -v b0="$2" 'BEGIN {
+            d0 = 34 + code * 7.8125 + (code == c0 ? b0 * 500 / 360 : 0)
+            d90 = 159 + code * 7.8125
+            printf "%d %.4f %.4f\n", code, d0 % 500, d90 % 500
+        }'
+    done
+}
+
 case ${1:-} in
     ideal) table -1 0 -1 0 ;;
     # 20 degrees at code 20 of d0: INL 20 - 20/64 = 19.6875
@@ -48,6 +60,9 @@ case ${1:-} in
     reversed)
         echo "# code d0 d90"
         for code in $(seq 0 63); do echo "$code $(ideal $(( 63 - code ))) $(ideal $(( 63 - code )) 62.5)"; done ;;
+    # half rate: a 500 ps period, 7.8125 ps a code, and the same 20 degrees at code 20 of d0
+    ideal_half) table_half -1 0 ;;
+    bump_d0_half) table_half 20 20 ;;
     missing_row) table -1 0 -1 0 | sed '/^33 /d' ;;
     garbled_row) table -1 0 -1 0 | sed 's/^33 \([0-9.]*\) /33 x\1 /' ;;
     short_row) table -1 0 -1 0 | sed 's/^33 \([0-9.]*\) .*/33 \1/' ;;
