@@ -41,7 +41,7 @@ Cgateb gateb vss {0.15f*wire*cfactor}
 Nbankn gate half bottom vss nmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ as a sign gate, 2.1-2.7 kOhm with the pmos at ss
 Nbankp gate halfb bottom vdd pmos_slvt l=21n nfin=4 aseo=4.76e-15 adeo=4.76e-15 pseo=5.68e-07 pdeo=5.68e-07 $ as a sign gate
 Nbankpark bottom halfb vss vss nmos_lvt l=21n nfin=1 aseo=1.19e-15 adeo=1.19e-15 pseo=1.42e-07 pdeo=1.42e-07 $ holds the plate at vss at full rate, minimum
-Cbank bottom vss {7f*cfactor} $ about the 3f and the pair's gate, so half doubles the rounding
+Cbank bottom vss {7f*cfactor} $ nearly the rounding gate and the pair's gate, so half nearly doubles the rounding
 Cbottom bottom vss {0.15f*wire*cfactor}
 .ends pi_bank
 
@@ -60,15 +60,17 @@ Xqsign qp qn sq qgatea qgateb vdd vss pi_sign wire={wire}
 * GATE ROUNDING
 * Each pair gate is an RC from the sign gates, so each pair steers through most of the
 * 62.5 ps between I and Q. The capacitor sets the rounding, not the resistor: the noise
-* on a gate is kT/C, and a shunt divider would cut the slope but not the noise (pi-rounding.md).
+* on a gate is kT/C, and a shunt divider would cut the slope but not the noise.
+* The capacitors are gates, not passives: with 3f*cfactor the rounding was 36% faster at
+* ff than at tt, and ff's codes bunched to 15.6 deg of INL (pi-rounding.md).
 Riseriesa igatea ipairgatea {5k*rfactor} $ a quarter of the 20k before; 3k lowered div2's swing and gained no jitter
 Riseriesb igateb ipairgateb {5k*rfactor}
-Cirounda ipairgatea vss {3f*cfactor} $ with the pair's gate, 0.15 V of gate swing at ss and 2.9 mV/ps at the crossing
-Ciroundb ipairgateb vss {3f*cfactor}
+Nirounda vss ipairgatea vss vss nmos_lvt l=21n nfin=96 aseo=1.142e-13 adeo=1.142e-13 pseo=1.363e-05 pdeo=1.363e-05 $ inverted at the gates' 0.5 V, about 5 fF at ss; 0.13 V of gate swing there
+Niroundb vss ipairgateb vss vss nmos_lvt l=21n nfin=96 aseo=1.142e-13 adeo=1.142e-13 pseo=1.363e-05 pdeo=1.363e-05 $ matches
 Rqseriesa qgatea qpairgatea {5k*rfactor}
 Rqseriesb qgateb qpairgateb {5k*rfactor}
-Cqrounda qpairgatea vss {3f*cfactor}
-Cqroundb qpairgateb vss {3f*cfactor}
+Nqrounda vss qpairgatea vss vss nmos_lvt l=21n nfin=96 aseo=1.142e-13 adeo=1.142e-13 pseo=1.363e-05 pdeo=1.363e-05 $ matches
+Nqroundb vss qpairgateb vss vss nmos_lvt l=21n nfin=96 aseo=1.142e-13 adeo=1.142e-13 pseo=1.363e-05 pdeo=1.363e-05 $ matches
 
 * HALF RATE BANK
 * half switches a second capacitor onto each pair gate, as div2's half bit doubles its slew bank.
