@@ -24,7 +24,7 @@ Every block is one hand-written subcircuit in `cells/NAME.sp`. The port order is
 | rx_bias | vref nbias | vref at vdd/2, nbias as above. Always on |
 | rx_clkrx | inp inn en outp outn nbias | CML out, outp follows inp |
 | div2 | ckp ckn rst half en i ib q qb nbias | CML in and out at half the input rate. q lags i by a quarter of its period. rst high holds it. rst passes a two-stage synchroniser on ckp, and i first rises on the 2nd rising edge of ckp after the one that took the release. half doubles the output slew bank for the half-rate mode |
-| pi | ip in qp qn si sq t0 .. t15 en outp outn nbias | see Interpolator codes |
+| pi | ip in qp qn si sq t0 .. t15 half en outp outn nbias | see Interpolator codes; half high at half rate doubles the input rounding, on the same net as div2's half |
 | c2c | inp inn en out outb nbias | CML in, CMOS out. out rises with inp. Tails from nbias |
 | slicer | inp inn ck trim0 .. trim4 q qb | StrongARM on the rising edge of ck. q high when inp - inn + (trim - 16)*step > 0, with a step of 2.7 mV planned (mean 3.27 mV at tt, 3.09 at ss, 3.85 at ff at the calibration common mode, benches/tables/slicer, transistors; each code's shift is in slicer.table). q holds through the reset phase |
 | rx_deser | d0 d1 d2 d3 e0 e1 e2 e3 f0 f90 f180 f270 sel0 sel1 rst q0 .. q15 ck2 ck1 | see Deserialiser |

@@ -23,6 +23,25 @@ Stepped run (`write_codes_deck`, 8.8 ns):
 - The operating point is found with the tails off, and they are enabled at 20 ps (see div2-operating-point). Each node has 1 GΩ to ground for the operating point of parked tails.
 - `tran` with steps of at most 2 ps in both runs. The lane found clock phases within 0.2 ps of a 1 ps step.
 
+## Half rate
+
+`benches/tables/phases --half DIR [ZP ZN]` makes the same table at half rate (`half_rate` in `clock_path.sh`):
+
+- The TX system clock runs at 4 GHz, so the forwarded clock is 4 GHz and the TX ck0 and the interpolator outputs 2 GHz. div2's half bit (TX and RX) and every pi cell's half bit are on one net, `half_net`, high at half rate and low otherwise.
+- Every time of the table doubles with the period: a record of 500 ps from a 5 ns forwarded run, windows of 0.85 ns with a 0.35 ns settle, and a maximum step of 4 ps, since div2's and pi's half banks slow every edge by two. The stepped run is 16.6 ns and costs about as much as the full-rate run (530 CPU-s at ss).
+- The steps start at 3.0 ns, not 2.0 ns: div2 starts about 0.75 ns after its 1.0 ns release at half rate, and from 2.0 ns the first step of each cell was not settled (pi-rounding.md).
+- The record keeps 120 harmonics (the same 240 GHz as 60 at full rate), and its repeat bounds double with the period, 0.1 ps and 4 mV between the last two periods, the same drift a ns as at full rate. At 5 ns the TX's bias still moves the pads' crossings by about 0.1 ps a ns, 0.055 ps a 500 ps period at ss.
+- The RX divider must start on edge 2 after its release, as at full rate.
+
+The `interp` bench runs the half-rate maker beside the full-rate one (two ngspice processes) in `half/` of its run folder and prints, from `linearity.awk` with `names=half` and period 500 ps:
+
+| Figure | Meaning |
+|---|---|
+| nonmonotonic_steps_half | the worst of the four cells at half rate |
+| inl_half_deg | the worst of the four cells, degrees of the 2 GHz output clock |
+| pi_swing_half_v | the smallest settled swing of any cell at any code at half rate |
+| c2c_duty_error_pi_half_ps, c2c_duty_error_div2_half_ps | the largest duty error of a c2c behind a pi cell and behind div2 at half rate |
+
 ## Measurements
 
 | Step | Script | What it does |
@@ -46,7 +65,7 @@ The rise in the second half of a 0.5 ns window comes at least one 4 GHz period a
 | pi_swing_v | the smallest settled swing of any cell at any code |
 | c2c_duty_error_pi_ps, c2c_duty_error_div2_ps | the largest duty error of a c2c behind a pi cell and behind div2 |
 
-`make pi-test` checks the measurements on tables and crossing lists with known answers (tests/cases/interp/): a pad pair of three known harmonics gives them and its ck0 rise, and a known record gives its pad sources; a clock that moves 0.1 ps a period, a short, garbled, uneven or empty run, and a record that is garbled or lacks a harmonic or its ck0 rise fail. A 20° bump gives 19.69° of INL, the worse of two clocks is found in either order, a falling phase list gives 64 backward steps, and a missing, garbled, short or repeated row or a missing column fails.
+`make pi-test` checks the measurements on tables and crossing lists with known answers (tests/cases/interp/): a pad pair of three known harmonics gives them and its ck0 rise, and a known record gives its pad sources; a clock that moves 0.1 ps a period, a short, garbled, uneven or empty run, and a record that is garbled or lacks a harmonic or its ck0 rise fail. A 20° bump gives 19.69° of INL, at full rate and on a 500 ps table at half rate (where the full-rate period gives 177.19° on an ideal table, and names other than half fail), the worse of two clocks is found in either order, a falling phase list gives 64 backward steps, and a missing, garbled, short or repeated row or a missing column fails.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # pi: even code steps at every corner
 
-The interpolator bunched its codes in mid quadrant: over codes 0 to 16 the d0 clock moved by 1.1 to 28.8 ps a code at ff and 1.5 to 16.6 ps at tt, against 3.906 ps ideal (phase tables of the CI run of e572401, transistors). We rebuilt the cell as a gate-filtered mixer and a limiting buffer.
+The interpolator bunched its codes in mid quadrant: over codes 0 to 16 the d0 clock moved by 1.1 to 28.8 ps a code at ff and 1.5 to 16.6 ps at tt, against 3.906 ps ideal (phase tables of the CI run of e572401, transistors). We rebuilt the cell as a gate-filtered mixer and a limiting buffer. Its resistive gate filter has since given way to rounding by capacitance (pi-rounding.md), because its resistors carried most of the cell's jitter.
 
 ## Design
 
