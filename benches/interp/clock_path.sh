@@ -284,7 +284,7 @@ tx_clock_path() {
     echo
     echo "* TX CLOCK GENERATION"
     echo "Xtx_bias tx_vref tx_nbias vdd 0 rx_bias"
-    echo "Xtx_div2 system_p system_n tx_reset $(half_net) enable tx_i tx_ib tx_q tx_qb tx_nbias vdd 0 div2"
+    echo "Xtx_div2 system_p system_n tx_reset tie_low enable tx_i tx_ib tx_q tx_qb tx_nbias vdd 0 div2"
     echo "Xtx_c2c_i tx_i tx_ib enable ck0 ck180 tx_nbias vdd 0 c2c"
     echo "Xtx_c2c_q tx_q tx_qb enable ck90 ck270 tx_nbias vdd 0 c2c"
     echo "Xtx_clkdiv ck0 tx_reset ck2 ck2b vdd 0 clkdiv"
@@ -368,8 +368,11 @@ write_codes_deck() {
 
 # HALF RATE
 # half_rate switches the clock path to the 4 GHz forwarded clock: the TX system clock at
-# 4 GHz, div2's and pi's half bits high, and the phase table's windows, record and start
-# doubled. The maximum step doubles with the edges, which the half banks slow by two.
+# 4 GHz, the RX div2's and pi's half bits high, and the phase table's windows, record and
+# start doubled. The maximum step doubles with the edges, which the half banks slow by two.
+# The TX div2 keeps its half bit low: it drives no interpolator, and with its bank in, the
+# record at ss with the passives at 0.8 moved 0.126 ps between its last two periods
+# against 0.1 ps; without it, 0.058 ps (pi-rounding.md).
 rate_half=0
 max_step=2p
 # The pads' record keeps the same top frequency, 240 GHz, at either rate.

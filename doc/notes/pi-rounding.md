@@ -54,7 +54,7 @@ Phase tables of the scratch decks: `benches/tables/phases` on the cells and head
 | M96 (the cell) | ss | 5.31° | 0 | 2.7-5.6 ps | 0.3379 V | 2.461, 0.214 ps | 556 |
 | M96 (the cell) | ff | 7.12° | 0 | 2.0-6.4 ps | 0.4529 V | 0.775, 1.009 ps | 563 |
 
-Ideal steps are 3.906 ps at full rate and 7.8125 ps at half rate.
+Ideal steps are 3.906 ps at full rate and 7.8125 ps at half rate. The steps above leave out the step from code 63 back to 0, which joins the last step of one cell to the first step of the table: it is 8.2-8.5 ps at ss in every table, the old cell's included (8.32 ps), and 12.5 ps at half rate. Linearity counts it.
 
 ## Not done
 

@@ -38,23 +38,23 @@ The first block bench drove the cell from quadrature 4 GHz sine sources, one dec
 
 ## Results
 
-Over all 64 codes at ss behind the TX, channel, rx_clkrx and div2 with the real loads (`signoff sim signoff/acaphi.toml interp --corner ss`, transistors, schematic netlists; pi-linearity.md):
+Over all 64 codes at ss behind the TX, channel, rx_clkrx and div2 with the real loads, in both modes (`signoff sim -j 1 signoff/acaphi.toml interp --corner ss --out build/s18`, transistors, schematic netlists; pi-rounding.md):
 
-| Figure | Result | Target |
-|---|---|---|
-| non-monotonic steps | 0 | 0 at ss |
-| INL | 5.23° | ≤ 15° at ss, goal 6° |
-| d0 code steps | 2.73 to 5.87 ps | ≤ 7.8 ps, 3.9 ps ideal |
-| smallest swing | 0.3155 V, code 13 | ≥ 0.30 V at ss |
-| c2c duty error behind pi | 0.831 ps | 1 ps (plan) |
+| Figure | Full rate | Half rate | Target |
+|---|---|---|---|
+| non-monotonic steps | 0 | 0 | 0 at ss |
+| INL | 5.31° of 4 GHz | 4.56° of 2 GHz | ≤ 15° at ss, goal 6° |
+| d0 code steps, the 63-to-0 join left out | 2.68 to 5.58 ps | 6.05 to 10.07 ps | 3.906 and 7.8125 ps ideal |
+| smallest swing | 0.3379 V | 0.3442 V | ≥ 0.30 V at ss |
+| c2c duty error behind pi, behind div2 | 2.461, 0.214 ps | 1.450, 0.540 ps | 1 ps (plan) |
 
-The same bench at tt and ff gives INL 4.71° and 7.34°, d0 steps of 2.80 to 6.01 ps and 2.43 to 8.60 ps, and 0.938 and 0.977 ps of c2c duty error behind pi. ff misses the 7.8 ps step target. In the scratch deck (bench clock into rx_clkrx, transistors) the cell before had largest steps of 16.68, 8.88 and 28.87 ps at tt, ss and ff (pi-linearity.md).
+In the same run at ss with the passives at 0.8 the full rate gave 0.3258 V of least swing (0.2977 V with the gate-filtered cell), 7.25° of INL, no non-monotonic step and 3.08 ps of c2c duty error behind pi. In the scratch phase tables (pi-rounding.md) the cell gives 7.12° at ff, where the same rounding from passives gave 15.6°.
 
-The cell before the gate filters and buffer gave INL 9.94° and 0.3094 V in the same bench (CI run of e572401), with an output pole of 12.5 ps at tt and 15.4 ps at ss (AC, code 8). We did not measure the new mixer's pole.
+The gate-filtered cell before gave, in the interp bench at ss on the sources this work started from, 6.85° of INL, 0.3155 V and 1.63 ps of c2c duty error behind pi (`signoff sim signoff/acaphi.toml interp --corner ss --out build/base_ss`); at tt and ff it gave 4.71° and 7.34° (pi-linearity.md).
 
 ## Not done
 
-- The interp bench rows are judged at ss; tt and ff were run outside its rows (pi-linearity.md).
+- The interp bench rows are judged at ss. ff was run in a scratch phase table only, tt not at all with this cell.
 - The half-rate mode runs in the interp bench at ss (interp.md, pi-rounding.md); the lane and the model do not run it yet.
 - pi's jitter is 0.61 ps by our estimate at ss, 27% below the old cell's but above the 0.35 ps we aimed at (pi-rounding.md).
 - The doubled wire load (wire=2) has not been run.
