@@ -27,10 +27,10 @@ Stepped run (`write_codes_deck`, 8.8 ns):
 
 `benches/tables/phases --half DIR [ZP ZN]` makes the same table at half rate (`half_rate` in `clock_path.sh`):
 
-- The TX system clock runs at 4 GHz, so the forwarded clock is 4 GHz and the TX ck0 and the interpolator outputs 2 GHz. div2's half bit (TX and RX) and every pi cell's half bit are on one net, `half_net`, high at half rate and low otherwise.
+- The TX system clock runs at 4 GHz, so the forwarded clock is 4 GHz and the TX ck0 and the interpolator outputs 2 GHz. The RX div2's half bit and every pi cell's half bit are on one net, `half_net`, high at half rate and low otherwise. The TX div2 keeps its half bit low: it drives no interpolator, and with its bank in, the record did not repeat at ss with the passives at 0.8 (pi-rounding.md).
 - Every time of the table doubles with the period: a record of 500 ps from a 5 ns forwarded run, windows of 0.85 ns with a 0.35 ns settle, and a maximum step of 4 ps, since div2's and pi's half banks slow every edge by two. The stepped run is 16.6 ns and costs about as much as the full-rate run (530 CPU-s at ss).
 - The steps start at 3.0 ns, not 2.0 ns: div2 starts about 0.75 ns after its 1.0 ns release at half rate, and from 2.0 ns the first step of each cell was not settled (pi-rounding.md).
-- The record keeps 120 harmonics (the same 240 GHz as 60 at full rate), and its repeat bounds double with the period, 0.1 ps and 4 mV between the last two periods, the same drift a ns as at full rate. At 5 ns the TX's bias still moves the pads' crossings by about 0.1 ps a ns, 0.055 ps a 500 ps period at ss.
+- The record keeps 120 harmonics (the same 240 GHz as 60 at full rate), and its repeat bounds double with the period, 0.1 ps and 4 mV between the last two periods, the same drift a ns as at full rate. At 5 ns the pads' crossings still drift by about 0.1 ps a ns: 0.055 ps between the last two periods at ss, 0.058 ps at ss with the passives at 0.8.
 - The RX divider must start on edge 2 after its release, as at full rate.
 
 The `interp` bench runs the half-rate maker beside the full-rate one (two ngspice processes) in `half/` of its run folder and prints, from `linearity.awk` with `names=half` and period 500 ps:

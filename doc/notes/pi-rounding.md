@@ -35,6 +35,7 @@ Scratch decks under build/scratch, not committed, all at ss. Noise: pi alone wit
 
 - Floating bank plate (D1). The first bank was a capacitor from each pair gate to a plate that an NMOS tied to vss at half rate. At full rate the plate floated on the gate's swing, went below vss and was pumped through the off switch for nanoseconds. The c2c duty error behind pi was 4.6 ps at the first step of each cell and settled to 0.5-1 ps over 16 steps (phase table at ss). Fix: the capacitor hangs behind a transmission gate and its plate is held at vss at full rate (D2: 2.2 ps at the first step, the trend of the old cell's table).
 - Half-rate record (D1). The forwarded run at half rate, 5 ns, failed the record's repeat check: 0.055 ps between its last two 500 ps periods against 0.05 ps. The TX's bias still drifts by about 0.1 ps a ns at 5 ns, which gives 0.025 ps a period at full rate. Fix: the repeat bounds double with the period at half rate (0.1 ps, 4 mV), the same drift a ns.
+- Half-rate record with the TX's half bank (the cell, first interp run). With the TX div2's half bit high as well, the forwarded run at ss with the passives at 0.8 moved 0.126 ps and 4.1 mV between its last two periods against 0.1 ps and 4 mV, and the interp bench stopped there. The pads' common mode had settled by 2 ns; the crossings drifted at about 0.25 ps a ns to the end. Fix: the TX div2 keeps its half bit low, since it drives no interpolator; the same record then moved 0.058 ps and 2.8 mV (scratch run X below).
 - Half-rate first step (D1). With the steps from 2.0 ns as at full rate, the first step of each cell came 1.2 periods of 2 GHz after div2 started: code 0 fell 0.8 ps behind code 1 (one non-monotonic step) and the c2c duty error behind pi was 12.4 ps there. Fix: the steps start at 3.0 ns at half rate, the same 3.2 output periods after div2's start as at full rate (D2: monotonic, 1.47 ps).
 - Bunching at ff (D2). With 3 fF·cfactor the gate RC is 0.64 of tt's at ff, and with no divider the gate swing is full: steps of 1.5 to 15.9 ps and 15.6° of INL at ff, 8.65° at ss with the passives at 0.8. Fix: the rounding capacitors are 96-fin gates (M96: 7.12° at ff).
 
@@ -53,8 +54,26 @@ Phase tables of the scratch decks: `benches/tables/phases` on the cells and head
 | D2 | ff | 15.61° | 0 | 1.5-15.9 ps | 0.4619 V | 0.929, 1.025 ps | 518 |
 | M96 (the cell) | ss | 5.31° | 0 | 2.7-5.6 ps | 0.3379 V | 2.461, 0.214 ps | 556 |
 | M96 (the cell) | ff | 7.12° | 0 | 2.0-6.4 ps | 0.4529 V | 0.775, 1.009 ps | 563 |
+| X: the cell, TX div2's half bit low | ss, passives 0.8, half rate | 6.96° of 2 GHz | 0 | 5.6-12.3 ps | 0.3420 V | 4.781, 3.730 ps | 548 |
 
 Ideal steps are 3.906 ps at full rate and 7.8125 ps at half rate. The steps above leave out the step from code 63 back to 0, which joins the last step of one cell to the first step of the table: it is 8.2-8.5 ps at ss in every table, the old cell's included (8.32 ps), and 12.5 ps at half rate. Linearity counts it.
+
+### Link model at ss
+
+`signoff sim -j 1 signoff/acaphi.toml model --corner ss --out build/s18_model` on the cell (model, trained on the corner's transistor tables; its phase table is the full-rate one of the interp run at ss, shared through benches/tables/shared, and its other tables were made in the run):
+
+| Figure | The cell | Before (README, gate-filtered cell) |
+|---|---|---|
+| zp, zn | 14, 13 | 14, 13 |
+| data code, edge code, write phase; centring codes | 9, 1, 0; 15 | 13, 4, 0; 15 |
+| scan distance from the widest clean margin | 0 codes | 0 |
+| clean margin at the trained code; widest | 0.648 UI; 0.649 UI at code 57 | 0.615 UI |
+| margin at 1e-12 (0.7 ps rms, worst of 8 dither records) | 0.359 UI (spread 0.008) | 0.403 UI |
+| latency at the circuits' release; worst of the 8 releases | 5.23; 5.48 word clocks | 5.22; 5.47 |
+| buffer fill | 402 ps | 398 ps |
+| bench CPU (phase table shared, not made) | 930 CPU-s | |
+
+The margin at 1e-12 still assumes 0.7 ps rms of clock jitter; it does not yet use pi's lower jitter.
 
 ## Not done
 
