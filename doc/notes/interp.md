@@ -96,6 +96,8 @@ With the gate-filtered pi cell (pi-linearity.md) and the phase table's replayed 
 
 CI's run of a1c5955 gave the same figures at ss. The c2c duty errors behind pi are within 0.07 ps of the plan's 1 ps at every corner; no row holds them.
 
+With the capacitance-rounded pi cell and the half-rate mode (pi-rounding.md), `signoff sim -j 1 signoff/acaphi.toml interp --corner ss --out build/s18` gave 5.311° and 4.535° of INL (full rate, half rate in degrees of 2 GHz), no non-monotonic step in either mode, and 0.3379 and 0.3442 V of least swing; at ss with the passives at 0.8, 0.3258 V at full rate. The bench took 982 CPU-s at ss and 997 CPU-s at the crossing, both modes side by side; one mode was 505 CPU-s before (the same command on the gate-filtered cell).
+
 ## CPU
 
 The 64-window run is too slow for CI. At ss the `interp` bench was stopped by signoff's 40-minute time-out after about 35 CPU-min of ngspice (`signoff sim signoff/acaphi.toml interp --corner ss`, machine at a load of 11 on 8 cores), and the lane bench's phase run at tt took 4109 CPU-s. The bench's time-out is now 90 minutes. A run of 16 steps with the four cells a quadrant apart is replacing the 64-window deck.

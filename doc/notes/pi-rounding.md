@@ -29,7 +29,7 @@ Scratch decks under build/scratch, not committed, all at ss. Noise: pi alone wit
 - In the old cell the gate resistors carried 73% of the output noise power (runs with them noiseless), the mixer loads 6% and the transistors 22%. In D the series resistors carry 45%, the mixer loads 10% and the transistors 45%: the sign gates, pairs and buffer alone give 0.37 ps, more than the 0.35 ps we aimed at for the whole cell.
 - Less resistance does not help past 5k: div2 then drives the gate capacitance through its own 1.1 kΩ and loses swing and slope (E against D). More capacitance at 5k rounds the gate more and lowers the slope as fast as the noise (A, B).
 - The cell gives 0.61 ps, 27% below the old cell by the same method. We kept the slower rounding of M96 over D's 0.55 ps for ff's linearity (below).
-- At half rate (bench clock of 4 GHz, half high) D gave 7.75 mV over 8.07 mV/ps, 0.96 ps; the slope halves with the edges.
+- At half rate (bench clock of 4 GHz, half high) the cell gives 7.50 mV over 7.47 mV/ps, 1.00 ps (D: 0.96 ps); the slope halves with the edges, and the unit interval doubles.
 
 ## Failures
 
@@ -57,6 +57,21 @@ Phase tables of the scratch decks: `benches/tables/phases` on the cells and head
 | X: the cell, TX div2's half bit low | ss, passives 0.8, half rate | 6.96° of 2 GHz | 0 | 5.6-12.3 ps | 0.3420 V | 4.781, 3.730 ps | 548 |
 
 Ideal steps are 3.906 ps at full rate and 7.8125 ps at half rate. The steps above leave out the step from code 63 back to 0, which joins the last step of one cell to the first step of the table: it is 8.2-8.5 ps at ss in every table, the old cell's included (8.32 ps), and 12.5 ps at half rate. Linearity counts it.
+
+### Interp bench at ss
+
+`signoff sim -j 1 signoff/acaphi.toml interp --corner ss --out build/s18` (transistors, schematic netlists, both modes; the row at the passives' 0.8 runs the crossing too):
+
+| Figure | ss, full rate | ss, half rate | ss, passives 0.8, full rate | ss, passives 0.8, half rate | Row |
+|---|---|---|---|---|---|
+| non-monotonic steps | 0 | 0 | 0 | 0 | 0 at ss, both modes |
+| INL | 5.311° | 4.535° of 2 GHz | 7.251° | 6.955° of 2 GHz | 15° at ss, both modes |
+| d0 steps, 63-to-0 join left out | 2.68-5.58 ps | 6.04-9.80 ps | 2.75-5.52 ps | 5.6-12.3 ps | |
+| least swing | 0.3379 V | 0.3442 V | 0.3258 V | 0.3420 V | 0.30 V at ss, both modes, and at the passives' 0.8 |
+| c2c duty error behind pi, div2 | 2.461, 0.214 ps | 1.510, 0.534 ps | 3.080, 2.324 ps | 4.781, 3.730 ps | none (plan 1 ps) |
+| bench CPU | 982 CPU-s | | 997 CPU-s | | |
+
+Every row is met. The half-rate record at ss repeated within 0.028 ps, and its 120 harmonics fit the p - n crossings within 0.0200 ps, at that check's bound.
 
 ### Link model at ss
 

@@ -43,12 +43,13 @@ Over all 64 codes at ss behind the TX, channel, rx_clkrx and div2 with the real 
 | Figure | Full rate | Half rate | Target |
 |---|---|---|---|
 | non-monotonic steps | 0 | 0 | 0 at ss |
-| INL | 5.31° of 4 GHz | 4.56° of 2 GHz | ≤ 15° at ss, goal 6° |
-| d0 code steps, the 63-to-0 join left out | 2.68 to 5.58 ps | 6.05 to 10.07 ps | 3.906 and 7.8125 ps ideal |
+| INL | 5.31° of 4 GHz | 4.54° of 2 GHz | ≤ 15° at ss, goal 6° |
+| d0 code steps, the 63-to-0 join left out | 2.68 to 5.58 ps | 6.04 to 9.80 ps | 3.906 and 7.8125 ps ideal |
 | smallest swing | 0.3379 V | 0.3442 V | ≥ 0.30 V at ss |
-| c2c duty error behind pi, behind div2 | 2.461, 0.214 ps | 1.450, 0.540 ps | 1 ps (plan) |
+| c2c duty error behind pi, behind div2 | 2.461, 0.214 ps | 1.510, 0.534 ps | 1 ps (plan) |
+| bench CPU, both modes side by side | 982 CPU-s | | |
 
-In the same run at ss with the passives at 0.8 the full rate gave 0.3258 V of least swing (0.2977 V with the gate-filtered cell), 7.25° of INL, no non-monotonic step and 3.08 ps of c2c duty error behind pi. In the scratch phase tables (pi-rounding.md) the cell gives 7.12° at ff, where the same rounding from passives gave 15.6°.
+In the same run at ss with the passives at 0.8 (997 CPU-s) the full rate gave 0.3258 V of least swing (0.2977 V with the gate-filtered cell), 7.25° of INL, no non-monotonic step and 3.08 ps of c2c duty error behind pi; the half rate 6.96° of 2 GHz, no non-monotonic step, 0.3420 V and 4.78 ps. In the scratch phase tables (pi-rounding.md) the cell gives 7.12° at ff, where the same rounding from passives gave 15.6°.
 
 The gate-filtered cell before gave, in the interp bench at ss on the sources this work started from, 6.85° of INL, 0.3155 V and 1.63 ps of c2c duty error behind pi (`signoff sim signoff/acaphi.toml interp --corner ss --out build/base_ss`); at tt and ff it gave 4.71° and 7.34° (pi-linearity.md).
 
