@@ -378,7 +378,7 @@ max_step=2p
 # The pads' record keeps the same top frequency, 240 GHz, at either rate.
 forward_harmonics=60
 # The record's repeat bounds are per period, so they double with it: the same drift a ns.
-# The TX's bias still drifts by about 0.1 ps a ns at 5 ns.
+# The pads' crossings still drift by about 0.1 ps a ns at 5 ns.
 forward_repeat_ps=0.05
 forward_repeat_v=2e-3
 

@@ -14,7 +14,7 @@ The gate-filtered cell (pi-linearity.md) rounded each pair gate through 20 kΩ i
 
 ## Jitter estimate
 
-Scratch decks under build/scratch, not committed, all at ss. Noise: pi alone with a c2c load, its inputs from ideal sources at the balanced point of code 0 (ip = in at div2's common mode, qp and qn at div2's high and low), `.noise` of outp - outn with the default solver, integrated from 1 MHz to 100 GHz. Slope: the same code in a transient of rx_bias, rx_clkrx, div2 and the four cells with their c2c, from the bench's 8 GHz clock, at the crossings of outp - outn in the last ns. Both are transistors. With this method the old cell gives 10.45 mV over 12.44 mV/ps, 0.84 ps; the design review's estimate was 9.75 mV over 13.9 mV/ps, 0.70 ps, so our figures read about a fifth higher than its.
+Scratch decks under build/scratch, not committed, all at ss. Noise: pi alone with a c2c load, its inputs from ideal sources at the balanced point of code 0 (ip = in at div2's common mode, qp and qn at div2's high and low), `.noise` of outp - outn with the default solver, integrated from 1 MHz to 100 GHz. Slope: the same code in a transient of rx_bias, rx_clkrx, div2 and the four cells with their c2c, from the bench's 8 GHz clock, at the crossings of outp - outn in the last ns. Both are transistors. With this method the old cell gives 10.45 mV over 12.44 mV/ps, 0.84 ps; the design review's estimate was 9.75 mV over 13.9 mV/ps, 0.70 ps, so our figures read about a fifth higher than the review's.
 
 | Run | Gate network | Noise | Slope | Jitter | div2 swing (i - ib peak) |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Scratch decks under build/scratch, not committed, all at ss. Noise: pi alone wit
 ## Failures
 
 - Floating bank plate (D1). The first bank was a capacitor from each pair gate to a plate that an NMOS tied to vss at half rate. At full rate the plate floated on the gate's swing, went below vss and was pumped through the off switch for nanoseconds. The c2c duty error behind pi was 4.6 ps at the first step of each cell and settled to 0.5-1 ps over 16 steps (phase table at ss). Fix: the capacitor hangs behind a transmission gate and its plate is held at vss at full rate (D2: 2.2 ps at the first step, the trend of the old cell's table).
-- Half-rate record (D1). The forwarded run at half rate, 5 ns, failed the record's repeat check: 0.055 ps between its last two 500 ps periods against 0.05 ps. The TX's bias still drifts by about 0.1 ps a ns at 5 ns, which gives 0.025 ps a period at full rate. Fix: the repeat bounds double with the period at half rate (0.1 ps, 4 mV), the same drift a ns.
+- Half-rate record (D1). The forwarded run at half rate, 5 ns, failed the record's repeat check: 0.055 ps between its last two 500 ps periods against 0.05 ps. The pads' crossings still drift by about 0.1 ps a ns at 5 ns, which would be 0.025 ps a period at full rate. Fix: the repeat bounds double with the period at half rate (0.1 ps, 4 mV), the same drift a ns.
 - Half-rate record with the TX's half bank (the cell, first interp run). With the TX div2's half bit high as well, the forwarded run at ss with the passives at 0.8 moved 0.126 ps and 4.1 mV between its last two periods against 0.1 ps and 4 mV, and the interp bench stopped there. The pads' common mode had settled by 2 ns; the crossings drifted at about 0.25 ps a ns to the end. Fix: the TX div2 keeps its half bit low, since it drives no interpolator; the same record then moved 0.058 ps and 2.8 mV (scratch run X below).
 - Half-rate first step (D1). With the steps from 2.0 ns as at full rate, the first step of each cell came 1.2 periods of 2 GHz after div2 started: code 0 fell 0.8 ps behind code 1 (one non-monotonic step) and the c2c duty error behind pi was 12.4 ps there. Fix: the steps start at 3.0 ns at half rate, the same 3.2 output periods after div2's start as at full rate (D2: monotonic, 1.47 ps).
 - Bunching at ff (D2). With 3 fF·cfactor the gate RC is 0.64 of tt's at ff, and with no divider the gate swing is full: steps of 1.5 to 15.9 ps and 15.6° of INL at ff, 8.65° at ss with the passives at 0.8. Fix: the rounding capacitors are 96-fin gates (M96: 7.12° at ff).
