@@ -29,7 +29,7 @@ First review
      - vref and the clock receiver were slower to return at wake than the wake wait, so the first edges were missed.
      - medium
      - rx_bias stays on in idle, only tails are gated, and training and wake wait the same count.
-     - Not yet run (tail enable to full swing at ss)
+     - ``idle`` bench at ss prints tail_enable_to_swing_ps (3805 ps on the old rx_bias, whose loop recovered in 3.7 ns; rx_bias now recovers in about 1 ns, doc/notes/rx_bias-replica.md); not yet in the model, which has no idle yet
    * - R4
      - Clock line energy was counted at data activity, and 0.9 pF was misread as 0.9 pJ, which put the total at 2.07 pJ/bit.
      - high
@@ -64,7 +64,7 @@ First review
      - Half rate drove div2 at 4 GHz, outside its range, and the model had no half-rate tables.
      - medium
      - div2 range 3.5 to 10 GHz, half-rate tables at every corner.
-     - Not yet run (half-rate mode; div2's half bit switches a second slew bank, not benched)
+     - interp bench at half rate (4 GHz forwarded clock, div2's and pi's half bits): interp_half_monotonic, interp_half_inl, pi_swing_half at ss; the model's half-rate tables and half_rate_errors wait for the half-rate mode
    * - R11
      - An alignment range of 0 to 15 could not follow a code wrap near its ends.
      - low
@@ -224,7 +224,7 @@ Worked by hand on the revised plan; nothing was simulated by the reviewer.
 Review of the corners work
 --------------------------
 
-Found by reading the cells, the logic, the model and the benches after the corners work, with short single-block runs. C4 to C8, C12 and C13 belong to later work and are listed as not yet run.
+Found by reading the cells, the logic, the model and the benches after the corners work, with short single-block runs. C4 to C8 and C12 were taken up by the clock-path work; C13 belongs to later work and is listed as not yet run.
 
 .. list-table::
    :header-rows: 1
@@ -253,28 +253,28 @@ Found by reading the cells, the logic, the model and the benches after the corne
    * - C4
      - The clock path's random jitter is about 0.75-0.81 ps rms at ss, above the 0.7 ps the margin row assumes.
      - high
-     - Not built in this version.
-     - Not yet run (jitter bench)
+     - A jitter bench: each block's own noise at its crossing (.noise at the balanced point, default solver) over the slope from its own transient, added as a root sum of squares; pi's gates rounded by 96-fin gate capacitors behind 5 kOhm (the 20 kOhm series and 40 kOhm shunt gone); the model bench makes the same estimate at ss and prints margin_ui_measured_jitter beside margin_ui. The total is still above 0.7 ps (TX c2c, tx_mux4 and RX c2c not yet worked on).
+     - ``jitter`` bench rows clock_jitter and pi_jitter_share at ss (open on signoff/pending); model bench at ss; doc/notes/jitter.md, pi-rounding.md
    * - C5
      - Tails short of their unit current; div2's swing below 0.30 V at ss with the passives low.
      - high
-     - Not built in this version.
-     - Not yet run (div2 swing rows, tail bench)
+     - rx_bias's replica stacked as a div2 latch half (24-fin pair on the CML common mode, an 8-fin clock device, the 4-fin tail) and its loop recovering in about 1 ns; div2's latches with slvt clock devices and 48-fin pairs, in saturation. c2c, rx_clkrx, div2's clock converter and pi's buffer tails are still below vdsat.
+     - ``tails`` bench rows tail_headroom and tail_headroom_passives_low (open on signoff/pending); ``div2`` bench rows div2_swing and div2_swing_passives_low; doc/notes/tails.md, rx_bias-replica.md, div2-tail-headroom.md
    * - C6
      - c2c draws current when disabled.
      - medium
-     - Not built in this version.
-     - Not yet run (idle bench)
+     - Each c2c amplifier's mirror gates split from its diode by a switch on en and held at vdd when disabled, so no path from vdd reaches the parked sense node and the first inverter has no crowbar (a PMOS holding the mirror node alone still drew 30 µA).
+     - ``idle`` bench row c2c_idle_current at ss; the bench also prints each RX block's idle current and the tail enable to full swing time; doc/notes/c2c-idle-current.md, idle.md
    * - C7
      - At half rate the interpolator bunches.
      - medium
-     - Not built in this version.
-     - Not yet run (interp at half rate)
+     - A half port on pi switches a 7 fF bank onto each pair gate; the interp bench runs both modes at ss.
+     - interp rows interp_half_monotonic, interp_half_inl and pi_swing_half at ss, and pi_swing_passives_low; doc/notes/pi-rounding.md
    * - C8
      - Benches share results through benches/tables/shared.
      - medium
-     - Not built in this version: the model, lane, tx and interp benches still share table makers.
-     - Not yet run
+     - benches/tables/shared and its store removed: the model, lane, tx and interp benches call each maker into their own run folder. The deser, pulse and phase makers and the offset bench were made cheaper (deser partial cells, pulse without the slicer loads, phases with KLU, offset decisions started at the clock edge and stopped once decided).
+     - the signoff run of CI (README, CPU); tests/cases/tables/model_steps; still over the CPU budget (ci-cpu-budget)
    * - C9
      - The model trained on slicers with no offset, so calibration never acted in the loop.
      - medium
@@ -293,8 +293,8 @@ Found by reading the cells, the logic, the model and the benches after the corne
    * - C12
      - Comments that no longer matched the measured figures.
      - low
-     - Not done in this version.
-     - Not yet run (reading)
+     - Comments in pi.sp, div2.sp, c2c.sp and rx_bias.sp state measured figures or went (pi 0.55 mW a cell with its buffer, div2's slew bank edge about 47 ps at ss, c2c's common mode 0.48-0.51 V at ss).
+     - the size comments of pi.sp, div2.sp, c2c.sp and rx_bias.sp were read when each cell was reworked, not again whole after the merge; the other cells' comments were not read
    * - C13
      - The eye is not centred on the slicers' threshold.
      - medium

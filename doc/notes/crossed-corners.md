@@ -126,6 +126,18 @@ pi was rebuilt for even code steps (pi-linearity.md), and the phase table maker 
 - INL is better than the old cell's at ss with the passives low (7.8 against 13.8 deg).
 - The c2c duty errors exceed the plan's 1 ps at three crossings, behind div2 as well as behind pi, so they are not the interpolator's alone. No row holds them; the duty of div2 and rx_clkrx in the lane, which rows hold, were not run at the crossings. Listed with crossed-interp.
 
+### The clock path reworked
+
+pi was rebuilt with its gates rounded by capacitance behind 5 kOhm and a half bit (pi-rounding.md), rx_bias's replica stacked as a div2 latch half and div2's latch tails resized (rx_bias-replica.md, div2-tail-headroom.md). The swing shortfall above became rows that CI runs at ss with the passives at 0.8:
+
+| Row (limit) | Figure at ss, passives 0.8 | Run |
+|---|---|---|
+| pi_swing_passives_low (0.30 V) | 0.3258 V, 0.3420 V at half rate | `signoff sim -j 1 signoff/acaphi.toml interp --corner ss`, the pi rework's branch (before the new bias), transistors |
+| div2_swing_passives_low (0.30 V) | 0.3043 V (0.284 V before) | `signoff sim signoff/acaphi.toml div2 --corner ss`, the bias rework's branch (before the new pi), transistors |
+| tail_headroom_passives_low (0 mV) | -163.1 mV, c2c (unmet, signoff/pending) | `signoff sim signoff/acaphi.toml tails --corner ss`, the bias rework's branch, transistors |
+
+The merged cells' figures are those of the CI run in the README. The c2c duty errors at this crossing grew with the new pi (3.080 ps behind pi, 2.324 behind div2, 4.781 and 3.730 at half rate; c2c-duty-pi on signoff/pending). The other three crossings were not run again with the new cells.
+
 ### The elastic rx_deser
 
 rx_deser was rebuilt with the elastic stage (rx_deser-elastic.md) after the runs above, and the deser bench now runs only the clkdiv deck; the cell's own bench is deser_wrap (four write starts, each moved 270 ps later and earlier, words compared).
