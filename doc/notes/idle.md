@@ -11,8 +11,8 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 
 | Run | Deck | After the enable | Record, steps | Measures |
 |---|---|---|---|---|
-| clocked | the whole RX above | clock starts and div2 is released at the enable | 0.9 ns, at most 2 ps | idle currents (mean from 50 ps to the enable), the twelve c2c outputs |
-| parked | the blocks on nbias: rx_bias, rx_clkrx, div2, pi, c2c | clock parked, div2 in reset, as at a wake | 16 ns, at most 10 ps | the CML levels of rx_clkrx and div2's i and q |
+| clocked | the whole RX above | clock starts and div2 is released at the enable | 1.4 ns, at most 2 ps | idle currents (mean from 50 ps to the enable), the twelve c2c outputs |
+| parked | the blocks on nbias: rx_bias, rx_clkrx, div2, pi, c2c | clock parked, div2 in reset, as at a wake | 8 ns, at most 10 ps | the CML levels of rx_clkrx and div2's i and q |
 
 ## Measures
 
@@ -45,3 +45,17 @@ benches/idle/idle runs the RX with its tails gated as the idle logic will leave 
 - The slicers first read 357 µA: at the operating point each StrongARM and its SR latch sat at their balanced point, which a deck without noise never leaves, and conducted through both halves. The trims are varactors and do not unbalance them at DC, and a nodeset did not hold. A 20 µA, 10 ps kick into op and q at the start decides them, and the currents are read from 50 ps to the enable. A decided slicer draws 0.4 µA at ss.
 - The parked run first stopped on a time step too small just after the enable: at ss with ngspice's own charge tolerance (so chgtol is 1e-16), and at ff with 20 ps steps (so 10 ps).
 - The bench takes 105 CPU-s at ss against an aim of 60: the parked record must run about five time constants of the nbias recovery to pass its own settle check, and the clocked run is 0.9 ns of the whole RX. Leaving rx_amp, the slicers and rx_deser's clock inputs out of the parked run saved about 25 CPU-s.
+
+## With the reworked clock path
+
+On the merged cells (pi rounded by capacitance with its half bit, rx_bias's stacked replica with its faster loop, div2's resized latches) the clocked run of 0.9 ns failed its own settle check: e0's swing was still moving over the record's last quarter. We lengthened it to 1.4 ns; with rx_bias's loop now recovering in about 1 ns, the parked run was cut from 16 to 8 ns. `signoff sim -j 1 signoff/acaphi.toml idle --corner ss`, transistors, 126 CPU-s of the whole command:
+
+| Figure at ss | Merged cells | Before (above) |
+|---|---|---|
+| idle_current_rx_bias_ua | 91.3 µA (its 16-fin amplifier) | 71.45 µA |
+| idle_current_div2_ua | 2.03 µA | 0.37 µA |
+| idle_c2c_current_ua | 0.146 µA | 0.146 µA |
+| tail enable to swing at rx_clkrx, div2 i, div2 q | 1750, 1780, 1775 ps | 3795, 3805 ps |
+| tail enable to swing at the c2c outputs | 175-431 ps | 150-230 ps |
+
+The other idle currents are unchanged to the digits above.
