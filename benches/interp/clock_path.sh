@@ -331,9 +331,9 @@ tx_clock_path() {
 # FORWARDED CLOCK RUN of the phase table (seconds)
 # The TX runs alone with the pads' load until its clock repeats; the last period is kept,
 # and the one before it checks the repeat (doc/notes/phases-cpu.md).
-# At 2.0 ns the last two periods differ by 0.042, 0.039 and 0.033 ps at tt, ss and ff,
-# inside period.awk's 0.05 ps; 1.75 ns failed its 2 mV at ss.
-forward_stop=2.0e-9
+# Keep 2.5 ns: at 2.0 ns the last two periods differed by 0.039 ps at ss (bound 0.05 ps)
+# on the gate-filtered pi and the old rx_bias, and by 0.073 ps behind the new cells.
+forward_stop=2.5e-9
 forward_period=250e-12
 
 # write_forward_deck FILE HEADER NETLIST ZP ZN

@@ -181,6 +181,8 @@ With the pads driven from the start, we first moved the release to 0.5 ns and th
 
 Both runs now solve with KLU, and the forwarded run stops at 2.0 ns instead of 2.5 ns. The steps, the settle, the start and the step limit are unchanged.
 
+**Failure after the merge with the reworked clock path.** In the clean-clone CI of 2ff119b the forwarded record at ss did not repeat: its last two periods differed by 0.0726 ps (0.0537 ps with the passives at 0.8) against period.awk's 0.05 ps, behind pi rounded by capacitance and rx_bias's stacked replica, so the model, lane and interp benches stopped at ss. At 2.0 ns it had passed at ss by 0.039 ps on the cells before, too little room. Fix: the forwarded run is back at 2.5 ns (about 35 CPU-s more a make); the KLU solver stays.
+
 ### Where the CPU went
 
 Profile of the maker before this change at tt (zp = zn = 7, transistors; the stepped run halted at 2.0 ns with `stop when`, machine at a load of 4 to 8):
