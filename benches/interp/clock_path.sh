@@ -7,7 +7,9 @@ code_start=2.0e-9
 release_start=0.5e-9
 release_hold=0.2e-9
 release_cycles=7
-release_low=4
+# Each release stays low 5 input cycles: with 4, the synchronised return of the reset ended
+# the force 1.5 ps before i's second rise at ff behind the resized div2 (doc/notes/div2.md).
+release_low=5
 
 # Static line through a driver's resistance: static_line NAME LEVEL
 static_line() {

@@ -110,3 +110,9 @@ In CI's run of a1c5955, the first with the gate-filtered pi cell (pi-linearity.m
 Cause: not found beyond the solver. The failure is a collapse of the trapezoidal time step, not a divider that stops: with the tighter tolerance every release at ff starts on the 2nd edge.
 
 Fix: the release deck takes `chgtol=1e-16`, a tighter tolerance, not a looser one. `signoff sim signoff/acaphi.toml div2` then gave the same figures to the last digit at tt, ss and ss with the passives at 0.8 as that CI run (force margins 37.43, 28.07 and 30.23 ps), and at ff 0 misses, every start on the 2nd edge and a force margin of 43.05 ps (transistors).
+
+## The release window at ff behind the resized latches
+
+In the clean-clone CI of 6fb3ce1 (div2's latches with slvt clock devices and 48-fin pairs, rx_bias's stacked replica, pi rounded by capacitance) the div2 bench at ff counted release 3 as a miss: "no second rise of i". The divider did divide: i rose at 2688 ps and again at 2934 ps. But the bench's reset, low for 4 input cycles a release, rose at 2789 ps, 0.7 ps after a ckp rise. Its synchronised return ended the force window at 2933 ps, 1.5 ps before the second rise. The bench asks for that rise inside the window. The product's reset stays low after a release until idle, so the 4-cycle pulse is the bench's own, and it was too short at ff.
+
+Fix: each release stays low for 5 input cycles (release_low in benches/interp/clock_path.sh, used only by this bench's release deck). The reset is then high for 2.125 cycles before the next release, which is long enough for the two-flop synchroniser to force the divider again. `signoff sim -j 1 signoff/acaphi.toml div2 --corner ff` gave 0 misses, every start on the 2nd edge, and release 3 forced 19.54 ps after its rise (transistors, 8 releases).
