@@ -113,6 +113,6 @@ Fix: the release deck takes `chgtol=1e-16`, a tighter tolerance, not a looser on
 
 ## The release window at ff behind the resized latches
 
-In the clean-clone CI of 6fb3ce1 (div2's latches with slvt clock devices and 48-fin pairs, rx_bias's stacked replica, pi rounded by capacitance) the div2 bench at ff counted release 3 as a miss: "no second rise of i". The divider did divide: i rose at 2688 ps and again at 2934 ps. But the bench's reset, low for 4 input cycles a release, rose at 2789 ps, 0.7 ps after a ckp rise. Its synchronised return ended the force window at 2933 ps, 1.5 ps before the second rise. The bench asks for that rise inside the window. The product's reset stays low after a release until idle, so the 4-cycle pulse is the bench's own, and it was too short at ff.
+In the clean-clone CI of 4d0b7a9 (div2's latches with slvt clock devices and 48-fin pairs, rx_bias's stacked replica, pi rounded by capacitance) the div2 bench at ff counted release 3 as a miss: "no second rise of i". The divider did divide: i rose at 2688 ps and again at 2934 ps. But the bench's reset, low for 4 input cycles a release, rose at 2789 ps, 0.7 ps after a ckp rise. Its synchronised return ended the force window at 2933 ps, 1.5 ps before the second rise. The bench asks for that rise inside the window. The product's reset stays low after a release until idle, so the 4-cycle pulse is the bench's own, and it was too short at ff.
 
 Fix: each release stays low for 5 input cycles (release_low in benches/interp/clock_path.sh, used only by this bench's release deck). The reset is then high for 2.125 cycles before the next release, which is long enough for the two-flop synchroniser to force the divider again. `signoff sim -j 1 signoff/acaphi.toml div2 --corner ff` gave 0 misses, every start on the 2nd edge, and release 3 forced 19.54 ps after its rise (transistors, 8 releases).
