@@ -424,7 +424,9 @@ half_rate() {
     # div2 starts about 0.75 ns after its release at half rate: with the steps from 2.0 ns the
     # first step of each cell was not settled (12 ps of duty error behind pi at ss, pi-rounding.md).
     code_start=3.0e-9
-    forward_harmonics=120
+    # 160, not 120: at ss with the passives at 0.8, 120 harmonics moved a p - n crossing by
+    # 0.0209 ps against period.awk's 0.02 ps (0.0082 ps with 160).
+    forward_harmonics=160
     forward_repeat_ps=0.1
     forward_repeat_v=4e-3
 }

@@ -37,6 +37,7 @@ Scratch decks under build/scratch, not committed, all at ss. Noise: pi alone wit
 - Half-rate record (D1). The forwarded run at half rate, 5 ns, failed the record's repeat check: 0.055 ps between its last two 500 ps periods against 0.05 ps. The pads' crossings still drift by about 0.1 ps a ns at 5 ns, which would be 0.025 ps a period at full rate. Fix: the repeat bounds double with the period at half rate (0.1 ps, 4 mV), the same drift a ns.
 - Half-rate record with the TX's half bank (the cell, first interp run). With the TX div2's half bit high as well, the forwarded run at ss with the passives at 0.8 moved 0.126 ps and 4.1 mV between its last two periods against 0.1 ps and 4 mV, and the interp bench stopped there. The pads' common mode had settled by 2 ns; the crossings drifted at about 0.25 ps a ns to the end. Fix: the TX div2 keeps its half bit low, since it drives no interpolator; the same record then moved 0.058 ps and 2.8 mV (scratch run X below).
 - Half-rate first step (D1). With the steps from 2.0 ns as at full rate, the first step of each cell came 1.2 periods of 2 GHz after div2 started: code 0 fell 0.8 ps behind code 1 (one non-monotonic step) and the c2c duty error behind pi was 12.4 ps there. Fix: the steps start at 3.0 ns at half rate, the same 3.2 output periods after div2's start as at full rate (D2: monotonic, 1.47 ps).
+- Half-rate record fit at the crossing (merged cells). In the clean-clone CI of 4d0b7a9 the interp bench at ss with the passives at 0.8 stopped in its half-rate phase table: 120 harmonics moved a p - n crossing of the replayed record by 0.0209 ps against period.awk's 0.02 ps (the full-rate tables and the half-rate one at ss passed). Fix: 160 harmonics at half rate; on the same record they give 0.0082 ps and 1.06 mV.
 - Bunching at ff (D2). With 3 fF·cfactor the gate RC is 0.64 of tt's at ff, and with no divider the gate swing is full: steps of 1.5 to 15.9 ps and 15.6° of INL at ff, 8.65° at ss with the passives at 0.8. Fix: the rounding capacitors are 96-fin gates (M96: 7.12° at ff).
 
 ## Results
