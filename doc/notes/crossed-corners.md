@@ -136,7 +136,7 @@ pi was rebuilt with its gates rounded by capacitance behind 5 kOhm and a half bi
 | div2_swing_passives_low (0.30 V) | 0.3043 V (0.284 V before) | `signoff sim signoff/acaphi.toml div2 --corner ss`, the bias rework's branch (before the new pi), transistors |
 | tail_headroom_passives_low (0 mV) | -163.1 mV, c2c (unmet, signoff/pending) | `signoff sim signoff/acaphi.toml tails --corner ss`, the bias rework's branch, transistors |
 
-The merged cells' figures are those of the CI run in the README. The c2c duty errors at this crossing grew with the new pi (3.080 ps behind pi, 2.324 behind div2, 4.781 and 3.730 at half rate; c2c-duty-pi on signoff/pending). The other three crossings were not run again with the new cells.
+On the merged cells (clean-clone CI of 4d0b7a9, and `signoff sim signoff/acaphi.toml interp --corner ss` after it with 160 harmonics in the half-rate record, transistors): pi's least swing at this crossing is 0.3559 V at full rate and 0.3676 V at half rate, INL 6.92 and 7.06 deg, monotonic; div2's swing is 0.2797 V, below its row (div2_swing_passives_low on signoff/pending); the least tail headroom -166.3 mV. The c2c duty errors at this crossing grew with the new pi (3.080 ps behind pi, 2.324 behind div2, 4.781 and 3.730 at half rate; c2c-duty-pi on signoff/pending). The other three crossings were not run again with the new cells.
 
 ### The elastic rx_deser
 
