@@ -13,7 +13,48 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints.
 
-### This version (tracking: elastic rx_deser, scan on a circle centred in time, offsets in the loop)
+### This version (clock path: jitter benched, tails at their current, no idle leak, half-rate interpolation, benches that own their tables)
+
+`bash .ci/run` on a clean clone of 4d0b7a9 with an empty HOME ended **SIGNOFF FAIL, exit 2**: three rows failed that signoff/pending does not list. Two are failures of the benches' own windows, mended after the run and rerun outside CI; the third, scan_distance at ff, is now on signoff/pending. The faults were caught (3 of 3). Figures come from its `signoff run signoff/acaphi.toml` (schematic netlists with wire loads of 0.15 fF a net): transistors for the lane and block benches, model for the rest.
+
+- div2_start_edge_misses at ff: release 3 divided, but the bench's 4-cycle reset pulse ended its force window 1.5 ps before i's second rise. Each release now stays low 5 cycles: `signoff sim -j 1 signoff/acaphi.toml div2 --corner ff` gave 0 misses (doc/notes/div2.md).
+- pi_swing_passives_low: the half-rate phase table at ss with the passives at 0.8 missed its replay's fit bound (0.0209 against 0.02 ps with 120 harmonics). With 160 harmonics, `signoff sim signoff/acaphi.toml interp --corner ss` met every interp row at ss and at the crossing (doc/notes/pi-rounding.md).
+- scan_distance at ff: 2 codes against 1, after the rework changed pi's code steps (signoff/pending).
+
+| Figure | tt | ss | ff | Limit | From |
+|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, bits compared after lock | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | transistors, lane |
+| Amplifier eye, height and width | 335.4 mV, 0.837 UI | 294.0 mV, 0.675 UI | 325.2 mV, 0.904 UI | 200 mV and 0.55 UI at ss | transistors, lane |
+| Amplifier eye by peak distortion | 327.8 mV | 297.6 mV | 310.0 mV | 200 mV at ss (our row) | model |
+| Model against lane: eye height, margin at the sampling instant | 0.93%, 0.53% | 2.32%, 19.88% | 0.00%, 6.01% | 20% each | model and transistors |
+| Energy per bit | 0.884 pJ | 0.750 pJ | 1.081 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.060, 0.425 ps | 0.302, 0.804 ps | 0.078, 0.239 ps | 1 ps each (plan) | transistors, lane |
+| Edge slicers' vote balance | -0.97 | -0.56 | -0.91 | not judged | transistors, lane |
+| rx_deser words in error, four write starts each moved 270 ps earlier and then later | | 0 of 24; 0 of 24 with the passives at 0.8 | | 0 (our row, ss) | transistors, deser_wrap |
+| Trained data, edge code, write phase; centring codes | 12, 4, 0; 14 | 7, 0, 0; 15 | 14, 7, 1; 11 | | model (logic trained) |
+| Trained data code from the widest clean margin; worst of the 8 releases | 0; 1 | 1; 1 | **2**; 2 | 1 (our row) | model |
+| Latency at the circuits' release; worst of the 8 releases | 5.20; 5.45 | 5.23; 5.48 | 5.17; 5.67 | 6 | model |
+| Clean margin at the trained code; margin at 1e-12 (estimate), worst of 8 dither records | 0.765; 0.504 UI | 0.647; 0.330 UI | 0.752; 0.537 UI | 0.3 UI (stretch) | model |
+| Margin at 1e-12 at the jitter measured in the same run (1.105 ps rms) | | 0.254 UI | | not judged | model |
+| Forwarded-clock random jitter, total; pi's share | | **1.105 ps**; **0.512** | | 0.7 ps; 0.5 (our rows) | transistors, jitter |
+| Least CML tail vds - vdsat | | **-129.8 mV**; **-166.3 mV** with the passives at 0.8 | | 0 (our rows) | transistors, tails |
+| div2 i and q swing | 0.294 V | **0.257 V**; **0.280 V** with the passives at 0.8 | 0.327 V | 0.30 V at ss (our rows) | transistors, div2 |
+| div2 start over 8 releases | 2nd edge, 0 misses | 2nd edge, 0 misses; 0 with the passives at 0.8 | 1 miss in CI (the bench's window), 0 after its mend | 2nd edge, 0 misses | transistors, div2 |
+| Interpolator, full rate: INL, non-monotonic steps, least swing | | 4.68 deg, 0, 0.369 V; 0.356 V with the passives at 0.8 | | 15 deg, 0, 0.30 V at ss | transistors, interp |
+| Interpolator, half rate (degrees of 2 GHz) | | 4.21 deg, 0, 0.373 V (after CI; 4.23 deg in CI) | | 15 deg, 0, 0.30 V at ss (our rows) | transistors, interp |
+| c2c duty error behind pi, behind div2 | | 2.66, 0.17 ps; 3.29, 1.75 ps with the passives at 0.8 | | 1 ps (plan, no row) | transistors, interp |
+| c2c supply current disabled; tail enable to full clock swing | | 0.146 µA; 1780 ps | | 1 µA (our row) | transistors, idle |
+| Slicer resolve, 20 mV, worst of five common modes | | 45.7 ps | | 60 ps at ss | transistors, slicer |
+| Residual slicer offset after trim, 32 seeds by 8 slicers | 4.5 mV | 5.5 mV | 5.5 mV | 15 mV | transistors, offset |
+| TX driver after zcal: impedance error, largest step, 10-90% edge | 0.70%, 3.57%, 14.9 ps | 2.44%, 3.02%, 18.4 ps | 0.34%, 4.54%, 13.7 ps | 5%, 5%, 25 ps (plan) | transistors, tx |
+| Logic bench: failures, cases, listed misses; reset unknowns | 0, 31, 2; 0 | | | 0; 0 | model and RTL |
+
+- pi rounds its pair gates with 96-fin gate capacitors behind 5 kOhm, and a half port switches a 7 fF bank onto each gate (doc/notes/pi-rounding.md). rx_bias's replica is stacked as a div2 latch half, and div2's latch tails now sit in saturation (doc/notes/rx_bias-replica.md, div2-tail-headroom.md). c2c's mirror gates are split from its diode when disabled (doc/notes/c2c-idle-current.md).
+- Still open (signoff/pending): the jitter (the TX c2c, tx_mux4 and RX c2c are now the larger part), the tails of c2c, rx_clkrx, div2's clock converter and pi's buffer, div2's swing behind the new pi's heavier load, and scan_distance at ff. The c2c duty behind pi grew to 2.66 ps at ss (c2c-duty-pi).
+- The div2 and interp figures after CI are from the sources after 4d0b7a9, which change only those two benches' windows. div2 at tt and ss was rerun too (below, CPU).
+- A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter. The margin at 1e-12 is the model's estimate with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking.
+
+### Previous version (tracking: elastic rx_deser, scan on a circle centred in time, offsets in the loop)
 
 `bash .ci/run` on a clean clone of 8784aac with an empty HOME ended SIGNOFF OPEN, exit 0: every row met but the idle, half-rate and flow rows that are not built yet, and the three faults caught. Its `signoff run signoff/acaphi.toml` (schematic netlists with wire loads of 0.15 fF a net) gave the figures below (transistors for the lane and block benches, model for the rest). The deser_wrap figures at tt and ff are `signoff sim signoff/acaphi.toml deser_wrap --corner C` on the same sources, outside CI.
 
@@ -43,7 +84,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 - The trims train on mismatch seed 1's offsets, and the lane runs the same seed. The listed logic misses are constant_ones (its 400 ps of drift to build the integral overruns the buffer's room) and skew_sweep_ff (at 5/8 UI the edge slicers e1 and e3 cross inside rx_deser's retime windows).
 - A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter. The margin at 1e-12 is the model's estimate with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking.
 
-### Previous version
+### Earlier version (gate-filtered interpolator)
 
 The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an empty HOME, which ended SIGNOFF OPEN with only the idle, half-rate and flow rows open (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), the first with the gate-filtered interpolator (doc/notes/pi-linearity.md).
 
@@ -85,21 +126,28 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ## CPU
 
-The clean-clone CI of 8784aac printed 18483 CPU-s (308 CPU-minutes) and 4613 s of wall time on this 8-core machine, against the plan's 180 CPU-minutes (aim 150): CI is over its budget (ci-cpu-budget on signoff/pending). A deser_wrap run of ours outside CI shared the machine with it for its last 30 minutes. Against the run of d196445 (16669 CPU-s without its three lane decks) the deser table maker is 1.6 to 1.8 times cheaper (doc/notes/rx_deser-table-cpu.md), a deser_wrap start about half (doc/notes/rx_deser-read-start-slip.md) and the lane deck about 30% by its time points (doc/notes/lane-cost.md).
+The clean-clone CI of 4d0b7a9 printed **16656 CPU-s (278 CPU-minutes)** and 3441 s of wall time on this 8-core machine, against the plan's 180 CPU-minutes (aim 150): CI is over its budget (ci-cpu-budget on signoff/pending). A div2 run of ours at ff and an interp run at ss shared the machine with its last 20 minutes.
 
-The model, lane, tx and interp benches share their tables (benches/tables/shared): each table is made once a corner by whichever bench asks first, and the others copy it, so a bench's own CPU depends on the order in which signoff ran them. Every command bench but deser and deser_wrap prints its own CPU (`cpu_s_NAME_bench`, user and system of the bench and its children, benches/common/cpu.sh); the figures below are those of the CI run above, in CPU-s.
+Every bench now makes every table it reads in its own run folder (review C8): benches/tables/shared and its store are gone, so the model and lane benches each make the whole table set at each corner, the tx bench its zcal tables and the interp bench its phase tables in both modes. That adds about 5000 CPU-s against shared tables (estimate). The makers were cut to pay for it. The deser table maker now runs on partial cells, at 100-112 CPU-s a corner against 492-544 (doc/notes/rx_deser-table-cpu.md). The pulse maker runs without the slicer loads, at 69-84 against 206-385 (doc/notes/pulse-table-cpu.md). The offset bench's decisions start at the clock edge and stop once decided, at 210-299 against 655-683 (doc/notes/offset.md). deser_wrap takes about half its old CPU (doc/notes/rx_deser-wrap-cpu.md). The phase table, with KLU, is 332-370 against 484. Command benches print their own CPU (`cpu_s_NAME_bench`, user and system of the bench and its children, benches/common/cpu.sh); the figures below are those of the CI run above, in CPU-s.
 
 | Bench | tt | ss | ff | Corners in CI | Note |
 |---|---|---|---|---|---|
-| lane, with the tables it made | 2052 | 2516 | 2990 | 3 | of which the lane deck 1683, 1553, 1793 (11.5 ns, about 5830 time points) |
-| model, with the tables it made | 1155 | 32 | 568 | 3 | the deser table maker 543 at tt and 515 at ff; the phase table 484 at tt |
-| deser_wrap, its own deser table and four starts | | about 2500 | | ss, and ss with the passives at 0.8 (about 3000) | ngspice analysis time of the run folders |
-| offset (32 seeds) | 655 | 683 | 666 | 3 | |
-| interp | | 494 | | ss | phase table shared |
-| div2 | 181 | 181 | 224 | 3, and ss with the passives at 0.8 (213) | |
-| tx | 115 | 133 | 121 | 3 | zcal table shared |
-| logic | 134 | | | 1 | |
-| faults: logic bench, slicer deck, model bench at ss with rx_amp's tables made again | | | | | 806 s of wall time |
+| lane, with the tables it made | 2303 | 2317 | 2450 | 3 | of which the lane deck 1565, 1498, 1671 |
+| model, with the tables it made | 698 | 744 | 726 | 3 | phase table 345, 332, 370; deser 107, 101, 112; pulse 84, 69, 79; slicer 64, 62, 59; zcal 54, 52, 60; jitter 87 at ss only |
+| deser_wrap, its own deser table and four starts | | about 1360 | | ss, and ss with the passives at 0.8 (about 1460) | not printed by the bench; the figures of its own runs outside CI (doc/notes/rx_deser-wrap-cpu.md) |
+| interp, both modes, its own zcal and phase tables | | 760 | | ss, and ss with the passives at 0.8 (stopped in CI; 789 after its mend) | |
+| offset (32 seeds) | 237 | 299 | 210 | 3 | |
+| div2 | 203 | 170 | 195 | 3, and ss with the passives at 0.8 (206) | |
+| tx, its own zcal tables | 143 | 160 | 164 | 3 | |
+| jitter | | 101 | | ss | |
+| idle | | 78 | | ss | |
+| tails | | 50 | | ss, and ss with the passives at 0.8 (39) | |
+| logic | 140 | | | 1 | |
+| faults: logic bench, slicer deck, model bench at ss with rx_amp's loads doubled | | | | | 448 s of wall time |
+
+The lane decks alone are about 4700 CPU-s, 78 CPU-minutes, and each table set about 700. A budget of 150 CPU-minutes therefore needs about two thirds less from the table makers, the lane deck or both (ci-cpu-budget lists what was tried).
+
+### Earlier runs
 
 `bash .ci/run` on a clean clone of b35e320 with an empty HOME printed a CPU time of 9372 s (156 CPU-minutes) and a wall time of 2360 s on this 8-core machine, inside the plan's budget of 180 CPU-minutes and above its aim of 150. The same check on a clean clone of 1f6d6f8 (the same decks; only the logic bench's table sets and docs differ) printed 12085 s (201 CPU-minutes) and 3023 s of wall time, with the lane decks at 1565, 1437 and 1591 CPU-s: the machine's load moves the total by a third, so the budget is not held with margin and stays open (ci-cpu-budget on signoff/pending). Every row figure in its values.csv is the same as in b35e320's, it ended SIGNOFF OPEN with the same seven rows open, and its faults were caught (3 of 3). The run of e572401 took 14381 s and 3901 s. The phase table maker now runs the TX once and replays its forwarded clock at the RX pads, which halved it (doc/notes/phases-cpu.md). The lane decks also took less CPU than in that run (1171, 1021 and 1168 against 1759, 1620 and 1889 CPU-s) with four more devices in each pi cell; we did not separate the machine's load from the deck in that difference. The attempts that were not kept are in doc/notes/tables-cpu.md and doc/notes/offset.md.
 
@@ -132,9 +180,9 @@ The model, lane, tx and interp benches share their tables (benches/tables/shared
 | cells/behavioural/ | behavioural views with the same ports, kept from closing the first lane; no bench or row uses them |
 | rtl/ | tx_logic, rx_logic and their modules, one a file (doc/logic.md) |
 | model/ | the link model around the Verilated logic (doc/model.md) |
-| benches/tables/ | table makers for the model: zcal, pulse, phases, amp, slicer, deser; `shared`, which runs a maker once for every bench that asks for its table (store in build/tables) |
+| benches/tables/ | table makers for the model: zcal, pulse, phases, amp, slicer, deser, jitter; each bench runs them in its own run folder |
 | benches/model/, benches/lane/ | the model bench and the lane bench (command benches of signoff) |
-| benches/tx, duty, div2, interp, slicer, offset, deser, logic | the block and logic benches of signoff/acaphi.toml |
+| benches/tx, duty, div2, interp, slicer, offset, deser, jitter, tails, idle, logic | the block and logic benches of signoff/acaphi.toml |
 | benches/channel/ | the bench's channel model, its fit and checks |
 | tools/sizing/ | gm/ID and inverter delay tables from ngspice sweeps, and the tables |
 | tools/measure/ | PRBS, sampling, compare, eye, margin, energy, phase, vote and table checks |
