@@ -158,7 +158,7 @@ The lane decks alone are about 4700 CPU-s, 78 CPU-minutes, and each table set ab
 | `make lane` | builds the tools, the logic and the model, then runs the lane bench at tt through `signoff sim` (`CORNER=ss` or `ff` selectable): block tables, training on the model, the whole transistor lane at the trained codes. It exits 0 only when every lane row at that corner passes |
 | `bash .ci/run` | installs what is missing, builds everything, runs the unit tests, runs `signoff run` whole on each configuration in signoff/, and prints the open list, its wall time and its CPU time (user and system of everything it ran) |
 
-`make test` is the same as `.ci/run` without the installs. Every bench also runs alone through `signoff sim signoff/acaphi.toml BENCH --corner C`, and these targets do that at `CORNER`: `make model-bench`, `make tx`, `make duty` (no row reads it, so CI leaves it out; the lane measures the duty rows), `make div2`, `make interp`, `make slicer`, `make offset`, `make block-deser`, and at ss, where their rows are, `make jitter`, `make tails` and `make idle`. Others: `make logic-lint`, `make logic-reset`, `make logic-synth` (yosys read_slang), `make logic-bench`, `make channel-test`, `make tables` (sizing tables), `make plots` and `make lane-plot` (redraw the PNGs in doc/plots with gnuplot).
+`make test` is the same as `.ci/run` without the installs. Every bench also runs alone through `signoff sim signoff/acaphi.toml BENCH --corner C`, and these targets do that at `CORNER`: `make model-bench`, `make tx`, `make duty` (no row reads it, so CI leaves it out; the lane measures the duty rows), `make div2`, `make interp`, `make slicer`, `make offset`, `make block-deser`, and, with `CORNER=ss` where their rows are, `make jitter`, `make tails` and `make idle`. Others: `make logic-lint`, `make logic-reset`, `make logic-synth` (yosys read_slang), `make logic-bench`, `make channel-test`, `make tables` (sizing tables), `make plots` and `make lane-plot` (redraw the PNGs in doc/plots with gnuplot).
 
 ## Tools it needs
 
