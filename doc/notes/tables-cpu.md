@@ -124,7 +124,7 @@ Every deck spends most of its CPU loading the BSIM-CMG devices: on the pulse tab
 
 The model bench, the lane bench and the rx_amp fault's model run each make every table, so a CPU-second of a maker counts about 7 times in CI. In CI's clean-clone run of 8784aac the pulse maker cost 206 to 385 CPU-s a corner, the slicer maker 87 to 122 and the amplifier maker 10 to 17.
 
-CPU below is user plus system time, of one maker through `signoff sim` of a scratch configuration under build/ (a command bench a maker, the model bench's cell list), of a step of the model bench (`cpu_s_table_*`), or of one ngspice on a copy of a deck. Other helpers' jobs kept the machine at a load of 2 to 10 on 8 cores, so compare within a row.
+CPU below is user plus system time, of one maker through `signoff sim` of a scratch configuration under build/ (a command bench a maker, the model bench's cell list), of a step of the model bench (`cpu_s_table_*`), or of one ngspice on a copy of a deck. Other jobs kept the machine at a load of 2 to 10 on 8 cores, so compare within a row.
 
 ### Where the pulse maker's CPU went (old maker, tt)
 
