@@ -6,9 +6,11 @@ source "$root/benches/common/nbias_hold.sh"
 code_start=2.0e-9
 release_start=0.5e-9
 release_hold=0.2e-9
-release_cycles=7
-# Each release stays low 5 input cycles: with 4, the synchronised return of the reset ended
-# the force 1.5 ps before i's second rise at ff behind the resized div2 (doc/notes/div2.md).
+# Releases 8 input cycles apart, each low for 5: with 7 and 4 the synchronised return of the
+# reset ended the force 1.5 ps before i's second rise at ff behind the resized div2, and with
+# 7 and 5 the reset was not back long enough at ss to stop i before the next release
+# (doc/notes/div2.md).
+release_cycles=8
 release_low=5
 
 # Static line through a driver's resistance: static_line NAME LEVEL

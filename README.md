@@ -17,7 +17,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 
 `bash .ci/run` on a clean clone of 4d0b7a9 with an empty HOME ended **SIGNOFF FAIL, exit 2**: three rows failed that signoff/pending does not list. Two are failures of the benches' own windows, mended after the run and rerun outside CI; the third, scan_distance at ff, is now on signoff/pending. The faults were caught (3 of 3). Figures come from its `signoff run signoff/acaphi.toml` (schematic netlists with wire loads of 0.15 fF a net): transistors for the lane and block benches, model for the rest.
 
-- div2_start_edge_misses at ff: release 3 divided, but the bench's 4-cycle reset pulse ended its force window 1.5 ps before i's second rise. Each release now stays low 5 cycles: `signoff sim -j 1 signoff/acaphi.toml div2 --corner ff` gave 0 misses (doc/notes/div2.md).
+- div2_start_edge_misses at ff: release 3 divided, but the bench's 4-cycle reset pulse ended its force window 1.5 ps before i's second rise. The releases are now 8 input cycles apart and low for 5 (5 within 7 failed at ss): `signoff sim -j 1 signoff/acaphi.toml div2 --corner C` gave 0 misses at tt, ss and ff and at each with the passives at 0.8 (doc/notes/div2.md).
 - pi_swing_passives_low: the half-rate phase table at ss with the passives at 0.8 missed its replay's fit bound (0.0209 against 0.02 ps with 120 harmonics). With 160 harmonics, `signoff sim signoff/acaphi.toml interp --corner ss` met every interp row at ss and at the crossing (doc/notes/pi-rounding.md).
 - scan_distance at ff: 2 codes against 1, after the rework changed pi's code steps (signoff/pending).
 
@@ -39,7 +39,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 | Forwarded-clock random jitter, total; pi's share | | **1.105 ps**; **0.512** | | 0.7 ps; 0.5 (our rows) | transistors, jitter |
 | Least CML tail vds - vdsat | | **-129.8 mV**; **-166.3 mV** with the passives at 0.8 | | 0 (our rows) | transistors, tails |
 | div2 i and q swing | 0.294 V | **0.257 V**; **0.280 V** with the passives at 0.8 | 0.327 V | 0.30 V at ss (our rows) | transistors, div2 |
-| div2 start over 8 releases | 2nd edge, 0 misses | 2nd edge, 0 misses; 0 with the passives at 0.8 | 1 miss in CI (the bench's window), 0 after its mend | 2nd edge, 0 misses | transistors, div2 |
+| div2 start over 8 releases | 2nd edge, 0 misses | 2nd edge, 0 misses; 0 with the passives at 0.8 | 1 miss in CI (the bench's window), 0 after its mend (and 0 at every setting) | 2nd edge, 0 misses | transistors, div2 |
 | Interpolator, full rate: INL, non-monotonic steps, least swing | | 4.68 deg, 0, 0.369 V; 0.356 V with the passives at 0.8 | | 15 deg, 0, 0.30 V at ss | transistors, interp |
 | Interpolator, half rate (degrees of 2 GHz) | | 4.21 deg, 0, 0.373 V (after CI; 4.23 deg in CI) | | 15 deg, 0, 0.30 V at ss (our rows) | transistors, interp |
 | c2c duty error behind pi, behind div2 | | 2.66, 0.17 ps; 3.29, 1.75 ps with the passives at 0.8 | | 1 ps (plan, no row) | transistors, interp |
@@ -51,7 +51,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 
 - pi rounds its pair gates with 96-fin gate capacitors behind 5 kOhm, and a half port switches a 7 fF bank onto each gate (doc/notes/pi-rounding.md). rx_bias's replica is stacked as a div2 latch half, and div2's latch tails now sit in saturation (doc/notes/rx_bias-replica.md, div2-tail-headroom.md). c2c's mirror gates are split from its diode when disabled (doc/notes/c2c-idle-current.md).
 - Still open (signoff/pending): the jitter (the TX c2c, tx_mux4 and RX c2c are now the larger part), the tails of c2c, rx_clkrx, div2's clock converter and pi's buffer, div2's swing behind the new pi's heavier load, and scan_distance at ff. The c2c duty behind pi grew to 2.66 ps at ss (c2c-duty-pi).
-- The div2 and interp figures after CI are from the sources after 4d0b7a9, which change only those two benches' windows. div2 at tt and ss was rerun too (below, CPU).
+- The div2 and interp figures after CI are from the sources after 4d0b7a9, which change only those two benches' windows (and share one wrdata reader between the slicer and jitter measures, checked by their unit tests only).
 - A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter. The margin at 1e-12 is the model's estimate with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking.
 
 ### Previous version (tracking: elastic rx_deser, scan on a circle centred in time, offsets in the loop)

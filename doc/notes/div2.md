@@ -115,4 +115,6 @@ Fix: the release deck takes `chgtol=1e-16`, a tighter tolerance, not a looser on
 
 In the clean-clone CI of 4d0b7a9 (div2's latches with slvt clock devices and 48-fin pairs, rx_bias's stacked replica, pi rounded by capacitance) the div2 bench at ff counted release 3 as a miss: "no second rise of i". The divider did divide: i rose at 2688 ps and again at 2934 ps. But the bench's reset, low for 4 input cycles a release, rose at 2789 ps, 0.7 ps after a ckp rise. Its synchronised return ended the force window at 2933 ps, 1.5 ps before the second rise. The bench asks for that rise inside the window. The product's reset stays low after a release until idle, so the 4-cycle pulse is the bench's own, and it was too short at ff.
 
-Fix: each release stays low for 5 input cycles (release_low in benches/interp/clock_path.sh, used only by this bench's release deck). The reset is then high for 2.125 cycles before the next release, which is long enough for the two-flop synchroniser to force the divider again. `signoff sim -j 1 signoff/acaphi.toml div2 --corner ff` gave 0 misses, every start on the 2nd edge, and release 3 forced 19.54 ps after its rise (transistors, 8 releases).
+Fix, first try: each release low for 5 input cycles, 7 apart as before. At ff that gave 0 misses (`signoff sim -j 1 signoff/acaphi.toml div2 --corner ff`), but at ss release 6 failed: "i rose while the force was on", because the reset was back for only 2.125 cycles and release 5's division ran on into release 6's force.
+
+Fix: releases 8 input cycles apart, each low for 5 (release_cycles and release_low in benches/interp/clock_path.sh, used only by this bench's release deck), so the reset is back for 3.125 cycles as before and the window is a cycle longer. The deck runs 1 ns longer. `signoff sim -j 1 signoff/acaphi.toml div2 --corner C` at tt, ss and ff (each with its passives-low setting, transistors, sources after 4d0b7a9): every release starts on the 2nd edge with 0 misses at all six settings; the swing figures are the same to the digit as in the CI run (0.2567 V at ss), and the bench took 211-225 CPU-s a setting.
