@@ -117,4 +117,4 @@ In the clean-clone CI of 4d0b7a9 (div2's latches with slvt clock devices and 48-
 
 Fix, first try: each release low for 5 input cycles, 7 apart as before. At ff that gave 0 misses (`signoff sim -j 1 signoff/acaphi.toml div2 --corner ff`), but at ss release 6 failed: "i rose while the force was on", because the reset was back for only 2.125 cycles and release 5's division ran on into release 6's force.
 
-Fix: releases 8 input cycles apart, each low for 5 (release_cycles and release_low in benches/interp/clock_path.sh, used only by this bench's release deck), so the reset is back for 3.125 cycles as before and the window is a cycle longer. The deck runs 1 ns longer. `signoff sim -j 1 signoff/acaphi.toml div2 --corner C` at tt, ss and ff (each with its passives-low setting, transistors, sources after 4d0b7a9): every release starts on the 2nd edge with 0 misses at all six settings; the swing figures are the same to the digit as in the CI run (0.2567 V at ss), and the bench took 211-225 CPU-s a setting.
+Fix: releases 8 input cycles apart, each low for 5 (release_cycles and release_low in benches/interp/clock_path.sh, used only by this bench's release deck), so the reset is back for 3.125 cycles as before and the window is a cycle longer. The deck runs 1 ns longer. `signoff sim -j 1 signoff/acaphi.toml div2 --corner C` at tt, ss and ff (each with its passives-low setting, transistors, sources after 4d0b7a9): every release starts on the 2nd edge with 0 misses at all six settings; the swing figures are the same to the digit as in the CI run (0.2567 V at ss), and the bench took 211-243 CPU-s a setting (three settings at once on the machine).
