@@ -138,6 +138,19 @@ bias_deck() {
     } > "$1"
 }
 
+# transient_control STOP: the start state and the head of a transient deck's control block,
+# linearised for wrdata
+transient_control() {
+    echo "$initial"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option numdgt=7"
+    echo "tran 0.25p $1 0 ${max_step} uic"
+    echo "linearize"
+}
+
 # rx_transient FILE STOP: the RX clock path behind a bench clock, interpolators at codes 0
 # (di, dq) and 8 (ei, eq), the data c2c with the lane's slicer and rx_deser loads. The divider
 # is never reset: its phase does not matter here, and a release would cost a settling.
@@ -181,14 +194,7 @@ rx_transient() {
         echo "Cfixed180 f180 0 {2f*cfactor}"
         echo "Cfixed270 f270 0 {2f*cfactor}"
         echo
-        echo "$initial"
-        echo ".control"
-        echo "set num_threads=1"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "option numdgt=7"
-        echo "tran 0.25p $stop 0 ${max_step} uic"
-        echo "linearize"
+        transient_control "$stop"
         echo "let clkrx = v(clock_p) - v(clock_n)"
         echo "let div2 = v(i) - v(ib)"
         echo "let div2_inner_cm = (v(xrx_div2.qinner) + v(xrx_div2.qbinner)) / 2"
@@ -246,14 +252,7 @@ tx_transient() {
         echo "Xrx_clkrx rx_clkp rx_clkn enable clock_p clock_n nbias vdd 0 rx_clkrx"
         echo "Xrx_div2 clock_p clock_n tie_high tie_low enable i ib q qb nbias vdd 0 div2"
         echo
-        echo "$initial"
-        echo ".control"
-        echo "set num_threads=1"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "option numdgt=7"
-        echo "tran 0.25p $stop 0 ${max_step} uic"
-        echo "linearize"
+        transient_control "$stop"
         echo "let tx_div2 = v(tx_i) - v(tx_ib)"
         echo "let tx_div2_inner_cm = (v(xtx_div2.qinner) + v(xtx_div2.qbinner)) / 2"
         echo "let tx_div2_cm = (v(tx_i) + v(tx_ib)) / 2"
