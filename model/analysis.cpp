@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <utility>
 
 namespace model {
 
@@ -414,6 +415,55 @@ SeedSpread worst_over_seeds(const std::vector<double> &values)
         best = std::max(best, values[index]);
     }
     result.spread = best - result.worst;
+    return result;
+}
+
+// TX REGISTER TO LINE
+LinePlacement line_placement(const std::vector<SentByte> &bytes, const Bits &line, double expected_ps,
+                             double most_ps)
+{
+    const auto slots = [](double time_ps, const std::string &what) {
+        const double count = time_ps / unit_interval_ps;
+        if (!std::isfinite(count) || count < 0.0 || std::fabs(count - std::round(count)) > 1e-9)
+            throw Error("line placement: " + what + " " + std::to_string(time_ps) + " ps is not a whole slot from 0");
+        return std::lround(count);
+    };
+    const long most = slots(most_ps, "the longest lag");
+    const long expected = slots(expected_ps, "the expected lag");
+    if (expected > most)
+        throw Error("line placement: the expected lag lies beyond the longest");
+
+    // Bytes whose slots lie on the line at every lag
+    std::vector<std::pair<long, std::uint8_t>> placed;
+    for (const SentByte &sent : bytes) {
+        const long first = slots(sent.rise_ps, "a rise at");
+        if (first + most + 8 <= static_cast<long>(line.size()))
+            placed.push_back({first, sent.byte});
+    }
+    if (placed.size() < 16)
+        throw Error("line placement: " + std::to_string(placed.size()) + " bytes on the line, too few to place");
+
+    const auto misplaced = [&](long lag) {
+        long count = 0;
+        for (const auto &[first, byte] : placed)
+            for (int bit = 0; bit < 8; ++bit)
+                if (line[first + lag + bit] != ((byte >> bit) & 1u)) {
+                    ++count;
+                    break;
+                }
+        return count;
+    };
+    LinePlacement result;
+    result.compared = static_cast<long>(placed.size());
+    result.misplaced = misplaced(expected);
+    long fewest = result.compared + 1;
+    for (long lag = 0; lag <= most; ++lag) {
+        const long count = misplaced(lag);
+        if (count < fewest) {
+            fewest = count;
+            result.offset_ps = unit_interval_ps * static_cast<double>(lag);
+        }
+    }
     return result;
 }
 

@@ -63,6 +63,7 @@ struct Link::State {
     std::deque<bool> request_line;
     double drift_owed = 0.0;
     RegisterAccess tx_access;
+    Bits line;
 
     // RX SIDE
     Codes codes;
@@ -202,15 +203,18 @@ void Link::State::tx_edge()
     if (ck2 && channel) {
         const double launch = time + tables->pulse.tx_pipeline_ps;
         const long first_bit = std::lround(launch / unit_interval_ps);
-        while (channel->bits() < first_bit)
-            channel->add_bit(false, neighbour1[channel->bits() % neighbour1.size()],
-                             neighbour2[channel->bits() % neighbour2.size()]);
-        for (int slot = 0; slot < 8; ++slot) {
+        const auto send = [&](bool data) {
             const long bit = channel->bits();
-            channel->add_bit((tx->serial_data >> slot) & 1u, neighbour1[bit % neighbour1.size()],
-                             neighbour2[bit % neighbour2.size()]);
-        }
+            channel->add_bit(data, neighbour1[bit % neighbour1.size()], neighbour2[bit % neighbour2.size()]);
+            line.push_back(data);
+        };
+        while (channel->bits() < first_bit)
+            send(false);
+        for (int slot = 0; slot < 8; ++slot)
+            send((tx->serial_data >> slot) & 1u);
     }
+    if (ck2 && owner->on_tx_byte)
+        owner->on_tx_byte({time, static_cast<std::uint8_t>(tx->serial_data)});
 
     if (!ck1_rise)
         return;
@@ -593,6 +597,7 @@ void Link::write_tx_register(int address, std::uint16_t data)
 }
 
 void Link::set_user_word(std::uint16_t word) { state_->tx->user_word = word; }
+const Bits &Link::line() const { return state_->line; }
 
 // RX
 bool Link::rx_running() const { return state_->rx_started; }

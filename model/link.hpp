@@ -63,6 +63,7 @@ public:
     std::uint16_t read_tx_register(int address);
     void write_tx_register(int address, std::uint16_t data);
     void set_user_word(std::uint16_t word);
+    const Bits &line() const; // data bit sent in each slot, from slot 0
 
     // RX
     bool rx_running() const;
@@ -93,6 +94,8 @@ public:
     // Called after every RX ck1 edge, and after every TX ck1 edge
     std::function<void(const WordRecord &)> on_rx_word;
     std::function<void(const WordRecord &)> on_tx_word;
+    // Called after every TX ck2 rise, with the byte serial_data took on it
+    std::function<void(const SentByte &)> on_tx_byte;
 
 private:
     struct State;

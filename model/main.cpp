@@ -464,6 +464,8 @@ int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
     link.set_user_word(next_word());
     link.write_tx_register(0x01, arguments.zcal_invert ? 0x000C : 0x0004);
     long received = 0;
+    std::vector<SentByte> sent_bytes;
+    link.on_tx_byte = [&](const SentByte &sent) { sent_bytes.push_back(sent); };
     link.on_tx_word = [&](const WordRecord &record) {
         marked.push_back(record);
         if (marked.size() > 256)
@@ -484,6 +486,7 @@ int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
     link.run_until([&] { return received >= 16 + 256; }, 1000.0 * word_clock_ps);
     link.on_tx_word = nullptr;
     link.on_rx_word = nullptr;
+    link.on_tx_byte = nullptr;
     if (received < 16 + 256)
         throw Error("the RX words stopped while sending marked words");
     if (tracking.latencies.empty())
@@ -496,6 +499,16 @@ int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
     }
     if (arguments.latency_only)
         return 0;
+    // TX REGISTER TO LINE
+    // tx_ser2 samples serial_data just before a ck2 rise, so a byte registered on one rise leaves
+    // from the next, one ck2 cycle plus the TX pipeline after its own rise.
+    const double register_to_line_ps = 0.5 * word_clock_ps + tables.pulse.tx_pipeline_ps;
+    const LinePlacement placement = line_placement(sent_bytes, link.line(), register_to_line_ps, 3000.0);
+    figure("tx_register_to_line_ps", placement.offset_ps);
+    figure("tx_register_to_line_expected_ps", register_to_line_ps);
+    figure("tx_bytes_compared", placement.compared);
+    figure("tx_bytes_misplaced", placement.misplaced);
+
     figure("latency_word_clocks", *longest);
     figure("latency_spread_word_clocks", *longest - *shortest);
     figure("latency_words_matched", static_cast<double>(tracking.latencies.size()));

@@ -319,4 +319,20 @@ struct SeedSpread {
 
 SeedSpread worst_over_seeds(const std::vector<double> &values);
 
+// TX REGISTER TO LINE
+// A byte that tx_logic registered on a ck2 rise; line bit n is the data sent in the slot from n UI
+struct SentByte {
+    double rise_ps = 0.0;
+    std::uint8_t byte = 0;
+};
+
+struct LinePlacement {
+    double offset_ps = 0.0; // rise to the first slot, at the lag of 0..most_ps where most bytes lie
+    long compared = 0;      // bytes whose slots lie on the line at every lag
+    long misplaced = 0;     // of those, bytes not found expected_ps after their rise, bit k in slot k
+};
+
+LinePlacement line_placement(const std::vector<SentByte> &bytes, const Bits &line, double expected_ps,
+                             double most_ps);
+
 } // namespace model

@@ -714,6 +714,59 @@ void write_corner(const std::string &directory)
 
 } // namespace
 
+// TX REGISTER TO LINE
+void test_line_placement()
+{
+    // 40 bytes on ck2 rises 500 ps apart, each 1000 ps later on the line, bit k in slot k
+    const auto sent_line = [](double delay_ps, std::vector<SentByte> &bytes) {
+        Bits line(16 * 40 + 64, 0);
+        std::uint32_t state = 12345u;
+        for (int index = 0; index < 40; ++index) {
+            state = state * 1103515245u + 12345u;
+            const SentByte sent{500.0 * index, static_cast<std::uint8_t>(state >> 16)};
+            bytes.push_back(sent);
+            const long first = std::lround((sent.rise_ps + delay_ps) / unit_interval_ps);
+            for (int bit = 0; bit < 8; ++bit)
+                line[first + bit] = (sent.byte >> bit) & 1u;
+        }
+        return line;
+    };
+    std::vector<SentByte> bytes;
+    const Bits line = sent_line(1000.0, bytes);
+    const LinePlacement right = line_placement(bytes, line, 1000.0, 1500.0);
+    check("line placement: 1000 ps found, none misplaced", right.offset_ps == 1000.0 && right.misplaced == 0 &&
+                                                                 right.compared > 16,
+          "offset " + text(right.offset_ps) + ", misplaced " + std::to_string(right.misplaced) + " of " +
+              std::to_string(right.compared));
+    const LinePlacement early = line_placement(bytes, line, 500.0, 1500.0);
+    check("line placement: expected 500 ps, every byte misplaced", early.offset_ps == 1000.0 &&
+                                                                        early.misplaced == early.compared,
+          "misplaced " + std::to_string(early.misplaced) + " of " + std::to_string(early.compared));
+
+    // The same bytes 500 ps after their rise: the other order
+    std::vector<SentByte> sooner;
+    const Bits sooner_line = sent_line(500.0, sooner);
+    const LinePlacement half = line_placement(sooner, sooner_line, 1000.0, 1500.0);
+    check("line placement: 500 ps found, expected 1000 misplaced", half.offset_ps == 500.0 &&
+                                                                       half.misplaced == half.compared,
+          "offset " + text(half.offset_ps));
+
+    // One wrong bit misplaces one byte
+    Bits flipped = line;
+    flipped[std::lround(1000.0 / unit_interval_ps) + 3 + 8 * 2] ^= 1u;
+    check("line placement: one bit flipped", line_placement(bytes, flipped, 1000.0, 1500.0).misplaced == 1);
+
+    refuses("line placement: too few bytes", [&] {
+        line_placement(std::vector<SentByte>(bytes.begin(), bytes.begin() + 10), line, 1000.0, 1500.0);
+    });
+    refuses("line placement: no line", [&] { line_placement(bytes, Bits{}, 1000.0, 1500.0); });
+    refuses("line placement: a lag off the slots", [&] { line_placement(bytes, line, 1010.0, 1500.0); });
+    refuses("line placement: expected beyond the longest", [&] { line_placement(bytes, line, 2000.0, 1500.0); });
+    std::vector<SentByte> off = bytes;
+    off[3].rise_ps = 501.0;
+    refuses("line placement: a rise off the slots", [&] { line_placement(off, line, 1000.0, 1500.0); });
+}
+
 int main(int argc, char **argv)
 {
     if (argc == 3 && std::string(argv[1]) == "--corner") {
@@ -733,6 +786,7 @@ int main(int argc, char **argv)
         test_code_steps();
         test_bathtub();
         test_seeds();
+        test_line_placement();
     } catch (const std::exception &error) {
         std::cout << "fail: unexpected error: " << error.what() << "\n";
         ++failures;
