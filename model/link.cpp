@@ -195,11 +195,13 @@ void Link::State::tx_edge()
         tx->register_address = tx_access.address;
         tx->register_write_data = tx_access.data;
     }
+    // tx_ser2 samples just before the ck2 rise, so it takes the byte registered on the rise before
+    const std::uint8_t sampled = tx->serial_data;
     tx->ck1 = ck1;
     tx->ck2 = ck2;
     tx->eval();
 
-    // Serial byte: slot k of the ck0 cycle the pipeline reaches
+    // Sampled byte: slot k of the ck0 cycle the pipeline reaches
     if (ck2 && channel) {
         const double launch = time + tables->pulse.tx_pipeline_ps;
         const long first_bit = std::lround(launch / unit_interval_ps);
@@ -211,7 +213,7 @@ void Link::State::tx_edge()
         while (channel->bits() < first_bit)
             send(false);
         for (int slot = 0; slot < 8; ++slot)
-            send((tx->serial_data >> slot) & 1u);
+            send((sampled >> slot) & 1u);
     }
     if (ck2 && owner->on_tx_byte)
         owner->on_tx_byte({time, static_cast<std::uint8_t>(tx->serial_data)});
@@ -248,22 +250,23 @@ void Link::State::tx_edge()
 }
 
 // RX START
-// clock_run's byte reaches the RX pads as the data's does (the pulse table's TX pipeline and
-// slot delay). The divider's release comes on the 2nd rise there and div2 starts 3 rises later,
-// as the phase table's run checks, so its first f0 follows the 5th rise; rx_deser's ck2 and ck1
-// then rise together deser_clock_ps after f0.
+// clock_run takes the data's path: registered on a ck1 rise, sampled on the next ck2 rise, then
+// the pulse table's TX pipeline and slot delay to the RX pads. The divider's release comes on the
+// 2nd rise there and div2 starts 3 rises later, as the phase table's run checks, so its first f0
+// follows the 5th rise; rx_deser's ck2 and ck1 then rise together deser_clock_ps after f0.
 constexpr int release_to_start_rises = 4; // 2nd rise, then 3 more
 
 void Link::State::start_rx(double clock_run_ps)
 {
-    const double first_rise = clock_run_ps + tables->pulse.tx_pipeline_ps + tables->pulse.slot_delay_ps;
+    const double sampled = clock_run_ps + 0.5 * word_clock_ps;
+    const double first_rise = sampled + tables->pulse.tx_pipeline_ps + tables->pulse.slot_delay_ps;
     const double earliest = first_rise + 125.0 * (release_to_start_rises + options.release_edge);
     rx_first_cycle = static_cast<long>(std::ceil((earliest - fixed) / fixed_period_ps));
     rx_origin = fixed + options.deser_clock_ps + fixed_period_ps * static_cast<double>(rx_first_cycle);
-    capture_first_cycle = static_cast<long>(std::ceil((clock_run_ps - fixed) / fixed_period_ps));
+    capture_first_cycle = static_cast<long>(std::ceil((sampled - fixed) / fixed_period_ps));
     rx_started = true;
 
-    // dclk, dclkb and the slicer clocks run from the first fixed cycle on
+    // dclk, dclkb and the slicer clocks run from the first fixed cycle after the sampling rise
     const double first = fixed + fixed_period_ps * static_cast<double>(capture_first_cycle - 1);
     last_dclk = first;
     last_dclkb = first;

@@ -6,13 +6,13 @@ The link model (`build/bin/acaphi_model`, C++17 in `model/`) runs the slice bit 
 
 Time 0 is a rising edge of the TX ck0, and serial bit n leaves in the slot that starts at n × 62.5 ps. The waveforms are kept on a 0.5 ps grid, so every slot starts on a grid point.
 
-- **TX.** `tx_logic` runs on its ck1 and ck2 from time 0. The byte on `serial_data` after a ck2 edge at t leaves in the slots from t + `tx_pipeline_ps` of `pulse.figures`, bit k in slot k. The pulse table's data run measures it: from the ck0 rise at or before the ck2 rise that samples the pulse's word to the ck0 rise that launches its slot (ser2 and mux4 retiming). The model rounds it to whole 250 ps ck0 periods and refuses a value more than 20 ps off one; it was 500 ps at tt.
+- **TX.** `tx_logic` runs on its ck1 and ck2 from time 0. tx_ser2 samples `serial_data` just before each ck2 rise, so on a rise at t the model sends the byte that `serial_data` took on the rise before, in the slots from t + `tx_pipeline_ps` of `pulse.figures`, bit k in slot k. A byte registered on a rise therefore leaves one ck2 cycle (500 ps) plus `tx_pipeline_ps` after it, which the `tx_register_to_line` row holds. The pulse table's data run measures the pipeline: from the ck0 rise at or before the ck2 rise that samples the pulse's word to the ck0 rise that launches its slot (ser2 and mux4 retiming). The model rounds it to whole 250 ps ck0 periods and refuses a value more than 20 ps off one; it was 500 ps at tt.
 - **Pad.** Superposition of pulse responses: the pad is `baseline_mv` plus the data pulse response for every one sent, plus each neighbour's response for every one of its stream. The neighbours carry PRBS9 and PRBS11 from all ones, as the lane's bench sources do, and neighbour bit n shares slot n with data bit n. A lane whose neighbours start elsewhere passes its bit files shifted to match.
 - **Amplifier.** `amp.table` maps pad minus `vref_mv` to the differential output (held at its end values beyond the table), then a single pole of `pole_ps` and the delay `delay_ps`. The limiting comes ahead of the pole, and the pole is integrated exactly for an input linear between grid points.
 - **Slicer clocks.** Data slicer k fires at `d(90k)` of `phases.table` at the data code, edge slicer k at `e(90k)` at the edge code, both modulo 250 ps, plus `decision_ps` of `slicer.figures`. With jitter on, each instant gets its own Gaussian draw.
 - **Slicers.** A slicer decides one when the amplifier output, plus Gaussian noise at its input, is above its threshold. The threshold is `shift_mv` of `slicer.table` at the slicer's trim plus the slicer's measured offset: `slicer_offset.table` gives each slicer's threshold at the pad (`pad_mv`) at one trim, and the offset is that level through the amplifier's transfer less `shift_mv` at that trim. So offset calibration trains trims on the slicers of one mismatch seed, and the lane runs the same seed (doc/notes/model-bench.md, Slicer offsets). A library caller can add to the offset in `LinkOptions` or set it outright with `set_slicer_offset`.
 - **Deserialiser.** rx_deser's elastic stage as doc/notes/rx_deser-elastic.md gives it, bit by bit; see the next section.
-- **RX start.** `clock_run` rises on a TX ck1 edge, and its first forwarded-clock rise reaches the RX pads `tx_pipeline_ps` plus `slot_delay_ps` later, as the data's first slot would. The divider's release comes on the 2nd rise there and div2 starts 3 rises after it, which the phase table's run checks at every corner (`div2_start_edge_min = 2`, `div2_release_edges_min = 3`, else the maker fails). So ck1 and ck2 first rise on the first ck2 instant (an f0 edge plus 50 ps) at least 4 × 125 ps after that first rise; `--release-edge N` adds N × 125 ps, a release that many forwarded-clock cycles later. The RX reset is released after 4 RX words.
+- **RX start.** `clock_run` rises on a TX ck1 edge, and the model keeps it on the data's register path: its first forwarded-clock rise reaches the RX pads one ck2 cycle plus `tx_pipeline_ps` plus `slot_delay_ps` later, as the first slot of a byte registered on that edge would. It moved with the data when the TX edge was mended to send the byte registered on the previous rise (doc/notes/tx-register-to-line.md). The divider's release comes on the 2nd rise there and div2 starts 3 rises after it, which the phase table's run checks at every corner (`div2_start_edge_min = 2`, `div2_release_edges_min = 3`, else the maker fails). So ck1 and ck2 first rise on the first ck2 instant (an f0 edge plus 50 ps) at least 4 × 125 ps after that first rise; `--release-edge N` adds N × 125 ps, a release that many forwarded-clock cycles later. The RX reset is released after 4 RX words.
 - **Feedback.** The codes, trims, `deser_wstart`, `deser_wphase` and `amp_cal` are read from `rx_logic` at every ck2 edge and reach the analog lines 40 ps later (`select_delay_ps`, flip-flop and decode). With `amp_cal` high the slicers see the amplifier's output at vref. The pattern request reaches `tx_logic` 8 TX words after `rx_logic` raises it.
 
 ## rx_deser's elastic stage
@@ -79,6 +79,7 @@ A missing or garbled table, a missing column, a short row, a code or phase out o
 | `code_step_eighths_w0` .. `w15` | the code step registers written before training |
 | `buffer_fill_ps`, `buffer_fill_entries` | rx_deser's fill at the handed codes, from an entry's dclk write edge to its read, in ps and in 250 ps entries |
 | `latency_word_clocks`, `latency_spread_word_clocks`, `words_unmatched` | TX word register to RX word register through the buffer at the circuits' release (or `--release-edge`), worst over the marked words; its spread; received words that matched none |
+| `tx_register_to_line_ps`, `tx_register_to_line_expected_ps`, `tx_bytes_compared`, `tx_bytes_misplaced` | over the marked words, the delay from a ck2 rise to the first slot of the byte that `serial_data` took on it, at the lag of 0..3000 ps where most bytes lie; one ck2 cycle plus `tx_pipeline_ps`; the bytes compared; those not found at the expected delay |
 | `latency_release_edge`, `latency_worst_word_clocks`, `latency_worst_release_edge`, `latency_best_word_clocks` | the release of `latency_word_clocks`; the worst of the 8 releases and which; the best |
 | `scan_distance_worst_codes`, `scan_distance_worst_release_edge` | the largest distance of a release's handed data code from the printed run's widest clean margin, on the circle of 16 codes, and the first release with it |
 | `slicer_offset_mv_slicerK` | slicer K's measured offset at its input, against `slicer.table` (K 0..3 data, 4..7 edge) |
@@ -135,17 +136,18 @@ Sampling margin is twice the distance from the actual sampling instant (clock ed
 | readers | a missing file, garbled number, number cut short, short or long row, missing column, missing header, header only, missing figure, a figure without '=' or with a unit, a missing trim or code, trim 32, phase 250 ps, one code's f0 40 ps away, 511 zcal rows, decision 2, swapped amplifier or trim sign: each refused; f0's mean across the wrap at 249.5 ps |
 | slicer offsets | slicer 7 at trim 20 turning at 5 mV on the pad is 36.6 mV at its input through 10 + 3x, against -11.6 mV of shift; slicer 0 at trim 14 and -1 mV is 1.1 mV (3.1x below vref); a slicer twice, slicer 8, trim 32, trim 20.5, a pad beyond 64 mV, no `pad_mv` column: each refused |
 | TX pipeline | 748.7 ps read as 750; 525, 0 and 1750 ps and a missing `tx_pipeline_ps` refused |
+| line placement | 40 bytes on rises 500 ps apart, sent 1000 ps later: found at 1000 ps with none misplaced, every one misplaced against 500 ps; sent 500 ps later: found at 500, every one misplaced against 1000; one flipped bit misplaces one byte; 10 bytes, no line, a lag or rise off the slots and an expected lag beyond the longest refused |
 | worst over seeds | 0.304, 0.290, 0.312, 0.299 give 0.290 at index 1 with spread 0.022, and in the other order index 2; one seed has no spread; none, and a NaN, refused |
 | superposition | a 1 mV/ps ramp pulse and a -5 mV neighbour pulse through gain 2: 205, 175 and 35 mV at 80, 150 and 200 ps; 7 ps of delay moves the output by 7 ps; the pole at 1 and 3 time constants |
 | peak distortion | cursors -20, 300, 50, -10 and neighbours 10, -15, 5 and 8, -4: worst one 251 mV, worst zero 73 mV, in both neighbour orders; the same as held pulses through gain 2 gives 356 mV |
 | margin | square PRBS7 eye: 1.0 UI centred, 0.68 UI 10 ps late with the right edge 21.25 ps away, 0.616 UI 12 ps early with the left edge 19.25 ps away; a threshold above the ones closed |
 | bathtub | Q(1e-12) = 7.034; noise only gives Q(7) at the centre; jitter of 2 ps rms gives edges 31.25 − 7.034 × 2 ps from the instant, 5 ps late moves them by 5 ps; ±3.9 ps dither a quarter of the time each |
-| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; each slicer's trim within a step of its own offset (offsets of -2 to +3 trim steps in the synthetic slicer_offset.table) and every trimmed threshold within a step of vref; `margin_ui` equal to the least slicer's worst record, spread below 0.2 UI, eight records; latency at release 0 between the best and worst of the 8; `releases.table` with 8 rows, release 0's latency, code and distance as printed, and the worst latency and landing among its rows; dclk phase 43 codes; `deser_wphase` by the start rule at the handed code; the buffer fill within 8 ps of the start rule's (112 − u codes for P < 2, 144 − u for P ≥ 2, less the tap); every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
+| model runs | zcal gives zp 9 and zn 6 on a table that turns at 10 and 7; training without error; no PRBS error in tracking; each slicer's trim within a step of its own offset (offsets of -2 to +3 trim steps in the synthetic slicer_offset.table) and every trimmed threshold within a step of vref; `margin_ui` equal to the least slicer's worst record, spread below 0.2 UI, eight records; latency at release 0 between the best and worst of the 8; every TX byte 1000 ps after the ck2 rise that registered it (500 ps of ck2 and the synthetic 500 ps pipeline), none misplaced; `releases.table` with 8 rows, release 0's latency, code and distance as printed, and the worst latency and landing among its rows; dclk phase 43 codes; `deser_wphase` by the start rule at the handed code; the buffer fill within 8 ps of the start rule's (112 − u codes for P < 2, 144 − u for P ≥ 2, less the tap); every code and figure written; worst-case eye not above the PRBS eye; the clean margin 4 codes late and 4 early at least 0.1 UI below the handed code's (review S5) |
 | model runs, elastic stage | a 60 ps tap gives dclk phase 29, a start with P < 2 read through ra on f0, the fill of the start rule within 8 ps (305.5 ps) and no PRBS error; `read_start_cycles` 3 puts the fill 250 ps below the start rule's at its handed code (within 8 ps), and the latency stays or drops by a whole word clock as the trained alignment takes up the entry; `read_start_cycles` 2 reads 70 ps before each write, so every read takes the word three cycles older and the fill is 250 ps above the start rule's, with no PRBS error |
 | model runs, lane pattern | the lane's PRBS7, 9 and 11 as bit files and as one table give the default's eye exactly |
 | model runs, bad input | missing deser.figures, slicer_offset.table or zcal.table, a garbled slicer offset, slicer 7's offset missing, deser.figures without `read_start_cycles` or with a unit on `tap_delay_ps`, garbled phase, code 64, missing trim, missing column, short row, zcal codes other than the pulse responses', zcal at the rail, garbled bit file, bits without a table header, a 2 in a pattern table, neighbours without a pattern, unknown argument, no tables, release edge 8 |
 
-On this machine `make -s model-test` gives 191 pass lines and no fail.
+On this machine `make -s model-test` gives 212 pass lines and no fail.
 
 We planted single changes in a copy of the core to check that the unit cases catch them: a neighbour's sign in peak distortion, the data's ISI taken whole, the pole doubled, the delay's sign, a neighbour added twice, the jitter doubled, Q off by a factor of 2, the margin taken as the eye's width, the dither's sign, and the amplifier's clamp doubled. Each made one to eight cases fail. Shifting the bit index by one did not, because the lag search takes the shift back, so that change does nothing.
 
