@@ -536,9 +536,13 @@ void compare_window(Session &session, long count, const std::string &label, Resu
     session.words(count);
     result.check(session.comparison.compared >= count - 2,
                  label + ": only " + std::to_string(session.comparison.compared) + " valid words of " + std::to_string(count));
+    std::string first;
+    for (const std::string &detail : session.comparison.details)
+        first += (first.empty() ? " (" : ", ") + detail;
     result.check(session.comparison.mismatched == 0,
                  label + ": " + std::to_string(session.comparison.mismatched) + " of " +
-                     std::to_string(session.comparison.compared) + " words differ from the TX words at the trained latency");
+                     std::to_string(session.comparison.compared) + " words differ from the TX words at the trained latency" +
+                     (first.empty() ? "" : first + ")"));
 }
 
 // Edge code spread in tracking about the code at lock
@@ -900,8 +904,12 @@ Result skew_sweep_case(const Settings &settings, TableSets &sets)
                      label + ": landed " + std::to_string(distance.distance_codes) + " codes from the widest clean margin");
         session.wait_valid();
         session.compare();
+        const long retime_before = session.link().retime_hazards();
+        const long read_before = session.link().read_hazards();
         Result local;
         compare_window(session, count, label, local);
+        const long retime_hazards = session.link().retime_hazards() - retime_before;
+        const long read_hazards = session.link().read_hazards() - read_before;
         result.passed = result.passed && local.passed;
         result.notes.insert(result.notes.end(), local.notes.begin(), local.notes.end());
         result.note(label + ": scan " + std::to_string(landing.scan_first) + ".." + std::to_string(landing.scan_last) +
@@ -911,7 +919,8 @@ Result skew_sweep_case(const Settings &settings, TableSets &sets)
                     fixed(distance.widest_margin_ui, 2) + " UI at code " +
                     std::to_string(distance.widest_code) + ", distance " + std::to_string(distance.distance_codes) +
                     " codes; " + std::to_string(session.comparison.mismatched) + " of " +
-                    std::to_string(session.comparison.compared) + " words wrong in tracking");
+                    std::to_string(session.comparison.compared) + " words wrong in tracking, " +
+                    std::to_string(retime_hazards) + " retime and " + std::to_string(read_hazards) + " read hazards");
     }
     result.figures.push_back({settings.name + "_worst_codes", worst});
     return result;
