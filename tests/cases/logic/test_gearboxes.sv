@@ -1,7 +1,7 @@
 // Unit test: tx_gearbox bit order and rx_gearbox raw words and all 48 alignments.
 `timescale 1ps / 1ps
 module test_gearboxes;
-    logic        ck1 = 1'b0, ck2 = 1'b0;
+    logic        ck1 = 1'b0, ck2 = 1'b1;
     logic        reset = 1'b1;
     logic [15:0] tx_word = 16'd0;
     wire  [7:0]  serial_data;
@@ -10,7 +10,7 @@ module test_gearboxes;
     wire  [15:0] raw_data, raw_edge, word;
     wire  [55:0] window;
 
-    // ck1 and ck2 rise together, as the tops require
+    // ck1 and ck2 rise together, as the tops require: both first rise at 500 ps
     always #250 ck2 = ~ck2;
     always #500 ck1 = ~ck1;
 
@@ -50,7 +50,10 @@ module test_gearboxes;
             end
         join
 
-        // The words must appear whole and in order at one offset of the stream
+        // The words must appear whole and in order at one offset of the stream. Word 0 is set
+        // after the ck1 rise at 1500 ps and registered at 2500 ps, and tx_ser2 samples before
+        // each ck2 rise, so its low half must be on serial_data from that rise: offset 16, the
+        // third ck2 rise recorded (24 would leave it a ck2 cycle later).
         found = -1;
         for (int start = 0; start < 64 && found < 0; start++) begin
             matched = 1'b1;
@@ -65,6 +68,10 @@ module test_gearboxes;
             $display("pass: logic_tx_gearbox_order (words at serial offset %0d)", found);
         else
             $display("fail: logic_tx_gearbox_order: the words are not in the serial stream in order");
+        if (found == 16)
+            $display("pass: logic_tx_gearbox_register_to_serial (low half from the registering ck2 rise)");
+        else
+            $display("fail: logic_tx_gearbox_register_to_serial: words at serial offset %0d, not 16", found);
 
         // RX: eight data and eight edge bits after each ck2 edge, alignment moved every 8 words
         for (int n = 0; n < 8192; n++) begin
