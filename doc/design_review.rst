@@ -334,9 +334,27 @@ Worked by hand on the plan revised with C1 to C13; nothing was simulated by the 
      - The alignment window moved without its latency.
      - high
      - rx_gearbox trained into 24..39 of its 0..47 reach, which gives the least latency over the 8 divider releases and keeps 2 entries of room above for the start correction (doc/notes/latency-release.md).
-     - latency row at every corner; latency_worst_word_clocks printed beside it; logic bench training_release_start, lock_restart
+     - latency and latency_every_release rows at every corner; logic bench training_release_start, lock_restart
    * - D5
      - The CPU table under-costed half rate and the larger rx_deser.
      - medium
      - Not met: rx_deser has 1876 devices against 926. The deser table maker is 1.6-1.8 times cheaper, a deser_wrap start about half and the lane deck about 30% by its time points, but the clean-clone CI of 8784aac took 308 CPU-minutes.
      - ci-cpu-budget on signoff/pending; .ci/run prints CPU time; every command bench but deser and deser_wrap prints its own (cpu_s_NAME_bench)
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The model sent each TX byte a ck2 cycle early; mended, the worst release reached 6.17 word clocks at ff.
+     - medium
+     - tx_gearbox puts the low half on serial_data at the registering edge (doc/notes/tx-register-to-line.md).
+     - Rows tx_register_to_line, latency_every_release; test_gearboxes

@@ -13,13 +13,39 @@ Acaphi is the receive-timing and data slice of an HBM-style interface on a silic
 
 Each figure names the run that made it and whether it comes from transistors or the model. Only `SIGNOFF PASS`, the last line of a whole `signoff run`, is signed off; every open row and part is listed in [signoff/pending](signoff/pending), which CI prints.
 
-### This version (clock path: jitter benched, tails at their current, no idle leak, half-rate interpolation, benches that own their tables)
+### This version (latency: the TX register to line)
 
-`bash .ci/run` on a clean clone of 4d0b7a9 with an empty HOME ended **SIGNOFF FAIL, exit 2**: three rows failed that signoff/pending does not list. Two are failures of the benches' own windows, mended after the run and rerun outside CI; the third, scan_distance at ff, is now on signoff/pending. The faults were caught (3 of 3). Figures come from its `signoff run signoff/acaphi.toml` (schematic netlists with wire loads of 0.15 fF a net): transistors for the lane and block benches, model for the rest.
+tx_ser2 samples `serial_data` just before each ck2 rise, so a byte that tx_logic registers on one rise leaves from the next. The link model had sent it from the rise that registered it, half a word clock early; with that mended, the worst of the 8 divider releases reached 6.17 word clocks at ff. tx_gearbox now puts a word's low half on `serial_data` at the edge that registers the word, so a word leaves one ck2 cycle after its register, as the plan's latency budget gives the gearbox (doc/notes/tx-register-to-line.md). No cell changed.
+
+The figures below come from the model and lane benches run one at a time on 6c35fce, `signoff sim signoff/acaphi.toml model --corner C` and `... lane --corner C` (schematic netlists with wire loads of 0.15 fF a net; tables and lane on transistors, training and latency on the model). Every row of those benches was met at tt, ss and ff. The block benches' figures are those of the clock-path version below, whose cells this version keeps.
+
+| Figure | tt | ss | ff | Limit | From |
+|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, bits compared after lock | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | transistors, lane |
+| Amplifier eye, height and width | 333.3 mV, 0.837 UI | 289.4 mV, 0.675 UI | 325.6 mV, 0.904 UI | 200 mV and 0.55 UI at ss | transistors, lane |
+| Amplifier eye by peak distortion | 327.8 mV | 297.6 mV | 310.0 mV | 200 mV at ss (our row) | model |
+| Model against lane: eye height, margin at the sampling instant | 0.31%, 11.49% | 3.93%, 6.24% | 0.13%, 4.18% | 20% each | model and transistors |
+| Energy per bit, TX and RX with the clock pair | 0.885 pJ | 0.750 pJ | 1.080 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.060, 0.426 ps | 0.302, 0.803 ps | 0.077, 0.224 ps | 1 ps each (plan) | transistors, lane |
+| Trained data, edge code, write phase | 11, 4, 0 | 8, 0, 0 | 63, 55, 0 | | model (logic trained) |
+| Trained data code from the widest clean margin; worst of the 8 releases | 1; 1 | 0; 1 | 1; 2 | 1 (our row) | model |
+| TX bytes not sent one ck2 cycle plus the TX pipeline after their register, of 540 | 0 | 0 | 0 | 0 (our row) | model |
+| Latency at the circuits' release; worst of the 8 releases | 4.70; 5.45 | 4.73; 5.48 | 5.67; 5.67 | 6 each | model |
+| Clean margin at the trained code; margin at 1e-12 (estimate), worst of 8 dither records | 0.738; 0.576 UI | 0.568; 0.379 UI | 0.837; 0.616 UI | 0.3 UI (stretch) | model |
+| Margin at 1e-12 at the jitter measured in the same run (1.105 ps rms) | | 0.302 UI | | not judged | model |
+| Logic bench: failures, cases, listed misses; reset unknowns | 0, 31, 3; 0 | | | 0; 0 | model and RTL (`signoff sim signoff/acaphi.toml logic`) |
+
+- At ff the circuits' release trains the data code to 63, a UI from the other releases' 14 and 15, and its word alignment falls to 24, the floor of the window, so that release gives the corner's worst latency (doc/notes/latency-release.md).
+- The logic bench's skew sweeps pass or fail by the jitter and noise seed: over seeds 1..8 the six cases failed at 15 of 48 case-seeds before this version and 19 of 48 after. At seed 1 skew_sweep_ss and skew_sweep_earlier_ss are now listed misses and skew_sweep_ff left the list (skew-sweep-seeds on signoff/pending).
+- A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter. The margin at 1e-12 is the model's estimate with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking.
+
+### Clock-path version (jitter benched, tails at their current, no idle leak, half-rate interpolation, benches that own their tables)
+
+`bash .ci/run` on a clean clone of 4d0b7a9 with an empty HOME ended **SIGNOFF FAIL, exit 2**: three rows failed that signoff/pending does not list. Two are failures of the benches' own windows, mended after the run and rerun outside CI; the third was scan_distance at ff. The faults were caught (3 of 3). Figures come from its `signoff run signoff/acaphi.toml` (schematic netlists with wire loads of 0.15 fF a net): transistors for the lane and block benches, model for the rest.
 
 - div2_start_edge_misses at ff: release 3 divided, but the bench's 4-cycle reset pulse ended its force window 1.5 ps before i's second rise. The releases are now 8 input cycles apart and low for 5 (5 within 7 failed at ss): `signoff sim -j 1 signoff/acaphi.toml div2 --corner C` gave 0 misses at tt, ss and ff and at each with the passives at 0.8 (doc/notes/div2.md).
 - pi_swing_passives_low: the half-rate phase table at ss with the passives at 0.8 missed its replay's fit bound (0.0209 against 0.02 ps with 120 harmonics). With 160 harmonics, `signoff sim signoff/acaphi.toml interp --corner ss` met every interp row at ss and at the crossing (doc/notes/pi-rounding.md).
-- scan_distance at ff: 2 codes against 1, after the rework changed pi's code steps (signoff/pending).
+- scan_distance at ff: 2 codes against 1, after the rework changed pi's code steps. The model benches of the latency version meet it at every corner (1, 0 and 1 codes).
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
@@ -33,7 +59,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 | rx_deser words in error, four write starts each moved 270 ps earlier and then later | | 0 of 24; 0 of 24 with the passives at 0.8 | | 0 (our row, ss) | transistors, deser_wrap |
 | Trained data, edge code, write phase; centring codes | 12, 4, 0; 14 | 7, 0, 0; 15 | 14, 7, 1; 11 | | model (logic trained) |
 | Trained data code from the widest clean margin; worst of the 8 releases | 0; 1 | 1; 1 | **2**; 2 | 1 (our row) | model |
-| Latency at the circuits' release; worst of the 8 releases | 5.20; 5.45 | 5.23; 5.48 | 5.17; 5.67 | 6 | model |
+| Latency at the circuits' release; worst of the 8 releases, with each TX byte sent a ck2 cycle early | 5.20; 5.45 | 5.23; 5.48 | 5.17; 5.67 | 6 | model |
 | Clean margin at the trained code; margin at 1e-12 (estimate), worst of 8 dither records | 0.765; 0.504 UI | 0.647; 0.330 UI | 0.752; 0.537 UI | 0.3 UI (stretch) | model |
 | Margin at 1e-12 at the jitter measured in the same run (1.105 ps rms) | | 0.254 UI | | not judged | model |
 | Forwarded-clock random jitter, total; pi's share | | **1.105 ps**; **0.512** | | 0.7 ps; 0.5 (our rows) | transistors, jitter |
@@ -54,7 +80,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 - The div2 and interp figures after CI are from the sources after 4d0b7a9, which change only those two benches' windows (and share one wrdata reader between the slicer and jitter measures, checked by their unit tests only).
 - A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter. The margin at 1e-12 is the model's estimate with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking.
 
-### Previous version (tracking: elastic rx_deser, scan on a circle centred in time, offsets in the loop)
+### Tracking version (elastic rx_deser, scan on a circle centred in time, offsets in the loop)
 
 `bash .ci/run` on a clean clone of 8784aac with an empty HOME ended SIGNOFF OPEN, exit 0: every row met but the idle, half-rate and flow rows that are not built yet, and the three faults caught. Its `signoff run signoff/acaphi.toml` (schematic netlists with wire loads of 0.15 fF a net) gave the figures below (transistors for the lane and block benches, model for the rest). The deser_wrap figures at tt and ff are `signoff sim signoff/acaphi.toml deser_wrap --corner C` on the same sources, outside CI.
 
@@ -71,7 +97,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 | Trained data, edge code, write phase; centring codes | 2, 56, 0; 14 | 13, 4, 0; 15 | 6, 61, 0; 11 | | model (logic trained) |
 | Trained data code from the widest clean margin, at the circuits' release; worst of the 8 releases | 0; 1 | 0; 1 | 0; 1 | 1 (our row, the circuits' release) | model |
 | Buffer fill at the handed codes | 448 ps | 398 ps | 437 ps | | model |
-| Latency at the circuits' release; worst of the 8 releases | 5.19; 5.69 | 5.22; 5.47 | 5.29; 5.54 | 6 | model |
+| Latency at the circuits' release; worst of the 8 releases, with each TX byte sent a ck2 cycle early | 5.19; 5.69 | 5.22; 5.47 | 5.29; 5.54 | 6 | model |
 | Clean margin at the trained code; margin at 1e-12 (estimate), worst of 8 dither records | 0.801; 0.528 UI | 0.615; 0.403 UI | 0.834; 0.423 UI | 0.3 UI (stretch) | model |
 | Slicer resolve, 20 mV, worst of five common modes | | 45.7 ps | | 60 ps at ss | transistors, slicer |
 | Residual slicer offset after trim, 32 seeds by 8 slicers | 4.5 mV | 5.5 mV | 5.5 mV | 15 mV | transistors, offset |
@@ -84,7 +110,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 - The trims train on mismatch seed 1's offsets, and the lane runs the same seed. The listed logic misses are constant_ones (its 400 ps of drift to build the integral overruns the buffer's room) and skew_sweep_ff (at 5/8 UI the edge slicers e1 and e3 cross inside rx_deser's retime windows).
 - A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter. The margin at 1e-12 is the model's estimate with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking.
 
-### Earlier version (gate-filtered interpolator)
+### Gate-filtered interpolator version
 
 The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an empty HOME, which ended SIGNOFF OPEN with only the idle, half-rate and flow rows open (its `signoff run signoff/acaphi.toml`, schematic netlists with wire loads of 0.15 fF a net), the first with the gate-filtered interpolator (doc/notes/pi-linearity.md).
 
@@ -96,7 +122,7 @@ The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an em
 | Energy per bit, TX and RX with the clock pair | 0.864 pJ | 0.732 pJ | 1.058 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
 | Model against lane: eye height, margin at the sampling instant | 0.80%, 11.1% | 0.34%, 13.1% | 0.48%, 9.5% | 20% each | model and transistors |
 | Sampling margin at the data slicers' instants, lane and model (clean) | 0.714, 0.793 UI | 0.490, 0.554 UI | 0.537, 0.588 UI | (agreement above) | transistors, model |
-| Latency, TX word register to RX word register | 5.69 | 5.72 | 5.54 word clocks | 6 | model |
+| Latency, TX word register to RX word register, with each TX byte sent a ck2 cycle early | 5.69 | 5.72 | 5.54 word clocks | 6 | model |
 | Sampling margin at 1e-12 (estimate) | 0.530 UI | **0.295 UI** | 0.328 UI | 0.3 UI (stretch) | model |
 | Trained codes: data, edge, sel, zp, zn, trims | 2, 57, 3, 7, 7, 16 | 12, 4, 0, 14, 13, 16 | 4, 61, 3, 1, 1, 16 | | model (logic trained) |
 | Edge slicers' vote balance (late less early, over votes) | 0 | -0.59 | -0.41 | not judged | transistors, lane |
@@ -110,7 +136,7 @@ The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an em
 | Logic bench: failures, cases, listed misses; reset unknowns | 0, 20, 2; 0 | | | 0; 0 | model and RTL |
 | Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | | | 2.0 dB, about -26 dB | channel model (`make channel-test`) |
 
-Energy at tt splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.062, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.158, slicers 0.011, deserialiser and fixed clocks 0.015 pJ/bit (same run); the interpolators' output buffers added 0.06 pJ/bit. The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run).
+Energy at tt (its replicas draw a standing current after calibration), splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.062, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.158, slicers 0.011, deserialiser and fixed clocks 0.015 pJ/bit (same run); the interpolators' output buffers added 0.06 pJ/bit. The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run).
 
 The interpolator was rebuilt so that its codes step evenly: behind div2 its largest code step was 16.6 ps at tt and 28.8 ps at ff, against 3.9 ps ideal, and the training logic, which centres the data code in codes, landed up to 11 ps off the eye's centre in time. Each pair gate now sits behind a resistive filter, the pairs run in weak inversion, and a CML buffer restores the swing (doc/notes/pi-linearity.md). In the interp bench the largest step is 5.9 ps at ss, 6.0 at tt and 8.6 at ff (transistors, doc/notes/pi-linearity.md). Training now lands on the widest clean margin at tt, one code from it at ss and two at ff; the model-lane margin agreement, 24.5% at ss before, is within 13.1% at every corner, and the stretch margin at 1e-12 misses 0.3 UI only at ss, by 0.005 UI.
 

@@ -8,7 +8,7 @@ Bit order is serial order everywhere: bit 0 of a word is the earliest bit on the
 
 The word register on ck1 carries PRBS7 (x^7 + x^6 + 1, so b[n] = b[n-6] xor b[n-7], seeded with ones), the alignment word while the synchronised pattern request is high, or `user_word` when control bit 2 is set. The switch happens on a word boundary. The PRBS generator keeps running underneath, so the stream picks up where it would have been.
 
-`tx_gearbox` sends bits 0..7 of a word on the first ck2 cycle after the word is loaded and bits 8..15 on the second. `serial_data[k]` leaves in slot k, so tx_ser2 cell k takes `d_even = serial_data[k]` and `d_odd = serial_data[k + 4]`.
+`tx_gearbox` puts bits 0..7 of a word on `serial_data` at the ck2 rise that coincides with the ck1 rise loading the word, taken straight from the word ahead of the register, and bits 8..15 at the next ck2 rise from its own copy. tx_ser2 samples `serial_data` just before each ck2 rise, so a word's low half is sampled one ck2 cycle after the word is registered and its high half a cycle later. `serial_data[k]` leaves in slot k, so tx_ser2 cell k takes `d_even = serial_data[k]` and `d_odd = serial_data[k + 4]`.
 
 `zcal` runs after reset, before the forwarded clock starts. It first sets the pull-up replica code (leg 0) by successive approximation from bit 3 down, then the pull-down code (leg 1) against the calibrated pull-up. Each decision sets the trial code, waits the settle count (register 0x04), raises `zcal_ck` for three words and reads `zcal_dec` through a two-flop synchroniser at the end of them. tx_zcal drives `dec` high when the leg under test is stronger than its reference, and the logic then clears the trial bit. Control bit 3 inverts the decision. Eight decisions take 8 × (settle + 3) words, 152 at the default settle of 16. The driver codes `zp` and `zn` stay at their reset code 8 until both legs are done, then take the result. `clock_run` rises on a word boundary a set count of words after calibration, and `clock_parked` is its complement.
 
@@ -43,7 +43,7 @@ Training starts the write side twice: at the end of the start state, before the 
 
 **Entries a start moves.** `data_phase` keeps the unwrapped data phase (data code and wrap count) and, of the last start, the fill in codes and its entry count. With u = 64 × wraps + data code + `dclk_phase` − 16, a start at u puts the fill at 144 − (u mod 64) codes from a write to its f180 read, before the cell's own delays, so the output moves one entry (4 bits) later each time u passes a multiple of 64. The entry count of a start is u div 64, and a start moves the output by its entry count less the last start's. `word_alignment` adds 4 bits of alignment for every entry later and takes 4 off for every entry earlier, so the words come back at the trained latency. The correction applies only to an alignment that training has loaded (or the override), and is kept across restarts; a correction that would leave 0..47 sets the slip flag (status bit 12) and drops the kept alignment. A training that stops with an error drops it too.
 
-**Alignment window.** Since nothing after the buffer follows drift, the alignment search looks at 24..39 (review C2, D4). `rx_gearbox` reads alignments 32..47 from the ck2 samples that `raw_data` takes on the same ck1 edge, a word clock earlier than the same bits at 16..31, so a match that 16..31 would take at 16..23 leaves a word clock earlier at 32..39. Over the 8 divider releases the latency then spans 4.7 to 5.5 word clocks on the model, where 16..31 gave 5.2 to 6.0 (doc/notes/latency-release.md). From a trained 24..39, at least 8 bits of correction fit above (2 entries, about 500 ps of net later drift over successive starts) and 24 below (between two starts the buffer itself takes about 300 ps, see doc/notes/rx_deser-elastic-logic.md).
+**Alignment window.** Since nothing after the buffer follows drift, the alignment search looks at 24..39 (review C2, D4). `rx_gearbox` reads alignments 32..47 from the ck2 samples that `raw_data` takes on the same ck1 edge, a word clock earlier than the same bits at 16..31, so a match that 16..31 would take at 16..23 leaves a word clock earlier at 32..39. Over the 8 divider releases the model benches of 6c35fce give 4.70 to 5.45 word clocks at tt, 4.73 to 5.48 at ss and 4.68 to 5.67 at ff, against the specification's 6 (model on transistor tables, doc/notes/latency-release.md). From a trained 24..39, at least 8 bits of correction fit above (2 entries, about 500 ps of net later drift over successive starts) and 24 below (between two starts the buffer itself takes about 300 ps, see doc/notes/rx_deser-elastic-logic.md).
 
 **Restart from the kept phase.** The restart keeps the CDR's phase and the kept alignment. The alignment search still runs; when it finds the word at the kept, corrected alignment or 16 bits from it, training loads the kept alignment, so the latency is that of the first training. Any other position is loaded as found.
 
@@ -127,7 +127,7 @@ Neither is built in this version. The `idle` inputs are synchronised and shown i
 | ck1 | in | 1 | | TX word clock, 1 GHz |
 | ck2 | in | 1 | | TX 2 GHz, rises with ck1 |
 | reset | in | 1 | asynchronous | reset, active high |
-| serial_data | out | 8 | ck2 | bit k leaves in slot k, to the four tx_ser2 cells |
+| serial_data | out | 8 | ck2 | bit k leaves in slot k, to the four tx_ser2 cells, which sample it before the next ck2 rise |
 | word_sent | out | 16 | ck1 | the word whose bits leave on the next two ck2 cycles |
 | user_word | in | 16 | ck1 | sent instead of PRBS7 when control bit 2 is set |
 | pattern_request | in | 1 | asynchronous | alignment word requested, from the controller |
@@ -223,7 +223,7 @@ Both register ports are synchronous on ck1. A write takes effect on the clock ed
 | `make logic-lint` | `verilator --lint-only -Wall` on tx_logic, rx_logic and acaphi_logic |
 | `make logic-synth` | yosys reads the sources through slang and synthesises acaphi_logic to generic cells, failing on a latch |
 | `make logic-reset` | Icarus run of acaphi_logic through reset with every input driven, printing `reset_unknowns` (output bits that are x or z eight words after reset falls) |
-| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (94 cases pass, no listed miss, about 7 CPU-s) |
+| `tests/cases/logic/run` | the unit tests below in Icarus, one `pass:` or `fail:` line a case and `miss:` for a listed miss (95 cases pass, no listed miss, about 7 CPU-s) |
 
 The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 + 1 register and with the first two words typed in (0x3040, 0x4F14). pi_decode is compared with the Interpolator codes table for all 64 codes, and each step between codes must turn the output phasor forward. The loop test (`test_training_loop`) closes tx_logic and rx_logic over an ideal behavioural link in the testbench: a pad delay with ±12 ps of uniform sampling jitter, eight slicers with fixed offsets, rx_deser's elastic stage as doc/notes/rx_deser-elastic.md gives it with no delays of its own and `read_start_cycles` 4, and a controller that delays the pattern request by 12 words each way. It is a check of the sequencing, not a link model. We also checked that the cases fail on 13 deliberate changes to copies of the RTL (the PRBS taps, a sign in pi_decode, swapped halves in each gearbox, the CDR's vote sign, the integral gate, the trim search's sense and its tie at 32, the failure rule, the select rule, the zcal sense, the scan centre and the alignment position). Each change failed at least one case. For the elastic stage's logic we made 8 more such changes (the 16 codes left out of the start rule, the correction's sign, 1 bit an entry in place of 4, the move taken from the wrong side, the search in 8..23, the kept alignment ignored, no start after the scan, the halves of the gearbox's top word swapped); each failed at least one unit case.
 
@@ -234,7 +234,7 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | reset_unknowns | 0 of 347 output bits (also 0 while reset is held) | `make logic-reset` |
 | prbs_gen, prbs_check | serial reference over 254 words, first words, period 127, errors counted once each, a slipped stream fails | `test_prbs` |
 | pi_decode | 64 of 64 codes, signs flip only at zero weight, every step forward | `test_pi_decode` |
-| gearboxes | TX bit order; RX raw words; all 48 alignments at one lag | `test_gearboxes` |
+| gearboxes | TX bit order, and each word's low half on `serial_data` from the ck2 rise that registers it (serial offset 16; the gearbox that took it half a word later gave 24); RX raw words; all 48 alignments at one lag | `test_gearboxes` |
 | cdr | both gains to the exact phase, 3000 words without votes leave phase and integral alone, balanced word, hold, reversals, wrap; the three pairings on three edge patterns, selected and all three at once (each pattern tells two pairings apart by the sign of 8 votes); the probe added and kept | `test_cdr` |
 | write start | P and the fill at 8 typed points (code 0 at phase 0: P 3, fill 96; code 16: P 0, 144; code 32: P 1, 128; code 63: P 2, 97 ...); all 64 codes sample the tap 16..31 codes after it rises; 94 codes up with one wrap moves 1 entry and alignment 20 to 24, 130 codes down with two wraps back moves -2 and 24 to 16; a correction past 47 or below 0 sets slip and drops the kept alignment; a stopped training drops it | `test_write_start` |
 | offset_cal | quiet (137 words) and 2 mV rms noisy slicers all pass within a step; two slicers 60 mV out fail; slicers that end at trim 0 and 30 with two-sided decisions pass; a slicer at exactly 32 of 64 clears every bit and passes at trim 0 | `test_offset_cal` |
@@ -245,9 +245,9 @@ The unit tests have known answers. prbs_gen is compared with a serial x^7 + x^6 
 | pairing search | a pairing voting late, then early is taken whatever the others vote (1 and 2 against constant votes of the others); crossings 3, 5, 10 and 14 codes later found at positions 0, 4, 8 and 12 with the edge moved there once and the data code kept within 4 codes throughout; none in a UI gives the centre with pairing 1 at offset 12 and 2 at offset 2; 96 votes each way are a majority, 64 are not | `test_training_scan` |
 | acquisition retry | reversals at once: 9 words at offset 8; reversals only half a UI away: 138 words, then offset 0; none: error 5 after 258 words | `test_training_acquire` |
 | rx registers | defaults, write and read back, the restart bit reading 0, unlisted addresses 0 (0x1F and 0x30 among them), code steps 8 at reset and 5 bits each at its own address, the start after reset (P 3, fill 88, entry -1), overrides reaching the code and trim lines, the pairing field read back with the offset, and the restart's start at code 42 and dclk phase 43 (P 0, fill 139, entry 1) | `test_rx_regs` |
-| loop training | trained in 919 words, data offset 8, trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 7 TX words | `test_training_loop` |
-| loop drift 250 ps later, restart | one wrap up, no word wrong at the latency; the restart's start moves 1 entry, alignment 24 to 28, words at the first training's latency | `test_training_loop` |
-| loop drift 250 ps earlier, restart | one wrap down, no word wrong; the restart moves back 1 entry, alignment 24 | `test_training_loop` |
+| loop training | trained in 979 words, data offset 7, trims within a step, 0 errors in 4816 bits, random user words equal at a latency of 6 TX words | `test_training_loop` |
+| loop drift 250 ps later, restart | one wrap up, no word wrong at the latency; the restart's start moves 1 entry, alignment 32 to 36, words at the first training's latency | `test_training_loop` |
+| loop drift 250 ps earlier, restart | one wrap down, no word wrong; the restart moves back 1 entry, alignment 32 | `test_training_loop` |
 | loop failures | an 80 mV slicer stops training with error 4; an unanswered request stops it with error 8 | `test_training_loop` |
 
 Not run here: the OpenROAD flow. The start rule is checked against the note's behaviour (the loop test's ideal stage and the model's), not yet against the transistor rx_deser.

@@ -25,14 +25,14 @@ A start after training corrects the alignment by 4 bits for each entry that the 
 
 ## Results
 
-| Corner | circuits' release | best, before | worst, before | best | worst |
-|---|---|---|---|---|---|
-| tt | 5.19 | 5.19 | 5.94 | 4.69 | 5.44 |
-| ss | 5.22 | 5.22 | 5.97 | 4.72 | 5.47 |
-| ff | 5.29 | 5.29 | 6.04 | 4.79 | 5.54 |
+The TX launch was mended after this change: the model now sends each byte one ck2 cycle after the rise that registered it, and tx_gearbox puts a word's low half on `serial_data` at the edge that registers the word (doc/notes/tx-register-to-line.md). `signoff sim signoff/acaphi.toml model --corner C` on 6c35fce (the model bench's own transistor tables, then the model) gives, in word clocks:
 
-Model, word clocks, on the same table sets. The circuits' release keeps its alignment, its handed codes and its latency at every corner, with no PRBS error, hazard or unmatched word in tracking.
+| Release | 0 (circuits') | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt, latency (alignment) | 4.697 (39) | 4.947 (35) | 4.947 (35) | 5.197 (31) | 5.197 (31) | 5.447 (27) | 5.447 (27) | 4.697 (39) |
+| ss | 4.732 (39) | 4.982 (35) | 4.982 (35) | 5.232 (31) | 5.232 (31) | 5.482 (27) | 5.482 (27) | 4.732 (39) |
+| ff | 5.675 (24) | 4.925 (35) | 4.925 (35) | 5.175 (31) | 5.175 (31) | 5.425 (27) | 5.425 (27) | 4.675 (39) |
 
-`signoff sim signoff/acaphi.toml model --corner tt` with its own tables gave 5.189 word clocks at the circuits' release, 4.689 to 5.439 over the 8 releases.
+The worst release is 5.447, 5.482 and 5.675 word clocks at tt, ss and ff, against the specification's 6 (rows `latency` and `latency_every_release`). At ff the circuits' release trains the data code to 63, a UI from the codes 14 and 15 of the other releases, and its alignment falls to the window's floor of 24, so the spread is a whole word clock there.
 
 The logic bench's `training_release_start` (synthetic tables, 32 runs over the releases and start quadrants) gives 4.662 to 5.662 word clocks, against 5.162 to 6.162 with 16..31. A scratch copy of the RTL with this window gave the same range before (doc/notes/rx_deser-elastic-logic.md, Latency against the 6 word clocks), where 16..31 was kept until the latency row judged more than the circuits' release.

@@ -106,6 +106,8 @@ With the circular scan, the crossing search and the skew and drift cases, `bench
 
 ## Listed misses
 
+The misses listed now, with their reasons, are in tests/cases/logic/misses. Those below are the misses of the run above.
+
 - **skew_sweep_ff, skew_sweep_earlier_ff.** The scan centres in codes and ff's codes step unevenly, so four landings each way are 2-3 codes from the widest clean margin (doc/notes/scan-circle.md).
 - **constant_ones.** The case builds its integral with 400 ps of drift earlier, more than rx_deser's buffer takes after a start at this phase (see doc/notes/rx_deser-elastic-logic.md). constant_zeros drifts 400 ps the other way and passed with 8 ps to spare. The case stays as it is.
 - **wrap_later_tt.** The start rule with the tt cell's tap, write and read figures leaves too little room later at the low end of its range (doc/notes/rx_deser-elastic-logic.md, On the tt cell's figures). A dclk phase 14 codes above θ passed it in a scratch copy; that needs the shared note changed first.

@@ -88,6 +88,8 @@ At the circuits' release (0) every corner lands on the widest clean margin: tt 0
 
 The logic bench at tt (`signoff sim signoff/acaphi.toml logic --corner tt`): the six skew sweeps land at most 1 code from the widest clean margin in all 48 landings (tt 0 codes at all 16). `skew_sweep_earlier_ff` and `skew_sweep_ss` now pass and left the listed misses. `skew_sweep_ff` stays a listed miss for a fault outside the scan. At 5/8 UI it lands 1 code from the widest margin, but the edge slicers e1 and e3 then cross inside rx_deser's dclk and dclkb retiming windows (454 retime hazards in the model), so 1982 of 4128 PRBS bits and 246 of 256 tracked words are wrong. The other seven skews pass.
 
+After the TX register-to-line mend and tx_gearbox's earlier launch, seed 1 lists `skew_sweep_ss` and `skew_sweep_earlier_ss` instead of `skew_sweep_ff`, and with the jitter and noise seeds 1..8 every corner's sweeps fail at some seeds, before those changes as well as after (doc/notes/tx-register-to-line.md, Logic bench).
+
 `signoff sim signoff/acaphi.toml model --corner tt`, with every table made in its own run (transistor and schematic blocks, 2132 CPU-s, 1241 of them the deser table maker), met the `scan_distance` row with 0 codes: data code 2 at edge code 56 (offset 10, scan 3..14), clean margin 0.801 UI, the widest, and `margin_ui` 0.528 UI at 1e-12 (an estimate with 0.7 ps rms jitter and 2 mV rms noise), no PRBS error in 262160 bits. Its other releases land 0 or 1 code off (`scan_distance_worst_codes` 1 at release 1). It exits 1 only because the idle and half-rate rows have no figure yet.
 
 The scan takes the centre state's 2 to 32 words more. The figures above are the model's on block tables; the lane has not run these codes, and ss and ff have not run through signoff with them.
