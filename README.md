@@ -25,7 +25,7 @@ The figures below come from the model and lane benches run one at a time on 6c35
 | Amplifier eye, height and width | 333.3 mV, 0.837 UI | 289.4 mV, 0.675 UI | 325.6 mV, 0.904 UI | 200 mV and 0.55 UI at ss | transistors, lane |
 | Amplifier eye by peak distortion | 327.8 mV | 297.6 mV | 310.0 mV | 200 mV at ss (our row) | model |
 | Model against lane: eye height, margin at the sampling instant | 0.31%, 11.49% | 3.93%, 6.24% | 0.13%, 4.18% | 20% each | model and transistors |
-| Energy per bit, TX and RX with the clock pair | 0.885 pJ | 0.750 pJ | 1.080 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Energy per bit, TX and RX with the clock pair, without tx_zcal | 0.885 pJ | 0.750 pJ | 1.080 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
 | Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.060, 0.426 ps | 0.302, 0.803 ps | 0.077, 0.224 ps | 1 ps each (plan) | transistors, lane |
 | Trained data, edge code, write phase | 11, 4, 0 | 8, 0, 0 | 63, 55, 0 | | model (logic trained) |
 | Trained data code from the widest clean margin; worst of the 8 releases | 1; 1 | 0; 1 | 1; 2 | 1 (our row) | model |
@@ -36,6 +36,7 @@ The figures below come from the model and lane benches run one at a time on 6c35
 | Logic bench: failures, cases, listed misses; reset unknowns | 0, 31, 3; 0 | | | 0; 0 | model and RTL (`signoff sim signoff/acaphi.toml logic`) |
 
 - At ff the circuits' release trains the data code to 63, a UI from the other releases' 14 and 15, and its word alignment falls to 24, the floor of the window, so that release gives the corner's worst latency (doc/notes/latency-release.md).
+- tx_zcal is not included in any energy figure here: its replicas draw a standing current after calibration (about 3.9 mA at tt, 3.7 at ss and 4.1 at ff, about 0.17 pJ/bit at tt, with tx_zcal powered at the driver's codes beside the lane in a run outside the benches, transistors). The 2.0 pJ/bit row still holds with it.
 - The logic bench's skew sweeps pass or fail by the jitter and noise seed: over seeds 1..8 the six cases failed at 15 of 48 case-seeds before this version and 19 of 48 after. At seed 1 skew_sweep_ss and skew_sweep_earlier_ss are now listed misses and skew_sweep_ff left the list (skew-sweep-seeds on signoff/pending).
 - A lane of 128 bits shows no low error rate: it is a functional check with no noise or jitter. The margin at 1e-12 is the model's estimate with 0.7 ps rms clock jitter, 2 mV rms input noise and the CDR's dither in tracking.
 
@@ -53,7 +54,7 @@ The figures below come from the model and lane benches run one at a time on 6c35
 | Amplifier eye, height and width | 335.4 mV, 0.837 UI | 294.0 mV, 0.675 UI | 325.2 mV, 0.904 UI | 200 mV and 0.55 UI at ss | transistors, lane |
 | Amplifier eye by peak distortion | 327.8 mV | 297.6 mV | 310.0 mV | 200 mV at ss (our row) | model |
 | Model against lane: eye height, margin at the sampling instant | 0.93%, 0.53% | 2.32%, 19.88% | 0.00%, 6.01% | 20% each | model and transistors |
-| Energy per bit | 0.884 pJ | 0.750 pJ | 1.081 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Energy per bit, without tx_zcal | 0.884 pJ | 0.750 pJ | 1.081 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
 | Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.060, 0.425 ps | 0.302, 0.804 ps | 0.078, 0.239 ps | 1 ps each (plan) | transistors, lane |
 | Edge slicers' vote balance | -0.97 | -0.56 | -0.91 | not judged | transistors, lane |
 | rx_deser words in error, four write starts each moved 270 ps earlier and then later | | 0 of 24; 0 of 24 with the passives at 0.8 | | 0 (our row, ss) | transistors, deser_wrap |
@@ -90,7 +91,7 @@ The figures below come from the model and lane benches run one at a time on 6c35
 | Amplifier eye, height and width | 333.9 mV, 0.837 UI | 291.8 mV, 0.678 UI | 328.8 mV, 0.907 UI | 200 mV and 0.55 UI at ss | transistors, lane |
 | Amplifier eye by peak distortion (worst data and neighbour pattern) | | 297.4 mV | | 200 mV at ss (our row) | model |
 | Model against lane: eye height, margin at the sampling instant | 0.44%, 10.84% | 2.98%, 4.83% | 1.09%, 1.59% | 20% each | model and transistors |
-| Energy per bit | 0.873 pJ | 0.741 pJ | 1.069 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Energy per bit, without tx_zcal | 0.873 pJ | 0.741 pJ | 1.069 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
 | Forwarded-clock duty at rx_clkrx, div2 quadrature error | 0.021, 0.283 ps | 0.278, 0.639 ps | 0.104, 0.094 ps | 1 ps each (plan) | transistors, lane |
 | Edge slicers' vote balance | -0.97 | -0.59 | -0.34 | not judged | transistors, lane |
 | rx_deser words in error over four write starts, each moved 270 ps earlier and then to 270 ps later | 0 of 24; 0 of 24 with the passives at 0.8 (outside CI) | 0 of 24; 0 of 24 with the passives at 0.8 | 0 of 24; 0 of 24 with the passives at 0.8 (outside CI) | 0 (our row, ss) | transistors, deser_wrap |
@@ -119,7 +120,7 @@ The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an em
 | PRBS7 errors at 16 Gb/s, bits compared after lock | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 | transistors, lane |
 | Amplifier eye, height and width | 335.1 mV, 0.836 UI | 299.4 mV, 0.687 UI | 326.8 mV, 0.911 UI | 200 mV and 0.55 UI at ss | transistors, lane |
 | Amplifier eye by peak distortion (worst data and neighbour pattern) | 327.9 mV | 297.4 mV | 309.9 mV | 200 mV at ss (our row) | model |
-| Energy per bit, TX and RX with the clock pair | 0.864 pJ | 0.732 pJ | 1.058 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
+| Energy per bit, TX and RX with the clock pair, without tx_zcal | 0.864 pJ | 0.732 pJ | 1.058 pJ | 2.0 at tt (stretch 1.2) | transistors, lane |
 | Model against lane: eye height, margin at the sampling instant | 0.80%, 11.1% | 0.34%, 13.1% | 0.48%, 9.5% | 20% each | model and transistors |
 | Sampling margin at the data slicers' instants, lane and model (clean) | 0.714, 0.793 UI | 0.490, 0.554 UI | 0.537, 0.588 UI | (agreement above) | transistors, model |
 | Latency, TX word register to RX word register, with each TX byte sent a ck2 cycle early | 5.69 | 5.72 | 5.54 word clocks | 6 | model |
@@ -136,7 +137,7 @@ The CI run below is `bash .ci/run` on a clean clone of commit b35e320 with an em
 | Logic bench: failures, cases, listed misses; reset unknowns | 0, 20, 2; 0 | | | 0; 0 | model and RTL |
 | Channel loss and FEXT at 8 GHz | 2.000 dB, -26.00 dB | | | 2.0 dB, about -26 dB | channel model (`make channel-test`) |
 
-Energy at tt (its replicas draw a standing current after calibration), splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.062, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.158, slicers 0.011, deserialiser and fixed clocks 0.015 pJ/bit (same run); the interpolators' output buffers added 0.06 pJ/bit. The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run).
+Energy at tt, without tx_zcal (its replicas draw a standing current after calibration), splits as TX data 0.109, TX clock pair 0.390, TX clock generation 0.062, amplifier and bias 0.064, clock receiver and div2 0.053, interpolators and slicer clocks 0.158, slicers 0.011, deserialiser and fixed clocks 0.015 pJ/bit (same run); the interpolators' output buffers added 0.06 pJ/bit. The lane's eyes are in doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png (same run).
 
 The interpolator was rebuilt so that its codes step evenly: behind div2 its largest code step was 16.6 ps at tt and 28.8 ps at ff, against 3.9 ps ideal, and the training logic, which centres the data code in codes, landed up to 11 ps off the eye's centre in time. Each pair gate now sits behind a resistive filter, the pairs run in weak inversion, and a CML buffer restores the swing (doc/notes/pi-linearity.md). In the interp bench the largest step is 5.9 ps at ss, 6.0 at tt and 8.6 at ff (transistors, doc/notes/pi-linearity.md). Training now lands on the widest clean margin at tt, one code from it at ss and two at ff; the model-lane margin agreement, 24.5% at ss before, is within 13.1% at every corner, and the stretch margin at 1e-12 misses 0.3 UI only at ss, by 0.005 UI.
 

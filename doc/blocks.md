@@ -60,3 +60,14 @@ Slicer k's output changes just after the rising edge of its clock and holds for 
 ## Transmit clocking
 
 The TX uses the same cells: a `div2` on the bench's 8 GHz system clock, two `c2c` for ck0..ck270, a `clkdiv` on ck0 for the 2 GHz ck2 and ck2b, and an `rx_bias` instance for its own nbias. The forwarded clock pair is two more `tx_mux4` and `tx_driver` with their inputs tied to 1010 and 0101.
+
+ck2 drives the four tx_ser2 and one clock-tree buffer input (BUFx2_ASAP7_75t_R) for tx_logic, whose `serial_data` register runs on the TX ck2. Eight flip-flop clock inputs directly on ck2 make tx_mux4's first rank fail at ss, because the load delays ck2 and with it tx_ser2's outputs against ck180 (doc/notes/tx.md, Timing contract). The lane bench drives tx_ser2 from bench word sources and hangs nothing on ck2 for the logic, and the clkdiv bench loads each output with four 2-fin inverters, so no bench of the project holds this load.
+
+| Load on ck2 (TX at ss, transistors) | ck0 to ck2 | Errors |
+|---|---|---|
+| eight DFFHQNx1 clock inputs directly on ck2, their outputs driving the tx_ser2 | 66.6 ps | 5 in 110 bits at the TX pad; 8 in 128 through the whole lane |
+| the same, and the same load on ck2b | | 15 in 64 bits at the pad |
+| the eight clock inputs kept on ck2, the data launched from flip-flops behind a buffer | | 11 in 110 bits at the pad |
+| one BUFx2_ASAP7_75t_R between ck2 and the eight flip-flops | 59.1 ps | 0 in 110 bits at the pad; 0 in 128 through the whole lane |
+
+These runs were made outside the benches, and their decks are not kept: corner ss (0.665 V, 105 °C, passives 1.2), driver codes 14/14, PRBS7, the TX clocking as in the lane (div2, two c2c, clkdiv on ck0, three tx_mux4 on the four phases). The second and third rows show that the cause is the delay on ck2, not skew between ck2 and ck2b and not the data's launch time. At tt, and at ss at -10 °C, the eight clock inputs directly on ck2 gave no error.

@@ -48,7 +48,7 @@ At ff the circuits' release lands at data code 63 with alignment 24, a UI from t
 | PRBS7 errors, bits compared | 0 in 128 | 0 in 128 | 0 in 128 |
 | amplifier eye | 333.3 mV, 0.837 UI | 289.4 mV, 0.675 UI | 325.6 mV, 0.904 UI |
 | model against lane: eye height, margin | 0.31%, 11.49% | 3.93%, 6.24% | 0.13%, 4.18% |
-| energy | 0.885 pJ/bit | 0.750 pJ/bit | 1.080 pJ/bit |
+| energy, without tx_zcal | 0.885 pJ/bit | 0.750 pJ/bit | 1.080 pJ/bit |
 | lane deck CPU | 801 CPU-s | 765 CPU-s | 853 CPU-s |
 
 The margin agreement at ss was 19.88% in the last CI, at the codes 7, 0, 0 that the early TX trained there.

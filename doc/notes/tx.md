@@ -37,8 +37,9 @@ The data path is four tx_ser2 (2:1, 2 GHz words to 4 Gb/s), one tx_mux4 (quarter
 | tx_ser2 samples d_even and d_odd | on the ck2 rise. The sampling instant is 20.2 ps before the rise at tt and 30.5 ps before at ss (ser2_aperture, bisection to 1 ps), so data must be stable from about 40 ps before the rise (with 10 ps margin) until the rise |
 | Bench and lane drive d_even and d_odd | changing 250 ps after each ck2 rise (on the ck2 fall), 15 ps edges through 1 kΩ, so each word has 250 ps of setup and hold |
 | tx_ser2 q | the even half moves on the ck2 fall after the sampling rise, the odd half on the next ck2 rise, 10.4 ps on average and 12.5 ps at most at tt (13.8 and 17.6 ps at ss) after the ck2 edge |
-| ck2 against ck0 | ck2 follows the ck0 rise by clkdiv's delay (35.7 ps tt, 47.5 ps ss from its bench), so q moves about 46 ps at tt and 61 ps at ss after a ck0 rise |
-| tx_mux4 first rank | all four dk on the ck180 rise. q must settle at least 30 ps before it at ss, so clkdiv's delay plus tx_ser2's ck2 to q may reach 95 ps. They reach 65 ps at ss |
+| ck2 against ck0 | ck2 follows the ck0 rise by clkdiv's delay: 35.7 ps at tt and 47.5 ps at ss in clkdiv's own bench, with an ideal 12 ps clock through 100 Ω, so there q moves about 46 ps at tt and 61 ps at ss after a ck0 rise. In the lane's clocking ck0 comes from c2c and carries three tx_mux4, and the delay is longer: 59.1 ps at ss with ck2 carrying the four tx_ser2 and one BUFx2_ASAP7_75t_R |
+| ck2 load | the four tx_ser2 and one clock-tree buffer input (BUFx2_ASAP7_75t_R) for tx_logic. Eight flip-flop clock inputs directly on ck2 make tx_mux4's first rank fail at ss (doc/blocks.md, Transmit clocking) |
+| tx_mux4 first rank | all four dk on the ck180 rise. The margin at ss is small. With eight flip-flop clock inputs on ck2, ck0 to ck2 grew to 66.6 ps, and the first rank took a tx_ser2 output that fell 33-35 ps before the ck180 rise as a one, while outputs that rose 36 ps before it were taken correctly (TX at ss, transistors, a deck outside the benches). No setup time or reach of ck2 is stated for this rank |
 | tx_mux4 second rank | d0 none, d1 latch closing on the ck90 rise, d2 on the ck0 rise, d3 on the ck90 rise |
 | Slot k on the line | from the ck(90k) rise to the ck(90k+90) rise, plus the mux and driver delay. Word bit 0 leaves in the slot that opens on a ck0 rise |
 | Latency | 549.3 ps at tt and 556.5 ps at ss from the ck2 rise that samples a word to the start of its bit 0 at the rx pad |
