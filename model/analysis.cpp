@@ -455,10 +455,11 @@ LinePlacement line_placement(const std::vector<SentByte> &bytes, const Bits &lin
     };
     LinePlacement result;
     result.compared = static_cast<long>(placed.size());
-    result.misplaced = misplaced(expected);
     long fewest = result.compared + 1;
     for (long lag = 0; lag <= most; ++lag) {
         const long count = misplaced(lag);
+        if (lag == expected)
+            result.misplaced = count;
         if (count < fewest) {
             fewest = count;
             result.offset_ps = unit_interval_ps * static_cast<double>(lag);
