@@ -17,7 +17,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 
 tx_ser2 samples `serial_data` just before each ck2 rise, so a byte that tx_logic registers on one rise leaves from the next. The link model had sent it from the rise that registered it, half a word clock early; with that mended, the worst of the 8 divider releases reached 6.17 word clocks at ff. tx_gearbox now puts a word's low half on `serial_data` at the edge that registers the word, so a word leaves one ck2 cycle after its register, as the plan's latency budget gives the gearbox (doc/notes/tx-register-to-line.md). No cell changed.
 
-The figures below come from the model and lane benches run one at a time on 6c35fce, `signoff sim signoff/acaphi.toml model --corner C` and `... lane --corner C` (schematic netlists with wire loads of 0.15 fF a net; tables and lane on transistors, training and latency on the model). Every row of those benches was met at tt, ss and ff. The block benches' figures are those of the clock-path version below, whose cells this version keeps.
+The figures below come from the model and lane benches run one at a time on 6c35fce, `signoff sim signoff/acaphi.toml model --corner C` and `... lane --corner C` (schematic netlists with wire loads of 0.15 fF a net; tables and lane on transistors, training and latency on the model). Every row of those benches that has a figure yet was met at tt, ss and ff (the idle and half-rate rows have none). The block benches' figures are those of the clock-path version below, whose cells this version keeps.
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|

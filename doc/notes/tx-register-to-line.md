@@ -2,7 +2,7 @@
 
 **Seen.** tx_logic's `serial_data` is a rising-edge ck2 register, and tx_ser2 samples its inputs just before each ck2 rise (20.2 ps at tt and 30.5 ps at ss by the TX timing contract). A byte registered on one rise is therefore sampled on the next, 500 ps later. The link model's TX edge read `serial_data` after evaluating the rise and put that byte into the slots from the rise plus `tx_pipeline_ps`, so every byte, and the latency that the model printed, came 0.5 word clocks early. No bench launched a word from a register on ck2: the lane and the pulse table drive tx_ser2 from bench word sources.
 
-**Case.** The model records each byte that `serial_data` takes on a ck2 rise and every data bit it puts on the line, and `line_placement` finds the delay at which the bytes leave (0..3000 ps in whole slots) and counts those not found one ck2 cycle plus `tx_pipeline_ps` after their rise (`tx_bytes_misplaced`, row `tx_register_to_line`, at most 0). On the model before the mend, `signoff sim signoff/acaphi.toml model --corner C` (commit 827bf95, transistor tables) missed the row at tt, ss and ff with 538 of 540 bytes misplaced; the bytes left 500 ps after their rise against the 1000 ps the row asks. The model runs of tests/cases/model/run_cases failed the same way on the synthetic corner.
+**Case.** The model records each byte that `serial_data` takes on a ck2 rise and every data bit it puts on the line, and `line_placement` finds the delay at which the bytes leave (0..3000 ps in whole slots) and counts those not found one ck2 cycle plus `tx_pipeline_ps` after their rise (`tx_bytes_misplaced`, row `tx_register_to_line`, at most 0). On the model before the mend, `signoff sim signoff/acaphi.toml model --corner C` (commit 827bf95, transistor tables) missed the row at tt, ss and ff with 538 bytes misplaced; the bytes left 500 ps after their rise against the 1000 ps the row asks. The model runs of tests/cases/model/run_cases failed the same way on the synthetic corner.
 
 **Fix.** On each ck2 rise the TX edge sends the byte that tx_ser2 samples there, the one registered on the rise before (doc/model.md, Signal path). The model keeps `clock_run` on the data's register path, so the forwarded clock's first rise, and the RX clocks that start from it, moved 500 ps later with the data.
 
@@ -37,7 +37,7 @@ No second or third attempt was needed.
 | margin_ui (estimate at 1e-12, 0.7 ps rms jitter, 2 mV rms noise) | 0.576 | 0.379 | 0.616 |
 | tracking PRBS errors, bits | 0 of 262160 | 0 of 262160 | 0 of 262160 |
 
-At ff the circuits' release lands at data code 63 with alignment 24, a UI from the other releases' codes 14 and 15, and gives the corner's worst latency; the other releases give 4.675 to 5.425. Every model row holds at every corner in these runs, and `scan_distance` is met at ff (1 code, where the run of 827bf95 gave 2). Before the mend the same runs gave 5.197, 5.232 and 5.175 at the circuits' release and 5.447, 5.482 and 5.675 at the worst release, the figures of the last CI.
+At ff the circuits' release lands at data code 63 with alignment 24, a UI from the other releases' codes 14 and 15, and gives the corner's worst latency; the other releases give 4.675 to 5.425. Every model row that has a figure yet (the idle and half-rate rows have none) holds at every corner in these runs, and `scan_distance` is met at ff (1 code, where the run of 827bf95 gave 2). The runs of 827bf95, before the mend, gave 5.197, 5.232 and 5.175 at the circuits' release and 5.447, 5.482 and 5.675 at the worst release, the figures of the last CI.
 
 ## Lane runs
 
