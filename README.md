@@ -17,7 +17,7 @@ Each figure names the run that made it and whether it comes from transistors or 
 
 tx_ser2 samples `serial_data` just before each ck2 rise, so a byte that tx_logic registers on one rise leaves from the next. The link model had sent it from the rise that registered it, half a word clock early; with that mended, the worst of the 8 divider releases reached 6.17 word clocks at ff. tx_gearbox now puts a word's low half on `serial_data` at the edge that registers the word, so a word leaves one ck2 cycle after its register, as the plan's latency budget gives the gearbox (doc/notes/tx-register-to-line.md). No cell changed.
 
-The figures below come from the model and lane benches run one at a time on 6c35fce, `signoff sim signoff/acaphi.toml model --corner C` and `... lane --corner C` (schematic netlists with wire loads of 0.15 fF a net; tables and lane on transistors, training and latency on the model). Every row of those benches that has a figure yet was met at tt, ss and ff (the idle and half-rate rows have none). The block benches' figures are those of the clock-path version below, whose cells this version keeps.
+The figures below come from the model and lane benches run one at a time on 6c35fce, `signoff sim signoff/acaphi.toml model --corner C` and `... lane --corner C` (schematic netlists with wire loads of 0.15 fF a net; tables and lane on transistors, training and latency on the model). Every row of those benches that has a figure yet was met at tt, ss and ff (the idle and half-rate rows have none). `bash .ci/run` on a clean clone of 8d2dea4 with an empty HOME ended SIGNOFF OPEN, exit 0, and its `signoff run` printed the same figures at every corner (CPU below). The block benches' figures are those of the clock-path version below, whose cells this version keeps; that CI printed the same figures for them.
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
@@ -153,26 +153,26 @@ The crossed corners (slow and cold, fast and hot at low supply, passives against
 
 ## CPU
 
-The clean-clone CI of 4d0b7a9 printed **16656 CPU-s (278 CPU-minutes)** and 3441 s of wall time on this 8-core machine, against the plan's 180 CPU-minutes (aim 150): CI is over its budget (ci-cpu-budget on signoff/pending). A div2 run of ours at ff and an interp run at ss shared the machine with its last 20 minutes.
+`bash .ci/run` on a clean clone of 8d2dea4 with an empty HOME printed **9561 CPU-s (159 CPU-minutes)** and 1918 s of wall time on this 8-core machine, with no other job of ours running: inside the plan's 180 CPU-minutes, above its aim of 150. It ended SIGNOFF OPEN, exit 0, with every failed row on signoff/pending and the faults caught (3 of 3), and printed the figures of this version's table above. The clean-clone CI of 4d0b7a9 printed 16656 CPU-s (278 CPU-minutes) and 3441 s with other runs of ours beside it for its last 20 minutes, and its command benches took 1.3 to 2.6 times the CPU of the same benches here (the lane decks 1565, 1498 and 1671 CPU-s against 908, 829 and 904), so the figure moves with the machine's load and the budget is not held with margin (ci-cpu-budget on signoff/pending).
 
-Every bench now makes every table it reads in its own run folder (review C8): benches/tables/shared and its store are gone, so the model and lane benches each make the whole table set at each corner, the tx bench its zcal tables and the interp bench its phase tables in both modes. That adds about 5000 CPU-s against shared tables (estimate). The makers were cut to pay for it. The deser table maker now runs on partial cells, at 100-112 CPU-s a corner against 492-544 (doc/notes/rx_deser-table-cpu.md). The pulse maker runs without the slicer loads, at 69-84 against 206-385 (doc/notes/pulse-table-cpu.md). The offset bench's decisions start at the clock edge and stop once decided, at 210-299 against 655-683 (doc/notes/offset.md). deser_wrap takes about half its old CPU (doc/notes/rx_deser-wrap-cpu.md). The phase table, with KLU, is 332-370 against 484. Command benches print their own CPU (`cpu_s_NAME_bench`, user and system of the bench and its children, benches/common/cpu.sh); the figures below are those of the CI run above, in CPU-s.
+Every bench makes every table it reads in its own run folder (review C8), so the model and lane benches each make the whole table set at each corner, the tx bench its zcal tables and the interp bench its phase tables in both modes. Command benches print their own CPU (`cpu_s_NAME_bench`, user and system of the bench and its children, benches/common/cpu.sh); the figures below are those of the CI run of 8d2dea4, in CPU-s.
 
 | Bench | tt | ss | ff | Corners in CI | Note |
 |---|---|---|---|---|---|
-| lane, with the tables it made | 2303 | 2317 | 2450 | 3 | of which the lane deck 1565, 1498, 1671 |
-| model, with the tables it made | 698 | 744 | 726 | 3 | phase table 345, 332, 370; deser 107, 101, 112; pulse 84, 69, 79; slicer 64, 62, 59; zcal 54, 52, 60; jitter 87 at ss only |
-| deser_wrap, its own deser table and four starts | | about 1360 | | ss, and ss with the passives at 0.8 (about 1460) | not printed by the bench; the figures of its own runs outside CI (doc/notes/rx_deser-wrap-cpu.md) |
-| interp, both modes, its own zcal and phase tables | | 760 | | ss, and ss with the passives at 0.8 (stopped in CI; 789 after its mend) | |
-| offset (32 seeds) | 237 | 299 | 210 | 3 | |
-| div2 | 203 | 170 | 195 | 3, and ss with the passives at 0.8 (206) | |
-| tx, its own zcal tables | 143 | 160 | 164 | 3 | |
-| jitter | | 101 | | ss | |
-| idle | | 78 | | ss | |
-| tails | | 50 | | ss, and ss with the passives at 0.8 (39) | |
-| logic | 140 | | | 1 | |
-| faults: logic bench, slicer deck, model bench at ss with rx_amp's loads doubled | | | | | 448 s of wall time |
+| lane, with the tables it made | 1316 | 1277 | 1336 | 3 | of which the lane deck 908, 829, 904 |
+| model, with the tables it made | 400 | 432 | 423 | 3 | phase table 205, 198, 226; deser 68, 69, 70; slicer 43, 43, 41; pulse 38, 34, 38; zcal 23, 20, 24; offsets 14, 11, 14; jitter 49 at ss only |
+| deser_wrap, its own deser table and four starts | | | | ss, and ss with the passives at 0.8 | not printed by the bench; about 1360 and 1460 in its own runs outside CI, on a loaded machine (doc/notes/rx_deser-wrap-cpu.md) |
+| interp, both modes, its own zcal and phase tables | | 422 | | ss, and ss with the passives at 0.8 (454) | |
+| div2 | 140 | 132 | 141 | 3, and ss with the passives at 0.8 (126) | |
+| offset (32 seeds) | 99 | 129 | 90 | 3 | |
+| tx, its own zcal tables | 73 | 77 | 75 | 3 | |
+| idle | | 55 | | ss | |
+| logic | 55 | | | 1 | |
+| jitter | | 48 | | ss | |
+| tails | | 26 | | ss, and ss with the passives at 0.8 (25) | |
+| faults: logic bench, slicer deck, model bench at ss with rx_amp's loads doubled | | | | | 263 s of wall time |
 
-The lane decks alone are about 4700 CPU-s, 78 CPU-minutes, and each table set about 700. A budget of 150 CPU-minutes therefore needs about two thirds less from the table makers, the lane deck or both (ci-cpu-budget lists what was tried).
+The lane decks alone are about 2640 CPU-s, 44 CPU-minutes, and each model table set about 400. The cuts to the makers that paid for benches owning their tables are in doc/notes/rx_deser-table-cpu.md, pulse-table-cpu.md, offset.md, rx_deser-wrap-cpu.md and phases-cpu.md.
 
 ### Earlier runs
 
