@@ -258,7 +258,7 @@ constexpr int release_to_start_rises = 4; // 2nd rise, then 3 more
 
 void Link::State::start_rx(double clock_run_ps)
 {
-    const double sampled = clock_run_ps + 0.5 * word_clock_ps;
+    const double sampled = clock_run_ps + ck2_period_ps;
     const double first_rise = sampled + tables->pulse.tx_pipeline_ps + tables->pulse.slot_delay_ps;
     const double earliest = first_rise + 125.0 * (release_to_start_rises + options.release_edge);
     rx_first_cycle = static_cast<long>(std::ceil((earliest - fixed) / fixed_period_ps));

@@ -502,7 +502,7 @@ int full_run(const Arguments &arguments, ReleaseRun *release = nullptr)
     // TX REGISTER TO LINE
     // tx_ser2 samples serial_data just before a ck2 rise, so a byte registered on one rise leaves
     // from the next, one ck2 cycle plus the TX pipeline after its own rise.
-    const double register_to_line_ps = 0.5 * word_clock_ps + tables.pulse.tx_pipeline_ps;
+    const double register_to_line_ps = ck2_period_ps + tables.pulse.tx_pipeline_ps;
     const LinePlacement placement = line_placement(sent_bytes, link.line(), register_to_line_ps, 3000.0);
     figure("tx_register_to_line_ps", placement.offset_ps);
     figure("tx_register_to_line_expected_ps", register_to_line_ps);
