@@ -260,7 +260,7 @@ void Link::State::start_rx(double clock_run_ps)
 {
     const double sampled = clock_run_ps + ck2_period_ps;
     const double first_rise = sampled + tables->pulse.tx_pipeline_ps + tables->pulse.slot_delay_ps;
-    const double earliest = first_rise + 125.0 * (release_to_start_rises + options.release_edge);
+    const double earliest = first_rise + forwarded_period_ps * (release_to_start_rises + options.release_edge);
     rx_first_cycle = static_cast<long>(std::ceil((earliest - fixed) / fixed_period_ps));
     rx_origin = fixed + options.deser_clock_ps + fixed_period_ps * static_cast<double>(rx_first_cycle);
     capture_first_cycle = static_cast<long>(std::ceil((sampled - fixed) / fixed_period_ps));

@@ -20,6 +20,7 @@ constexpr double unit_interval_ps = 62.5;
 constexpr double fixed_period_ps = 250.0; // 4 GHz slicer and fixed clocks
 constexpr double word_clock_ps = 1000.0;  // 1 GHz logic word clock
 constexpr double ck2_period_ps = 500.0;   // 2 GHz logic clock, tx_ser2's sampling clock
+constexpr double forwarded_period_ps = 125.0; // 8 GHz forwarded clock
 constexpr double grid_ps = 0.5;           // waveform grid, so every bit starts on a grid point
 constexpr int grid_per_unit_interval = 125;
 constexpr int code_count = 64;
